@@ -1,0 +1,60 @@
+# ----------------------------------------------------------------------------
+# Makefile  Lane, benches, budget and tests of etalon-slicer
+# ----------------------------------------------------------------------------
+
+CORNER  ?= tt
+BLOCK   ?= eqlatch
+CONFIG  := signoff/etalon.toml
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all lane bench budget test pytest signoff pending clean
+
+all: test
+
+# ---- Python environment ------------------------------------------------------
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+# ---- Simulation --------------------------------------------------------------
+
+lane: $(VENV)/ready
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+bench: $(VENV)/ready
+	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
+
+budget: $(VENV)/ready
+	$(PYTHON) -m lane.budget --corner $(CORNER) --write
+
+# ---- Tests -------------------------------------------------------------------
+
+pytest: $(VENV)/ready
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(VENV)/ready
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 || status=1; \
+	    cat build/signoff-$$(basename $$config .toml).log; \
+	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; \
+	exit $$status
+
+pending:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+test: pytest
+	@mkdir -p build
+	@$(MAKE) --no-print-directory signoff; status=$$?; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+clean:
+	rm -rf build spec

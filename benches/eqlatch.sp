@@ -1,0 +1,258 @@
+eqlatch bench: decision threshold against tap-1 weight, and late tap-3 flips
+* ----------------------------------------------------------------------------
+* eqlatch.sp  Tracking-only tap weights
+* ----------------------------------------------------------------------------
+
+.param code  = 0
+.param vin   = 0
+.param t1s   = 1
+.param t3c   = 0
+.param t3d   = 0
+.param flip  = 0
+.param per   = 666.67p
+.param half  = {per/2}
+.param vlo   = {vdd-0.4}
+.param vcmi  = {vdd-0.18}
+
+.param b4    = {floor(code/16)-2*floor(code/32)}
+.param b3    = {floor(code/8)-2*floor(code/16)}
+.param b2    = {floor(code/4)-2*floor(code/8)}
+.param b1    = {floor(code/2)-2*floor(code/4)}
+.param b0    = {code-2*floor(code/2)}
+.param t3pre = {vdd-0.4*t3d}
+.param t3pst = {vdd-0.4*(t3d+flip-2*t3d*flip)}
+
+* ---- Supplies ----------------------------------------------------------------
+
+Vdd   vdd   0   {vdd}
+Vdut  vdut  0   {vdd}
+
+* ---- Bias as the bias block scales it ----------------------------------------
+
+* 16.8 mV across one load resistor, so each step holds over process
+Vprobe  rp    0     1
+Xprobe  rp    rps   0     sky130_fd_pr__res_high_po w=5.73 l=4.6
+Vsense  rps   0     0
+Bib     vdd   ib    I = 0.0168*(v(vdd)/1.8)*i(Vsense)
+Bibl    vdd   ibl   I = 0.0168*(v(vdd)/1.8)*i(Vsense)
+
+* ---- Clock, 1.5 GHz CML ------------------------------------------------------
+
+Vckp  ckp_s 0  PULSE({vlo} {vdd} {half} 60p 60p {half-60p} {per})
+Vckn  ckn_s 0  PULSE({vdd} {vlo} {half} 60p 60p {half-60p} {per})
+Rckp  ckp_s clkp 50
+Rckn  ckn_s clkn 50
+
+* ---- Tap inputs --------------------------------------------------------------
+
+Vt1p  t1p_s 0  {vlo+0.4*t1s}
+Vt1n  t1n_s 0  {vdd-0.4*t1s}
+Rt1p  t1p_s t1p 336
+Rt1n  t1n_s t1n 336
+
+Vt2p  t2p_s 0  {vlo}
+Vt2n  t2n_s 0  {vdd}
+Rt2p  t2p_s t2p 336
+Rt2n  t2n_s t2n 336
+
+* tap 3 crosses 30 ps after the second sampling edge (1030 ps)
+Vt3p  t3p_s 0  PWL(0 {t3pre} 1043p {t3pre} 1083p {t3pst})
+Vt3n  t3n_s 0  PWL(0 {2*vdd-0.4-t3pre} 1043p {2*vdd-0.4-t3pre} 1083p {2*vdd-0.4-t3pst})
+Rt3p  t3p_s t3p 336
+Rt3n  t3n_s t3n 336
+
+* ---- Data input at the CTLE common mode --------------------------------------
+
+Vinp  inp_s 0  {vcmi+vin/2}
+Vinn  inn_s 0  {vcmi-vin/2}
+Rinp  inp_s inp 336
+Rinn  inn_s inn 336
+
+* ---- Codes -------------------------------------------------------------------
+
+Vc14  c14   0  {vdd*b4}
+Vc13  c13   0  {vdd*b3}
+Vc12  c12   0  {vdd*b2}
+Vc11  c11   0  {vdd*b1}
+Vc10  c10   0  {vdd*b0}
+Vc3   c3    0  {vdd*min(t3c,1)}
+
+* ---- Device under test -------------------------------------------------------
+
+Xdut  inp inn outp outn clkp clkn t1p t1n t2p t2n t3p t3n
++     c14 c13 c12 c11 c10 0 0 0 0 0 0 c3 c3 c3 c3
++     0 0 0 0 0 0 0 0 0 0 0 ib vdut 0 eqlatch
+
+* ---- L1 load -----------------------------------------------------------------
+
+Xl1   outp outn q1p q1n clkn clkp ibl vdd 0 cmllatch
+
+* ---- Differential probes -----------------------------------------------------
+
+Bck   ckd   0     V = v(clkp)-v(clkn)
+Bsum  sumd  0     V = v(outp)-v(outn)
+
+.control
+set num_threads=1
+let vs  = 0
+let decision = 0
+
+* ---- Offset and gain at code 0 -----------------------------------------------
+
+* vs is the summing node at the second sampling instant, decision its sign 250 ps on
+alterparam code = 0
+alterparam vin = 0
+reset
+tran 1p 1300p
+meas tran ts when v(ckd)=0 rise=2
+let tsd = ts+250p
+meas tran vsum find v(sumd) at=$&ts
+meas tran vdec find v(sumd) at=$&tsd
+let const.vs = vsum
+let const.decision = vdec gt 0
+destroy
+setplot const
+let vs0 = vs
+alterparam vin = 0.02
+reset
+tran 1p 1300p
+meas tran ts when v(ckd)=0 rise=2
+let tsd = ts+250p
+meas tran vsum find v(sumd) at=$&ts
+meas tran vdec find v(sumd) at=$&tsd
+let const.vs = vsum
+let const.decision = vdec gt 0
+destroy
+setplot const
+let gain = (vs-vs0)/0.02
+
+* ---- Threshold against weight ------------------------------------------------
+
+let errmax = 0
+foreach c 8 16 31
+  alterparam code = $c
+  alterparam vin = 0
+  alterparam t1s = 0
+  reset
+  tran 1p 1300p
+  meas tran ts when v(ckd)=0 rise=2
+  let tsd = ts+250p
+  meas tran vsum find v(sumd) at=$&ts
+  meas tran vdec find v(sumd) at=$&tsd
+  let const.vs = vsum
+  let const.decision = vdec gt 0
+  destroy
+  setplot const
+  let vsn = vs
+  alterparam t1s = 1
+  reset
+  tran 1p 1300p
+  meas tran ts when v(ckd)=0 rise=2
+  let tsd = ts+250p
+  meas tran vsum find v(sumd) at=$&ts
+  meas tran vdec find v(sumd) at=$&tsd
+  let const.vs = vsum
+  let const.decision = vdec gt 0
+  destroy
+  setplot const
+  let weight = (vsn-vs)/2
+
+  let lo = 0
+  let hi = 0.4
+  let k = 0
+  while k < 12
+    let mid = (lo+hi)/2
+    alterparam vin = $&mid
+    reset
+    tran 1p 1300p
+    meas tran ts when v(ckd)=0 rise=2
+    let tsd = ts+250p
+    meas tran vsum find v(sumd) at=$&ts
+    meas tran vdec find v(sumd) at=$&tsd
+    let const.vs = vsum
+    let const.decision = vdec gt 0
+    destroy
+    setplot const
+    let hi = hi+decision*(mid-hi)
+    let lo = lo+(1-decision)*(mid-lo)
+    let k = k + 1
+  end
+  let vthr = (lo+hi)/2
+
+  alterparam code = 0
+  alterparam vin = $&vthr
+  reset
+  tran 1p 1300p
+  meas tran ts when v(ckd)=0 rise=2
+  let tsd = ts+250p
+  meas tran vsum find v(sumd) at=$&ts
+  meas tran vdec find v(sumd) at=$&tsd
+  let const.vs = vsum
+  let const.decision = vdec gt 0
+  destroy
+  setplot const
+  let thr = vs-vs0
+  let err = 100*abs(thr-weight)/weight
+  echo code $c weight $&weight threshold $&thr
+  if err > errmax
+    let errmax = err
+  end
+end
+
+* ---- Tap 3 flipped after the edge --------------------------------------------
+
+* the input puts the summing node 17.5 mV either side of zero before the flip
+alterparam code = 0
+alterparam t1s = 1
+alterparam t3c = 1
+let changed = 0
+foreach d 0 1
+  alterparam t3d = $d
+  alterparam flip = 0
+  alterparam vin = 0
+  reset
+  tran 1p 1300p
+  meas tran ts when v(ckd)=0 rise=2
+  let tsd = ts+250p
+  meas tran vsum find v(sumd) at=$&ts
+  meas tran vdec find v(sumd) at=$&tsd
+  let const.vs = vsum
+  let const.decision = vdec gt 0
+  destroy
+  setplot const
+  let vs3 = vs
+  foreach side 1 -1
+    let vdrive = (vs0-vs3+0.0175*$side)/gain
+    alterparam vin = $&vdrive
+    alterparam flip = 0
+    reset
+    tran 1p 1300p
+    meas tran ts when v(ckd)=0 rise=2
+    let tsd = ts+250p
+    meas tran vsum find v(sumd) at=$&ts
+    meas tran vdec find v(sumd) at=$&tsd
+    let const.vs = vsum
+    let const.decision = vdec gt 0
+    destroy
+    setplot const
+    let held = decision
+    alterparam flip = 1
+    reset
+    tran 1p 1300p
+    meas tran ts when v(ckd)=0 rise=2
+    let tsd = ts+250p
+    meas tran vsum find v(sumd) at=$&ts
+    meas tran vdec find v(sumd) at=$&tsd
+    let const.vs = vsum
+    let const.decision = vdec gt 0
+    destroy
+    setplot const
+    let changed = changed+abs(decision-held)
+  end
+end
+
+echo "thr_err_pct = $&errmax"
+echo "tap3_late_flips = $&changed"
+.endc
+
+.end

@@ -1,0 +1,31 @@
+* ----------------------------------------------------------------------------
+* decap.spice  Damped rail decoupling between vdd and vss
+* ----------------------------------------------------------------------------
+
+* ---- Segment -----------------------------------------------------------------
+.subckt decap_segment vdd vss
+* 50 ohm, mostly poly head, is one tenth of the damping resistance
+XR1  vdd  gate  vss  sky130_fd_pr__res_high_po  w=12  l=0.54
+* 7 pF of thin oxide in 22 short fingers to keep channel resistance low
+XM1  vss  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=440  l=2  nf=22
++    ad=127.6  as=127.6  pd=892  ps=892
+.ends decap_segment
+
+* ---- Decap -------------------------------------------------------------------
+* Ten segments place 70 pF behind 5 ohm, which damps the 2 nH package loop to
+* a Q near 1. A stiffer, undamped decap would ring for many cycles.
+.subckt decap vdd vss
+Xseg0  vdd  vss  decap_segment
+Xseg1  vdd  vss  decap_segment
+Xseg2  vdd  vss  decap_segment
+Xseg3  vdd  vss  decap_segment
+Xseg4  vdd  vss  decap_segment
+Xseg5  vdd  vss  decap_segment
+Xseg6  vdd  vss  decap_segment
+Xseg7  vdd  vss  decap_segment
+Xseg8  vdd  vss  decap_segment
+Xseg9  vdd  vss  decap_segment
+
+* wire estimate
+Cw1    vdd  vss  0.5p
+.ends decap
