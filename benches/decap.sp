@@ -13,8 +13,9 @@ Xpkg     vdd_board  0  vdd_chip  vss_chip  package
 
 * ---- Rails -------------------------------------------------------------------
 Xdecap   vdd_chip  vss_chip  decap
-* rail capacitance of the other blocks, undamped
-Cslice   vdd_chip  vss_chip  5p
+* rail capacitance of the other blocks, undamped; 20 pF matches the lane's
+* own bounce at tt and ff
+Cslice   vdd_chip  vss_chip  20p
 
 * ---- Aggressor on the word clock ---------------------------------------------
 * 187.5 MHz square, 500 ps edges, referred to the chip's own ground

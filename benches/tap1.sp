@@ -1,6 +1,6 @@
-tap1 bench: tap-1 weight at the summing node for every code
+tap1 bench: tap-1 weight for every code, and the other DAC steps
 * ----------------------------------------------------------------------------
-* tap1.sp  Tap-1 weight against code
+* tap1.sp  DAC weights at the summing node
 * ----------------------------------------------------------------------------
 
 .param code = 0

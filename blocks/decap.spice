@@ -4,7 +4,7 @@
 
 * ---- Segment -----------------------------------------------------------------
 .subckt decap_segment vdd vss
-* 50 ohm, mostly poly head, is one tenth of the damping resistance
+* 50 ohm, mostly poly head, is one eighth of the damping resistance
 XR1  vdd  gate  vss  sky130_fd_pr__res_high_po  w=12  l=0.54
 * 7 pF of thin oxide in 22 short fingers to keep channel resistance low
 XM1  vss  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=440  l=2  nf=22
@@ -12,8 +12,9 @@ XM1  vss  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=440  l=2  nf=22
 .ends decap_segment
 
 * ---- Decap -------------------------------------------------------------------
-* Ten segments place 70 pF behind 5 ohm, which damps the 2 nH package loop to
-* a Q near 1. A stiffer, undamped decap would ring for many cycles.
+* Eight segments place 56 pF behind 6.25 ohm. With the other blocks' 20 pF of
+* rail capacitance that damps the 2 nH package loop to a Q near 1. A stiffer,
+* undamped decap would ring for many cycles.
 .subckt decap vdd vss
 Xseg0  vdd  vss  decap_segment
 Xseg1  vdd  vss  decap_segment
@@ -23,8 +24,6 @@ Xseg4  vdd  vss  decap_segment
 Xseg5  vdd  vss  decap_segment
 Xseg6  vdd  vss  decap_segment
 Xseg7  vdd  vss  decap_segment
-Xseg8  vdd  vss  decap_segment
-Xseg9  vdd  vss  decap_segment
 
 * wire estimate
 Cw1    vdd  vss  0.5p

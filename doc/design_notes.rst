@@ -106,6 +106,62 @@ With every bias leg on one gate line, the channel charge of the legs switching o
 clock-path current up by about 33% at ss. The ib legs now have their own gate line behind 25 kohm and a slow
 enable, which leaves a dip of 9 to 11% for about 0.5 us.
 
+3.10 Fixed offset from an unmatched level switch
+------------------------------------------------
+In the first EQ_Latch the level DAC's clock switch sat on outp alone, and its clock feedthrough at the
+sampling edge moved the summing node by about -3.5 mV at ss. The latch decided low for a +5 mV input,
+which looked like hysteresis in the settle bench. A matched dummy switch on outn removed it.
+
+3.11 Slow regeneration from leaking dump switches
+-------------------------------------------------
+Separate data and regeneration tails dumped to vdd through lvt switches leaked about 20% of each tail, and
+regeneration from 5 mV took about 200 ps at ss. One 1.8 mA tail steered by standard-threshold switches
+replaced them, and the loads went from 336 to 230 ohm to keep the swing at 400 mV and the summing-node time
+constant under 30 ps.
+
+3.12 Regeneration pair on while tracking
+----------------------------------------
+The regeneration switch leaked 0.1 to 0.2 mA during tracking, which raised the summing-node time constant
+to 50 ps and the tap weight by 1.4 times. A clocked pull-up on the regeneration source node now supplies
+that leakage.
+
+3.13 Data pair on during regeneration
+-------------------------------------
+The data pair kept about 10% of the tail after the edge while the tap currents had stopped, so the
+decision threshold sat 18% below the tap weight at ss. A clocked pull-up on the data pair's source node and
+narrower tap-1 switches brought ss to 2.8%. At ff the error is still 14.3% (open).
+
+3.14 Model bins of multi-finger devices
+---------------------------------------
+Without HSPICE compatibility, ngspice picks a BSIM4 bin from the total width but evaluates it per finger,
+so five multi-finger EQ_Latch devices were extrapolated into negative parameters (a fatal negative Vsat in
+one). Every multi-finger EQ_Latch device is now written as single fingers with a multiplier, and each passes
+an operating point at ss, tt and ff without the model check switched off.
+
+3.15 L1 kickback
+----------------
+When L1 goes transparent, charge through its input pair pushes the summing node about 4 mV toward the
+previous decision 30 ps after the edge at ss, which slows a flipping decision. The odd edge to D1O crossing
+is still 136 ps at ss against 150 ps. A trial with 2 fF cross capacitors in the cmllatch removed the
+asymmetry (127 ps) but has not been adopted.
+
+3.16 TSPC capture window
+------------------------
+The deser8 flop's input nfet is not clocked, so a rising d is still taken about 100 ps after a falling one.
+The clock path inside deser8 carries two more inverters than the data path, which moves the capture into
+the window that R_E, D1O and R_X share.
+
+3.17 Divided clock racing its data
+----------------------------------
+A divider toggled on rising ck put the ck2 edges on top of the first stage's data change. Every divider
+stage now toggles on the falling edge of the clock above it, so each divided edge falls mid-way in the
+previous stage's data window.
+
+3.18 Control-script comparison
+------------------------------
+In ngspice control lines, ``let d = v > 0`` is read as output redirection to a file named 0. Benches use
+``gt`` instead.
+
 4 Lane simulation
 =================
 
@@ -120,3 +176,11 @@ decks.
 With the default sparse solver and a 2 ps print step, 3 ns of the whole slice took about 200 s, most of it
 in matrix factoring and in the operating point's gmin stepping. The KLU solver and a 10 ps print step took
 the same run to 21 s, operating point included.
+
+4.3 Bounce under 54 mVpp at ff
+------------------------------
+The decap was sized against an estimate of 5 pF for the rest of the slice's rail capacitance, so the first
+lane runs read the weaker rail at 55.1 mVpp at tt, 57.2 at ss and 52.8 at ff, under the 54 mVpp row at ff.
+A decap bench with 20 pF beside the decap reproduces the lane at tt and ff (55.0 and 51.5 mVpp), so the
+slice carries about 20 pF of its own. The decap went from ten segments to eight (56 pF behind 6.25 ohm),
+and the decap bench with 20 pF beside it reads 62.8, 66.5 and 58.8 mVpp at tt, ss and ff.

@@ -60,9 +60,9 @@ The table lists the serious findings of the first review.
    * - R6
      - The package and an undamped decap form a tank with a Q of 70 to 700.
      - About 75 pF of rail capacitance behind about 5 ohm.
-     - ``make bench BLOCK=decap`` at tt, ss and ff (140 ns, 26 aggressor cycles): every rail 60.3, 62.7
-       and 57.2 mVpp in both windows (20 to 60 ns and 100 to 140 ns), 0% apart. Met. In the tt lane the
-       weaker rail reads 55.1 mVpp.
+     - ``make bench BLOCK=decap`` at tt, ss and ff (140 ns, 26 aggressor cycles, 20 pF of slice
+       capacitance beside the decap): every rail 62.8, 66.5 and 58.8 mVpp in both windows (20 to 60 ns
+       and 100 to 140 ns), 0% apart. Met. The lane's own bounce is in section 5.
    * - R7
      - wck needed the bias and the bias enable came from the sequencer on wck.
      - en from power-on, an always-on self-starting clock-path bias, and bias_ok.
@@ -165,3 +165,63 @@ The table lists the cases of the second reading of the plan, which was done with
 =====================
 
 The table lists the block bench figures behind the entries above, from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Bench
+     - Corner
+     - Figures (transient length)
+   * - channel
+     - all
+     - loss_db 16.25 at 1.5 GHz, pads excluded (AC). Row channel_loss met.
+   * - term
+     - tt, ss, ff
+     - rl_db 21.9, 18.6, 19.2 (worst from 10 MHz to 1.5 GHz, AC). Row return_loss met. rterm_ohm 99.8,
+       116.8, 84.2. cpad_ff 346, 355, 334 with the CTLE's input attached.
+   * - ctle
+     - tt, ss, ff
+     - peaking_db 8.27, 8.18, 8.10, dc_gain_db -3.1, -3.1, -3.3, vocm 1.679, 1.568, 1.789 V (AC, three
+       eqlatch loads). Row ctle_peaking met at ss.
+   * - tap1
+     - ss, tt, ff
+     - max_mv 132.7, 134.3, 123.8, zero_mv 0.10, 0.10, 0.13, 32 codes, 0 non-monotonic steps (32 runs of
+       3.6 clock cycles). Steps at tt: tap 2 4.07, tap 3 2.69, trim 3.04, level 5.01 mV. Rows tap1_max,
+       tap1_zero, tap1_codes and tap1_monotonic met at ss.
+   * - eqlatch
+     - ss, ff
+     - thr_err_pct 2.8 and 14.3, tap3_late_flips 0 and 0 (about 55 runs of 2 clock cycles). R8 met at ss,
+       open at ff.
+   * - settle
+     - ss, tt, ff
+     - t_d1o_ps 136, 101, 78 from a 5 mV input, w1_mv 130, 136, 125, w1_late_mv 2.6, 1.0, 2.2,
+       tau_sum_ps 25.2, 19.6, 15.0 (8.7 clock cycles). R2 met at ss.
+   * - cmllatch
+     - tt, ss, ff
+     - t_dq_ps 25.0, 30.4, 20.7, swing_mv 400, 376, 414 (7 clock cycles).
+   * - clkbuf
+     - tt, ss, ff
+     - swing_mv 416, 385, 434, t_delay_ps 59, 69, 50, tr_ps 80, 92, 71, 6.33 mA at tt (8.4 cycles, real
+       fan-out). The duty error of 0.06 ps says nothing, because bench and circuit are symmetric.
+   * - cml2cmos
+     - tt, ss, ff
+     - t_delay_ps 213, 266, 175, duty_err_ps -2.1, -5.0, -1.6 (9 cycles).
+   * - clkdiv
+     - tt, ss, ff
+     - f_wck_mhz 187.5 at each, duty_wck_pct 50.6, 50.9, 50.4 (96 ck cycles).
+   * - capture
+     - ss, ff
+     - 39 words checked and 0 word errors at each (90 ns, about 135 bits a stream), t_wck_q 339 to 391 ps
+       at ss and 210 to 230 ps at ff. R1 met.
+   * - bias
+     - tt, ss, ff
+     - ir_mv 410.6, 389.6, 431.7, igm_ua 50.4, 50.5, 49.8, ick_ua 49.9, 40.2, 62.5, bias_ok 1 (DC). R3
+       met.
+   * - decap
+     - tt, ss, ff
+     - 62.8, 66.5, 58.8 mVpp on each rail in both windows (140 ns). R6 met.
+   * - startup
+     - ss, ff
+     - 94 wck edges in 3.0 to 3.5 us, bias_ok at 2.78 and 2.16 us (3.5 us, 5250 ck cycles). R7 met for
+       the circuit.

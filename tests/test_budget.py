@@ -91,3 +91,14 @@ def test_power_budget_matches_plan():
     _, total, energy = budget.power_table()
     assert total == pytest.approx(28.9)
     assert energy == pytest.approx(17.34, abs=0.01)
+
+
+def test_write_codes_round_trip(tmp_path):
+    from lane import codes
+    path = tmp_path / "codes.toml"
+    entry = {"tap1": 4, "tap2": -2, "tap3": -3, "trim_e": 0, "trim_o": 1, "trim_x": 0, "lvl": 0,
+             "clock_delay_ps": 121.4}
+    budget.write_codes("tt", entry, path)
+    budget.write_codes("ss", dict(entry, tap1=7), path)
+    assert codes.load("tt", path) == entry
+    assert codes.load("ss", path)["tap1"] == 7

@@ -49,3 +49,54 @@ The figure shows the data path, the tap wiring, the capture path and the clock p
 The even branch decides bit 2k on the rising clock edge and the odd branch bit 2k+1 on the falling edge.
 R_E, D1O and R_X change together after the falling edge and hold for 2 UI, so one rising edge of the CMOS
 clock captures all three. Bit d[0] is the earliest bit of the word.
+
+## 3 Blocks
+
+Every leaf block is one hand-written SPICE subcircuit in `blocks/`, built from the PDK's devices alone:
+nfet_01v8_lvt where CML speed needs it, nfet_01v8 and pfet_01v8, res_high_po, cap_mim_m3_1 and the PDK's
+diodes. Each device carries junction areas and each block its estimated wire loads. No behavioural source,
+switch, delay or amplifier stands in or between the blocks. `slice/rx_slice.spice` and
+`slice/eqlatch_pair.spice` only wire the leaf blocks together. The table lists the blocks of the lane run
+and their supply currents at tt from their own benches.
+
+| Block      | Count | Function                                                            | Lane run    | mA at tt |
+|------------|-------|---------------------------------------------------------------------|-------------|----------|
+| rx_term    | 1     | 2 x 50 ohm to vcm, ESD diodes, 2/3 vdd divider with MIM decoupling  | transistors | 0.10     |
+| ctle       | 1     | one-stage CML CTLE, lvt pair, split tails, R parallel C degeneration | transistors | 1.5      |
+| eqlatch    | 3     | CML latch with data, three tap pairs, trim and level DACs on the tracking tail | transistors | 2.5 |
+| cmllatch   | 6     | CML slave and retiming latches L1 and R                             | transistors | 1.05     |
+| clkbuf     | 1     | 100 ohm input termination and two CML stages                        | transistors | 6.3      |
+| cml2cmos   | 4     | CML to CMOS for R_E, D1O, R_X and the clock                         | transistors | 0.55     |
+| clkdiv     | 1     | TSPC divide by 2, 4 and 8, wck driver                               | transistors | 0.23     |
+| deser8     | 3     | 1:8 TSPC tree deserialiser with output register on wck              | transistors | 0.29     |
+| bias       | 1     | V_ref/R replica currents, always-on clock-path branch, constant-gm current, bias_ok | transistors | 0.86 |
+| decap      | 1     | 56 pF of MOS gate behind 6.25 ohm                                   | transistors | 0        |
+
+The port conventions below hold for every block.
+
+| Item           | Convention                                                                       |
+|----------------|----------------------------------------------------------------------------------|
+| CML levels     | high at vdd, low at vdd - 0.4 V, so 400 mV single-ended                          |
+| Bias inputs    | 50 uA at tt sourced into the block's own diode-connected nfet (ib, ick, igm)     |
+| Codes          | CMOS levels, MSB first; tap2 and tap3 are sign and 4 bits, trim is sign and 5 bits |
+| EQ_Latch phase | tracks while clkp is low, decides on the rising edge of clkp                     |
+| Tap polarity   | sign 0 lowers outp - outn by the weight when the tap's p input is high           |
+| Bus ports      | x[4:0] is written x_4 .. x_0                                                     |
+
+## 4 Operating conditions
+
+The supply is 1.8 V +- 5% and the temperature range -40 to 105 C. The corners are tt (1.8 V, 27 C), ss
+(1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). The
+bench environment of every lane run, which is not part of the IP, is listed below.
+
+| Item        | Value                                                                                  |
+|-------------|----------------------------------------------------------------------------------------|
+| Transmitter | PRBS7 (seed 90) as PWL from differential zero, 800 mVppd into 100 ohm, 50 ohm a side, 60 ps edges, taps (0.834, -0.166), 200 fF pad |
+| Channel     | RLGC ladder with skin and dielectric loss and two connectors, 16.25 dB at 1.5 GHz without pads, bulk delay in a lossless line |
+| Coupling    | 100 nF a side on the board                                                             |
+| Package     | 1 nH and 10 mohm in vdd and in vss                                                     |
+| Aggressor   | 15 mA steps between on-chip vdd and vss with 500 ps edges, on wck                      |
+| Clock       | 1.5 GHz, 600 mVppd into 100 ohm, 50 ohm a side, 80 ps edges, phase from `make budget`   |
+
+Offset calibration must run with the line idle, and the far end must hold electrical idle for that
+window. The calibration logic is not built yet, and the lane runs with every trim at code 0.
