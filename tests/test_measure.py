@@ -5,17 +5,9 @@
 import numpy as np
 import pytest
 
+from bench.tx import prbs7
 from lane import measure
 from lane.measure import MeasureError
-
-
-def prbs7(count, state=0x7F):
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return bits
 
 
 # ---- Edges -------------------------------------------------------------------

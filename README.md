@@ -57,13 +57,14 @@ nfet_01v8_lvt where CML speed needs it, nfet_01v8 and pfet_01v8, res_high_po, ca
 diodes. Each device carries junction areas and each block its estimated wire loads. No behavioural source,
 switch, delay or amplifier stands in or between the blocks. `slice/rx_slice.spice` and
 `slice/eqlatch_pair.spice` only wire the leaf blocks together. The table lists the blocks of the lane run
-and their supply currents at tt from their own benches.
+and their supply currents at tt from their own benches (the EQ_Latch from code 0 to every DAC at full
+code).
 
 | Block      | Count | Function                                                            | Lane run    | mA at tt |
 |------------|-------|---------------------------------------------------------------------|-------------|----------|
 | rx_term    | 1     | 2 x 50 ohm to vcm, ESD diodes, 2/3 vdd divider with MIM decoupling  | transistors | 0.10     |
 | ctle       | 1     | one-stage CML CTLE, lvt pair, split tails, R parallel C degeneration | transistors | 1.5      |
-| eqlatch    | 3     | CML latch with data, three tap pairs, trim and level DACs on the tracking tail | transistors | 2.5 |
+| eqlatch    | 3     | CML latch with data, three tap pairs, trim and level DACs on the tracking tail | transistors | 1.8 to 3.1 |
 | cmllatch   | 6     | CML slave and retiming latches L1 and R                             | transistors | 1.05     |
 | clkbuf     | 1     | 100 ohm input termination and two CML stages                        | transistors | 6.3      |
 | cml2cmos   | 4     | CML to CMOS for R_E, D1O, R_X and the clock                         | transistors | 0.55     |
@@ -100,3 +101,62 @@ bench environment of every lane run, which is not part of the IP, is listed belo
 
 Offset calibration must run with the line idle, and the far end must hold electrical idle for that
 window. The calibration logic is not built yet, and the lane runs with every trim at code 0.
+
+## 5 Results
+
+Every figure below comes from the schematic (pre-layout, no extraction), simulated in ngspice with the
+PDK's models through `signoff sim`. The lane figures come from one lane run at each corner (`make lane
+CORNER=...`, 448 bits of PRBS7 sent, the first 30 ns left for start-up), with the codes and clock phase that
+`make budget` wrote into `lane/codes.toml` for that corner. A run of a few hundred bits shows no low error
+rate, and ngspice's devices are silent in transient, so no noise or jitter is in these runs. The table
+lists the lane's figures.
+
+| Figure                                   | tt    | ss    | ff    | Limit             |
+|------------------------------------------|-------|-------|-------|-------------------|
+| Bits compared at the 16-bit word         | 352   | 368   | 352   | 256 or more       |
+| Bit errors                               | 0     | 0     | 0     | 0                 |
+| Summing-node eye, differential (mV)      | 415   | 419   | 375   | 35 or more at ss  |
+| Bounce of the weaker rail (mVpp)         | 59.7  | 61.5  | 57.8  | 54 or more        |
+| Energy per bit, every block (pJ)         | 14.1  | 11.2  | 18.1  | 30 or less at tt  |
+| CPU seconds per simulated bit            | 1.76  | 1.67  | 1.85  | benchmark only    |
+
+The eye is read at each clock crossing at the latches, on the even and odd summing nodes, as the lowest 1
+less the highest 0 over the compared bits. Energy counts every block of the slice, clock buffer and decap
+included, from the on-chip supply. The figure below shows the even summing node of the tt run.
+
+![Even summing node at tt](doc/eye_tt.png)
+
+The table lists the block rows, each from its own bench on the schematic (AC runs, or the transient
+lengths given in the design review table).
+
+| Row            | Bench    | Figure                            | Value                        | Limit           |
+|----------------|----------|-----------------------------------|------------------------------|-----------------|
+| ctle_peaking   | ctle     | peaking at 1.5 GHz over DC (dB)   | 8.18 at ss                   | 7 or more at ss |
+| tap1_max       | tap1     | tap-1 weight at code 31 (mV)      | 132.7 at ss                  | 120 or more     |
+| tap1_zero      | tap1     | tap-1 weight at code 0 (mV)       | 0.10 at ss                   | 1 or less       |
+| tap1_codes     | tap1     | codes measured                    | 32 at ss                     | 32              |
+| tap1_monotonic | tap1     | non-monotonic steps               | 0 at ss                      | 0               |
+| return_loss    | term     | worst RL, 10 MHz to 1.5 GHz (dB)  | 21.9, 18.6, 19.2 at tt, ss, ff | 12 or more    |
+| channel_loss   | channel  | bench channel at 1.5 GHz (dB)     | 16.25                        | 16.0 to 16.5    |
+
+The link budget of `make budget` at tt reads a pulse response at the summing node of 189 mV with
+h1 = 18.6 mV, h2 = -6.5 mV and h3 = -7.3 mV, and sets tap codes 4, -2 and -3 with a clock delay of 120.5 ps.
+The power budget of the plan adds to 28.9 mA, or 17.3 pJ per bit. The channel's loss is plotted below.
+
+![Bench channel insertion loss](doc/channel_loss.png)
+
+## 6 Status
+
+The slice is a first cut on the schematic. Every row and part of the specification that is not met or not
+built stands in `signoff/pending` with its reason, and `make test` prints that list. Among them: the C++
+model and its agreement rows, the IBIS and IBIS-AMI views, the SystemVerilog logic with its Verilator bench,
+Icarus reset test and OpenROAD flow, the offset bench with mismatch samples, the drawn latch pair, the four
+faults and the long sweeps. The lane's codes and clock phase come from `make budget` (zero-forcing on the
+transistor pulse response), not yet from the logic trained on the model. Three plan targets are missed
+on the schematic: h1/h0 stays between 0.07 and 0.14 against 0.2 to 0.6, the EQ_Latch threshold is 14.3%
+off its tap-1 weight at ff against 5%, and tap 1 reaches 123.8 mV at ff against the plan's 126 mV. The
+lane was closed on transistors directly, without a behavioural stand-in stage. No compliance with a
+standard is claimed, and the channel is the project's own model.
+
+The design review table and the design notes, both in `doc/`, hold the
+review findings with their runs and every design failure met so far.
