@@ -175,7 +175,8 @@ The table lists the block bench figures behind the entries above, from the schem
      - Figures (transient length)
    * - channel
      - all
-     - loss_db 16.25 at 1.5 GHz, pads excluded (AC). Row channel_loss met.
+     - loss_db 16.25 at 1.5 GHz, pads excluded (AC). Row channel_loss is refused by signoff, because the
+       passive deck never uses the corner's supply, and stays open with a tool reason.
    * - term
      - tt, ss, ff
      - rl_db 21.9, 18.6, 19.2 (worst from 10 MHz to 1.5 GHz, AC). Row return_loss met. rterm_ohm 99.8,
@@ -183,7 +184,7 @@ The table lists the block bench figures behind the entries above, from the schem
    * - ctle
      - tt, ss, ff
      - peaking_db 8.27, 8.18, 8.10, dc_gain_db -3.1, -3.1, -3.3, vocm 1.679, 1.568, 1.789 V (AC, three
-       eqlatch loads). Row ctle_peaking met at ss.
+       loads of the first EQ_Latch). Row ctle_peaking met at ss (8.17 dB with the final EQ_Latch).
    * - tap1
      - ss, tt, ff
      - max_mv 132.7, 134.3, 123.8, zero_mv 0.10, 0.10, 0.13, 32 codes, 0 non-monotonic steps (32 runs of

@@ -131,13 +131,17 @@ lengths given in the design review table).
 
 | Row            | Bench    | Figure                            | Value                        | Limit           |
 |----------------|----------|-----------------------------------|------------------------------|-----------------|
-| ctle_peaking   | ctle     | peaking at 1.5 GHz over DC (dB)   | 8.18 at ss                   | 7 or more at ss |
+| ctle_peaking   | ctle     | peaking at 1.5 GHz over DC (dB)   | 8.17 at ss                   | 7 or more at ss |
 | tap1_max       | tap1     | tap-1 weight at code 31 (mV)      | 132.7 at ss                  | 120 or more     |
 | tap1_zero      | tap1     | tap-1 weight at code 0 (mV)       | 0.10 at ss                   | 1 or less       |
 | tap1_codes     | tap1     | codes measured                    | 32 at ss                     | 32              |
 | tap1_monotonic | tap1     | non-monotonic steps               | 0 at ss                      | 0               |
 | return_loss    | term     | worst RL, 10 MHz to 1.5 GHz (dB)  | 21.9, 18.6, 19.2 at tt, ss, ff | 12 or more    |
-| channel_loss   | channel  | bench channel at 1.5 GHz (dB)     | 16.25                        | 16.0 to 16.5    |
+| channel_loss   | channel  | bench channel at 1.5 GHz (dB)     | 16.25 (open, see below)      | 16.0 to 16.5    |
+
+The channel_loss row stays open. signoff refuses it because the passive channel deck never uses the
+corner's supply, and the locked row carries no reason for that, so the unit test of the channel holds the
+16.0 to 16.5 dB in its stead.
 
 The link budget of `make budget` at tt reads a pulse response at the summing node of 189 mV with
 h1 = 18.6 mV, h2 = -6.5 mV and h3 = -7.3 mV, and sets tap codes 4, -2 and -3 with a clock delay of 120.5 ps.
