@@ -3,7 +3,7 @@ channel bench: differential insertion loss of the backplane at 1.5 GHz
 * channel.sp  Backplane insertion loss, pads excluded
 * ----------------------------------------------------------------------------
 
-.include bench/channel.spice
+.include board/channel.spice
 
 * ---- Source, 50 ohm a side -------------------------------------------------------
 

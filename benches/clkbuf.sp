@@ -3,7 +3,7 @@ clkbuf bench: swing, duty cycle, delay and rise time into the slice clock load
 * clkbuf.sp  Clock buffer into its full fan-out
 * ----------------------------------------------------------------------------
 
-.include bench/clock.spice
+.include board/clock.spice
 
 .param vcmi = {vdd-0.18}
 

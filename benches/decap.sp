@@ -4,8 +4,8 @@ decap: rail bounce with package, decap and aggressor
 * decap.sp  Rail bounce of the damped decap in the package
 * ----------------------------------------------------------------------------
 
-.include bench/package.spice
-.include bench/aggressor.spice
+.include board/package.spice
+.include board/aggressor.spice
 
 * ---- Supply and package ------------------------------------------------------
 Vboard   vdd_board  0  {vdd}

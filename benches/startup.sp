@@ -4,7 +4,7 @@ startup: clock path and bias from a vdd ramp
 * startup.sp  Power-up of bias, clock buffer, converter and divider
 * ----------------------------------------------------------------------------
 
-.include bench/clock.spice
+.include board/clock.spice
 
 * ---- Supply ramp and power-on enable -----------------------------------------
 * 1 us ramp, en 0.5 us after it, 2 us at full supply (5250 ck cycles in all)

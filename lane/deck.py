@@ -66,10 +66,10 @@ def slice_deck(title, env, entry, tx_include, clock, stop, saves, raw, aggressor
 .include {env['SIGNOFF_NETLIST']}
 .include {ROOT}/slice/eqlatch_pair.spice
 .include {ROOT}/slice/rx_slice.spice
-.include {ROOT}/bench/channel.spice
-.include {ROOT}/bench/package.spice
-.include {ROOT}/bench/aggressor.spice
-.include {ROOT}/bench/clock.spice
+.include {ROOT}/board/channel.spice
+.include {ROOT}/board/package.spice
+.include {ROOT}/board/aggressor.spice
+.include {ROOT}/board/clock.spice
 .include {tx_include}
 .option reltol=1e-3 klu
 

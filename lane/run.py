@@ -14,7 +14,7 @@ from lane.deck import ROOT, UI, DeckError
 from lane.measure import MeasureError
 
 sys.path.insert(0, str(ROOT))
-from bench import tx  # noqa: E402
+from board import tx  # noqa: E402
 
 SEED = 90
 TX_START = 4 * UI

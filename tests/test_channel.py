@@ -10,11 +10,11 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "board"))
 
 import channel_gen  # noqa: E402
 
-NETLIST   = ROOT / "bench" / "channel.spice"
+NETLIST   = ROOT / "board" / "channel.spice"
 UI        = 333.333e-12
 EDGE      = 30e-12
 PULSE_AT  = 200e-12

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from bench.tx import prbs7
+from board.tx import prbs7
 from lane import measure
 from lane.measure import MeasureError
 
