@@ -9,7 +9,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane bench budget test pytest signoff pending clean
+.PHONY: all lane bench budget test pytest signoff pending clean model model-test
 
 all: test
 
@@ -31,6 +31,33 @@ bench: $(VENV)/ready
 
 budget: $(VENV)/ready
 	$(PYTHON) -m lane.budget --corner $(CORNER) --write
+
+# ---- C++ model ---------------------------------------------------------------
+
+MODEL_DIR      := build/model
+MODEL_CXX      ?= g++
+MODEL_FLAGS    := -std=c++17 -O2 -Wall -Wextra
+MODEL_INCLUDE  := model
+MODEL_SOURCES  := model/params.cpp model/transmitter.cpp model/channel.cpp \
+                  model/latch.cpp model/statistics.cpp model/model.cpp model/dpi.cpp
+MODEL_HEADERS  := $(wildcard model/*.h)
+MODEL_OBJECTS  := $(patsubst model/%.cpp,$(MODEL_DIR)/%.o,$(MODEL_SOURCES))
+MODEL_LIBRARY  := $(MODEL_DIR)/libslicemodel.a
+
+model: $(MODEL_LIBRARY)
+
+$(MODEL_DIR)/%.o: model/%.cpp $(MODEL_HEADERS)
+	@mkdir -p $(MODEL_DIR)
+	$(MODEL_CXX) $(MODEL_FLAGS) -fPIC -c $< -o $@
+
+$(MODEL_LIBRARY): $(MODEL_OBJECTS)
+	ar rcs $@ $^
+
+$(MODEL_DIR)/model_test: model/test_model.cpp $(MODEL_LIBRARY)
+	$(MODEL_CXX) $(MODEL_FLAGS) -I$(MODEL_INCLUDE) $< $(MODEL_LIBRARY) -o $@
+
+model-test: $(MODEL_DIR)/model_test
+	$(MODEL_DIR)/model_test --params tests/cases/model_unit.params --scratch $(MODEL_DIR)
 
 # ---- Tests -------------------------------------------------------------------
 

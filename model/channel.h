@@ -1,0 +1,50 @@
+// ----------------------------------------------------------------------------
+// channel.h  Channel pulse through the CTLE and transmitter FIR
+// ----------------------------------------------------------------------------
+
+#pragma once
+
+#include <vector>
+
+namespace etalon {
+
+// One real pole of the CTLE after partial fractions: gain / (1 + s/omega)
+struct PoleSection {
+    double gain;
+    double omega;
+};
+
+// H(s) = dc * prod(1 + s/wz) / prod(1 + s/wp) as a sum of first-order
+// sections. Needs distinct poles and more poles than zeros.
+std::vector<PoleSection> partial_fractions(double dc_gain, const std::vector<double>& zeros_hz,
+                                           const std::vector<double>& poles_hz);
+
+// Response of the sections to an input that is linear between its samples,
+// exact at every sample, starting from the input's own steady state.
+std::vector<double> filter_piecewise_linear(const std::vector<double>& input, double step_s,
+                                            const std::vector<PoleSection>& sections,
+                                            std::size_t length);
+
+// Response at the CTLE output to one transmitter symbol of +1
+class SymbolResponse {
+public:
+    SymbolResponse() = default;
+    SymbolResponse(const std::vector<double>& pulse_mv, double step_ps, double ui_ps,
+                   const std::vector<double>& tx_taps, const std::vector<PoleSection>& ctle);
+
+    // Linear interpolation on the grid, zero outside the table
+    double at(double time_ps) const;
+
+    double step_ps() const { return step_ps_; }
+    double span_ps() const { return step_ps_ * static_cast<double>(values_.size()); }
+    const std::vector<double>& values() const { return values_; }
+
+    // Cursor index of the largest sample taken at time_ps + j*UI
+    int main_cursor(double time_ps, double ui_ps) const;
+
+private:
+    double step_ps_ = 1.0;
+    std::vector<double> values_;
+};
+
+}  // namespace etalon
