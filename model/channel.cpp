@@ -21,7 +21,7 @@ constexpr double negligible_tail = 1e-6;
 
 }  // namespace
 
-// ---- CTLE partial fractions
+// ---- CTLE partial fractions -------------------------------------------------
 
 std::vector<PoleSection> partial_fractions(double dc_gain, const std::vector<double>& zeros_hz,
                                            const std::vector<double>& poles_hz)
@@ -50,7 +50,7 @@ std::vector<PoleSection> partial_fractions(double dc_gain, const std::vector<dou
     return sections;
 }
 
-// ---- Ramp-invariant filtering
+// ---- Ramp-invariant filtering -----------------------------------------------
 
 std::vector<double> filter_piecewise_linear(const std::vector<double>& input, double step_s,
                                             const std::vector<PoleSection>& sections,
@@ -78,7 +78,7 @@ std::vector<double> filter_piecewise_linear(const std::vector<double>& input, do
     return output;
 }
 
-// ---- Symbol response
+// ---- Symbol response --------------------------------------------------------
 
 SymbolResponse::SymbolResponse(const std::vector<double>& pulse_mv, double step_ps, double ui_ps,
                                const std::vector<double>& tx_taps,
@@ -124,19 +124,6 @@ SymbolResponse::SymbolResponse(const std::vector<double>& pulse_mv, double step_
     while (keep > pulse_mv.size() && std::fabs(values_[keep - 1]) <= negligible_tail * peak)
         --keep;
     values_.resize(keep);
-}
-
-double SymbolResponse::at(double time_ps) const
-{
-    if (!(time_ps >= 0.0) || values_.empty())
-        return 0.0;
-    const double position = time_ps / step_ps_;
-    const std::size_t index = static_cast<std::size_t>(position);
-    if (index + 1 >= values_.size())
-        return index + 1 == values_.size() && position == static_cast<double>(index)
-            ? values_[index] : 0.0;
-    const double fraction = position - static_cast<double>(index);
-    return values_[index] + fraction * (values_[index + 1] - values_[index]);
 }
 
 int SymbolResponse::main_cursor(double time_ps, double ui_ps) const

@@ -4,6 +4,7 @@
 
 #pragma once
 
+#include <cstddef>
 #include <vector>
 
 namespace etalon {
@@ -33,7 +34,18 @@ public:
                    const std::vector<double>& tx_taps, const std::vector<PoleSection>& ctle);
 
     // Linear interpolation on the grid, zero outside the table
-    double at(double time_ps) const;
+    double at(double time_ps) const
+    {
+        if (!(time_ps >= 0.0))
+            return 0.0;
+        const double position = time_ps / step_ps_;
+        const std::size_t index = static_cast<std::size_t>(position);
+        if (index + 1 >= values_.size())
+            return index + 1 == values_.size() && position == static_cast<double>(index)
+                ? values_[index] : 0.0;
+        const double fraction = position - static_cast<double>(index);
+        return values_[index] + fraction * (values_[index + 1] - values_[index]);
+    }
 
     double step_ps() const { return step_ps_; }
     double span_ps() const { return step_ps_ * static_cast<double>(values_.size()); }

@@ -40,7 +40,7 @@ Result guarded(const char* function, Result fallback, Call call)
 
 extern "C" {
 
-// ---- Open and close
+// ---- Open and close ---------------------------------------------------------
 
 int model_open(const char* params, int seed)
 {
@@ -64,7 +64,7 @@ void model_close()
     slice.reset();
 }
 
-// ---- Settings
+// ---- Settings ---------------------------------------------------------------
 
 void model_pattern(int kind)
 {
@@ -108,7 +108,7 @@ void model_codes(int tap1, int tap2, int tap3, int trim_e, int trim_o, int trim_
     });
 }
 
-// ---- Words and figures
+// ---- Words and figures ------------------------------------------------------
 
 void model_word(int* d, int* e)
 {

@@ -8,7 +8,7 @@
 
 namespace etalon {
 
-// ---- Port words
+// ---- Port words -------------------------------------------------------------
 
 std::string code_problem(const Codes& codes)
 {
@@ -36,7 +36,7 @@ double sign_magnitude(const std::vector<double>& table, int code, int sign_bit)
     return (code >> sign_bit) & 1 ? -weight : weight;
 }
 
-// ---- Weights
+// ---- Weights ----------------------------------------------------------------
 
 Weights decode_weights(const Params& params, const Codes& codes,
                        const std::array<double, 3>& extra_offset_mv)
@@ -55,7 +55,7 @@ Weights decode_weights(const Params& params, const Codes& codes,
     return weights;
 }
 
-// ---- Summing node
+// ---- Summing node -----------------------------------------------------------
 
 double tracked_mv(const Params& params, double ctle_mv)
 {

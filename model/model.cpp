@@ -13,7 +13,7 @@
 
 namespace etalon {
 
-// ---- Gaussian source
+// ---- Gaussian source --------------------------------------------------------
 
 double Gaussian::next()
 {
@@ -32,7 +32,7 @@ double Gaussian::next()
     return radius * std::cos(angle);
 }
 
-// ---- Construction
+// ---- Construction -----------------------------------------------------------
 
 SliceModel::SliceModel(const Params& params, std::uint64_t seed)
     : params_(params), random_(seed)
@@ -59,7 +59,7 @@ SliceModel::SliceModel(const Params& params, std::uint64_t seed)
     update_cursors();
 }
 
-// ---- Settings
+// ---- Settings ---------------------------------------------------------------
 
 void SliceModel::set_pattern(Pattern pattern)
 {
@@ -93,7 +93,7 @@ void SliceModel::set_codes(const Codes& codes)
     weights_ = decode_weights(params_, codes_, extra_offset_mv_);
 }
 
-// ---- Sampler
+// ---- Sampler ----------------------------------------------------------------
 
 double SliceModel::sample_time_ps() const
 {
@@ -157,7 +157,7 @@ double SliceModel::ctle_sample_mv(std::int64_t sample, double jitter_ps)
     return value;
 }
 
-// ---- Running lane
+// ---- Running lane -----------------------------------------------------------
 
 Word SliceModel::next_word()
 {
@@ -189,7 +189,7 @@ Word SliceModel::next_word()
     return word;
 }
 
-// ---- Deterministic eye
+// ---- Deterministic eye ------------------------------------------------------
 
 double SliceModel::eye_mv() const
 {
@@ -225,7 +225,7 @@ double SliceModel::eye_mv() const
     return lowest_one - highest_zero;
 }
 
-// ---- Statistical figures
+// ---- Statistical figures ----------------------------------------------------
 
 double SliceModel::horizontal_eye_ui() const
 {

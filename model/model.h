@@ -37,16 +37,16 @@ class SliceModel {
 public:
     SliceModel(const Params& params, std::uint64_t seed);
 
-    // ---- Settings
+    // Settings
     void set_pattern(Pattern pattern);
     void set_phase_ps(double phase_ps);
     void set_extra_offset_mv(Latch latch, double offset_mv);
     void set_codes(const Codes& codes);     // throws std::invalid_argument on a bad word
 
-    // ---- Running lane
+    // Running lane
     Word next_word();
 
-    // ---- Figures
+    // Figures
     double eye_mv() const;                  // throws std::logic_error on an idle line
     double horizontal_eye_ui() const;
     double log10_rate_19db() const;
@@ -71,12 +71,12 @@ private:
     Weights weights_;
     double phase_ps_ = 0.0;
 
-    // ---- Symbols on the line, kept in a ring
+    // Symbols on the line, kept in a ring
     PatternGenerator generator_;
     std::vector<signed char> symbols_;
     std::int64_t generated_ = 0;
 
-    // ---- Sampler and decisions
+    // Sampler and decisions
     std::int64_t sample_ = 0;
     History history_ {-1, -1, -1};
     Gaussian random_;

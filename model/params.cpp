@@ -15,7 +15,7 @@ namespace etalon {
 
 namespace {
 
-// ---- Key table
+// ---- Key table --------------------------------------------------------------
 
 constexpr int any_count = -1;
 
@@ -53,7 +53,7 @@ const std::map<std::string, KeySpec>& key_table()
     return table;
 }
 
-// ---- Number parsing
+// ---- Number parsing ---------------------------------------------------------
 
 bool parse_number(const std::string& word, double& value)
 {
@@ -74,7 +74,7 @@ std::string where(const std::string& path, int line, const std::string& key)
     return text.str();
 }
 
-// ---- Field assignment
+// ---- Field assignment -------------------------------------------------------
 
 void assign(Params& params, const std::string& key, const std::vector<double>& numbers,
             const std::string& text)
@@ -108,7 +108,7 @@ void assign(Params& params, const std::string& key, const std::vector<double>& n
 
 }  // namespace
 
-// ---- Reader
+// ---- Reader -----------------------------------------------------------------
 
 Params read_params(const std::string& path)
 {
@@ -174,7 +174,7 @@ Params read_params(const std::string& path)
     return params;
 }
 
-// ---- Range checks
+// ---- Range checks -----------------------------------------------------------
 
 void check_params(const Params& params, const std::string& origin)
 {

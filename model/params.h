@@ -19,19 +19,19 @@ struct Params {
     std::string corner;
     std::string source;
 
-    // ---- Transmitter and channel
+    // Transmitter and channel
     double ui_ps = 0.0;
     std::vector<double> tx_taps;
     double pulse_step_ps = 0.0;
     std::vector<double> pulse_mv;
     std::vector<double> pulse19_mv;
 
-    // ---- CTLE
+    // CTLE
     double ctle_dc_gain = 0.0;
     std::vector<double> ctle_zeros_hz;
     std::vector<double> ctle_poles_hz;
 
-    // ---- Latches
+    // Latches
     double latch_gain = 0.0;
     double latch_vsat_mv = 0.0;
     std::vector<double> offset_mv;
@@ -42,7 +42,7 @@ struct Params {
     std::vector<double> trim_mv;
     std::vector<double> level_mv;
 
-    // ---- Impairments and timing
+    // Impairments and timing
     double noise_mv = 0.0;
     double jitter_ui = 0.0;
     double sampler_delay_ps = 0.0;

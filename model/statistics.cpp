@@ -13,9 +13,10 @@ namespace etalon {
 namespace {
 
 constexpr int points_per_ui = 256;
-constexpr int density_bins = 2000;          // bins across the ISI span on each side
+constexpr int density_bins = 1000;          // bins across the ISI span on each side
 constexpr double jitter_reach = 8.0;        // jitter kernel half-width in sigma
-constexpr double tail_cut = 40.0;           // noise sigmas beyond which a miss is dropped
+// Misses beyond 14 sigma (below 1e-44 each) are dropped, well under the 1e-40 floor
+constexpr double tail_cut = 14.0;
 
 // Probability that Gaussian noise of rms sigma pushes a margin below zero
 double miss_probability(double margin, double sigma)
@@ -78,7 +79,7 @@ Density isi_density(const std::vector<double>& cursors, double bin)
 
 }  // namespace
 
-// ---- Error rate at one instant
+// ---- Error rate at one instant ----------------------------------------------
 
 double error_rate_at(const SymbolResponse& response, const Params& params, const Weights& weights,
                      double main_time_ps)
@@ -121,34 +122,35 @@ double error_rate_at(const SymbolResponse& response, const Params& params, const
     const Density density = isi_density(large, bin);
 
     // Equiprobable main and DFE bits, E and O weighted equally
+    const double even_offset = weights.static_mv[even_latch];
+    const double odd_offset = weights.static_mv[odd_latch];
     double total = 0.0;
-    for (int latch = even_latch; latch <= odd_latch; ++latch) {
-        for (int sent = -1; sent <= 1; sent += 2) {
-            for (int combination = 0; combination < 8; ++combination) {
-                const int s1 = combination & 1 ? 1 : -1;
-                const int s2 = combination & 2 ? 1 : -1;
-                const int s3 = combination & 4 ? 1 : -1;
-                const double signal = sent * main + s1 * dfe_cursor[0] + s2 * dfe_cursor[1]
-                                    + s3 * dfe_cursor[2];
-                const double feedback = weights.tap1 * s1 + weights.tap2 * s2
-                                      + (weights.tap3 + weights.tap1_late) * s3;
-                double miss = 0.0;
-                for (int index = density.low; index <= density.high; ++index) {
-                    const double mass = density.mass[index];
-                    if (mass < 1e-300)
-                        continue;
-                    const double ctle = signal + (index - density.centre) * density.bin;
-                    const double node = tracked_mv(params, ctle) + weights.static_mv[latch] - feedback;
-                    miss += mass * miss_probability(sent * node, sigma);
-                }
-                total += miss / 8.0;
+    for (int sent = -1; sent <= 1; sent += 2) {
+        for (int combination = 0; combination < 8; ++combination) {
+            const int s1 = combination & 1 ? 1 : -1;
+            const int s2 = combination & 2 ? 1 : -1;
+            const int s3 = combination & 4 ? 1 : -1;
+            const double signal = sent * main + s1 * dfe_cursor[0] + s2 * dfe_cursor[1]
+                                + s3 * dfe_cursor[2];
+            const double feedback = weights.tap1 * s1 + weights.tap2 * s2
+                                  + (weights.tap3 + weights.tap1_late) * s3;
+            double miss = 0.0;
+            for (int index = density.low; index <= density.high; ++index) {
+                const double mass = density.mass[index];
+                if (mass < 1e-300)
+                    continue;
+                const double ctle = signal + (index - density.centre) * density.bin;
+                const double node = tracked_mv(params, ctle) - feedback;
+                miss += mass * (miss_probability(sent * (node + even_offset), sigma)
+                              + miss_probability(sent * (node + odd_offset), sigma));
             }
+            total += miss / 8.0;
         }
     }
     return total / 4.0;
 }
 
-// ---- Scan with jitter
+// ---- Scan with jitter -------------------------------------------------------
 
 RateCurve rate_curve(const SymbolResponse& response, const Params& params, const Weights& weights)
 {
@@ -184,7 +186,7 @@ RateCurve rate_curve(const SymbolResponse& response, const Params& params, const
     return curve;
 }
 
-// ---- Figures from the curve
+// ---- Figures from the curve -------------------------------------------------
 
 void check_curve(const RateCurve& curve)
 {

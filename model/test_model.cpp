@@ -25,7 +25,7 @@ using namespace etalon;
 
 namespace {
 
-// ---- Check helpers
+// ---- Check helpers ----------------------------------------------------------
 
 std::string unit_file = "tests/cases/model_unit.params";
 std::string scratch = "build/model";
@@ -151,7 +151,7 @@ std::vector<double> triangle_pulse(double peak)
     return cursor_pulse({peak});
 }
 
-// ---- Channel and CTLE
+// ---- Channel and CTLE -------------------------------------------------------
 
 void test_single_pole_step()
 {
@@ -243,7 +243,7 @@ void test_transmitter_fir()
     near(model.response().at(1 * ui), 0.0, 0.01, "pre cursor after the FIR");
 }
 
-// ---- Codes and summing node
+// ---- Codes and summing node -------------------------------------------------
 
 void test_code_tables()
 {
@@ -306,7 +306,7 @@ void test_compression()
     near(tracked_mv(params, 0.1), 0.15, 1e-6, "small-signal gain");
 }
 
-// ---- Parameter file
+// ---- Parameter file ---------------------------------------------------------
 
 void test_unit_file_reads()
 {
@@ -366,7 +366,7 @@ void test_bad_files_fail()
           "a missing file must fail");
 }
 
-// ---- Patterns
+// ---- Patterns ---------------------------------------------------------------
 
 void test_prbs()
 {
@@ -408,7 +408,7 @@ void test_prbs()
     check(throws([] { PatternGenerator(Pattern::prbs7, 128); }), "seed 128 must fail");
 }
 
-// ---- Deterministic eye
+// ---- Deterministic eye ------------------------------------------------------
 
 void test_ideal_eye()
 {
@@ -482,7 +482,7 @@ void test_ideal_eye()
           "tap3 word 40 must fail");
 }
 
-// ---- Statistical figures
+// ---- Statistical figures ----------------------------------------------------
 
 void test_horizontal_eye()
 {
@@ -560,7 +560,7 @@ void test_curve_figures()
     check(throws([&garbled] { best_log10_rate(garbled); }), "a NaN in the curve must fail");
 }
 
-// ---- Running lane
+// ---- Running lane -----------------------------------------------------------
 
 // Error rate of the word stream against the sent PRBS7, main cursor at 2 UI
 double stream_error_rate(const Params& params, double phase_ps, int words,
@@ -636,7 +636,7 @@ void test_feedback_in_words()
     check(stream_error_rate(params, 0.0, 500, codes) > 0.3, "tap 2 with the sign set fails");
 }
 
-// ---- DPI
+// ---- DPI --------------------------------------------------------------------
 
 std::vector<int> run_words(int count, std::vector<int>* errors)
 {
@@ -776,7 +776,7 @@ void test_repeatable_noise()
     near(std::sqrt(squares / count), 1.0, 0.01, "Gaussian rms");
 }
 
-// ---- Runner
+// ---- Runner -----------------------------------------------------------------
 
 struct Test {
     const char* name;
