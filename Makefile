@@ -37,7 +37,7 @@ budget: $(VENV)/ready
 MODEL_DIR      := build/model
 MODEL_CXX      ?= g++
 MODEL_FLAGS    := -std=c++17 -O2 -Wall -Wextra
-MODEL_INCLUDE  := model
+MODEL_INCLUDE  := $(CURDIR)/model
 MODEL_SOURCES  := model/params.cpp model/transmitter.cpp model/channel.cpp \
                   model/latch.cpp model/statistics.cpp model/model.cpp model/dpi.cpp
 MODEL_HEADERS  := $(wildcard model/*.h)

@@ -184,3 +184,15 @@ lane runs read the weaker rail at 55.1 mVpp at tt, 57.2 at ss and 52.8 at ff, un
 A decap bench with 20 pF beside the decap reproduces the lane at tt and ff (55.0 and 51.5 mVpp), so the
 slice carries about 20 pF of its own. The decap went from ten segments to eight (56 pF behind 6.25 ohm),
 and the decap bench with 20 pF beside it reads 62.8, 66.5 and 58.8 mVpp at tt, ss and ff.
+
+5 Model
+=======
+
+5.1 Statistical eye too slow for training
+-----------------------------------------
+The first statistical eye took about 4 s a call on a synthetic 40 ns pulse at 1 ps steps, because every
+bin of the ISI density called tanh and erfc for each latch at each of about 575 sampling instants. The
+compression is now computed once for E and O, the density holds 1000 bins across the ISI span, and misses
+beyond 14 sigma are dropped (each below 1e-44, under the -40 floor of the log10 BER). The same pulse now
+takes about 0.4 s for the horizontal eye and 0.7 s for the 19 dB BER, with unchanged results. These
+timings come from the model on this machine, not from any circuit run.

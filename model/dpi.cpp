@@ -9,6 +9,7 @@
 #include "dpi.h"
 #include "model.h"
 #include "params.h"
+#include "statistics.h"
 
 namespace {
 
@@ -141,8 +142,12 @@ double model_heye_ui()
 
 double model_log10_ber_19db()
 {
-    return guarded("model_log10_ber_19db", 0.0,
-                   [](etalon::SliceModel& model) { return model.log10_rate_19db(); });
+    return guarded("model_log10_ber_19db", 0.0, [](etalon::SliceModel& model) {
+        const double rate = model.log10_rate_19db();
+        if (rate <= etalon::log10_floor)
+            report("model_log10_ber_19db", "estimate below 1e-40, reported as -40");
+        return rate;
+    });
 }
 
 }  // extern "C"

@@ -170,16 +170,20 @@ Params read_params(const std::string& path)
         if (!seen.count(entry.first))
             throw ParamError(path + ": missing key " + entry.first);
 
-    check_params(params, path);
+    check_params(params, path, &seen);
     return params;
 }
 
 // ---- Range checks -----------------------------------------------------------
 
-void check_params(const Params& params, const std::string& origin)
+void check_params(const Params& params, const std::string& origin,
+                  const std::map<std::string, int>* lines)
 {
-    auto fail = [&origin](const std::string& key, const std::string& message) {
-        throw ParamError(origin + ": " + key + ": " + message);
+    auto fail = [&origin, lines](const std::string& key, const std::string& message) {
+        std::string place = origin;
+        if (lines && lines->count(key))
+            place += ":" + std::to_string(lines->at(key));
+        throw ParamError(place + ": " + key + ": " + message);
     };
     auto length = [&fail](const std::vector<double>& values, std::size_t count, const char* key) {
         if (values.size() != count)

@@ -4,6 +4,7 @@
 
 #pragma once
 
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -51,7 +52,9 @@ struct Params {
 // Throws ParamError naming the file, line and key.
 Params read_params(const std::string& path);
 
-// Range checks shared by the reader and by code that builds Params itself.
-void check_params(const Params& params, const std::string& origin);
+// Range checks shared by the reader and by code that builds Params itself,
+// naming the line of the key when lines are given
+void check_params(const Params& params, const std::string& origin,
+                  const std::map<std::string, int>* lines = nullptr);
 
 }  // namespace etalon

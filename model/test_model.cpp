@@ -99,6 +99,15 @@ std::vector<std::string> replace_key(const std::string& key, const std::string& 
     return result;
 }
 
+std::string line_of(const std::string& key)
+{
+    const auto lines = unit_lines();
+    for (std::size_t index = 0; index < lines.size(); ++index)
+        if (lines[index].rfind(key + " ", 0) == 0)
+            return std::to_string(index + 1);
+    return "no line";
+}
+
 std::string repeat(const std::string& key, double value, int count)
 {
     std::ostringstream text;
@@ -359,9 +368,12 @@ void test_bad_files_fail()
               std::string("file case ") + item.name + " must fail naming " + item.mention);
     }
 
-    // Line number and file in the message
+    // File, line and key in the message, for a garbled value and a range
     const std::string path = write_variant("line_number", replace_key("ui_ps", "ui_ps 3x"));
-    check(throws([&path] { read_params(path); }, path + ":"), "message names the file");
+    check(throws([&path] { read_params(path); }, path + ":" + line_of("ui_ps") + ": ui_ps:"), "message names the line");
+    const std::string range = write_variant("range_line", replace_key("noise_mv", "noise_mv -1"));
+    check(throws([&range] { read_params(range); }, range + ":" + line_of("noise_mv") + ": noise_mv:"),
+          "range message names the line");
     check(throws([] { read_params("tests/cases/no_such_file.params"); }, "no_such_file"),
           "a missing file must fail");
 }
@@ -480,6 +492,33 @@ void test_ideal_eye()
     check(throws([&idle] { idle.eye_mv(); }, "idle"), "eye on an idle line must fail");
     check(throws([&model] { Codes wrong; wrong.tap3 = 40; model.set_codes(wrong); }, "tap3"),
           "tap3 word 40 must fail");
+}
+
+void test_sampler_timing()
+{
+    // A quarter UI late on h0 = 100, h1 = 30: cursors 82.5, 22.5 after and 25 before
+    Params params = ideal_params();
+    params.pulse_mv = cursor_pulse({100.0, 30.0});
+    params.pulse19_mv = params.pulse_mv;
+    const double quarter = params.ui_ps / 4.0;
+
+    SliceModel by_phase(params, 1);
+    by_phase.set_pattern(Pattern::prbs7);
+    by_phase.set_phase_ps(quarter);
+    near(by_phase.eye_mv(), 2.0 * 1.5 * (82.5 - 22.5 - 25.0), 0.01, "eye a quarter UI late by phase");
+
+    params.sampler_delay_ps = quarter;
+    SliceModel by_delay(params, 1);
+    by_delay.set_pattern(Pattern::prbs7);
+    near(by_delay.eye_mv(), 105.0, 0.01, "eye a quarter UI late by sampler delay");
+
+    // The clock source wraps its delay by one period, 2 UI
+    by_delay.set_phase_ps(2.0 * params.ui_ps);
+    near(by_delay.eye_mv(), 105.0, 0.01, "eye with the phase one period on");
+    by_delay.set_phase_ps(-2.0 * params.ui_ps);
+    near(by_delay.eye_mv(), 105.0, 0.01, "eye with the phase one period back");
+    by_delay.set_phase_ps(-quarter);
+    near(by_delay.eye_mv(), 300.0 - 2.0 * 45.0, 0.01, "eye with phase and delay cancelling");
 }
 
 // ---- Statistical figures ----------------------------------------------------
@@ -813,6 +852,7 @@ int main(int argc, char** argv)
         {"bad_files_fail",            test_bad_files_fail},
         {"prbs",                      test_prbs},
         {"ideal_eye",                 test_ideal_eye},
+        {"sampler_timing",            test_sampler_timing},
         {"horizontal_eye",            test_horizontal_eye},
         {"rate_19db",                 test_rate_19db},
         {"curve_figures",             test_curve_figures},
