@@ -9,7 +9,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane bench budget test pytest signoff pending clean model model-test
+.PHONY: all lane bench budget test pytest signoff pending clean
 
 all: test
 
@@ -43,6 +43,8 @@ MODEL_SOURCES  := model/params.cpp model/transmitter.cpp model/channel.cpp \
 MODEL_HEADERS  := $(wildcard model/*.h)
 MODEL_OBJECTS  := $(patsubst model/%.cpp,$(MODEL_DIR)/%.o,$(MODEL_SOURCES))
 MODEL_LIBRARY  := $(MODEL_DIR)/libslicemodel.a
+
+.PHONY: model model-test
 
 model: $(MODEL_LIBRARY)
 

@@ -103,7 +103,7 @@ SymbolResponse::SymbolResponse(const std::vector<double>& pulse_mv, double step_
     const double scale = std::fabs(main) + std::fabs(post_tap);
     values_.assign(length, 0.0);
     for (std::size_t n = 0; n < length; ++n) {
-        const double delayed = n * step_ps - ui_ps;
+        const double delayed = static_cast<double>(n) * step_ps - ui_ps;
         double late = 0.0;
         if (delayed >= 0.0) {
             const double position = delayed / step_ps;
