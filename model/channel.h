@@ -21,7 +21,7 @@ std::vector<PoleSection> partial_fractions(double dc_gain, const std::vector<dou
                                            const std::vector<double>& poles_hz);
 
 // Response of the sections to an input that is linear between its samples,
-// exact at every sample, starting from the input's own steady state.
+// exact at every sample, starting settled at the first input sample.
 std::vector<double> filter_piecewise_linear(const std::vector<double>& input, double step_s,
                                             const std::vector<PoleSection>& sections,
                                             std::size_t length);
