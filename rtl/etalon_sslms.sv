@@ -1,0 +1,171 @@
+// ----------------------------------------------------------------------------
+// etalon_sslms.sv  Sign-sign LMS of taps 1 to 3 and error level
+// ----------------------------------------------------------------------------
+
+module etalon_sslms #(
+    parameter int LEVEL_UPDATES = 64,
+    parameter int ADAPT_UPDATES = 1024,
+    parameter int BLOCK         = 64,   // qualifying samples behind one update
+    parameter int WAIT          = 8     // cycles from a code change to its samples
+) (
+    input  logic              wck,
+    input  logic              rst_n,
+    input  logic              clear,
+    input  logic              level_start,
+    input  logic              adapt_start,
+    input  logic [15:0]       d,
+    input  logic [7:0]        e,
+
+    output logic [4:0]        tap1,
+    output logic signed [4:0] tap2,
+    output logic signed [4:0] tap3,
+    output logic [4:0]        lvl,
+    output logic [15:0]       updates,
+    output logic              done
+);
+
+    logic        running;
+    logic        taps_on;
+    logic [15:0] target;
+    logic [7:0]  wait_count;
+    logic [2:0]  previous;          // d[15:13] of the last word
+
+    logic [7:0]        qualified;
+    logic signed [9:0] sum1, sum2, sum3, sum_level;
+
+    // ---- Per-word votes --------------------------------------------------------
+
+    // Bit n = 2k comes from E, and X's e[k] is its error against the level.
+    // The word before supplies bits n-1 to n-3 of the first pairs.
+    wire [18:0] history = {d, previous};
+
+    // Tap k subtracts w_k * s[n-k], so y - level moves with -s[n-k]; descent on
+    // (y - level)^2 steps w_k by sign(e) * s[n-k] and the level by sign(e).
+    logic [3:0]        word_qualified;
+    logic signed [4:0] vote1, vote2, vote3, vote_level;
+    always_comb begin
+        word_qualified = '0;
+        vote1          = '0;
+        vote2          = '0;
+        vote3          = '0;
+        vote_level     = '0;
+        for (int k = 0; k < 8; k++) begin
+            if (history[2 * k + 3]) begin
+                word_qualified = word_qualified + 4'd1;
+                vote1      = vote1 + ((e[k] == history[2 * k + 2]) ? 5'sd1 : -5'sd1);
+                vote2      = vote2 + ((e[k] == history[2 * k + 1]) ? 5'sd1 : -5'sd1);
+                vote3      = vote3 + ((e[k] == history[2 * k])     ? 5'sd1 : -5'sd1);
+                vote_level = vote_level + (e[k] ? 5'sd1 : -5'sd1);
+            end
+        end
+    end
+
+    // ---- Steps -----------------------------------------------------------------
+
+    function automatic logic signed [1:0] direction(input logic signed [9:0] sum);
+        if (sum > 0)      return 2'sd1;
+        else if (sum < 0) return -2'sd1;
+        else              return 2'sd0;
+    endfunction
+
+    function automatic logic [4:0] step_unsigned(input logic [4:0] value,
+                                                 input logic signed [1:0] step);
+        if (step > 0 && value != 5'd31)     return value + 5'd1;
+        else if (step < 0 && value != 5'd0) return value - 5'd1;
+        else                                return value;
+    endfunction
+
+    function automatic logic signed [4:0] step_signed(input logic signed [4:0] value,
+                                                      input logic signed [1:0] step);
+        if (step > 0 && value != 5'sd15)       return value + 5'sd1;
+        else if (step < 0 && value != -5'sd15) return value - 5'sd1;
+        else                                   return value;
+    endfunction
+
+    // ---- Loop ------------------------------------------------------------------
+
+    wire waiting   = wait_count != 8'd0;
+    wire [7:0] next_qualified = qualified + 8'(word_qualified);
+    wire block_end = running && !waiting && (next_qualified >= 8'(BLOCK));
+
+    wire signed [9:0] next1     = sum1 + 10'(vote1);
+    wire signed [9:0] next2     = sum2 + 10'(vote2);
+    wire signed [9:0] next3     = sum3 + 10'(vote3);
+    wire signed [9:0] nextlevel = sum_level + 10'(vote_level);
+
+    always_ff @(posedge wck or negedge rst_n) begin
+        if (!rst_n) begin
+            running    <= 1'b0;
+            taps_on    <= 1'b0;
+            target     <= '0;
+            wait_count <= '0;
+            previous   <= '0;
+            qualified  <= '0;
+            sum1       <= '0;
+            sum2       <= '0;
+            sum3       <= '0;
+            sum_level  <= '0;
+            tap1       <= '0;
+            tap2       <= '0;
+            tap3       <= '0;
+            lvl        <= '0;
+            updates    <= '0;
+            done       <= 1'b0;
+        end else begin
+            previous <= d[15:13];
+
+            if (clear) begin
+                running    <= 1'b0;
+                taps_on    <= 1'b0;
+                wait_count <= '0;
+                tap1       <= '0;
+                tap2       <= '0;
+                tap3       <= '0;
+                lvl        <= '0;
+                updates    <= '0;
+                done       <= 1'b0;
+            end else if (level_start || adapt_start) begin
+                running    <= 1'b1;
+                taps_on    <= adapt_start;
+                target     <= adapt_start ? 16'(ADAPT_UPDATES) : 16'(LEVEL_UPDATES);
+                wait_count <= 8'(WAIT);
+                updates    <= '0;
+                done       <= 1'b0;
+                qualified  <= '0;
+                sum1       <= '0;
+                sum2       <= '0;
+                sum3       <= '0;
+                sum_level  <= '0;
+            end else if (running) begin
+                if (waiting) begin
+                    wait_count <= wait_count - 8'd1;
+                end else if (block_end) begin
+                    lvl <= step_unsigned(lvl, direction(nextlevel));
+                    if (taps_on) begin
+                        tap1 <= step_unsigned(tap1, direction(next1));
+                        tap2 <= step_signed(tap2, direction(next2));
+                        tap3 <= step_signed(tap3, direction(next3));
+                    end
+                    updates    <= updates + 16'd1;
+                    qualified  <= '0;
+                    sum1       <= '0;
+                    sum2       <= '0;
+                    sum3       <= '0;
+                    sum_level  <= '0;
+                    wait_count <= 8'(WAIT);
+                    if (updates + 16'd1 == target) begin
+                        running <= 1'b0;
+                        done    <= 1'b1;
+                    end
+                end else begin
+                    qualified <= next_qualified;
+                    sum1      <= next1;
+                    sum2      <= next2;
+                    sum3      <= next3;
+                    sum_level <= nextlevel;
+                end
+            end
+        end
+    end
+
+endmodule
