@@ -9,7 +9,8 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane bench budget test pytest signoff pending clean logic logic-bench logic-build logic-train
+.PHONY: all lane bench budget test pytest signoff pending clean model model-test \
+        logic logic-bench logic-build logic-train
 
 all: test
 
@@ -32,6 +33,33 @@ bench: $(VENV)/ready
 budget: $(VENV)/ready
 	$(PYTHON) -m lane.budget --corner $(CORNER) --write
 
+# ---- C++ model ---------------------------------------------------------------
+
+MODEL_DIR      := build/model
+MODEL_CXX      ?= g++
+MODEL_FLAGS    := -std=c++17 -O2 -Wall -Wextra
+MODEL_INCLUDE  := model
+MODEL_SOURCES  := model/params.cpp model/transmitter.cpp model/channel.cpp \
+                  model/latch.cpp model/statistics.cpp model/model.cpp model/dpi.cpp
+MODEL_HEADERS  := $(wildcard model/*.h)
+MODEL_OBJECTS  := $(patsubst model/%.cpp,$(MODEL_DIR)/%.o,$(MODEL_SOURCES))
+MODEL_LIBRARY  := $(MODEL_DIR)/libslicemodel.a
+
+model: $(MODEL_LIBRARY)
+
+$(MODEL_DIR)/%.o: model/%.cpp $(MODEL_HEADERS)
+	@mkdir -p $(MODEL_DIR)
+	$(MODEL_CXX) $(MODEL_FLAGS) -fPIC -c $< -o $@
+
+$(MODEL_LIBRARY): $(MODEL_OBJECTS)
+	ar rcs $@ $^
+
+$(MODEL_DIR)/model_test: model/test_model.cpp $(MODEL_LIBRARY)
+	$(MODEL_CXX) $(MODEL_FLAGS) -I$(MODEL_INCLUDE) $< $(MODEL_LIBRARY) -o $@
+
+model-test: $(MODEL_DIR)/model_test
+	$(MODEL_DIR)/model_test --params tests/cases/model_unit.params --scratch $(MODEL_DIR)
+
 # ---- Logic -------------------------------------------------------------------
 
 LOGIC_BUILD := build/logic
@@ -40,12 +68,11 @@ LOGIC_RTL   := rtl/etalon_regs.sv rtl/etalon_seq.sv rtl/etalon_ofscal.sv \
 LOGIC_BENCH := $(LOGIC_BUILD)/etalon_tb
 LOGIC_RESET := $(LOGIC_BUILD)/etalon_reset_tb.vvp
 
-$(LOGIC_BENCH): $(LOGIC_RTL) tb/etalon_tb.sv $(MODEL_SOURCES)
-	@test -n "$(MODEL_SOURCES)" || { echo "logic: MODEL_SOURCES is empty, the C++ model is missing" >&2; exit 1; }
+$(LOGIC_BENCH): $(LOGIC_RTL) tb/etalon_tb.sv $(MODEL_SOURCES) $(MODEL_HEADERS)
 	@mkdir -p $(LOGIC_BUILD)
 	verilator --binary --timing --assert -O2 -Wno-fatal -Wno-lint -Wno-style \
 	    --top-module etalon_tb --Mdir $(LOGIC_BUILD)/obj -o $(abspath $@) \
-	    -CFLAGS "-std=c++17 -O2" tb/etalon_tb.sv $(LOGIC_RTL) $(abspath $(MODEL_SOURCES)) \
+	    -CFLAGS "-std=c++17 -O2 -I$(abspath model)" tb/etalon_tb.sv $(LOGIC_RTL) $(abspath $(MODEL_SOURCES)) \
 	    > $(LOGIC_BUILD)/verilator.log 2>&1 || { tail -n 40 $(LOGIC_BUILD)/verilator.log >&2; exit 1; }
 
 $(LOGIC_RESET): $(LOGIC_RTL) tb/etalon_reset_tb.sv
