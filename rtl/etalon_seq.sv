@@ -7,7 +7,7 @@ module etalon_seq #(
     parameter int CAL_TIMEOUT   = 4096,
     parameter int HOLD_TIMEOUT  = 262144,
     parameter int LEVEL_TIMEOUT = 16384,
-    parameter int ADAPT_TIMEOUT = 65536,
+    parameter int ADAPT_TIMEOUT = 131072,
     parameter int LOCK_TIMEOUT  = 4096
 ) (
     input  logic        wck,

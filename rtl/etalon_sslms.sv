@@ -5,7 +5,8 @@
 module etalon_sslms #(
     parameter int LEVEL_UPDATES = 64,
     parameter int ADAPT_UPDATES = 1024,
-    parameter int BLOCK         = 64,   // qualifying samples behind one update
+    parameter int AVERAGE       = 256,  // last updates averaged, a power of 2
+    parameter int BLOCK         = 128,  // qualifying samples behind one update
     parameter int WAIT          = 8     // cycles from a code change to its samples
 ) (
     input  logic              wck,
@@ -30,8 +31,10 @@ module etalon_sslms #(
     logic [7:0]  wait_count;
     logic [2:0]  previous;          // d[15:13] of the last word
 
-    logic [7:0]        qualified;
+    logic [8:0]        qualified;
     logic signed [9:0] sum1, sum2, sum3, sum_level;
+    logic [15:0]        mean1, mean_level;
+    logic signed [15:0] mean2, mean3;
 
     // ---- Per-word votes --------------------------------------------------------
 
@@ -85,8 +88,28 @@ module etalon_sslms #(
     // ---- Loop ------------------------------------------------------------------
 
     wire waiting   = wait_count != 8'd0;
-    wire [7:0] next_qualified = qualified + 8'(word_qualified);
-    wire block_end = running && !waiting && (next_qualified >= 8'(BLOCK));
+    wire [8:0] next_qualified = qualified + 9'(word_qualified);
+    wire block_end = running && !waiting && (next_qualified >= 9'(BLOCK));
+
+    // ---- Final mean ------------------------------------------------------------
+
+    // Sign-sign LMS dithers a code or more about its optimum, so adaptation
+    // ends on the rounded mean of the codes over its last AVERAGE updates.
+    localparam int                 SHIFT = $clog2(AVERAGE);
+    localparam logic signed [15:0] HALF  = 16'(AVERAGE / 2);
+
+    wire averaging = taps_on && (updates >= target - 16'(AVERAGE));
+    wire last      = (updates + 16'd1 == target);
+
+    wire [15:0]        total1     = mean1 + 16'(tap1);
+    wire signed [15:0] total2     = mean2 + 16'(tap2);
+    wire signed [15:0] total3     = mean3 + 16'(tap3);
+    wire [15:0]        totallevel = mean_level + 16'(lvl);
+
+    wire [4:0] round1     = 5'((total1 + HALF) >> SHIFT);
+    wire [4:0] round2     = 5'((total2 + HALF) >>> SHIFT);
+    wire [4:0] round3     = 5'((total3 + HALF) >>> SHIFT);
+    wire [4:0] roundlevel = 5'((totallevel + HALF) >> SHIFT);
 
     wire signed [9:0] next1     = sum1 + 10'(vote1);
     wire signed [9:0] next2     = sum2 + 10'(vote2);
@@ -105,6 +128,10 @@ module etalon_sslms #(
             sum2       <= '0;
             sum3       <= '0;
             sum_level  <= '0;
+            mean1      <= '0;
+            mean2      <= '0;
+            mean3      <= '0;
+            mean_level <= '0;
             tap1       <= '0;
             tap2       <= '0;
             tap3       <= '0;
@@ -136,16 +163,35 @@ module etalon_sslms #(
                 sum2       <= '0;
                 sum3       <= '0;
                 sum_level  <= '0;
+                mean1      <= '0;
+                mean2      <= '0;
+                mean3      <= '0;
+                mean_level <= '0;
             end else if (running) begin
                 if (waiting) begin
                     wait_count <= wait_count - 8'd1;
                 end else if (block_end) begin
-                    lvl <= step_unsigned(lvl, direction(nextlevel));
-                    if (taps_on) begin
-                        tap1 <= step_unsigned(tap1, direction(next1));
-                        tap2 <= step_signed(tap2, direction(next2));
-                        tap3 <= step_signed(tap3, direction(next3));
+                    if (averaging) begin
+                        mean1      <= total1;
+                        mean2      <= total2;
+                        mean3      <= total3;
+                        mean_level <= totallevel;
                     end
+
+                    if (averaging && last) begin
+                        tap1 <= round1;
+                        tap2 <= round2;
+                        tap3 <= round3;
+                        lvl  <= roundlevel;
+                    end else begin
+                        lvl <= step_unsigned(lvl, direction(nextlevel));
+                        if (taps_on) begin
+                            tap1 <= step_unsigned(tap1, direction(next1));
+                            tap2 <= step_signed(tap2, direction(next2));
+                            tap3 <= step_signed(tap3, direction(next3));
+                        end
+                    end
+
                     updates    <= updates + 16'd1;
                     qualified  <= '0;
                     sum1       <= '0;
@@ -153,7 +199,7 @@ module etalon_sslms #(
                     sum3       <= '0;
                     sum_level  <= '0;
                     wait_count <= 8'(WAIT);
-                    if (updates + 16'd1 == target) begin
+                    if (last) begin
                         running <= 1'b0;
                         done    <= 1'b1;
                     end
