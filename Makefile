@@ -10,7 +10,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all lane bench budget test pytest signoff pending clean model model-test \
-        logic logic-bench logic-build logic-train
+        logic logic-bench logic-build logic-train logic-trace
 
 all: test
 
@@ -91,6 +91,12 @@ logic-train: $(LOGIC_BENCH)
 	$(LOGIC_BENCH) +case=train +params=tests/cases/model_$(CORNER).params \
 	    +out=$(LOGIC_BUILD)/train_$(CORNER).txt +trace=$(LOGIC_BUILD)/trace_$(CORNER).txt
 	@cat $(LOGIC_BUILD)/train_$(CORNER).txt
+
+# training trace figure of the tt corner
+logic-trace: $(VENV)/ready
+	$(MAKE) --no-print-directory logic-train CORNER=tt
+	$(PYTHON) tb/plot_training.py $(LOGIC_BUILD)/trace_tt.txt doc/training_trace.png \
+	    --command "make logic-trace, tt model parameters"
 
 # ---- Tests -------------------------------------------------------------------
 

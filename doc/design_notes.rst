@@ -184,3 +184,15 @@ lane runs read the weaker rail at 55.1 mVpp at tt, 57.2 at ss and 52.8 at ff, un
 A decap bench with 20 pF beside the decap reproduces the lane at tt and ff (55.0 and 51.5 mVpp), so the
 slice carries about 20 pF of its own. The decap went from ten segments to eight (56 pF behind 6.25 ohm),
 and the decap bench with 20 pF beside it reads 62.8, 66.5 and 58.8 mVpp at tt, ss and ff.
+
+5 Logic
+=======
+
+5.1 Tap codes left where the dither stopped
+-------------------------------------------
+With 64 qualifying samples behind each sign-sign update, the vote near the optimum was mostly noise, and
+adaptation stopped wherever the last update left each code. On PRBS15 with the provisional ss parameters,
+tap 3 ended at +1, the wrong side of its negative cursor, and the model eye with the trained codes read
+256.5 mV against 267.2 mV with tap 3 turned (``make logic-bench``, model only). Each update now takes 128
+samples, and adaptation ends on the rounded mean of the codes over its last 256 updates. All six bring-up
+cases now pass that check.

@@ -26,6 +26,7 @@ module etalon_tb;
     // sequencer states and flag bits as the STATUS and FLAGS registers give them
     localparam int S_HOLD   = 3;
     localparam int S_CAL    = 2;
+    localparam int S_LEVEL  = 4;
     localparam int S_ADAPT  = 5;
     localparam int S_READY  = 7;
     localparam int S_FAILED = 8;
@@ -645,7 +646,8 @@ module etalon_tb;
 
     always @(posedge wck) begin
         trace_updates <= dut.updates;
-        if (trace_handle != 0 && (dut.level_start || dut.adapt_start || dut.updates != trace_updates)) begin
+        if (trace_handle != 0 && (state_now == S_LEVEL || state_now == S_ADAPT)
+                              && (dut.level_start || dut.adapt_start || dut.updates != trace_updates)) begin
             $fdisplay(trace_handle, "%0d %0d %0d %0d %0d %0d", trace_index, state_now,
                       int'(dut.tap1_code), int'(dut.tap2_code), int'(dut.tap3_code), int'(dut.lvl_code));
             trace_index++;
