@@ -9,8 +9,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane bench budget test pytest signoff pending clean model model-test \
-        logic logic-bench logic-build logic-train logic-trace
+.PHONY: all lane bench budget test pytest signoff pending clean
 
 all: test
 
@@ -38,12 +37,14 @@ budget: $(VENV)/ready
 MODEL_DIR      := build/model
 MODEL_CXX      ?= g++
 MODEL_FLAGS    := -std=c++17 -O2 -Wall -Wextra
-MODEL_INCLUDE  := model
+MODEL_INCLUDE  := $(CURDIR)/model
 MODEL_SOURCES  := model/params.cpp model/transmitter.cpp model/channel.cpp \
                   model/latch.cpp model/statistics.cpp model/model.cpp model/dpi.cpp
 MODEL_HEADERS  := $(wildcard model/*.h)
 MODEL_OBJECTS  := $(patsubst model/%.cpp,$(MODEL_DIR)/%.o,$(MODEL_SOURCES))
 MODEL_LIBRARY  := $(MODEL_DIR)/libslicemodel.a
+
+.PHONY: model model-test
 
 model: $(MODEL_LIBRARY)
 
@@ -61,6 +62,8 @@ model-test: $(MODEL_DIR)/model_test
 	$(MODEL_DIR)/model_test --params tests/cases/model_unit.params --scratch $(MODEL_DIR)
 
 # ---- Logic -------------------------------------------------------------------
+
+.PHONY: logic logic-bench logic-build logic-train logic-trace
 
 LOGIC_BUILD := build/logic
 LOGIC_RTL   := rtl/etalon_regs.sv rtl/etalon_seq.sv rtl/etalon_ofscal.sv \
