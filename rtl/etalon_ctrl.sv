@@ -62,7 +62,7 @@ module etalon_ctrl (
 
     // ---- Widening to 32 bits ---------------------------------------------------
 
-    // The older word takes the low half, so word[0] stays the earliest bit.
+    // The older word takes the low half and word[0] stays the earliest bit.
     logic        second;
     logic [15:0] first_half;
     always_ff @(posedge wck or negedge rst_sync_n) begin

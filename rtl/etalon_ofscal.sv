@@ -102,8 +102,8 @@ module etalon_ofscal #(
                             code  <= high ? -6'sd1 : 6'sd1;
                             phase <= SETTLE;
                         end else if (high != down) begin
-                            // Crossed: keep whichever of the last two codes
-                            // sat nearer an even split.
+                            // After the crossing, keep whichever of the last
+                            // two codes sat nearer an even split.
                             if (spread(last_ones) < spread(total))
                                 code <= down ? code + 6'sd1 : code - 6'sd1;
                             phase <= IDLE;

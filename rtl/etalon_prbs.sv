@@ -24,7 +24,7 @@ module etalon_prbs #(
 
     // ---- Reference for this word -----------------------------------------------
 
-    // Bit 0 of the word is the earliest, so it follows history[14].
+    // Bit 0 of the word is the earliest and follows history[14].
     logic [30:0] chain;
     logic [15:0] expected;
     always_comb begin
@@ -47,8 +47,8 @@ module etalon_prbs #(
 
     wire [16:0] sum = {1'b0, errors} + 17'(word_errors);
 
-    // A zero seed satisfies both polynomials, so the hunt loads only a state
-    // whose bits in use are not all zero.
+    // The hunt loads only a state whose bits in use are not all zero, because
+    // a zero seed satisfies both polynomials.
     wire [14:0] seed      = d[15:1];
     wire        seed_live = pattern ? (seed != 15'd0) : (seed[14:8] != 7'd0);
 

@@ -111,8 +111,8 @@ module etalon_seq #(
                     end
                 end
 
-                // The settle count is the state's whole length, so it has no
-                // failure of its own.
+                // The settle count is the whole of this state, which
+                // therefore cannot fail.
                 SETTLE: begin
                     if (expired) begin
                         current <= CAL;

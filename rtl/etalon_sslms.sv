@@ -42,8 +42,8 @@ module etalon_sslms #(
     // The word before supplies bits n-1 to n-3 of the first pairs.
     wire [18:0] history = {d, previous};
 
-    // Tap k subtracts w_k * s[n-k], so y - level moves with -s[n-k]; descent on
-    // (y - level)^2 steps w_k by sign(e) * s[n-k] and the level by sign(e).
+    // Tap k subtracts w_k * s[n-k] from y, and descent on (y - level)^2 then
+    // steps w_k by sign(e) * s[n-k] and the level by sign(e).
     logic [3:0]        word_qualified;
     logic signed [4:0] vote1, vote2, vote3, vote_level;
     always_comb begin

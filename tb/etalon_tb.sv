@@ -107,7 +107,7 @@ module etalon_tb;
     // ---- Model link ------------------------------------------------------------
 
     // Two word stages stand in for the deserialiser's capture and output
-    // registers, so codes reach the samples about four wck cycles late.
+    // registers. Codes reach the samples about four wck cycles late.
     bit          linked = 1'b0;
     bit          codes_stale = 1'b1;
     bit          force_zero = 1'b0;
@@ -140,7 +140,7 @@ module etalon_tb;
     int state_now;
     assign state_now = int'(dut.state);
 
-    // an override reaches the code ports one cycle late, so it counts for three
+    // an override reaches the code ports a cycle late and counts for three
     logic [2:0] override_recent = '0;
     always @(posedge wck) override_recent <= {override_recent[1:0], dut.override != 7'd0};
     wire overridden = (dut.override != 7'd0) || (override_recent != 3'd0);
@@ -666,8 +666,8 @@ module etalon_tb;
         check(opened, $sformatf("model parameter file %s refused", path));
         if (!opened) begin end_case("no model"); return; end
 
-        // The model has no coupling capacitors to charge, so the settle count
-        // is cut to 256 cycles here.
+        // The settle count is cut to 256 cycles here, because the model has
+        // no coupling capacitors to charge.
         best_eye   = -1.0e9;
         best_phase = 0.0;
         for (int step = 0; step < 16; step++) begin
