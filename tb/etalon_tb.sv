@@ -35,6 +35,7 @@ module etalon_tb;
     localparam int F_CAL_E = 1 << 2;
     localparam int F_CAL_X = 1 << 4;
     localparam int F_DATA  = 1 << 5;
+    localparam int F_LEVEL = 1 << 6;
     localparam int F_LOCK  = 1 << 8;
 
     localparam int A_CTRL     = 4'h0;
@@ -54,6 +55,7 @@ module etalon_tb;
     localparam int SETTLE_DEFAULT = 20480;
     localparam int BIAS_TIMEOUT   = 65536;
     localparam int HOLD_TIMEOUT   = 262144;
+    localparam int LEVEL_TIMEOUT  = 16384;
 
     // ---- Clock and DUT ---------------------------------------------------------
 
@@ -603,6 +605,27 @@ module etalon_tb;
         end_case($sformatf("flags 0x%03x after a zero line", flags));
     endtask
 
+    // A line stuck at 0 after the write gives level start no samples
+    task automatic case_level_dead();
+        int waited, flags, status;
+        begin_case("level_dead");
+        reset_dut(1'b1, SETTLE_DEFAULT);
+        reg_write_word(A_CTRL, 0);
+        wait_state(S_HOLD, SETTLE_DEFAULT + 8192, waited);
+        check(waited >= 0, "hold not reached");
+        force_zero = 1'b1;
+        run_cycles(8);
+        reg_write_word(A_CTRL, CTRL_DATA);
+        wait_state(S_FAILED, LEVEL_TIMEOUT + 64, waited);
+        force_zero = 1'b0;
+        reg_read_word(A_FLAGS, flags);
+        reg_read_word(A_STATUS, status);
+        check(waited >= LEVEL_TIMEOUT - 8, $sformatf("failed %0d cycles after the write", waited));
+        check(flags == F_LEVEL, $sformatf("flags 0x%03x", flags));
+        check((status & 'h3f) == ('h20 | S_FAILED), $sformatf("status 0x%02x", status));
+        end_case($sformatf("failed %0d cycles after the write, flags 0x%03x", waited, flags));
+    endtask
+
     // Every code can be overridden and read back, and the trained code
     // returns once its override is cleared.
     task automatic case_override();
@@ -776,6 +799,7 @@ module etalon_tb;
                     if (which == "all" || which == "data_none")  case_data_none();
                     if (which == "all" || which == "burst")      case_burst();
                     if (which == "all" || which == "lock_zero")  case_lock_zero();
+                    if (which == "all" || which == "level_dead") case_level_dead();
                     if (which == "all" || which == "override")   case_override();
                 end
             end
