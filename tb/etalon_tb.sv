@@ -150,11 +150,19 @@ module etalon_tb;
     wire outputs_known = !$isunknown({tap1, tap2, tap3, trim_e, trim_o, trim_x, lvl,
                                       word, word_strobe, reg_rdata, ready, failed});
 
+    // Every failed assertion counts, and the first 20 are printed.
+    int assertions_shown = 0;
+    function automatic void assertion_failed(input string what);
+        failures++;
+        if (assertions_shown < 20) $display("  assertion failed at cycle %0d: %s", cycle, what);
+        assertions_shown++;
+    endfunction
+
     property never_ready_and_failed;
         @(posedge wck) disable iff (!rst_n) !(ready && failed);
     endproperty
     assert property (never_ready_and_failed)
-        else begin failures++; $display("  assertion failed: ready with failed"); end
+        else assertion_failed("ready with failed");
 
     // M7: offset calibration sees taps and level at code 0
     property calibration_taps_zero;
@@ -162,7 +170,7 @@ module etalon_tb;
             (state_now == S_CAL) |-> (tap1 == 0 && tap2 == 0 && tap3 == 0 && lvl == 0);
     endproperty
     assert property (calibration_taps_zero)
-        else begin failures++; $display("  assertion failed: taps or level on in calibration"); end
+        else assertion_failed("taps or level on in calibration");
 
     // M5: codes hold still once ready
     property ready_codes_still;
@@ -170,26 +178,34 @@ module etalon_tb;
             (ready && $past(ready)) |-> $stable(port_codes);
     endproperty
     assert property (ready_codes_still)
-        else begin failures++; $display("  assertion failed: codes moved after ready"); end
+        else assertion_failed("codes moved after ready");
 
     property strobe_alternates;
         @(posedge wck) disable iff (!dut.rst_sync_n) $past(dut.rst_sync_n, 2) |-> (word_strobe != $past(word_strobe));
     endproperty
     assert property (strobe_alternates)
-        else begin failures++; $display("  assertion failed: word strobe missed a cycle"); end
+        else assertion_failed("word strobe missed a cycle");
+
+    // the older of two words takes the low half
+    property word_pairs;
+        @(posedge wck) disable iff (!dut.rst_sync_n)
+            ($past(dut.rst_sync_n, 4) && word_strobe) |-> (word == {$past(d, 2), $past(d, 3)});
+    endproperty
+    assert property (word_pairs)
+        else assertion_failed("32-bit word differs from its two inputs");
 
     property no_negative_zero;
         @(posedge wck) disable iff (!rst_n || overridden)
             tap2 != 5'h10 && tap3 != 5'h10 && trim_e != 6'h20 && trim_o != 6'h20 && trim_x != 6'h20;
     endproperty
     assert property (no_negative_zero)
-        else begin failures++; $display("  assertion failed: sign-magnitude code at minus zero"); end
+        else assertion_failed("sign-magnitude code at minus zero");
 
     property known_outputs;
         @(posedge wck) disable iff (!rst_n) outputs_known;
     endproperty
     assert property (known_outputs)
-        else begin failures++; $display("  assertion failed: unknown output bit"); end
+        else assertion_failed("unknown output bit");
 
     // ---- Register access -------------------------------------------------------
 
