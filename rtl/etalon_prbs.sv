@@ -25,16 +25,17 @@ module etalon_prbs #(
     // ---- Reference for this word -----------------------------------------------
 
     // Bit 0 of the word is the earliest and follows history[14].
-    logic [30:0] chain;
-    logic [15:0] expected;
-    always_comb begin
-        chain = {16'b0, history};
+    function automatic logic [15:0] extend(input logic [14:0] start, input logic long);
+        logic [30:0] bits;
+        bits = {16'b0, start};
         for (int i = 0; i < 16; i++) begin
-            if (pattern) chain[15 + i] = chain[i] ^ chain[i + 1];
-            else         chain[15 + i] = chain[i + 8] ^ chain[i + 9];
+            if (long) bits[15 + i] = bits[i] ^ bits[i + 1];
+            else      bits[15 + i] = bits[i + 8] ^ bits[i + 9];
         end
-        expected = chain[30:15];
-    end
+        return bits[30:15];
+    endfunction
+
+    wire [15:0] expected = extend(history, pattern);
 
     // ---- Error count -----------------------------------------------------------
 
@@ -75,7 +76,7 @@ module etalon_prbs #(
                 end
 
                 VERIFY: begin
-                    history <= chain[30:16];
+                    history <= expected[15:1];
                     if (word_errors != 5'd0) begin
                         phase <= HUNT;
                     end else if (clean_words == 3'(VERIFY_WORDS - 1)) begin
@@ -87,7 +88,7 @@ module etalon_prbs #(
                 end
 
                 LOCKED: begin
-                    history <= chain[30:16];
+                    history <= expected[15:1];
                     if (clear)
                         errors <= '0;
                     else
