@@ -33,8 +33,8 @@ module etalon_sslms #(
 
     logic [8:0]        qualified;
     logic signed [9:0] sum1, sum2, sum3, sum_level;
-    logic [15:0]        mean1, mean_level;
-    logic signed [15:0] mean2, mean3;
+    logic [15:0]        tally1, tally_lvl;      // codes summed over the last updates
+    logic signed [15:0] tally2, tally3;
 
     // ---- Per-word votes --------------------------------------------------------
 
@@ -101,20 +101,20 @@ module etalon_sslms #(
     wire averaging = taps_on && (updates >= target - 16'(AVERAGE));
     wire last      = (updates + 16'd1 == target);
 
-    wire [15:0]        total1     = mean1 + 16'(tap1);
-    wire signed [15:0] total2     = mean2 + 16'(tap2);
-    wire signed [15:0] total3     = mean3 + 16'(tap3);
-    wire [15:0]        totallevel = mean_level + 16'(lvl);
+    wire [15:0]        total1     = tally1 + 16'(tap1);
+    wire signed [15:0] total2     = tally2 + 16'(tap2);
+    wire signed [15:0] total3     = tally3 + 16'(tap3);
+    wire [15:0]        total_lvl  = tally_lvl + 16'(lvl);
 
     wire [4:0] round1     = 5'((total1 + HALF) >> SHIFT);
     wire [4:0] round2     = 5'((total2 + HALF) >>> SHIFT);
     wire [4:0] round3     = 5'((total3 + HALF) >>> SHIFT);
-    wire [4:0] roundlevel = 5'((totallevel + HALF) >> SHIFT);
+    wire [4:0] round_lvl  = 5'((total_lvl + HALF) >> SHIFT);
 
     wire signed [9:0] next1     = sum1 + 10'(vote1);
     wire signed [9:0] next2     = sum2 + 10'(vote2);
     wire signed [9:0] next3     = sum3 + 10'(vote3);
-    wire signed [9:0] nextlevel = sum_level + 10'(vote_level);
+    wire signed [9:0] next_level = sum_level + 10'(vote_level);
 
     always_ff @(posedge wck or negedge rst_n) begin
         if (!rst_n) begin
@@ -128,10 +128,10 @@ module etalon_sslms #(
             sum2       <= '0;
             sum3       <= '0;
             sum_level  <= '0;
-            mean1      <= '0;
-            mean2      <= '0;
-            mean3      <= '0;
-            mean_level <= '0;
+            tally1     <= '0;
+            tally2     <= '0;
+            tally3     <= '0;
+            tally_lvl  <= '0;
             tap1       <= '0;
             tap2       <= '0;
             tap3       <= '0;
@@ -163,28 +163,28 @@ module etalon_sslms #(
                 sum2       <= '0;
                 sum3       <= '0;
                 sum_level  <= '0;
-                mean1      <= '0;
-                mean2      <= '0;
-                mean3      <= '0;
-                mean_level <= '0;
+                tally1     <= '0;
+                tally2     <= '0;
+                tally3     <= '0;
+                tally_lvl  <= '0;
             end else if (running) begin
                 if (waiting) begin
                     wait_count <= wait_count - 8'd1;
                 end else if (block_end) begin
                     if (averaging) begin
-                        mean1      <= total1;
-                        mean2      <= total2;
-                        mean3      <= total3;
-                        mean_level <= totallevel;
+                        tally1     <= total1;
+                        tally2     <= total2;
+                        tally3     <= total3;
+                        tally_lvl  <= total_lvl;
                     end
 
                     if (averaging && last) begin
                         tap1 <= round1;
                         tap2 <= round2;
                         tap3 <= round3;
-                        lvl  <= roundlevel;
+                        lvl  <= round_lvl;
                     end else begin
-                        lvl <= step_unsigned(lvl, direction(nextlevel));
+                        lvl <= step_unsigned(lvl, direction(next_level));
                         if (taps_on) begin
                             tap1 <= step_unsigned(tap1, direction(next1));
                             tap2 <= step_signed(tap2, direction(next2));
@@ -208,7 +208,7 @@ module etalon_sslms #(
                     sum1      <= next1;
                     sum2      <= next2;
                     sum3      <= next3;
-                    sum_level <= nextlevel;
+                    sum_level <= next_level;
                 end
             end
         end
