@@ -5,7 +5,7 @@
 module etalon_ofscal #(
     parameter int SAMPLES   = 128,      // majority window, a multiple of 8
     parameter int WAIT      = 8,        // cycles from a code change to its samples
-    parameter int ONE_SIDED = 112       // count that still reads one-sided
+    parameter int ONE_SIDED = 112       // count that lopsided reads one-sided
 ) (
     input  logic              wck,
     input  logic              rst_n,
@@ -47,8 +47,8 @@ module etalon_ofscal #(
         return (count > 9'(HALF)) ? count - 9'(HALF) : 9'(HALF) - count;
     endfunction
 
-    wire at_end = down ? (code == -6'sd31) : (code == 6'sd31);
-    wire still  = down ? (total >= 9'(ONE_SIDED)) : (total <= 9'(SAMPLES - ONE_SIDED));
+    wire at_end   = down ? (code == -6'sd31) : (code == 6'sd31);
+    wire lopsided = down ? (total >= 9'(ONE_SIDED)) : (total <= 9'(SAMPLES - ONE_SIDED));
 
     // ---- Search ----------------------------------------------------------------
 
@@ -109,7 +109,7 @@ module etalon_ofscal #(
                             phase <= IDLE;
                             done  <= 1'b1;
                         end else if (at_end) begin
-                            fail  <= still;
+                            fail  <= lopsided;
                             phase <= IDLE;
                             done  <= 1'b1;
                         end else begin

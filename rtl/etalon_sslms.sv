@@ -111,9 +111,9 @@ module etalon_sslms #(
     wire [4:0] round3     = 5'((total3 + HALF) >>> SHIFT);
     wire [4:0] round_lvl  = 5'((total_lvl + HALF) >> SHIFT);
 
-    wire signed [9:0] next1     = sum1 + 10'(vote1);
-    wire signed [9:0] next2     = sum2 + 10'(vote2);
-    wire signed [9:0] next3     = sum3 + 10'(vote3);
+    wire signed [9:0] next1      = sum1 + 10'(vote1);
+    wire signed [9:0] next2      = sum2 + 10'(vote2);
+    wire signed [9:0] next3      = sum3 + 10'(vote3);
     wire signed [9:0] next_level = sum_level + 10'(vote_level);
 
     always_ff @(posedge wck or negedge rst_n) begin
