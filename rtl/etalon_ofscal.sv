@@ -5,7 +5,7 @@
 module etalon_ofscal #(
     parameter int SAMPLES   = 128,      // majority window, a multiple of 8
     parameter int WAIT      = 8,        // cycles from a code change to its samples
-    parameter int ONE_SIDED = 112       // count that lopsided reads one-sided
+    parameter int ONE_SIDED = 112       // count that still reads one-sided
 ) (
     input  logic              wck,
     input  logic              rst_n,
