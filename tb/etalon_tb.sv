@@ -38,15 +38,15 @@ module etalon_tb;
     localparam int F_LEVEL = 1 << 6;
     localparam int F_LOCK  = 1 << 8;
 
-    localparam int A_CTRL     = 4'h0;
-    localparam int A_STATUS   = 4'h1;
-    localparam int A_FLAGS    = 4'h2;
-    localparam int A_OVERRIDE = 4'h3;
-    localparam int A_TAP1     = 4'h4;
-    localparam int A_TRIM_E   = 4'h7;
-    localparam int A_ERRORS   = 4'hB;
-    localparam int A_SETTLE   = 4'hC;
-    localparam int A_UPDATES  = 4'hD;
+    localparam int A_CTRL     = 'h0;
+    localparam int A_STATUS   = 'h1;
+    localparam int A_FLAGS    = 'h2;
+    localparam int A_OVERRIDE = 'h3;
+    localparam int A_TAP1     = 'h4;
+    localparam int A_TRIM_E   = 'h7;
+    localparam int A_ERRORS   = 'hB;
+    localparam int A_SETTLE   = 'hC;
+    localparam int A_UPDATES  = 'hD;
 
     localparam int CTRL_DATA    = 1;
     localparam int CTRL_PRBS15  = 2;
@@ -116,9 +116,9 @@ module etalon_tb;
     logic [15:0] flip = '0;
     logic [15:0] d_stage = '0;
     logic [7:0]  e_stage = '0;
-    logic [40:0] sent = '0;
+    logic [37:0] sent = '0;
 
-    wire  [40:0] port_codes = {tap1, tap2, tap3, trim_e, trim_o, trim_x, lvl};
+    wire  [37:0] port_codes = {tap1, tap2, tap3, trim_e, trim_o, trim_x, lvl};
 
     always @(negedge wck) begin
         if (linked) begin
