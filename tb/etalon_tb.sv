@@ -693,32 +693,54 @@ module etalon_tb;
         end
     end
 
-    // Brings the logic up at 16 phases over 2 UI, keeps the phase with the
-    // widest model eye and trains once more there.
+    // Ranks 16 phases over 2 UI by the model eye with every code at 0, brings
+    // the logic up at the best five, keeps the phase with the widest trained
+    // eye and trains once more there. A phase 1 UI away swaps E and O and
+    // gives the same eye, so each pair is tried once.
+    localparam int TRAIN_PHASES = 16;
+    localparam int TRAIN_TRIED  = 5;
+
     task automatic train(input string path, input string out, input string trace);
         bit  opened;
-        int  to_ready, handle, updates;
+        int  to_ready, handle, updates, pick;
         int  codes[7];
+        bit  tried[TRAIN_PHASES];
+        real screen[TRAIN_PHASES];
         real phase, eye, best_eye, best_phase;
         begin_case("train");
         open_corner(path, "train", opened);
         check(opened, $sformatf("model parameter file %s refused", path));
         if (!opened) begin end_case("no model"); return; end
 
+        model_codes(0, 0, 0, 0, 0, 0, 0);
+        codes_stale = 1'b1;
+        model_pattern(7);
+        for (int step = 0; step < TRAIN_PHASES; step++) begin
+            model_phase_ps(step * 2.0 * UI_PS / TRAIN_PHASES);
+            screen[step] = model_eye_mv();
+            tried[step]  = 1'b0;
+        end
+        model_pattern(0);
+
         // The settle count is cut to 256 cycles here, because the model has
         // no coupling capacitors to charge.
         best_eye   = -1.0e9;
         best_phase = 0.0;
-        for (int step = 0; step < 16; step++) begin
-            phase = step * 2.0 * UI_PS / 16.0;
+        repeat (TRAIN_TRIED) begin
+            pick = -1;
+            for (int step = 0; step < TRAIN_PHASES; step++)
+                if (!tried[step] && (pick < 0 || screen[step] > screen[pick])) pick = step;
+            tried[pick] = 1'b1;
+            tried[(pick + TRAIN_PHASES / 2) % TRAIN_PHASES] = 1'b1;
+            phase = pick * 2.0 * UI_PS / TRAIN_PHASES;
             model_phase_ps(phase);
             bring_up(7, 256, 64, to_ready);
             if (to_ready < 0) begin
-                $display("  phase %6.1f ps  not ready", phase);
+                $display("  phase %6.1f ps  eye %6.1f mV at code 0, not ready", phase, screen[pick]);
                 continue;
             end
             eye = model_eye_mv();
-            $display("  phase %6.1f ps  eye %6.1f mV", phase, eye);
+            $display("  phase %6.1f ps  eye %6.1f mV at code 0, %6.1f mV trained", phase, screen[pick], eye);
             if (eye > best_eye) begin
                 best_eye   = eye;
                 best_phase = phase;
