@@ -61,6 +61,46 @@ $(MODEL_DIR)/model_test: model/test_model.cpp $(MODEL_LIBRARY)
 model-test: $(MODEL_DIR)/model_test
 	$(MODEL_DIR)/model_test --params tests/cases/model_unit.params --scratch $(MODEL_DIR)
 
+# ---- Logic -------------------------------------------------------------------
+
+.PHONY: logic logic-bench logic-build logic-train logic-trace
+
+LOGIC_BUILD := build/logic
+LOGIC_RTL   := rtl/etalon_regs.sv rtl/etalon_seq.sv rtl/etalon_ofscal.sv \
+               rtl/etalon_sslms.sv rtl/etalon_prbs.sv rtl/etalon_ctrl.sv
+LOGIC_BENCH := $(LOGIC_BUILD)/etalon_tb
+LOGIC_RESET := $(LOGIC_BUILD)/etalon_reset_tb.vvp
+
+$(LOGIC_BENCH): $(LOGIC_RTL) tb/etalon_tb.sv $(MODEL_SOURCES) $(MODEL_HEADERS)
+	@mkdir -p $(LOGIC_BUILD)
+	verilator --binary --timing --assert -O2 -Wno-fatal -Wno-lint -Wno-style \
+	    --top-module etalon_tb --Mdir $(LOGIC_BUILD)/obj -o $(abspath $@) \
+	    -CFLAGS "-std=c++17 -O2 -I$(abspath model)" tb/etalon_tb.sv $(LOGIC_RTL) $(abspath $(MODEL_SOURCES)) \
+	    > $(LOGIC_BUILD)/verilator.log 2>&1 || { tail -n 40 $(LOGIC_BUILD)/verilator.log >&2; exit 1; }
+
+$(LOGIC_RESET): $(LOGIC_RTL) tb/etalon_reset_tb.sv
+	@mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -o $@ -s etalon_reset_tb tb/etalon_reset_tb.sv $(LOGIC_RTL)
+
+logic-build: $(LOGIC_BENCH) $(LOGIC_RESET)
+
+logic-bench: logic-build
+	@bash tb/logic.sh $(LOGIC_BENCH) $(LOGIC_RESET) $(LOGIC_BUILD)
+
+logic: logic-bench
+
+# CORNER's model parameters, trained codes and phase, training trace
+logic-train: $(LOGIC_BENCH)
+	$(LOGIC_BENCH) +case=train +params=tests/cases/model_$(CORNER).params \
+	    +out=$(LOGIC_BUILD)/train_$(CORNER).txt +trace=$(LOGIC_BUILD)/trace_$(CORNER).txt
+	@cat $(LOGIC_BUILD)/train_$(CORNER).txt
+
+# training trace figure of the tt corner
+logic-trace: $(VENV)/ready
+	$(MAKE) --no-print-directory logic-train CORNER=tt
+	$(PYTHON) tb/plot_training.py $(LOGIC_BUILD)/trace_tt.txt doc/training_trace.png \
+	    --command "make logic-trace, tt model parameters"
+
 # ---- Tests -------------------------------------------------------------------
 
 pytest: $(VENV)/ready

@@ -196,3 +196,15 @@ compression is now computed once for E and O, the density holds 1000 bins across
 beyond 14 sigma are dropped (each below 1e-44, under the -40 floor of the log10 BER). The same pulse now
 takes about 0.4 s for the horizontal eye and 0.7 s for the 19 dB BER, with unchanged results. These
 timings come from the model on this machine, not from any circuit run.
+
+6 Logic
+=======
+
+6.1 Tap codes left where the dither stopped
+-------------------------------------------
+With 64 qualifying samples behind each sign-sign update, the vote near the optimum was mostly noise, and
+adaptation stopped wherever the last update left each code. On PRBS15 with the provisional ss parameters,
+tap 3 ended at +1, the wrong side of its negative cursor, and the model eye with the trained codes read
+256.5 mV against 267.2 mV with tap 3 turned (``make logic-bench``, model only). Each update now takes 128
+samples, and adaptation ends on the rounded mean of the codes over its last 256 updates. All six bring-up
+cases now pass that check.
