@@ -1,0 +1,357 @@
+offset: trim search and residual offset of E, O and X behind the idle front end
+* ----------------------------------------------------------------------------
+* offset.sp  Offset trim search and residual after trim
+* ----------------------------------------------------------------------------
+
+.include benches/read_instant.spice
+.include board/clock.spice
+.include slice/eqlatch_pair.spice
+
+.param per   = 666.67p
+.param steps = 20
+.param vcm   = {2*vdd/3}
+
+* values the control block needs
+.csparam supply    = {vdd}
+.csparam read_time = {t_read}
+.csparam ramp_steps = {steps}
+
+* ---- Supply and power-on -----------------------------------------------------
+
+Vdd   vdd     0     {vdd}
+Ven   en_src  0     {vdd}
+Ren   en_src  en    1k
+
+* ---- Bias --------------------------------------------------------------------
+
+Xbias en bias_ok ick_1 ick_0 ib_11 ib_10 ib_9 ib_8 ib_7 ib_6 ib_5 ib_4
++     ib_3 ib_2 ib_1 ib_0 igm vdd 0 bias
+
+* unused legs land in a diode like the converter inputs they feed in the lane
+.subckt receiver pin vss
+XM1  pin  pin  vss  vss  sky130_fd_pr__nfet_01v8  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+.ends receiver
+Xr1   ick_1  0  receiver
+Xr11  ib_11  0  receiver
+Xr10  ib_10  0  receiver
+Xr9   ib_9   0  receiver
+
+* ---- Line at the termination common mode ------------------------------------
+
+* The pad differential is span*shape/2, with span set from the control block
+* and shape a unit triangle from -1 up to 1 and back over 2*steps periods.
+Vspan span  0  0
+Vshp  shape 0  PWL(0 -1 150p -1 {150p+steps*per} 1 {150p+2*steps*per} -1)
+Bsp   srcp  0  V = {vcm} + 0.5*v(span)*v(shape)
+Bsn   srcn  0  V = {vcm} - 0.5*v(span)*v(shape)
+Rsp   srcp  padp  50
+Rsn   srcn  padn  50
+
+* ---- Front end ---------------------------------------------------------------
+
+Xterm padp padn vcmt vdd 0 rx_term
+Xctle padp padn cp cn igm vdd 0 ctle
+
+* ---- Clock -------------------------------------------------------------------
+
+* first crossing at the source 50 ps in, so the first decision comes early
+Xck   ckinp ckinn clk_src delay=50p
+Xbuf  ckinp ckinn ckp ckn ick_0 vdd 0 clkbuf
+
+* ---- Codes -------------------------------------------------------------------
+
+* set bit by bit from the control block
+Vte5  te5   0  0
+Vte4  te4   0  0
+Vte3  te3   0  0
+Vte2  te2   0  0
+Vte1  te1   0  0
+Vte0  te0   0  0
+Vto5  to5   0  0
+Vto4  to4   0  0
+Vto3  to3   0  0
+Vto2  to2   0  0
+Vto1  to1   0  0
+Vto0  to0   0  0
+Vtx5  tx5   0  0
+Vtx4  tx4   0  0
+Vtx3  tx3   0  0
+Vtx2  tx2   0  0
+Vtx1  tx1   0  0
+Vtx0  tx0   0  0
+
+* ---- Even and odd EQ_Latches, taps and level at 0 ----------------------------
+
+Xpair cp cn ckp ckn se_p se_n so_p so_n d1e_p d1e_n d1o_p d1o_n re_p re_n ro_p ro_n
++     0 0 0 0 0  0 0 0 0 0  0 0 0 0 0
++     te5 te4 te3 te2 te1 te0  to5 to4 to3 to2 to1 to0
++     ib_0 ib_1 vdd 0 eqlatch_pair
+
+* ---- Error latch --------------------------------------------------------------
+
+Xerror cp cn sx_p sx_n ckp ckn d1o_p d1o_n d1e_p d1e_n ro_p ro_n
++     0 0 0 0 0  0 0 0 0 0  0 0 0 0 0
++     tx5 tx4 tx3 tx2 tx1 tx0  0 0 0 0 0  ib_2 vdd 0 eqlatch
+
+* ---- Slave and retiming latches ----------------------------------------------
+
+XL1E  se_p se_n d1e_p d1e_n ckn ckp ib_3 vdd 0 cmllatch
+XL1O  so_p so_n d1o_p d1o_n ckp ckn ib_4 vdd 0 cmllatch
+XL1X  sx_p sx_n d1x_p d1x_n ckn ckp ib_5 vdd 0 cmllatch
+XRE   d1e_p d1e_n re_p re_n ckp ckn ib_6 vdd 0 cmllatch
+XRO   d1o_p d1o_n ro_p ro_n ckn ckp ib_7 vdd 0 cmllatch
+XRX   d1x_p d1x_n rx_p rx_n ckp ckn ib_8 vdd 0 cmllatch
+
+* ---- Differential probes -----------------------------------------------------
+
+Bck   ckd   0  V = v(ckp)-v(ckn)
+Bpad  padd  0  V = v(padp)-v(padn)
+Bse   sed   0  V = v(se_p)-v(se_n)
+Bso   sod   0  V = v(so_p)-v(so_n)
+Bsx   sxd   0  V = v(sx_p)-v(sx_n)
+Bde   ded   0  V = v(d1e_p)-v(d1e_n)
+Bdo   dod   0  V = v(d1o_p)-v(d1o_n)
+Bdx   dxd   0  V = v(d1x_p)-v(d1x_n)
+
+.control
+set num_threads=1
+
+* ---- Search state, index 0 E, 1 O, 2 X ---------------------------------------
+
+let first = vector(3)*0
+let sign  = vector(3)*0
+let mag   = vector(3)*0
+let trial = vector(3)*0
+let dec   = vector(3)*0
+let track = vector(3)*0
+let idle  = vector(3)*0
+let raw   = vector(3)*0
+let bit   = 32
+let step  = 0
+
+* ---- Trim search -------------------------------------------------------------
+
+* Step 0 reads every latch at code 0 and sets the sign bit against its
+* decision. Steps 1 to 5 try each magnitude bit from the MSB down and keep it
+* while the majority decision stays on the side it started on.
+while step < 6
+  if step > 0
+    let bit   = bit/2
+    let trial = mag + bit
+  end
+  let b = 0
+  while b < 5
+    let line_e = supply*(floor(trial[0]/2^b) - 2*floor(trial[0]/2^(b+1)))
+    let line_o = supply*(floor(trial[1]/2^b) - 2*floor(trial[1]/2^(b+1)))
+    let line_x = supply*(floor(trial[2]/2^b) - 2*floor(trial[2]/2^(b+1)))
+    alter vte$&b dc = $&line_e
+    alter vto$&b dc = $&line_o
+    alter vtx$&b dc = $&line_x
+    let b = b + 1
+  end
+  tran 10p 2100p
+
+  * majority of three decisions, each the L1 output 250 ps after the crossing
+  let votes = vector(3)*0
+  let k = 1
+  while k < 4
+    meas tran t_rise when v(ckd)=0 rise=$&k
+    meas tran t_fall when v(ckd)=0 fall=$&k
+    let t_even = t_rise + 250p
+    let t_odd  = t_fall + 250p
+    meas tran d_e find v(ded) at=$&t_even
+    meas tran d_o find v(dod) at=$&t_odd
+    meas tran d_x find v(dxd) at=$&t_even
+    let votes[0] = votes[0] + (d_e gt 0)
+    let votes[1] = votes[1] + (d_o gt 0)
+    let votes[2] = votes[2] + (d_x gt 0)
+    let k = k + 1
+  end
+
+  * tracked summing node at the last read instant
+  let t_even = t_rise - read_time
+  let t_odd  = t_fall - read_time
+  meas tran s_e find v(sed) at=$&t_even
+  meas tran s_o find v(sod) at=$&t_odd
+  meas tran s_x find v(sxd) at=$&t_even
+  let const.dec      = votes gt 1.5
+  let const.track[0] = s_e
+  let const.track[1] = s_o
+  let const.track[2] = s_x
+  destroy
+  setplot const
+
+  if step = 0
+    let first  = dec
+    let sign   = dec
+    let idle   = track
+    let raw    = track
+    let line_e = supply*sign[0]
+    let line_o = supply*sign[1]
+    let line_x = supply*sign[2]
+    alter vte5 dc = $&line_e
+    alter vto5 dc = $&line_o
+    alter vtx5 dc = $&line_x
+  else
+    let i = 0
+    while i < 3
+      if dec[i] = first[i]
+        let mag[i]  = trial[i]
+        let idle[i] = track[i]
+      end
+      let i = i + 1
+    end
+  end
+  let step = step + 1
+end
+
+* ---- Calibration failure -----------------------------------------------------
+
+* Magnitude 31 is kept only if the decision at 31 still sits on its first
+* side, so the latch is one-sided at the last code and the search has failed.
+let valid = 1
+let i = 0
+while i < 3
+  if mag[i] = 31
+    echo "offset: latch $&i (0 E, 1 O, 2 X) is one-sided at the last trim code"
+    let valid = 0
+  end
+  let i = i + 1
+end
+
+* ---- Residual after trim -----------------------------------------------------
+
+* The residual is the tracked summing node at the final codes with the line
+* idle, less the latch's own decision threshold at that node, so it carries
+* the regeneration pair's offset. The threshold moves with the previous
+* decision by about a millivolt, so a slow triangle at the pads finds it on
+* the way up and on the way down. Each crossing is bracketed by the tracked
+* values of the two read instants whose decisions differ, and the residual is
+* the farthest of the four from the idle value. The 32 mV span reaches about
+* 15 mV either side at the summing node.
+let b = 0
+while b < 5
+  let line_e = supply*(floor(mag[0]/2^b) - 2*floor(mag[0]/2^(b+1)))
+  let line_o = supply*(floor(mag[1]/2^b) - 2*floor(mag[1]/2^(b+1)))
+  let line_x = supply*(floor(mag[2]/2^b) - 2*floor(mag[2]/2^(b+1)))
+  alter vte$&b dc = $&line_e
+  alter vto$&b dc = $&line_o
+  alter vtx$&b dc = $&line_x
+  let b = b + 1
+end
+alter vspan dc = 32m
+
+let points  = 2*ramp_steps + 1
+let stop    = 2*ramp_steps*666.67p + 800p
+let pads    = vector(points)*0
+let level_e = vector(points)*0
+let level_o = vector(points)*0
+let level_x = vector(points)*0
+let dec_e   = vector(points)*0
+let dec_o   = vector(points)*0
+let dec_x   = vector(points)*0
+tran 10p $&stop
+
+let k = 1
+while k <= points
+  meas tran t_rise when v(ckd)=0 rise=$&k
+  meas tran t_fall when v(ckd)=0 fall=$&k
+  let t_even = t_rise - read_time
+  let t_odd  = t_fall - read_time
+  meas tran p_in find v(padd) at=$&t_even
+  meas tran s_e find v(sed) at=$&t_even
+  meas tran s_o find v(sod) at=$&t_odd
+  meas tran s_x find v(sxd) at=$&t_even
+  let t_even = t_rise + 250p
+  let t_odd  = t_fall + 250p
+  meas tran d_e find v(ded) at=$&t_even
+  meas tran d_o find v(dod) at=$&t_odd
+  meas tran d_x find v(dxd) at=$&t_even
+  let const.pads[k-1]    = p_in
+  let const.level_e[k-1] = s_e
+  let const.level_o[k-1] = s_o
+  let const.level_x[k-1] = s_x
+  let const.dec_e[k-1]   = d_e gt 0
+  let const.dec_o[k-1]   = d_o gt 0
+  let const.dec_x[k-1]   = d_x gt 0
+  let k = k + 1
+end
+destroy
+setplot const
+
+* ---- Threshold brackets ------------------------------------------------------
+
+* The decisions must start at 0, turn to 1 once on the way up and back to 0
+* once on the way down. Anything else means the threshold lies outside the
+* ramp or the latch does not decide cleanly, and no residual is printed.
+let residual = vector(3)*0
+let i = 0
+while i < 3
+  if i = 0
+    let level    = level_e
+    let decision = dec_e
+  end
+  if i = 1
+    let level    = level_o
+    let decision = dec_o
+  end
+  if i = 2
+    let level    = level_x
+    let decision = dec_x
+  end
+  let changes = 0
+  let worst   = 0
+  let k = 1
+  while k < points
+    if decision[k] ne decision[k-1]
+      let changes = changes + 1
+      let gap_a   = abs(level[k-1] - idle[i])
+      let gap_b   = abs(level[k] - idle[i])
+      let worst   = max(worst, max(gap_a, gap_b))
+    end
+    let k = k + 1
+  end
+  if decision[0] ne 0
+    let valid = 0
+  end
+  if changes ne 2
+    echo "offset: latch $&i changes its decision $&changes times along the pad triangle"
+    let valid = 0
+  end
+  let residual[i] = worst
+  let i = i + 1
+end
+
+* ---- Figures -----------------------------------------------------------------
+
+* pad-to-summing-node gain of E over the rising half of the triangle
+let gain   = (level_e[ramp_steps] - level_e[0])/(pads[ramp_steps] - pads[0])
+let word_e = 32*sign[0] + mag[0]
+let word_o = 32*sign[1] + mag[1]
+let word_x = 32*sign[2] + mag[2]
+let raw_e  = 1000*raw[0]
+let raw_o  = 1000*raw[1]
+let raw_x  = 1000*raw[2]
+let res_e  = 1000*residual[0]
+let res_o  = 1000*residual[1]
+let res_x  = 1000*residual[2]
+let worst  = max(res_e, max(res_o, res_x))
+
+echo "raw_e_mv = $&raw_e"
+echo "raw_o_mv = $&raw_o"
+echo "raw_x_mv = $&raw_x"
+echo "trim_e = $&word_e"
+echo "trim_o = $&word_o"
+echo "trim_x = $&word_x"
+echo "gain = $&gain"
+echo "residual_e_mv = $&res_e"
+echo "residual_o_mv = $&res_o"
+echo "residual_x_mv = $&res_x"
+if valid = 1
+  echo "residual_mv = $&worst"
+else
+  echo "offset: no residual, because calibration failed or the threshold left the triangle"
+end
+.endc
+
+.end
