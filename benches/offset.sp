@@ -11,6 +11,9 @@ offset: trim search and residual offset of E, O and X behind the idle front end
 .param steps = 20
 .param vcm   = {2*vdd/3}
 
+* differential offset at the pads, 0 except in the failure case
+.param line_offset = 0
+
 * values the control block needs
 .csparam supply    = {vdd}
 .csparam read_time = {t_read}
@@ -38,12 +41,13 @@ Xr9   ib_9   0  receiver
 
 * ---- Line at the termination common mode ------------------------------------
 
-* The pad differential is span*shape/2, with span set from the control block
-* and shape a unit triangle from -1 up to 1 and back over 2*steps periods.
+* The pad differential is span*shape/2 + line_offset, with span set from the
+* control block and shape a unit triangle from -1 up to 1 and back over
+* 2*steps periods.
 Vspan span  0  0
 Vshp  shape 0  PWL(0 -1 150p -1 {150p+steps*per} 1 {150p+2*steps*per} -1)
-Bsp   srcp  0  V = {vcm} + 0.5*v(span)*v(shape)
-Bsn   srcn  0  V = {vcm} - 0.5*v(span)*v(shape)
+Bsp   srcp  0  V = {vcm} + 0.5*v(span)*v(shape) + {line_offset}
+Bsn   srcn  0  V = {vcm} - 0.5*v(span)*v(shape) - {line_offset}
 Rsp   srcp  padp  50
 Rsn   srcn  padn  50
 
@@ -283,8 +287,9 @@ setplot const
 
 * The decisions must start at 0, turn to 1 once on the way up and back to 0
 * once on the way down. Anything else means the threshold lies outside the
-* ramp or the latch does not decide cleanly, and no residual is printed.
+* triangle or the latch does not decide cleanly, and no residual is printed.
 let residual = vector(3)*0
+let clean    = vector(3)*0
 let i = 0
 while i < 3
   if i = 0
@@ -311,42 +316,42 @@ while i < 3
     end
     let k = k + 1
   end
-  if decision[0] ne 0
-    let valid = 0
-  end
-  if changes ne 2
+  if (decision[0] = 0) & (changes = 2) & (mag[i] < 31)
+    let clean[i] = 1
+  else
     echo "offset: latch $&i changes its decision $&changes times along the pad triangle"
     let valid = 0
   end
-  let residual[i] = worst
+  let residual[i] = 1000*worst
   let i = i + 1
 end
 
 * ---- Figures -----------------------------------------------------------------
 
-* pad-to-summing-node gain of E over the rising half of the triangle
-let gain   = (level_e[ramp_steps] - level_e[0])/(pads[ramp_steps] - pads[0])
-let word_e = 32*sign[0] + mag[0]
-let word_o = 32*sign[1] + mag[1]
-let word_x = 32*sign[2] + mag[2]
-let raw_e  = 1000*raw[0]
-let raw_o  = 1000*raw[1]
-let raw_x  = 1000*raw[2]
-let res_e  = 1000*residual[0]
-let res_o  = 1000*residual[1]
-let res_x  = 1000*residual[2]
-let worst  = max(res_e, max(res_o, res_x))
-
-echo "raw_e_mv = $&raw_e"
-echo "raw_o_mv = $&raw_o"
-echo "raw_x_mv = $&raw_x"
-echo "trim_e = $&word_e"
-echo "trim_o = $&word_o"
-echo "trim_x = $&word_x"
+* The offset before trim is the summing-node signal that flips the decision
+* at code 0. The final code moved the tracked node by that amount to within
+* the residual, so the difference of the two tracked values stands for it.
+let gain    = (level_e[ramp_steps] - level_e[0])/(pads[ramp_steps] - pads[0])
+let tracked = 1000*raw
+let before  = 1000*(raw - idle)
+let word    = 32*sign + mag
+let i = 0
+foreach latch e o x
+  let value = tracked[i]
+  echo "tracked_{$latch}_mv = $&value"
+  let value = before[i]
+  echo "raw_{$latch}_mv = $&value"
+  let value = word[i]
+  echo "trim_{$latch} = $&value"
+  if clean[i] = 1
+    let value = residual[i]
+    echo "residual_{$latch}_mv = $&value"
+  end
+  let i = i + 1
+end
 echo "gain = $&gain"
-echo "residual_e_mv = $&res_e"
-echo "residual_o_mv = $&res_o"
-echo "residual_x_mv = $&res_x"
+
+let worst = max(residual[0], max(residual[1], residual[2]))
 if valid = 1
   echo "residual_mv = $&worst"
 else
