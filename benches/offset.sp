@@ -9,15 +9,21 @@ offset: trim search and residual offset of E, O and X behind the idle front end
 
 .param per   = 666.67p
 .param steps = 20
+.param span  = 32m
 .param vcm   = {2*vdd/3}
 
 * differential offset at the pads, 0 except in the failure case
 .param line_offset = 0
 
+* residual read this much warmer than the search, 0 except in the drift run
+.param temp_step = 0
+
 * values the control block needs
 .csparam supply    = {vdd}
 .csparam read_time = {t_read}
 .csparam ramp_steps = {steps}
+.csparam ramp_span  = {span}
+.csparam read_step  = {temp_step}
 
 * ---- Supply and power-on -----------------------------------------------------
 
@@ -108,6 +114,7 @@ XRX   d1x_p d1x_n rx_p rx_n ckp ckn ib_8 vdd 0 cmllatch
 
 * ---- Differential probes -----------------------------------------------------
 
+Btmp  tempc 0  V = temper
 Bck   ckd   0  V = v(ckp)-v(ckn)
 Bpad  padd  0  V = v(padp)-v(padn)
 Bse   sed   0  V = v(se_p)-v(se_n)
@@ -132,6 +139,7 @@ let idle  = vector(3)*0
 let raw   = vector(3)*0
 let bit   = 32
 let step  = 0
+let search_temp = 0
 
 * ---- Trim search -------------------------------------------------------------
 
@@ -178,6 +186,7 @@ while step < 6
   meas tran s_e find v(sed) at=$&t_even
   meas tran s_o find v(sod) at=$&t_odd
   meas tran s_x find v(sxd) at=$&t_even
+  let const.search_temp = v(tempc)[0]
   let const.dec      = votes gt 1.5
   let const.track[0] = s_e
   let const.track[1] = s_o
@@ -231,8 +240,8 @@ end
 * decision by about a millivolt, so a slow triangle at the pads finds it on
 * the way up and on the way down. Each crossing is bracketed by the tracked
 * values of the two read instants whose decisions differ, and the residual is
-* the farthest of the four from the idle value. The 32 mV span reaches about
-* 15 mV either side at the summing node.
+* the farthest of the four from the idle value. The default 32 mV span
+* reaches about 15 mV either side at the summing node.
 let b = 0
 while b < 5
   let line_e = supply*(floor(mag[0]/2^b) - 2*floor(mag[0]/2^(b+1)))
@@ -243,7 +252,33 @@ while b < 5
   alter vtx$&b dc = $&line_x
   let b = b + 1
 end
-alter vspan dc = 32m
+
+* ---- Drift run ---------------------------------------------------------------
+
+* The idle value is read again at the new temperature, with the codes that
+* were found at the search temperature.
+let held      = idle
+let read_temp = search_temp + read_step
+if read_step ne 0
+  option temp = $&read_temp
+  tran 10p 2100p
+  meas tran t_rise when v(ckd)=0 rise=3
+  meas tran t_fall when v(ckd)=0 fall=3
+  let t_even = t_rise - read_time
+  let t_odd  = t_fall - read_time
+  meas tran s_e find v(sed) at=$&t_even
+  meas tran s_o find v(sod) at=$&t_odd
+  meas tran s_x find v(sxd) at=$&t_even
+  let const.held[0] = s_e
+  let const.held[1] = s_o
+  let const.held[2] = s_x
+  destroy
+  setplot const
+end
+
+* ---- Pad triangle ------------------------------------------------------------
+
+alter vspan dc = $&ramp_span
 
 let points  = 2*ramp_steps + 1
 let stop    = 2*ramp_steps*666.67p + 800p
@@ -310,8 +345,8 @@ while i < 3
   while k < points
     if decision[k] ne decision[k-1]
       let changes = changes + 1
-      let gap_a   = abs(level[k-1] - idle[i])
-      let gap_b   = abs(level[k] - idle[i])
+      let gap_a   = abs(level[k-1] - held[i])
+      let gap_b   = abs(level[k] - held[i])
       let worst   = max(worst, max(gap_a, gap_b))
     end
     let k = k + 1
@@ -350,6 +385,7 @@ foreach latch e o x
   let i = i + 1
 end
 echo "gain = $&gain"
+echo "read_temp = $&read_temp"
 
 let worst = max(residual[0], max(residual[1], residual[2]))
 if valid = 1
