@@ -9,7 +9,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane bench budget test pytest signoff pending clean
+.PHONY: all lane bench budget test pytest signoff pending clean sweep-offset-drift
 
 all: test
 
@@ -31,6 +31,25 @@ bench: $(VENV)/ready
 
 budget: $(VENV)/ready
 	$(PYTHON) -m lane.budget --corner $(CORNER) --write
+
+# ---- Sweeps ------------------------------------------------------------------
+
+# Trim found at one end of the temperature range and read at the other, on a
+# few mismatch samples. The wider triangle keeps a drifted threshold in range.
+DRIFT_SAMPLES ?= 4
+DRIFT_RAMP    := --at span=0.064 --at steps=40
+
+sweep-offset-drift:
+	@mkdir -p build/sweep
+	@status=0; \
+	signoff sim $(CONFIG) offset --corner tt --samples $(DRIFT_SAMPLES) -j 2 \
+	    --at temp=-40 --at temp_step=145 $(DRIFT_RAMP) --out build/sweep/offset-cold \
+	    > build/sweep/offset-cold.log 2>&1 || status=1; \
+	signoff sim $(CONFIG) offset --corner tt --samples $(DRIFT_SAMPLES) -j 2 \
+	    --at temp=105 --at temp_step=-145 $(DRIFT_RAMP) --out build/sweep/offset-hot \
+	    > build/sweep/offset-hot.log 2>&1 || status=1; \
+	tail -n 3 build/sweep/offset-cold.log build/sweep/offset-hot.log; \
+	exit $$status
 
 # ---- Tests -------------------------------------------------------------------
 

@@ -36,9 +36,10 @@ Ren   en_src  en    1k
 Xbias en bias_ok ick_1 ick_0 ib_11 ib_10 ib_9 ib_8 ib_7 ib_6 ib_5 ib_4
 +     ib_3 ib_2 ib_1 ib_0 igm vdd 0 bias
 
-* unused legs land in a diode like the converter inputs they feed in the lane
+* legs of the converters that this bench leaves out
 .subckt receiver pin vss
-XM1  pin  pin  vss  vss  sky130_fd_pr__nfet_01v8  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+* the cml2cmos mirror diode
+XM1  pin  pin  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.5  nf=2  ad=0.58  as=1.16  pd=4.58  ps=9.16
 .ends receiver
 Xr1   ick_1  0  receiver
 Xr11  ib_11  0  receiver
