@@ -236,13 +236,13 @@ end
 * ---- Residual after trim -----------------------------------------------------
 
 * The residual is the tracked summing node at the final codes with the line
-* idle, less the latch's own decision threshold at that node, so it carries
-* the regeneration pair's offset. The threshold moves with the previous
-* decision by about a millivolt, so a slow triangle at the pads finds it on
-* the way up and on the way down. Each crossing is bracketed by the tracked
-* values of the two read instants whose decisions differ, and the residual is
-* the farthest of the four from the idle value. The default 32 mV span
-* reaches about 15 mV either side at the summing node.
+* idle, less the decision threshold at that node, which holds the
+* regeneration pair's own offset. A slow pad triangle finds the threshold on
+* the way up and on the way down, because L1 kickback moves it toward the
+* previous decision. Each crossing is bracketed by the tracked values at the
+* two read instants whose decisions differ, and the farthest of the four from
+* the idle value is taken. The default span reaches about 15 mV either side
+* at the summing node.
 let b = 0
 while b < 5
   let line_e = supply*(floor(mag[0]/2^b) - 2*floor(mag[0]/2^(b+1)))
@@ -352,8 +352,8 @@ while i < 3
     end
     let k = k + 1
   end
-  if (decision[0] = 0) & (changes = 2) & (mag[i] < 31)
-    let clean[i] = 1
+  if (decision[0] = 0) & (changes = 2)
+    let clean[i] = mag[i] lt 31
   else
     echo "offset: latch $&i changes its decision $&changes times along the pad triangle"
     let valid = 0
