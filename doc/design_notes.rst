@@ -184,3 +184,40 @@ lane runs read the weaker rail at 55.1 mVpp at tt, 57.2 at ss and 52.8 at ff, un
 A decap bench with 20 pF beside the decap reproduces the lane at tt and ff (55.0 and 51.5 mVpp), so the
 slice carries about 20 pF of its own. The decap went from ten segments to eight (56 pF behind 6.25 ohm),
 and the decap bench with 20 pF beside it reads 62.8, 66.5 and 58.8 mVpp at tt, ss and ff.
+
+5 Offset bench
+==============
+
+5.1 Trim range short of the latch offset
+----------------------------------------
+In the 30-sample run at tt (``signoff sim signoff/etalon.toml offset --corner tt --samples 30``,
+schematic), X of sample 5 stays one-sided at the last trim code after the trim has moved its summing node
+by 77.8 mV, so calibration fails and the offset_residual row is not measured. The offset that the trim
+must cancel, referred to the summing node at the decision, is 29.1 mV rms over the 90 latches, while the
+tracked summing node at the read instant carries only 13.9 mV rms of it. The rest acts after the read
+instant, in the regeneration pair and the L1 kickback of note 3.15. Part of the spread comes from the
+kit's mismatch model, which gives an instance with a multiplier the spread of a single finger. Two
+nfet_01v8_lvt devices of 5 um with m=4 differ by 8.0 mV rms in Vgs at 800 uA, against 4.0 mV for 20 um
+written as one device with nf=4 (40 pairs, outside signoff with the kit's mismatch sections). This is
+open. A wider trim alone has little room, because 4 sigma (116 mV) already passes the 110 mV of the
+failing case. Writing the data and regeneration pairs with nf lowers their modelled spread, and signoff
+and the lane run ngspice with HSPICE compatibility (notes 3.14 and 4.1), where the 20 um nf=4 device
+above evaluates without the bin fault.
+
+5.2 Threshold hysteresis
+------------------------
+A pad ramp in one direction read the decision threshold 0.7 to 2 mV away from the value found in the
+other direction, because L1 kickback pulls the threshold toward the previous decision. The residual is
+now read on both halves of a slow triangle and the worse bracket is kept.
+
+5.3 One netlist expansion a sample
+----------------------------------
+Setting each trial code with alterparam and reset expanded the netlist again at every step, about 1 s
+each, and took a sample past 30 s of CPU. The codes are now set with alter on the code sources between
+transients, and a sample takes about 20 s of CPU with the machine loaded.
+
+5.4 Time step
+-------------
+With a 20 ps maximum step the tracked summing node at code 0 read +0.42 mV instead of -0.29 mV at tt
+without mismatch, and the search started on the wrong side. A 10 ps step agrees with 5 ps within
+0.02 mV.
