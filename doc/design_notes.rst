@@ -202,7 +202,9 @@ written as one device with nf=4 (40 pairs, outside signoff with the kit's mismat
 open. A wider trim alone has little room, because 4 sigma (116 mV) already passes the 110 mV of the
 failing case. Writing the data and regeneration pairs with nf lowers their modelled spread, and signoff
 and the lane run ngspice with HSPICE compatibility (notes 3.14 and 4.1), where the 20 um nf=4 device
-above evaluates without the bin fault.
+above evaluates without the bin fault. Copies of the first ten sample decks with those two pairs of
+eqlatch written as one nf=4 device each (run with ngspice outside signoff, not committed) read 15.5 mV rms
+at the decision against 31.0 mV for the same ten seeds as drawn, and X of sample 5 then trims at 52 mV.
 
 5.2 Threshold hysteresis
 ------------------------
