@@ -21,6 +21,7 @@ offset: trim search and residual offset of E, O and X behind the idle front end
 * values the control block needs
 .csparam supply    = {vdd}
 .csparam read_time = {t_read}
+.csparam period     = {per}
 .csparam ramp_steps = {steps}
 .csparam ramp_span  = {span}
 .csparam read_step  = {temp_step}
@@ -282,7 +283,7 @@ end
 alter vspan dc = $&ramp_span
 
 let points  = 2*ramp_steps + 1
-let stop    = 2*ramp_steps*666.67p + 800p
+let stop    = 2*ramp_steps*period + 800p
 let pads    = vector(points)*0
 let level_e = vector(points)*0
 let level_o = vector(points)*0
