@@ -1,0 +1,45 @@
+* ----------------------------------------------------------------------------
+* front.spice  Real data and clock drivers for latch benches
+* ----------------------------------------------------------------------------
+
+* The pads take the bench source, dp/dn is the CTLE output and ckp/ckn the
+* clock buffer output. The benches add the three EQ_Latches and their L1
+* latches, and this cell adds the rest of the clock fan-out.
+.subckt front_drive padp padn ckinp ckinn dp dn ckp ckn vdd vss
+
+* ---- Bias as the bias block scales it ----------------------------------------
+
+* 16.8 mV across one EQ_Latch load resistor and 20 mV across one cmllatch load
+Vprobe  rp    vss   1
+Xprobe  rp    rps   vss   sky130_fd_pr__res_high_po w=5.73 l=4.6
+Vsense  rps   vss   0
+Vprobc  rc    vss   1
+Xprobc  rc    rcs   vss   sky130_fd_pr__res_high_po w=2.85 l=2.25
+Vsensc  rcs   vss   0
+Bire    vdd   ire   I = 0.0168*(v(vdd,vss)/1.8)*i(Vsense)
+Biro    vdd   iro   I = 0.0168*(v(vdd,vss)/1.8)*i(Vsense)
+Birx    vdd   irx   I = 0.0168*(v(vdd,vss)/1.8)*i(Vsense)
+Bick    vdd   ick   I = 0.02*(v(vdd,vss)/1.8)*i(Vsensc)
+Bicv    vdd   icv   I = 0.02*(v(vdd,vss)/1.8)*i(Vsensc)
+Iigm    vdd   igm   50u
+
+* ---- Termination and CTLE ----------------------------------------------------
+
+Xterm padp  padn  vcm   vdd   vss   rx_term
+Xctle padp  padn  dp    dn    igm   vdd   vss   ctle
+
+* ---- Clock buffer ------------------------------------------------------------
+
+Xck   ckinp ckinn ckp ckn ick vdd vss clkbuf
+
+* ---- Retiming latches and clock converter ------------------------------------
+
+* inputs parked at CML levels, these only load the clock
+Vhi   hi    vss   {vdd}
+Vlo   lo    vss   {vdd-0.4}
+Xre   hi lo rep ren ckp ckn ire vdd vss cmllatch
+Xro   hi lo rop ron ckn ckp iro vdd vss cmllatch
+Xrx   hi lo rxp rxn ckp ckn irx vdd vss cmllatch
+Xcv   ckp ckn ckcmos icv vdd vss cml2cmos
+
+.ends front_drive
