@@ -40,10 +40,6 @@ XO    outp  outn  qop   qon   ckp   ckn   tp    tn    tp    tn    tp    tn
 XX    outp  outn  qxp   qxn   ckp   ckn   tp    tn    tp    tn    tp    tn
 + 0 0 0 0 0  0 0 0 0 0  0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0  ib3   vdd   0     eqlatch
 
-* 10 fF of wire to each latch
-Cwlp  outp  0     30f
-Cwln  outn  0     30f
-
 .control
 set num_threads=1
 

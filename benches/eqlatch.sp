@@ -3,16 +3,17 @@ eqlatch bench: decision threshold against tap-1 weight, and late tap-3 flips
 * eqlatch.sp  Tracking-only tap weights
 * ----------------------------------------------------------------------------
 
+.include board/clock.spice
+.include benches/read_instant.spice
+.include benches/front.spice
+
 .param code  = 0
 .param vin   = 0
 .param t1s   = 1
 .param t3c   = 0
 .param t3d   = 0
 .param flip  = 0
-.param per   = 666.67p
-.param half  = {per/2}
 .param vlo   = {vdd-0.4}
-.param vcmi  = {vdd-0.18}
 
 .param b4    = {floor(code/16)-2*floor(code/32)}
 .param b3    = {floor(code/8)-2*floor(code/16)}
@@ -25,48 +26,53 @@ eqlatch bench: decision threshold against tap-1 weight, and late tap-3 flips
 * ---- Supplies ----------------------------------------------------------------
 
 Vdd   vdd   0   {vdd}
-Vdut  vdut  0   {vdd}
 
 * ---- Bias as the bias block scales it ----------------------------------------
 
-* 16.8 mV across one load resistor, so each step holds over process
+* 16.8 mV across one EQ_Latch load, so each step holds over process
 Vprobe  rp    0     1
 Xprobe  rp    rps   0     sky130_fd_pr__res_high_po w=5.73 l=4.6
 Vsense  rps   0     0
 Bib     vdd   ib    I = 0.0168*(v(vdd)/1.8)*i(Vsense)
-Bibl    vdd   ibl   I = 0.0168*(v(vdd)/1.8)*i(Vsense)
+Bibo    vdd   ibo   I = 0.0168*(v(vdd)/1.8)*i(Vsense)
+Bibx    vdd   ibx   I = 0.0168*(v(vdd)/1.8)*i(Vsense)
+Bil1e   vdd   il1e  I = 0.0168*(v(vdd)/1.8)*i(Vsense)
+Bil1o   vdd   il1o  I = 0.0168*(v(vdd)/1.8)*i(Vsense)
+Bil1x   vdd   il1x  I = 0.0168*(v(vdd)/1.8)*i(Vsense)
+Bit3    vdd   it3   I = 0.0168*(v(vdd)/1.8)*i(Vsense)
 
-* ---- Clock, 1.5 GHz CML ------------------------------------------------------
+* ---- Sources -----------------------------------------------------------------
 
-Vckp  ckp_s 0  PULSE({vlo} {vdd} {half} 60p 60p {half-60p} {per})
-Vckn  ckn_s 0  PULSE({vdd} {vlo} {half} 60p 60p {half-60p} {per})
-Rckp  ckp_s clkp 50
-Rckn  ckn_s clkn 50
+* vin is the differential source voltage ahead of the pads
+Xsrc  ckinp ckinn clk_src delay=200p
+Vsp   srcp  0   {2*vdd/3+vin/2}
+Vsn   srcn  0   {2*vdd/3-vin/2}
+Rsp   srcp  padp  50
+Rsn   srcn  padn  50
 
-* ---- Tap inputs --------------------------------------------------------------
+* ---- Termination, CTLE, clock buffer and retiming latches --------------------
 
-Vt1p  t1p_s 0  {vlo+0.4*t1s}
-Vt1n  t1n_s 0  {vdd-0.4*t1s}
-Rt1p  t1p_s t1p 336
-Rt1n  t1n_s t1n 336
+Xfront padp padn ckinp ckinn dp dn ckp ckn d1ep d1en d1op d1on d1xp d1xn vdd 0
++      front_drive
 
-Vt2p  t2p_s 0  {vlo}
-Vt2n  t2n_s 0  {vdd}
-Rt2p  t2p_s t2p 336
-Rt2n  t2n_s t2n 336
+* ---- Tap 1 from L1O ----------------------------------------------------------
 
-* tap 3 crosses 30 ps after the second sampling edge (1030 ps)
-Vt3p  t3p_s 0  PWL(0 {t3pre} 1043p {t3pre} 1083p {t3pst})
-Vt3n  t3n_s 0  PWL(0 {2*vdd-0.4-t3pre} 1043p {2*vdd-0.4-t3pre} 1083p {2*vdd-0.4-t3pst})
-Rt3p  t3p_s t3p 336
-Rt3n  t3n_s t3n 336
+* the odd summing node is a static full-swing level behind its load resistance
+Vop   op_s  0  {vlo+0.4*t1s}
+Von   on_s  0  {vdd-0.4*t1s}
+Rop   op_s  oqp   230
+Ron   on_s  oqn   230
+Xl1o  oqp oqn d1op d1on ckp ckn il1o vdd 0 cmllatch
 
-* ---- Data input at the CTLE common mode --------------------------------------
+* ---- Tap 3 from a retiming latch ---------------------------------------------
 
-Vinp  inp_s 0  {vcmi+vin/2}
-Vinn  inn_s 0  {vcmi-vin/2}
-Rinp  inp_s inp 336
-Rinn  inn_s inn 336
+* The latch opens at the second sampling edge with its input already changed,
+* so tap 3 flips one clock-to-output delay after that edge.
+Vt3p  t3p_s 0  PWL(0 {t3pre} 700p {t3pre} 740p {t3pst})
+Vt3n  t3n_s 0  PWL(0 {2*vdd-0.4-t3pre} 700p {2*vdd-0.4-t3pre} 740p {2*vdd-0.4-t3pst})
+Rt3p  t3p_s t3dp  230
+Rt3n  t3n_s t3dn  230
+Xt3   t3dp t3dn t3p t3n ckn ckp it3 vdd 0 cmllatch
 
 * ---- Codes -------------------------------------------------------------------
 
@@ -77,54 +83,71 @@ Vc11  c11   0  {vdd*b1}
 Vc10  c10   0  {vdd*b0}
 Vc3   c3    0  {vdd*min(t3c,1)}
 
-* ---- Device under test -------------------------------------------------------
+* ---- Device under test and its L1 --------------------------------------------
 
-Xdut  inp inn outp outn clkp clkn t1p t1n t2p t2n t3p t3n
+Xdut  dp dn outp outn ckp ckn d1op d1on d1ep d1en t3p t3n
 +     c14 c13 c12 c11 c10 0 0 0 0 0 0 c3 c3 c3 c3
-+     0 0 0 0 0 0 0 0 0 0 0 ib vdut 0 eqlatch
++     0 0 0 0 0 0 0 0 0 0 0 ib vdd 0 eqlatch
+Xl1e  outp outn d1ep d1en ckn ckp il1e vdd 0 cmllatch
 
-* ---- L1 load -----------------------------------------------------------------
+* ---- Odd and error latches on the CTLE and clock -----------------------------
 
-Xl1   outp outn q1p q1n clkn clkp ibl vdd 0 cmllatch
+Vhi   hi    0  {vdd}
+Vlo   lo    0  {vlo}
+Xo    dp dn osp osn ckn ckp lo hi lo hi lo hi
++     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++     0 0 0 0 0 0 0 0 0 0 0 ibo vdd 0 eqlatch
+Xx    dp dn xsp xsn ckp ckn lo hi lo hi lo hi
++     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++     0 0 0 0 0 0 0 0 0 0 0 ibx vdd 0 eqlatch
+Xl1x  xsp xsn d1xp d1xn ckn ckp il1x vdd 0 cmllatch
 
 * ---- Differential probes -----------------------------------------------------
 
-Bck   ckd   0     V = v(clkp)-v(clkn)
+Bck   ckd   0     V = v(ckp)-v(ckn)
 Bsum  sumd  0     V = v(outp)-v(outn)
+Bt3   t3d   0     V = v(t3p)-v(t3n)
+Vtrd  trd   0     {t_read}
 
 .control
 set num_threads=1
 let vs  = 0
 let decision = 0
+let t3late = 0
 
 * ---- Offset and gain at code 0 -----------------------------------------------
 
-* vs is the summing node at the second sampling instant, decision its sign 250 ps on
+* vs is the summing node at the read instant before the second sampling edge,
+* decision its sign 250 ps after that edge
 alterparam code = 0
 alterparam vin = 0
 reset
 tran 1p 1300p
+meas tran lead find v(trd) at=0
 meas tran ts when v(ckd)=0 rise=2
+let tr  = ts-lead
 let tsd = ts+250p
-meas tran vsum find v(sumd) at=$&ts
+meas tran vsum find v(sumd) at=$&tr
 meas tran vdec find v(sumd) at=$&tsd
 let const.vs = vsum
 let const.decision = vdec gt 0
 destroy
 setplot const
 let vs0 = vs
-alterparam vin = 0.02
+alterparam vin = 0.05
 reset
 tran 1p 1300p
+meas tran lead find v(trd) at=0
 meas tran ts when v(ckd)=0 rise=2
+let tr  = ts-lead
 let tsd = ts+250p
-meas tran vsum find v(sumd) at=$&ts
+meas tran vsum find v(sumd) at=$&tr
 meas tran vdec find v(sumd) at=$&tsd
 let const.vs = vsum
 let const.decision = vdec gt 0
 destroy
 setplot const
-let gain = (vs-vs0)/0.02
+let gain = (vs-vs0)/0.05
 
 * ---- Threshold against weight ------------------------------------------------
 
@@ -135,9 +158,11 @@ foreach c 8 16 31
   alterparam t1s = 0
   reset
   tran 1p 1300p
+  meas tran lead find v(trd) at=0
   meas tran ts when v(ckd)=0 rise=2
+  let tr  = ts-lead
   let tsd = ts+250p
-  meas tran vsum find v(sumd) at=$&ts
+  meas tran vsum find v(sumd) at=$&tr
   meas tran vdec find v(sumd) at=$&tsd
   let const.vs = vsum
   let const.decision = vdec gt 0
@@ -147,9 +172,11 @@ foreach c 8 16 31
   alterparam t1s = 1
   reset
   tran 1p 1300p
+  meas tran lead find v(trd) at=0
   meas tran ts when v(ckd)=0 rise=2
+  let tr  = ts-lead
   let tsd = ts+250p
-  meas tran vsum find v(sumd) at=$&ts
+  meas tran vsum find v(sumd) at=$&tr
   meas tran vdec find v(sumd) at=$&tsd
   let const.vs = vsum
   let const.decision = vdec gt 0
@@ -158,16 +185,18 @@ foreach c 8 16 31
   let weight = (vsn-vs)/2
 
   let lo = 0
-  let hi = 0.4
+  let hi = 0.8
   let k = 0
   while k < 12
     let mid = (lo+hi)/2
     alterparam vin = $&mid
     reset
     tran 1p 1300p
+    meas tran lead find v(trd) at=0
     meas tran ts when v(ckd)=0 rise=2
+    let tr  = ts-lead
     let tsd = ts+250p
-    meas tran vsum find v(sumd) at=$&ts
+    meas tran vsum find v(sumd) at=$&tr
     meas tran vdec find v(sumd) at=$&tsd
     let const.vs = vsum
     let const.decision = vdec gt 0
@@ -183,9 +212,11 @@ foreach c 8 16 31
   alterparam vin = $&vthr
   reset
   tran 1p 1300p
+  meas tran lead find v(trd) at=0
   meas tran ts when v(ckd)=0 rise=2
+  let tr  = ts-lead
   let tsd = ts+250p
-  meas tran vsum find v(sumd) at=$&ts
+  meas tran vsum find v(sumd) at=$&tr
   meas tran vdec find v(sumd) at=$&tsd
   let const.vs = vsum
   let const.decision = vdec gt 0
@@ -212,9 +243,11 @@ foreach d 0 1
   alterparam vin = 0
   reset
   tran 1p 1300p
+  meas tran lead find v(trd) at=0
   meas tran ts when v(ckd)=0 rise=2
+  let tr  = ts-lead
   let tsd = ts+250p
-  meas tran vsum find v(sumd) at=$&ts
+  meas tran vsum find v(sumd) at=$&tr
   meas tran vdec find v(sumd) at=$&tsd
   let const.vs = vsum
   let const.decision = vdec gt 0
@@ -227,9 +260,11 @@ foreach d 0 1
     alterparam flip = 0
     reset
     tran 1p 1300p
+    meas tran lead find v(trd) at=0
     meas tran ts when v(ckd)=0 rise=2
+    let tr  = ts-lead
     let tsd = ts+250p
-    meas tran vsum find v(sumd) at=$&ts
+    meas tran vsum find v(sumd) at=$&tr
     meas tran vdec find v(sumd) at=$&tsd
     let const.vs = vsum
     let const.decision = vdec gt 0
@@ -239,20 +274,26 @@ foreach d 0 1
     alterparam flip = 1
     reset
     tran 1p 1300p
+    meas tran lead find v(trd) at=0
     meas tran ts when v(ckd)=0 rise=2
+    meas tran tf when v(t3d)=0 cross=1 td=$&ts
+    let tr  = ts-lead
     let tsd = ts+250p
-    meas tran vsum find v(sumd) at=$&ts
+    meas tran vsum find v(sumd) at=$&tr
     meas tran vdec find v(sumd) at=$&tsd
     let const.vs = vsum
     let const.decision = vdec gt 0
+    let const.t3late = tf-ts
     destroy
     setplot const
     let changed = changed+abs(decision-held)
   end
 end
 
+let t3_flip_ps = 1e12*t3late
 echo "thr_err_pct = $&errmax"
 echo "tap3_late_flips = $&changed"
+echo "t3_flip_ps = $&t3_flip_ps"
 .endc
 
 .end

@@ -2,10 +2,10 @@
 * front.spice  Real data and clock drivers for latch benches
 * ----------------------------------------------------------------------------
 
-* The pads take the bench source, dp/dn is the CTLE output and ckp/ckn the
-* clock buffer output. The benches add the three EQ_Latches and their L1
-* latches, and this cell adds the rest of the clock fan-out.
-.subckt front_drive padp padn ckinp ckinn dp dn ckp ckn vdd vss
+* The benches add the three EQ_Latches and their L1 latches, and this cell
+* adds the retiming latches and converters behind them.
+.subckt front_drive padp padn ckinp ckinn dp dn ckp ckn d1ep d1en d1op d1on
++ d1xp d1xn vdd vss
 
 * ---- Bias as the bias block scales it ----------------------------------------
 
@@ -21,6 +21,7 @@ Biro    vdd   iro   I = 0.0168*(v(vdd,vss)/1.8)*i(Vsense)
 Birx    vdd   irx   I = 0.0168*(v(vdd,vss)/1.8)*i(Vsense)
 Bick    vdd   ick   I = 0.02*(v(vdd,vss)/1.8)*i(Vsensc)
 Bicv    vdd   icv   I = 0.02*(v(vdd,vss)/1.8)*i(Vsensc)
+Bidv    vdd   idv   I = 0.02*(v(vdd,vss)/1.8)*i(Vsensc)
 Iigm    vdd   igm   50u
 
 * ---- Termination and CTLE ----------------------------------------------------
@@ -32,14 +33,12 @@ Xctle padp  padn  dp    dn    igm   vdd   vss   ctle
 
 Xck   ckinp ckinn ckp ckn ick vdd vss clkbuf
 
-* ---- Retiming latches and clock converter ------------------------------------
+* ---- Retiming latches and converters ----------------------------------------
 
-* inputs parked at CML levels, these only load the clock
-Vhi   hi    vss   {vdd}
-Vlo   lo    vss   {vdd-0.4}
-Xre   hi lo rep ren ckp ckn ire vdd vss cmllatch
-Xro   hi lo rop ron ckn ckp iro vdd vss cmllatch
-Xrx   hi lo rxp rxn ckp ckn irx vdd vss cmllatch
+Xre   d1ep d1en rep ren ckp ckn ire vdd vss cmllatch
+Xro   d1op d1on rop ron ckn ckp iro vdd vss cmllatch
+Xrx   d1xp d1xn rxp rxn ckp ckn irx vdd vss cmllatch
+Xdv   d1op d1on d1cmos idv vdd vss cml2cmos
 Xcv   ckp ckn ckcmos icv vdd vss cml2cmos
 
 .ends front_drive

@@ -38,9 +38,10 @@ Vsn   srcn  0   {2*vdd/3-sign*vpad/2}
 Rsp   srcp  padp  50
 Rsn   srcn  padn  50
 
-* ---- Termination, CTLE, clock buffer and retiming loads ----------------------
+* ---- Termination, CTLE, clock buffer and retiming latches ----------------------
 
-Xfront padp padn ckinp ckinn dp dn ckp ckn vdd 0 front_drive
+Xfront padp padn ckinp ckinn dp dn ckp ckn d1ep d1en d1op d1on d1xp d1xn vdd 0
++      front_drive
 
 * ---- Parked tap levels -------------------------------------------------------
 

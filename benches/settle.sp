@@ -1,12 +1,17 @@
-settle bench: odd-branch regeneration into L1 and tap-1 settling at the even latch
+settle bench: tap-1 settling at the even latch with D1O switching late in a short half period
 * ----------------------------------------------------------------------------
 * settle.sp  Tap-1 loop timing
 * ----------------------------------------------------------------------------
 
-.param per  = 666.67p
-.param half = {per/2}
-.param vlo  = {vdd-0.4}
-.param vcmi = {vdd-0.18}
+.include benches/read_instant.spice
+.include benches/front.spice
+
+.param per   = 666.67p
+.param short = 20p
+.param edge  = 80p
+.param vlo   = {vdd-0.4}
+.param tsw   = 1
+.param start = 200p
 
 * ---- Supplies ----------------------------------------------------------------
 
@@ -14,71 +19,69 @@ Vdd   vdd   0   {vdd}
 
 * ---- Bias as the bias block scales it ----------------------------------------
 
-* 16.8 mV across one load resistor, so each current holds I*R over process
+* 16.8 mV across one EQ_Latch load, so each current holds I*R over process
 Vprobe  rp    0     1
 Xprobe  rp    rps   0     sky130_fd_pr__res_high_po w=5.73 l=4.6
 Vsense  rps   0     0
-Bibo    vdd   ibo   I = 0.0168*(v(vdd)/1.8)*i(Vsense)
 Bibe    vdd   ibe   I = 0.0168*(v(vdd)/1.8)*i(Vsense)
-Bil1o   vdd   il1o  I = 0.0168*(v(vdd)/1.8)*i(Vsense)
+Bibo    vdd   ibo   I = 0.0168*(v(vdd)/1.8)*i(Vsense)
+Bibx    vdd   ibx   I = 0.0168*(v(vdd)/1.8)*i(Vsense)
 Bil1e   vdd   il1e  I = 0.0168*(v(vdd)/1.8)*i(Vsense)
-Biro    vdd   iro   I = 0.0168*(v(vdd)/1.8)*i(Vsense)
-Bicv    vdd   icv   I = 0.0168*(v(vdd)/1.8)*i(Vsense)
+Bil1o   vdd   il1o  I = 0.0168*(v(vdd)/1.8)*i(Vsense)
+Bil1x   vdd   il1x  I = 0.0168*(v(vdd)/1.8)*i(Vsense)
 
-* ---- Clock, 1.5 GHz CML ------------------------------------------------------
+* ---- Clock with the low half 20 ps short -------------------------------------
 
-* E samples on the rising edge of ckp, O on the falling edge
-Vckp  ckp_s 0  PULSE({vlo} {vdd} {half} 60p 60p {half-60p} {per})
-Vckn  ckn_s 0  PULSE({vdd} {vlo} {half} 60p 60p {half-60p} {per})
-Rckp  ckp_s ckp 50
-Rckn  ckn_s ckn 50
+* E tracks while ckp is low, so its tracking window after the odd edge loses
+* the whole duty-cycle budget. Source as the board clock, 600 mVppd behind 50 ohm.
+Vckp  ckp_s 0  PULSE(1.2 1.8 {start} {edge} {edge} {per/2-edge+short} {per})
+Vckn  ckn_s 0  PULSE(1.8 1.2 {start} {edge} {edge} {per/2-edge+short} {per})
+Rckp  ckp_s ckinp 50
+Rckn  ckn_s ckinn 50
 
-* ---- O data, 5 mV ------------------------------------------------------------
+* ---- Idle line ---------------------------------------------------------------
 
-* O decides + + - - + + - -, so D1O flips after every second odd edge
-Vpat  pat   0  PWL(0 1 1683p 1 1723p -1 3017p -1 3057p 1 4350p 1 4390p -1
-+                  5683p -1 5723p 1)
-Bop   op_s  0  V = {vcmi}+0.0025*v(pat)
-Bon   on_s  0  V = {vcmi}-0.0025*v(pat)
-Rop   op_s  oinp 336
-Ron   on_s  oinn 336
+Vsp   srcp  0   {2*vdd/3}
+Vsn   srcn  0   {2*vdd/3}
+Rsp   srcp  padp  50
+Rsn   srcn  padn  50
 
-* ---- E data at the CTLE common mode ------------------------------------------
+* ---- Termination, CTLE, clock buffer and retiming latches --------------------
 
-Vei   ei_s  0  {vcmi}
-Reip  ei_s  einp 336
-Rein  ei_s  einn 336
+Xfront padp padn ckinp ckinn dp dn ckp ckn d1ep d1en d1op d1on d1xp d1xn vdd 0
++      front_drive
 
-* ---- Static levels -----------------------------------------------------------
+* ---- Odd decision into L1O ---------------------------------------------------
+
+* The odd summing node is a full-swing step behind its own load resistance, so
+* the D1O crossing can be placed at any time after the odd edge.
+Vop   op_s  0  PWL(0 {vlo} {tsw} {vlo} {tsw+30p} {vdd})
+Von   on_s  0  PWL(0 {vdd} {tsw} {vdd} {tsw+30p} {vlo})
+Rop   op_s  oqp   230
+Ron   on_s  oqn   230
+Xl1o  oqp oqn d1op d1on ckp ckn il1o vdd 0 cmllatch
+
+* ---- Parked levels -----------------------------------------------------------
 
 Vhi   hi    0  {vdd}
 Vlo   lo    0  {vlo}
 
-* ---- O branch ----------------------------------------------------------------
+* ---- Even latch under test, tap 1 at full code -------------------------------
 
-Xo    oinp oinn osp osn ckn ckp lo hi lo hi lo hi
-+     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+     0 0 0 0 0 0 0 0 0 0 0 ibo vdd 0 eqlatch
-Xl1o  osp osn d1op d1on ckp ckn il1o vdd 0 cmllatch
-
-* ---- E branch, tap 1 at full code --------------------------------------------
-
-Xe    einp einn esp esn ckp ckn d1op d1on lo hi lo hi
-+     hi hi hi hi hi 0 0 0 0 0 0 0 0 0 0
+Xe    dp dn esp esn ckp ckn d1op d1on lo hi lo hi
++     vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0
 +     0 0 0 0 0 0 0 0 0 0 0 ibe vdd 0 eqlatch
-Xl1e  esp esn e1p e1n ckn ckp il1e vdd 0 cmllatch
+Xl1e  esp esn d1ep d1en ckn ckp il1e vdd 0 cmllatch
 
-* ---- Rest of the D1O fan-out -------------------------------------------------
+* ---- Odd latch with tap 2 on D1O, error latch with tap 1 on D1O --------------
 
-Xro   d1op d1on rop ron ckn ckp iro vdd 0 cmllatch
-Xcv   d1op d1on cvout icv vdd 0 cml2cmos
-* tap-1 pair of X and tap-2 pair of O
-XXP   vdd   d1op  xs    0  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-XXN   vdd   d1on  xs    0  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-XOP   vdd   d1op  os2   0  sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XON   vdd   d1on  os2   0  sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Ixs   xs    0     300u
-Ios2  os2   0     150u
+Xo    dp dn osp osn ckn ckp lo hi d1op d1on lo hi
++     0 0 0 0 0 0 vdd vdd vdd vdd 0 0 0 0 0
++     0 0 0 0 0 0 0 0 0 0 0 ibo vdd 0 eqlatch
+Xx    dp dn xsp xsn ckp ckn d1op d1on lo hi lo hi
++     vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0
++     0 0 0 0 0 0 0 0 0 0 0 ibx vdd 0 eqlatch
+Xl1x  xsp xsn d1xp d1xn ckn ckp il1x vdd 0 cmllatch
 
 * ---- Summing-node impedance probe --------------------------------------------
 
@@ -89,47 +92,100 @@ Iac   esn   esp   DC 0 AC 1
 Bck   ckd   0     V = v(ckp)-v(ckn)
 Bd1o  d1od  0     V = v(d1op)-v(d1on)
 Besum esum  0     V = v(esp)-v(esn)
+Vtrd  trd   0     {t_read}
 
 .control
 set num_threads=1
-let tau_ps = 0
+let tau_ps  = 0
+let target  = 150e-12
+let vref    = 0
+let vearly  = 0
+let vlate   = 0
+let todd    = 0
+let teven   = 0
+let tx      = 0
 
 * ---- Summing-node time constant ----------------------------------------------
 
+* the sources idle with ckp low, so E tracks at the operating point
 ac dec 50 1e8 1e11
 let z = mag(v(esp,esn))
 meas ac z0 find z at=1e8
 let z3 = z0/sqrt(2)
 meas ac f3 when z=z3 fall=1
 let const.tau_ps = 1e12/(2*pi*f3)
+destroy
+setplot const
 
-* ---- Odd edge to D1O, and E sampled one UI later -----------------------------
+* ---- D1O held low ------------------------------------------------------------
 
-tran 1p 5800p
-meas tran to4 when v(ckd)=0 fall=5
-meas tran to6 when v(ckd)=0 fall=7
-meas tran tx4 when v(d1od)=0 cross=1 td=$&to4
-meas tran tx6 when v(d1od)=0 cross=1 td=$&to6
-meas tran te6 when v(ckd)=0 rise=6
-meas tran te7 when v(ckd)=0 rise=7
-meas tran te8 when v(ckd)=0 rise=8
-meas tran te9 when v(ckd)=0 rise=9
-meas tran v6 find v(esum) at=$&te6
-meas tran v7 find v(esum) at=$&te7
-meas tran v8 find v(esum) at=$&te8
-meas tran v9 find v(esum) at=$&te9
+* E reads at its sixth edge, and the odd edge before it is the fifth falling one
+alterparam tsw = 1
+reset
+tran 1p 3700p
+meas tran lead find v(trd) at=0
+meas tran t5 when v(ckd)=0 fall=5
+meas tran t6 when v(ckd)=0 rise=6
+meas tran te5 when v(ckd)=0 rise=5
+let tr = t6-lead
+meas tran vr find v(esum) at=$&tr
+let const.vref  = vr
+let const.todd  = t5
+let const.teven = t6
+let const.tx    = te5
+destroy
+setplot const
 
-let t_d1o_ps   = 1e12*(tx4-to4)
-if tx6-to6 gt tx4-to4
-  let t_d1o_ps = 1e12*(tx6-to6)
+* ---- D1O switched as L1O opens -----------------------------------------------
+
+let tearly = tx+100p
+alterparam tsw = $&tearly
+reset
+tran 1p 3700p
+meas tran lead find v(trd) at=0
+meas tran t6 when v(ckd)=0 rise=6
+let tr = t6-lead
+meas tran ve find v(esum) at=$&tr
+let const.vearly = ve
+destroy
+setplot const
+
+* ---- D1O switched 150 ps after the odd edge ----------------------------------
+
+* one pass finds L1O's delay, the second places the crossing
+let tlate = todd+target-40p
+let pass = 0
+while pass < 2
+  alterparam tsw = $&tlate
+  reset
+  tran 1p 3700p
+  meas tran lead find v(trd) at=0
+  meas tran t5 when v(ckd)=0 fall=5
+  meas tran t6 when v(ckd)=0 rise=6
+  meas tran tc when v(d1od)=0 cross=1 td=$&t5
+  let tr = t6-lead
+  meas tran vl find v(esum) at=$&tr
+  let const.vlate = vl
+  let const.tx    = tc-t5
+  destroy
+  setplot const
+  let tlate = tlate+target-tx
+  let pass = pass + 1
 end
-let w1_mv      = 1000*(v8-v6)/2
-let wfull_mv   = 1000*(v9-v7)/2
-let w1_late_mv = wfull_mv-w1_mv
+
+* ---- Figures -----------------------------------------------------------------
+
+let t_d1o_ps     = 1e12*tx
+let t_track_ps   = 1e12*(teven-todd)
+let w1_mv        = 1000*(vref-vearly)/2
+let w1_late_mv   = 1000*(vlate-vearly)/2
+let settled_pct  = 100*(vlate-vref)/(vearly-vref)
+echo "tau_sum_ps = $&tau_ps"
+echo "t_track_ps = $&t_track_ps"
 echo "t_d1o_ps = $&t_d1o_ps"
 echo "w1_mv = $&w1_mv"
 echo "w1_late_mv = $&w1_late_mv"
-echo "tau_sum_ps = $&const.tau_ps"
+echo "settled_pct = $&settled_pct"
 .endc
 
 .end

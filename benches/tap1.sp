@@ -1,69 +1,77 @@
-tap1 bench: tap-1 weight for every code, and the other DAC steps
+tap1 bench: tap-1 and level weights for every code, and the other DAC steps
 * ----------------------------------------------------------------------------
 * tap1.sp  DAC weights at the summing node
 * ----------------------------------------------------------------------------
 
+.include board/clock.spice
+.include benches/read_instant.spice
+.include benches/front.spice
+
 .param code = 0
+.param lvl  = 0
 .param tap2 = 0
 .param tap3 = 0
 .param trim = 0
-.param lvl  = 0
 .param per  = 666.67p
-.param half = {per/2}
 .param vlo  = {vdd-0.4}
-.param vcmi = {vdd-0.18}
 
 .param b4 = {floor(code/16)-2*floor(code/32)}
 .param b3 = {floor(code/8)-2*floor(code/16)}
 .param b2 = {floor(code/4)-2*floor(code/8)}
 .param b1 = {floor(code/2)-2*floor(code/4)}
 .param b0 = {code-2*floor(code/2)}
+.param l4 = {floor(lvl/16)-2*floor(lvl/32)}
+.param l3 = {floor(lvl/8)-2*floor(lvl/16)}
+.param l2 = {floor(lvl/4)-2*floor(lvl/8)}
+.param l1 = {floor(lvl/2)-2*floor(lvl/4)}
+.param l0 = {lvl-2*floor(lvl/2)}
 
 * other codes are 0 or full scale, so one bit each is enough
-.param on2 = {vdd*min(tap2,1)}
-.param on3 = {vdd*min(tap3,1)}
+.param on2  = {vdd*min(tap2,1)}
+.param on3  = {vdd*min(tap3,1)}
 .param ontr = {vdd*min(trim,1)}
-.param onlv = {vdd*min(lvl,1)}
 
 * ---- Supplies ----------------------------------------------------------------
 
 Vdd   vdd   0   {vdd}
-Vdut  vdut  0   {vdd}
 
 * ---- Bias as the bias block scales it ----------------------------------------
 
-* 16.8 mV across one load resistor, so each step holds over process
+* 16.8 mV across one EQ_Latch load, so each step holds over process
 Vprobe  rp    0     1
 Xprobe  rp    rps   0     sky130_fd_pr__res_high_po w=5.73 l=4.6
 Vsense  rps   0     0
 Bib     vdd   ib    I = 0.0168*(v(vdd)/1.8)*i(Vsense)
-Bibl    vdd   ibl   I = 0.0168*(v(vdd)/1.8)*i(Vsense)
+Bibo    vdd   ibo   I = 0.0168*(v(vdd)/1.8)*i(Vsense)
+Bibx    vdd   ibx   I = 0.0168*(v(vdd)/1.8)*i(Vsense)
+Bil1    vdd   il1   I = 0.0168*(v(vdd)/1.8)*i(Vsense)
+Bil1o   vdd   il1o  I = 0.0168*(v(vdd)/1.8)*i(Vsense)
+Bil1x   vdd   il1x  I = 0.0168*(v(vdd)/1.8)*i(Vsense)
+Bidrv   vdd   idrv  I = 0.0168*(v(vdd)/1.8)*i(Vsense)
 
-* ---- Clock, 1.5 GHz CML ------------------------------------------------------
+* ---- Sources -----------------------------------------------------------------
 
-Vckp  ckp_s 0  PULSE({vlo} {vdd} {half} 60p 60p {half-60p} {per})
-Vckn  ckn_s 0  PULSE({vdd} {vlo} {half} 60p 60p {half-60p} {per})
-Rckp  ckp_s clkp 50
-Rckn  ckn_s clkn 50
+* idle line at the termination's own common mode
+Xsrc  ckinp ckinn clk_src delay=200p
+Vsp   srcp  0   {2*vdd/3}
+Vsn   srcn  0   {2*vdd/3}
+Rsp   srcp  padp  50
+Rsn   srcn  padn  50
 
-* ---- Tap inputs --------------------------------------------------------------
+* ---- Termination, CTLE, clock buffer and retiming latches ----------------------
 
-* flip in the middle of regeneration, so every tracking window sees a settled tap
-Vt1p  t1p_s 0  PULSE({vlo} {vdd} 500p 40p 40p {per-40p} {2*per})
-Vt1n  t1n_s 0  PULSE({vdd} {vlo} 500p 40p 40p {per-40p} {2*per})
-Rt1p  t1p_s t1p 336
-Rt1n  t1n_s t1n 336
-Rt2p  t1p_s t2p 336
-Rt2n  t1n_s t2n 336
-Rt3p  t1p_s t3p 336
-Rt3n  t1n_s t3n 336
+Xfront padp padn ckinp ckinn dp dn ckp ckn d1ep d1en d1op d1on d1xp d1xn vdd 0
++      front_drive
 
-* ---- Data input at the CTLE common mode --------------------------------------
+* ---- Tap driver --------------------------------------------------------------
 
-Vinp  inp_s 0  {vcmi}
-Vinn  inn_s 0  {vcmi}
-Rinp  inp_s inp 336
-Rinn  inn_s inn 336
+* A cmllatch open while ckp is high flips the tap inputs just after each
+* sampling edge, so every tracking window sees a settled tap.
+Vtp   tp_s  0  PULSE({vlo} {vdd} 700p 40p 40p {per-40p} {2*per})
+Vtn   tn_s  0  PULSE({vdd} {vlo} 700p 40p 40p {per-40p} {2*per})
+Rtp   tp_s  tdp   400
+Rtn   tn_s  tdn   400
+Xdrv  tdp tdn t1p t1n ckn ckp idrv vdd 0 cmllatch
 
 * ---- Codes -------------------------------------------------------------------
 
@@ -72,128 +80,170 @@ Vc13  c13   0  {vdd*b3}
 Vc12  c12   0  {vdd*b2}
 Vc11  c11   0  {vdd*b1}
 Vc10  c10   0  {vdd*b0}
-
+Vcl4  cl4   0  {vdd*l4}
+Vcl3  cl3   0  {vdd*l3}
+Vcl2  cl2   0  {vdd*l2}
+Vcl1  cl1   0  {vdd*l1}
+Vcl0  cl0   0  {vdd*l0}
 Vc2   c2    0  {on2}
 Vc3   c3    0  {on3}
 Vctr  ctr   0  {ontr}
-Vclv  clv   0  {onlv}
 
-* ---- Device under test -------------------------------------------------------
+* ---- Device under test and its L1 --------------------------------------------
 
-Xdut  inp inn outp outn clkp clkn t1p t1n t2p t2n t3p t3n
+* taps 2 and 3 share the tap-1 driver, as the D1 outputs fan out in the slice
+Xdut  dp dn outp outn ckp ckn t1p t1n t1p t1n t1p t1n
 +     c14 c13 c12 c11 c10 0 c2 c2 c2 c2 0 c3 c3 c3 c3
-+     0 ctr ctr ctr ctr ctr clv clv clv clv clv ib vdut 0 eqlatch
++     0 ctr ctr ctr ctr ctr cl4 cl3 cl2 cl1 cl0 ib vdd 0 eqlatch
+Xl1   outp outn d1ep d1en ckn ckp il1 vdd 0 cmllatch
 
-* ---- L1 load -----------------------------------------------------------------
+* ---- Odd and error latches on the CTLE and clock -----------------------------
 
-Xl1   outp outn q1p q1n clkn clkp ibl vdd 0 cmllatch
+Vhi   hi    0  {vdd}
+Vlo   lo    0  {vlo}
+Xo    dp dn osp osn ckn ckp lo hi lo hi lo hi
++     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++     0 0 0 0 0 0 0 0 0 0 0 ibo vdd 0 eqlatch
+Xl1o  osp osn d1op d1on ckp ckn il1o vdd 0 cmllatch
+Xx    dp dn xsp xsn ckp ckn lo hi lo hi lo hi
++     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++     0 0 0 0 0 0 0 0 0 0 0 ibx vdd 0 eqlatch
+Xl1x  xsp xsn d1xp d1xn ckn ckp il1x vdd 0 cmllatch
 
 * ---- Differential probes -----------------------------------------------------
 
-Bck   ckd   0     V = v(clkp)-v(clkn)
+Bck   ckd   0     V = v(ckp)-v(ckn)
 Bsum  sumd  0     V = v(outp)-v(outn)
+Vtrd  trd   0     {t_read}
 
 .control
 set num_threads=1
 let weight = vector(32)
-let base = 0
-let w2 = 0
-let w3 = 0
-let wtr = 0
-let wlv = 0
+let common = vector(32)
+let level  = vector(32)
+let high   = 0
+
+* ---- Tap 1, every code -------------------------------------------------------
+
+* the tap input is high in the tracking window before the third crossing
 let code = 0
 while code < 32
   alterparam code = $&code
   reset
-  tran 1p 2400p
-  meas tran ts3 when v(ckd)=0 rise=3
-  meas tran ts4 when v(ckd)=0 rise=4
-  meas tran vtn find v(sumd) at=$&ts3
-  meas tran vtp find v(sumd) at=$&ts4
-  let const.weight[code] = (vtn-vtp)/2
+  tran 1p 2350p
+  meas tran lead find v(trd) at=0
+  meas tran tx3 when v(ckd)=0 rise=3
+  meas tran tx4 when v(ckd)=0 rise=4
+  let tr3 = tx3-lead
+  let tr4 = tx4-lead
+  meas tran vtop find v(sumd) at=$&tr3
+  meas tran vbot find v(sumd) at=$&tr4
+  let const.weight[code] = (vbot-vtop)/2
+  let const.common[code] = (vbot+vtop)/2
   destroy
+  setplot const
   let code = code + 1
 end
+alterparam code = 0
 
+* ---- Level, every code -------------------------------------------------------
+
+* code 0 of the tap-1 sweep is the base
+let base = common[0]
+let level[0] = 0
+let code = 1
+while code < 32
+  alterparam lvl = $&code
+  reset
+  tran 1p 2350p
+  meas tran lead find v(trd) at=0
+  meas tran tx3 when v(ckd)=0 rise=3
+  meas tran tx4 when v(ckd)=0 rise=4
+  let tr3 = tx3-lead
+  let tr4 = tx4-lead
+  meas tran vtop find v(sumd) at=$&tr3
+  meas tran vbot find v(sumd) at=$&tr4
+  let const.high = (vbot+vtop)/2
+  destroy
+  setplot const
+  let level[code] = base-high
+  let code = code + 1
+end
+alterparam lvl = 0
+
+* ---- Taps 2 and 3 and trim at full code --------------------------------------
+
+alterparam tap2 = 1
+reset
+tran 1p 2350p
+meas tran lead find v(trd) at=0
+meas tran tx3 when v(ckd)=0 rise=3
+meas tran tx4 when v(ckd)=0 rise=4
+let tr3 = tx3-lead
+let tr4 = tx4-lead
+meas tran vtop find v(sumd) at=$&tr3
+meas tran vbot find v(sumd) at=$&tr4
+let const.high = (vbot-vtop)/2-const.weight[0]
+destroy
 setplot const
+let w2 = high
+alterparam tap2 = 0
+
+alterparam tap3 = 1
+reset
+tran 1p 2350p
+meas tran lead find v(trd) at=0
+meas tran tx3 when v(ckd)=0 rise=3
+meas tran tx4 when v(ckd)=0 rise=4
+let tr3 = tx3-lead
+let tr4 = tx4-lead
+meas tran vtop find v(sumd) at=$&tr3
+meas tran vbot find v(sumd) at=$&tr4
+let const.high = (vbot-vtop)/2-const.weight[0]
+destroy
+setplot const
+let w3 = high
+alterparam tap3 = 0
+
+alterparam trim = 1
+reset
+tran 1p 2350p
+meas tran lead find v(trd) at=0
+meas tran tx3 when v(ckd)=0 rise=3
+meas tran tx4 when v(ckd)=0 rise=4
+let tr3 = tx3-lead
+let tr4 = tx4-lead
+meas tran vtop find v(sumd) at=$&tr3
+meas tran vbot find v(sumd) at=$&tr4
+let const.high = (vbot+vtop)/2
+destroy
+setplot const
+let wtr = high-base
+alterparam trim = 0
+
+* ---- Figures -----------------------------------------------------------------
+
 let steps = 0
+let lvl_steps = 0
 let code = 1
 while code < 32
   if weight[code] <= weight[code-1]
     let steps = steps + 1
   end
+  if level[code] <= level[code-1]
+    let lvl_steps = lvl_steps + 1
+  end
   let code = code + 1
 end
-let max_mv  = 1000*weight[31]
-let zero_mv = 1000*abs(weight[0])
-let lsb_mv  = 1000*(weight[31]-weight[0])/31
-let codes   = length(weight)
-
-* ---- Other weights at full code ----------------------------------------------
-
-* base is the summing node with every code at 0, taken from the last code-0 run
-alterparam code = 0
-reset
-tran 1p 2400p
-meas tran ts3 when v(ckd)=0 rise=3
-meas tran ts4 when v(ckd)=0 rise=4
-meas tran vtn find v(sumd) at=$&ts3
-meas tran vtp find v(sumd) at=$&ts4
-let const.base = (vtn+vtp)/2
-destroy
-setplot const
-
-alterparam tap2 = 1
-reset
-tran 1p 2400p
-meas tran ts3 when v(ckd)=0 rise=3
-meas tran ts4 when v(ckd)=0 rise=4
-meas tran vtn find v(sumd) at=$&ts3
-meas tran vtp find v(sumd) at=$&ts4
-let const.w2 = (vtn-vtp)/2
-destroy
-setplot const
-alterparam tap2 = 0
-
-alterparam tap3 = 1
-reset
-tran 1p 2400p
-meas tran ts3 when v(ckd)=0 rise=3
-meas tran ts4 when v(ckd)=0 rise=4
-meas tran vtn find v(sumd) at=$&ts3
-meas tran vtp find v(sumd) at=$&ts4
-let const.w3 = (vtn-vtp)/2
-destroy
-setplot const
-alterparam tap3 = 0
-
-alterparam trim = 1
-reset
-tran 1p 2400p
-meas tran ts3 when v(ckd)=0 rise=3
-meas tran ts4 when v(ckd)=0 rise=4
-meas tran vtn find v(sumd) at=$&ts3
-meas tran vtp find v(sumd) at=$&ts4
-let const.wtr = (vtn+vtp)/2-const.base
-destroy
-setplot const
-alterparam trim = 0
-
-alterparam lvl = 1
-reset
-tran 1p 2400p
-meas tran ts3 when v(ckd)=0 rise=3
-meas tran ts4 when v(ckd)=0 rise=4
-meas tran vtn find v(sumd) at=$&ts3
-meas tran vtp find v(sumd) at=$&ts4
-let const.wlv = const.base-(vtn+vtp)/2
-destroy
-setplot const
-
+let max_mv      = 1000*weight[31]
+let zero_mv     = 1000*abs(weight[0])
+let lsb_mv      = 1000*(weight[31]-weight[0])/31
+let codes       = length(weight)
 let tap2_lsb_mv = 1000*w2/15
 let tap3_lsb_mv = 1000*w3/15
 let trim_lsb_mv = 1000*wtr/31
-let lvl_lsb_mv  = 1000*wlv/31
+let lvl_max_mv  = 1000*level[31]
+let lvl_lsb_mv  = 1000*level[31]/31
 
 echo "max_mv = $&max_mv"
 echo "zero_mv = $&zero_mv"
@@ -203,7 +253,24 @@ echo "lsb_mv = $&lsb_mv"
 echo "tap2_lsb_mv = $&tap2_lsb_mv"
 echo "tap3_lsb_mv = $&tap3_lsb_mv"
 echo "trim_lsb_mv = $&trim_lsb_mv"
+echo "lvl_max_mv = $&lvl_max_mv"
 echo "lvl_lsb_mv = $&lvl_lsb_mv"
+echo "lvl_nonmonotonic = $&lvl_steps"
+
+* ---- Per-code tables ---------------------------------------------------------
+
+let code = 0
+while code < 32
+  let value = 1000*weight[code]
+  echo "tap1_mv_$&code = $&value"
+  let code = code + 1
+end
+let code = 0
+while code < 32
+  let value = 1000*level[code]
+  echo "lvl_mv_$&code = $&value"
+  let code = code + 1
+end
 .endc
 
 .end

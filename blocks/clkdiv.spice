@@ -5,9 +5,9 @@
 * ---- Static inverter ---------------------------------------------------------
 
 .subckt clkdiv_inv a y vdd vss wn=0.42 wp=0.84
-XMP   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8     w={wp} l=0.15 nf=1
+XMP   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8     w={wp}   l=0.15  nf=1
 + ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-XMN   y     a     vss   vss  sky130_fd_pr__nfet_01v8     w={wn} l=0.15 nf=1
+XMN   y     a     vss   vss  sky130_fd_pr__nfet_01v8     w={wn}   l=0.15  nf=1
 + ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends clkdiv_inv
 
@@ -18,28 +18,28 @@ XMN   y     a     vss   vss  sky130_fd_pr__nfet_01v8     w={wn} l=0.15 nf=1
 .subckt clkdiv_toggle clk qb vdd vss
 
 * input stage, fed back from qb
-XMP1  x1    qb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1
-+ ad=0.24  as=0.24  pd=2.26  ps=2.26
-XMP2  x     clk   x1    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1
-+ ad=0.24  as=0.24  pd=2.26  ps=2.26
-XMN1  x     qb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1
-+ ad=0.12  as=0.12  pd=1.42  ps=1.42
+XMP1  x1    qb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84   l=0.15  nf=1
++ ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMP2  x     clk   x1    vdd  sky130_fd_pr__pfet_01v8     w=0.84   l=0.15  nf=1
++ ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMN1  x     qb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15  nf=1
++ ad=0.12   as=0.12   pd=1.42   ps=1.42
 
 * precharged stage
-XMP3  y     clk   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1
-+ ad=0.24  as=0.24  pd=2.26  ps=2.26
-XMN2  y     x     y1    vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 nf=1
-+ ad=0.24  as=0.24  pd=2.26  ps=2.26
-XMN3  y1    clk   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 nf=1
-+ ad=0.24  as=0.24  pd=2.26  ps=2.26
+XMP3  y     clk   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84   l=0.15  nf=1
++ ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMN2  y     x     y1    vss  sky130_fd_pr__nfet_01v8     w=0.84   l=0.15  nf=1
++ ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMN3  y1    clk   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84   l=0.15  nf=1
++ ad=0.24   as=0.24   pd=2.26   ps=2.26
 
 * output stage
-XMP4  qb    y     vdd   vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 nf=1
-+ ad=0.37  as=0.37  pd=3.10  ps=3.10
-XMN4  qb    clk   z1    vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 nf=1
-+ ad=0.24  as=0.24  pd=2.26  ps=2.26
-XMN5  z1    y     vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 nf=1
-+ ad=0.24  as=0.24  pd=2.26  ps=2.26
+XMP4  qb    y     vdd   vdd  sky130_fd_pr__pfet_01v8     w=1.26   l=0.15  nf=1
++ ad=0.37   as=0.37   pd=3.1    ps=3.1
+XMN4  qb    clk   z1    vss  sky130_fd_pr__nfet_01v8     w=0.84   l=0.15  nf=1
++ ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMN5  z1    y     vss   vss  sky130_fd_pr__nfet_01v8     w=0.84   l=0.15  nf=1
++ ad=0.24   as=0.24   pd=2.26   ps=2.26
 
 .ends clkdiv_toggle
 

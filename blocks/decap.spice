@@ -7,8 +7,8 @@
 * 50 ohm, mostly poly head, is one eighth of the damping resistance
 XR1  vdd  gate  vss  sky130_fd_pr__res_high_po  w=12  l=0.54
 * 7 pF of thin oxide in 22 short fingers to keep channel resistance low
-XM1  vss  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=440  l=2  nf=22
-+    ad=127.6  as=127.6  pd=892  ps=892
+XM1  vss  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=20     l=2     nf=1  m=22
++ ad=5.8    as=5.8    pd=40.545 ps=40.545
 .ends decap_segment
 
 * ---- Decap -------------------------------------------------------------------

@@ -5,9 +5,9 @@
 * ---- Static inverter ---------------------------------------------------------
 
 .subckt deser8_inv a y vdd vss wn=0.42 wp=0.84
-XMP   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8     w={wp} l=0.15 nf=1
+XMP   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8     w={wp}   l=0.15  nf=1
 + ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-XMN   y     a     vss   vss  sky130_fd_pr__nfet_01v8     w={wn} l=0.15 nf=1
+XMN   y     a     vss   vss  sky130_fd_pr__nfet_01v8     w={wn}   l=0.15  nf=1
 + ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends deser8_inv
 
@@ -16,35 +16,35 @@ XMN   y     a     vss   vss  sky130_fd_pr__nfet_01v8     w={wn} l=0.15 nf=1
 .subckt deser8_dff d clk q vdd vss wn=0.84 wp=0.84
 
 * input stage, open while clk is low, pfets doubled for the series pair
-XMP1  x1    d     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1
-+ ad=0.24  as=0.24  pd=2.26  ps=2.26
-XMP2  x     clk   x1    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1
-+ ad=0.24  as=0.24  pd=2.26  ps=2.26
-XMN1  x     d     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1
-+ ad=0.12  as=0.12  pd=1.42  ps=1.42
+XMP1  x1    d     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84   l=0.15  nf=1
++ ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMP2  x     clk   x1    vdd  sky130_fd_pr__pfet_01v8     w=0.84   l=0.15  nf=1
++ ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMN1  x     d     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15  nf=1
++ ad=0.12   as=0.12   pd=1.42   ps=1.42
 
 * precharged stage, stack sized to discharge y well inside the hold time
-XMP3  y     clk   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1
-+ ad=0.24  as=0.24  pd=2.26  ps=2.26
-XMN2  y     x     y1    vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 nf=1
-+ ad=0.24  as=0.24  pd=2.26  ps=2.26
-XMN3  y1    clk   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 nf=1
-+ ad=0.24  as=0.24  pd=2.26  ps=2.26
+XMP3  y     clk   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84   l=0.15  nf=1
++ ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMN2  y     x     y1    vss  sky130_fd_pr__nfet_01v8     w=0.84   l=0.15  nf=1
++ ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMN3  y1    clk   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84   l=0.15  nf=1
++ ad=0.24   as=0.24   pd=2.26   ps=2.26
 
 * output stage, open while clk is high
-XMP4  qb    y     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1
-+ ad=0.24  as=0.24  pd=2.26  ps=2.26
-XMN4  qb    clk   z1    vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 nf=1
-+ ad=0.24  as=0.24  pd=2.26  ps=2.26
-XMN5  z1    y     vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 nf=1
-+ ad=0.24  as=0.24  pd=2.26  ps=2.26
+XMP4  qb    y     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84   l=0.15  nf=1
++ ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMN4  qb    clk   z1    vss  sky130_fd_pr__nfet_01v8     w=0.84   l=0.15  nf=1
++ ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMN5  z1    y     vss   vss  sky130_fd_pr__nfet_01v8     w=0.84   l=0.15  nf=1
++ ad=0.24   as=0.24   pd=2.26   ps=2.26
 
 * output inverter
 * Its switching point sits below mid-rail, so the dip that qb takes at the
 * clock edge when y discharges does not reach the next stage.
-XMP5  q     qb    vdd   vdd  sky130_fd_pr__pfet_01v8     w={wp} l=0.15 nf=1
+XMP5  q     qb    vdd   vdd  sky130_fd_pr__pfet_01v8     w={wp}   l=0.15  nf=1
 + ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-XMN6  q     qb    vss   vss  sky130_fd_pr__nfet_01v8     w={wn} l=0.15 nf=1
+XMN6  q     qb    vss   vss  sky130_fd_pr__nfet_01v8     w={wn}   l=0.15  nf=1
 + ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 
 .ends deser8_dff

@@ -17,6 +17,11 @@ Blimit  level  vss_chip  v = 0.5 + 0.5*tanh((v(ctl, vss_chip) - 0.5*v(vdd_chip, 
 Bslew   vss_chip  shape  i = (1p/tedge)*tanh((v(level, vss_chip) - v(shape, vss_chip))/0.01)
 Cslew   shape     vss_chip  1p
 
+* The slew node is fed only by a current, so it needs this DC path to avoid a
+* singular matrix and gmin stepping at the operating point. It leaks 1 nA
+* against the 2 mA slew current.
+Rslew   shape     vss_chip  1G
+
 * ---- Load current ------------------------------------------------------------
 Bload   vdd_chip  vss_chip  i = istep*max(0, min(1, v(shape, vss_chip)))
 

@@ -1,0 +1,102 @@
+regen bench: odd decision from 5 mV at the summing node to the D1O crossing
+* ----------------------------------------------------------------------------
+* regen.sp  Regeneration and L1 delay
+* ----------------------------------------------------------------------------
+
+.include board/clock.spice
+.include benches/read_instant.spice
+.include benches/front.spice
+
+.param vpad = 0.014
+.param vlo  = {vdd-0.4}
+
+* ---- Supplies ----------------------------------------------------------------
+
+Vdd   vdd   0   {vdd}
+
+* ---- Bias as the bias block scales it ----------------------------------------
+
+* 16.8 mV across one EQ_Latch load, so each current holds I*R over process
+Vprobe  rp    0     1
+Xprobe  rp    rps   0     sky130_fd_pr__res_high_po w=5.73 l=4.6
+Vsense  rps   0     0
+Bibe    vdd   ibe   I = 0.0168*(v(vdd)/1.8)*i(Vsense)
+Bibo    vdd   ibo   I = 0.0168*(v(vdd)/1.8)*i(Vsense)
+Bibx    vdd   ibx   I = 0.0168*(v(vdd)/1.8)*i(Vsense)
+Bil1e   vdd   il1e  I = 0.0168*(v(vdd)/1.8)*i(Vsense)
+Bil1o   vdd   il1o  I = 0.0168*(v(vdd)/1.8)*i(Vsense)
+Bil1x   vdd   il1x  I = 0.0168*(v(vdd)/1.8)*i(Vsense)
+
+* ---- Sources -----------------------------------------------------------------
+
+* The input holds its sign for two odd samples, so D1O flips after every
+* second odd edge. vpad puts about 5 mV on the odd summing node.
+Xsrc  ckinp ckinn clk_src delay=200p
+Vpat  pat   0  PWL(0 1 1000p 1 1040p -1 2333p -1 2373p 1 3667p 1 3707p -1)
+Bsp   srcp  0   V = {2*vdd/3}+{vpad/2}*v(pat)
+Bsn   srcn  0   V = {2*vdd/3}-{vpad/2}*v(pat)
+Rsp   srcp  padp  50
+Rsn   srcn  padn  50
+
+* ---- Termination, CTLE, clock buffer and retiming latches --------------------
+
+Xfront padp padn ckinp ckinn dp dn ckp ckn d1ep d1en d1op d1on d1xp d1xn vdd 0
++      front_drive
+
+* ---- Parked levels -----------------------------------------------------------
+
+Vhi   hi    0  {vdd}
+Vlo   lo    0  {vlo}
+
+* ---- Odd latch and L1O -------------------------------------------------------
+
+Xo    dp dn osp osn ckn ckp lo hi d1op d1on lo hi
++     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++     0 0 0 0 0 0 0 0 0 0 0 ibo vdd 0 eqlatch
+Xl1o  osp osn d1op d1on ckp ckn il1o vdd 0 cmllatch
+
+* ---- Even and error latches, tap 1 at full code on D1O ----------------------
+
+Xe    dp dn esp esn ckp ckn d1op d1on lo hi lo hi
++     vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0
++     0 0 0 0 0 0 0 0 0 0 0 ibe vdd 0 eqlatch
+Xl1e  esp esn d1ep d1en ckn ckp il1e vdd 0 cmllatch
+Xx    dp dn xsp xsn ckp ckn d1op d1on lo hi lo hi
++     vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0
++     0 0 0 0 0 0 0 0 0 0 0 ibx vdd 0 eqlatch
+Xl1x  xsp xsn d1xp d1xn ckn ckp il1x vdd 0 cmllatch
+
+* ---- Differential probes -----------------------------------------------------
+
+Bck   ckd   0     V = v(ckp)-v(ckn)
+Bd1o  d1od  0     V = v(d1op)-v(d1on)
+Bosum osum  0     V = v(osp)-v(osn)
+Vtrd  trd   0     {t_read}
+
+.control
+set num_threads=1
+tran 1p 4300p
+
+* ---- Odd edges where D1O flips -----------------------------------------------
+
+* the odd summing node is read at the read instant, as a check on the 5 mV
+meas tran lead find v(trd) at=0
+meas tran to4 when v(ckd)=0 fall=4
+meas tran to6 when v(ckd)=0 fall=6
+meas tran tx4 when v(d1od)=0 cross=1 td=$&to4
+meas tran tx6 when v(d1od)=0 cross=1 td=$&to6
+let tr4 = to4-lead
+let tr6 = to6-lead
+meas tran vo4 find v(osum) at=$&tr4
+meas tran vo6 find v(osum) at=$&tr6
+
+let t_d1o_ps = 1e12*(tx4-to4)
+if tx6-to6 gt tx4-to4
+  let t_d1o_ps = 1e12*(tx6-to6)
+end
+let vsum_mv = 1000*min(abs(vo4),abs(vo6))
+echo "t_d1o_ps = $&t_d1o_ps"
+echo "vsum_mv = $&vsum_mv"
+.endc
+
+.end
