@@ -7,7 +7,7 @@ regen bench: odd decision from 5 mV at the summing node to the D1O crossing
 .include benches/read_instant.spice
 .include benches/front.spice
 
-.param vpad = 0.014
+.param vpad = 0.0032
 .param vlo  = {vdd-0.4}
 
 * ---- Supplies ----------------------------------------------------------------

@@ -193,32 +193,34 @@ and the decap bench with 20 pF beside it reads 62.8, 66.5 and 58.8 mVpp at tt, s
 With the clock buffer's own edges (92 ps at ss) the regeneration pair starts to conduct well before the
 clock crossing. A static input of about 20 mV read 35 ps before the crossing came out 5.8% above its
 tracked value at tt and 9.3% above at ss (readpoint bench). The read instant moved to 50 ps before the
-crossing, where the error is 3.9% at ss.
+crossing, where the error is 3.9% at ss (readpoint bench).
 
 5.2 Level range short of the main cursor
 ----------------------------------------
 The level DAC reached 154 mV at full code at tt, below the tracked main cursor of 189 mV (tt) and
 211 mV (ss). Doubling the units alone gave only 211 mV at ss, because the 4 um clock switch pulled the
 level DAC node to 0.44 V and the units left saturation. The units, their code switches and the clock
-switch with its dummy were doubled, which gives 289 mV at ss at the read instant.
+switch with its dummy were doubled, which gives 289 mV at ss at the read instant (tap1 bench).
 
 5.3 Tap-1 full scale at the read instant
 ----------------------------------------
 Read at the read instant and driven by a cmllatch, tap 1 reached 119.1 mV at full code at ss, under the
-120 mV row. The unit fingers went from 2.9 to 3.35 um.
+120 mV row (tap1 bench). The unit fingers went from 2.9 to 3.35 um.
 
-5.4 Tap current handed over before the data current
----------------------------------------------------
-Driven by the clock buffer and read at the read instant, the decision threshold at tap-1 code 31 fell
-25% below the tap weight at ss, because the tap-1 current moved to its dump device before the data pair
-current stopped. A narrower dump switch (3.2 um instead of 8 um) brought code 31 to 1.6% above the
-weight in a single-code run at ss.
+5.4 Tap current handed over before the data current (open)
+----------------------------------------------------------
+Driven by the clock buffer and read at the read instant, the decision threshold fell 25 to 31% below the
+tap-1 weight at ss (eqlatch bench), because the tap-1 current moved to its dump device before the data
+pair current stopped. A narrower dump switch (3.2 um instead of 8 um) delays the hand-over and brings ss to
+19.5%, with code 31 within 1.4%. The hand-over point now moves with the DAC current, and ff stays 34.5%
+off. A full-code tap-3 flip 26 ps after the edge still changes two of four decisions at ss. Both stay
+open.
 
 5.5 Tap-1 settling at ss (open)
 -------------------------------
 With D1O crossing 150 ps after the odd edge, a half period 20 ps short and the weight read at the read
 instant, only 113 ps remain between the D1O crossing and the read. D1O from the cmllatch takes about
 85 ps to cross the tap pair's linear range, and the summing node adds 24.5 ps, so tap 1 reaches 95.3% at
-ss (99.2% at tt). A 16 um tap pair gave 96.9%, a 300 ohm cmllatch 96.5%, and that cmllatch with a
-15 um regeneration pair 97.6%. Clocked pull-ups on the cmllatch tails made it worse. None of these was
-adopted, and the row stays open.
+ss (99.2% at tt, settle bench). A 16 um tap pair gave 96.9%, a 300 ohm cmllatch 96.5%, and that
+cmllatch with a 15 um regeneration pair 97.6%. Clocked pull-ups on the cmllatch tails made it worse. None
+of these was adopted, and the row stays open.
