@@ -207,16 +207,16 @@ switch with its dummy were doubled, which gives 289 mV at ss at the read instant
 Read at the read instant and driven by a cmllatch, tap 1 reached 119.1 mV at full code at ss, under the
 120 mV row (tap1 bench). The unit fingers went from 2.9 to 3.35 um.
 
-5.4 Tap current handed over before the data current (open)
-----------------------------------------------------------
+5.4 Data pair on during regeneration (open)
+-------------------------------------------
 Driven by the clock buffer and read at the read instant, the decision threshold fell 25 to 31% below the
-tap-1 weight at ss (eqlatch bench), because the data pair keeps acting after the tap currents have
-moved to their dump devices. At ss the track tail rises only from 0.66 to 0.85 V in the first 100 ps of
+tap-1 weight at ss (eqlatch bench), because the data pair keeps acting after the tap currents have moved
+to their dump devices. At ss the track tail rises only from 0.66 to 0.85 V in the first 100 ps of
 regeneration, so with the data gates near 1.6 V and the clock low at vdd - 0.4 V neither the track switch
-nor the data pair turns off. A narrower dump switch (3.2 um instead of 8 um) delays the hand-over and brings ss to
-19.5%, with code 31 within 1.4%. The hand-over point now moves with the DAC current, and ff stays 34.5%
-off. A full-code tap-3 flip 26 ps after the edge still changes two of four decisions at ss. Both stay
-open.
+nor the data pair turns off. A narrower tap-1 dump switch (3.2 um instead of 8 um) delays the hand-over
+and brings ss to 19.5%, with code 31 within 1.4%, but the hand-over point then moves with the DAC current
+and ff stays 34.5% off. A full-code tap-3 flip 26 ps after the edge still changes two of four decisions
+at ss. Both stay open.
 
 5.5 Tap-1 settling at ss (open)
 -------------------------------
