@@ -9,7 +9,11 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane bench budget test pytest signoff pending clean
+CROSSED_CORNERS := ss_cold ff_hot ff_rchigh ss_rclow
+CROSSED_BENCHES := term ctle tap1 eqlatch settle cmllatch clkbuf cml2cmos \
+                   clkdiv capture bias startup decap
+
+.PHONY: all lane bench budget crossed test pytest signoff pending clean
 
 all: test
 
@@ -31,6 +35,22 @@ bench: $(VENV)/ready
 
 budget: $(VENV)/ready
 	$(PYTHON) -m lane.budget --corner $(CORNER) --write
+
+# ---- Crossed corners ---------------------------------------------------------
+
+# One run at a time, and every bench and corner is run even after a failure.
+crossed:
+	@mkdir -p build/crossed
+	@status=0; \
+	for corner in $(CROSSED_CORNERS); do \
+	    for bench in $(CROSSED_BENCHES); do \
+	        log=build/crossed/$$bench.$$corner.log; \
+	        signoff sim sweep/crossed.toml $$bench --corner $$corner > $$log 2>&1 \
+	            || { echo "FAILED $$bench $$corner"; status=1; }; \
+	        head -n 1 $$log; \
+	    done; \
+	done; \
+	exit $$status
 
 # ---- Tests -------------------------------------------------------------------
 
