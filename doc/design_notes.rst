@@ -184,3 +184,39 @@ lane runs read the weaker rail at 55.1 mVpp at tt, 57.2 at ss and 52.8 at ff, un
 A decap bench with 20 pF beside the decap reproduces the lane at tt and ff (55.0 and 51.5 mVpp), so the
 slice carries about 20 pF of its own. The decap went from ten segments to eight (56 pF behind 6.25 ohm),
 and the decap bench with 20 pF beside it reads 62.8, 66.5 and 58.8 mVpp at tt, ss and ff.
+
+5 Crossed corners
+=================
+
+These failures come from the block benches at ss_cold, ff_hot, ff_rchigh and ss_rclow (``make crossed``).
+None is fixed yet, and the crossed-corner document holds their figures.
+
+5.1 Tap weight lost over the clock edge
+---------------------------------------
+The tap-1 current leaves the summing node ahead of the data pair's current, so the decision weighs tap 1
+less than its tracked weight. At ff_rchigh the threshold is 92.9 mV against 125.5 mV tracked, and the
+weight read at the crossing is 99.4 mV. Both tap and data currents must stop together, and the weights
+must be read ahead of the edge.
+
+5.2 CML latch leaks at 105 C with low resistors
+-----------------------------------------------
+The low-resistor corners raise every V_ref/R current by about 30%, and at 105 C the 400 mV clock then
+leaves the off clock switch carrying 10 to 18% of the cmllatch tail. The swing falls to 345 mV, and at
+ss_rclow the latch loses its state during hold. Wider clock switches and a wider hold pair are proposed.
+
+5.3 Clock buffer short of full steering
+---------------------------------------
+For the same reason neither clkbuf stage steers fully at ff_hot and ss_rclow, and the swing is 314 and
+297 mV. A wider second-stage pair and a larger first-stage swing are proposed.
+
+5.4 CTLE bench on a fixed current
+---------------------------------
+The ctle bench feeds 50 uA, while the constant-gm current runs from 32 to 85 uA at the crossed corners.
+On 50 uA the peaking reads 6.9 dB at ff_hot and ss_rclow, and on the bias block's own current it reads 8.2
+and 8.5 dB. The bench must take its current from the bias block.
+
+5.5 Slow clock-path start at ss_cold
+------------------------------------
+The replica amplifier slews the gate line at about 0.65 V/us, and the long pfets need it about 1.2 V below
+vdd, so the clock path starts 1.9 us after the supply ramp, after en. A start-up pull-down on the gate
+line is proposed.

@@ -28,6 +28,7 @@ The table lists every make target.
 | `make lane CORNER=ss`               | the transistor lane at one corner, through `signoff sim`    |
 | `make bench BLOCK=eqlatch CORNER=ff`| one bench (`BLOCK` is the bench's name, such as `term`)     |
 | `make budget CORNER=tt`             | link and power budget, and the lane's codes and clock phase |
+| `make crossed`                      | every block bench once at the four crossed corners, outside CI |
 | `make test`                         | unit tests, `signoff run` on each configuration, pending list |
 
 ## 2 Block diagram
