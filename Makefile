@@ -9,7 +9,11 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane bench budget test pytest signoff pending clean sweep-offset-drift
+CROSSED_CORNERS := ss_cold ff_hot ff_rchigh ss_rclow
+CROSSED_BENCHES := term ctle tap1 eqlatch settle cmllatch clkbuf cml2cmos \
+                   clkdiv capture bias startup decap
+
+.PHONY: all lane bench budget crossed test pytest signoff pending clean sweep-offset-drift
 
 all: test
 
@@ -118,6 +122,21 @@ sweep-offset-drift:
 	    --at temp=105 --at temp_step=-145 $(DRIFT_RAMP) --out build/sweep/offset-hot \
 	    > build/sweep/offset-hot.log 2>&1 || status=1; \
 	tail -n 3 build/sweep/offset-cold.log build/sweep/offset-hot.log; \
+
+# ---- Crossed corners ---------------------------------------------------------
+
+# One run at a time, and every bench and corner is run even after a failure.
+crossed:
+	@mkdir -p build/crossed
+	@status=0; \
+	for corner in $(CROSSED_CORNERS); do \
+	    for bench in $(CROSSED_BENCHES); do \
+	        log=build/crossed/$$bench.$$corner.log; \
+	        signoff sim sweep/crossed.toml $$bench --corner $$corner > $$log 2>&1 \
+	            || { echo "FAILED $$bench $$corner"; status=1; }; \
+	        head -n 1 $$log; \
+	    done; \
+	done; \
 	exit $$status
 
 # ---- Tests -------------------------------------------------------------------
