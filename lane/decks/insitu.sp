@@ -1,0 +1,49 @@
+insitu deck: each tap through the slice's own wiring, line idle, clock held after a burst
+* ----------------------------------------------------------------------------
+* insitu.sp  Tap weights at the even summing node of the slice
+* ----------------------------------------------------------------------------
+
+.include setup.spice
+.include insitu_stimulus.spice
+.option klu
+
+* ---- Supply and power-on -----------------------------------------------------
+
+Vdd   vdd   0     {vdd}
+Ren   vdd   en    1k
+
+* ---- Idle line ---------------------------------------------------------------
+
+Rsp   0     brdp  50
+Rsn   0     brdn  50
+Ccp   brdp  padp  100n
+Ccn   brdn  padn  100n
+
+* ---- Clock burst, then held with E tracking ----------------------------------
+
+Rckp  ckp_s ckinp 50
+Rckn  ckn_s ckinn 50
+
+* ---- Slice -------------------------------------------------------------------
+
+Xslice padp padn ckinp ckinn en bias_ok
++ tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
++ tap3_4 tap3_3 tap3_2 tap3_1 tap3_0
++ trim_e_5 trim_e_4 trim_e_3 trim_e_2 trim_e_1 trim_e_0
++ trim_o_5 trim_o_4 trim_o_3 trim_o_2 trim_o_1 trim_o_0
++ trim_x_5 trim_x_4 trim_x_3 trim_x_2 trim_x_1 trim_x_0
++ lvl_4 lvl_3 lvl_2 lvl_1 lvl_0
++ wck d_15 d_14 d_13 d_12 d_11 d_10 d_9 d_8 d_7 d_6 d_5 d_4 d_3 d_2 d_1 d_0
++ e_7 e_6 e_5 e_4 e_3 e_2 e_1 e_0 vdd 0 rx_slice
+
+.tran 1p {stop} 0 {max_step}
+
+.control
+set num_threads=1
+set filetype=binary
+run
+write insitu.raw v(xslice.ckp) v(xslice.ckn) v(xslice.se_p) v(xslice.se_n)
++ v(xslice.d1o_p) v(xslice.d1o_n) v(xslice.d1e_p) v(xslice.d1e_n) v(xslice.ro_p) v(xslice.ro_n)
+.endc
+
+.end
