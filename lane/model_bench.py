@@ -1,0 +1,111 @@
+# ----------------------------------------------------------------------------
+# model_bench.py  Characterisation, in-situ taps and training on the model
+# ----------------------------------------------------------------------------
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from lane import characterise, insitu
+from lane import codes as code_file
+from lane import rawfile
+from lane.characterise import ROOT, CharacteriseError
+
+LOGIC_BENCH = ROOT / "build" / "logic" / "etalon_tb"
+
+# name in the training output: figure printed
+TRAINED = {
+    "eye_mv": "eye_mv", "heye_ui": "heye_ui", "log10_ber_19db": "log10_ber_19db",
+    "phase_ps": "phase_ps", "tap1": "code_tap1", "tap2": "code_tap2", "tap3": "code_tap3",
+    "trim_e": "code_trim_e", "trim_o": "code_trim_o", "trim_x": "code_trim_x", "lvl": "code_lvl",
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def parse_training(text):
+    """Figures of the logic bench's training output, every one required."""
+    found = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        match = re.fullmatch(r"(\w+)\s*=\s*(\S+)", line)
+        if not match:
+            raise BenchError(f"training output line not understood: {line!r}")
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"training output {match.group(1)} is not a number") from None
+    missing = [name for name in TRAINED if name not in found]
+    if missing:
+        raise BenchError(f"training output lacks {', '.join(missing)}")
+    return {figure: found[name] for name, figure in TRAINED.items()}
+
+
+def train(params, workdir):
+    build = subprocess.run(["make", "--no-print-directory", "logic-build"], cwd=ROOT,
+                           capture_output=True, text=True)
+    if build.returncode != 0 or not LOGIC_BENCH.is_file():
+        raise BenchError(f"the logic bench did not build:\n{build.stdout[-2000:]}{build.stderr[-2000:]}")
+    out = Path(workdir) / "train.txt"
+    if out.exists():
+        out.unlink()
+    run = subprocess.run([str(LOGIC_BENCH), "+case=train", f"+params={params}", f"+out={out}",
+                          f"+trace={Path(workdir) / 'train_trace.txt'}"],
+                         cwd=ROOT, capture_output=True, text=True)
+    (Path(workdir) / "train.log").write_text(run.stdout + run.stderr)
+    failures = re.findall(r"^failures = (\d+)$", run.stdout, re.MULTILINE)
+    if run.returncode != 0 or not failures or int(failures[-1]) != 0 or not out.is_file():
+        tail = "\n".join((run.stdout + run.stderr).splitlines()[-20:])
+        raise BenchError(f"training on the model failed (exit {run.returncode}):\n{tail}")
+    return parse_training(out.read_text())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Model bench of one corner.")
+    parser.parse_args(argv)
+    status = 0
+    try:
+        env = characterise.environment()
+        workdir = Path(env["SIGNOFF_DIR"])
+        source = f"signoff, bench model of signoff/etalon.toml, corner {env['SIGNOFF_CORNER']}"
+        values, results, tables = characterise.characterise(env, source)
+        params = workdir / f"model_{env['SIGNOFF_CORNER']}.params"
+        characterise.write_parameters(params, values)
+    except (CharacteriseError, rawfile.RawError, code_file.CodeError, ValueError, OSError) as error:
+        print(f"model: characterisation failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    print(f"sampler_delay_ps = {values['sampler_delay_ps']:.6g}")
+
+    # in-situ taps
+    try:
+        checks, cpu = insitu.check(workdir, float(env["SIGNOFF_VDD"]), tables)
+        for tap, (code, weight, held, measured, error) in checks.items():
+            print(f"{tap}_insitu_code = {code}")
+            print(f"{tap}_insitu_block_mv = {1e3 * weight:.6g}")
+            print(f"{tap}_insitu_move_mv = {1e3 * measured:.6g}")
+            print(f"{tap}_insitu_err_pct = {error:.6g}")
+        print(f"insitu_cpu_s = {cpu:.6g}")
+    except (CharacteriseError, rawfile.RawError, code_file.CodeError, ValueError, OSError) as error:
+        print(f"model: in-situ tap check failed: {error}", file=sys.stderr)
+        status = 1
+
+    # training on the model
+    try:
+        for name, value in train(params, workdir).items():
+            print(f"{name} = {value:.6g}")
+    except (BenchError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        status = 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
