@@ -10,7 +10,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all lane bench budget test pytest signoff pending clean \
-        logic logic-bench logic-build logic-train
+        logic logic-bench logic-build logic-train model-params
 
 all: test
 
@@ -93,6 +93,15 @@ logic-train: $(LOGIC_BENCH)
 	$(LOGIC_BENCH) +case=train +params=tests/cases/model_$(CORNER).params \
 	    +out=$(LOGIC_BUILD)/train_$(CORNER).txt +trace=$(LOGIC_BUILD)/trace_$(CORNER).txt
 	@cat $(LOGIC_BUILD)/train_$(CORNER).txt
+
+# ---- Model parameters ----------------------------------------------------------
+
+# the model bench at each corner, keeping its parameter file for the logic bench
+model-params: $(VENV)/ready
+	@for corner in tt ss ff; do \
+	    signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+	    cp build/signoff/etalon.sim.model/spec/model/$$corner/model_$$corner.params tests/cases/ || exit 1; \
+	done
 
 # ---- Tests -------------------------------------------------------------------
 

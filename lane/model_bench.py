@@ -73,7 +73,7 @@ def main(argv=None):
     try:
         env = characterise.environment()
         workdir = Path(env["SIGNOFF_DIR"])
-        source = f"signoff, bench model of signoff/etalon.toml, corner {env['SIGNOFF_CORNER']}"
+        source = f"bench model of signoff/etalon.toml through signoff, corner {env['SIGNOFF_CORNER']}"
         values, results, tables = characterise.characterise(env, source)
         params = workdir / f"model_{env['SIGNOFF_CORNER']}.params"
         characterise.write_parameters(params, values)
