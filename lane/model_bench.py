@@ -60,10 +60,14 @@ def train(params, workdir):
                          cwd=ROOT, capture_output=True, text=True)
     (Path(workdir) / "train.log").write_text(run.stdout + run.stderr)
     failures = re.findall(r"^failures = (\d+)$", run.stdout, re.MULTILINE)
-    if run.returncode != 0 or not failures or int(failures[-1]) != 0 or not out.is_file():
+    if run.returncode != 0 or not failures or not out.is_file():
         tail = "\n".join((run.stdout + run.stderr).splitlines()[-20:])
-        raise BenchError(f"training on the model failed (exit {run.returncode}):\n{tail}")
-    return parse_training(out.read_text())
+        raise BenchError(f"training on the model stopped (exit {run.returncode}):\n{tail}")
+    # A bring-up that fails its checks is a result of the circuit, and its
+    # eye is still printed, so a bad corner fails the eye row, not the run.
+    figures = parse_training(out.read_text())
+    figures["train_failures"] = int(failures[-1])
+    return figures
 
 
 def main(argv=None):
