@@ -196,3 +196,33 @@ compression is now computed once for E and O, the density holds 1000 bins across
 beyond 14 sigma are dropped (each below 1e-44, under the -40 floor of the log10 BER). The same pulse now
 takes about 0.4 s for the horizontal eye and 0.7 s for the 19 dB BER, with unchanged results. These
 timings come from the model on this machine, not from any circuit run.
+
+6 Characterisation
+==================
+
+6.1 Bias solve at every sweep point
+-----------------------------------
+Every DC solve of a deck that holds the bias block falls back to gmin stepping, even one step away from a
+converged point, so a 121-point transfer sweep of the front end took 47 s at tt. The transfer curve now
+comes from a 20 ns ramp in a transient, and the DAC codes from single operating points with KLU, which
+brought the latch deck to about 40 s.
+
+6.2 DAC weights read early in a transient
+-----------------------------------------
+Stepping the codes in one transient, 0.8 ns a code, read tap 1 at full code as 128.7 to 132.4 mV
+depending on the direction of the steps, against 124.2 mV at the operating point at tt. The DAC mirrors
+share one gate line, which settles over tens of nanoseconds after each step. Each code is therefore an
+operating point of its own. Rising from code 0, the DAC's common node also slews on one LSB of current for
+about 1 ns before the weight appears.
+
+6.3 Level code step stalls the transient
+----------------------------------------
+With trapezoidal integration, the latch deck stopped at a level code step (timestep too small at
+129.8 ns). The deck uses gear integration.
+
+6.4 Tap-1 settling read through compression
+-------------------------------------------
+With E's data at 160 mV, tap 1 at full code moved E's summing node by 135.5 mV when it pulled the node
+towards zero and by 111 mV when it pushed it outwards, whatever D1O did one bit earlier (settle deck, tt).
+A fit on bits n-1 and n-3 alone put this difference into the late weight. The fit now carries E's own data
+symbol as a third term, which leaves the late part of tap 1 at -0.17% at tt and 1.3% at ss.

@@ -736,6 +736,10 @@ def figures(front, latch, settle, clock, t_read, cpu):
     h0 = float(np.max(front["pulse"]))
     result = {
         "char_cpu_s": cpu,
+        "front_cpu_s": front["cpu"],
+        "latch_cpu_s": latch["cpu"],
+        "settle_cpu_s": settle["cpu"],
+        "clock_cpu_s": clock["cpu"],
         "pulse_peak_mv": 1e3 * h0,
         "pulse19_peak_mv": 1e3 * float(np.max(front["pulse19"])),
         "ctle_dc_gain": gain,
