@@ -41,12 +41,9 @@ PULSE_LAUNCH     = 1e-9
 
 # ---- Latch deck schedule -----------------------------------------------------
 
-CODE_EDGE        = 50e-12
 CLOCK_EDGE       = 80e-12
-DAC_HOLD         = 0.8e-9
 READ_WINDOW      = 0.2e-9
 IDLE_HOLD        = 2e-9
-GROUP_SETTLE     = 3e-9
 LAG_STEP_V       = 0.1
 LAG_HOLD         = 1.2e-9
 SWEEP_V          = 1.2

@@ -64,41 +64,52 @@ def error_pct(measured, weight, held):
 
 # ---- Stimulus ----------------------------------------------------------------
 
+# trim_e through a burst, trim_o before and in O's last window
+PATTERNS = ((-FORCE_TRIM, FORCE_TRIM, FORCE_TRIM), (FORCE_TRIM, FORCE_TRIM, -FORCE_TRIM))
+
+
 def schedule(codes):
-    """Segments (label, start, stop, port codes) of the in-situ run.
+    """Segments (label, start, stop, port codes) and clock rises of the run.
 
-    The trims force E to decide 0 and O to decide 1 through the burst, so
-    D1O and R_O hold 1 and D1E holds 0, and then return to 0.
+    Each burst ends with the clock held so that E tracks, while the trims
+    force the decisions that the taps' inputs then hold: D1O, D1E and R_O
+    hold 1, 0 and 1 after the first burst and 0, 1 and 1 after the second,
+    so every pair of tap inputs differs once.
     """
-    hold = BURST_START + (2 * BURST_CYCLES - 1) * UI
-    forced = {"trim_e": -FORCE_TRIM, "trim_o": FORCE_TRIM}
-    segments = [("burst", 0.0, hold + RELEASE, forced)]
-    now = hold + RELEASE
-    segments.append(("base0", now, now + SETTLE, {}))
-    now += SETTLE
-    for index, tap in enumerate(("tap1", "tap2", "tap3"), start=1):
-        segments.append((tap, now, now + SEGMENT, {tap: codes[tap]}))
-        now += SEGMENT
-        segments.append((f"base{index}", now, now + SEGMENT, {}))
-        now += SEGMENT
-    return segments, hold
+    segments = []
+    rises = []
+    now = 0.0
+    for pattern, (trim_e, trim_o, trim_o_last) in enumerate(PATTERNS):
+        start = now + BURST_START
+        burst = [start + 2 * cycle * UI for cycle in range(BURST_CYCLES)]
+        rises += burst
+        segments.append((f"burst{pattern}", now, burst[-1], {"trim_e": trim_e, "trim_o": trim_o}))
+        now = burst[-1] + UI + RELEASE
+        segments.append((f"last{pattern}", burst[-1], now, {"trim_e": trim_e, "trim_o": trim_o_last}))
+        segments.append((f"base{pattern}_0", now, now + SETTLE, {}))
+        now += SETTLE
+        for index, tap in enumerate(TAP_INPUTS, start=1):
+            segments.append((f"{tap}{pattern}", now, now + SEGMENT, {tap: codes[tap]}))
+            now += SEGMENT
+            segments.append((f"base{pattern}_{index}", now, now + SEGMENT, {}))
+            now += SEGMENT
+    return segments, rises
 
 
-def clock_points(hold, sign):
-    """One side of the clock, four cycles from BURST_START and then held low."""
+def clock_points(rises, sign):
+    """One side of the clock: a cycle from each rise, held low in between."""
     swing = CLOCK_HIGH - CLOCK_COMMON
     low = CLOCK_COMMON - sign * swing
     high = CLOCK_COMMON + sign * swing
     points = [(0.0, low)]
-    for cycle in range(BURST_CYCLES):
-        rise = BURST_START + 2 * cycle * UI
+    for rise in rises:
         fall = rise + UI
         points += [(rise - CLOCK_EDGE / 2, low), (rise + CLOCK_EDGE / 2, high),
                    (fall - CLOCK_EDGE / 2, high), (fall + CLOCK_EDGE / 2, low)]
     return points
 
 
-def write_stimulus(workdir, segments, hold, vdd):
+def write_stimulus(workdir, segments, rises, vdd):
     starts = [segment[1] for segment in segments]
     lines = [
         "* ----------------------------------------------------------------------------",
@@ -107,8 +118,8 @@ def write_stimulus(workdir, segments, hold, vdd):
         f".param stop = {segments[-1][2] * 1e12:.1f}p",
         ".param max_step = 10p",
         "",
-        characterise.pwl(clock_points(hold, 1), "Vckp", "ckp_s", "0"),
-        characterise.pwl(clock_points(hold, -1), "Vckn", "ckn_s", "0"),
+        characterise.pwl(clock_points(rises, 1), "Vckp", "ckp_s", "0"),
+        characterise.pwl(clock_points(rises, -1), "Vckn", "ckn_s", "0"),
     ]
     for port, (width, signed) in PORTS.items():
         words = [code_file.bits(segment[3].get(port, 0), width, signed) for segment in segments]
@@ -126,27 +137,33 @@ def check(workdir, vdd, tables):
     """Move of E's summing node for each tap against its block weight.
 
     tables holds the block weights per code in volts (tap1, tap2, tap3).
-    Returns {tap: (code, weight, held, measured, error_pct)} and the CPU time.
+    Returns {tap: (code, weight, moves, error_pct)}, with one move for each
+    held pattern and the worse error of the two, and the CPU time.
     """
     workdir = Path(workdir)
     codes = {tap: pick_code(tables[tap]) for tap in TAP_INPUTS}
-    segments, hold = schedule(codes)
-    write_stimulus(workdir, segments, hold, vdd)
+    segments, rises = schedule(codes)
+    write_stimulus(workdir, segments, rises, vdd)
     _, cpu = characterise.run_deck("insitu", workdir)
     plot = characterise.read_raw(workdir / "insitu.raw")
     t = plot["time"]
     even = plot["v(xslice.se_p)"] - plot["v(xslice.se_n)"]
     reads = {label: characterise.window_mean(t, even, stop) for label, _, stop, _ in segments}
+    ends = {label: stop for label, _, stop, _ in segments}
 
     result = {}
     for index, (tap, net) in enumerate(TAP_INPUTS.items(), start=1):
-        stop = next(segment[2] for segment in segments if segment[0] == tap)
-        level = characterise.window_mean(t, plot[f"v(xslice.{net}_p)"] - plot[f"v(xslice.{net}_n)"], stop)
-        if abs(level) < 0.1:
-            raise CharacteriseError(f"{net} holds no decision ({1e3 * level:.1f} mV)")
-        held = 1 if level > 0 else -1
-        base = 0.5 * (reads[f"base{index - 1}"] + reads[f"base{index}"])
-        measured = reads[tap] - base
         weight = tables[tap][codes[tap]]
-        result[tap] = (codes[tap], weight, held, measured, error_pct(measured, weight, held))
+        moves = []
+        errors = []
+        for pattern in range(len(PATTERNS)):
+            level = characterise.window_mean(t, plot[f"v(xslice.{net}_p)"] - plot[f"v(xslice.{net}_n)"],
+                                             ends[f"{tap}{pattern}"])
+            if abs(level) < 0.1:
+                raise CharacteriseError(f"{net} holds no decision ({1e3 * level:.1f} mV)")
+            held = 1 if level > 0 else -1
+            base = 0.5 * (reads[f"base{pattern}_{index - 1}"] + reads[f"base{pattern}_{index}"])
+            moves.append((held, reads[f"{tap}{pattern}"] - base))
+            errors.append(error_pct(moves[-1][1], weight, held))
+        result[tap] = (codes[tap], weight, moves, max(errors))
     return result, cpu

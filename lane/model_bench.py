@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import fcntl
 import re
 import subprocess
 import sys
@@ -13,7 +14,9 @@ from lane import codes as code_file
 from lane import rawfile
 from lane.characterise import ROOT, CharacteriseError
 
-LOGIC_BENCH = ROOT / "build" / "logic" / "etalon_tb"
+# own build folder, so the logic bench's build never races this one
+LOGIC_BUILD = "build/model-logic"
+LOGIC_BENCH = ROOT / LOGIC_BUILD / "etalon_tb"
 
 # name in the training output: figure printed
 TRAINED = {
@@ -47,9 +50,17 @@ def parse_training(text):
     return {figure: found[name] for name, figure in TRAINED.items()}
 
 
+def build_logic():
+    """Build the Verilator bench once, whichever corner gets here first."""
+    (ROOT / LOGIC_BUILD).mkdir(parents=True, exist_ok=True)
+    with open(ROOT / LOGIC_BUILD / "build.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return subprocess.run(["make", "--no-print-directory", f"LOGIC_BUILD={LOGIC_BUILD}",
+                               f"{LOGIC_BUILD}/etalon_tb"], cwd=ROOT, capture_output=True, text=True)
+
+
 def train(params, workdir):
-    build = subprocess.run(["make", "--no-print-directory", "logic-build"], cwd=ROOT,
-                           capture_output=True, text=True)
+    build = build_logic()
     if build.returncode != 0 or not LOGIC_BENCH.is_file():
         raise BenchError(f"the logic bench did not build:\n{build.stdout[-2000:]}{build.stderr[-2000:]}")
     out = Path(workdir) / "train.txt"
@@ -91,10 +102,12 @@ def main(argv=None):
     # in-situ taps
     try:
         checks, cpu = insitu.check(workdir, float(env["SIGNOFF_VDD"]), tables)
-        for tap, (code, weight, held, measured, error) in checks.items():
+        for tap, (code, weight, moves, error) in checks.items():
             print(f"{tap}_insitu_code = {code}")
             print(f"{tap}_insitu_block_mv = {1e3 * weight:.6g}")
-            print(f"{tap}_insitu_move_mv = {1e3 * measured:.6g}")
+            for pattern, (held, move) in enumerate(moves, start=1):
+                print(f"{tap}_insitu_input{pattern} = {held}")
+                print(f"{tap}_insitu_move{pattern}_mv = {1e3 * move:.6g}")
             print(f"{tap}_insitu_err_pct = {error:.6g}")
         print(f"insitu_cpu_s = {cpu:.6g}")
     except (CharacteriseError, rawfile.RawError, code_file.CodeError, ValueError, OSError) as error:
