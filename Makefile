@@ -99,7 +99,8 @@ logic-train: $(LOGIC_BENCH)
 # the model bench at each corner, keeping its parameter file for the logic bench
 model-params: $(VENV)/ready
 	@for corner in tt ss ff; do \
-	    signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+	    ETALON_MODEL_RUN="signoff sim $(CONFIG) model --corner $$corner, make model-params" \
+	        signoff sim $(CONFIG) model --corner $$corner || exit 1; \
 	    cp build/signoff/etalon.sim.model/spec/model/$$corner/model_$$corner.params tests/cases/ || exit 1; \
 	done
 

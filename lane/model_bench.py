@@ -4,6 +4,7 @@
 
 import argparse
 import fcntl
+import os
 import re
 import subprocess
 import sys
@@ -88,7 +89,8 @@ def main(argv=None):
     try:
         env = characterise.environment()
         workdir = Path(env["SIGNOFF_DIR"])
-        source = f"bench model of signoff/etalon.toml through signoff, corner {env['SIGNOFF_CORNER']}"
+        source = (os.environ.get("ETALON_MODEL_RUN")
+                  or f"bench model of signoff/etalon.toml through signoff, corner {env['SIGNOFF_CORNER']}")
         values, results, tables = characterise.characterise(env, source)
         params = workdir / f"model_{env['SIGNOFF_CORNER']}.params"
         characterise.write_parameters(params, values)

@@ -5,7 +5,10 @@ latch deck: CTLE response, tracked transfer, DAC weights and offsets, clock held
 
 .include setup.spice
 .include latch_stimulus.spice
-.option klu
+
+* The bias block never converges by plain Newton iterations, so every operating
+* point goes straight to gmin stepping.
+.option klu noopiter
 
 * ---- Supply ------------------------------------------------------------------
 
