@@ -94,7 +94,7 @@ logic-train: $(LOGIC_BENCH)
 	    +out=$(LOGIC_BUILD)/train_$(CORNER).txt +trace=$(LOGIC_BUILD)/trace_$(CORNER).txt
 	@cat $(LOGIC_BUILD)/train_$(CORNER).txt
 
-# ---- Model parameters ----------------------------------------------------------
+# ---- Model parameters --------------------------------------------------------
 
 # the model bench at each corner, keeping its parameter file for the logic bench
 model-params: $(VENV)/ready
