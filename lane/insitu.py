@@ -74,7 +74,8 @@ def schedule(codes):
     Each burst ends with the clock held so that E tracks, while the trims
     force the decisions that the taps' inputs then hold: D1O, D1E and R_O
     hold 1, 0 and 1 after the first burst and 0, 1 and 1 after the second,
-    so every pair of tap inputs differs once.
+    so every pair of tap inputs differs once. With the clock held no latch
+    decides, so no held decision can flip while a tap is on.
     """
     segments = []
     rises = []
