@@ -264,3 +264,12 @@ With E's data at 160 mV, tap 1 at full code moved E's summing node by 135.5 mV w
 towards zero and by 111 mV when it pushed it outwards, whatever D1O did one bit earlier (settle deck, tt).
 A fit on bits n-1 and n-3 alone put this difference into the late weight. The fit now carries E's own data
 symbol as a third term, which leaves the late part of tap 1 at -0.17% at tt and 1.3% at ss.
+
+7.5 CTLE fit below its band
+---------------------------
+With the planted CTLE fault at ff, the response is a plain low-pass near 110 MHz, and the fit put a zero
+at 144 kHz and a pole at 100 kHz, below the 10 MHz to 10 GHz band it was fitted on. Training on that
+file did not finish within the bench's 15 minutes, because the model carried a 1.6 us tail. The fit now
+keeps every corner between 3.3 MHz and 1 THz, also starts with the zeros far above the band, and drops
+fits with two poles, or a zero and a pole, within 10% of each other. The same response then fits as poles
+at 113 MHz and 46 GHz with the zero at 1 THz, and training ends in 31 s.

@@ -56,6 +56,8 @@ CTLE_BAND        = (10e6, 10e9)
 CTLE_ORDERS      = ((1, 2), (1, 3), (2, 3))
 CTLE_ORDER_GAIN  = 0.7
 CTLE_FIT_FLOOR   = 0.02
+CTLE_HIGHEST     = 1e12
+CTLE_POLE_RATIO  = 1.1
 
 # name: number of values, None for one or more
 PARAMETER_KEYS = {
@@ -102,27 +104,41 @@ def rational_response(freq, gain, zeros, poles):
     return response
 
 
-def _fit_order(freq, response, zero_count, pole_count):
-    magnitude = np.abs(response)
-    low = float(magnitude[0])
-    peak = float(freq[int(np.argmax(magnitude))])
-    zeros = list(np.geomspace(peak / 30, peak / 3, zero_count))
-    poles = list(np.geomspace(peak / 3, peak * 3, pole_count))
-
+def _fit_order(freq, response, zero_count, pole_count, zeros, poles):
     def residual(x):
         model = rational_response(freq, np.exp(x[0]), np.exp(x[1:1 + zero_count]),
                                   np.exp(x[1 + zero_count:]))
         ratio = model / response
         return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
 
-    start = np.log([low] + zeros + poles)
-    lower = [np.log(1e-3)] + [np.log(1e5)] * (zero_count + pole_count)
-    upper = [np.log(1e3)] + [np.log(1e12)] * (zero_count + pole_count)
-    result = least_squares(residual, start, bounds=(lower, upper), x_scale=1.0, max_nfev=4000)
+    start = np.log([float(np.abs(response[0]))] + list(zeros) + list(poles))
+    lower = [np.log(1e-3)] + [np.log(freq[0] / 3)] * (zero_count + pole_count)
+    upper = [np.log(1e3)] + [np.log(CTLE_HIGHEST)] * (zero_count + pole_count)
+    start = np.clip(start, np.array(lower) + 1e-9, np.array(upper) - 1e-9)
+    result = least_squares(residual, start, bounds=(lower, upper), max_nfev=4000)
     gain = float(np.exp(result.x[0]))
     zeros = sorted(float(z) for z in np.exp(result.x[1:1 + zero_count]))
     poles = sorted(float(p) for p in np.exp(result.x[1 + zero_count:]))
     return gain, zeros, poles
+
+
+def _apart(zeros, poles):
+    """No two poles, and no zero and pole, closer than CTLE_POLE_RATIO."""
+    logs = np.log(poles)
+    if np.any(np.diff(np.sort(logs)) <= np.log(CTLE_POLE_RATIO)):
+        return False
+    return all(np.all(np.abs(logs - np.log(zero)) > np.log(CTLE_POLE_RATIO)) for zero in zeros)
+
+
+def _starts(freq, response, zero_count, pole_count):
+    """Starting corners: zeros below the peak as in a peaking CTLE, and zeros
+    far above the band, which a CTLE that lost its peaking needs."""
+    peak = float(freq[int(np.argmax(np.abs(response)))])
+    poles = list(np.geomspace(peak / 3, peak * 3, pole_count))
+    yield list(np.geomspace(peak / 30, peak / 3, zero_count)), poles
+    yield list(np.geomspace(CTLE_HIGHEST / 10, CTLE_HIGHEST / 3, zero_count)), poles
+    yield (list(np.geomspace(CTLE_HIGHEST / 10, CTLE_HIGHEST / 3, zero_count)),
+           list(np.geomspace(freq[0] * 10, freq[-1], pole_count)))
 
 
 def fit_error(freq, response, gain, zeros, poles):
@@ -137,7 +153,12 @@ def fit_ctle(freq, response, band=CTLE_BAND, orders=CTLE_ORDERS):
 
     Returns (dc_gain, zeros_hz, poles_hz, error_db, error_deg). A higher order
     is tried only while the worst magnitude error exceeds CTLE_FIT_FLOOR dB,
-    and kept only if it cuts that error by CTLE_ORDER_GAIN.
+    and kept only if it cuts that error by CTLE_ORDER_GAIN. Corners stay
+    between a third of the band's lowest frequency and CTLE_HIGHEST, because
+    a pair below the band is not backed by the response and gives the model
+    a microsecond tail. Fits with two poles, or a zero and a pole, closer than
+    CTLE_POLE_RATIO are dropped, because such a pair only pads the order and
+    its partial fractions cancel badly in the model.
     """
     freq = np.asarray(freq, dtype=float)
     response = np.asarray(response, dtype=complex)
@@ -152,10 +173,18 @@ def fit_ctle(freq, response, band=CTLE_BAND, orders=CTLE_ORDERS):
 
     best = None
     for zero_count, pole_count in orders:
-        gain, zeros, poles = _fit_order(freq, response, zero_count, pole_count)
-        error_db, error_deg = fit_error(freq, response, gain, zeros, poles)
-        if best is None or (best[3] > CTLE_FIT_FLOOR and error_db < CTLE_ORDER_GAIN * best[3]):
-            best = (gain, zeros, poles, error_db, error_deg)
+        fits = []
+        for zeros, poles in _starts(freq, response, zero_count, pole_count):
+            gain, zeros, poles = _fit_order(freq, response, zero_count, pole_count, zeros, poles)
+            fits.append((gain, zeros, poles) + fit_error(freq, response, gain, zeros, poles))
+        fits = [fit for fit in fits if _apart(fit[1], fit[2])]
+        if not fits:
+            continue
+        fit = min(fits, key=lambda entry: entry[3])
+        if best is None or (best[3] > CTLE_FIT_FLOOR and fit[3] < CTLE_ORDER_GAIN * best[3]):
+            best = fit
+    if best is None:
+        raise CharacteriseError("no CTLE fit kept its zeros and poles apart")
     return best
 
 

@@ -38,6 +38,17 @@ def test_ctle_fit_takes_a_third_pole_when_needed():
     assert error_db < 0.05
 
 
+def test_ctle_fit_of_a_lost_peaking_keeps_its_corners_in_band():
+    # a CTLE whose degeneration capacitor went elsewhere: a plain low-pass
+    response = char.rational_response(FREQ, 0.68, [], [110e6, 46e9])
+    gain, zeros, poles, error_db, _ = char.fit_ctle(FREQ, response)
+    assert gain == pytest.approx(0.68, rel=1e-2)
+    assert poles[0] == pytest.approx(110e6, rel=2e-2)
+    assert min(zeros + poles) > char.CTLE_BAND[0] / 3.01
+    assert min(zeros) > 100e9
+    assert error_db < 0.1
+
+
 def test_ctle_fit_refuses_garbled_response():
     with pytest.raises(CharacteriseError):
         char.fit_ctle(FREQ[:5], np.ones(5))
