@@ -21,7 +21,6 @@ SETTLE         = 2.5e-9
 SEGMENT        = 1.5e-9
 CLOCK_EDGE     = 80e-12
 CODE_EDGE      = 50e-12
-CLOCK_LOW      = 1.2
 CLOCK_HIGH     = 1.8
 CLOCK_COMMON   = 1.5
 
