@@ -9,8 +9,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane bench budget test pytest signoff pending clean \
-        logic logic-bench logic-build logic-train model-params
+.PHONY: all lane bench budget test pytest signoff pending clean
 
 all: test
 
@@ -64,6 +63,8 @@ model-test: $(MODEL_DIR)/model_test
 
 # ---- Logic -------------------------------------------------------------------
 
+.PHONY: logic logic-bench logic-build logic-train logic-trace
+
 LOGIC_BUILD := build/logic
 LOGIC_RTL   := rtl/etalon_regs.sv rtl/etalon_seq.sv rtl/etalon_ofscal.sv \
                rtl/etalon_sslms.sv rtl/etalon_prbs.sv rtl/etalon_ctrl.sv
@@ -94,7 +95,15 @@ logic-train: $(LOGIC_BENCH)
 	    +out=$(LOGIC_BUILD)/train_$(CORNER).txt +trace=$(LOGIC_BUILD)/trace_$(CORNER).txt
 	@cat $(LOGIC_BUILD)/train_$(CORNER).txt
 
+# training trace figure of the tt corner
+logic-trace: $(VENV)/ready
+	$(MAKE) --no-print-directory logic-train CORNER=tt
+	$(PYTHON) tb/plot_training.py $(LOGIC_BUILD)/trace_tt.txt doc/training_trace.png \
+	    --command "make logic-trace, tt model parameters"
+
 # ---- Model parameters --------------------------------------------------------
+
+.PHONY: model-params
 
 # the model bench at each corner, keeping its parameter file for the logic bench
 model-params: $(VENV)/ready

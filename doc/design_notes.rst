@@ -235,17 +235,29 @@ beyond 14 sigma are dropped (each below 1e-44, under the -40 floor of the log10 
 takes about 0.4 s for the horizontal eye and 0.7 s for the 19 dB BER, with unchanged results. These
 timings come from the model on this machine, not from any circuit run.
 
-7 Characterisation
+7 Logic
+=======
+
+7.1 Tap codes left where the dither stopped
+-------------------------------------------
+With 64 qualifying samples behind each sign-sign update, the vote near the optimum was mostly noise, and
+adaptation stopped wherever the last update left each code. On PRBS15 with the provisional ss parameters,
+tap 3 ended at +1, the wrong side of its negative cursor, and the model eye with the trained codes read
+256.5 mV against 267.2 mV with tap 3 turned (``make logic-bench``, model only). Each update now takes 128
+samples, and adaptation ends on the rounded mean of the codes over its last 256 updates. All six bring-up
+cases now pass that check.
+
+8 Characterisation
 ==================
 
-7.1 Bias solve at every sweep point
+8.1 Bias solve at every sweep point
 -----------------------------------
 Every DC solve of a deck that holds the bias block falls back to gmin stepping, even one step away from a
 converged point, so a 121-point transfer sweep of the front end took 47 s at tt. The transfer curve now
 comes from a 20 ns ramp in a transient, and the DAC codes from single operating points with KLU, which
 brought the latch deck to about 40 s.
 
-7.2 DAC weights read early in a transient
+8.2 DAC weights read early in a transient
 -----------------------------------------
 Stepping the codes in one transient, 0.8 ns a code, read tap 1 at full code as 128.7 to 132.4 mV
 depending on the direction of the steps, against 124.2 mV at the operating point at tt. The DAC mirrors
@@ -253,19 +265,19 @@ share one gate line, which settles over tens of nanoseconds after each step. Eac
 operating point of its own. Rising from code 0, the DAC's common node also slews on one LSB of current for
 about 1 ns before the weight appears.
 
-7.3 Level code step stalls the transient
+8.3 Level code step stalls the transient
 ----------------------------------------
 With trapezoidal integration, the latch deck stopped at a level code step (timestep too small at
 129.8 ns). The deck uses gear integration.
 
-7.4 Tap-1 settling read through compression
+8.4 Tap-1 settling read through compression
 -------------------------------------------
 With E's data at 160 mV, tap 1 at full code moved E's summing node by 135.5 mV when it pulled the node
 towards zero and by 111 mV when it pushed it outwards, whatever D1O did one bit earlier (settle deck, tt).
 A fit on bits n-1 and n-3 alone put this difference into the late weight. The fit now carries E's own data
-symbol as a third term, which leaves the late part of tap 1 at -0.17% at tt and 1.3% at ss.
+symbol as a third term, which leaves the late part of tap 1 at -0.13% at tt and 3.0% at ss (make model-params).
 
-7.5 CTLE fit below its band
+8.5 CTLE fit below its band
 ---------------------------
 With the planted CTLE fault at ff, the response is a plain low-pass near 110 MHz, and the fit put a zero
 at 144 kHz and a pole at 100 kHz, below the 10 MHz to 10 GHz band it was fitted on. Training on that

@@ -47,8 +47,8 @@ module etalon_ofscal #(
         return (count > 9'(HALF)) ? count - 9'(HALF) : 9'(HALF) - count;
     endfunction
 
-    wire at_end = down ? (code == -6'sd31) : (code == 6'sd31);
-    wire still  = down ? (total >= 9'(ONE_SIDED)) : (total <= 9'(SAMPLES - ONE_SIDED));
+    wire at_end   = down ? (code == -6'sd31) : (code == 6'sd31);
+    wire lopsided = down ? (total >= 9'(ONE_SIDED)) : (total <= 9'(SAMPLES - ONE_SIDED));
 
     // ---- Search ----------------------------------------------------------------
 
@@ -102,14 +102,14 @@ module etalon_ofscal #(
                             code  <= high ? -6'sd1 : 6'sd1;
                             phase <= SETTLE;
                         end else if (high != down) begin
-                            // Crossed: keep whichever of the last two codes
-                            // sat nearer an even split.
+                            // After the crossing, keep whichever of the last
+                            // two codes sat nearer an even split.
                             if (spread(last_ones) < spread(total))
                                 code <= down ? code + 6'sd1 : code - 6'sd1;
                             phase <= IDLE;
                             done  <= 1'b1;
                         end else if (at_end) begin
-                            fail  <= still;
+                            fail  <= lopsided;
                             phase <= IDLE;
                             done  <= 1'b1;
                         end else begin

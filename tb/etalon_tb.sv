@@ -26,6 +26,7 @@ module etalon_tb;
     // sequencer states and flag bits as the STATUS and FLAGS registers give them
     localparam int S_HOLD   = 3;
     localparam int S_CAL    = 2;
+    localparam int S_LEVEL  = 4;
     localparam int S_ADAPT  = 5;
     localparam int S_READY  = 7;
     localparam int S_FAILED = 8;
@@ -34,17 +35,18 @@ module etalon_tb;
     localparam int F_CAL_E = 1 << 2;
     localparam int F_CAL_X = 1 << 4;
     localparam int F_DATA  = 1 << 5;
+    localparam int F_LEVEL = 1 << 6;
     localparam int F_LOCK  = 1 << 8;
 
-    localparam int A_CTRL     = 4'h0;
-    localparam int A_STATUS   = 4'h1;
-    localparam int A_FLAGS    = 4'h2;
-    localparam int A_OVERRIDE = 4'h3;
-    localparam int A_TAP1     = 4'h4;
-    localparam int A_TRIM_E   = 4'h7;
-    localparam int A_ERRORS   = 4'hB;
-    localparam int A_SETTLE   = 4'hC;
-    localparam int A_UPDATES  = 4'hD;
+    localparam int A_CTRL     = 'h0;
+    localparam int A_STATUS   = 'h1;
+    localparam int A_FLAGS    = 'h2;
+    localparam int A_OVERRIDE = 'h3;
+    localparam int A_TAP1     = 'h4;
+    localparam int A_TRIM_E   = 'h7;
+    localparam int A_ERRORS   = 'hB;
+    localparam int A_SETTLE   = 'hC;
+    localparam int A_UPDATES  = 'hD;
 
     localparam int CTRL_DATA    = 1;
     localparam int CTRL_PRBS15  = 2;
@@ -53,6 +55,7 @@ module etalon_tb;
     localparam int SETTLE_DEFAULT = 20480;
     localparam int BIAS_TIMEOUT   = 65536;
     localparam int HOLD_TIMEOUT   = 262144;
+    localparam int LEVEL_TIMEOUT  = 16384;
 
     // ---- Clock and DUT ---------------------------------------------------------
 
@@ -106,16 +109,16 @@ module etalon_tb;
     // ---- Model link ------------------------------------------------------------
 
     // Two word stages stand in for the deserialiser's capture and output
-    // registers, so codes reach the samples about four wck cycles late.
+    // registers. Codes reach the samples about four wck cycles late.
     bit          linked = 1'b0;
     bit          codes_stale = 1'b1;
     bit          force_zero = 1'b0;
     logic [15:0] flip = '0;
     logic [15:0] d_stage = '0;
     logic [7:0]  e_stage = '0;
-    logic [40:0] sent = '0;
+    logic [37:0] sent = '0;
 
-    wire  [40:0] port_codes = {tap1, tap2, tap3, trim_e, trim_o, trim_x, lvl};
+    wire  [37:0] port_codes = {tap1, tap2, tap3, trim_e, trim_o, trim_x, lvl};
 
     always @(negedge wck) begin
         if (linked) begin
@@ -139,7 +142,7 @@ module etalon_tb;
     int state_now;
     assign state_now = int'(dut.state);
 
-    // an override reaches the code ports one cycle late, so it counts for three
+    // an override reaches the code ports a cycle late and counts for three
     logic [2:0] override_recent = '0;
     always @(posedge wck) override_recent <= {override_recent[1:0], dut.override != 7'd0};
     wire overridden = (dut.override != 7'd0) || (override_recent != 3'd0);
@@ -147,11 +150,19 @@ module etalon_tb;
     wire outputs_known = !$isunknown({tap1, tap2, tap3, trim_e, trim_o, trim_x, lvl,
                                       word, word_strobe, reg_rdata, ready, failed});
 
+    // Every failed assertion counts, and the first 20 are printed.
+    int assertions_shown = 0;
+    function automatic void assertion_failed(input string what);
+        failures++;
+        if (assertions_shown < 20) $display("  assertion failed at cycle %0d: %s", cycle, what);
+        assertions_shown++;
+    endfunction
+
     property never_ready_and_failed;
         @(posedge wck) disable iff (!rst_n) !(ready && failed);
     endproperty
     assert property (never_ready_and_failed)
-        else begin failures++; $display("  assertion failed: ready with failed"); end
+        else assertion_failed("ready with failed");
 
     // M7: offset calibration sees taps and level at code 0
     property calibration_taps_zero;
@@ -159,7 +170,7 @@ module etalon_tb;
             (state_now == S_CAL) |-> (tap1 == 0 && tap2 == 0 && tap3 == 0 && lvl == 0);
     endproperty
     assert property (calibration_taps_zero)
-        else begin failures++; $display("  assertion failed: taps or level on in calibration"); end
+        else assertion_failed("taps or level on in calibration");
 
     // M5: codes hold still once ready
     property ready_codes_still;
@@ -167,26 +178,34 @@ module etalon_tb;
             (ready && $past(ready)) |-> $stable(port_codes);
     endproperty
     assert property (ready_codes_still)
-        else begin failures++; $display("  assertion failed: codes moved after ready"); end
+        else assertion_failed("codes moved after ready");
 
     property strobe_alternates;
         @(posedge wck) disable iff (!dut.rst_sync_n) $past(dut.rst_sync_n, 2) |-> (word_strobe != $past(word_strobe));
     endproperty
     assert property (strobe_alternates)
-        else begin failures++; $display("  assertion failed: word strobe missed a cycle"); end
+        else assertion_failed("word strobe missed a cycle");
+
+    // the older of two words takes the low half
+    property word_pairs;
+        @(posedge wck) disable iff (!dut.rst_sync_n)
+            ($past(dut.rst_sync_n, 4) && word_strobe) |-> (word == {$past(d, 2), $past(d, 3)});
+    endproperty
+    assert property (word_pairs)
+        else assertion_failed("32-bit word differs from its two inputs");
 
     property no_negative_zero;
         @(posedge wck) disable iff (!rst_n || overridden)
             tap2 != 5'h10 && tap3 != 5'h10 && trim_e != 6'h20 && trim_o != 6'h20 && trim_x != 6'h20;
     endproperty
     assert property (no_negative_zero)
-        else begin failures++; $display("  assertion failed: sign-magnitude code at minus zero"); end
+        else assertion_failed("sign-magnitude code at minus zero");
 
     property known_outputs;
         @(posedge wck) disable iff (!rst_n) outputs_known;
     endproperty
     assert property (known_outputs)
-        else begin failures++; $display("  assertion failed: unknown output bit"); end
+        else assertion_failed("unknown output bit");
 
     // ---- Register access -------------------------------------------------------
 
@@ -602,6 +621,27 @@ module etalon_tb;
         end_case($sformatf("flags 0x%03x after a zero line", flags));
     endtask
 
+    // A line stuck at 0 after the write gives level start no samples
+    task automatic case_level_dead();
+        int waited, flags, status;
+        begin_case("level_dead");
+        reset_dut(1'b1, SETTLE_DEFAULT);
+        reg_write_word(A_CTRL, 0);
+        wait_state(S_HOLD, SETTLE_DEFAULT + 8192, waited);
+        check(waited >= 0, "hold not reached");
+        force_zero = 1'b1;
+        run_cycles(8);
+        reg_write_word(A_CTRL, CTRL_DATA);
+        wait_state(S_FAILED, LEVEL_TIMEOUT + 64, waited);
+        force_zero = 1'b0;
+        reg_read_word(A_FLAGS, flags);
+        reg_read_word(A_STATUS, status);
+        check(waited >= LEVEL_TIMEOUT - 8, $sformatf("failed %0d cycles after the write", waited));
+        check(flags == F_LEVEL, $sformatf("flags 0x%03x", flags));
+        check((status & 'h3f) == ('h20 | S_FAILED), $sformatf("status 0x%02x", status));
+        end_case($sformatf("failed %0d cycles after the write, flags 0x%03x", waited, flags));
+    endtask
+
     // Every code can be overridden and read back, and the trained code
     // returns once its override is cleared.
     task automatic case_override();
@@ -645,39 +685,62 @@ module etalon_tb;
 
     always @(posedge wck) begin
         trace_updates <= dut.updates;
-        if (trace_handle != 0 && (dut.level_start || dut.adapt_start || dut.updates != trace_updates)) begin
+        if (trace_handle != 0 && (state_now == S_LEVEL || state_now == S_ADAPT)
+                              && (dut.level_start || dut.adapt_start || dut.updates != trace_updates)) begin
             $fdisplay(trace_handle, "%0d %0d %0d %0d %0d %0d", trace_index, state_now,
                       int'(dut.tap1_code), int'(dut.tap2_code), int'(dut.tap3_code), int'(dut.lvl_code));
             trace_index++;
         end
     end
 
-    // Brings the logic up at 16 phases over 2 UI, keeps the phase with the
-    // widest model eye and trains once more there.
+    // Ranks 16 phases over 2 UI by the model eye with every code at 0, brings
+    // the logic up at the best five, keeps the phase with the widest trained
+    // eye and trains once more there. A phase 1 UI away swaps E and O and
+    // gives the same eye, so each pair is tried once.
+    localparam int TRAIN_PHASES = 16;
+    localparam int TRAIN_TRIED  = 5;
+
     task automatic train(input string path, input string out, input string trace);
         bit  opened;
-        int  to_ready, handle, updates;
+        int  to_ready, handle, updates, pick;
         int  codes[7];
+        bit  tried[TRAIN_PHASES];
+        real screen[TRAIN_PHASES];
         real phase, eye, best_eye, best_phase;
         begin_case("train");
         open_corner(path, "train", opened);
         check(opened, $sformatf("model parameter file %s refused", path));
         if (!opened) begin end_case("no model"); return; end
 
-        // The model has no coupling capacitors to charge, so the settle count
-        // is cut to 256 cycles here.
+        model_codes(0, 0, 0, 0, 0, 0, 0);
+        codes_stale = 1'b1;
+        model_pattern(7);
+        for (int step = 0; step < TRAIN_PHASES; step++) begin
+            model_phase_ps(step * 2.0 * UI_PS / TRAIN_PHASES);
+            screen[step] = model_eye_mv();
+            tried[step]  = 1'b0;
+        end
+        model_pattern(0);
+
+        // The settle count is cut to 256 cycles here, because the model has
+        // no coupling capacitors to charge.
         best_eye   = -1.0e9;
         best_phase = 0.0;
-        for (int step = 0; step < 16; step++) begin
-            phase = step * 2.0 * UI_PS / 16.0;
+        repeat (TRAIN_TRIED) begin
+            pick = -1;
+            for (int step = 0; step < TRAIN_PHASES; step++)
+                if (!tried[step] && (pick < 0 || screen[step] > screen[pick])) pick = step;
+            tried[pick] = 1'b1;
+            tried[(pick + TRAIN_PHASES / 2) % TRAIN_PHASES] = 1'b1;
+            phase = pick * 2.0 * UI_PS / TRAIN_PHASES;
             model_phase_ps(phase);
             bring_up(7, 256, 64, to_ready);
             if (to_ready < 0) begin
-                $display("  phase %6.1f ps  not ready", phase);
+                $display("  phase %6.1f ps  eye %6.1f mV at code 0, not ready", phase, screen[pick]);
                 continue;
             end
             eye = model_eye_mv();
-            $display("  phase %6.1f ps  eye %6.1f mV", phase, eye);
+            $display("  phase %6.1f ps  eye %6.1f mV at code 0, %6.1f mV trained", phase, screen[pick], eye);
             if (eye > best_eye) begin
                 best_eye   = eye;
                 best_phase = phase;
@@ -774,6 +837,7 @@ module etalon_tb;
                     if (which == "all" || which == "data_none")  case_data_none();
                     if (which == "all" || which == "burst")      case_burst();
                     if (which == "all" || which == "lock_zero")  case_lock_zero();
+                    if (which == "all" || which == "level_dead") case_level_dead();
                     if (which == "all" || which == "override")   case_override();
                 end
             end
