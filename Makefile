@@ -122,6 +122,7 @@ sweep-offset-drift:
 	    --at temp=105 --at temp_step=-145 $(DRIFT_RAMP) --out build/sweep/offset-hot \
 	    > build/sweep/offset-hot.log 2>&1 || status=1; \
 	tail -n 3 build/sweep/offset-cold.log build/sweep/offset-hot.log; \
+	exit $$status
 
 # ---- Crossed corners ---------------------------------------------------------
 
@@ -138,6 +139,18 @@ crossed:
 	    done; \
 	done; \
 	exit $$status
+
+# ---- Model parameters --------------------------------------------------------
+
+.PHONY: model-params
+
+# the model bench at each corner, keeping its parameter file for the logic bench
+model-params: $(VENV)/ready
+	@for corner in tt ss ff; do \
+	    ETALON_MODEL_RUN="signoff sim $(CONFIG) model --corner $$corner, make model-params" \
+	        signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+	    cp build/signoff/etalon.sim.model/spec/model/$$corner/model_$$corner.params tests/cases/ || exit 1; \
+	done
 
 # ---- Tests -------------------------------------------------------------------
 

@@ -325,3 +325,42 @@ and 8.5 dB. The bench must take its current from the bias block.
 The replica amplifier slews the gate line at about 0.65 V/us, and the long pfets need it about 1.2 V below
 vdd, so the clock path starts 1.9 us after the supply ramp, after en. A start-up pull-down on the gate
 line is proposed.
+
+10 Characterisation
+===================
+
+10.1 Bias solve at every sweep point
+------------------------------------
+Every DC solve of a deck that holds the bias block falls back to gmin stepping, even one step away from a
+converged point, so a 121-point transfer sweep of the front end took 47 s at tt. The transfer curve now
+comes from a 20 ns ramp in a transient, and the DAC codes from single operating points with KLU, which
+brought the latch deck to about 40 s.
+
+10.2 DAC weights read early in a transient
+------------------------------------------
+Stepping the codes in one transient, 0.8 ns a code, read tap 1 at full code as 128.7 to 132.4 mV
+depending on the direction of the steps, against 124.2 mV at the operating point at tt. The DAC mirrors
+share one gate line, which settles over tens of nanoseconds after each step. Each code is therefore an
+operating point of its own. Rising from code 0, the DAC's common node also slews on one LSB of current for
+about 1 ns before the weight appears.
+
+10.3 Level code step stalls the transient
+-----------------------------------------
+With trapezoidal integration, the latch deck stopped at a level code step (timestep too small at
+129.8 ns). The deck uses gear integration.
+
+10.4 Tap-1 settling read through compression
+--------------------------------------------
+With E's data at 160 mV, tap 1 at full code moved E's summing node by 135.5 mV when it pulled the node
+towards zero and by 111 mV when it pushed it outwards, whatever D1O did one bit earlier (settle deck, tt).
+A fit on bits n-1 and n-3 alone put this difference into the late weight. The fit now carries E's own data
+symbol as a third term, which leaves the late part of tap 1 at -0.13% at tt and 3.0% at ss (make model-params).
+
+10.5 CTLE fit below its band
+----------------------------
+With the planted CTLE fault at ff, the response is a plain low-pass near 110 MHz, and the fit put a zero
+at 144 kHz and a pole at 100 kHz, below the 10 MHz to 10 GHz band it was fitted on. Training on that
+file did not finish within the bench's 15 minutes, because the model carried a 1.6 us tail. The fit now
+keeps every corner between 3.3 MHz and 1 THz, also starts with the zeros far above the band, and drops
+fits with two poles, or a zero and a pole, within 10% of each other. The same response then fits as poles
+at 113 MHz and 46 GHz with the zero at 1 THz, and training ends in 31 s.
