@@ -17,6 +17,10 @@ Blimit  level  vss_chip  v = 0.5 + 0.5*tanh((v(ctl, vss_chip) - 0.5*v(vdd_chip, 
 Bslew   vss_chip  shape  i = (1p/tedge)*tanh((v(level, vss_chip) - v(shape, vss_chip))/0.01)
 Cslew   shape     vss_chip  1p
 
+* Rhold gives the slew node a DC path, without which every operating point
+* starts from a singular matrix. It takes at most 1 uA of the 2 mA slew current.
+Rhold   shape     level     1meg
+
 * ---- Load current ------------------------------------------------------------
 Bload   vdd_chip  vss_chip  i = istep*max(0, min(1, v(shape, vss_chip)))
 

@@ -14,25 +14,19 @@ from lane.codes import CODES_FILE, RANGES
 from lane.deck import ROOT
 
 CONFIG = "signoff/etalon.toml"
+LIMITS = ROOT / "signoff" / "etalon.limits.toml"
 
 # design steps at the summing node, mV
 TAP2_STEP_MV = 4.0
 TAP3_STEP_MV = 40.0 / 15
 
-# ---- Power budget, typical ----------------------------------------------------
+# ---- Power budget -------------------------------------------------------------
 
-# block: (count, mA each)
-POWER = [
-    ("ctle",            1, 4.0),
-    ("eqlatch",         3, 2.5),
-    ("cmllatch",        6, 1.0),
-    ("clkbuf",          1, 6.0),
-    ("cml2cmos",        4, 0.6),
-    ("clkdiv, deser8",  1, 2.0),
-    ("bias, divider",   1, 1.0),
-]
+BLOCKS = ["rx_term", "ctle", "eqlatch", "cmllatch", "clkbuf", "cml2cmos", "clkdiv", "deser8",
+          "bias", "decap"]
+POWER_FIGURES = [f"i_{block}_ma" for block in BLOCKS] + [f"n_{block}" for block in BLOCKS] \
+    + ["i_total_ma"]
 BIT_RATE = 3e9
-VDD = 1.8
 H1_RANGE = (0.2, 0.6)
 
 
@@ -121,10 +115,31 @@ def codes_text(table):
     return "\n".join(lines)
 
 
-def power_table():
-    total = sum(count * current for _, count, current in POWER)
-    rows = [f"  {name:<16}{count:>3} x {current:4.1f} mA" for name, count, current in POWER]
-    energy = total * 1e-3 * VDD / BIT_RATE * 1e12
+def bench_vdd(corner, path=LIMITS):
+    """Supply voltage of a corner of the configuration."""
+    try:
+        corners = tomllib.loads(Path(path).read_text()).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BudgetError(f"corners can't be read from {path}: {error}") from None
+    for entry in corners:
+        if entry.get("name") == corner:
+            return float(entry["vdd"])
+    raise BudgetError(f"corner '{corner}' is not in {path}")
+
+
+def power_table(figures, vdd):
+    """Rows of measured block currents, the slice total in mA and its energy in pJ a bit."""
+    rows = []
+    for block in BLOCKS:
+        count = int(round(figures[f"n_{block}"]))
+        current = figures[f"i_{block}_ma"]
+        if count < 1:
+            raise BudgetError(f"power bench counted {count} {block} blocks")
+        rows.append(f"  {block:<16}{count:>3} x {current / count:6.2f} mA = {current:6.2f} mA")
+    total = figures["i_total_ma"]
+    if total <= 0:
+        raise BudgetError(f"slice current came out as {total} mA")
+    energy = total * 1e-3 * vdd / BIT_RATE * 1e12
     return rows, total, energy
 
 
@@ -140,6 +155,8 @@ def main(argv=None):
         step = tap1["max_mv"] / 31
         codes = tap_codes(pulse["h1_mv"], pulse["h2_mv"], pulse["h3_mv"], step)
         ok, ratio = h1_ratio_ok(pulse["h0_mv"], pulse["h1_mv"])
+        currents = bench_figures("power", args.corner, POWER_FIGURES)
+        rows, total, energy = power_table(currents, bench_vdd(args.corner))
     except BudgetError as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1
@@ -155,10 +172,9 @@ def main(argv=None):
     print(f"  codes           tap1 {codes['tap1']}, tap2 {codes['tap2']}, tap3 {codes['tap3']}")
     print(f"  clock delay     {pulse['clock_delay_ps']:8.1f} ps")
 
-    rows, total, energy = power_table()
-    print("Power budget at typical")
+    print(f"Power at {args.corner} (schematic, block supply currents from the power bench)")
     print("\n".join(rows))
-    print(f"  total           {total:8.1f} mA, {energy:.1f} pJ per bit")
+    print(f"  total           {total:8.2f} mA, {energy:.1f} pJ per bit")
 
     if args.write:
         entry = dict(codes, trim_e=0, trim_o=0, trim_x=0, lvl=0,

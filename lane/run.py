@@ -3,67 +3,104 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 from lane import codes as code_file
 from lane import deck, measure, rawfile
-from lane.deck import ROOT, UI, DeckError
+from lane.deck import LANE_DIR, ROOT, UI, DeckError
 from lane.measure import MeasureError
 
 sys.path.insert(0, str(ROOT))
 from board import tx  # noqa: E402
 
 SEED = 90
+BITS = 368
 TX_START = 4 * UI
 SETTLE = 30e-9              # start-up of bias, clock path and dividers
 WORD_READ_DELAY = 2.6e-9    # mid-way between wck edges, past the 1.5 ns output delay
+READ_INSTANT = ROOT / "benches" / "read_instant.spice"
+
+# error-path compare
+ERROR_GUARD = 10e-3
+ERROR_MIN_COMPARED = 64
 
 WORD_BITS = [f"v(d_{index})" for index in range(16)]
-SUMMING = ["v(xslice.se_p)", "v(xslice.se_n)", "v(xslice.so_p)", "v(xslice.so_n)"]
-SAVES = WORD_BITS + [f"v(e_{index})" for index in range(8)] + [
-    "v(wck)", "v(vdd)", "v(vss)", "i(vmeas)", "v(xslice.ckp)", "v(xslice.ckn)"] + SUMMING
+ERROR_BITS = [f"v(e_{index})" for index in range(8)]
+SAVES = WORD_BITS + ERROR_BITS + [
+    "v(wck)", "v(vdd)", "v(vss)", "i(vmeas)", "v(xslice.ckp)", "v(xslice.ckn)",
+    "v(xslice.se_p)", "v(xslice.se_n)", "v(xslice.so_p)", "v(xslice.so_n)",
+    "v(xslice.sx_p)", "v(xslice.sx_n)"]
 
 
 class LaneError(RuntimeError):
     pass
 
 
-def words_and_errors(plot, vdd, reference):
+def progress(message):
+    print(f"lane: {message}", file=sys.stderr, flush=True)
+
+
+# ---- Codes, phase and model --------------------------------------------------
+
+def codes_and_phase(env, workdir):
+    """Codes and clock phase (ps) for the corner, with the run that found them."""
+    entry = code_file.load(env["SIGNOFF_CORNER"])
+    phase = entry.pop("clock_delay_ps")
+    return entry, phase, f"{code_file.CODES_FILE.name}, zero-forcing from make budget"
+
+
+def model_eye(env, workdir, codes, phase_ps):
+    """The model's eye in mV for these codes and phase, or None without a model."""
+    return None
+
+
+# ---- Measurements ------------------------------------------------------------
+
+def differential(plot, name):
+    return plot[f"v(xslice.{name}_p)"] - plot[f"v(xslice.{name}_n)"]
+
+
+def capture(plot, vdd):
+    """Read times after start-up, with the 16-bit words and 8-bit error words."""
     t = plot["time"]
-    edges, words = measure.capture_words(t, [plot[name] for name in WORD_BITS], plot["v(wck)"],
-                                         vdd, WORD_READ_DELAY)
-    first = int(np.searchsorted(edges, SETTLE))
-    received = measure.words_to_bits(words[first:])
-    errors, compared, _, _ = measure.align_and_compare(received, reference)
-    if compared == 0:
-        errors = len(received)
-    return errors, compared
+    waves = [plot[name] for name in WORD_BITS + ERROR_BITS]
+    read_times, words = measure.capture_words(t, waves, plot["v(wck)"], vdd, WORD_READ_DELAY)
+    first = int(np.searchsorted(read_times, SETTLE))
+    words = words[first:]
+    return read_times[first:], [word[:16] for word in words], [word[16:] for word in words]
 
 
-def summing_eye(plot, reference):
-    """Inner eye of E and O at their sampling instants, in V."""
+def summing_samples(plot, t_read):
+    """Even instants with E and X there, and every E or O sample in time order."""
     t = plot["time"]
     clock = plot["v(xslice.ckp)"] - plot["v(xslice.ckn)"]
-    even = measure.crossings(t, clock, 0.0, rising=True)
-    odd = measure.crossings(t, clock, 0.0, rising=False)
+    even = measure.read_instants(t, clock, t_read, rising=True)
+    odd = measure.read_instants(t, clock, t_read, rising=False)
     even = even[even > SETTLE]
     odd = odd[odd > SETTLE]
+    even_values = np.interp(even, t, differential(plot, "se"))
+    error_values = np.interp(even, t, differential(plot, "sx"))
+    odd_values = np.interp(odd, t, differential(plot, "so"))
     instants = np.concatenate([even, odd])
-    values = np.concatenate([
-        np.interp(even, t, plot["v(xslice.se_p)"] - plot["v(xslice.se_n)"]),
-        np.interp(odd, t, plot["v(xslice.so_p)"] - plot["v(xslice.so_n)"]),
-    ])[np.argsort(instants)]
+    order = np.argsort(instants)
+    values = np.concatenate([even_values, odd_values])[order]
+    return even, even_values, error_values, values
+
+
+def aligned_bits(values, reference):
+    """Samples from the PRBS lock on, with the bit sent at each."""
     _, counted, start, phase = measure.align_and_compare((values > 0).astype(int), reference)
     if counted == 0:
         raise LaneError("summing-node decisions never lock to the PRBS, so no eye is measured")
-    truth = reference[(phase + np.arange(counted)) % len(reference)]
-    return measure.eye_height(values[start:], truth)
+    return values[start:], reference[(phase + np.arange(counted)) % len(reference)]
 
 
-def measure_lane(plot, vdd, bits):
+def measure_lane(plot, vdd, bits, t_read):
     t = plot["time"]
     if t[-1] < TX_START + bits * UI * 0.99:
         raise LaneError(f"transient stopped early at {t[-1] * 1e9:.2f} ns")
@@ -72,12 +109,30 @@ def measure_lane(plot, vdd, bits):
         raise LaneError(f"raw file lacks {missing}")
 
     reference = np.asarray(tx.prbs7(127, SEED))
-    errors, compared = words_and_errors(plot, vdd, reference)
-    result = {"errors": errors, "bits": compared, "sim_bits": bits}
+    read_times, words, errors = capture(plot, vdd)
+    received = measure.words_to_bits(words)
+    count, compared, _, _ = measure.align_and_compare(received, reference)
+    if compared == 0:
+        count = len(received)
+    result = {"errors": count, "bits": compared, "sim_bits": bits}
+
+    failures = []
+    even, even_values, error_values, values = summing_samples(plot, t_read)
     try:
-        result["eye_mv"] = 1e3 * summing_eye(plot, reference)
+        samples, sent = aligned_bits(values, reference)
+        result["eye_mv"] = 1e3 * measure.eye_height(samples, sent)
+        isi = measure.residual_isi(samples, sent)
+        for tap, weight in enumerate(isi, start=1):
+            result[f"isi{tap}_mv"] = 1e3 * weight
     except (LaneError, MeasureError) as error:
-        result["failure"] = str(error)
+        failures.append(str(error))
+    try:
+        mismatches, checked = measure.error_path(read_times, words, errors, even, even_values,
+                                                 error_values, ERROR_GUARD)
+        result["error_mismatches"] = mismatches
+        result["error_compared"] = checked
+    except MeasureError as error:
+        failures.append(f"error path: {error}")
 
     stop = t[-1]
     vdd_pp = measure.peak_to_peak(t, plot["v(vdd)"], SETTLE, stop)
@@ -90,26 +145,56 @@ def measure_lane(plot, vdd, bits):
     if energy <= 0:
         raise LaneError(f"slice energy came out as {energy:.3g} J, so the supply probe is wrong")
     result["pj_per_bit"] = 1e12 * energy
+    if failures:
+        result["failure"] = "; ".join(failures)
     return result
+
+
+def eye_error_pct(model_mv, lane_mv):
+    if lane_mv <= 0:
+        raise LaneError(f"the lane eye is closed ({lane_mv:.1f} mV), so the model can't be held to it")
+    return 100 * abs(model_mv - lane_mv) / lane_mv
+
+
+# ---- Run ---------------------------------------------------------------------
+
+def write_pieces(env, workdir, codes, phase_ps, bits):
+    generator = "lane/run.py"
+    deck.write_models(workdir, env, generator)
+    tx.write(workdir / "lane_tx.spice", bits, SEED, delay=TX_START)
+    deck.write_codes(workdir, codes, generator)
+    stop = TX_START + (bits + 2) * UI
+    deck.write_timing(workdir, phase_ps, stop, generator)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the transistor lane at one corner.")
-    parser.add_argument("--bits", type=int, default=448, help="bits sent by the transmitter")
+    parser.add_argument("--bits", type=int, default=BITS, help="bits sent by the transmitter")
     args = parser.parse_args(argv)
+    started = time.monotonic()
+    cpu_start = resource.getrusage(resource.RUSAGE_SELF).ru_utime
 
     try:
         env = deck.environment()
         workdir = Path(env["SIGNOFF_DIR"])
-        entry = code_file.load(env["SIGNOFF_CORNER"])
-        tx.write(workdir / "tx.spice", args.bits, SEED, delay=TX_START)
-        stop = TX_START + (args.bits + 2) * UI
-        text = deck.slice_deck(f"etalon-slicer lane at {env['SIGNOFF_CORNER']}", env, entry,
-                               workdir / "tx.spice", entry["clock_delay_ps"], stop, SAVES,
-                               workdir / "lane.raw")
-        plot, cpu = deck.run(text, workdir, "lane")
-        result = measure_lane(plot, float(env["SIGNOFF_VDD"]), args.bits)
+        corner = env["SIGNOFF_CORNER"]
+        progress(f"start at {corner}, {args.bits} bits")
+        t_read = measure.read_instant(READ_INSTANT)
+        codes, phase_ps, source = codes_and_phase(env, workdir)
+        progress(f"codes {codes}, clock delay {phase_ps:.1f} ps ({source})")
+
+        write_pieces(env, workdir, codes, phase_ps, args.bits)
+        progress(f"deck pieces written in {workdir}")
+        progress(f"ngspice running lane.sp, {args.bits} bits")
+        plot, cpu = deck.run(LANE_DIR / "lane.sp", workdir, "lane")
+        progress(f"measuring ({cpu:.0f} CPU s in ngspice)")
+        result = measure_lane(plot, float(env["SIGNOFF_VDD"]), args.bits, t_read)
         result["cpu_s_per_bit"] = cpu / args.bits
+
+        model_mv = model_eye(env, workdir, codes, phase_ps)
+        if model_mv is not None and "eye_mv" in result:
+            result["model_eye_mv"] = model_mv
+            result["eye_err_pct"] = eye_error_pct(model_mv, result["eye_mv"])
     except (LaneError, DeckError, MeasureError, code_file.CodeError, rawfile.RawError,
             ValueError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
@@ -118,6 +203,8 @@ def main(argv=None):
     failure = result.pop("failure", None)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    cpu_total = resource.getrusage(resource.RUSAGE_SELF).ru_utime - cpu_start + cpu
+    progress(f"done in {time.monotonic() - started:.0f} s, {cpu_total:.0f} CPU s")
     if failure:
         print(f"lane: {failure}", file=sys.stderr)
         return 1

@@ -87,12 +87,6 @@ def test_parse_figures_fails_on_missing_or_garbled_output():
         budget.parse_figures("pulse ss: h0_mv=1", "pulse", "tt", ["h0_mv"])
 
 
-def test_power_budget_matches_plan():
-    _, total, energy = budget.power_table()
-    assert total == pytest.approx(28.9)
-    assert energy == pytest.approx(17.34, abs=0.01)
-
-
 def test_write_codes_round_trip(tmp_path):
     from lane import codes
     path = tmp_path / "codes.toml"
@@ -102,3 +96,38 @@ def test_write_codes_round_trip(tmp_path):
     budget.write_codes("ss", dict(entry, tap1=7), path)
     assert codes.load("tt", path) == entry
     assert codes.load("ss", path)["tap1"] == 7
+
+
+def _power_figures(scale=1.0):
+    figures = {}
+    for block in budget.BLOCKS:
+        figures[f"n_{block}"] = 3.0 if block == "eqlatch" else 1.0
+        figures[f"i_{block}_ma"] = 1.0 * scale
+    figures["i_total_ma"] = 10.0 * scale
+    return figures
+
+
+def test_power_table_from_measured_currents():
+    rows, total, energy = budget.power_table(_power_figures(), 1.8)
+    assert total == pytest.approx(10.0)
+    assert energy == pytest.approx(10e-3 * 1.8 / 3e9 * 1e12)
+    assert any(row.split()[0] == "eqlatch" and "0.33 mA" in row for row in rows)
+    assert len(rows) == len(budget.BLOCKS)
+
+
+def test_power_table_refuses_bad_figures():
+    figures = _power_figures()
+    figures["n_ctle"] = 0.0
+    with pytest.raises(BudgetError):
+        budget.power_table(figures, 1.8)
+    with pytest.raises(BudgetError):
+        budget.power_table(_power_figures(scale=-1.0), 1.8)
+    with pytest.raises(KeyError):
+        budget.power_table({"i_total_ma": 10.0}, 1.8)
+
+
+def test_bench_vdd_of_each_corner():
+    assert budget.bench_vdd("tt") == pytest.approx(1.8)
+    assert budget.bench_vdd("ss") == pytest.approx(1.71)
+    with pytest.raises(BudgetError):
+        budget.bench_vdd("xx")

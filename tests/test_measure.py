@@ -30,6 +30,48 @@ def test_crossings_reject_garbled_input():
         measure.crossings([], [], 0.5)
 
 
+# ---- Read instant ------------------------------------------------------------
+
+def test_read_instant_parses_the_include(tmp_path):
+    path = tmp_path / "read_instant.spice"
+    path.write_text("* header\n.param t_read = 35p\n")
+    assert measure.read_instant(path) == pytest.approx(35e-12)
+    path.write_text(".PARAM t_read=0.04n\n")
+    assert measure.read_instant(path) == pytest.approx(40e-12)
+
+
+def test_read_instant_of_the_project_is_set():
+    from lane.run import READ_INSTANT
+    assert 0 < measure.read_instant(READ_INSTANT) < 100e-12
+
+
+def test_read_instant_missing_or_garbled_fails(tmp_path):
+    path = tmp_path / "read_instant.spice"
+    with pytest.raises(MeasureError):
+        measure.read_instant(path)
+    path.write_text("* t_read = 35p, but no param\n")
+    with pytest.raises(MeasureError):
+        measure.read_instant(path)
+    path.write_text(".param t_read = 35p\n.param t_read = 30p\n")
+    with pytest.raises(MeasureError):
+        measure.read_instant(path)
+    path.write_text(".param t_read = 35\n")
+    with pytest.raises(MeasureError):
+        measure.read_instant(path)
+
+
+def test_read_instants_precede_the_crossing_of_one_edge():
+    t = np.linspace(0, 3.5e-9, 35001)
+    clock = np.sin(2 * np.pi * 0.5e9 * t)
+    ramp = t * 1e9
+    rising = measure.read_instants(t, clock, 35e-12, rising=True)
+    falling = measure.read_instants(t, clock, 35e-12, rising=False)
+    assert rising == pytest.approx([2e-9 - 35e-12], abs=1e-14)
+    assert falling == pytest.approx([1e-9 - 35e-12, 3e-9 - 35e-12], abs=1e-14)
+    assert np.interp(rising, t, ramp) == pytest.approx([1.965], abs=1e-4)
+    assert np.interp(falling[0], t, ramp) == pytest.approx(0.965, abs=1e-4)
+
+
 # ---- Word capture ------------------------------------------------------------
 
 def _clock_and_bits(words, period=1e-9, vdd=1.8):
@@ -131,6 +173,114 @@ def test_eye_height_needs_both_levels():
         measure.eye_height([0.1, 0.2], [1, 1])
     with pytest.raises(MeasureError):
         measure.eye_height([0.1], [1, 0])
+
+
+# ---- Residual ISI -------------------------------------------------------------
+
+def _isi_samples(weights, count=400, offset=0.003, cursor=0.15):
+    bits = np.resize(prbs7(127), count)
+    symbols = 2.0 * bits - 1
+    values = offset + cursor * symbols
+    for delay, weight in enumerate(weights, start=1):
+        values[delay:] += weight * symbols[:-delay]
+    return values, bits
+
+
+def test_residual_isi_known_answer():
+    values, bits = _isi_samples((0.012, -0.004, 0.0025))
+    assert measure.residual_isi(values, bits) == pytest.approx([0.012, -0.004, 0.0025], abs=1e-4)
+
+
+def test_residual_isi_sign_follows_the_previous_bit():
+    values, bits = _isi_samples((-0.012, 0.0, 0.0))
+    residual = measure.residual_isi(values, bits)
+    assert residual[0] == pytest.approx(-0.012, abs=1e-4)
+    assert residual[1] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_residual_isi_rejects_bad_input():
+    values, bits = _isi_samples((0.01, 0.0, 0.0))
+    with pytest.raises(MeasureError):
+        measure.residual_isi(values[:10], bits[:10])
+    with pytest.raises(MeasureError):
+        measure.residual_isi(values, bits[:-1])
+    garbled = values.copy()
+    garbled[5] = np.nan
+    with pytest.raises(MeasureError):
+        measure.residual_isi(garbled, bits)
+    with pytest.raises(MeasureError):
+        measure.residual_isi(values, np.zeros_like(bits))
+
+
+# ---- Error path --------------------------------------------------------------
+
+def _error_case(latency=3, count=60, level=0.0):
+    """Words read every 8 even instants, d[14] `latency` instants before the last one."""
+    step = 2 / 3e9
+    instants = np.arange(8 * count + 40) * step
+    bits = np.resize(prbs7(127), len(instants))
+    even_values = np.where(bits == 1, 0.1, -0.1) + 0.01 * np.sin(np.arange(len(instants)))
+    error_values = even_values - level
+    read_times, words, errors = [], [], []
+    for word in range(4, count):
+        last = 8 * word + 7
+        read_times.append(instants[last] + 0.5 * step)
+        first = last - latency - 7
+        even = bits[first:first + 8]
+        words.append([int(even[k // 2]) if k % 2 == 0 else 0 for k in range(16)])
+        errors.append([int(value > 0) for value in error_values[first:first + 8]])
+    return read_times, words, errors, instants, even_values, error_values
+
+
+def test_error_path_clean_case():
+    case = _error_case()
+    mismatches, compared = measure.error_path(*case, guard=0.01)
+    assert mismatches == 0
+    assert compared == 8 * (60 - 4)
+
+
+def test_error_path_finds_the_latency():
+    for latency in (0, 5, 17):
+        read_times, words, _, instants, even_values, _ = _error_case(latency)
+        even_words = [word[0::2] for word in words]
+        assert measure.even_latency(read_times, even_words, instants, even_values, 0.01) == latency
+
+
+def test_error_path_guard_band_in_both_directions():
+    read_times, words, errors, instants, even_values, _ = _error_case(level=0.1)
+    error_values = even_values - 0.1
+    _, narrow = measure.error_path(read_times, words, errors, instants, even_values,
+                                   error_values, guard=0.001)
+    _, wide = measure.error_path(read_times, words, errors, instants, even_values,
+                                 error_values, guard=0.02)
+    assert wide < narrow
+
+
+def test_error_path_stuck_or_inverted_bits_mismatch():
+    read_times, words, errors, instants, even_values, error_values = _error_case()
+    stuck = [[0] * 8 for _ in errors]
+    mismatches, compared = measure.error_path(read_times, words, stuck, instants, even_values,
+                                              error_values, 0.01)
+    assert mismatches > compared // 4
+    inverted = [[1 - bit for bit in word] for word in errors]
+    mismatches, compared = measure.error_path(read_times, words, inverted, instants, even_values,
+                                              error_values, 0.01)
+    assert mismatches == compared
+
+
+def test_error_path_rejects_garbled_input():
+    read_times, words, errors, instants, even_values, error_values = _error_case()
+    with pytest.raises(MeasureError):
+        measure.error_path(read_times, words[:-1], errors, instants, even_values, error_values, 0.01)
+    with pytest.raises(MeasureError):
+        measure.error_path(read_times, words, [word[:7] for word in errors], instants, even_values,
+                           error_values, 0.01)
+    with pytest.raises(MeasureError):
+        measure.error_path(read_times, words, errors, instants, even_values[:-1], error_values, 0.01)
+    generator = np.random.default_rng(7)
+    noise = [list(generator.integers(0, 2, 16)) for _ in words]
+    with pytest.raises(MeasureError):
+        measure.error_path(read_times, noise, errors, instants, even_values, error_values, 0.01)
 
 
 # ---- Supply ------------------------------------------------------------------
