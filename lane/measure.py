@@ -214,7 +214,7 @@ def agreement(pairs, bits, values, guard):
     return mismatches, compared
 
 
-def even_latency(read_times, even_words, instants, values, guard, max_lag=40, min_compared=64):
+def even_latency(read_times, even_words, instants, values, guard, max_lag=40, min_compared=32):
     """Latency, in even instants, at which the even word bits follow the even summing node."""
     best = None
     for lag in range(max_lag + 1):

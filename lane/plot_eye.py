@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 
 from lane import measure, rawfile  # noqa: E402
 from lane.deck import UI  # noqa: E402
-from lane.run import SETTLE  # noqa: E402
+from lane.run import READ_INSTANT, SETTLE  # noqa: E402
 
 
 def fold(t, values, instants, span=UI):
@@ -37,7 +37,7 @@ def main(argv=None):
     plot = rawfile.read(args.raw)[0]
     t = plot["time"]
     clock = plot["v(xslice.ckp)"] - plot["v(xslice.ckn)"]
-    even = measure.crossings(t, clock, 0.0, rising=True)
+    even = measure.read_instants(t, clock, measure.read_instant(READ_INSTANT), rising=True)
     even = even[even > SETTLE]
     summing = plot["v(xslice.se_p)"] - plot["v(xslice.se_n)"]
     axis, traces = fold(t, summing, even)
@@ -46,7 +46,7 @@ def main(argv=None):
     for trace in traces:
         axes.plot(axis * 1e12, trace * 1e3, color="tab:blue", alpha=0.25, linewidth=0.7)
     axes.axvline(0, color="black", linewidth=0.8)
-    axes.set_xlabel("time from the even sampling edge (ps)")
+    axes.set_xlabel("time from the even read instant (ps)")
     axes.set_ylabel("summing node, differential (mV)")
     axes.set_title(args.title, fontsize=9)
     axes.grid(alpha=0.3)

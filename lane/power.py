@@ -23,6 +23,9 @@ WORD_PERIOD = 16 * UI
 AVERAGE_FROM = 8e-9
 AVERAGE_WORDS = 2
 MATCH_PCT = 2.0
+# Each block is fed through a small resistor and its current read from the drop.
+# 0 V probe sources in the same places stopped the transient at its first step.
+PROBE_OHM = 0.1
 ZERO_CODES = {"tap1": 0, "tap2": 0, "tap3": 0, "trim_e": 0, "trim_o": 0, "trim_x": 0, "lvl": 0}
 
 # block type of each cell; the pair holds two EQ_Latches
@@ -83,7 +86,7 @@ def slice_body(text, ports):
 
 
 def probed_wiring(text, ports):
-    """The slice's own cards at top level, each block fed through its own 0 V probe.
+    """The slice's own cards at top level, each block fed through its own probe resistor.
 
     Returns the netlist text and {instance: cell}.
     """
@@ -99,10 +102,10 @@ def probed_wiring(text, ports):
         if nodes.count("vdd") != 1:
             raise PowerError(f"{fields[0]} has {nodes.count('vdd')} vdd pins")
         rail = f"vdd_{name}"
-        lines.append(f"V{name}  vdd  {rail}  0")
+        lines.append(f"R{name}  vdd  {rail}  {PROBE_OHM:g}")
         lines.append(" ".join([fields[0]] + [rail if node == "vdd" else node for node in nodes] + [cell]))
         cells[name] = cell
-    saves = " ".join(f"i(v{name})" for name in cells)
+    saves = " ".join(f"v(vdd_{name})" for name in cells)
     lines.append(f".save i(vmeas) v(vdd) v(vss) {saves}")
     return "\n".join(lines) + "\n", cells
 
@@ -132,12 +135,14 @@ def average(t, values, start, stop):
 def block_currents(plot, cells, start, stop):
     """Supply current in A of each block type, with its count, and the slice total."""
     table = {}
+    if "v(vdd)" not in plot:
+        raise MeasureError("raw file lacks v(vdd)")
     for name, cell in cells.items():
-        key = f"i(v{name})"
+        key = f"v(vdd_{name})"
         if key not in plot:
             raise MeasureError(f"raw file lacks {key}")
         block, count = CELL_COUNT.get(cell, (cell, 1))
-        current = average(plot["time"], plot[key], start, stop)
+        current = average(plot["time"], (plot["v(vdd)"] - plot[key]) / PROBE_OHM, start, stop)
         total, number = table.get(block, (0.0, 0))
         table[block] = (total + current, number + count)
     if "i(vmeas)" not in plot:

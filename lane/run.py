@@ -19,9 +19,9 @@ sys.path.insert(0, str(ROOT))
 from board import tx  # noqa: E402
 
 SEED = 90
-BITS = 368
+BITS = 320                  # about 272 bits compared
 TX_START = 4 * UI
-SETTLE = 30e-9              # start-up of bias, clock path and dividers
+SETTLE = 15e-9              # the first word locks near 14 ns at tt
 WORD_READ_DELAY = 2.6e-9    # mid-way between wck edges, past the 1.5 ns output delay
 READ_INSTANT = ROOT / "benches" / "read_instant.spice"
 

@@ -23,9 +23,9 @@ def test_probed_wiring_feeds_each_block_through_its_probe():
     body, cells = power.probed_wiring(SMALL, ["a", "b", "vdd", "vss"])
     assert cells == {"xone": "ctle", "xtwo": "eqlatch_pair"}
     lines = body.splitlines()
-    assert "Vxone  vdd  vdd_xone  0" in lines
+    assert "Rxone  vdd  vdd_xone  0.1" in lines
     assert "Xtwo n1 b vdd_xtwo vss eqlatch_pair" in lines
-    assert lines[-1] == ".save i(vmeas) v(vdd) v(vss) i(vxone) i(vxtwo)"
+    assert lines[-1] == ".save i(vmeas) v(vdd) v(vss) v(vdd_xone) v(vdd_xtwo)"
 
 
 def test_probed_wiring_of_the_project_slice():
@@ -52,9 +52,10 @@ def test_probed_wiring_refuses_other_ports_or_devices():
 
 def _plot(currents, total):
     t = np.linspace(0, 20e-9, 2001)
-    plot = {"time": t, "i(vmeas)": np.full_like(t, total)}
+    plot = {"time": t, "i(vmeas)": np.full_like(t, total), "v(vdd)": np.full_like(t, 1.8)}
     for name, current in currents.items():
-        plot[f"i(v{name})"] = current + 1e-3 * np.sin(2 * np.pi * 1.5e9 * t)
+        drawn = current + 1e-3 * np.sin(2 * np.pi * 1.5e9 * t)
+        plot[f"v(vdd_{name})"] = 1.8 - drawn * power.PROBE_OHM
     return plot
 
 
