@@ -9,7 +9,8 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane bench budget test pytest signoff pending clean
+.PHONY: all lane bench budget test pytest signoff pending clean \
+        logic logic-bench logic-build logic-train model-params
 
 all: test
 
@@ -31,6 +32,76 @@ bench: $(VENV)/ready
 
 budget: $(VENV)/ready
 	$(PYTHON) -m lane.budget --corner $(CORNER) --write
+
+# ---- C++ model ---------------------------------------------------------------
+
+MODEL_DIR      := build/model
+MODEL_CXX      ?= g++
+MODEL_FLAGS    := -std=c++17 -O2 -Wall -Wextra
+MODEL_INCLUDE  := $(CURDIR)/model
+MODEL_SOURCES  := model/params.cpp model/transmitter.cpp model/channel.cpp \
+                  model/latch.cpp model/statistics.cpp model/model.cpp model/dpi.cpp
+MODEL_HEADERS  := $(wildcard model/*.h)
+MODEL_OBJECTS  := $(patsubst model/%.cpp,$(MODEL_DIR)/%.o,$(MODEL_SOURCES))
+MODEL_LIBRARY  := $(MODEL_DIR)/libslicemodel.a
+
+.PHONY: model model-test
+
+model: $(MODEL_LIBRARY)
+
+$(MODEL_DIR)/%.o: model/%.cpp $(MODEL_HEADERS)
+	@mkdir -p $(MODEL_DIR)
+	$(MODEL_CXX) $(MODEL_FLAGS) -fPIC -c $< -o $@
+
+$(MODEL_LIBRARY): $(MODEL_OBJECTS)
+	ar rcs $@ $^
+
+$(MODEL_DIR)/model_test: model/test_model.cpp $(MODEL_LIBRARY)
+	$(MODEL_CXX) $(MODEL_FLAGS) -I$(MODEL_INCLUDE) $< $(MODEL_LIBRARY) -o $@
+
+model-test: $(MODEL_DIR)/model_test
+	$(MODEL_DIR)/model_test --params tests/cases/model_unit.params --scratch $(MODEL_DIR)
+
+# ---- Logic -------------------------------------------------------------------
+
+LOGIC_BUILD := build/logic
+LOGIC_RTL   := rtl/etalon_regs.sv rtl/etalon_seq.sv rtl/etalon_ofscal.sv \
+               rtl/etalon_sslms.sv rtl/etalon_prbs.sv rtl/etalon_ctrl.sv
+LOGIC_BENCH := $(LOGIC_BUILD)/etalon_tb
+LOGIC_RESET := $(LOGIC_BUILD)/etalon_reset_tb.vvp
+
+$(LOGIC_BENCH): $(LOGIC_RTL) tb/etalon_tb.sv $(MODEL_SOURCES) $(MODEL_HEADERS)
+	@mkdir -p $(LOGIC_BUILD)
+	verilator --binary --timing --assert -O2 -Wno-fatal -Wno-lint -Wno-style \
+	    --top-module etalon_tb --Mdir $(LOGIC_BUILD)/obj -o $(abspath $@) \
+	    -CFLAGS "-std=c++17 -O2 -I$(abspath model)" tb/etalon_tb.sv $(LOGIC_RTL) $(abspath $(MODEL_SOURCES)) \
+	    > $(LOGIC_BUILD)/verilator.log 2>&1 || { tail -n 40 $(LOGIC_BUILD)/verilator.log >&2; exit 1; }
+
+$(LOGIC_RESET): $(LOGIC_RTL) tb/etalon_reset_tb.sv
+	@mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -o $@ -s etalon_reset_tb tb/etalon_reset_tb.sv $(LOGIC_RTL)
+
+logic-build: $(LOGIC_BENCH) $(LOGIC_RESET)
+
+logic-bench: logic-build
+	@bash tb/logic.sh $(LOGIC_BENCH) $(LOGIC_RESET) $(LOGIC_BUILD)
+
+logic: logic-bench
+
+# CORNER's model parameters, trained codes and phase, training trace
+logic-train: $(LOGIC_BENCH)
+	$(LOGIC_BENCH) +case=train +params=tests/cases/model_$(CORNER).params \
+	    +out=$(LOGIC_BUILD)/train_$(CORNER).txt +trace=$(LOGIC_BUILD)/trace_$(CORNER).txt
+	@cat $(LOGIC_BUILD)/train_$(CORNER).txt
+
+# ---- Model parameters ----------------------------------------------------------
+
+# the model bench at each corner, keeping its parameter file for the logic bench
+model-params: $(VENV)/ready
+	@for corner in tt ss ff; do \
+	    signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+	    cp build/signoff/etalon.sim.model/spec/model/$$corner/model_$$corner.params tests/cases/ || exit 1; \
+	done
 
 # ---- Tests -------------------------------------------------------------------
 
