@@ -10,10 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
+from lane import characterise, deck, measure, model_bench, rawfile
 from lane import codes as code_file
-from lane import deck, measure, rawfile
+from lane.characterise import CharacteriseError
 from lane.deck import LANE_DIR, ROOT, UI, DeckError
 from lane.measure import MeasureError
+from lane.model_bench import BenchError
 
 sys.path.insert(0, str(ROOT))
 from board import tx  # noqa: E402
@@ -47,16 +49,43 @@ def progress(message):
 
 # ---- Codes, phase and model --------------------------------------------------
 
-def codes_and_phase(env, workdir):
-    """Codes and clock phase (ps) for the corner, with the run that found them."""
-    entry = code_file.load(env["SIGNOFF_CORNER"])
-    phase = entry.pop("clock_delay_ps")
-    return entry, phase, f"{code_file.CODES_FILE.name}, zero-forcing from make budget"
+def train_on_model(env, workdir):
+    """Characterise this corner's blocks and train the logic on the model built from them.
+
+    The characterisation runs in its own folder, because the lane shares no
+    result with the model bench.
+    """
+    corner = env["SIGNOFF_CORNER"]
+    folder = Path(workdir) / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    source = f"bench lane of signoff/etalon.toml through signoff, corner {corner}"
+    values, _, _ = characterise.characterise(dict(env, SIGNOFF_DIR=str(folder)), source)
+    params = folder / f"model_{corner}.params"
+    characterise.write_parameters(params, values)
+    progress(f"model parameters written to {params}")
+    return model_bench.train(params, folder)
 
 
-def model_eye(env, workdir, codes, phase_ps):
-    """The model's eye in mV for these codes and phase, or None without a model."""
-    return None
+def codes_and_phase(training):
+    """Trained codes, range-checked, and the clock source delay in ps."""
+    codes = {}
+    for name, (low, high) in code_file.RANGES.items():
+        value = training.get(f"code_{name}")
+        if value is None or value != int(value) or not low <= value <= high:
+            raise LaneError(f"trained {name} code {value} is missing or outside {low}..{high}")
+        codes[name] = int(value)
+    phase = training.get("phase_ps")
+    if phase is None or not np.isfinite(phase):
+        raise LaneError("training gave no clock phase")
+    return codes, float(phase) % (2e12 * UI)
+
+
+def model_eye(training):
+    """The model's inner eye in mV at the trained codes and phase."""
+    eye = training.get("eye_mv")
+    if eye is None or not np.isfinite(eye):
+        raise LaneError("training gave no model eye")
+    return float(eye)
 
 
 # ---- Measurements ------------------------------------------------------------
@@ -180,8 +209,11 @@ def main(argv=None):
         corner = env["SIGNOFF_CORNER"]
         progress(f"start at {corner}, {args.bits} bits")
         t_read = measure.read_instant(READ_INSTANT)
-        codes, phase_ps, source = codes_and_phase(env, workdir)
-        progress(f"codes {codes}, clock delay {phase_ps:.1f} ps ({source})")
+        progress("characterising the blocks and training on the model")
+        training = train_on_model(env, workdir)
+        codes, phase_ps = codes_and_phase(training)
+        model_mv = model_eye(training)
+        progress(f"trained codes {codes}, clock delay {phase_ps:.1f} ps, model eye {model_mv:.1f} mV")
 
         write_pieces(env, workdir, codes, phase_ps, args.bits)
         progress(f"deck pieces written in {workdir}")
@@ -191,12 +223,11 @@ def main(argv=None):
         result = measure_lane(plot, float(env["SIGNOFF_VDD"]), args.bits, t_read)
         result["cpu_s_per_bit"] = cpu / args.bits
 
-        model_mv = model_eye(env, workdir, codes, phase_ps)
-        if model_mv is not None and "eye_mv" in result:
+        if "eye_mv" in result:
             result["model_eye_mv"] = model_mv
             result["eye_err_pct"] = eye_error_pct(model_mv, result["eye_mv"])
-    except (LaneError, DeckError, MeasureError, code_file.CodeError, rawfile.RawError,
-            ValueError, OSError) as error:
+    except (LaneError, DeckError, MeasureError, CharacteriseError, BenchError, code_file.CodeError,
+            rawfile.RawError, ValueError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
 

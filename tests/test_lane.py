@@ -209,3 +209,31 @@ def test_eye_error_in_both_orders():
     assert run.eye_error_pct(100, 120) == pytest.approx(100 * 20 / 120)
     with pytest.raises(run.LaneError):
         run.eye_error_pct(100, -5)
+
+
+# ---- Trained codes -----------------------------------------------------------
+
+def _training(**changes):
+    training = {"code_tap1": 9.0, "code_tap2": -3.0, "code_tap3": 2.0, "code_trim_e": -4.0,
+                "code_trim_o": 7.0, "code_trim_x": 0.0, "code_lvl": 20.0, "phase_ps": 700.0,
+                "eye_mv": 180.5}
+    training.update(changes)
+    return training
+
+
+def test_codes_and_phase_from_training():
+    codes, phase = run.codes_and_phase(_training())
+    assert codes == {"tap1": 9, "tap2": -3, "tap3": 2, "trim_e": -4, "trim_o": 7, "trim_x": 0,
+                     "lvl": 20}
+    # the clock source wraps once a period
+    assert phase == pytest.approx(700.0 - 2e12 * UI)
+    assert run.model_eye(_training()) == pytest.approx(180.5)
+
+
+def test_bad_training_output_fails():
+    for changes in ({"code_tap1": 32.0}, {"code_tap2": -16.0}, {"code_lvl": 2.5},
+                    {"code_trim_x": None}, {"phase_ps": float("nan")}):
+        with pytest.raises(run.LaneError):
+            run.codes_and_phase(_training(**changes))
+    with pytest.raises(run.LaneError):
+        run.model_eye(_training(eye_mv=None))
