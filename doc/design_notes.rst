@@ -208,3 +208,23 @@ tap 3 ended at +1, the wrong side of its negative cursor, and the model eye with
 256.5 mV against 267.2 mV with tap 3 turned (``make logic-bench``, model only). Each update now takes 128
 samples, and adaptation ends on the rounded mean of the codes over its last 256 updates. All six bring-up
 cases now pass that check.
+
+7 Lane bench
+============
+
+7.1 Code pins tied through 0 V sources
+--------------------------------------
+When the lane deck became a plain file, each code pin was first tied to its rail through a 0 V source in a
+generated include. The operating point of the pulse deck then failed with a singular matrix at vss after
+gmin and source stepping, and the transient operating point stopped on a pad diode. The same ties through
+1 kohm, about the output resistance of a register, converge as the direct node ties did. In the power
+bench, 0 V probe sources in series with each block's supply also stopped the transient at its first step,
+so each block is fed through 0.1 ohm and its current is read from the drop.
+
+7.2 Eye read at the latch clock crossing
+----------------------------------------
+The lane read the summing node at the ckp - ckn crossing, where the regeneration pair already adds gain,
+and reported 415 mV at tt. Read 35 ps earlier, at the end of tracking, the same codes and phase give
+294.0 mV over 272 compared bits (``signoff sim signoff/etalon.toml lane --corner tt``, schematic, codes of
+``make budget``). The pulse bench now places the clock so that this read instant, not the crossing, falls
+on the cursor, which moves its clock delay at tt from 120.5 to 155.5 ps.

@@ -47,6 +47,13 @@ def progress(message):
     print(f"lane: {message}", file=sys.stderr, flush=True)
 
 
+def cpu_seconds():
+    """CPU time of this process and every finished child, ngspice and the logic bench among them."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 # ---- Codes, phase and model --------------------------------------------------
 
 def train_on_model(env, workdir):
@@ -201,7 +208,7 @@ def main(argv=None):
     parser.add_argument("--bits", type=int, default=BITS, help="bits sent by the transmitter")
     args = parser.parse_args(argv)
     started = time.monotonic()
-    cpu_start = resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    cpu_start = cpu_seconds()
 
     try:
         env = deck.environment()
@@ -211,6 +218,7 @@ def main(argv=None):
         t_read = measure.read_instant(READ_INSTANT)
         progress("characterising the blocks and training on the model")
         training = train_on_model(env, workdir)
+        training_cpu = cpu_seconds() - cpu_start
         codes, phase_ps = codes_and_phase(training)
         model_mv = model_eye(training)
         progress(f"trained codes {codes}, clock delay {phase_ps:.1f} ps, model eye {model_mv:.1f} mV")
@@ -222,6 +230,9 @@ def main(argv=None):
         progress(f"measuring ({cpu:.0f} CPU s in ngspice)")
         result = measure_lane(plot, float(env["SIGNOFF_VDD"]), args.bits, t_read)
         result["cpu_s_per_bit"] = cpu / args.bits
+        result["training_cpu_s"] = training_cpu
+        result["phase_ps"] = phase_ps
+        result.update({f"code_{name}": value for name, value in codes.items()})
 
         if "eye_mv" in result:
             result["model_eye_mv"] = model_mv
@@ -234,8 +245,7 @@ def main(argv=None):
     failure = result.pop("failure", None)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
-    cpu_total = resource.getrusage(resource.RUSAGE_SELF).ru_utime - cpu_start + cpu
-    progress(f"done in {time.monotonic() - started:.0f} s, {cpu_total:.0f} CPU s")
+    progress(f"done in {time.monotonic() - started:.0f} s, {cpu_seconds() - cpu_start:.0f} CPU s")
     if failure:
         print(f"lane: {failure}", file=sys.stderr)
         return 1
