@@ -228,3 +228,19 @@ and reported 415 mV at tt. Read 35 ps earlier, at the end of tracking, the same 
 294.0 mV over 272 compared bits (``signoff sim signoff/etalon.toml lane --corner tt``, schematic, codes of
 ``make budget``). The pulse bench now places the clock so that this read instant, not the crossing, falls
 on the cursor, which moves its clock delay at tt from 120.5 to 155.5 ps.
+
+7.3 Error path with the level at full code
+------------------------------------------
+Training on the model sets the level code to 31 at every corner, because the level DAC falls short of the
+data level. With that code the error-path compare fails at ss and ff, while it passes at tt (0 of 116
+compared bits) and the data path has no error at any corner (one lane run each, 320 bits sent, 272
+compared, schematic).
+
+At ss, e disagrees on 14 of 121 compared bits, and every miss is a 1 that X resolved to about +300 mV. X's
+tracking output then falls to about -340 mV when the next bit is a 0, and L1X in hold follows it down
+within about 250 ps, so R_X passes a 0 to the word. The E and O branches never see such an input, because
+their level DAC is held at code 0. At ff, e disagrees on 22 of 90 compared bits. X's own decision is the
+one captured, but X decides 1 on tracked values from -10 to -30 mV at the read instant, which is about
+the threshold error of the EQ_Latch at ff (14.3% of a 150 mV level weight). Both are open. They need a
+level range that covers the data level, so that the level sits inside its code range, and an L1X hold
+that withstands the X output swing with the level on.
