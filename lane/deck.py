@@ -126,6 +126,7 @@ def run(deck, workdir, name):
     failed = any(line.lower().startswith(("error", "fatal")) for line in text.splitlines())
     if process.returncode != 0 or failed or not raw.exists():
         tail = "\n".join(text.splitlines()[-25:])
-        raise DeckError(f"ngspice failed on {deck} (exit {process.returncode}):\n{tail}\n{process.stderr}")
+        raise DeckError(f"ngspice failed on {deck} (exit {process.returncode}):\n"
+                        f"{tail}\n{process.stderr}")
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     return rawfile.read(raw)[0], cpu

@@ -164,10 +164,12 @@ def residual_isi(values, bits, taps=3):
         raise MeasureError("residual fit input holds non-finite samples or non-binary bits")
     count = len(values) - taps
     if count < 4 * (taps + 2):
-        raise MeasureError(f"residual fit needs at least {4 * (taps + 2) + taps} samples, got {len(values)}")
+        raise MeasureError(f"residual fit needs at least {4 * (taps + 2) + taps} samples, "
+                           f"got {len(values)}")
 
     symbols = 2.0 * bits - 1.0
-    columns = [np.ones(count)] + [symbols[taps - delay:taps - delay + count] for delay in range(taps + 1)]
+    columns = [np.ones(count)]
+    columns += [symbols[taps - delay:taps - delay + count] for delay in range(taps + 1)]
     matrix = np.column_stack(columns)
     if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
         raise MeasureError("bit pattern too short or regular for the residual fit")

@@ -103,7 +103,8 @@ def probed_wiring(text, ports):
             raise PowerError(f"{fields[0]} has {nodes.count('vdd')} vdd pins")
         rail = f"vdd_{name}"
         lines.append(f"R{name}  vdd  {rail}  {PROBE_OHM:g}")
-        lines.append(" ".join([fields[0]] + [rail if node == "vdd" else node for node in nodes] + [cell]))
+        nodes = [rail if node == "vdd" else node for node in nodes]
+        lines.append(" ".join([fields[0]] + nodes + [cell]))
         cells[name] = cell
     saves = " ".join(f"v(vdd_{name})" for name in cells)
     lines.append(f".save i(vmeas) v(vdd) v(vss) {saves}")
