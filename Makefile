@@ -95,12 +95,13 @@ logic-train: $(LOGIC_BENCH)
 	    +out=$(LOGIC_BUILD)/train_$(CORNER).txt +trace=$(LOGIC_BUILD)/trace_$(CORNER).txt
 	@cat $(LOGIC_BUILD)/train_$(CORNER).txt
 
-# ---- Model parameters ----------------------------------------------------------
+# ---- Model parameters --------------------------------------------------------
 
 # the model bench at each corner, keeping its parameter file for the logic bench
 model-params: $(VENV)/ready
 	@for corner in tt ss ff; do \
-	    signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+	    ETALON_MODEL_RUN="signoff sim $(CONFIG) model --corner $$corner, make model-params" \
+	        signoff sim $(CONFIG) model --corner $$corner || exit 1; \
 	    cp build/signoff/etalon.sim.model/spec/model/$$corner/model_$$corner.params tests/cases/ || exit 1; \
 	done
 

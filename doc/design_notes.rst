@@ -185,10 +185,48 @@ A decap bench with 20 pF beside the decap reproduces the lane at tt and ff (55.0
 slice carries about 20 pF of its own. The decap went from ten segments to eight (56 pF behind 6.25 ohm),
 and the decap bench with 20 pF beside it reads 62.8, 66.5 and 58.8 mVpp at tt, ss and ff.
 
-5 Model
+5 EQ_Latch at the read instant
+==============================
+
+5.1 Static input read high near the crossing
+--------------------------------------------
+With the clock buffer's own edges (92 ps at ss) the regeneration pair starts to conduct well before the
+clock crossing. A static input of about 20 mV read 35 ps before the crossing came out 5.8% above its
+tracked value at tt and 9.3% above at ss (readpoint bench). The read instant moved to 50 ps before the
+crossing, where the error is 3.9% at ss.
+
+5.2 Level range short of the main cursor
+----------------------------------------
+The level DAC reached 154 mV at full code at tt, below the tracked main cursor of 189 mV (tt) and
+211 mV (ss). Doubling the units alone gave only 211 mV at ss, because the 4 um clock switch pulled the
+level DAC node to 0.44 V and the units left saturation. The units, their code switches and the clock
+switch with its dummy were doubled, which gives 289 mV at ss at the read instant.
+
+5.3 Tap-1 full scale at the read instant
+----------------------------------------
+Read at the read instant and driven by a cmllatch, tap 1 reached 119.1 mV at full code at ss, under the
+120 mV row. The unit fingers went from 2.9 to 3.35 um.
+
+5.4 Tap current handed over before the data current
+---------------------------------------------------
+Driven by the clock buffer and read at the read instant, the decision threshold at tap-1 code 31 fell
+25% below the tap weight at ss, because the tap-1 current moved to its dump device before the data pair
+current stopped. A narrower dump switch (3.2 um instead of 8 um) brought code 31 to 1.6% above the
+weight in a single-code run at ss.
+
+5.5 Tap-1 settling at ss (open)
+-------------------------------
+With D1O crossing 150 ps after the odd edge, a half period 20 ps short and the weight read at the read
+instant, only 113 ps remain between the D1O crossing and the read. D1O from the cmllatch takes about
+85 ps to cross the tap pair's linear range, and the summing node adds 24.5 ps, so tap 1 reaches 95.3% at
+ss (99.2% at tt). A 16 um tap pair gave 96.9%, a 300 ohm cmllatch 96.5%, and that cmllatch with a
+15 um regeneration pair 97.6%. Clocked pull-ups on the cmllatch tails made it worse. None of these was
+adopted, and the row stays open.
+
+6 Model
 =======
 
-5.1 Statistical eye too slow for training
+6.1 Statistical eye too slow for training
 -----------------------------------------
 The first statistical eye took about 4 s a call on a synthetic 40 ns pulse at 1 ps steps, because every
 bin of the ISI density called tanh and erfc for each latch at each of about 575 sampling instants. The
@@ -197,10 +235,10 @@ beyond 14 sigma are dropped (each below 1e-44, under the -40 floor of the log10 
 takes about 0.4 s for the horizontal eye and 0.7 s for the 19 dB BER, with unchanged results. These
 timings come from the model on this machine, not from any circuit run.
 
-6 Logic
+7 Logic
 =======
 
-6.1 Tap codes left where the dither stopped
+7.1 Tap codes left where the dither stopped
 -------------------------------------------
 With 64 qualifying samples behind each sign-sign update, the vote near the optimum was mostly noise, and
 adaptation stopped wherever the last update left each code. On PRBS15 with the provisional ss parameters,
@@ -209,10 +247,40 @@ tap 3 ended at +1, the wrong side of its negative cursor, and the model eye with
 samples, and adaptation ends on the rounded mean of the codes over its last 256 updates. All six bring-up
 cases now pass that check.
 
-7 Lane bench
+8 Characterisation
+==================
+
+8.1 Bias solve at every sweep point
+-----------------------------------
+Every DC solve of a deck that holds the bias block falls back to gmin stepping, even one step away from a
+converged point, so a 121-point transfer sweep of the front end took 47 s at tt. The transfer curve now
+comes from a 20 ns ramp in a transient, and the DAC codes from single operating points with KLU, which
+brought the latch deck to about 40 s.
+
+8.2 DAC weights read early in a transient
+-----------------------------------------
+Stepping the codes in one transient, 0.8 ns a code, read tap 1 at full code as 128.7 to 132.4 mV
+depending on the direction of the steps, against 124.2 mV at the operating point at tt. The DAC mirrors
+share one gate line, which settles over tens of nanoseconds after each step. Each code is therefore an
+operating point of its own. Rising from code 0, the DAC's common node also slews on one LSB of current for
+about 1 ns before the weight appears.
+
+8.3 Level code step stalls the transient
+----------------------------------------
+With trapezoidal integration, the latch deck stopped at a level code step (timestep too small at
+129.8 ns). The deck uses gear integration.
+
+8.4 Tap-1 settling read through compression
+-------------------------------------------
+With E's data at 160 mV, tap 1 at full code moved E's summing node by 135.5 mV when it pulled the node
+towards zero and by 111 mV when it pushed it outwards, whatever D1O did one bit earlier (settle deck, tt).
+A fit on bits n-1 and n-3 alone put this difference into the late weight. The fit now carries E's own data
+symbol as a third term, which leaves the late part of tap 1 at -0.17% at tt and 1.3% at ss.
+
+9 Lane bench
 ============
 
-7.1 Code pins tied through 0 V sources
+9.1 Code pins tied through 0 V sources
 --------------------------------------
 When the lane deck became a plain file, each code pin was first tied to its rail through a 0 V source in a
 generated include. The operating point of the pulse deck then failed with a singular matrix at vss after
@@ -221,7 +289,7 @@ gmin and source stepping, and the transient operating point stopped on a pad dio
 bench, 0 V probe sources in series with each block's supply also stopped the transient at its first step,
 so each block is fed through 0.1 ohm and its current is read from the drop.
 
-7.2 Eye read at the latch clock crossing
+9.2 Eye read at the latch clock crossing
 ----------------------------------------
 The lane read the summing node at the ckp - ckn crossing, where the regeneration pair already adds gain,
 and reported 415 mV at tt. Read 35 ps earlier, at the end of tracking, the same codes and phase give
@@ -229,7 +297,7 @@ and reported 415 mV at tt. Read 35 ps earlier, at the end of tracking, the same 
 ``make budget``). The pulse bench now places the clock so that this read instant, not the crossing, falls
 on the cursor, which moves its clock delay at tt from 120.5 to 155.5 ps.
 
-7.3 Error path with the level at full code
+9.3 Error path with the level at full code
 ------------------------------------------
 Training on the model sets the level code to 31 at every corner, because the level DAC falls short of the
 data level. With that code the error-path compare fails at ss and ff, while it passes at tt (0 of 116
