@@ -128,6 +128,18 @@ def summing_samples(plot, t_read):
     return even, even_values, error_values, values
 
 
+def regenerated_error(plot, t_read, even):
+    """X's output at the end of each regeneration, t_read before the falling crossing that follows."""
+    t = plot["time"]
+    clock = plot["v(xslice.ckp)"] - plot["v(xslice.ckn)"]
+    ends = measure.read_instants(t, clock, t_read, rising=False)
+    following = np.searchsorted(ends, even, side="right")
+    inside = following < len(ends)
+    values = np.zeros(len(even))
+    values[inside] = np.interp(ends[following[inside]], t, differential(plot, "sx"))
+    return values
+
+
 def aligned_bits(values, reference):
     """Samples from the PRBS lock on, with the bit sent at each."""
     _, counted, start, phase = measure.align_and_compare((values > 0).astype(int), reference)
@@ -167,6 +179,14 @@ def measure_lane(plot, vdd, bits, t_read):
                                                  error_values, ERROR_GUARD)
         result["error_mismatches"] = mismatches
         result["error_compared"] = checked
+
+        # the same e bits against X's own resolved decision, which tells the capture chain
+        # apart from the latch
+        regenerated = regenerated_error(plot, t_read, even)
+        mismatches, checked = measure.error_path(read_times, words, errors, even, even_values,
+                                                 regenerated, ERROR_GUARD)
+        result["error_capture_mismatches"] = mismatches
+        result["error_capture_compared"] = checked
     except MeasureError as error:
         failures.append(f"error path: {error}")
 

@@ -94,20 +94,30 @@ def _summing(bits, t, level=0.0):
     return value
 
 
-def _error_bits(bits, level):
-    """X's decision on every bit at its read instant."""
+def _error_bits(bits, level, threshold=0.0):
+    """X's decision on every bit, from its tracked value at the read instant."""
     instants = np.arange(len(bits)) * UI - T_READ
-    return (_summing(bits, instants, level) > 0).astype(int)
+    return (_summing(bits, instants, level) + threshold > 0).astype(int)
 
 
-def _lane_plot(bits, flip=None, errors="good", delay_words=0):
+def _error_node(bits, t, threshold):
+    """X tracks while ckp is low and holds 300 mV of its decision while ckp is high."""
+    node = _summing(bits, t, LEVEL)
+    decided = _error_bits(bits, LEVEL, threshold)
+    slot = np.floor(t / UI).astype(int)
+    regenerating = (slot % 2 == 0) & (slot < len(bits))
+    node[regenerating] = np.where(decided[slot[regenerating]] == 1, 0.3, -0.3)
+    return node, decided
+
+
+def _lane_plot(bits, flip=None, errors="good", delay_words=0, threshold=0.0):
     """A clean synthetic lane: words on wck, summing nodes tracking each bit."""
     vdd = 1.8
     t = np.arange(0, (len(bits) - 2) * UI, UI / 20)
     plot = {"time": t}
     period = 16 * UI
     plot["v(wck)"] = np.where((t % period) < period / 2, vdd, 0.0)
-    decided = _error_bits(bits, LEVEL)
+    error, decided = _error_node(bits, t, threshold)
     word_bits = np.zeros((16, len(t)))
     error_bits = np.zeros((8, len(t)))
     for index, edge in enumerate(np.arange(period, t[-1], period)):
@@ -132,7 +142,6 @@ def _lane_plot(bits, flip=None, errors="good", delay_words=0):
     plot["v(xslice.ckp)"] = 1.6 + 0.2 * clock
     plot["v(xslice.ckn)"] = 1.6 - 0.2 * clock
     summing = _summing(bits, t)
-    error = _summing(bits, t, LEVEL)
     for name, wave in (("se", summing), ("so", summing), ("sx", error)):
         plot[f"v(xslice.{name}_p)"] = 1.6 + wave / 2
         plot[f"v(xslice.{name}_n)"] = 1.6 - wave / 2
@@ -157,6 +166,8 @@ def test_measure_lane_known_answers():
     assert result["isi3_mv"] == pytest.approx(2, abs=0.1)
     assert result["error_mismatches"] == 0
     assert result["error_compared"] >= run.ERROR_MIN_COMPARED
+    assert result["error_capture_mismatches"] == 0
+    assert result["error_capture_compared"] > result["error_compared"]
     assert result["bounce_vdd_mvpp"] == pytest.approx(60, rel=0.02)
     assert result["bounce_vss_mvpp"] == pytest.approx(40, rel=0.02)
     assert result["bounce_mvpp"] == pytest.approx(40, rel=0.02)
@@ -190,6 +201,14 @@ def test_measure_lane_counts_a_flipped_bit():
 def test_error_bits_stuck_at_zero_fail():
     result = run.measure_lane(_lane_plot(_prbs(), errors="stuck"), 1.8, 700, T_READ)
     assert result["error_mismatches"] > 10
+    assert result["error_capture_mismatches"] > 10
+
+
+def test_error_latch_threshold_is_told_from_the_capture_chain():
+    # X decides 15 mV low: e follows X but not its tracked node
+    result = run.measure_lane(_lane_plot(_prbs(), threshold=0.015), 1.8, 700, T_READ)
+    assert result["error_mismatches"] > 0
+    assert result["error_capture_mismatches"] == 0
 
 
 def test_error_bits_one_word_late_fail():
