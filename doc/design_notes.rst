@@ -292,23 +292,26 @@ so each block is fed through 0.1 ohm and its current is read from the drop.
 9.2 Eye read at the latch clock crossing
 ----------------------------------------
 The lane read the summing node at the ckp - ckn crossing, where the regeneration pair already adds gain,
-and reported 415 mV at tt. Read 35 ps earlier, at the end of tracking, the same codes and phase give
-294.0 mV over 272 compared bits (``signoff sim signoff/etalon.toml lane --corner tt``, schematic, codes of
-``make budget``). The pulse bench now places the clock so that this read instant, not the crossing, falls
-on the cursor, which moves its clock delay at tt from 120.5 to 155.5 ps.
+and reported 415 mV at tt. Read 35 ps earlier, the read instant in force at the time, the same codes and
+phase gave 294.0 mV over 272 compared bits (``signoff sim signoff/etalon.toml lane --corner tt``,
+schematic, codes of ``make budget``). The pulse bench now places the clock so that the read instant, not
+the crossing, falls on the cursor, which moved its clock delay at tt from 120.5 to 155.5 ps.
 
-9.3 Error path with the level at full code
-------------------------------------------
-Training on the model sets the level code to 31 at every corner, because the level DAC falls short of the
-data level. With that code the error-path compare fails at ss and ff, while it passes at tt (0 of 116
-compared bits) and the data path has no error at any corner (one lane run each, 320 bits sent, 272
-compared, schematic).
+9.3 L1X overwritten in hold
+---------------------------
+With the first level DAC, training on the model set the level code to 31 at every corner. X's tracking
+output then fell to about -340 mV at ss whenever a 0 followed a 1, and L1X in hold followed it down within
+about 250 ps, so R_X passed a 0 for 14 of the 121 compared 1 decisions. The E and O branches never see such
+an input, because their level DAC is held at code 0. The wider level DAC of the second EQ_Latch pass
+trains to codes 19, 22 and 15 at tt, ss and ff, and e then follows X's resolved output on every compared
+bit at every corner.
 
-At ss, e disagrees on 14 of 121 compared bits, and every miss is a 1 that X resolved to about +300 mV. X's
-tracking output then falls to about -340 mV when the next bit is a 0, and L1X in hold follows it down
-within about 250 ps, so R_X passes a 0 to the word. The E and O branches never see such an input, because
-their level DAC is held at code 0. At ff, e disagrees on 22 of 90 compared bits. X's own decision is the
-one captured, but X decides 1 on tracked values from -10 to -30 mV at the read instant, which is about
-the threshold error of the EQ_Latch at ff (14.3% of a 150 mV level weight). Both are open. They need a
-level range that covers the data level, so that the level sits inside its code range, and an L1X hold
-that withstands the X output swing with the level on.
+9.4 X decides above its tracked value
+-------------------------------------
+With the trained level inside its range, half of the d = 1 samples sit near X's threshold, as intended.
+X then resolves to 1 on tracked values down to -46 mV at tt, -57 mV at ss and -50 mV at ff at the read
+instant, and the error-path compare fails on 39 of 119, 29 of 123 and 60 of 123 bits (one lane run each,
+320 bits sent, schematic). The summing node still rises by 20 to 60 mV between the read instant and the
+crossing at the trained phase, and the level current is switched off with the tracking tail at the edge.
+The model takes the decision at the read instant, so the same shift is a likely part of the 25.7% model
+eye error at ff. This is open.

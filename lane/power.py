@@ -2,7 +2,6 @@
 # power.py  Supply current of every block in the slice
 # ----------------------------------------------------------------------------
 
-import re
 import sys
 from pathlib import Path
 
@@ -23,12 +22,14 @@ WORD_PERIOD = 16 * UI
 AVERAGE_FROM = 8e-9
 AVERAGE_WORDS = 2
 MATCH_PCT = 2.0
+
 # Each block is fed through a small resistor and its current read from the drop.
 # 0 V probe sources in the same places stopped the transient at its first step.
 PROBE_OHM = 0.1
+
 ZERO_CODES = {"tap1": 0, "tap2": 0, "tap3": 0, "trim_e": 0, "trim_o": 0, "trim_x": 0, "lvl": 0}
 
-# block type of each cell; the pair holds two EQ_Latches
+# cell: (block, count)
 CELL_COUNT = {"eqlatch_pair": ("eqlatch", 2)}
 
 
