@@ -9,7 +9,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane bench budget test pytest signoff pending clean model-params
+.PHONY: all lane bench budget test pytest signoff pending clean
 
 all: test
 
@@ -95,7 +95,15 @@ logic-train: $(LOGIC_BENCH)
 	    +out=$(LOGIC_BUILD)/train_$(CORNER).txt +trace=$(LOGIC_BUILD)/trace_$(CORNER).txt
 	@cat $(LOGIC_BUILD)/train_$(CORNER).txt
 
+# training trace figure of the tt corner
+logic-trace: $(VENV)/ready
+	$(MAKE) --no-print-directory logic-train CORNER=tt
+	$(PYTHON) tb/plot_training.py $(LOGIC_BUILD)/trace_tt.txt doc/training_trace.png \
+	    --command "make logic-trace, tt model parameters"
+
 # ---- Model parameters --------------------------------------------------------
+
+.PHONY: model-params
 
 # the model bench at each corner, keeping its parameter file for the logic bench
 model-params: $(VENV)/ready
@@ -104,12 +112,6 @@ model-params: $(VENV)/ready
 	        signoff sim $(CONFIG) model --corner $$corner || exit 1; \
 	    cp build/signoff/etalon.sim.model/spec/model/$$corner/model_$$corner.params tests/cases/ || exit 1; \
 	done
-
-# training trace figure of the tt corner
-logic-trace: $(VENV)/ready
-	$(MAKE) --no-print-directory logic-train CORNER=tt
-	$(PYTHON) tb/plot_training.py $(LOGIC_BUILD)/trace_tt.txt doc/training_trace.png \
-	    --command "make logic-trace, tt model parameters"
 
 # ---- Tests -------------------------------------------------------------------
 
