@@ -365,11 +365,11 @@ keeps every corner between 3.3 MHz and 1 THz, also starts with the zeros far abo
 fits with two poles, or a zero and a pole, within 10% of each other. The same response then fits as poles
 at 113 MHz and 46 GHz with the zero at 1 THz, and training ends in 31 s.
 
-9 Lane bench
-============
+11 Lane bench
+=============
 
-9.1 Code pins tied through 0 V sources
---------------------------------------
+11.1 Code pins tied through 0 V sources
+---------------------------------------
 When the lane deck became a plain file, each code pin was first tied to its rail through a 0 V source in a
 generated include. The operating point of the pulse deck then failed with a singular matrix at vss after
 gmin and source stepping, and the transient operating point stopped on a pad diode. The same ties through
@@ -377,16 +377,16 @@ gmin and source stepping, and the transient operating point stopped on a pad dio
 bench, 0 V probe sources in series with each block's supply also stopped the transient at its first step,
 so each block is fed through 0.1 ohm and its current is read from the drop.
 
-9.2 Eye read at the latch clock crossing
-----------------------------------------
+11.2 Eye read at the latch clock crossing
+-----------------------------------------
 The lane read the summing node at the ckp - ckn crossing, where the regeneration pair already adds gain,
 and reported 415 mV at tt. Read 35 ps earlier, the read instant in force at the time, the same codes and
 phase gave 294.0 mV over 272 compared bits (``signoff sim signoff/etalon.toml lane --corner tt``,
 schematic, codes of ``make budget``). The pulse bench now places the clock so that the read instant, not
 the crossing, falls on the cursor, which moved its clock delay at tt from 120.5 to 155.5 ps.
 
-9.3 L1X overwritten in hold
----------------------------
+11.3 L1X overwritten in hold
+----------------------------
 With the first level DAC, training on the model set the level code to 31 at every corner. X's tracking
 output then fell to about -340 mV at ss whenever a 0 followed a 1, and L1X in hold followed it down within
 about 250 ps, so R_X passed a 0 for 14 of the 121 compared 1 decisions. The E and O branches never see such
@@ -394,8 +394,8 @@ an input, because their level DAC is held at code 0. The wider level DAC of the 
 trains to codes 19, 22 and 15 at tt, ss and ff, and e then follows X's resolved output on every compared
 bit at every corner.
 
-9.4 X decides above its tracked value
--------------------------------------
+11.4 X decides above its tracked value
+--------------------------------------
 With the trained level inside its range, half of the d = 1 samples sit near X's threshold, as intended.
 X then resolves to 1 on tracked values down to -46 mV at tt, -57 mV at ss and -50 mV at ff at the read
 instant, and the error-path compare fails on 39 of 119, 29 of 123 and 60 of 123 bits (one lane run each,
