@@ -13,7 +13,7 @@ CROSSED_CORNERS := ss_cold ff_hot ff_rchigh ss_rclow
 CROSSED_BENCHES := term ctle tap1 eqlatch settle cmllatch clkbuf cml2cmos \
                    clkdiv capture bias startup decap
 
-.PHONY: all lane bench budget crossed test pytest signoff pending clean sweep-offset-drift
+.PHONY: all lane bench budget crossed build-all test pytest signoff pending clean sweep-offset-drift
 
 all: test
 
@@ -170,7 +170,11 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-test: pytest
+# every model and bench binary before the runs, so no corner builds them
+build-all: $(VENV)/ready model logic-build
+	@$(MAKE) --no-print-directory LOGIC_BUILD=build/model-logic build/model-logic/etalon_tb
+
+test: pytest build-all
 	@mkdir -p build
 	@$(MAKE) --no-print-directory signoff; status=$$?; \
 	$(MAKE) --no-print-directory pending; \
