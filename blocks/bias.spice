@@ -7,12 +7,17 @@
 * gate drive, because the kit's long pfet leaves too little gate overdrive for
 * a switch placed at the drain.
 .subckt bias_leg gate switch out vdd
+* Fingered devices are one instance with w the total width, so the kit's
+* mismatch follows the drawn area. The drain has nf/2 diffusion strips and
+* the source nf/2+1 (or (nf+1)/2 each for odd nf), each strip 0.29 um by
+* w/nf, and pd and ps are whole strip perimeters.
+
 * 10 mV drop at 50 uA, matched by the replica's own switch
-XM1  source  switch  vdd     vdd  sky130_fd_pr__pfet_01v8  w=10     l=0.15  nf=1  m=2
-+ ad=1.45   as=2.9    pd=10.29  ps=20.58
+XM1  source  switch  vdd     vdd  sky130_fd_pr__pfet_01v8  w=20     l=0.15  nf=2
++ ad=2.9    as=5.8    pd=20.58  ps=41.16
 * two replica units, 50 uA
-XM2  out     gate    source  vdd  sky130_fd_pr__pfet_01v8  w=10     l=2     nf=1  m=8
-+ ad=1.45   as=1.812  pd=11.58  ps=13.03
+XM2  out     gate    source  vdd  sky130_fd_pr__pfet_01v8  w=80     l=2     nf=8
++ ad=11.6   as=14.5   pd=82.32  ps=102.9
 * wire estimate
 Cw1  out     vdd     50f
 .ends bias_leg
@@ -57,8 +62,8 @@ XMa4   gate  amp    vdd  vdd  sky130_fd_pr__pfet_01v8      w=2      l=1     nf=1
 XCc    gate  vdd    sky130_fd_pr__cap_mim_m3_1  w=40  l=40
 * replica unit, 25 uA, long and wide for output resistance and headroom
 XMrs   rsrc  vss    vdd  vdd  sky130_fd_pr__pfet_01v8      w=10     l=0.15  nf=1  ad=2.9  as=2.9  pd=20.58  ps=20.58
-XMr    fb    gate   rsrc vdd  sky130_fd_pr__pfet_01v8      w=10     l=2     nf=1  m=4
-+ ad=1.45   as=1.812  pd=11.58  ps=13.03
+XMr    fb    gate   rsrc vdd  sky130_fd_pr__pfet_01v8      w=40     l=2     nf=4
++ ad=5.8    as=8.7    pd=41.16  ps=61.74
 * 36 kohm sets 25 uA at vref = 0.9 V
 XRr    fb    vss    vss  sky130_fd_pr__res_high_po  w=1  l=110
 * wire estimate
@@ -93,17 +98,17 @@ Xib0   gate_ib  soft  ib_0   vdd  bias_leg
 * ---- Constant-gm core --------------------------------------------------------
 * lvt pair to match the CTLE input devices, ratio 4
 XMg1   ngm   ngm   vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=4      l=1     nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMg2   pgm   ngm   src   vss  sky130_fd_pr__nfet_01v8_lvt  w=4      l=1     nf=1  m=4
-+ ad=0.58   as=0.725  pd=3.16   ps=4.305
+XMg2   pgm   ngm   src   vss  sky130_fd_pr__nfet_01v8_lvt  w=16     l=1     nf=4
++ ad=2.32   as=3.48   pd=17.16  ps=25.74
 * sets gm, 25 uA a branch
 XRs    src   vss   vss   sky130_fd_pr__res_high_po  w=1  l=11.15
 * replica units and switches, same as the loop's
 XMg7   gsrc3 vss   vdd   vdd  sky130_fd_pr__pfet_01v8  w=10     l=0.15  nf=1  ad=2.9  as=2.9  pd=20.58  ps=20.58
-XMg3   pgm   pgm   gsrc3 vdd  sky130_fd_pr__pfet_01v8  w=10     l=2     nf=1  m=4
-+ ad=1.45   as=1.812  pd=11.58  ps=13.03
+XMg3   pgm   pgm   gsrc3 vdd  sky130_fd_pr__pfet_01v8  w=40     l=2     nf=4
++ ad=5.8    as=8.7    pd=41.16  ps=61.74
 XMg8   gsrc4 vss   vdd   vdd  sky130_fd_pr__pfet_01v8  w=10     l=0.15  nf=1  ad=2.9  as=2.9  pd=20.58  ps=20.58
-XMg4   ngm   pgm   gsrc4 vdd  sky130_fd_pr__pfet_01v8  w=10     l=2     nf=1  m=4
-+ ad=1.45   as=1.812  pd=11.58  ps=13.03
+XMg4   ngm   pgm   gsrc4 vdd  sky130_fd_pr__pfet_01v8  w=40     l=2     nf=4
++ ad=5.8    as=8.7    pd=41.16  ps=61.74
 * wire estimate
 Cw2    pgm   vdd   50f
 

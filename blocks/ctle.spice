@@ -9,18 +9,23 @@
 * 50 uA igm reference, 1:15 into each tail
 XMB   ib    ib    vss   vss  sky130_fd_pr__nfet_01v8     w=5      l=0.5   nf=1
 + ad=1.45   as=1.45   pd=10.6   ps=10.6
-XMTP  sp    ib    vss   vss  sky130_fd_pr__nfet_01v8     w=5      l=0.5   nf=1  m=15
-+ ad=0.773  as=0.773  pd=5.64   ps=5.64
-XMTN  sn    ib    vss   vss  sky130_fd_pr__nfet_01v8     w=5      l=0.5   nf=1  m=15
-+ ad=0.773  as=0.773  pd=5.64   ps=5.64
+* Fingered devices are one instance with w the total width, so the kit's
+* mismatch follows the drawn area. The drain has nf/2 diffusion strips and
+* the source nf/2+1 (or (nf+1)/2 each for odd nf), each strip 0.29 um by
+* w/nf, and pd and ps are whole strip perimeters.
+
+XMTP  sp    ib    vss   vss  sky130_fd_pr__nfet_01v8     w=75     l=0.5   nf=15
++ ad=11.6   as=11.6   pd=84.64  ps=84.64
+XMTN  sn    ib    vss   vss  sky130_fd_pr__nfet_01v8     w=75     l=0.5   nf=15
++ ad=11.6   as=11.6   pd=84.64  ps=84.64
 
 * ---- Input pair --------------------------------------------------------------
 
 * 8 uA/um keeps gm/Id high at 0.75 mA a side
-XM1   outn  inp   sp    vss  sky130_fd_pr__nfet_01v8_lvt w=6      l=0.15  nf=1  m=16
-+ ad=0.869  as=0.981  pd=6.312  ps=7.062
-XM2   outp  inn   sn    vss  sky130_fd_pr__nfet_01v8_lvt w=6      l=0.15  nf=1  m=16
-+ ad=0.869  as=0.981  pd=6.312  ps=7.062
+XM1   outn  inp   sp    vss  sky130_fd_pr__nfet_01v8_lvt w=96     l=0.15  nf=16
++ ad=13.92  as=15.66  pd=100.64 ps=113.22
+XM2   outp  inn   sn    vss  sky130_fd_pr__nfet_01v8_lvt w=96     l=0.15  nf=16
++ ad=13.92  as=15.66  pd=100.64 ps=113.22
 
 * ---- Degeneration ------------------------------------------------------------
 

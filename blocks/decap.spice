@@ -6,9 +6,15 @@
 .subckt decap_segment vdd vss
 * 50 ohm, mostly poly head, is one eighth of the damping resistance
 XR1  vdd  gate  vss  sky130_fd_pr__res_high_po  w=12  l=0.54
+
+* Fingered devices are one instance with w the total width, so the kit's
+* mismatch follows the drawn area. The drain has nf/2 diffusion strips and
+* the source nf/2+1 (or (nf+1)/2 each for odd nf), each strip 0.29 um by
+* w/nf, and pd and ps are whole strip perimeters.
+
 * 7 pF of thin oxide in 22 short fingers to keep channel resistance low
-XM1  vss  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=20     l=2     nf=1  m=22
-+ ad=5.8    as=5.8    pd=40.545 ps=40.545
+XM1  vss  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=440    l=2     nf=22
++ ad=63.8   as=69.6   pd=446.38 ps=486.96
 .ends decap_segment
 
 * ---- Decap -------------------------------------------------------------------
