@@ -248,6 +248,55 @@ With a 20 ps maximum step the tracked summing node at code 0 read +0.42 mV inste
 without mismatch, and the search started on the wrong side. A 10 ps step agrees with 5 ps within
 0.02 mV.
 
+7.5 Mismatch of multi-finger devices
+------------------------------------
+Every multi-finger transistor of the blocks was written as single fingers with a multiplier (note 3.14).
+The kit draws one mismatch sample for such an instance and scales it by the area of one finger, so a
+four-finger pair carried twice the spread of its drawn area, which is the cause found in note 7.1. Every
+multi-finger transistor in the blocks is now one instance with nf fingers and w the total width. Junction
+areas and perimeters count shared diffusion strips, nf/2 for the drain and nf/2+1 for the source, as stated
+in each block file. Under HSPICE compatibility, which signoff and the lane use, ngspice picks the model bin
+on the finger width. An operating point of every converted block run outside signoff at tt gives the same
+device currents within 0.001%. At ss and ff the kit scales its corner threshold shift with the total width,
+which moves the summed supply current of those blocks by 0.4% (ss) and 0.5% (ff).
+
+The offset row now holds. The 30-sample run at tt (``signoff sim signoff/etalon.toml offset --corner tt
+--samples 30 -j 2``, schematic) is compared below with the run of note 7.1.
+
+=====================================  ===========  ===========
+Figure (offset bench, tt, 30 samples)  Before       After
+=====================================  ===========  ===========
+Offset at the decision, rms of 90      29.1 mV      13.2 mV
+Tracked offset at the read instant     13.9 mV      7.0 mV
+Worst residual after trim              not reached  5.96 mV
+X of sample 5                          one-sided    code 21
+=====================================  ===========  ===========
+
+The shared diffusions also lighten the summing node and the D1O lines. The other benches were rerun on the
+schematic with the old and the new blocks (``signoff sim signoff/etalon.toml BENCH --corner CORNER``), with
+the results below.
+
+==========================================  ======  ==========  ==========
+Figure (bench)                              Corner  Before      After
+==========================================  ======  ==========  ==========
+Read error at the read instant (readpoint)  tt      1.63%       1.65%
+Read error at the read instant (readpoint)  ss      3.92%       3.94%
+Read error at the read instant (readpoint)  ff      0.17%       0.18%
+Tap-1 settled share (settle)                tt      99.20%      99.32%
+Tap-1 settled share (settle)                ss      95.26%      95.65%
+Tap-1 settled share (settle)                ff      100.46%     100.36%
+Summing-node time constant (settle)         ss      24.49 ps    24.14 ps
+Tap-1 full code (tap1)                      ss      137.8 mV    137.7 mV
+Tap-1 code 0 (tap1)                         ss      0.47 mV     0.58 mV
+Threshold against tap-1 weight (eqlatch)    ss      19.5%       14.9%
+Threshold against tap-1 weight (eqlatch)    ff      34.5%       33.2%
+Late tap-3 flips of 4 (eqlatch)             ss      2           2
+Late tap-3 flips of 4 (eqlatch)             ff      0           1
+CTLE peaking (ctle)                         ss      8.24 dB     8.27 dB
+Return loss (term)                          ss      18.65 dB    18.64 dB
+Supply bounce, peak to peak (decap)         tt      62.77 mV    62.77 mV
+==========================================  ======  ==========  ==========
+
 8 EQ_Latch at the read instant
 ==============================
 
