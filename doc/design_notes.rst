@@ -338,3 +338,14 @@ instant, only 113 ps remain between the D1O crossing and the read. D1O from the 
 ss (99.2% at tt, settle bench). A 16 um tap pair gave 96.9%, a 300 ohm cmllatch 96.5%, and that
 cmllatch with a 15 um regeneration pair 97.6%. Clocked pull-ups on the cmllatch tails made it worse. None
 of these was adopted, and the row stays open.
+
+8.6 Clock switches of the cmllatch (open)
+-----------------------------------------
+With the fingered devices of note 7.5, tap 1 reaches 95.65% at ss (settle bench). After its crossing, D1O
+approaches its final value with a time constant near 56 ps at ss, about twice the RC of its own node,
+and the summing node then adds 24.1 ps. At ss the 400 mV clock swing does not steer the cmllatch tail
+fully, and while the latch tracks its hold switch still carries 231 uA of the 1.07 mA tail, which keeps the
+cross-coupled pair partly on (operating point at ss outside signoff). A 24 um track switch (nf=6) with a
+12 um hold switch (nf=3) cut that current to 154 uA, but tap 1 reached only 95.50% at ss and 99.21% at tt
+(``signoff sim signoff/etalon.toml settle --corner ss`` and ``--corner tt``, schematic), so the hold
+current is not what limits D1O and the change was not adopted.
