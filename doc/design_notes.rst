@@ -295,6 +295,9 @@ Late tap-3 flips of 4 (eqlatch)             ff      0           1
 CTLE peaking (ctle)                         ss      8.24 dB     8.27 dB
 Return loss (term)                          ss      18.65 dB    18.64 dB
 Supply bounce, peak to peak (decap)         tt      62.77 mV    62.77 mV
+Odd edge to D1O, 5 mV input (regen)         ss      146.7 ps    145.3 ps
+Clock to output (cmllatch)                  ss      39.17 ps    39.02 ps
+Output rise time (clkbuf)                   ss      98.59 ps    98.43 ps
 ==========================================  ======  ==========  ==========
 
 8 EQ_Latch at the read instant
