@@ -6,14 +6,14 @@
 
 * ---- Bias mirror -------------------------------------------------------------
 
-* 50 uA igm reference, 1:15 into each tail
-XMB   ib    ib    vss   vss  sky130_fd_pr__nfet_01v8     w=5      l=0.5   nf=1
-+ ad=1.45   as=1.45   pd=10.6   ps=10.6
 * Fingered devices are one instance with w the total width, so the kit's
 * mismatch follows the drawn area. The drain has nf/2 diffusion strips and
 * the source nf/2+1 (or (nf+1)/2 each for odd nf), each strip 0.29 um by
 * w/nf, and pd and ps are whole strip perimeters.
 
+* 50 uA igm reference, 1:15 into each tail
+XMB   ib    ib    vss   vss  sky130_fd_pr__nfet_01v8     w=5      l=0.5   nf=1
++ ad=1.45   as=1.45   pd=10.6   ps=10.6
 XMTP  sp    ib    vss   vss  sky130_fd_pr__nfet_01v8     w=75     l=0.5   nf=15
 + ad=11.6   as=11.6   pd=84.64  ps=84.64
 XMTN  sn    ib    vss   vss  sky130_fd_pr__nfet_01v8     w=75     l=0.5   nf=15
