@@ -157,12 +157,17 @@ model-params: $(VENV)/ready
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
+# every configuration side by side, each into its own log
 signoff: $(VENV)/ready
-	@status=0; \
+	@for config in $(CONFIGS); do \
+	    signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; \
+	wait; \
+	status=0; \
 	for config in $(CONFIGS); do \
-	    signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 || status=1; \
-	    cat build/signoff-$$(basename $$config .toml).log; \
-	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	    log=build/signoff-$$(basename $$config .toml).log; \
+	    cat $$log; \
+	    tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; \
 	exit $$status
 
