@@ -7,7 +7,8 @@ etalon-slicer design review table
 
 The plan was reviewed before design work by reading and hand calculation, and the plan was fixed for
 every serious finding. A second reading of the plan and the specification raised four more cases (S1 to
-S4), taken here with the first-lane work. This table keeps each finding with its failing case, its
+S4), taken here with the first-lane work. The first transistor lane was then read and rerun (L1 to L8), and
+the plan for the remaining work was read against it (P1 to P7). This table keeps each finding with its failing case, its
 severity, the fix and the test or run that covers it. Every figure below comes from the schematic
 (pre-layout) through ``signoff sim`` at the corner named, unless the entry says otherwise. A run that is
 not built yet is stated as pending, and each such item stands in ``signoff/pending``.
@@ -33,25 +34,29 @@ The table lists the serious findings of the first review.
      - ``make bench BLOCK=capture`` at ss and ff: clock cml2cmos, clkdiv, three deser8 and three data
        cml2cmos, PRBS7 launched 40 ps (converter 80 ps early) and 185 ps (80 ps late) after its edge and
        at random in between, 39 words (312 bits) checked a corner, 0 word errors at ss and at ff. The
-       lane at tt then compared 352 bits with 0 errors. The lane at ss and ff is recorded in section 5.
+       lane at tt then compared 352 bits with 0 errors. The lane at ss and ff is recorded in section 7.
    * - R2
      - The tap-1 loop settled to 90%, leaving a weight on bit n-3 that the model lacked.
      - Regeneration and L1 within 150 ps from 5 mV, summing-node time constant of 30 ps or less at ss,
        and a second tap-1 weight in the model.
-     - ``make bench BLOCK=settle`` at ss. See section 5 for its figures. The model's second weight is
-       pending with the model.
+     - ``make bench BLOCK=regen`` at ss: 145 ps from the odd edge to D1O for about 5 mV. ``make bench
+       BLOCK=settle`` (tap1_settled row, section 6 P2). The model carries the second weight
+       (``tap1_late_mv``, 2.7% of tap 1 at ss from the characterisation). Then eye_sum and model_eye, in
+       the README's results.
    * - R3
      - A constant-gm reference holds gm*R, not I*R, so swings and DAC steps drift by corner and
        temperature.
      - V_ref/R currents through a res_high_po replica, constant-gm for the CTLE alone.
      - ``make bench BLOCK=bias``: I*R_L of a 400 mV res_high_po load is 410.6, 389.6 and 431.7 mV at tt,
        ss and ff, and 413.6, 410.6 and 406.7 mV at tt for -40, 27 and 105 C, inside 350 to 450 mV. The
-       offset drift run (trim found at -40 C, read at 105 C and the reverse) is pending with the offset
-       bench and ``make sweep``.
+       offset drift run (``make sweep-offset-drift``, 4 mismatch samples, trims of the blocks before the
+       finger convention) read 11.82 mV worst at 105 C with trims found at -40 C and 10.05 mV the reverse,
+       recorded in the sweeps document. It is to be repeated on the current blocks.
    * - R4
      - Tap 1 at 3.9 mV a step reached only 120.9 mV.
      - 4.2 mV a step, 130 mV full scale, 126 mV or more at every corner.
-     - ``make bench BLOCK=tap1`` at ss with the real cmllatch load. See section 5.
+     - ``make bench BLOCK=tap1`` at tt, ss and ff, driven by a cmllatch and read at the read instant.
+       See section 7.
    * - R5
      - Transmitter taps (0.801, -0.199) give 4.41 dB of de-emphasis, not 3.5 dB.
      - Taps (0.834, -0.166) in the PWL.
@@ -62,24 +67,28 @@ The table lists the serious findings of the first review.
      - About 75 pF of rail capacitance behind about 5 ohm.
      - ``make bench BLOCK=decap`` at tt, ss and ff (140 ns, 26 aggressor cycles, 20 pF of slice
        capacitance beside the decap): every rail 62.8, 66.5 and 58.8 mVpp in both windows (20 to 60 ns
-       and 100 to 140 ns), 0% apart. Met. The lane's own bounce is in section 5.
+       and 100 to 140 ns), 0% apart. Met. The lane's own bounce is in the README results.
    * - R7
      - wck needed the bias and the bias enable came from the sequencer on wck.
      - en from power-on, an always-on self-starting clock-path bias, and bias_ok.
      - ``make bench BLOCK=startup`` at ss and ff, vdd ramped over 1 us, en at 1.5 us: wck gives 94 edges
        in 3.0 to 3.5 us (93.75 expected) at both, ick is 39.6 and 62.5 uA with en low or high, bias_ok
-       rises at 2.78 us (ss) and 2.16 us (ff). The logic-bench case with bias_ok held low is pending with
-       the logic.
+       rises at 2.78 us (ss) and 2.16 us (ff). The logic-bench case bias_low ends in FAILED with the bias
+       flag, read back through the registers (``make logic``).
    * - R8
      - Tap, trim and level currents flowing during regeneration count 1.8 times their weight.
      - Every DAC current is switched with the tracking tail and dumped to vdd while regenerating.
-     - ``make bench BLOCK=eqlatch`` at ss and ff. See section 5.
+     - ``make bench BLOCK=eqlatch`` at ss and ff, driven by the clock buffer and read at the read
+       instant: the threshold is 14.9% off the tap-1 weight at ss and 33.2% at ff against 5%, and a
+       full-code tap-3 flip 26 ps after the edge moves 2 of 4 decisions at ss and 1 of 4 at ff. Open,
+       because the data pair stays on during regeneration (design notes 8.4).
    * - R9
      - The clock phase from the model ignored the clock insertion delay and the summing-node lag.
      - The delays are measured per corner and the sampler uses their difference.
-     - The lane's phase comes from ``make budget``, which measures the clock insertion delay at the
-       latches and the pulse response at the summing node on the transistors of that corner. The phase
-       sweep of ``make sweep`` is pending.
+     - The model bench measures the clock insertion to the read instant and the summing-node lag at each
+       corner (``sampler_delay_ps`` of -4.8, -0.4 and -9.8 ps at tt, ss and ff), and the lane runs at the
+       phase trained on that model. The lane at the model phase and +-1/16 UI (``make sweep``) is
+       pending.
 
 3 Minor findings
 ================
@@ -98,34 +107,40 @@ The table lists the minor findings of the first review.
      - ``make budget``: h1/h0 at the summing node is 0.10 at tt, 0.14 at ss and 0.07 at ff. h1 stays
        positive, but the 0.2 lower bound is not met, so ``make budget`` reports a failure. A zero high
        enough to raise h1 pushed h2, h3 and the tail negative, and lower peaking misses the CTLE row.
-       Open.
+       Open. The logic holds tap 1 at 0 without a flag when h1 is not positive.
    * - M2
      - A PWL that starts off differential zero leaves up to 320 mV of offset behind 100 nF.
      - ``tests/test_tx.py`` checks that the PWL starts and ends at differential zero. Met.
    * - M3
      - CI came to 35 to 40 minutes.
      - Block benches without rows run only from ``make bench``. The lane's CPU time is printed
-       (``lane.cpu_s_per_bit``). The model-row fault is pending with the model.
+       (``lane.cpu_s_per_bit``). Offset samples take about 20 s of CPU each. The model-row fault
+       (``ctle_cap_outputs``) fails model_eye_mv on the model bench. CI's time is in the README.
    * - M4
      - An offset of 100 mV does not test calibration failure.
-     - Pending with the logic bench (case above 110 mV, flag on a one-sided output at the last code).
+     - Logic-bench cases cal_fail_e (+120 mV) and cal_fail_x (-130 mV) end with their latch's flag,
+       raised when the output still reads 112 of 128 samples on one side at code 31 (``make logic``).
    * - M5
      - Sign-sign LMS never settles, so a time-out on adaptation always fires.
-     - Pending with the logic (fixed update count, no timer on ready).
+     - Adaptation ends after 64 level updates and 1024 updates of everything, and READY has no timer
+       (``make logic``, every bring-up case).
    * - M6
      - An all-zero input satisfies both PRBS polynomials, and a self-synchronising checker counts an
        error three times.
      - The lane's own compare locks only on a window holding a 1 and then runs free
-       (``tests/test_measure.py``). The RTL checker is pending with the logic.
+       (``tests/test_measure.py``). The RTL checker needs a non-zero state to lock (case lock_zero) and
+       counts 10 errors for 10 flipped bits (case burst, ``make logic``).
    * - M7
      - With taps on, an idle-line DFE alternates and hides the offset.
-     - Pending with the offset bench and the logic (taps and level at zero during the search).
+     - The offset bench and the logic search with taps and level at 0. A bench assertion checks this
+       during calibration (``make logic``).
    * - M8
      - The EQ_Latch stack at ss needs the CTLE output common mode within 1.53 to 1.62 V.
      - ``make bench BLOCK=ctle`` at ss: 1.5675 V. Met.
    * - M9
      - Minimum-width res_high_po loads reach 3 to 4% sigma.
-     - CTLE and latch loads use 5.73 um units. The mismatch run is pending with the offset bench.
+     - CTLE and latch loads use 5.73 um units. The offset bench's 30 mismatch samples at tt read 13.2 mV
+       rms at the decision before trim and 5.96 mV worst after (offset_residual met).
 
 4 Second review
 ===============
@@ -142,29 +157,152 @@ The table lists the cases of the second reading of the plan, which was done with
    * - S1
      - Offset calibration can start before the AC-coupled input common mode has charged, because
        bias_ok has no vcm input and the vcm divider needs about 200 us.
-     - Not built yet. The sequencer must wait on a vcm-good condition, or for at least ten worst-case
-       vcm time constants, before offset calibration, and a power-up run with discharged coupling
-       capacitors must show it. Pending with the logic.
+     - The sequencer waits a settle count (20480 wck cycles, about ten 10.9 us time constants) before
+       calibration, and logic-bench case settle shows calibration starting only after it. A transistor
+       power-up run with discharged coupling capacitors is not done and stays pending.
    * - S2
      - Trims and frozen taps drift with temperature, because the EQ_Latch data pair runs on V_ref/R
        current and its gm falls about 30% from -40 to 105 C.
-     - Still open. The data pair's tail is V_ref/R in this cut. The cross-temperature offset and eye runs
-       are pending with the offset bench and ``make sweep``.
+     - Still open. The data pair's tail is V_ref/R in this cut. The offset drift run of R3 stays inside
+       12 mV on 4 samples. The eye run with codes found at the other end is pending with ``make sweep``.
    * - S3
      - Nothing coordinates the change from idle line to data between offset calibration and adaptation.
-     - Not built yet. The sequencer must hold after offset calibration, with readable status, until a
-       register write confirms data, and the logic bench must test late and early data. Pending with the
-       logic.
+     - The sequencer holds in HOLD after calibration until the data present bit is written, with a
+       time-out. Logic-bench cases data_early, data_late and data_none pass (``make logic``).
    * - S4
      - The word interface has no minimum delay, so the logic can capture the next word.
      - Not built yet for the logic. The capture bench measures the deser8 output delay after wck: 210 to
        230 ps at ff and 339 to 391 ps at ss. The flow must constrain d and e with separate minimum and
        maximum input delays (minimum 0.2 ns at ff). Pending with the flow.
 
-5 Block bench figures
+5 Review of the first lane
+==========================
+
+The table lists the findings of the reading and rerunning of the first transistor lane.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 40 45
+
+   * - No.
+     - Severity
+     - Case and fix
+     - Test or run, and result
+   * - L1
+     - serious
+     - The eye was read at the clock crossing, where regeneration adds gain. Every summing-node figure
+       is now read 50 ps before the latch clock's differential crossing, in every deck and at every
+       corner.
+     - ``make bench BLOCK=readpoint``: a static input of about 20 mV reads 1.65, 3.94 and 0.18% off its
+       tracked value at tt, ss and ff (project row read_instant, 5% or less). The eye_sum and tap-1 rows
+       are read at that instant (README results).
+   * - L2
+     - serious
+     - The lane could not see a dead, late or wrong-signed tap. Each tap, set near 30 mV through the
+       slice's own wiring, must move the even summing node by its block weight within 10%, and the lane
+       prints the ISI left after the DFE per tap.
+     - Rows tap1_insitu, tap2_insitu and tap3_insitu on the model bench, met at every corner (README).
+       A copy with E's tap-2 and tap-3 inputs swapped read 200% at tt. The residual fit is tested on
+       synthetic samples (``tests/test_lane.py``). The 19 dB transistor run with taps on and off is
+       pending with ``make sweep``.
+   * - L3
+     - serious
+     - The level DAC reached 155 mV against a data level of 189 to 211 mV, so LMS drove it to code 31.
+       The level units, their switches and the clock switch were doubled. Tap-1 units went from 2.9 to
+       3.35 um.
+     - ``make bench BLOCK=tap1``: level full scale 296, 289 and 306 mV at tt, ss and ff, 1.39 to 1.47
+       times the largest data level (208 mV at ss). Trained level codes are 19, 22 and 15 (inside the
+       range at every corner, checked by every bring-up case of ``make logic``). Settling is P2.
+   * - L4
+     - serious
+     - The error word was saved but never compared. The lane now compares each e bit with the sign of
+       X's tracked summing node at the read instant, outside a 10 mV guard band, with at least 64
+       compared, and also with X's resolved output.
+     - Project rows lane_error_path and lane_error_compared. e follows X's resolved output on every bit
+       at every corner, so the capture path works, but X resolves to 1 on tracked values down to about
+       -50 mV, so lane_error_path fails at every corner (design notes 11.4, the same fault as R8). Open.
+       The fixture with e stuck at 0 fails the compare (``tests/test_lane.py``).
+   * - L5
+     - minor
+     - The channel_loss row carries its reason in the lock now.
+     - The row is judged in CI, and its pending entry is gone.
+   * - L6
+     - minor
+     - The latch benches drove data, taps and clocks through ideal levels. They now take the clock from
+       clkbuf, the data through rx_term and the CTLE, and the tap inputs from cmllatch, and the ctle
+       bench no longer adds 30 fF a side.
+     - R8 and the tap-1 rows rerun at ss and ff (R8 above, section 7). The other block benches still use
+       ideal edges behind their source resistance.
+   * - L7
+     - minor
+     - The README now gives each command's run time, exit status and results folder, the lane prints its
+       progress, and the power table comes from the ``power`` bench's measured block currents.
+     - README section 1. A fresh-clone run of every README command is not done.
+   * - L8
+     - minor
+     - The aggressor's slew node has a DC path.
+     - The singular-matrix warning is gone from the lane log, but every operating point of the whole slice
+       still falls back to gmin stepping in clkdiv and bias. Open.
+
+6 Review of the plan for the remaining work
+===========================================
+
+The table lists the cases of the reading of the plan for the logic, model, corners and drawn pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 40 45
+
+   * - No.
+     - Severity
+     - Case and fix
+     - Test or run, and result
+   * - P1
+     - serious
+     - Reading at the end of tracking lowers every DAC weight. Tap 1 keeps 120 mV or more at ss at the
+       read instant.
+     - ``make bench BLOCK=tap1`` at ss: 137.7 mV at full code (tap1_max met).
+   * - P2
+     - serious
+     - The settle bench must hold the pair's earlier decisions equal in both runs, switch tap 1 150 ps
+       after the edge in a half period 20 ps short, and read 99% or more on the schematic before the
+       pair is drawn.
+     - ``make bench BLOCK=settle`` (project row tap1_settled): 99.3, 95.7 and 100.4% at tt, ss and ff.
+       Missed at ss (design notes 8.5 and 8.6), so the pair is not drawn yet.
+   * - P3
+     - serious
+     - The wire estimates inside eqlatch fail LVS of the pair, and the E and O benches must instantiate
+       the drawn pair.
+     - Comes with the drawn pair. The offset, tap1, settle and eqlatch benches already instantiate
+       ``eqlatch_pair`` for E and O.
+   * - P4
+     - serious
+     - A residual bound alone can't tell a dead tap from a healthy one.
+     - As L2.
+   * - P5
+     - serious
+     - CI would reach 31 to 42 minutes. Characterisation takes 100 to 160 CPU seconds a corner from
+       operating points with the clock held in tracking, the lane sends 320 bits for 272 compared, and
+       the configurations run side by side.
+     - CI's wall and CPU time are in the README.
+   * - P6
+     - minor
+     - The logic bench has no corners. Its parameter sets are written by the model bench's
+       characterisation and name their run.
+     - ``tests/cases/model_tt.params``, ``_ss`` and ``_ff`` (``make model-params``), used by the six
+       bring-up cases.
+   * - P7
+     - minor
+     - One read instant for every deck, as L1.
+     - As L1.
+
+7 Block bench figures
 =====================
 
-The table lists the block bench figures behind the entries above, from the schematic.
+The table lists the block bench figures behind the entries above, from the schematic. The rows from
+cmllatch on were run on the blocks of the first lane, and the rest on the EQ_Latch of the read instant,
+with the finger convention where an entry says so. The crossed corners are recorded in their own
+document.
 
 .. list-table::
    :header-rows: 1
@@ -175,29 +313,42 @@ The table lists the block bench figures behind the entries above, from the schem
      - Figures (transient length)
    * - channel
      - all
-     - loss_db 16.25 at 1.5 GHz, pads excluded (AC). Row channel_loss is refused by signoff, because the
-       passive deck never uses the corner's supply, and stays open with a tool reason.
+     - loss_db 16.25 at 1.5 GHz, pads excluded (AC). Row channel_loss, judged in CI.
    * - term
      - tt, ss, ff
-     - rl_db 21.9, 18.6, 19.2 (worst from 10 MHz to 1.5 GHz, AC). Row return_loss met. rterm_ohm 99.8,
+     - rl_db 21.9, 18.6, 19.2 (worst from 10 MHz to 1.5 GHz, AC), 18.64 at ss after the finger
+       convention. Row return_loss met. rterm_ohm 99.8,
        116.8, 84.2. cpad_ff 346, 355, 334 with the CTLE's input attached.
    * - ctle
      - tt, ss, ff
-     - peaking_db 8.27, 8.18, 8.10, dc_gain_db -3.1, -3.1, -3.3, vocm 1.679, 1.568, 1.789 V (AC, three
-       loads of the first EQ_Latch). Row ctle_peaking met at ss (8.17 dB with the final EQ_Latch).
+     - peaking_db 8.34, 8.24, 8.19 without the bench's former 30 fF a side, and 8.27 at ss after the finger
+       convention (AC, loaded by the EQ_Latches). vocm 1.679, 1.568, 1.789 V. Row ctle_peaking met.
+   * - readpoint
+     - tt, ss, ff
+     - read_err_pct 1.65, 3.94, 0.18 at 50 ps before the crossing (5.8, 9.3, 1.5 at 35 ps), tracked gain
+       1.194, 1.261, 1.120 (two operating points and two runs of 6.6 clock cycles). Row read_instant met.
    * - tap1
-     - ss, tt, ff
-     - max_mv 132.7, 134.3, 123.8, zero_mv 0.10, 0.10, 0.13, 32 codes, 0 non-monotonic steps (32 runs of
-       3.6 clock cycles). Steps at tt: tap 2 4.07, tap 3 2.69, trim 3.04, level 5.01 mV. Rows tap1_max,
-       tap1_zero, tap1_codes and tap1_monotonic met at ss.
+     - tt, ss, ff
+     - max_mv 143.9, 137.8, 144.6 and zero_mv 0.23, 0.47, 0.01 before the finger convention, 137.7 and 0.58
+       at ss after it, 32 codes and 0 non-monotonic steps at each (66 runs of 3.5 clock cycles, read at
+       the read instant, tap inputs from a cmllatch). Level full scale 295.8, 289.3, 306.2 mV. Rows
+       tap1_max, tap1_zero, tap1_codes and tap1_monotonic met at ss.
    * - eqlatch
      - ss, ff
-     - thr_err_pct 2.8 and 14.3, tap3_late_flips 0 and 0 (about 55 runs of 2 clock cycles). R8 met at ss,
-       open at ff.
+     - thr_err_pct 14.9 and 33.2, tap3_late_flips 2 and 1 of 4 (about 55 runs of 2 clock cycles, clock from
+       clkbuf, read instant). R8 open at both.
    * - settle
-     - ss, tt, ff
-     - t_d1o_ps 136, 101, 78 from a 5 mV input, w1_mv 130, 136, 125, w1_late_mv 2.6, 1.0, 2.2,
-       tau_sum_ps 25.2, 19.6, 15.0 (8.7 clock cycles). R2 met at ss.
+     - tt, ss, ff
+     - settled_pct 99.32, 95.65, 100.36 with D1O switching 150 ps after the odd edge in a half period 20 ps
+       short, tau_sum 24.1 ps at ss (AC and 4 runs of 5.5 cycles). Row tap1_settled open at ss.
+   * - regen
+     - tt, ss, ff
+     - odd edge to D1O from about 5 mV: 106, 145, 83 ps (6.4 cycles; ss after the finger convention). R2
+       met.
+   * - offset
+     - tt, 30 samples
+     - residual_mv 5.96 worst (sample 22), offset at the decision 13.2 mV rms before trim, about 20 s of CPU
+       a sample. Row offset_residual met.
    * - cmllatch
      - tt, ss, ff
      - t_dq_ps 25.0, 30.4, 20.7, swing_mv 400, 376, 414 (7 clock cycles).
