@@ -323,3 +323,23 @@ The lane, the pulse bench and the budget were not run at these corners, and neit
 which is passive. No mismatch sample and no extracted layout was run. The settle bench, the cml2cmos duty
 error at ss_cold and the ss_cold clkbuf swing were not probed. No block or bench of the slice was changed
 for these runs.
+
+6 Tap 1 on the revised EQ_Latch
+===============================
+
+The tap1 bench was run again at the four crossed corners on the EQ_Latch read at the read instant, with
+the wider level DAC and every multi-finger device written with nf (``signoff sim sweep/crossed.toml
+tap1 --corner C``, 66 runs of 3.5 clock cycles each, tap-1 input from a cmllatch). The table lists the
+figures.
+
+=================================  =======  ======  =========  ========  ===========================
+Figure                             ss_cold  ff_hot  ff_rchigh  ss_rclow  Limit
+=================================  =======  ======  =========  ========  ===========================
+Tap-1 weight at code 31 (mV)       142.97   70.98   145.54     3.68      120 or more (tap1_max)
+Non-monotonic steps                0        0       0          10        0 (tap1_monotonic)
+Level weight at code 31 (mV)       307.58   257.29  331.34     274.52    above the data level
+=================================  =======  ======  =========  ========  ===========================
+
+The ss_cold and ff_rchigh misses of section 4 are gone. At ff_hot and ss_rclow the weight collapses,
+because the cmllatch that drives the tap-1 input in this bench does not steer its tail fully at 105 C with
+low resistors (section 4.3), so the tap input barely moves. Both stay listed as misses.
