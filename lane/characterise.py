@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import os
 import re
 import resource
 import subprocess
@@ -14,7 +13,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from lane import codes as code_file
-from lane import rawfile
+from lane import deck, measure, rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "lane" / "decks"
@@ -78,17 +77,9 @@ class CharacteriseError(RuntimeError):
 def read_instant(path=READ_INSTANT):
     """t_read in seconds from the one line that states it."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CharacteriseError(f"read instant file {path} can't be read: {error}") from None
-    found = re.findall(r"^\s*\.param\s+t_read\s*=\s*([0-9.]+(?:[eE][-+]?\d+)?)\s*p\s*$",
-                       text, re.MULTILINE | re.IGNORECASE)
-    if len(found) != 1:
-        raise CharacteriseError(f"{path} must state '.param t_read = NNp' exactly once")
-    value = float(found[0]) * 1e-12
-    if not 0 < value < UI:
-        raise CharacteriseError(f"t_read of {value * 1e12:g} ps is outside one UI")
-    return value
+        return measure.read_instant(path)
+    except measure.MeasureError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 # ---- Fits --------------------------------------------------------------------
@@ -366,12 +357,10 @@ def parse_parameters(text):
 # ---- Runs --------------------------------------------------------------------
 
 def environment():
-    values = {}
-    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        value = os.environ.get(name)
-        if not value:
-            raise CharacteriseError(f"{name} is not set; run this through signoff")
-        values[name] = value
+    try:
+        values = deck.environment()
+    except deck.DeckError as error:
+        raise CharacteriseError(str(error)) from None
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(values[name]).is_file():
             raise CharacteriseError(f"{name} names no file: {values[name]}")
