@@ -16,20 +16,30 @@ The two commands below run the transistor lane at the typical corner and the who
     make lane
     make test
 
-They need `signoff` (the project's sign-off command, on PATH), ngspice 45, the SKY130 PDK at `$PDK_ROOT`
-and Python 3.11. `make` builds its own Python environment in `.venv` from `requirements.txt`. Only a run of
-`signoff run` whose last line reads `SIGNOFF PASS` is signed off. At present the run ends `SIGNOFF OPEN`,
-because the rows and parts listed in `signoff/pending` are still open.
+They need `signoff` (the project's sign-off command, on PATH), ngspice 45, the SKY130 PDK at `$PDK_ROOT`,
+Python 3.11, g++, Verilator 5 and Icarus Verilog. `make` builds its own Python environment in `.venv` from
+`requirements.txt`, and `.ci/run` installs the system tools that are missing. Only a run of `signoff run`
+whose last line reads `SIGNOFF PASS` is signed off. At present the run ends `SIGNOFF OPEN`, because the rows
+and parts listed in `signoff/pending` are still open.
 
-The table lists every make target.
+The table lists every make target with its CPU time on this machine, its exit status and where its results
+land. `signoff sim` writes `spec/table.md` and `spec/values.csv` and keeps each run's decks and logs under
+`build/signoff/`. A `signoff sim` run exits 1 while any row of its bench is missed or unmeasured, pending
+or not, so `make lane` exits 1 today (the pending rows model_eye at ff, lane_error_path and ami_eye).
 
-| Command                             | Does                                                        |
-|-------------------------------------|-------------------------------------------------------------|
-| `make lane CORNER=ss`               | the transistor lane at one corner, through `signoff sim`    |
-| `make bench BLOCK=eqlatch CORNER=ff`| one bench (`BLOCK` is the bench's name, such as `term`)     |
-| `make budget CORNER=tt`             | link and power budget, and the lane's codes and clock phase |
-| `make crossed`                      | every block bench once at the four crossed corners, outside CI |
-| `make test`                         | unit tests, `signoff run` on each configuration, pending list |
+| Command                              | Does                                                          | CPU time        | Exit 0 when                    |
+|--------------------------------------|---------------------------------------------------------------|-----------------|--------------------------------|
+| `make lane CORNER=ss`                | characterises the corner, trains the logic on the model, runs the transistor lane and compares | 6 to 8 min | every row of the lane is met |
+| `make bench BLOCK=eqlatch CORNER=ff` | one bench (`BLOCK` is the bench's name, such as `term` or `model`) | 10 s to 4 min | every row of the bench is met |
+| `make logic`                         | Verilator bench with the model and the Icarus reset test, into `build/logic/` | 2 min with the build | no failure and no unknown output |
+| `make logic-train CORNER=tt`         | training on one corner's committed model parameters           | 10 s            | training ends in ready         |
+| `make logic-trace`                   | the training trace plot, `doc/training_trace.png`             | 10 s            | the plot is written            |
+| `make model-test`                    | unit tests of the C++ model                                   | 1 s with the build | every test passes           |
+| `make model-params`                  | the model bench at tt, ss and ff, copying each parameter file to `tests/cases/` | 12 min | every model row is met |
+| `make budget CORNER=tt`              | link and power budget from the pulse and power benches        | 2 min           | every plan target holds (exits 1 today on h1/h0) |
+| `make crossed`                       | every block bench once at the four crossed corners, outside CI, one at a time, into `build/crossed/` | 13 benches at 4 corners | every bench runs |
+| `make sweep-offset-drift`            | offset trims found at one temperature end and read at the other, into `build/sweep/` | 3 min | both runs finish |
+| `make test`                          | unit tests, the builds, `signoff run` on each configuration, the pending list | see section 8 | the verdict is PASS or OPEN |
 
 ## 2 Block diagram
 
@@ -58,23 +68,24 @@ nfet_01v8_lvt where CML speed needs it, nfet_01v8 and pfet_01v8, res_high_po, ca
 diodes. Each device carries junction areas and each block its estimated wire loads. No behavioural source,
 switch, delay or amplifier stands in or between the blocks. `slice/rx_slice.spice` and
 `slice/eqlatch_pair.spice` only wire the leaf blocks together. The table lists the blocks of the lane run
-and their supply currents at tt from their own benches (the EQ_Latch from code 0 to every DAC at full
-code).
+with their supply currents at tt, measured by the `power` bench (one operating point of the whole slice
+with a probe in each block's supply, codes at 0, schematic), which `make budget` also prints.
 
-| Block      | Count | Function                                                            | Lane run    | mA at tt |
-|------------|-------|---------------------------------------------------------------------|-------------|----------|
-| rx_term    | 1     | 2 x 50 ohm to vcm, ESD diodes, 2/3 vdd divider with MIM decoupling  | transistors | 0.10     |
-| ctle       | 1     | one-stage CML CTLE, lvt pair, split tails, R parallel C degeneration | transistors | 1.5      |
-| eqlatch    | 3     | CML latch with data, three tap pairs, trim and level DACs on the tracking tail | transistors | 1.8 to 3.1 |
-| cmllatch   | 6     | CML slave and retiming latches L1 and R                             | transistors | 1.05     |
-| clkbuf     | 1     | 100 ohm input termination and two CML stages                        | transistors | 6.3      |
-| cml2cmos   | 4     | CML to CMOS for R_E, D1O, R_X and the clock                         | transistors | 0.55     |
-| clkdiv     | 1     | TSPC divide by 2, 4 and 8, wck driver                               | transistors | 0.23     |
-| deser8     | 3     | 1:8 TSPC tree deserialiser with output register on wck              | transistors | 0.29     |
-| bias       | 1     | V_ref/R replica currents, always-on clock-path branch, constant-gm current, bias_ok | transistors | 0.86 |
-| decap      | 1     | 56 pF of MOS gate behind 6.25 ohm                                   | transistors | 0        |
+| Block      | Count | Function                                                                        | mA at tt, all instances |
+|------------|-------|---------------------------------------------------------------------------------|-------------------------|
+| rx_term    | 1     | 2 x 50 ohm to vcm, ESD diodes, 2/3 vdd divider with MIM decoupling              | 0.10                    |
+| ctle       | 1     | one-stage CML CTLE, lvt pair, split tails, R parallel C degeneration            | 1.47                    |
+| eqlatch    | 3     | CML latch with data, three tap pairs, trim and level DACs on the tracking tail  | 5.25                    |
+| cmllatch   | 6     | CML slave and retiming latches L1 and R                                         | 6.26                    |
+| clkbuf     | 1     | 100 ohm input termination and two CML stages                                    | 6.31                    |
+| cml2cmos   | 4     | CML to CMOS for R_E, D1O, R_X and the clock                                     | 1.73                    |
+| clkdiv     | 1     | TSPC divide by 2, 4 and 8, wck driver                                           | 0.23                    |
+| deser8     | 3     | 1:8 TSPC tree deserialiser with output register on wck                          | 0.86                    |
+| bias       | 1     | V_ref/R replica currents, always-on clock-path branch, constant-gm current, bias_ok | 0.86                |
+| decap      | 1     | 56 pF of MOS gate behind 6.25 ohm                                               | 0                       |
+| total      |       |                                                                                 | 23.08                   |
 
-The port conventions below hold for every block.
+The port and device conventions below hold for every block.
 
 | Item           | Convention                                                                       |
 |----------------|----------------------------------------------------------------------------------|
@@ -82,14 +93,88 @@ The port conventions below hold for every block.
 | Bias inputs    | 50 uA at tt sourced into the block's own diode-connected nfet (ib, ick, igm)     |
 | Codes          | CMOS levels, MSB first; tap2 and tap3 are sign and 4 bits, trim is sign and 5 bits |
 | EQ_Latch phase | tracks while clkp is low, decides on the rising edge of clkp                     |
+| Read instant   | 50 ps before the latch clock's differential crossing, for every summing-node figure (`benches/read_instant.spice`) |
 | Tap polarity   | sign 0 lowers outp - outn by the weight when the tap's p input is high           |
 | Bus ports      | x[4:0] is written x_4 .. x_0                                                     |
+| Fingers        | a multi-finger transistor is one device with nf fingers and its total width, never a multiplier, so the PDK's mismatch model sees its whole area |
 
-## 4 Operating conditions
+## 4 Logic
+
+The logic in `rtl/` is synthesisable SystemVerilog on wck (187.5 MHz). Reset is asserted asynchronously
+and released through a two-flop synchroniser, and bias_ok has its own synchroniser. The modules are listed
+below.
+
+| Module        | Function                                                                                   |
+|---------------|--------------------------------------------------------------------------------------------|
+| etalon_ctrl   | top level, code outputs in the slice's encodings, 16-to-32 widening with a 93.75 MHz strobe  |
+| etalon_seq    | bring-up sequence, a time-out and a flag on every state before ready                        |
+| etalon_ofscal | offset search per latch by a majority of 128 samples, with taps and level at 0              |
+| etalon_sslms  | sign-sign LMS on taps 1 to 3 and the error level, from even samples whose decision is 1     |
+| etalon_prbs   | PRBS7 and PRBS15 checker, locks on a non-zero state, counts against a free-running reference |
+| etalon_regs   | register block with readback and override of every code                                     |
+
+The sequence runs from reset through the states below. A state that times out raises its flag and stops
+in FAILED, which the registers can read. READY has no timer.
+
+| State  | Leaves when                                                        | Time-out (wck cycles) |
+|--------|--------------------------------------------------------------------|-----------------------|
+| BIAS   | bias_ok is asserted                                                | 65536                 |
+| SETTLE | the settle count has passed, for the AC-coupled common mode        | the count itself      |
+| CAL    | E, O and X are trimmed (a latch still one-sided at code 31 fails)  | 4096                  |
+| HOLD   | a register write sets data present                                 | 262144                |
+| LEVEL  | 64 updates of the error level                                      | 16384                 |
+| ADAPT  | 1024 updates of every tap and the level, ending on their mean over the last 256 | 131072   |
+| LOCK   | the checker locks                                                  | 4096                  |
+| READY  | never                                                              | none                  |
+
+Tap 1 is held at 0 without a flag when its update would take it below 0, because tap 1 has no sign. The
+register map is given below. Registers are 16 bits wide, writes are synchronous and reads arrive one cycle
+late.
+
+| Address | Name     | Access | Contents                                                                       |
+|---------|----------|--------|--------------------------------------------------------------------------------|
+| 0x0     | CTRL     | rw     | [0] data present, [1] PRBS15, [2] restart, [3] clear errors (2 and 3 clear themselves) |
+| 0x1     | STATUS   | ro     | [3:0] state (0 BIAS to 7 READY, 8 FAILED), [4] ready, [5] failed, [6] locked, [7] bias_ok |
+| 0x2     | FLAGS    | ro     | [0] bias, [1] calibration time-out, [2] E, [3] O, [4] X beyond trim, [5] data, [6] level, [7] adaptation, [8] lock |
+| 0x3     | OVERRIDE | rw     | [6:0] tap1, tap2, tap3, trim_e, trim_o, trim_x, lvl taken from the registers    |
+| 0x4-0xA | TAP1 to LVL | rw  | a write sets the override value, a read gives the code at the port             |
+| 0xB     | ERRORS   | ro     | bit errors since lock or clear, saturating                                     |
+| 0xC     | SETTLE   | rw     | settle count, 20480 at reset (ten time constants of the 100 nF coupling)       |
+| 0xD     | UPDATES  | ro     | LMS updates of the last stage                                                  |
+
+The testbench in `tb/` links the C++ model through DPI into Verilator. It runs 17 self-checking cases:
+bring-up to ready on PRBS7 and PRBS15 with the model of each corner (`tests/cases/model_*.params`, written
+by the model bench), calibration that can't succeed (120 mV on E, -130 mV on X), bias_ok held low, the
+settle count, data early, data late and data absent, an error burst at the checker, a zero line at the
+checker, a dead level and the register override. An Icarus test drives every input unknown through reset
+and counts unknown outputs. The training trace below comes from `make logic-trace` on the tt parameters.
+
+![Training trace at tt](doc/training_trace.png)
+
+## 5 Model
+
+The C++17 model in `model/` holds the slice as its designer draws the link. The transmitter sends PRBS7 or
+PRBS15 through its FIR (0.834, -0.166). The channel is the pulse response at the pads from one transient
+of the bench channel with the corner's rx_term, and the CTLE is the rational transfer function fitted to
+its AC response, applied to the pulse exactly for a piecewise-linear input. Each latch is its tracked gain
+with tanh compression, its offset, its DAC weights per code (tap 1 also on bit n-3, the part not settled),
+Gaussian noise and a comparator fed by its own earlier decisions. The sampler reads the CTLE output at the
+clock phase plus the clock insertion to the read instant less the summing-node lag. The noise (1.5 mV rms)
+and random jitter (0.015 UI rms) are stated settings. The model bench (`model`) measures every figure from
+the corner's own transistor runs (`lane/characterise.py`, about 100 to 160 CPU seconds a corner), writes
+the parameter file, trains the RTL on it in Verilator and prints the eye, the horizontal eye at 1e-12 and
+the 19 dB BER, the last two by a statistical method (equiprobable bits, no DFE error propagation). The
+same bench checks each tap in the slice's own wiring against its block weight (rows tap1_insitu to
+tap3_insitu). The lane bench repeats the characterisation and training itself, then runs the transistor
+slice with the trained codes and phase.
+
+## 6 Operating conditions
 
 The supply is 1.8 V +- 5% and the temperature range -40 to 105 C. The corners are tt (1.8 V, 27 C), ss
-(1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). The
-bench environment of every lane run, which is not part of the IP, is listed below.
+(1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low).
+Offset calibration must run with the line idle, so the far end must hold electrical idle from power-up
+until the data present bit is written. The bench environment of every lane run, which is not part of the
+IP, is listed below.
 
 | Item        | Value                                                                                  |
 |-------------|----------------------------------------------------------------------------------------|
@@ -98,70 +183,90 @@ bench environment of every lane run, which is not part of the IP, is listed belo
 | Coupling    | 100 nF a side on the board                                                             |
 | Package     | 1 nH and 10 mohm in vdd and in vss                                                     |
 | Aggressor   | 15 mA steps between on-chip vdd and vss with 500 ps edges, on wck                      |
-| Clock       | 1.5 GHz, 600 mVppd into 100 ohm, 50 ohm a side, 80 ps edges, phase from `make budget`   |
+| Clock       | 1.5 GHz, 600 mVppd into 100 ohm, 50 ohm a side, 80 ps edges, phase trained on the model |
 
-Offset calibration must run with the line idle, and the far end must hold electrical idle for that
-window. The calibration logic is not built yet, and the lane runs with every trim at code 0.
 
-## 5 Results
+## 7 Results
 
 Every figure below comes from the schematic (pre-layout, no extraction), simulated in ngspice with the
-PDK's models through `signoff sim`. The lane figures come from one lane run at each corner (`make lane
-CORNER=...`, 448 bits of PRBS7 sent, the first 30 ns left for start-up), with the codes and clock phase that
-`make budget` wrote into `lane/codes.toml` for that corner. A run of a few hundred bits shows no low error
-rate, and ngspice's devices are silent in transient, so no noise or jitter is in these runs. The table
-lists the lane's figures.
+PDK's models, or from the C++ model where the table says so. They come from one run of `make test` (the
+CI command, `signoff run signoff/etalon.toml`) in a clean clone. Each lane run characterised its corner,
+trained the RTL on that corner's model in Verilator, and then sent 320 bits of PRBS7 through the
+transistor slice with the trained codes and phase, of which 272 were compared at the 16-bit word after the
+first 15 ns. A run of a few hundred bits shows no low error rate, and ngspice's devices are silent in
+transient, so no noise or jitter is in the transistor runs. The table lists the lane's figures.
 
-| Figure                                   | tt    | ss    | ff    | Limit             |
-|------------------------------------------|-------|-------|-------|-------------------|
-| Bits compared at the 16-bit word         | 352   | 368   | 352   | 256 or more       |
-| Bit errors                               | 0     | 0     | 0     | 0                 |
-| Summing-node eye, differential (mV)      | 415   | 419   | 375   | 35 or more at ss  |
-| Bounce of the weaker rail (mVpp)         | 59.7  | 61.5  | 57.8  | 54 or more        |
-| Energy per bit, every block (pJ)         | 14.1  | 11.2  | 18.1  | 30 or less at tt  |
-| CPU seconds per simulated bit            | 1.76  | 1.67  | 1.85  | benchmark only    |
+| Figure                                            | tt     | ss     | ff     | Limit                 |
+|---------------------------------------------------|--------|--------|--------|-----------------------|
+| Bits compared at the 16-bit word (320 sent)       | 272    | 272    | 272    | 256 or more           |
+| Bit errors                                        | 0      | 0      | 0      | 0                     |
+| Summing-node eye at the read instant (mV)         | 291.7  | 330.5  | 232.1  | 35 or more at ss      |
+| Model eye with the same codes and phase (mV)      | 347.4  | 370.2  | 295.0  | 35 or more            |
+| Model eye against the lane's (%)                  | 19.1   | 12.0   | 27.1   | 20 or less            |
+| ISI left after the DFE, taps 1, 2, 3 (mV)         | -1.3, 8.8, 4.9 | -2.7, 5.1, 4.7 | -2.3, 7.4, 3.4 | printed only |
+| Error word against X's tracked sign (mismatches)  | 37 of 117 | 28 of 122 | 60 of 123 | 0 of 64 or more |
+| Error word against X's resolved output            | 0 of 125 | 0 of 125 | 0 of 126 | printed only    |
+| Bounce of the weaker rail (mVpp)                  | 60.0   | 61.3   | 57.7   | 54 or more            |
+| Energy per bit, every block (pJ)                  | 14.8   | 11.7   | 19.0   | 30 or less at tt      |
+| Trained tap1, tap2, tap3, level codes             | 4, -4, -5, 19 | 6, -2, -5, 22 | 5, -4, -4, 15 | |
+| Trained clock phase (ps)                          | 166.7  | 166.7  | 458.3  |                       |
+| CPU seconds per simulated bit (transistor deck)   | 0.93   | 0.90   | 0.99   | benchmark only        |
 
-The eye is read at each clock crossing at the latches, on the even and odd summing nodes, as the lowest 1
-less the highest 0 over the compared bits. Energy counts every block of the slice, clock buffer and decap
-included, from the on-chip supply. The figure below shows the even summing node of the tt run.
+The eye is the lowest 1 less the highest 0 of the even and odd summing nodes at the read instant. The
+error word is compared outside a 10 mV guard band. X resolves to 1 on tracked values down to about -50 mV,
+so the compare against its tracked sign fails while its own output reaches the word intact. The figure
+below shows the even summing node of the tt run of `make lane` with the same codes.
 
 ![Even summing node at tt](doc/eye_tt.png)
 
-The table lists the block rows, each from its own bench on the schematic (AC runs, or the transient
-lengths given in the design review table).
+The table lists the model bench's figures from the same run. The horizontal eye and the 19 dB BER are
+estimates from the model with 1.5 mV rms noise and 0.015 UI rms random jitter (equiprobable bits, no DFE
+error propagation), floored at 1e-40.
 
-| Row            | Bench    | Figure                            | Value                        | Limit           |
-|----------------|----------|-----------------------------------|------------------------------|-----------------|
-| ctle_peaking   | ctle     | peaking at 1.5 GHz over DC (dB)   | 8.17 at ss                   | 7 or more at ss |
-| tap1_max       | tap1     | tap-1 weight at code 31 (mV)      | 132.7 at ss                  | 120 or more     |
-| tap1_zero      | tap1     | tap-1 weight at code 0 (mV)       | 0.10 at ss                   | 1 or less       |
-| tap1_codes     | tap1     | codes measured                    | 32 at ss                     | 32              |
-| tap1_monotonic | tap1     | non-monotonic steps               | 0 at ss                      | 0               |
-| return_loss    | term     | worst RL, 10 MHz to 1.5 GHz (dB)  | 21.9, 18.6, 19.2 at tt, ss, ff | 12 or more    |
-| channel_loss   | channel  | bench channel at 1.5 GHz (dB)     | 16.25 (open, see below)      | 16.0 to 16.5    |
+| Figure                                      | tt     | ss     | ff     | Limit                 |
+|---------------------------------------------|--------|--------|--------|-----------------------|
+| Model eye after training (mV)               | 347.4  | 370.2  | 295.0  | 35 or more            |
+| Horizontal eye at 1e-12, estimate (UI)      | 0.657  | 0.593  | 0.704  | 0.30 or more, stretch |
+| log10 BER with the 19 dB channel, estimate  | -40    | -40    | -40    | -12 or less, stretch  |
+| Tap 1, 2, 3 in the slice's wiring against the block weight (%) | 0.23, 0.70, 0.75 | 0.62, 0.82, 3.07 | 0.60, 0.93, 0.97 | 10 or less |
 
-The channel_loss row stays open. signoff refuses it because the passive channel deck never uses the
-corner's supply, and the locked row carries no reason for that, so the unit test of the channel holds the
-16.0 to 16.5 dB in its stead.
+The table lists the block rows from the same run.
 
-The link budget of `make budget` at tt reads a pulse response at the summing node of 189 mV with
-h1 = 18.6 mV, h2 = -6.5 mV and h3 = -7.3 mV, and sets tap codes 4, -2 and -3 with a clock delay of 120.5 ps.
-The power budget of the plan adds to 28.9 mA, or 17.3 pJ per bit. The channel's loss is plotted below.
+| Row             | Bench     | Figure                                       | Value                          | Limit          |
+|-----------------|-----------|----------------------------------------------|--------------------------------|----------------|
+| ctle_peaking    | ctle      | peaking at 1.5 GHz over DC (dB)              | 8.27 at ss                     | 7 or more      |
+| tap1_max        | tap1      | tap-1 weight at code 31 (mV)                 | 137.7 at ss                    | 120 or more    |
+| tap1_zero       | tap1      | tap-1 weight at code 0 (mV)                  | 0.58 at ss                     | 1 or less      |
+| tap1_codes      | tap1      | codes measured                               | 32 at ss                       | 32             |
+| tap1_monotonic  | tap1      | non-monotonic steps                          | 0 at ss                        | 0              |
+| offset_residual | offset    | worst residual after trim, 30 samples (mV)   | 5.96 at tt (sample 22)         | 12 or less     |
+| return_loss     | term      | worst RL, 10 MHz to 1.5 GHz (dB)             | 21.9, 18.6, 19.2 at tt, ss, ff | 12 or more     |
+| channel_loss    | channel   | bench channel at 1.5 GHz (dB)                | 16.25                          | 16.0 to 16.5   |
+| read_instant    | readpoint | static input at the read instant (%)         | 1.65, 3.94, 0.18 at tt, ss, ff | 5 or less      |
+| tap1_settled    | settle    | tap 1 settled at the read instant (%)        | 99.32, 95.65, 100.36           | 99 or more     |
+| logic_failures  | logic     | failed checks                                | 0                              | 0              |
+| logic_cases     | logic     | cases run                                    | 17                             | 4 or more      |
+| logic_unknowns  | logic     | unknown output bits after reset              | 0                              | 0              |
+
+The rows read_instant, tap1_settled, tap1_insitu to tap3_insitu, lane_error_path and lane_error_compared are
+the project's own, beside the specification's. The three planted faults (tap-1 code bits swapped in the
+EQ_Latch, the CTLE's degeneration capacitor across its outputs, and a sign slip in the tap-2 LMS update)
+each failed their row in the same run. The block bench figures behind the design review and the crossed
+corners are kept in `doc/`. The channel's loss is plotted below.
 
 ![Bench channel insertion loss](doc/channel_loss.png)
 
-## 6 Status
+## 8 Status
 
-The slice is a first cut on the schematic. Every row and part of the specification that is not met or not
-built stands in `signoff/pending` with its reason, and `make test` prints that list. Among them: the C++
-model and its agreement rows, the IBIS and IBIS-AMI views, the SystemVerilog logic with its Verilator bench,
-Icarus reset test and OpenROAD flow, the offset bench with mismatch samples, the drawn latch pair, the four
-faults and the long sweeps. The lane's codes and clock phase come from `make budget` (zero-forcing on the
-transistor pulse response), not yet from the logic trained on the model. Three plan targets are missed
-on the schematic: h1/h0 stays between 0.07 and 0.14 against 0.2 to 0.6, the EQ_Latch threshold is 14.3%
-off its tap-1 weight at ff against 5%, and tap 1 reaches 123.8 mV at ff against the plan's 126 mV. The
-lane was closed on transistors directly, without a behavioural stand-in stage. No compliance with a
-standard is claimed, and the channel is the project's own model.
+The slice is a schematic design. Every row and part of the specification that is not met or not built
+stands in `signoff/pending` with its reason, and `make test` prints that list. The rows still missed are
+model_eye at ff (27.1% against 20%), tap1_settled at ss and lane_error_path at every corner. The last
+two, and the EQ_Latch threshold of the plan (R8), come from the data pair and the tap-1 driver, which keep
+acting over the clock edge. The IBIS and IBIS-AMI views, the OpenROAD flow, the drawn latch pair and the
+long sweeps are not built yet. Crossed corners were run once outside CI, and at 105 C with low resistors
+the CML latch does not steer its tail fully (tap 1 reads 3.7 mV at ss_rclow), which is listed. No
+compliance with a standard is claimed, and the channel is the project's own model.
 
-The design review table and the design notes, both in `doc/`, hold the
-review findings with their runs and every design failure met so far.
+That run of `make test` took 17 min 25 s of wall time and 64 CPU minutes on 8 cores, builds and unit tests
+included. The design review table and the design notes, both in `doc/`, hold the review findings with
+their runs and every design failure met so far.
