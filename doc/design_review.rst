@@ -64,7 +64,8 @@ The table lists the serious findings of the first review.
        Met.
    * - R6
      - The package and an undamped decap form a tank with a Q of 70 to 700.
-     - About 75 pF of rail capacitance behind about 5 ohm.
+     - A damped decap (56 pF of MOS gate behind 6.25 ohm, with about 20 pF of the slice's own rail
+       capacitance beside it).
      - ``make bench BLOCK=decap`` at tt, ss and ff (140 ns, 26 aggressor cycles, 20 pF of slice
        capacitance beside the decap): every rail 62.8, 66.5 and 58.8 mVpp in both windows (20 to 60 ns
        and 100 to 140 ns), 0% apart. Met. The lane's own bounce is in the README results.
