@@ -34,7 +34,7 @@ bench: $(VENV)/ready
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
 
 budget: $(VENV)/ready
-	$(PYTHON) -m lane.budget --corner $(CORNER) --write
+	$(PYTHON) -m lane.budget --corner $(CORNER)
 
 # ---- C++ model ---------------------------------------------------------------
 

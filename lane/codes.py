@@ -1,11 +1,6 @@
 # ----------------------------------------------------------------------------
-# codes.py  Tap, trim and level codes with clock phase per corner
+# codes.py  Tap, trim and level code ranges and port levels
 # ----------------------------------------------------------------------------
-
-import tomllib
-from pathlib import Path
-
-CODES_FILE = Path(__file__).resolve().parent / "codes.toml"
 
 # name: (low, high)
 RANGES = {
@@ -21,39 +16,6 @@ RANGES = {
 
 class CodeError(ValueError):
     pass
-
-
-def load(corner, path=CODES_FILE):
-    """Codes and clock phase of one corner, checked against their ranges."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CodeError(f"code file {path} can't be read: {error}") from None
-    try:
-        table = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise CodeError(f"code file {path} is garbled: {error}") from None
-    if corner not in table:
-        known = ", ".join(sorted(table)) or "none"
-        raise CodeError(f"corner '{corner}' has no codes in {path} (known: {known})")
-
-    entry = table[corner]
-    codes = {}
-    for name, (low, high) in RANGES.items():
-        value = entry.get(name)
-        if not isinstance(value, int) or isinstance(value, bool):
-            raise CodeError(f"{path} [{corner}]: {name} missing or not an integer")
-        if not low <= value <= high:
-            raise CodeError(f"{path} [{corner}]: {name} = {value} outside {low}..{high}")
-        codes[name] = value
-    phase = entry.get("clock_delay_ps")
-    if not isinstance(phase, (int, float)) or isinstance(phase, bool) or not 0 <= phase < 666.7:
-        raise CodeError(f"{path} [{corner}]: clock_delay_ps missing or outside 0..666.7")
-    codes["clock_delay_ps"] = float(phase)
-    unknown = set(entry) - set(RANGES) - {"clock_delay_ps"}
-    if unknown:
-        raise CodeError(f"{path} [{corner}]: unknown keys {sorted(unknown)}")
-    return codes
 
 
 def bits(value, width, signed):

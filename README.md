@@ -36,7 +36,7 @@ or not, so `make lane` exits 1 today (the pending rows model_eye at ff, lane_err
 | `make logic-trace`                   | the training trace plot, `doc/training_trace.png`             | 10 s            | the plot is written            |
 | `make model-test`                    | unit tests of the C++ model                                   | 1 s with the build | every test passes           |
 | `make model-params`                  | the model bench at tt, ss and ff, copying each parameter file to `tests/cases/` | 12 min | every model row is met |
-| `make budget CORNER=tt`              | link and power budget from the pulse and power benches        | 2 min           | every plan target holds (exits 1 today on h1/h0) |
+| `make budget CORNER=tt`              | link and power budget from the pulse, tap1 and power benches  | 2 min           | every plan target holds (exits 1 today on h1/h0) |
 | `make crossed`                       | every block bench once at the four crossed corners, outside CI, one at a time, into `build/crossed/` | 13 benches at 4 corners | every bench runs |
 | `make sweep-offset-drift`            | offset trims found at one temperature end and read at the other, into `build/sweep/` | 3 min | both runs finish |
 | `make test`                          | unit tests, the builds, `signoff run` on each configuration, the pending list | see section 8 | the verdict is PASS or OPEN |
