@@ -51,7 +51,7 @@ The table lists the serious findings of the first review.
        ss and ff, and 413.6, 410.6 and 406.7 mV at tt for -40, 27 and 105 C, inside 350 to 450 mV. The
        offset drift run (``make sweep-offset-drift``, 4 mismatch samples, trims of the blocks before the
        finger convention) read 11.82 mV worst at 105 C with trims found at -40 C and 10.05 mV the reverse,
-       recorded in the sweeps document. It is to be repeated on the current blocks.
+       recorded in the sweeps document. On the fingered blocks the same run reads 8.31 and 5.64 mV.
    * - R4
      - Tap 1 at 3.9 mV a step reached only 120.9 mV.
      - 4.2 mV a step, 130 mV full scale, 126 mV or more at every corner.

@@ -126,3 +126,13 @@ Every sample meets 12 mV in both directions, with 11.82 mV as the worst (X of sa
 -40 C and read at 105 C). The margin is thin, and four samples say little about the tail of the
 distribution. Note that sample 5, whose X cannot be trimmed at 27 C, was not in this run. The eye with
 codes found at the other temperature has not been run.
+
+1.3 On the fingered devices
+---------------------------
+
+The results above were taken on the blocks written with device multipliers, before every multi-finger
+device became one device with nf fingers (design notes, section 7.5). The same ``make
+sweep-offset-drift`` on the fingered blocks, with the same four samples and settings, reads a worst
+residual of 8.31 mV (sample 2) with trims found at -40 C and read at 105 C, and 5.64 mV (sample 4) the
+reverse, from 5.53 mV and 4.49 mV at best. Both directions meet 12 mV with more margin than before. The
+eye with codes found at the other temperature has still not been run.
