@@ -357,7 +357,8 @@ current is not what limits D1O and the change was not adopted.
 =================
 
 These failures come from the block benches at ss_cold, ff_hot, ff_rchigh and ss_rclow (``make crossed``).
-None is fixed yet, and the crossed-corner document holds their figures.
+The crossed-corner document holds their figures. Note 9.6 records the cmllatch fix for note 9.2, and the
+other notes are still open.
 
 9.1 Tap weight lost over the clock edge
 ---------------------------------------
@@ -388,6 +389,89 @@ and 8.5 dB. The bench must take its current from the bias block.
 The replica amplifier slews the gate line at about 0.65 V/us, and the long pfets need it about 1.2 V below
 vdd, so the clock path starts 1.9 us after the supply ramp, after en. A start-up pull-down on the gate
 line is proposed.
+
+9.6 CML latch stack at 105 C with low resistors
+-----------------------------------------------
+The leak of note 9.2 is set by the pairs above the clock switches, not by the clock swing. At ss_rclow the
+6 um data pair needs 1.15 V of gate-source voltage at 0.82 mA, so the track node sits at 0.56 V and the on
+track switch runs in triode with 0.12 V across it. The tail then sits at 0.44 V, and the off hold switch
+sees 0.87 V of gate drive from the low clock level. In hold the 10 um hold pair leaves the hold node at
+0.64 V in the same way, and the track switch carries enough current for a new input to overturn the held
+state. Wider clock switches raise the tail very little, because the on switch already has little voltage
+across it. With both switches at 32 um the output during hold was still only -125 mV at ss_rclow.
+
+The data pair went from 6 to 8 um, the hold pair from 10 to 12 um and the hold switch from 16 to 20 um.
+The track switch, the tail mirror and the loads are unchanged. A wider data pair loads the EQ_Latch
+summing node and a wider hold pair loads the output, and both slow tap 1 in the settle bench at ss. A
+12 um data pair with a 20 um hold pair gave 93.99%, and a 14 um hold pair alone 94.93%, so each was
+widened only as far as the hold at ss_rclow needs.
+
+The cmllatch probe (``signoff sim sweep/probe.toml cmllatch --corner ss_rclow --schematic``, 7 clock
+cycles) gives the figures below.
+
+=====================================  ======  =====
+cmllatch probe at ss_rclow             Before  After
+=====================================  ======  =====
+Track node while tracking (V)          0.561   0.616
+Tail while tracking (V)                0.442   0.476
+Hold switch while tracking (uA)        196     152
+Off side of the track pair (uA)        85      50
+Hold node while holding (V)            0.638   0.672
+Tail while holding (V)                 0.482   0.525
+Track switch while holding (uA)        109     54
+=====================================  ======  =====
+
+The cmllatch bench (``signoff sim signoff/etalon.toml cmllatch`` at tt, ss and ff, ``sweep/crossed.toml``
+at the crossed corners, 7 clock cycles) gives the table below. Swing and hold are in mV and clock to Q
+in ps. Hold is the output during hold while the input changes. D to Q moved from 20.7 to 30.4 ps before
+to 21.2 to 31.0 ps after.
+
+=========  ============  ===========  ===========  ==========  =================  ================
+Corner     Swing before  Swing after  Hold before  Hold after  Clock to Q before  Clock to Q after
+=========  ============  ===========  ===========  ==========  =================  ================
+tt         399.6         420.2        -365         -378        33.9               37.8
+ss         376.2         395.0        -313         -365        39.0               45.7
+ff         414.3         441.0        -371         -389        27.8               30.7
+ss_cold    400.6         411.1        -366         -343        37.7               40.4
+ff_hot     341.2         372.9        -195         -337        20.5               33.4
+ff_rchigh  438.7         453.7        -385         -369        34.0               37.0
+ss_rclow   345.4         372.3        -23          -291        -13.3              33.7
+=========  ============  ===========  ===========  ==========  =================  ================
+
+The latch now tracks and holds at every corner, and its swing at ff_hot and ss_rclow meets the 361 mV
+floor at 1.71 V. The tail keeps its 7% allowance for the off side, which now carries little at the cold
+corners, so the swing reads 411.1 mV at ss_cold and 453.7 mV at ff_rchigh, above the 399 and 441 mV
+ceilings, and 420.2 mV at tt. A 1:21 tail mirror with the old pairs lowered tap 1 at ss to 95.49% in the
+settle bench, so the ratio was kept.
+
+The slice benches were run on the schematic with the new latch (``signoff sim CONFIG BENCH --corner
+CORNER``). The Before column holds the figures of the previous blocks.
+
+==========================================  =========  ==============  ==============
+Figure (bench)                              Corner     Before          After
+==========================================  =========  ==============  ==============
+Tap-1 full code (tap1)                      ss         137.7 mV        146.88 mV
+Tap-1 code 0 (tap1)                         ss         0.58 mV         0.08 mV
+Tap-1 non-monotonic steps of 32 (tap1)      ss         0               0
+Tap-1 full code (tap1)                      ff_hot     70.98 mV        127.79 mV
+Tap-1 code 0 (tap1)                         ff_hot     not recorded    0.47 mV
+Tap-1 non-monotonic steps of 32 (tap1)      ff_hot     not recorded    0
+Tap-1 full code (tap1)                      ss_rclow   3.68 mV         117.81 mV
+Tap-1 code 0 (tap1)                         ss_rclow   not recorded    1.44 mV
+Tap-1 non-monotonic steps of 32 (tap1)      ss_rclow   10              0
+Tap-1 settled share (settle)                ss         95.65%          95.64%
+Read error at the read instant (readpoint)  ss         3.94%           4.25%
+Slice supply current (power)                tt         23.08 mA        23.19 mA
+Clock buffer swing (clkbuf)                 tt         412.9 mV        412.5 mV
+Clock buffer delay (clkbuf)                 tt         64.8 ps         65.4 ps
+==========================================  =========  ==============  ==============
+
+At ss_rclow tap 1 is still 1.8% short of 120 mV and code 0 reads 1.44 mV against 1 mV. The tap driver of
+that bench is a cmllatch clocked by the clock buffer, whose swing is 297 mV there (note 9.3), so its hold
+is weaker than in the cmllatch bench. A 32 um hold switch gave 148.03 mV and 0.56 mV at ss_rclow, but
+lowered tap 1 at ss to 95.52% in the settle bench, and was not adopted. The rest of this miss must be
+closed in the clock buffer. The tap1 bench was not run at ss_cold and ff_rchigh, nor were the eqlatch,
+regen and offset benches.
 
 10 Characterisation
 ===================

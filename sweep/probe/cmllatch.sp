@@ -103,6 +103,9 @@ meas tran c1 find mt at=3620p
 meas tran c2 find gch at=3620p
 meas tran c3 find gct at=2633p
 meas tran vt find v(xdut.tail) at=3620p
+meas tran vtk find v(xdut.track) at=3620p
+meas tran vth find v(xdut.tail) at=2633p
+meas tran vhh find v(xdut.hold) at=2633p
 meas tran vsup find v(vdd) at=1n
 
 let swing_mv          = 1000*(qhi-qlo)
@@ -121,6 +124,9 @@ let tail_margin_mv    = 1000*c1
 let hold_vgs_off_v    = c2
 let track_vgs_off_v   = c3
 let tail_v            = vt
+let track_node_v      = vtk
+let hold_tail_v       = vth
+let hold_node_v       = vhh
 echo "swing_mv = $&swing_mv"
 echo "track_high_mv = $&track_high_mv"
 echo "track_low_mv = $&track_low_mv"
@@ -137,6 +143,9 @@ echo "tail_margin_mv = $&tail_margin_mv"
 echo "hold_vgs_off_v = $&hold_vgs_off_v"
 echo "track_vgs_off_v = $&track_vgs_off_v"
 echo "tail_v = $&tail_v"
+echo "track_node_v = $&track_node_v"
+echo "hold_tail_v = $&hold_tail_v"
+echo "hold_node_v = $&hold_node_v"
 .endc
 
 .end
