@@ -25,8 +25,8 @@ XMCT  track clkn  tail  vss   sky130_fd_pr__nfet_01v8     w=16     l=0.15  nf=4
 + ad=2.32   as=3.48   pd=17.16  ps=25.74
 * wider than the track switch, so the tail sits higher in hold and the track
 * switch carries less of it at 105 C with low resistors
-XMCH  hold  clkp  tail  vss   sky130_fd_pr__nfet_01v8     w=20     l=0.15  nf=5
-+ ad=3.48   as=3.48   pd=25.74  ps=25.74
+XMCH  hold  clkp  tail  vss   sky130_fd_pr__nfet_01v8     w=28     l=0.15  nf=7
++ ad=4.64   as=4.64   pd=34.32  ps=34.32
 
 * ---- Track pair --------------------------------------------------------------
 
@@ -40,10 +40,10 @@ XMDN  qp    dn    track vss   sky130_fd_pr__nfet_01v8_lvt w=8      l=0.15  nf=2
 
 * wide enough to lift the hold node and hold at 105 C with low resistors, any
 * wider loads the output and slows the tap-1 drive
-XMLP  qn    qp    hold  vss   sky130_fd_pr__nfet_01v8_lvt w=12     l=0.15  nf=2
-+ ad=1.74   as=3.48   pd=12.58  ps=25.16
-XMLN  qp    qn    hold  vss   sky130_fd_pr__nfet_01v8_lvt w=12     l=0.15  nf=2
-+ ad=1.74   as=3.48   pd=12.58  ps=25.16
+XMLP  qn    qp    hold  vss   sky130_fd_pr__nfet_01v8_lvt w=11     l=0.15  nf=2
++ ad=1.595  as=3.19   pd=11.58  ps=23.16
+XMLN  qp    qn    hold  vss   sky130_fd_pr__nfet_01v8_lvt w=11     l=0.15  nf=2
++ ad=1.595  as=3.19   pd=11.58  ps=23.16
 
 * ---- Loads -------------------------------------------------------------------
 

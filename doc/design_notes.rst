@@ -400,11 +400,20 @@ sees 0.87 V of gate drive from the low clock level. In hold the 10 um hold pair 
 state. Wider clock switches raise the tail very little, because the on switch already has little voltage
 across it. With both switches at 32 um the output during hold was still only -125 mV at ss_rclow.
 
-The data pair went from 6 to 8 um, the hold pair from 10 to 12 um and the hold switch from 16 to 20 um.
+The data pair went from 6 to 8 um, the hold pair from 10 to 11 um and the hold switch from 16 to 28 um.
 The track switch, the tail mirror and the loads are unchanged. A wider data pair loads the EQ_Latch
 summing node and a wider hold pair loads the output, and both slow tap 1 in the settle bench at ss. A
-12 um data pair with a 20 um hold pair gave 93.99%, and a 14 um hold pair alone 94.93%, so each was
-widened only as far as the hold at ss_rclow needs.
+12 um data pair with a 20 um hold pair gave 93.99% there, and a 14 um hold pair alone 94.93%. The hold
+switch loads only the tail and the clock, so it carries most of the change. The trials that came closest
+are listed below (settle at ss, tap1 at ss_rclow).
+
+==========================  ===========  ==================  =================
+Hold pair and hold switch   Settled (%)  Tap 1 at code 31    Tap 1 at code 0
+==========================  ===========  ==================  =================
+12 um and 20 um             95.64        117.81 mV           1.44 mV
+12 um and 32 um             95.52        148.03 mV           0.56 mV
+11 um and 28 um (adopted)   95.68        124.17 mV           1.27 mV
+==========================  ===========  ==================  =================
 
 The cmllatch probe (``signoff sim sweep/probe.toml cmllatch --corner ss_rclow --schematic``, 7 clock
 cycles) gives the figures below.
@@ -412,37 +421,37 @@ cycles) gives the figures below.
 =====================================  ======  =====
 cmllatch probe at ss_rclow             Before  After
 =====================================  ======  =====
-Track node while tracking (V)          0.561   0.616
-Tail while tracking (V)                0.442   0.476
-Hold switch while tracking (uA)        196     152
-Off side of the track pair (uA)        85      50
-Hold node while holding (V)            0.638   0.672
-Tail while holding (V)                 0.482   0.525
-Track switch while holding (uA)        109     54
+Track node while tracking (V)          0.561   0.623
+Tail while tracking (V)                0.442   0.485
+Hold switch while tracking (uA)        196     182
+Off side of the track pair (uA)        85      44
+Hold node while holding (V)            0.638   0.644
+Tail while holding (V)                 0.482   0.541
+Track switch while holding (uA)        109     41
 =====================================  ======  =====
 
 The cmllatch bench (``signoff sim signoff/etalon.toml cmllatch`` at tt, ss and ff, ``sweep/crossed.toml``
 at the crossed corners, 7 clock cycles) gives the table below. Swing and hold are in mV and clock to Q
 in ps. Hold is the output during hold while the input changes. D to Q moved from 20.7 to 30.4 ps before
-to 21.2 to 31.0 ps after.
+to 20.9 to 31.1 ps after.
 
 =========  ============  ===========  ===========  ==========  =================  ================
 Corner     Swing before  Swing after  Hold before  Hold after  Clock to Q before  Clock to Q after
 =========  ============  ===========  ===========  ==========  =================  ================
-tt         399.6         420.2        -365         -378        33.9               37.8
-ss         376.2         395.0        -313         -365        39.0               45.7
-ff         414.3         441.0        -371         -389        27.8               30.7
-ss_cold    400.6         411.1        -366         -343        37.7               40.4
-ff_hot     341.2         372.9        -195         -337        20.5               33.4
-ff_rchigh  438.7         453.7        -385         -369        34.0               37.0
-ss_rclow   345.4         372.3        -23          -291        -13.3              33.7
+tt         399.6         423.1        -365         -374        33.9               40.1
+ss         376.2         396.6        -313         -363        39.0               48.5
+ff         414.3         444.0        -371         -383        27.8               32.5
+ss_cold    400.6         414.4        -366         -336        37.7               42.5
+ff_hot     341.2         371.2        -195         -334        20.5               35.5
+ff_rchigh  438.7         457.4        -385         -359        34.0               38.6
+ss_rclow   345.4         367.6        -23          -284        -13.3              35.2
 =========  ============  ===========  ===========  ==========  =================  ================
 
 The latch now tracks and holds at every corner, and its swing at ff_hot and ss_rclow meets the 361 mV
 floor at 1.71 V. The tail keeps its 7% allowance for the off side, which now carries little at the cold
-corners, so the swing reads 411.1 mV at ss_cold and 453.7 mV at ff_rchigh, above the 399 and 441 mV
-ceilings, and 420.2 mV at tt. A 1:21 tail mirror with the old pairs lowered tap 1 at ss to 95.49% in the
-settle bench, so the ratio was kept.
+corners. The swing therefore reads above the 5% band at ss_cold (414.4 against 399 mV), ff (444.0 against
+441 mV) and ff_rchigh (457.4 against 441 mV), and 423.1 mV at tt. A 1:21 tail mirror with the old pairs
+lowered tap 1 at ss to 95.49% in the settle bench, so the ratio was kept.
 
 The slice benches were run on the schematic with the new latch (``signoff sim CONFIG BENCH --corner
 CORNER``). The Before column holds the figures of the previous blocks.
@@ -450,28 +459,28 @@ CORNER``). The Before column holds the figures of the previous blocks.
 ==========================================  =========  ==============  ==============
 Figure (bench)                              Corner     Before          After
 ==========================================  =========  ==============  ==============
-Tap-1 full code (tap1)                      ss         137.7 mV        146.88 mV
-Tap-1 code 0 (tap1)                         ss         0.58 mV         0.08 mV
+Tap-1 full code (tap1)                      ss         137.7 mV        147.87 mV
+Tap-1 code 0 (tap1)                         ss         0.58 mV         0.05 mV
 Tap-1 non-monotonic steps of 32 (tap1)      ss         0               0
-Tap-1 full code (tap1)                      ff_hot     70.98 mV        127.79 mV
-Tap-1 code 0 (tap1)                         ff_hot     not recorded    0.47 mV
+Tap-1 full code (tap1)                      ff_hot     70.98 mV        130.19 mV
+Tap-1 code 0 (tap1)                         ff_hot     not recorded    0.38 mV
 Tap-1 non-monotonic steps of 32 (tap1)      ff_hot     not recorded    0
-Tap-1 full code (tap1)                      ss_rclow   3.68 mV         117.81 mV
-Tap-1 code 0 (tap1)                         ss_rclow   not recorded    1.44 mV
+Tap-1 full code (tap1)                      ss_rclow   3.68 mV         124.17 mV
+Tap-1 code 0 (tap1)                         ss_rclow   not recorded    1.27 mV
 Tap-1 non-monotonic steps of 32 (tap1)      ss_rclow   10              0
-Tap-1 settled share (settle)                ss         95.65%          95.64%
-Read error at the read instant (readpoint)  ss         3.94%           4.25%
-Slice supply current (power)                tt         23.08 mA        23.19 mA
-Clock buffer swing (clkbuf)                 tt         412.9 mV        412.5 mV
-Clock buffer delay (clkbuf)                 tt         64.8 ps         65.4 ps
+Tap-1 settled share (settle)                ss         95.65%          95.68%
+Read error at the read instant (readpoint)  ss         3.94%           4.91%
+Slice supply current (power)                tt         23.08 mA        23.20 mA
+Clock buffer swing (clkbuf)                 tt         412.9 mV        411.4 mV
+Clock buffer delay (clkbuf)                 tt         64.8 ps         67.1 ps
 ==========================================  =========  ==============  ==============
 
-At ss_rclow tap 1 is still 1.8% short of 120 mV and code 0 reads 1.44 mV against 1 mV. The tap driver of
-that bench is a cmllatch clocked by the clock buffer, whose swing is 297 mV there (note 9.3), so its hold
-is weaker than in the cmllatch bench. A 32 um hold switch gave 148.03 mV and 0.56 mV at ss_rclow, but
-lowered tap 1 at ss to 95.52% in the settle bench, and was not adopted. The rest of this miss must be
-closed in the clock buffer. The tap1 bench was not run at ss_cold and ff_rchigh, nor were the eqlatch,
-regen and offset benches.
+The read error at ss stays within its 5% row with little margin left. The supply current at tt is
+13.9 pJ/bit at 1.8 V and 3 Gb/s, as before. At ss_rclow code 0 of tap 1 still reads 1.27 mV against
+1 mV. The tap driver of that bench is a cmllatch clocked by the clock buffer, whose swing is 297 mV there
+(note 9.3), so its hold is weaker than in the cmllatch bench, and the rest of this miss must be closed in
+the clock buffer. The tap1 bench was not run at ss_cold and ff_rchigh, and the eqlatch, regen, offset and
+lane benches were not run with the new latch.
 
 10 Characterisation
 ===================
