@@ -23,27 +23,24 @@ XMT   tail  ib    vss   vss   sky130_fd_pr__nfet_01v8     w=86     l=0.5   nf=43
 * vdd-0.2 V, lvt switches stay half on in their off phase and the latch leaks.
 XMCT  track clkn  tail  vss   sky130_fd_pr__nfet_01v8     w=16     l=0.15  nf=4
 + ad=2.32   as=3.48   pd=17.16  ps=25.74
-* wider than the track switch, so the tail sits higher in hold and the track
-* switch carries less of it at 105 C with low resistors
-XMCH  hold  clkp  tail  vss   sky130_fd_pr__nfet_01v8     w=28     l=0.15  nf=7
-+ ad=4.64   as=4.64   pd=34.32  ps=34.32
+XMCH  hold  clkp  tail  vss   sky130_fd_pr__nfet_01v8     w=16     l=0.15  nf=4
++ ad=2.32   as=3.48   pd=17.16  ps=25.74
 
 * ---- Track pair --------------------------------------------------------------
 
-* 8 um cuts the off-side current at 105 C, wider slows the summing node it loads
-XMDP  qn    dp    track vss   sky130_fd_pr__nfet_01v8_lvt w=8      l=0.15  nf=2
-+ ad=1.16   as=2.32   pd=8.58   ps=17.16
-XMDN  qp    dn    track vss   sky130_fd_pr__nfet_01v8_lvt w=8      l=0.15  nf=2
-+ ad=1.16   as=2.32   pd=8.58   ps=17.16
+* kept small, it loads the eqlatch summing node
+XMDP  qn    dp    track vss   sky130_fd_pr__nfet_01v8_lvt w=6      l=0.15  nf=2
++ ad=0.87   as=1.74   pd=6.58   ps=13.16
+XMDN  qp    dn    track vss   sky130_fd_pr__nfet_01v8_lvt w=6      l=0.15  nf=2
++ ad=0.87   as=1.74   pd=6.58   ps=13.16
 
 * ---- Hold pair ---------------------------------------------------------------
 
-* wide enough to lift the hold node and hold at 105 C with low resistors, any
-* wider loads the output and slows the tap-1 drive
-XMLP  qn    qp    hold  vss   sky130_fd_pr__nfet_01v8_lvt w=11     l=0.15  nf=2
-+ ad=1.595  as=3.19   pd=11.58  ps=23.16
-XMLN  qp    qn    hold  vss   sky130_fd_pr__nfet_01v8_lvt w=11     l=0.15  nf=2
-+ ad=1.595  as=3.19   pd=11.58  ps=23.16
+* wide enough to lift the hold node, so the track switch turns off in hold
+XMLP  qn    qp    hold  vss   sky130_fd_pr__nfet_01v8_lvt w=10     l=0.15  nf=2
++ ad=1.45   as=2.9    pd=10.58  ps=21.16
+XMLN  qp    qn    hold  vss   sky130_fd_pr__nfet_01v8_lvt w=10     l=0.15  nf=2
++ ad=1.45   as=2.9    pd=10.58  ps=21.16
 
 * ---- Loads -------------------------------------------------------------------
 

@@ -340,23 +340,9 @@ Non-monotonic steps                0        0       0          10        0 (tap1
 Level weight at code 31 (mV)       307.58   257.29  331.34     274.52    above the data level
 =================================  =======  ======  =========  ========  ===========================
 
-The ss_cold and ff_rchigh misses of section 4 are gone. At ff_hot and ss_rclow the weight collapsed,
-because the cmllatch that drives the tap-1 input in this bench lost its state (section 4.3). Its data
-pair needed so much gate drive that the track switch sat in triode and the off hold switch leaked. The
-cmllatch's data pair went from 6 to 8 um, its hold pair from 10 to 11 um and its hold switch from 16 to
-28 um (design notes 9.6). The table lists the figures with the mended cmllatch (``signoff sim
-sweep/crossed.toml tap1`` and ``cmllatch``).
-
-=================================  =======  ======  =========  ========  ===========================
-Figure                             ss_cold  ff_hot  ff_rchigh  ss_rclow  Limit
-=================================  =======  ======  =========  ========  ===========================
-Tap-1 weight at code 31 (mV)       not run  130.19  not run    124.17    120 or more (tap1_max)
-Tap-1 weight at code 0 (mV)        not run  0.38    not run    1.27      1 or less (tap1_zero)
-Non-monotonic steps                not run  0       not run    0         0 (tap1_monotonic)
-cmllatch swing (mV)                414.4    371.2   457.4      367.6     CML swing
-cmllatch output in hold (mV)       -336     -334    -359       -284      holds
-=================================  =======  ======  =========  ========  ===========================
-
-The latch now holds at every corner. Tap 1 at code 0 misses 1 mV at ss_rclow, where the clock buffer's
-297 mV swing leaves the tap driver slow, and the cmllatch swing lies above its band at ss_cold and
-ff_rchigh. Both stay listed.
+The ss_cold and ff_rchigh misses of section 4 are gone. At ff_hot and ss_rclow the weight collapses,
+because the cmllatch that drives the tap-1 input in this bench does not steer its tail fully at 105 C with
+low resistors (section 4.3), so the tap input barely moves. Both stay listed as misses. A cmllatch with a
+wider data pair, hold pair and hold switch held its state at all seven corners and brought tap 1 to
+130.19 mV at ff_hot and 124.17 mV at ss_rclow, but it was not adopted, because the tt lane run with it
+stopped on a simulator time-step failure (design notes 9.6).

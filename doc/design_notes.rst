@@ -357,8 +357,8 @@ current is not what limits D1O and the change was not adopted.
 =================
 
 These failures come from the block benches at ss_cold, ff_hot, ff_rchigh and ss_rclow (``make crossed``).
-The crossed-corner document holds their figures. Note 9.6 records the cmllatch fix for note 9.2, and the
-other notes are still open.
+The crossed-corner document holds their figures. Note 9.6 records a cmllatch fix for note 9.2 that was
+not adopted, and every note here is still open.
 
 9.1 Tap weight lost over the clock edge
 ---------------------------------------
@@ -390,8 +390,8 @@ The replica amplifier slews the gate line at about 0.65 V/us, and the long pfets
 vdd, so the clock path starts 1.9 us after the supply ramp, after en. A start-up pull-down on the gate
 line is proposed.
 
-9.6 CML latch stack at 105 C with low resistors
------------------------------------------------
+9.6 CML latch stack at 105 C with low resistors (open)
+------------------------------------------------------
 The leak of note 9.2 is set by the pairs above the clock switches, not by the clock swing. At ss_rclow the
 6 um data pair needs 1.15 V of gate-source voltage at 0.82 mA, so the track node sits at 0.56 V and the on
 track switch runs in triode with 0.12 V across it. The tail then sits at 0.44 V, and the off hold switch
@@ -412,7 +412,7 @@ Hold pair and hold switch   Settled (%)  Tap 1 at code 31    Tap 1 at code 0
 ==========================  ===========  ==================  =================
 12 um and 20 um             95.64        117.81 mV           1.44 mV
 12 um and 32 um             95.52        148.03 mV           0.56 mV
-11 um and 28 um (adopted)   95.68        124.17 mV           1.27 mV
+11 um and 28 um (tried)     95.68        124.17 mV           1.27 mV
 ==========================  ===========  ==================  =================
 
 The cmllatch probe (``signoff sim sweep/probe.toml cmllatch --corner ss_rclow --schematic``, 7 clock
@@ -481,6 +481,12 @@ The read error at ss stays within its 5% row with little margin left. The supply
 (note 9.3), so its hold is weaker than in the cmllatch bench, and the rest of this miss must be closed in
 the clock buffer. The tap1 bench was not run at ss_cold and ff_rchigh, and the eqlatch, regen, offset and
 lane benches were not run with the new latch.
+
+The mend was not adopted. With it, the lane at tt (``signoff sim signoff/etalon.toml lane --corner tt``,
+320 bits) trained to other codes (tap 1 at 7, phase 125 ps) and its transient stopped at 40.4 ns on a
+time step too small at the tap1_4 code pin, and no time was left to find why. The cmllatch stays as it
+was, and the hold failure at ss_rclow stays listed.
+
 
 10 Characterisation
 ===================
