@@ -264,7 +264,7 @@ model_eye at ff (27.1% against 20%), tap1_settled at ss and lane_error_path at e
 two, and the EQ_Latch threshold of the plan (R8), come from the data pair and the tap-1 driver, which keep
 acting over the clock edge. The IBIS and IBIS-AMI views, the OpenROAD flow, the drawn latch pair and the
 long sweeps are not built yet. Crossed corners were run once outside CI, and at 105 C with low resistors
-the CML latch does not steer its tail fully (tap 1 reads 3.7 mV at ss_rclow), which is listed. No
+the CML latch loses its held state (tap 1 reads 3.7 mV at ss_rclow), which is listed. No
 compliance with a standard is claimed, and the channel is the project's own model.
 
 That run of `make test` took 17 min 25 s of wall time and 64 CPU minutes on 8 cores, builds and unit tests
