@@ -647,7 +647,7 @@ def characterise_settle(workdir, common):
     plot = read_raw(workdir / "settle.raw")
     t = plot["time"]
     t_read = read_instant()
-    edges = _crossings(t, plot["v(ckp)"] - plot["v(ckn)"], rising=True)
+    edges = measure.crossings(t, plot["v(ckp)"] - plot["v(ckn)"], 0.0, rising=True)
     reads = edges[SETTLE_WARMUP:] - t_read
     reads = reads[reads > 0]
     delta = np.interp(reads, t, (plot["v(se_p)"] - plot["v(se_n)"]) - (plot["v(sf_p)"] - plot["v(sf_n)"]))
@@ -657,17 +657,6 @@ def characterise_settle(workdir, common):
         raise CharacteriseError("settle deck: D1O or E undecided, or too few reads")
     w_now, w_late = split_tap1(delta[1:], d1o[1:], d1o[:-1], data[1:])
     return {"cpu": cpu, "w_now": w_now, "w_late": w_late, "reads": len(reads) - 1}
-
-
-def _crossings(t, v, rising):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if rising:
-        index = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
-    else:
-        index = np.nonzero((v[:-1] > 0) & (v[1:] <= 0))[0]
-    fraction = v[index] / (v[index] - v[index + 1])
-    return t[index] + fraction * (t[index + 1] - t[index])
 
 
 # ---- Clock deck --------------------------------------------------------------
@@ -680,8 +669,8 @@ def insertion(t, clock, source_delay, periods=CLOCK_PERIODS):
     """Delay from the source's last rising crossing to the latch clock's, and
     from its last falling crossing less half a period."""
     period = 2 * UI
-    rising = _crossings(t, clock, rising=True)
-    falling = _crossings(t, clock, rising=False)
+    rising = measure.crossings(t, clock, 0.0, rising=True)
+    falling = measure.crossings(t, clock, 0.0, rising=False)
     start = source_delay + (periods - 1) * period
     rising = rising[rising > start]
     falling = falling[falling > start + period / 2]
