@@ -22,12 +22,12 @@ READ_INSTANT = ROOT / "benches" / "read_instant.spice"
 sys.path.insert(0, str(ROOT))
 from board import channel_gen, tx  # noqa: E402
 
-UI = 1 / 3e9
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n"
+UI = deck.UI
+SPICEINIT = deck.SPICEINIT
 
 # ---- Stated settings ---------------------------------------------------------
 
-TX_TAPS          = (0.834, -0.166)
+TX_TAPS          = tx.TAPS
 NOISE_MV         = 1.5
 JITTER_UI        = 0.015
 RAISED_DB        = 19.0
