@@ -210,7 +210,7 @@ transient, so no noise or jitter is in the transistor runs. The table lists the 
 | Energy per bit, every block (pJ)                  | 14.8   | 11.7   | 19.0   | 30 or less at tt      |
 | Trained tap1, tap2, tap3, level codes             | 4, -4, -5, 19 | 6, -2, -5, 22 | 5, -4, -4, 15 | |
 | Trained clock phase (ps)                          | 166.7  | 166.7  | 458.3  |                       |
-| CPU seconds per simulated bit (transistor deck)   | 0.92   | 0.90   | 1.00   | benchmark only        |
+| CPU seconds per simulated bit (transistor deck)   | 0.90   | 0.90   | 0.90   | benchmark only        |
 
 The eye is the lowest 1 less the highest 0 of the even and odd summing nodes at the read instant. The
 error word is compared outside a 10 mV guard band. X resolves to 1 on tracked values down to about -50 mV,
@@ -267,6 +267,6 @@ long sweeps are not built yet. Crossed corners were run once outside CI, and at 
 the CML latch loses its held state (tap 1 reads 3.7 mV at ss_rclow), which is listed. No
 compliance with a standard is claimed, and the channel is the project's own model.
 
-That run of `make test` took 14 min 29 s of wall time and 60 CPU minutes on 8 cores, builds and unit tests
+That run of `make test` took 14 min 30 s of wall time and 61 CPU minutes on 8 cores, builds and unit tests
 included. The design review table and the design notes, both in `doc/`, hold the review findings with
 their runs and every design failure met so far.
