@@ -88,6 +88,9 @@ Vc3   c3    0  {vdd*min(t3c,1)}
 Xdut  dp dn outp outn ckp ckn d1op d1on d1ep d1en t3p t3n
 +     c14 c13 c12 c11 c10 0 0 0 0 0 0 c3 c3 c3 c3
 +     0 0 0 0 0 0 0 0 0 0 0 ib vdd 0 eqlatch
+Cwdutp outp 0 10f
+Cwdutn outn 0 10f
+Cwdutb ib 0 5f
 Xl1e  outp outn d1ep d1en ckn ckp il1e vdd 0 cmllatch
 
 * ---- Odd and error latches on the CTLE and clock -----------------------------
@@ -97,9 +100,15 @@ Vlo   lo    0  {vlo}
 Xo    dp dn osp osn ckn ckp lo hi lo hi lo hi
 +     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +     0 0 0 0 0 0 0 0 0 0 0 ibo vdd 0 eqlatch
+Cwop osp 0 10f
+Cwon osn 0 10f
+Cwob ibo 0 5f
 Xx    dp dn xsp xsn ckp ckn lo hi lo hi lo hi
 +     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +     0 0 0 0 0 0 0 0 0 0 0 ibx vdd 0 eqlatch
+Cwxp xsp 0 10f
+Cwxn xsn 0 10f
+Cwxb ibx 0 5f
 Xl1x  xsp xsn d1xp d1xn ckn ckp il1x vdd 0 cmllatch
 
 * ---- Differential probes -----------------------------------------------------

@@ -98,12 +98,21 @@ Xpair cp cn ckp ckn se_p se_n so_p so_n d1e_p d1e_n d1o_p d1o_n re_p re_n ro_p r
 +     0 0 0 0 0  0 0 0 0 0  0 0 0 0 0
 +     te5 te4 te3 te2 te1 te0  to5 to4 to3 to2 to1 to0
 +     ib_0 ib_1 vdd 0 eqlatch_pair
+Cwpairep se_p 0 10f
+Cwpairen se_n 0 10f
+Cwpairop so_p 0 10f
+Cwpairon so_n 0 10f
+Cwpaireb ib_0 0 5f
+Cwpairob ib_1 0 5f
 
 * ---- Error latch --------------------------------------------------------------
 
 Xerror cp cn sx_p sx_n ckp ckn d1o_p d1o_n d1e_p d1e_n ro_p ro_n
 +     0 0 0 0 0  0 0 0 0 0  0 0 0 0 0
 +     tx5 tx4 tx3 tx2 tx1 tx0  0 0 0 0 0  ib_2 vdd 0 eqlatch
+Cwerrorp sx_p 0 10f
+Cwerrorn sx_n 0 10f
+Cwerrorb ib_2 0 5f
 
 * ---- Slave and retiming latches ----------------------------------------------
 

@@ -53,6 +53,9 @@ Vlo   lo    0  {vlo}
 Xe    dp dn esp esn ckp ckn lo hi lo hi lo hi
 +     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +     0 0 0 0 0 0 0 0 0 0 0 ibe vdd 0 eqlatch
+Cwep esp 0 10f
+Cwen esn 0 10f
+Cweb ibe 0 5f
 Xl1e  esp esn d1ep d1en ckn ckp il1e vdd 0 cmllatch
 
 * ---- Odd and error latches ---------------------------------------------------
@@ -60,10 +63,16 @@ Xl1e  esp esn d1ep d1en ckn ckp il1e vdd 0 cmllatch
 Xo    dp dn osp osn ckn ckp lo hi lo hi lo hi
 +     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +     0 0 0 0 0 0 0 0 0 0 0 ibo vdd 0 eqlatch
+Cwop osp 0 10f
+Cwon osn 0 10f
+Cwob ibo 0 5f
 Xl1o  osp osn d1op d1on ckp ckn il1o vdd 0 cmllatch
 Xx    dp dn xsp xsn ckp ckn lo hi lo hi lo hi
 +     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +     0 0 0 0 0 0 0 0 0 0 0 ibx vdd 0 eqlatch
+Cwxp xsp 0 10f
+Cwxn xsn 0 10f
+Cwxb ibx 0 5f
 Xl1x  xsp xsn d1xp d1xn ckn ckp il1x vdd 0 cmllatch
 
 * ---- Differential probes -----------------------------------------------------

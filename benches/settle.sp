@@ -71,6 +71,9 @@ Vlo   lo    0  {vlo}
 Xe    dp dn esp esn ckp ckn d1op d1on lo hi lo hi
 +     vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0
 +     0 0 0 0 0 0 0 0 0 0 0 ibe vdd 0 eqlatch
+Cwep esp 0 10f
+Cwen esn 0 10f
+Cweb ibe 0 5f
 Xl1e  esp esn d1ep d1en ckn ckp il1e vdd 0 cmllatch
 
 * ---- Odd latch with tap 2 on D1O, error latch with tap 1 on D1O --------------
@@ -78,9 +81,15 @@ Xl1e  esp esn d1ep d1en ckn ckp il1e vdd 0 cmllatch
 Xo    dp dn osp osn ckn ckp lo hi d1op d1on lo hi
 +     0 0 0 0 0 0 vdd vdd vdd vdd 0 0 0 0 0
 +     0 0 0 0 0 0 0 0 0 0 0 ibo vdd 0 eqlatch
+Cwop osp 0 10f
+Cwon osn 0 10f
+Cwob ibo 0 5f
 Xx    dp dn xsp xsn ckp ckn d1op d1on lo hi lo hi
 +     vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0
 +     0 0 0 0 0 0 0 0 0 0 0 ibx vdd 0 eqlatch
+Cwxp xsp 0 10f
+Cwxn xsn 0 10f
+Cwxb ibx 0 5f
 Xl1x  xsp xsn d1xp d1xn ckn ckp il1x vdd 0 cmllatch
 
 * ---- Summing-node impedance probe --------------------------------------------

@@ -95,6 +95,9 @@ Vctr  ctr   0  {ontr}
 Xdut  dp dn outp outn ckp ckn t1p t1n t1p t1n t1p t1n
 +     c14 c13 c12 c11 c10 0 c2 c2 c2 c2 0 c3 c3 c3 c3
 +     0 ctr ctr ctr ctr ctr cl4 cl3 cl2 cl1 cl0 ib vdd 0 eqlatch
+Cwdutp outp 0 10f
+Cwdutn outn 0 10f
+Cwdutb ib 0 5f
 Xl1   outp outn d1ep d1en ckn ckp il1 vdd 0 cmllatch
 
 * ---- Odd and error latches on the CTLE and clock -----------------------------
@@ -104,10 +107,16 @@ Vlo   lo    0  {vlo}
 Xo    dp dn osp osn ckn ckp lo hi lo hi lo hi
 +     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +     0 0 0 0 0 0 0 0 0 0 0 ibo vdd 0 eqlatch
+Cwop osp 0 10f
+Cwon osn 0 10f
+Cwob ibo 0 5f
 Xl1o  osp osn d1op d1on ckp ckn il1o vdd 0 cmllatch
 Xx    dp dn xsp xsn ckp ckn lo hi lo hi lo hi
 +     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +     0 0 0 0 0 0 0 0 0 0 0 ibx vdd 0 eqlatch
+Cwxp xsp 0 10f
+Cwxn xsn 0 10f
+Cwxb ibx 0 5f
 Xl1x  xsp xsn d1xp d1xn ckn ckp il1x vdd 0 cmllatch
 
 * ---- Differential probes -----------------------------------------------------

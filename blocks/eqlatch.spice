@@ -271,10 +271,4 @@ XCLVX outn        clkn        level_dummy vss         sky130_fd_pr__nfet_01v8   
 XCLVY vdd         clkp        level_dummy vss         sky130_fd_pr__nfet_01v8     w=8     l=0.15  nf=2
 + ad=1.16    as=2.32    pd=8.58    ps=17.16
 
-* ---- Wire estimates ----------------------------------------------------------
-
-Cwop  outp   vss     10f
-Cwon  outn   vss     10f
-Cwib  ib     vss     5f
-
 .ends eqlatch

@@ -37,6 +37,12 @@ Xpair cp cn ckp ckn se_p se_n so_p so_n d1e_p d1e_n d1o_p d1o_n re_p re_n ro_p r
 + trim_e_5 trim_e_4 trim_e_3 trim_e_2 trim_e_1 trim_e_0
 + trim_o_5 trim_o_4 trim_o_3 trim_o_2 trim_o_1 trim_o_0
 + ib_0 ib_1 vdd vss eqlatch_pair
+Cwpairep se_p vss 10f
+Cwpairen se_n vss 10f
+Cwpairop so_p vss 10f
+Cwpairon so_n vss 10f
+Cwpaireb ib_0 vss 5f
+Cwpairob ib_1 vss 5f
 
 * ---- Error latch -------------------------------------------------------------
 
@@ -46,6 +52,9 @@ Xerror cp cn sx_p sx_n ckp ckn d1o_p d1o_n d1e_p d1e_n ro_p ro_n
 + tap3_4 tap3_3 tap3_2 tap3_1 tap3_0
 + trim_x_5 trim_x_4 trim_x_3 trim_x_2 trim_x_1 trim_x_0
 + lvl_4 lvl_3 lvl_2 lvl_1 lvl_0 ib_2 vdd vss eqlatch
+Cwerrorp sx_p vss 10f
+Cwerrorn sx_n vss 10f
+Cwerrorb ib_2 vss 5f
 
 * ---- Slave and retiming latches ----------------------------------------------
 

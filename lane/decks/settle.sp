@@ -33,18 +33,30 @@ Ron   on_s  on    167
 XEon  ep en se_p se_n ckp ckn d1o_p d1o_n d1e_p d1e_n ro_p ro_n
 + vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 ib_0 vdd 0 eqlatch
+CwEonp se_p 0 10f
+CwEonn se_n 0 10f
+CwEonb ib_0 0 5f
 XEoff ep en sf_p sf_n ckp ckn d1o_p d1o_n d1e_p d1e_n ro_p ro_n
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 ib_8 vdd 0 eqlatch
+CwEoffp sf_p 0 10f
+CwEoffn sf_n 0 10f
+CwEoffb ib_8 0 5f
 
 * ---- Odd and error EQ_Latches, every code at 0 -------------------------------
 
 XO    op on so_p so_n ckn ckp d1e_p d1e_n d1o_p d1o_n re_p re_n
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 ib_1 vdd 0 eqlatch
+CwOp so_p 0 10f
+CwOn so_n 0 10f
+CwOb ib_1 0 5f
 XX    ep en sx_p sx_n ckp ckn d1o_p d1o_n d1e_p d1e_n ro_p ro_n
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 ib_2 vdd 0 eqlatch
+CwXp sx_p 0 10f
+CwXn sx_n 0 10f
+CwXb ib_2 0 5f
 
 * ---- Slave and retiming latches, D1O fan-out ---------------------------------
 

@@ -61,10 +61,19 @@ Iib3  vdd   ib3   dc 50u
 
 XE    outp  outn  qep   qen   ckp   ckn   tp    tn    tp    tn    tp    tn
 + 0 0 0 0 0  0 0 0 0 0  0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0  ib1   vdd   0     eqlatch
+CwEp qep 0 10f
+CwEn qen 0 10f
+CwEb ib1 0 5f
 XO    outp  outn  qop   qon   ckp   ckn   tp    tn    tp    tn    tp    tn
 + 0 0 0 0 0  0 0 0 0 0  0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0  ib2   vdd   0     eqlatch
+CwOp qop 0 10f
+CwOn qon 0 10f
+CwOb ib2 0 5f
 XX    outp  outn  qxp   qxn   ckp   ckn   tp    tn    tp    tn    tp    tn
 + 0 0 0 0 0  0 0 0 0 0  0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0  ib3   vdd   0     eqlatch
+CwXp qxp 0 10f
+CwXn qxn 0 10f
+CwXb ib3 0 5f
 
 * 10 fF of wire to each latch
 Cwlp  outp  0     30f

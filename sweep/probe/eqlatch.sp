@@ -82,6 +82,9 @@ Vc3   c3    0  {vdd*min(t3c,1)}
 Xdut  inp inn outp outn clkp clkn t1p t1n t2p t2n t3p t3n
 +     c14 c13 c12 c11 c10 0 0 0 0 0 0 c3 c3 c3 c3
 +     0 0 0 0 0 0 0 0 0 0 0 ib vdut 0 eqlatch
+Cwdutp outp 0 10f
+Cwdutn outn 0 10f
+Cwdutb ib 0 5f
 
 * ---- L1 load -----------------------------------------------------------------
 

@@ -83,6 +83,9 @@ Vclv  clv   0  {onlv}
 Xdut  inp inn outp outn clkp clkn t1p t1n t2p t2n t3p t3n
 +     c14 c13 c12 c11 c10 0 c2 c2 c2 c2 0 c3 c3 c3 c3
 +     0 ctr ctr ctr ctr ctr clv clv clv clv clv ib vdut 0 eqlatch
+Cwdutp outp 0 10f
+Cwdutn outn 0 10f
+Cwdutb ib 0 5f
 
 * ---- L1 load -----------------------------------------------------------------
 
