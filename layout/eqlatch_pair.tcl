@@ -117,23 +117,23 @@ set capacitor_table {
 # segment lists its fingers from left to right as DEVICE:count. The rows
 # mirror onto the odd latch about the axis on the right.
 set floorplan {
-    {{XMR:16} {XMR:16} {XMR:16}}
-    {{XMR:16} {XMR:16} {XMR:16}}
-    {{XMR:16} {XMR:16} {XMR:16}}
-    {{XMCT:4} {XMCR:6} {XMCU:4} {XMCV:7} {XCLVD:2} {XCLVY:2} {XMB:4} {XI2N:1} {XI3N:1} {XI5N:1}
-     {XI2P:1} {XG2A:1 XG2D:1 XG2B:1 XG2C:1} {XI3P:1} {XG3A:1 XG3D:1 XG3B:1 XG3C:1} {XI5P:1}}
-    {{XMDP:2 XMDN:4 XMDP:2} {XMRP:2 XMRN:4 XMRP:2} {XT1P:1 XT1N:2 XT1P:1} {XT2P:1 XT2N:1}
-     {XT3P:1 XT3N:1} {XTRP:1 XTRN:1} {XCLVT:2} {XCLVX:2} XRLP XRLN XCB}
-    {{XMTA4:16} {XMTA3:8 XMTA2:4 XMTA1:2 XMTA0:1} {XSTA4:1} {XSTA3:1} {XSTA2:1} {XSTA1:1}
-     {XSTA0:1} {XCTAT:2} {XCTAD:1}}
-    {{XMTB3:8 XMTB2:4 XMTB1:2 XMTB0:1} {XMTC3:8 XMTC2:4 XMTC1:2 XMTC0:1} {XSTB3:1} {XSTB2:1}
-     {XSTB1:1} {XSTB0:1} {XSTC3:1} {XSTC2:1} {XSTC1:1} {XSTC0:1} {XCTBT:2} {XCTBD:2}
-     {XCTCT:2} {XCTCD:2}}
-    {{XMTR4:16} {XMTR3:8 XMTR2:4 XMTR1:2 XMTR0:1} {XSTR4:1} {XSTR3:1} {XSTR2:1} {XSTR1:1}
-     {XSTR0:1} {XCTRT:4} {XCTRD:4}}
-    {{XMLV2:16} {XMLV1:8 XMLV0:4} {XSLV4:2} {XSLV3:2} {XSLV2:2} {XSLV1:2} {XSLV0:2}}
-    {{XMLV4:16} {XMLV4:16} {XMLV4:16}}
-    {{XMLV4:16} {XMLV3:16} {XMLV3:16}}
+    {{XMR:16} {XMR:16} {XMR:12}}
+    {{XMR:16} {XMR:16} {XMR:12}}
+    {{XMTA4:16} {XSTA4:1} {XMTA3:8} {XSTA3:1} {XMTA2:4} {XSTA2:1} {XMTA1:2} {XSTA1:1}
+     {XMTA0:1} {XSTA0:1} {XCTAT:2} {XCTAD:1}}
+    {{XMR:16} {XMR:16} {XMR:12}}
+    {{XMTR4:16} {XSTR4:1} {XMTR3:8} {XSTR3:1} {XMTR2:4} {XSTR2:1} {XMTR1:2} {XSTR1:1}
+     {XMTR0:1} {XSTR0:1} {XCTRT:4} {XCTRD:4}}
+    {{XMLV4:16} {XMLV4:16} {XMLV4:12}}
+    {{XMTB3:8} {XSTB3:1} {XMTB2:4} {XSTB2:1} {XMTB1:2} {XSTB1:1} {XMTB0:1} {XSTB0:1}
+     {XMTC3:8} {XSTC3:1} {XMTC2:4} {XSTC2:1} {XMTC1:2} {XSTC1:1} {XMTC0:1} {XSTC0:1}}
+    {{XMLV4:16} {XMLV4:4 XMLV3:12} {XMLV3:12}}
+    {{XMLV3:8} {XMLV2:16} {XMLV1:8 XMLV0:4} {XSLV4:2} {XSLV3:2} {XSLV2:2} {XSLV1:2} {XSLV0:2}}
+    {{XMR:12} {XMCT:4} {XMCR:6} {XMCU:4} {XMCV:7} {XCTBT:2} {XCTBD:2} {XCTCT:2} {XCTCD:2}
+     {XCLVD:2} {XCLVY:2} {XI2N:1} {XI3N:1} {XI5N:1} {XI2P:1} {XG2A:1 XG2D:1 XG2B:1 XG2C:1}
+     {XI3P:1} {XG3A:1 XG3D:1 XG3B:1 XG3C:1} {XI5P:1}}
+    {XCB XRLP XRLN {XMB:4} {XCLVT:2} {XCLVX:2} {XTRP:1 XTRN:1} {XT3P:1 XT3N:1} {XT2P:1 XT2N:1}
+     {XT1P:1 XT1N:2 XT1P:1} {XMRP:2 XMRN:4 XMRP:2} {XMDP:2 XMDN:4 XMDP:2}}
 }
 
 # Pair nets of each latch net. Nets absent here are inner nets of one latch.
@@ -175,8 +175,8 @@ set well_margin   0.18
 set well_gap      0.60
 set load_gap      1.00
 set tap_spacing   8.0
-set track_pitch   0.66
-set track_width   0.36
+set track_pitch   0.64
+set track_width   0.34
 set track_margin  0.25
 set spine_pitch   0.80
 set spine_width   0.40
@@ -452,10 +452,10 @@ proc draw_capacitor {x0 yd w l top bottom} {
 # Lay out one row with its diffusion baseline at yd. Taps open and close every
 # run of one kind and stand no more than tap_spacing apart inside a run.
 # Returns {length below above pins}.
-proc draw_row {row yd} {
+proc draw_row {row yd {x0 0.0}} {
     global tap_width diff_gap well_margin well_gap load_gap tap_spacing
     global resistor capacitor load_span
-    set x 0.0
+    set x $x0
     set pins {}
     set below 0.6
     set above 0.34
@@ -526,7 +526,7 @@ proc draw_row {row yd} {
         rect nwell [expr {$x1 - $well_margin}] [expr {$yd - $well_margin}] \
             [expr {$x2 + $well_margin}] [expr {$yd + $height + $well_margin}]
     }
-    return [list $x $below $above $pins]
+    return [list [expr {$x - $x0}] $below $above $pins]
 }
 
 foreach {name w l top bottom} $resistor_table {set resistor($name) [list $w $l $top $bottom]}
@@ -550,14 +550,28 @@ for {set r 0} {$r < $row_count} {incr r} {
         set row_above($r) $above
     }
     if {$length > $width} {set width $length}
-    set row_pins($r) {}
-    foreach pin $pins {
-        lassign $pin x y net side layer
-        if {$row_flip($r)} {set side [expr {$side eq "up" ? "down" : "up"}]}
-        lappend row_pins($r) [list $x $net [expr {$side eq "up" ? $r : $r - 1}] $side $layer]
-    }
+    set row_length($r) $length
+    set dry_pins($r) $pins
 }
 set dry 0
+
+# Rows are flush with the axis side, where the shared nets leave.
+for {set r 0} {$r < $row_count} {incr r} {
+    set row_offset($r) [expr {$width - $row_length($r)}]
+    set row_pins($r) {}
+    foreach pin $dry_pins($r) {
+        lassign $pin x y net side layer
+        if {$row_flip($r)} {set side [expr {$side eq "up" ? "down" : "up"}]}
+        lappend row_pins($r) [list [expr {$x + $row_offset($r)}] $net [expr {$side eq "up" ? $r : $r - 1}] $side $layer]
+    }
+    if {[info exists load_span]} {
+        foreach name [array names load_span] {
+            if {[lsearch -exact [lindex $floorplan $r] $name] >= 0} {
+                set load_span($name) [lmap x $load_span($name) {expr {$x + $row_offset($r)}}]
+            }
+        }
+    }
+}
 
 foreach name [array names device] {
     if {$fingers_drawn($name) != [device_field $name nf]} {
@@ -653,10 +667,22 @@ for {set c -1} {$c < $row_count} {incr c} {
     }
 }
 
+# Each crossing takes the channel within reach of both spines that has the
+# fewest nets running to the axis already.
+foreach c [array names channel_keys] {
+    set axis_load($c) 0
+    foreach key $channel_keys($c) {
+        if {[role [lindex [split $key /] 0]] eq "joined"} {incr axis_load($c)}
+    }
+}
 set crossing_channel {}
 foreach {pair_net even_role odd_role} $crossings {
-    set channel [expr {max([tcl::mathfunc::min {*}$net_channels($even_role)],
-                           [tcl::mathfunc::min {*}$net_channels($odd_role)])}]
+    set reach [concat $net_channels($even_role) $net_channels($odd_role)]
+    set channel ""
+    for {set c [tcl::mathfunc::min {*}$reach]} {$c <= [tcl::mathfunc::max {*}$reach]} {incr c} {
+        if {$channel eq "" || $axis_load($c) < $axis_load($channel)} {set channel $c}
+    }
+    incr axis_load($channel)
     lappend crossing_channel $pair_net $channel
     lappend net_channels($even_role) $channel
     lappend net_channels($odd_role) $channel
@@ -706,6 +732,7 @@ foreach entry [lsort -integer -decreasing -index 1 [lsort -index 0 $spine_nets]]
     set low [expr {2 * [lindex $net_channels($net) 0] + 1}]
     set high [expr {2 * [lindex $net_channels($net) end] + 1}]
     set desired [expr {[tcl::mathop::+ {*}$net_x($net)] / [llength $net_x($net)]}]
+    if {$net in $crossing_roles || [role $net] eq "joined"} {set desired $spine_limit}
     set columns {}
     for {set x 0.5} {$x <= $spine_limit} {set x [expr {$x + $spine_pitch}]} {
         lappend columns [list $x [expr {abs($x - $desired)}]]
@@ -776,7 +803,7 @@ for {set c -1} {$c < $row_count} {incr c} {
             set x2 [expr {max($x2, $spine_x($net) + $track_margin)}]
         }
         if {[role $net] eq "joined"} {set x2 $axis}
-        if {$x2 - $x1 < 0.7} {set x2 [expr {$x1 + 0.7}]}
+        if {$x2 - $x1 < 0.8} {set x2 [expr {$x1 + 0.8}]}
         lappend groups($half) [list $key $x1 $x2]
     }
     foreach {pair_net even_role odd_role} $crossings {
@@ -814,9 +841,9 @@ for {set c -1} {$c < $row_count} {incr c} {
 set y 0.0
 for {set c -1} {$c < $row_count} {incr c} {
     for {set t 0} {$t < $track_count($c)} {incr t} {
-        set track_y($c,$t) [expr {$y + 0.4 + $t * $track_pitch}]
+        set track_y($c,$t) [expr {$y + 0.3 + $t * $track_pitch}]
     }
-    set y [expr {$y + 0.8 + max(0, $track_count($c) - 1) * $track_pitch}]
+    set y [expr {$y + 0.6 + max(0, $track_count($c) - 1) * $track_pitch}]
     set r [expr {$c + 1}]
     if {$r < $row_count} {
         set row_base($r) $y
@@ -851,7 +878,7 @@ proc net_tracks {net} {
 # ---- Drawing of one latch -------------------------------------------------------
 
 proc draw_latch {odd} {
-    global row_count floorplan row_flip row_base row_below row_above flip flip_sum mirror
+    global row_count floorplan row_flip row_base row_below row_above row_offset flip flip_sum mirror
     global channel_tracks track_count track_width spine_x net_channels crossings crossing_at
     global axis
     array unset landings
@@ -869,7 +896,7 @@ proc draw_latch {odd} {
             set flip 0
             set yd [expr {$row_base($r) + $row_below($r)}]
         }
-        lassign [draw_row [lindex $floorplan $r] $yd] length below above pins
+        lassign [draw_row [lindex $floorplan $r] $yd $row_offset($r)] length below above pins
         foreach pin $pins {
             lassign $pin x y net side layer
             if {$flip} {
@@ -902,6 +929,7 @@ proc draw_latch {odd} {
         foreach x [lsort -real $landings($key)] {
             if {$last ne "" && $x - $last < 0.6} {
                 rect metal2 [expr {$last - 0.14}] [expr {$t - 0.225}] [expr {$x + 0.14}] [expr {$t + 0.225}]
+                set last $x
                 continue
             }
             rect metal2 [expr {$x - 0.14}] [expr {$t - 0.225}] [expr {$x + 0.14}] [expr {$t + 0.225}]
