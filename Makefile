@@ -152,6 +152,27 @@ model-params: $(VENV)/ready
 	    cp build/signoff/etalon.sim.model/spec/model/$$corner/model_$$corner.params tests/cases/ || exit 1; \
 	done
 
+# ---- Layout ------------------------------------------------------------------
+
+.PHONY: layout layout-draw layout-png
+
+LAYOUT_DIR   := build/layout
+MAGIC_RC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout-draw:
+	@mkdir -p $(LAYOUT_DIR)
+	@rm -f $(LAYOUT_DIR)/eqlatch_pair.gds
+	LAYOUT_OUT=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/eqlatch_pair.tcl \
+	    > $(LAYOUT_DIR)/magic.log 2>&1 || { tail -n 20 $(LAYOUT_DIR)/magic.log >&2; exit 1; }
+	@test -s $(LAYOUT_DIR)/eqlatch_pair.gds || { tail -n 20 $(LAYOUT_DIR)/magic.log >&2; exit 1; }
+	@grep '^eqlatch_pair:' $(LAYOUT_DIR)/magic.log
+
+layout: layout-draw
+	signoff run signoff/eqlatch_pair.toml
+
+layout-png: layout-draw
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT_DIR)/eqlatch_pair.gds doc/eqlatch_pair_layout.png
+
 # ---- Tests -------------------------------------------------------------------
 
 pytest: $(VENV)/ready

@@ -154,6 +154,9 @@ set odd_nets {
     lvl_4 vss  lvl_3 vss  lvl_2 vss  lvl_1 vss  lvl_0 vss
 }
 
+# Nets whose two sides must see the same wiring
+set matched_pairs {outp outn inp inn}
+
 # Clock and tap-1/2 inputs swap roles between the latches, so each pair net
 # crosses the axis on its own strap.
 set crossings {
@@ -804,8 +807,23 @@ for {set c -1} {$c < $row_count} {incr c} {
         }
         if {[role $net] eq "joined"} {set x2 $axis}
         if {$x2 - $x1 < 0.8} {set x2 [expr {$x1 + 0.8}]}
-        lappend groups($half) [list $key $x1 $x2]
+        set extent($key) [list $x1 $x2]
     }
+
+    # both sides of a summing node or input get tracks of one length
+    foreach {first second} $matched_pairs {
+        foreach half {lower middle upper} {
+            if {[info exists extent($first/$half)] && [info exists extent($second/$half)]} {
+                set xs [concat $extent($first/$half) $extent($second/$half)]
+                set extent($first/$half) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+                set extent($second/$half) $extent($first/$half)
+            }
+        }
+    }
+    foreach key $channel_keys($c) {
+        lappend groups([lindex [split $key /] 1]) [list $key {*}$extent($key)]
+    }
+    array unset extent
     foreach {pair_net even_role odd_role} $crossings {
         if {$crossing_at($pair_net) != $c} continue
         set x1 [expr {min($spine_x($even_role), $spine_x($odd_role)) - $track_margin}]
