@@ -144,15 +144,16 @@ set even_nets {
     t2p d1e_p  t2n d1e_n  t3p ro_p  t3n ro_n  ib ib_e
     trim_5 trim_e_5  trim_4 trim_e_4  trim_3 trim_e_3  trim_2 trim_e_2
     trim_1 trim_e_1  trim_0 trim_e_0
-    lvl_4 vss  lvl_3 vss  lvl_2 vss  lvl_1 vss  lvl_0 vss
 }
 set odd_nets {
     outp so_p  outn so_n  clkp ckn  clkn ckp  t1p d1e_p  t1n d1e_n
     t2p d1o_p  t2n d1o_n  t3p re_p  t3n re_n  ib ib_o
     trim_5 trim_o_5  trim_4 trim_o_4  trim_3 trim_o_3  trim_2 trim_o_2
     trim_1 trim_o_1  trim_0 trim_o_0
-    lvl_4 vss  lvl_3 vss  lvl_2 vss  lvl_1 vss  lvl_0 vss
 }
+
+# The pair ties the level code of both latches low.
+set tied_nets {lvl_4 vss  lvl_3 vss  lvl_2 vss  lvl_1 vss  lvl_0 vss}
 
 # Nets whose two sides must see the same wiring
 set matched_pairs {outp outn inp inn}
@@ -235,8 +236,9 @@ proc port_label {name layer x y} {
 
 # ---- Device table lookup -------------------------------------------------------
 
+array set tied $tied_nets
 foreach {name kind w l nf drain gate source} $device_table {
-    if {[string match lvl_* $gate]} {set gate vss}
+    if {[info exists tied($gate)]} {set gate $tied($gate)}
     set device($name) [list $kind $w $l $nf $drain $gate $source]
     set fingers_drawn($name) 0
 }
@@ -898,7 +900,7 @@ proc net_tracks {net} {
 proc draw_latch {odd} {
     global row_count floorplan row_flip row_base row_below row_above row_offset flip flip_sum mirror
     global channel_tracks track_count track_width spine_x net_channels crossings crossing_at
-    global axis
+    global axis spine_width
     array unset landings
     set mirror $odd
     set straps {}
@@ -977,8 +979,9 @@ proc draw_latch {odd} {
             }
         }
         set x $spine_x($net)
-        rect metal4 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
-            [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        set half [expr {$spine_width / 2.0}]
+        rect metal4 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+            [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
         foreach y $ys {centred via3 $x $y 0.16 0.16}
     }
 }
