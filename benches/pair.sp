@@ -10,6 +10,7 @@ pair bench: tap-1 settling of the even latch in the drawn pair, D1O late in a sh
 .include blocks/clkbuf.spice
 .include blocks/cmllatch.spice
 .include blocks/cml2cmos.spice
+.include blocks/eqlatch.spice
 
 .param per   = 666.67p
 .param short = 20p

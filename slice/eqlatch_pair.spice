@@ -2,6 +2,8 @@
 * eqlatch_pair.spice  Even and odd EQ_Latches with tap wiring
 * ----------------------------------------------------------------------------
 
+.include ../blocks/eqlatch.spice
+
 .subckt eqlatch_pair inp inn ckp ckn se_p se_n so_p so_n d1e_p d1e_n d1o_p d1o_n
 + re_p re_n ro_p ro_n
 + tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
