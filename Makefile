@@ -197,7 +197,7 @@ pending:
 	@cat signoff/pending
 
 # every model and bench binary before the runs, so no corner builds them
-build-all: $(VENV)/ready model logic-build
+build-all: $(VENV)/ready model logic-build layout-draw
 	@$(MAKE) --no-print-directory LOGIC_BUILD=build/model-logic build/model-logic/etalon_tb
 
 test: pytest build-all
