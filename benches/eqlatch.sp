@@ -83,26 +83,29 @@ Vc11  c11   0  {vdd*b1}
 Vc10  c10   0  {vdd*b0}
 Vc3   c3    0  {vdd*min(t3c,1)}
 
-* ---- Device under test and its L1 --------------------------------------------
-
-Xdut  dp dn outp outn ckp ckn d1op d1on d1ep d1en t3p t3n
-+     c14 c13 c12 c11 c10 0 0 0 0 0 0 c3 c3 c3 c3
-+     0 0 0 0 0 0 0 0 0 0 0 ib vdd 0 eqlatch
-Cwdutp outp 0 10f
-Cwdutn outn 0 10f
-Cwdutb ib 0 5f
-Xl1e  outp outn d1ep d1en ckn ckp il1e vdd 0 cmllatch
-
-* ---- Odd and error latches on the CTLE and clock -----------------------------
+* ---- Parked tap levels -------------------------------------------------------
 
 Vhi   hi    0  {vdd}
 Vlo   lo    0  {vlo}
-Xo    dp dn osp osn ckn ckp lo hi lo hi lo hi
-+     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+     0 0 0 0 0 0 0 0 0 0 0 ibo vdd 0 eqlatch
-Cwop osp 0 10f
-Cwon osn 0 10f
-Cwob ibo 0 5f
+
+* ---- Pair under test and L1E -------------------------------------------------
+
+* O shares the codes and reads D1E as tap 1, and only loads the nets here
+Xpair dp dn ckp ckn outp outn osp osn d1ep d1en d1op d1on lo hi t3p t3n
++     c14 c13 c12 c11 c10  0 0 0 0 0  0 c3 c3 c3 c3
++     0 0 0 0 0 0  0 0 0 0 0 0
++     ib ibo vdd 0 eqlatch_pair
+* pair wire estimates, removed once drawn
+Cwpairep outp 0 10f
+Cwpairen outn 0 10f
+Cwpairop osp  0 10f
+Cwpairon osn  0 10f
+Cwpaireb ib   0 5f
+Cwpairob ibo  0 5f
+Xl1e  outp outn d1ep d1en ckn ckp il1e vdd 0 cmllatch
+
+* ---- Error latch on the CTLE and clock ---------------------------------------
+
 Xx    dp dn xsp xsn ckp ckn lo hi lo hi lo hi
 +     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +     0 0 0 0 0 0 0 0 0 0 0 ibx vdd 0 eqlatch

@@ -38,7 +38,7 @@ Vsn   srcn  0   {2*vdd/3-sign*vpad/2}
 Rsp   srcp  padp  50
 Rsn   srcn  padn  50
 
-* ---- Termination, CTLE, clock buffer and retiming latches ----------------------
+* ---- Termination, CTLE, clock buffer and retiming latches --------------------
 
 Xfront padp padn ckinp ckinn dp dn ckp ckn d1ep d1en d1op d1on d1xp d1xn vdd 0
 +      front_drive
@@ -48,25 +48,24 @@ Xfront padp padn ckinp ckinn dp dn ckp ckn d1ep d1en d1op d1on d1xp d1xn vdd 0
 Vhi   hi    0  {vdd}
 Vlo   lo    0  {vlo}
 
-* ---- Even latch under test and its L1 ----------------------------------------
+* ---- Pair with E under test, and the L1 latches ------------------------------
 
-Xe    dp dn esp esn ckp ckn lo hi lo hi lo hi
-+     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+     0 0 0 0 0 0 0 0 0 0 0 ibe vdd 0 eqlatch
-Cwep esp 0 10f
-Cwen esn 0 10f
-Cweb ibe 0 5f
+Xpair dp dn ckp ckn esp esn osp osn lo hi lo hi lo hi lo hi
++     0 0 0 0 0  0 0 0 0 0  0 0 0 0 0
++     0 0 0 0 0 0  0 0 0 0 0 0
++     ibe ibo vdd 0 eqlatch_pair
+* pair wire estimates, removed once drawn
+Cwpairep esp 0 10f
+Cwpairen esn 0 10f
+Cwpairop osp 0 10f
+Cwpairon osn 0 10f
+Cwpaireb ibe 0 5f
+Cwpairob ibo 0 5f
 Xl1e  esp esn d1ep d1en ckn ckp il1e vdd 0 cmllatch
-
-* ---- Odd and error latches ---------------------------------------------------
-
-Xo    dp dn osp osn ckn ckp lo hi lo hi lo hi
-+     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+     0 0 0 0 0 0 0 0 0 0 0 ibo vdd 0 eqlatch
-Cwop osp 0 10f
-Cwon osn 0 10f
-Cwob ibo 0 5f
 Xl1o  osp osn d1op d1on ckp ckn il1o vdd 0 cmllatch
+
+* ---- Error latch -------------------------------------------------------------
+
 Xx    dp dn xsp xsn ckp ckn lo hi lo hi lo hi
 +     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +     0 0 0 0 0 0 0 0 0 0 0 ibx vdd 0 eqlatch

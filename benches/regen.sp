@@ -48,25 +48,26 @@ Xfront padp padn ckinp ckinn dp dn ckp ckn d1ep d1en d1op d1on d1xp d1xn vdd 0
 Vhi   hi    0  {vdd}
 Vlo   lo    0  {vlo}
 
-* ---- Odd latch and L1O -------------------------------------------------------
+* ---- Pair with O under test, every code at 0 ---------------------------------
 
-Xo    dp dn osp osn ckn ckp lo hi d1op d1on lo hi
-+     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+     0 0 0 0 0 0 0 0 0 0 0 ibo vdd 0 eqlatch
-Cwop osp 0 10f
-Cwon osn 0 10f
-Cwob ibo 0 5f
+* E shares O's codes, so its tap 1 sits on D1O at code 0. That loads D1O more
+* than tap 1 at full code does.
+Xpair dp dn ckp ckn esp esn osp osn lo hi d1op d1on lo hi lo hi
++     0 0 0 0 0  0 0 0 0 0  0 0 0 0 0
++     0 0 0 0 0 0  0 0 0 0 0 0
++     ibe ibo vdd 0 eqlatch_pair
+* pair wire estimates, removed once drawn
+Cwpairep esp 0 10f
+Cwpairen esn 0 10f
+Cwpairop osp 0 10f
+Cwpairon osn 0 10f
+Cwpaireb ibe 0 5f
+Cwpairob ibo 0 5f
 Xl1o  osp osn d1op d1on ckp ckn il1o vdd 0 cmllatch
-
-* ---- Even and error latches, tap 1 at full code on D1O ----------------------
-
-Xe    dp dn esp esn ckp ckn d1op d1on lo hi lo hi
-+     vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0
-+     0 0 0 0 0 0 0 0 0 0 0 ibe vdd 0 eqlatch
-Cwep esp 0 10f
-Cwen esn 0 10f
-Cweb ibe 0 5f
 Xl1e  esp esn d1ep d1en ckn ckp il1e vdd 0 cmllatch
+
+* ---- Error latch, tap 1 at full code on D1O ----------------------------------
+
 Xx    dp dn xsp xsn ckp ckn d1op d1on lo hi lo hi
 +     vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0
 +     0 0 0 0 0 0 0 0 0 0 0 ibx vdd 0 eqlatch

@@ -1,6 +1,6 @@
-settle bench: tap-1 settling at the even latch with D1O switching late in a short half period
+settle bench: tap-1 settling of the even latch in the pair, D1O late in a short half period
 * ----------------------------------------------------------------------------
-* settle.sp  Tap-1 loop timing
+* settle.sp  Tap-1 loop of the schematic pair with wire estimates
 * ----------------------------------------------------------------------------
 
 .include benches/read_instant.spice
@@ -19,16 +19,22 @@ Vdd   vdd   0   {vdd}
 
 * ---- Bias as the bias block scales it ----------------------------------------
 
-* 16.8 mV across one EQ_Latch load, so each current holds I*R over process
+* 16.8 mV across one EQ_Latch load and 20 mV across one cmllatch load
 Vprobe  rp    0     1
 Xprobe  rp    rps   0     sky130_fd_pr__res_high_po w=5.73 l=4.6
 Vsense  rps   0     0
+Vprobc  rc    0     1
+Xprobc  rc    rcs   0     sky130_fd_pr__res_high_po w=2.85 l=2.25
+Vsensc  rcs   0     0
 Bibe    vdd   ibe   I = 0.0168*(v(vdd)/1.8)*i(Vsense)
 Bibo    vdd   ibo   I = 0.0168*(v(vdd)/1.8)*i(Vsense)
 Bibx    vdd   ibx   I = 0.0168*(v(vdd)/1.8)*i(Vsense)
-Bil1e   vdd   il1e  I = 0.0168*(v(vdd)/1.8)*i(Vsense)
-Bil1o   vdd   il1o  I = 0.0168*(v(vdd)/1.8)*i(Vsense)
-Bil1x   vdd   il1x  I = 0.0168*(v(vdd)/1.8)*i(Vsense)
+Bil1e   vdd   il1e  I = 0.02*(v(vdd)/1.8)*i(Vsensc)
+Bil1o   vdd   il1o  I = 0.02*(v(vdd)/1.8)*i(Vsensc)
+Bil1x   vdd   il1x  I = 0.02*(v(vdd)/1.8)*i(Vsensc)
+Bih1e   vdd   ih1e  I = 0.02*(v(vdd)/1.8)*i(Vsensc)
+Bih1o   vdd   ih1o  I = 0.02*(v(vdd)/1.8)*i(Vsensc)
+Bil1q   vdd   il1q  I = 0.02*(v(vdd)/1.8)*i(Vsensc)
 
 * ---- Clock with the low half 20 ps short -------------------------------------
 
@@ -48,48 +54,59 @@ Rsn   srcn  padn  50
 
 * ---- Termination, CTLE, clock buffer and retiming latches --------------------
 
-Xfront padp padn ckinp ckinn dp dn ckp ckn d1ep d1en d1op d1on d1xp d1xn vdd 0
+Xfront padp padn ckinp ckinn dp dn ckp ckn d1lp d1ln d1op d1on d1xp d1xn vdd 0
 +      front_drive
 
-* ---- Odd decision into L1O ---------------------------------------------------
+* ---- Odd decision into the tap-1 input of E ---------------------------------
 
-* The odd summing node is a full-swing step behind its own load resistance, so
-* the D1O crossing can be placed at any time after the odd edge.
+* A full-swing step behind the odd latch's load resistance, so the D1O
+* crossing can be placed at any time after the odd edge.
 Vop   op_s  0  PWL(0 {vlo} {tsw} {vlo} {tsw+30p} {vdd})
 Von   on_s  0  PWL(0 {vdd} {tsw} {vdd} {tsw+30p} {vlo})
 Rop   op_s  oqp   230
 Ron   on_s  oqn   230
 Xl1o  oqp oqn d1op d1on ckp ckn il1o vdd 0 cmllatch
 
-* ---- Parked levels -----------------------------------------------------------
+* ---- Earlier decisions held ---------------------------------------------------
 
+* D1E and the retimed taps come from latches on fixed levels, so the pair's
+* own decisions cannot reach its tap inputs and both runs see the same history.
 Vhi   hi    0  {vdd}
 Vlo   lo    0  {vlo}
+Reh   hi    ehp   230
+Rel   lo    ehn   230
+Xh1e  ehp ehn d1ep d1en ckn ckp ih1e vdd 0 cmllatch
+Roh   hi    rhp   230
+Rol   lo    rhn   230
+Xh3   rhp rhn r3p r3n ckp ckn ih1o vdd 0 cmllatch
 
-* ---- Even latch under test, tap 1 at full code -------------------------------
+* ---- Pair under test, tap 1 at full code, taps 2 and 3 at 0 -----------------
 
-Xe    dp dn esp esn ckp ckn d1op d1on lo hi lo hi
-+     vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0
-+     0 0 0 0 0 0 0 0 0 0 0 ibe vdd 0 eqlatch
-Cwep esp 0 10f
-Cwen esn 0 10f
-Cweb ibe 0 5f
-Xl1e  esp esn d1ep d1en ckn ckp il1e vdd 0 cmllatch
+Xpair dp dn ckp ckn esp esn osp osn d1ep d1en d1op d1on r3p r3n r3p r3n
++     vdd vdd vdd vdd vdd  0 0 0 0 0  0 0 0 0 0
++     0 0 0 0 0 0  0 0 0 0 0 0
++     ibe ibo vdd 0 eqlatch_pair
+* pair wire estimates, removed once drawn
+Cwpairep esp 0 10f
+Cwpairen esn 0 10f
+Cwpairop osp 0 10f
+Cwpairon osn 0 10f
+Cwpaireb ibe 0 5f
+Cwpairob ibo 0 5f
 
-* ---- Odd latch with tap 2 on D1O, error latch with tap 1 on D1O --------------
+* ---- Next stages of the pair --------------------------------------------------
 
-Xo    dp dn osp osn ckn ckp lo hi d1op d1on lo hi
-+     0 0 0 0 0 0 vdd vdd vdd vdd 0 0 0 0 0
-+     0 0 0 0 0 0 0 0 0 0 0 ibo vdd 0 eqlatch
-Cwop osp 0 10f
-Cwon osn 0 10f
-Cwob ibo 0 5f
+Xl1e  esp esn d1lp d1ln ckn ckp il1e vdd 0 cmllatch
+Xl1q  osp osn d1qp d1qn ckp ckn il1q vdd 0 cmllatch
+
+* ---- Error latch with tap 1 on D1O -------------------------------------------
+
 Xx    dp dn xsp xsn ckp ckn d1op d1on lo hi lo hi
 +     vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0
 +     0 0 0 0 0 0 0 0 0 0 0 ibx vdd 0 eqlatch
-Cwxp xsp 0 10f
-Cwxn xsn 0 10f
-Cwxb ibx 0 5f
+Cwxp  xsp   0     10f
+Cwxn  xsn   0     10f
+Cwxb  ibx   0     5f
 Xl1x  xsp xsn d1xp d1xn ckn ckp il1x vdd 0 cmllatch
 
 * ---- Summing-node impedance probe --------------------------------------------
@@ -145,7 +162,7 @@ let const.tx    = te5
 destroy
 setplot const
 
-* ---- D1O switched as L1O opens -----------------------------------------------
+* ---- D1O switched as its latch opens -----------------------------------------
 
 let tearly = tx+100p
 alterparam tsw = $&tearly
@@ -161,7 +178,7 @@ setplot const
 
 * ---- D1O switched 150 ps after the odd edge ----------------------------------
 
-* one pass finds L1O's delay, the second places the crossing
+* one pass finds the latch's delay, the second places the crossing
 let tlate = todd+target-40p
 let pass = 0
 while pass < 2

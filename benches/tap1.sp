@@ -58,7 +58,7 @@ Vsn   srcn  0   {2*vdd/3}
 Rsp   srcp  padp  50
 Rsn   srcn  padn  50
 
-* ---- Termination, CTLE, clock buffer and retiming latches ----------------------
+* ---- Termination, CTLE, clock buffer and retiming latches --------------------
 
 Xfront padp padn ckinp ckinn dp dn ckp ckn d1ep d1en d1op d1on d1xp d1xn vdd 0
 +      front_drive
@@ -89,31 +89,35 @@ Vc2   c2    0  {on2}
 Vc3   c3    0  {on3}
 Vctr  ctr   0  {ontr}
 
-* ---- Device under test and its L1 --------------------------------------------
-
-* taps 2 and 3 share the tap-1 driver, as the D1 outputs fan out in the slice
-Xdut  dp dn outp outn ckp ckn t1p t1n t1p t1n t1p t1n
-+     c14 c13 c12 c11 c10 0 c2 c2 c2 c2 0 c3 c3 c3 c3
-+     0 ctr ctr ctr ctr ctr cl4 cl3 cl2 cl1 cl0 ib vdd 0 eqlatch
-Cwdutp outp 0 10f
-Cwdutn outn 0 10f
-Cwdutb ib 0 5f
-Xl1   outp outn d1ep d1en ckn ckp il1 vdd 0 cmllatch
-
-* ---- Odd and error latches on the CTLE and clock -----------------------------
+* ---- Parked tap levels -------------------------------------------------------
 
 Vhi   hi    0  {vdd}
 Vlo   lo    0  {vlo}
-Xo    dp dn osp osn ckn ckp lo hi lo hi lo hi
-+     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+     0 0 0 0 0 0 0 0 0 0 0 ibo vdd 0 eqlatch
-Cwop osp 0 10f
-Cwon osn 0 10f
-Cwob ibo 0 5f
+
+* ---- Pair under test and its L1 latches --------------------------------------
+
+* Taps 2 and 3 share the tap-1 driver, as the D1 outputs fan out in the slice.
+* O takes D1E and D1O as its taps 1 and 2 and shares the codes, so it sees the
+* driver too and its decisions follow it.
+Xpair dp dn ckp ckn outp outn osp osn t1p t1n t1p t1n lo hi t1p t1n
++     c14 c13 c12 c11 c10  0 c2 c2 c2 c2  0 c3 c3 c3 c3
++     0 ctr ctr ctr ctr ctr  0 0 0 0 0 0
++     ib ibo vdd 0 eqlatch_pair
+* pair wire estimates, removed once drawn
+Cwpairep outp 0 10f
+Cwpairen outn 0 10f
+Cwpairop osp  0 10f
+Cwpairon osn  0 10f
+Cwpaireb ib   0 5f
+Cwpairob ibo  0 5f
+Xl1   outp outn d1ep d1en ckn ckp il1 vdd 0 cmllatch
 Xl1o  osp osn d1op d1on ckp ckn il1o vdd 0 cmllatch
+
+* ---- Error latch with the level codes ----------------------------------------
+
 Xx    dp dn xsp xsn ckp ckn lo hi lo hi lo hi
 +     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+     0 0 0 0 0 0 0 0 0 0 0 ibx vdd 0 eqlatch
++     0 0 0 0 0 0 cl4 cl3 cl2 cl1 cl0 ibx vdd 0 eqlatch
 Cwxp xsp 0 10f
 Cwxn xsn 0 10f
 Cwxb ibx 0 5f
@@ -123,14 +127,16 @@ Xl1x  xsp xsn d1xp d1xn ckn ckp il1x vdd 0 cmllatch
 
 Bck   ckd   0     V = v(ckp)-v(ckn)
 Bsum  sumd  0     V = v(outp)-v(outn)
+Bxsum xsumd 0     V = v(xsp)-v(xsn)
 Vtrd  trd   0     {t_read}
 
 .control
 set num_threads=1
-let weight = vector(32)
-let common = vector(32)
-let level  = vector(32)
-let high   = 0
+let weight  = vector(32)
+let common  = vector(32)
+let xcommon = vector(32)
+let level   = vector(32)
+let high    = 0
 
 * ---- Tap 1, every code -------------------------------------------------------
 
@@ -147,18 +153,22 @@ while code < 32
   let tr4 = tx4-lead
   meas tran vtop find v(sumd) at=$&tr3
   meas tran vbot find v(sumd) at=$&tr4
-  let const.weight[code] = (vbot-vtop)/2
-  let const.common[code] = (vbot+vtop)/2
+  meas tran xtop find v(xsumd) at=$&tr3
+  meas tran xbot find v(xsumd) at=$&tr4
+  let const.weight[code]  = (vbot-vtop)/2
+  let const.common[code]  = (vbot+vtop)/2
+  let const.xcommon[code] = (xbot+xtop)/2
   destroy
   setplot const
   let code = code + 1
 end
 alterparam code = 0
 
-* ---- Level, every code -------------------------------------------------------
+* ---- Level on X, every code --------------------------------------------------
 
-* code 0 of the tap-1 sweep is the base
-let base = common[0]
+* code 0 of the tap-1 sweep is the base of both the level and the trim
+let base  = common[0]
+let xbase = xcommon[0]
 let level[0] = 0
 let code = 1
 while code < 32
@@ -170,12 +180,12 @@ while code < 32
   meas tran tx4 when v(ckd)=0 rise=4
   let tr3 = tx3-lead
   let tr4 = tx4-lead
-  meas tran vtop find v(sumd) at=$&tr3
-  meas tran vbot find v(sumd) at=$&tr4
-  let const.high = (vbot+vtop)/2
+  meas tran xtop find v(xsumd) at=$&tr3
+  meas tran xbot find v(xsumd) at=$&tr4
+  let const.high = (xbot+xtop)/2
   destroy
   setplot const
-  let level[code] = base-high
+  let level[code] = xbase-high
   let code = code + 1
 end
 alterparam lvl = 0

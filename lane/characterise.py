@@ -374,7 +374,7 @@ def write_setup(env, workdir):
         "* ----------------------------------------------------------------------------",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        f".include {ROOT}/slice/eqlatch_pair.spice",
+        *deck.pair_include(env["SIGNOFF_NETLIST"]),
         f".include {ROOT}/slice/rx_slice.spice",
         f".include {ROOT}/board/clock.spice",
         f".include {READ_INSTANT}",

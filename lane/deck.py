@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import re
 import resource
 import subprocess
 from pathlib import Path
@@ -12,6 +13,7 @@ from lane import rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
 LANE_DIR = ROOT / "lane"
+PAIR_SCHEMATIC = ROOT / "slice" / "eqlatch_pair.spice"
 UI = 1 / 3e9
 
 # the kit's models parse only in HSPICE-compatible mode
@@ -42,6 +44,15 @@ def environment():
     return values
 
 
+def pair_include(netlist):
+    """The pair's schematic include, or none when the cell netlist already holds
+    eqlatch_pair (listed in the bench's cells, schematic or drawn)."""
+    text = Path(netlist).read_text(errors="replace")
+    if re.search(r"^\s*\.subckt\s+eqlatch_pair\s", text, re.IGNORECASE | re.MULTILINE):
+        return []
+    return [f".include {PAIR_SCHEMATIC}"]
+
+
 def _banner(name, generator):
     return [
         "* ----------------------------------------------------------------------------",
@@ -58,6 +69,7 @@ def write_models(workdir, env, generator):
     lines = _banner("lane_models.spice", generator) + [
         f".include {Path(env['SIGNOFF_HEADER']).resolve()}",
         f".include {Path(env['SIGNOFF_NETLIST']).resolve()}",
+        *pair_include(env["SIGNOFF_NETLIST"]),
         f".param vsupply = {vdd:g}",
         "",
     ]

@@ -9,7 +9,6 @@ etalon-slicer clock insertion from the bench source to the latches
 .include lane_codes.spice
 .include lane_timing.spice
 
-.include ../slice/eqlatch_pair.spice
 .include ../slice/rx_slice.spice
 .include environment.spice
 .option reltol=1e-3 klu

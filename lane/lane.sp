@@ -9,7 +9,6 @@ etalon-slicer lane, PRBS7 through the bench channel into the slice
 .include lane_codes.spice
 .include lane_timing.spice
 
-.include ../slice/eqlatch_pair.spice
 .include ../slice/rx_slice.spice
 .include environment.spice
 .option reltol=1e-3 klu

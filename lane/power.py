@@ -96,6 +96,10 @@ def probed_wiring(text, ports):
     for card in slice_body(text, ports):
         fields = card.split()
         name = fields[0].lower()
+        if name.startswith("c") and "vdd" not in fields[1:3]:
+            # wire estimates beside the blocks draw no supply current
+            lines.append(card)
+            continue
         if not name.startswith("x"):
             raise PowerError(f"rx_slice holds a device card '{fields[0]}', not only blocks")
         cell = fields[-1].lower()

@@ -10,7 +10,6 @@ etalon-slicer supply current of each block, PRBS7 on the line
 .include lane_timing.spice
 .include lane_probed.spice
 
-.include ../slice/eqlatch_pair.spice
 .include environment.spice
 .option reltol=1e-3 klu
 

@@ -15,6 +15,7 @@ Xone a n1 vdd vss ctle
 * inner comment
 Xtwo n1 b
 + vdd vss eqlatch_pair
+Cwtwo b vss 10f
 .ends rx_slice
 """
 
@@ -25,6 +26,7 @@ def test_probed_wiring_feeds_each_block_through_its_probe():
     lines = body.splitlines()
     assert "Rxone  vdd  vdd_xone  0.1" in lines
     assert "Xtwo n1 b vdd_xtwo vss eqlatch_pair" in lines
+    assert "Cwtwo b vss 10f" in lines
     assert lines[-1] == ".save i(vmeas) v(vdd) v(vss) v(vdd_xone) v(vdd_xtwo)"
 
 
@@ -46,6 +48,8 @@ def test_probed_wiring_refuses_other_ports_or_devices():
         power.probed_wiring(SMALL, ["a", "b", "vss", "vdd"])
     with pytest.raises(power.PowerError, match="device"):
         power.probed_wiring(SMALL.replace("Xone", "Rone"), ["a", "b", "vdd", "vss"])
+    with pytest.raises(power.PowerError, match="device"):
+        power.probed_wiring(SMALL.replace("b vss 10f", "b vdd 10f"), ["a", "b", "vdd", "vss"])
     with pytest.raises(power.PowerError):
         power.probed_wiring("Xone a b c\n", ["a"])
 
