@@ -28,22 +28,41 @@ Ren   en_s  en    167
 Rop   op_s  op    167
 Ron   on_s  on    167
 
-* ---- Even EQ_Latch, tap 1 at full code and at code 0 -------------------------
+* ---- Even EQ_Latches, tap 1 at full code and at code 0 ------------------------
 
-XEon  ep en se_p se_n ckp ckn d1o_p d1o_n d1e_p d1e_n ro_p ro_n
+* E is measured in two pairs, one with every tap-1 code bit set and one with
+* none. The odd halves see E's line and only load the clock and taps.
+Xpon  ep en ckp ckn se_p se_n qn_p qn_n d1e_p d1e_n d1o_p d1o_n re_p re_n ro_p ro_n
 + vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 ib_0 vdd 0 eqlatch
-CwEonp se_p 0 10f
-CwEonn se_n 0 10f
-CwEonb ib_0 0 5f
-XEoff ep en sf_p sf_n ckp ckn d1o_p d1o_n d1e_p d1e_n ro_p ro_n
++ 0 0 0 0 0 0 0 0 0 0 0 0 ib_0 jb_0 vdd 0 eqlatch_pair
+Xpoff ep en ckp ckn sf_p sf_n qf_p qf_n d1e_p d1e_n d1o_p d1o_n re_p re_n ro_p ro_n
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 ib_8 vdd 0 eqlatch
-CwEoffp sf_p 0 10f
-CwEoffn sf_n 0 10f
-CwEoffb ib_8 0 5f
++ 0 0 0 0 0 0 0 0 0 0 0 0 ib_8 jb_1 vdd 0 eqlatch_pair
+* pair wire estimates, removed once drawn
+Cwponep se_p 0 10f
+Cwponen se_n 0 10f
+Cwponop qn_p 0 10f
+Cwponon qn_n 0 10f
+Cwponeb ib_0 0 5f
+Cwponob jb_0 0 5f
+Cwpoffep sf_p 0 10f
+Cwpoffen sf_n 0 10f
+Cwpoffop qf_p 0 10f
+Cwpoffon qf_n 0 10f
+Cwpoffeb ib_8 0 5f
+Cwpoffob jb_1 0 5f
+
+* ---- Bias of the odd halves and their slave latches ---------------------------
+
+Xbias2 vdd bias2_ok jck_1 jck_0 jb_11 jb_10 jb_9 jb_8 jb_7 jb_6 jb_5 jb_4 jb_3 jb_2 jb_1 jb_0
++ jgm vdd 0 bias
+XL1N  qn_p qn_n d1n_p d1n_n ckp ckn jb_2 vdd 0 cmllatch
+XL1G  qf_p qf_n d1g_p d1g_n ckp ckn jb_3 vdd 0 cmllatch
 
 * ---- Odd and error EQ_Latches, every code at 0 -------------------------------
+
+* O decides on its own 5 mV line, so E's kickback on the shared pair input
+* cannot reach the decision that sets D1O.
 
 XO    op on so_p so_n ckn ckp d1e_p d1e_n d1o_p d1o_n re_p re_n
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
