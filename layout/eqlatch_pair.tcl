@@ -104,8 +104,8 @@ set device_table {
 
 # loads (res_high_po) and the bias capacitor (cap_mim_m3_1)
 set resistor_table {
-    XRLP  5.73  3.0  vdd  outp
-    XRLN  5.73  3.0  vdd  outn
+    XRLP  5.73  3.0  outp  vdd
+    XRLN  5.73  3.0  outn  vdd
 }
 set capacitor_table {
     XCB   10    10   ib   vss
@@ -129,11 +129,12 @@ set floorplan {
      {XMTC3:8} {XSTC3:1} {XMTC2:4} {XSTC2:1} {XMTC1:2} {XSTC1:1} {XMTC0:1} {XSTC0:1}}
     {{XMLV4:16} {XMLV4:4 XMLV3:12} {XMLV3:12}}
     {{XMLV3:8} {XMLV2:16} {XMLV1:8 XMLV0:4} {XSLV4:2} {XSLV3:2} {XSLV2:2} {XSLV1:2} {XSLV0:2}}
-    {{XMR:12} {XMCT:4} {XMCR:6} {XMCU:4} {XMCV:7} {XCTBT:2} {XCTBD:2} {XCTCT:2} {XCTCD:2}
+    {{XMB:4 XMR:12} {XMCT:4} {XMCR:6} {XMCU:4} {XMCV:7} {XCTBT:2} {XCTBD:2} {XCTCT:2} {XCTCD:2}
      {XCLVD:2} {XCLVY:2} {XI2N:1} {XI3N:1} {XI5N:1} {XI2P:1} {XG2A:1 XG2D:1 XG2B:1 XG2C:1}
      {XI3P:1} {XG3A:1 XG3D:1 XG3B:1 XG3C:1} {XI5P:1}}
-    {XCB XRLP XRLN {XMB:4} {XCLVT:2} {XCLVX:2} {XTRP:1 XTRN:1} {XT3P:1 XT3N:1} {XT2P:1 XT2N:1}
-     {XT1P:1 XT1N:2 XT1P:1} {XMRP:2 XMRN:4 XMRP:2} {XMDP:2 XMDN:4 XMDP:2}}
+    {{XCLVX:2} {XCLVT:2} {XT3P:1 XT3N:1} {XT1N:2 XT1P:1 XT2P:1 XT2N:1 XTRP:1 XTRN:1 XT1P:1}
+     {XMRP:2 XMRN:4 XMRP:2} {XMDP:2 XMDN:4 XMDP:2}}
+    {XCB XRLP XRLN}
 }
 
 # Pair nets of each latch net. Nets absent here are inner nets of one latch.
@@ -157,6 +158,7 @@ set tied_nets {lvl_4 vss  lvl_3 vss  lvl_2 vss  lvl_1 vss  lvl_0 vss}
 
 # Nets whose two sides must see the same wiring
 set matched_pairs {outp outn inp inn}
+set summing_nets  {outp outn}
 
 # Clock and tap-1/2 inputs swap roles between the latches, so each pair net
 # crosses the axis on its own strap.
@@ -188,6 +190,7 @@ set gate_drop     0.24
 set gate_bar      0.35
 set gate_step     0.60
 set power_width   1.60
+set cap_clearance 1.40
 set rail_width    2.00
 
 # ---- Drawing helpers -----------------------------------------------------------
@@ -338,12 +341,16 @@ proc draw_segment {x0 yd fingers} {
         lappend pins [list $cx [expr {$yd + $w + 0.18}] [lindex $strips $i] up m2]
     }
 
-    # gate groups, staggered where two narrow bars would meet
+    # Gate groups, staggered where two narrow bars would meet. Matched nets
+    # take bars of two fingers at most, so both sides of a common-centroid
+    # pair carry the same number of gate contacts.
+    global matched_pairs
     set groups {}
     set start 0
     for {set i 1} {$i <= [llength $fingers]} {incr i} {
         set net_here [device_field [lindex $fingers $start] gate]
-        if {$i == [llength $fingers] || [device_field [lindex $fingers $i] gate] ne $net_here} {
+        set full [expr {$net_here in $matched_pairs && $i - $start == 2}]
+        if {$i == [llength $fingers] || [device_field [lindex $fingers $i] gate] ne $net_here || $full} {
             lappend groups [list $start [expr {$i - 1}] $net_here]
             set start $i
         }
@@ -412,7 +419,8 @@ proc draw_tap {x0 yd height kind} {
 }
 
 # res_high_po with its poly heads, upper terminal up and lower one down
-proc draw_resistor {x0 yd w l top bottom} {
+proc draw_resistor {name x0 yd w l top bottom} {
+    global pin_shift
     set body [expr {$l - 0.16}]
     set head 2.16
     set x1 $x0
@@ -429,17 +437,20 @@ proc draw_resistor {x0 yd w l top bottom} {
         rect mcon [expr {$x1 + 0.08}] [expr {$y1 + 0.085}] [expr {$x2 - 0.08}] [expr {$y2 - 0.085}]
         rect metal1 [expr {$x1 + 0.02}] [expr {$y1 + 0.055}] [expr {$x2 - 0.02}] [expr {$y2 - 0.055}]
         set vy [expr {$side eq "up" ? $y2 - 0.3 : $y1 + 0.3}]
-        rect via1 [expr {$cx - 0.13}] [expr {$vy - 0.13}] [expr {$cx + 0.13}] [expr {$vy + 0.13}]
-        lappend pins [list $cx $vy $net $side m2]
+        set vx $cx
+        if {[info exists pin_shift($name,$net)]} {set vx [expr {$cx + $pin_shift($name,$net)}]}
+        rect via1 [expr {$vx - 0.13}] [expr {$vy - 0.13}] [expr {$vx + 0.13}] [expr {$vy + 0.13}]
+        lappend pins [list $vx $vy $net $side m2]
     }
     return [list $w [expr {$upper_top - $yd}] $pins]
 }
 
 # MIM capacitor, top plate and bottom plate both brought down on metal4
 proc draw_capacitor {x0 yd w l top bottom} {
+    global cap_clearance
     set cx [expr {$x0 + 0.2}]
-    set cy [expr {$yd + 0.2}]
-    rect metal3 $x0 $yd [expr {$cx + $w + 1.66}] [expr {$cy + $l + 0.2}]
+    set cy [expr {$yd + $cap_clearance + 0.2}]
+    rect metal3 $x0 [expr {$cy - 0.2}] [expr {$cx + $w + 1.66}] [expr {$cy + $l + 0.2}]
     rect mimcap $cx $cy [expr {$cx + $w}] [expr {$cy + $l}]
     rect mimcc [expr {$cx + 0.2}] [expr {$cy + 0.2}] [expr {$cx + $w - 0.2}] [expr {$cy + $l - 0.2}]
     rect metal4 [expr {$cx + 0.195}] [expr {$cy + 0.195}] [expr {$cx + $w - 0.195}] [expr {$cy + $l - 0.195}]
@@ -449,7 +460,7 @@ proc draw_capacitor {x0 yd w l top bottom} {
     set pins [list \
         [list [expr {$cx + $w / 2.0}] [expr {$cy + 0.5}] $top down m4] \
         [list [expr {$strap_x + 0.16}] [expr {$cy}] $bottom down m4]]
-    return [list [expr {$w + 1.86}] [expr {$l + 0.4}] $pins]
+    return [list [expr {$w + 1.86}] [expr {$l + 0.4 + 2.0 * $cap_clearance}] $pins]
 }
 
 # ---- Row placement -------------------------------------------------------------
@@ -468,6 +479,15 @@ proc draw_row {row yd {x0 0.0}} {
     set last_tap 0.0
     set wells {}
     set items [concat $row [list END]]
+
+    # Strips end on one line, so their straps to the channel stay short.
+    set strip_line 0.0
+    foreach item $row {
+        set name [lindex [split [lindex $item 0] :] 0]
+        if {[info exists resistor($name)] || [info exists capacitor($name)]} continue
+        set strip_line [expr {max($strip_line, [finger_width $name])}]
+    }
+
     foreach item $items {
         set name [lindex [split [lindex $item 0] :] 0]
         set load [expr {[info exists resistor($name)] || [info exists capacitor($name)]}]
@@ -480,7 +500,7 @@ proc draw_row {row yd {x0 0.0}} {
 
         # close the run on a change of kind
         if {$run ne "" && $run ne $kind} {
-            set pins [concat $pins [draw_tap $x $yd $run_height $run]]
+            set pins [concat $pins [draw_tap $x [expr {$yd + $strip_line - $run_height}] $run_height $run]]
             set x [expr {$x + $tap_width}]
             if {$run eq "p"} {lappend wells [list $run_start $x $run_height]}
             set run ""
@@ -491,7 +511,8 @@ proc draw_row {row yd {x0 0.0}} {
         if {$load} {
             if {[info exists resistor($name)]} {
                 lassign $resistor($name) w l top bottom
-                lassign [draw_resistor $x $yd $w $l $top $bottom] length height new_pins
+                lassign [draw_resistor $name $x $yd $w $l $top $bottom] length height new_pins
+                set load_span($name) [list $x [expr {$x + $w}]]
             } else {
                 lassign $capacitor($name) w l top bottom
                 lassign [draw_capacitor $x $yd $w $l $top $bottom] length height new_pins
@@ -508,28 +529,30 @@ proc draw_row {row yd {x0 0.0}} {
             set run $kind
             set run_start $x
             set run_height [expr {max(0.42, min($w, 2.0))}]
-            set pins [concat $pins [draw_tap $x $yd $run_height $run]]
+            set pins [concat $pins [draw_tap $x [expr {$yd + $strip_line - $run_height}] $run_height $run]]
             set last_tap $x
             set x [expr {$x + $tap_width + $diff_gap}]
         } elseif {$x - $last_tap > $tap_spacing} {
-            set pins [concat $pins [draw_tap $x $yd [expr {max(0.42, min($w, 2.0))}] $run]]
+            set height [expr {max(0.42, min($w, 2.0))}]
+            set pins [concat $pins [draw_tap $x [expr {$yd + $strip_line - $height}] $height $run]]
             set last_tap $x
             set x [expr {$x + $tap_width + $diff_gap}]
         }
         if {$kind eq "p" && $w > $run_height} {set run_height $w}
 
-        lassign [draw_segment $x $yd $fingers] length w seg_below seg_above new_pins
+        set drop [expr {$strip_line - $w}]
+        lassign [draw_segment $x [expr {$yd + $drop}] $fingers] length w seg_below seg_above new_pins
         set pins [concat $pins $new_pins]
         set x [expr {$x + $length + $diff_gap}]
-        if {$seg_below > $below} {set below $seg_below}
-        if {$seg_above > $above} {set above $seg_above}
+        set below [expr {max($below, $seg_below - $drop)}]
+        set above [expr {max($above, $seg_above + $drop)}]
     }
 
     # one well over each run of pfets and their taps
     foreach well $wells {
         lassign $well x1 x2 height
-        rect nwell [expr {$x1 - $well_margin}] [expr {$yd - $well_margin}] \
-            [expr {$x2 + $well_margin}] [expr {$yd + $height + $well_margin}]
+        rect nwell [expr {$x1 - $well_margin}] [expr {$yd + $strip_line - $height - $well_margin}] \
+            [expr {$x2 + $well_margin}] [expr {$yd + $strip_line + $well_margin}]
     }
     return [list [expr {$x - $x0}] $below $above $pins]
 }
@@ -575,6 +598,37 @@ for {set r 0} {$r < $row_count} {incr r} {
                 set load_span($name) [lmap x $load_span($name) {expr {$x + $row_offset($r)}}]
             }
         }
+    }
+}
+
+# A load pin moves along its head to sit over a strip of its own net in the
+# channel it faces. Its strap then falls on a rising strap of the same net
+# instead of beside one of another net.
+for {set r 0} {$r < $row_count} {incr r} {
+    foreach name [lindex $floorplan $r] {
+        if {![info exists resistor($name)]} continue
+        lassign $load_span($name) x1 x2
+        set centre [expr {($x1 + $x2) / 2.0}]
+        set moved {}
+        foreach pin $row_pins($r) {
+            lassign $pin x net channel side layer
+            if {abs($x - $centre) < 1e-6 && $net in [lrange $resistor($name) 2 3]} {
+                set best $x
+                foreach other_row [array names row_pins] {
+                    if {$other_row == $r} continue
+                    foreach other $row_pins($other_row) {
+                        lassign $other other_x other_net other_channel
+                        if {$other_net ne $net || $other_channel != $channel} continue
+                        if {$other_x < $x1 + 0.4 || $other_x > $x2 - 0.4} continue
+                        if {$best == $x || abs($other_x - $centre) < abs($best - $centre)} {set best $other_x}
+                    }
+                }
+                set pin_shift($name,$net) [expr {$best - $centre}]
+                set pin [lreplace $pin 0 0 $best]
+            }
+            lappend moved $pin
+        }
+        set row_pins($r) $moved
     }
 }
 
@@ -650,6 +704,7 @@ proc middle_order {c nets} {
 set split_nets {}
 for {set c -1} {$c < $row_count} {incr c} {
     set channel_keys($c) {}
+    set summing_first($c) 0
     if {![info exists channel_nets($c)]} continue
     set middle {}
     foreach net [lsort -unique $channel_nets($c)] {
@@ -669,6 +724,19 @@ for {set c -1} {$c < $row_count} {incr c} {
         }
     } else {
         foreach net $middle_nets($c) {lappend channel_keys($c) $net/middle}
+    }
+    set middle_keys($c) [lmap net $middle_nets($c) {string cat $net /middle}]
+
+    # Where the load straps meet the summing strips, the two summing tracks
+    # go next to the row, each between vss tracks, so that their coupling to
+    # each other and to the tails turns into ground capacitance.
+    if {[llength $middle_nets($c)] && [lsort $middle_nets($c)] eq [lsort $summing_nets]} {
+        set summing_first($c) 1
+        set index [lsearch -exact $channel_keys($c) vss/lower]
+        if {$index >= 0} {set channel_keys($c) [lreplace $channel_keys($c) $index $index]}
+        lassign $middle_keys($c) first second
+        set middle_keys($c) [list $first vss/middle $second vss/shield]
+        lappend channel_keys($c) vss/middle vss/shield
     }
 }
 
@@ -801,6 +869,11 @@ for {set c -1} {$c < $row_count} {incr c} {
                 set xs [concat $xs $pins_at($c,$net,$side)]
             }
         }
+        if {$summing_first($c) && $net eq "vss"} {
+            foreach net_here $summing_nets {
+                foreach side {lower upper} {set xs [concat $xs $pins_at($c,$net_here,$side)]}
+            }
+        }
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - $track_margin}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + $track_margin}]
         if {[info exists spine_x($net)]} {
@@ -823,7 +896,9 @@ for {set c -1} {$c < $row_count} {incr c} {
         }
     }
     foreach key $channel_keys($c) {
-        lappend groups([lindex [split $key /] 1]) [list $key {*}$extent($key)]
+        set group [lindex [split $key /] 1]
+        if {$group eq "shield"} {set group middle}
+        lappend groups($group) [list $key {*}$extent($key)]
     }
     array unset extent
     foreach {pair_net even_role odd_role} $crossings {
@@ -833,14 +908,16 @@ for {set c -1} {$c < $row_count} {incr c} {
     }
 
     # crossings at the bottom, then lower, middle in their order, upper
+    set order {crossing lower middle upper}
+    if {$summing_first($c)} {set order {crossing middle lower upper}}
     set base 0
     set channel_tracks($c) {}
-    foreach group {crossing lower middle upper} {
+    foreach group $order {
         if {$group eq "middle"} {
             set assignment {}
             set count 0
-            foreach net $middle_nets($c) {
-                lappend assignment $net/middle $count
+            foreach key $middle_keys($c) {
+                lappend assignment $key $count
                 incr count
             }
         } else {
