@@ -190,7 +190,7 @@ set gate_drop     0.24
 set gate_bar      0.35
 set gate_step     0.60
 set power_width   1.60
-set cap_clearance 1.40
+set cap_clearance 1.10
 set rail_width    2.00
 
 # ---- Drawing helpers -----------------------------------------------------------
@@ -705,6 +705,7 @@ set split_nets {}
 for {set c -1} {$c < $row_count} {incr c} {
     set channel_keys($c) {}
     set summing_first($c) 0
+    set shield_group($c) ""
     if {![info exists channel_nets($c)]} continue
     set middle {}
     foreach net [lsort -unique $channel_nets($c)] {
@@ -728,15 +729,26 @@ for {set c -1} {$c < $row_count} {incr c} {
     set middle_keys($c) [lmap net $middle_nets($c) {string cat $net /middle}]
 
     # Where the load straps meet the summing strips, the two summing tracks
-    # go next to the row, each between vss tracks, so that their coupling to
-    # each other and to the tails turns into ground capacitance.
+    # go next to the row with a vss track between them, so that their
+    # coupling turns into ground capacitance. An empty track (~gap) keeps the
+    # tail tracks off the upper one.
     if {[llength $middle_nets($c)] && [lsort $middle_nets($c)] eq [lsort $summing_nets]} {
         set summing_first($c) 1
         set index [lsearch -exact $channel_keys($c) vss/lower]
         if {$index >= 0} {set channel_keys($c) [lreplace $channel_keys($c) $index $index]}
         lassign $middle_keys($c) first second
-        set middle_keys($c) [list $first vss/middle $second vss/shield]
-        lappend channel_keys($c) vss/middle vss/shield
+        set middle_keys($c) [list $first vss/middle $second ~gap/middle]
+        lappend channel_keys($c) vss/middle ~gap/middle
+    }
+
+    # Summing tracks reached from one row only (the regeneration gates) sit
+    # next to that row with a vss track between them.
+    foreach half {lower upper} {
+        if {[lsearch -exact $channel_keys($c) outp/$half] >= 0 &&
+            [lsearch -exact $channel_keys($c) outn/$half] >= 0 && !$summing_first($c)} {
+            set shield_group($c) $half
+            lappend channel_keys($c) vss/shield
+        }
     }
 }
 
@@ -869,9 +881,11 @@ for {set c -1} {$c < $row_count} {incr c} {
                 set xs [concat $xs $pins_at($c,$net,$side)]
             }
         }
-        if {$summing_first($c) && $net eq "vss"} {
+        if {($summing_first($c) || $shield_group($c) ne "") && $key in {vss/middle vss/shield ~gap/middle}} {
             foreach net_here $summing_nets {
-                foreach side {lower upper} {set xs [concat $xs $pins_at($c,$net_here,$side)]}
+                foreach side {lower upper} {
+                    if {[info exists pins_at($c,$net_here,$side)]} {set xs [concat $xs $pins_at($c,$net_here,$side)]}
+                }
             }
         }
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - $track_margin}]
@@ -897,7 +911,7 @@ for {set c -1} {$c < $row_count} {incr c} {
     }
     foreach key $channel_keys($c) {
         set group [lindex [split $key /] 1]
-        if {$group eq "shield"} {set group middle}
+        if {$group eq "shield"} {set group [expr {$summing_first($c) ? "middle" : $shield_group($c)}]}
         lappend groups($group) [list $key {*}$extent($key)]
     }
     array unset extent
@@ -907,7 +921,8 @@ for {set c -1} {$c < $row_count} {incr c} {
         lappend groups(crossing) [list "=$pair_net" $x1 $axis]
     }
 
-    # crossings at the bottom, then lower, middle in their order, upper
+    # crossings at the bottom, then lower, middle in their order, upper,
+    # except that a summing channel puts its middle tracks first
     set order {crossing lower middle upper}
     if {$summing_first($c)} {set order {crossing middle lower upper}}
     set base 0
@@ -919,6 +934,23 @@ for {set c -1} {$c < $row_count} {incr c} {
             foreach key $middle_keys($c) {
                 lappend assignment $key $count
                 incr count
+            }
+        } elseif {$group eq $shield_group($c)} {
+            lassign $summing_nets first second
+            set summing_keys [list $second/$group vss/shield $first/$group]
+            set others [lmap interval $groups($group) {
+                expr {[lindex $interval 0] in $summing_keys ? [continue] : $interval}
+            }]
+            lassign [left_edge $others] count assignment
+            if {$group eq "upper"} {
+                foreach key $summing_keys {
+                    lappend assignment $key $count
+                    incr count
+                }
+            } else {
+                set assignment [concat {*}[lmap {key track} $assignment {list $key [expr {$track + 3}]}]]
+                foreach key $summing_keys track {0 1 2} {lappend assignment $key $track}
+                incr count 3
             }
         } else {
             lassign [left_edge $groups($group)] count assignment
@@ -1040,7 +1072,7 @@ proc draw_latch {odd} {
         if {![info exists channel_tracks($c)]} continue
         foreach track $channel_tracks($c) {
             lassign $track key index x1 x2
-            if {[string index $key 0] eq "="} continue
+            if {[string index $key 0] in {= ~}} continue
             set t [key_y $c $key]
             rect metal3 $x1 [expr {$t - $track_width / 2.0}] $x2 [expr {$t + $track_width / 2.0}]
         }
