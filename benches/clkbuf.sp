@@ -38,13 +38,6 @@ Ieq2  vdd   ibe2  50u
 Ieq3  vdd   ibe3  50u
 XPAIR di di ckp ckn se_p se_n so_p so_n th tl th tl th tl th tl
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ibe1 ibe2 vdd 0 eqlatch_pair
-* pair wire estimates, removed once drawn
-Cwpairep se_p 0 10f
-Cwpairen se_n 0 10f
-Cwpairop so_p 0 10f
-Cwpairon so_n 0 10f
-Cwpaireb ibe1 0 5f
-Cwpairob ibe2 0 5f
 XEQX  di di sx_p sx_n ckp ckn th tl th tl th tl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 ibe3 vdd 0 eqlatch
 CwEQXp sx_p 0 10f

@@ -95,13 +95,6 @@ Xpair dp dn ckp ckn outp outn osp osn d1ep d1en d1op d1on lo hi t3p t3n
 +     c14 c13 c12 c11 c10  0 0 0 0 0  0 c3 c3 c3 c3
 +     0 0 0 0 0 0  0 0 0 0 0 0
 +     ib ibo vdd 0 eqlatch_pair
-* pair wire estimates, removed once drawn
-Cwpairep outp 0 10f
-Cwpairen outn 0 10f
-Cwpairop osp  0 10f
-Cwpairon osn  0 10f
-Cwpaireb ib   0 5f
-Cwpairob ibo  0 5f
 Xl1e  outp outn d1ep d1en ckn ckp il1e vdd 0 cmllatch
 
 * ---- Error latch on the CTLE and clock ---------------------------------------

@@ -97,13 +97,6 @@ Xpair cp cn ckp ckn se_p se_n so_p so_n d1e_p d1e_n d1o_p d1o_n re_p re_n ro_p r
 +     0 0 0 0 0  0 0 0 0 0  0 0 0 0 0
 +     te5 te4 te3 te2 te1 te0  to5 to4 to3 to2 to1 to0
 +     ib_0 ib_1 vdd 0 eqlatch_pair
-* pair wire estimates, removed once drawn
-Cwpairep se_p 0 10f
-Cwpairen se_n 0 10f
-Cwpairop so_p 0 10f
-Cwpairon so_n 0 10f
-Cwpaireb ib_0 0 5f
-Cwpairob ib_1 0 5f
 
 * ---- Error latch --------------------------------------------------------------
 

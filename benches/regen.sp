@@ -56,13 +56,6 @@ Xpair dp dn ckp ckn esp esn osp osn lo hi d1op d1on lo hi lo hi
 +     0 0 0 0 0  0 0 0 0 0  0 0 0 0 0
 +     0 0 0 0 0 0  0 0 0 0 0 0
 +     ibe ibo vdd 0 eqlatch_pair
-* pair wire estimates, removed once drawn
-Cwpairep esp 0 10f
-Cwpairen esn 0 10f
-Cwpairop osp 0 10f
-Cwpairon osn 0 10f
-Cwpaireb ibe 0 5f
-Cwpairob ibo 0 5f
 Xl1o  osp osn d1op d1on ckp ckn il1o vdd 0 cmllatch
 Xl1e  esp esn d1ep d1en ckn ckp il1e vdd 0 cmllatch
 

@@ -103,13 +103,6 @@ Xpair dp dn ckp ckn outp outn osp osn t1p t1n t1p t1n lo hi t1p t1n
 +     c14 c13 c12 c11 c10  0 c2 c2 c2 c2  0 c3 c3 c3 c3
 +     0 ctr ctr ctr ctr ctr  0 0 0 0 0 0
 +     ib ibo vdd 0 eqlatch_pair
-* pair wire estimates, removed once drawn
-Cwpairep outp 0 10f
-Cwpairen outn 0 10f
-Cwpairop osp  0 10f
-Cwpairon osn  0 10f
-Cwpaireb ib   0 5f
-Cwpairob ibo  0 5f
 Xl1   outp outn d1ep d1en ckn ckp il1 vdd 0 cmllatch
 Xl1o  osp osn d1op d1on ckp ckn il1o vdd 0 cmllatch
 

@@ -37,13 +37,6 @@ Xpair cp cn ckp ckn se_p se_n so_p so_n d1e_p d1e_n d1o_p d1o_n re_p re_n ro_p r
 + trim_e_5 trim_e_4 trim_e_3 trim_e_2 trim_e_1 trim_e_0
 + trim_o_5 trim_o_4 trim_o_3 trim_o_2 trim_o_1 trim_o_0
 + ib_0 ib_1 vdd vss eqlatch_pair
-* pair wire estimates, removed once drawn
-Cwpairep se_p vss 10f
-Cwpairen se_n vss 10f
-Cwpairop so_p vss 10f
-Cwpairon so_n vss 10f
-Cwpaireb ib_0 vss 5f
-Cwpairob ib_1 vss 5f
 
 Xerror cp cn sx_p sx_n ckp ckn d1o_p d1o_n d1e_p d1e_n ro_p ro_n
 + tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0

@@ -38,19 +38,6 @@ Xpon  ep en ckp ckn se_p se_n qn_p qn_n d1e_p d1e_n d1o_p d1o_n re_p re_n ro_p r
 Xpoff ep en ckp ckn sf_p sf_n qf_p qf_n d1e_p d1e_n d1o_p d1o_n re_p re_n ro_p ro_n
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 ib_8 jb_1 vdd 0 eqlatch_pair
-* pair wire estimates, removed once drawn
-Cwponep se_p 0 10f
-Cwponen se_n 0 10f
-Cwponop qn_p 0 10f
-Cwponon qn_n 0 10f
-Cwponeb ib_0 0 5f
-Cwponob jb_0 0 5f
-Cwpoffep sf_p 0 10f
-Cwpoffen sf_n 0 10f
-Cwpoffop qf_p 0 10f
-Cwpoffon qf_n 0 10f
-Cwpoffeb ib_8 0 5f
-Cwpoffob jb_1 0 5f
 
 * ---- Bias of the odd halves and their slave latches ---------------------------
 
