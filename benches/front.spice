@@ -9,7 +9,7 @@
 
 * ---- Bias as the bias block scales it ----------------------------------------
 
-* 16.8 mV across one EQ_Latch load resistor and 20 mV across one cmllatch load
+* 16.8 mV across one EQ_Latch load resistor and 20 mV across a 400 ohm replica
 Vprobe  rp    vss   1
 Xprobe  rp    rps   vss   sky130_fd_pr__res_high_po w=5.73 l=4.6
 Vsense  rps   vss   0

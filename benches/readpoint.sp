@@ -18,7 +18,7 @@ Vdd   vdd   0   {vdd}
 
 * ---- Bias as the bias block scales it ----------------------------------------
 
-* 16.8 mV across one EQ_Latch load and 20 mV across one cmllatch load
+* 16.8 mV across one EQ_Latch load and 20 mV across a 400 ohm replica
 Vprobe  rp    0     1
 Xprobe  rp    rps   0     sky130_fd_pr__res_high_po w=5.73 l=4.6
 Vsense  rps   0     0

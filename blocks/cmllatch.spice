@@ -11,42 +11,47 @@
 * the source nf/2+1 (or (nf+1)/2 each for odd nf), each strip 0.29 um by
 * w/nf, and pd and ps are whole strip perimeters.
 
-* 50 uA in, 1:21.5 into the tail, the extra 7% covers leakage of the off side
+* 50 uA in, 1:28.5 into the tail for 400 mV on 300 ohm, the extra 7% covers
+* leakage of the off side
 XMB   ib    ib    vss   vss   sky130_fd_pr__nfet_01v8     w=4      l=0.5   nf=2
 + ad=0.58   as=1.16   pd=4.58   ps=9.16
-XMT   tail  ib    vss   vss   sky130_fd_pr__nfet_01v8     w=86     l=0.5   nf=43
-+ ad=12.76  as=12.76  pd=100.76 ps=100.76
+XMT   tail  ib    vss   vss   sky130_fd_pr__nfet_01v8     w=114    l=0.5   nf=57
++ ad=16.82  as=16.82  pd=132.82 ps=132.82
 
 * ---- Clock steering ----------------------------------------------------------
 
 * Standard-Vt switches are used on purpose. With the clock common mode at
 * vdd-0.2 V, lvt switches stay half on in their off phase and the latch leaks.
-XMCT  track clkn  tail  vss   sky130_fd_pr__nfet_01v8     w=16     l=0.15  nf=4
-+ ad=2.32   as=3.48   pd=17.16  ps=25.74
-XMCH  hold  clkp  tail  vss   sky130_fd_pr__nfet_01v8     w=16     l=0.15  nf=4
-+ ad=2.32   as=3.48   pd=17.16  ps=25.74
+* 20 um scales with the tail current, so the on switch keeps its drop.
+XMCT  track clkn  tail  vss   sky130_fd_pr__nfet_01v8     w=20     l=0.15  nf=5
++ ad=3.48   as=3.48   pd=25.74  ps=25.74
+XMCH  hold  clkp  tail  vss   sky130_fd_pr__nfet_01v8     w=20     l=0.15  nf=5
++ ad=3.48   as=3.48   pd=25.74  ps=25.74
 
 * ---- Track pair --------------------------------------------------------------
 
-* kept small, it loads the eqlatch summing node
-XMDP  qn    dp    track vss   sky130_fd_pr__nfet_01v8_lvt w=6      l=0.15  nf=2
-+ ad=0.87   as=1.74   pd=6.58   ps=13.16
-XMDN  qp    dn    track vss   sky130_fd_pr__nfet_01v8_lvt w=6      l=0.15  nf=2
-+ ad=0.87   as=1.74   pd=6.58   ps=13.16
+* 8 um for the larger tail. It loads the eqlatch summing node, so it is not
+* scaled further, but a 6 um pair was slower to D1O in the regen bench at ss.
+XMDP  qn    dp    track vss   sky130_fd_pr__nfet_01v8_lvt w=8      l=0.15  nf=2
++ ad=1.16   as=2.32   pd=8.58   ps=17.16
+XMDN  qp    dn    track vss   sky130_fd_pr__nfet_01v8_lvt w=8      l=0.15  nf=2
++ ad=1.16   as=2.32   pd=8.58   ps=17.16
 
 * ---- Hold pair ---------------------------------------------------------------
 
-* wide enough to lift the hold node, so the track switch turns off in hold
-XMLP  qn    qp    hold  vss   sky130_fd_pr__nfet_01v8_lvt w=10     l=0.15  nf=2
-+ ad=1.45   as=2.9    pd=10.58  ps=21.16
-XMLN  qp    qn    hold  vss   sky130_fd_pr__nfet_01v8_lvt w=10     l=0.15  nf=2
-+ ad=1.45   as=2.9    pd=10.58  ps=21.16
+* wide enough to lift the hold node, so the track switch turns off in hold,
+* and scaled with the tail current
+XMLP  qn    qp    hold  vss   sky130_fd_pr__nfet_01v8_lvt w=13     l=0.15  nf=2
++ ad=1.885  as=3.77   pd=13.58  ps=27.16
+XMLN  qp    qn    hold  vss   sky130_fd_pr__nfet_01v8_lvt w=13     l=0.15  nf=2
++ ad=1.885  as=3.77   pd=13.58  ps=27.16
 
 * ---- Loads -------------------------------------------------------------------
 
-* 400 ohm with both heads, wide for head matching
-XRP   vdd   qp    vss   sky130_fd_pr__res_high_po w=2.85 l=2.25
-XRN   vdd   qn    vss   sky130_fd_pr__res_high_po w=2.85 l=2.25
+* 300 ohm with both heads, wide for head matching. The lower load speeds up
+* D1O against its fixed wire and tap-gate load, which sets tap-1 settling.
+XRP   vdd   qp    vss   sky130_fd_pr__res_high_po w=2.85 l=1.39
+XRN   vdd   qn    vss   sky130_fd_pr__res_high_po w=2.85 l=1.39
 
 * ---- Wire estimates ----------------------------------------------------------
 

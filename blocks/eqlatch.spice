@@ -100,11 +100,12 @@ XCTAT tap1_source clkn        tap1_dac    vss         sky130_fd_pr__nfet_01v8   
 XCTAD vdd         clkp        tap1_dac    vss         sky130_fd_pr__nfet_01v8     w=3.2   l=0.15  nf=1
 + ad=0.464   as=0.696   pd=3.5     ps=5.22
 
-* 8 um, small to keep the summing node light
-XT1P  outp        t1p         tap1_source vss         sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  nf=2
-+ ad=1.16    as=2.32    pd=8.58    ps=17.16
-XT1N  outn        t1n         tap1_source vss         sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  nf=2
-+ ad=1.16    as=2.32    pd=8.58    ps=17.16
+* 12 um, so the tap current runs ahead of the slow tail of D1O. Wider pairs
+* load both summing nodes and delay the odd decision past 150 ps at ss.
+XT1P  outp        t1p         tap1_source vss         sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15  nf=4
++ ad=1.74    as=2.61    pd=13.16   ps=19.74
+XT1N  outn        t1n         tap1_source vss         sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15  nf=4
++ ad=1.74    as=2.61    pd=13.16   ps=19.74
 
 * ---- Tap 2 -------------------------------------------------------------------
 

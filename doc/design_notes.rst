@@ -353,6 +353,85 @@ cross-coupled pair partly on (operating point at ss outside signoff). A 24 um tr
 (``signoff sim signoff/etalon.toml settle --corner ss`` and ``--corner tt``, schematic), so the hold
 current is not what limits D1O and the change was not adopted.
 
+8.7 Faster D1O and a wider tap-1 pair (open)
+--------------------------------------------
+In the pair deck at ss, tap 1 follows D1O almost linearly, so the settled share at the read instant is set
+by how far D1O has come and by the summing node behind it. D1O sees its 40 fF wire estimate and the tap-1
+gates of two EQ_Latches besides the cmllatch itself, and it reached only 96% of its final value at the
+read instant. The cmllatch was therefore scaled to 300 ohm loads with the tail mirror at 1:28.5, 20 um
+clock switches, an 8 um track pair and a 13 um hold pair, so its swing is kept. The tap-1 pair went from 8
+to 12 um (nf=4). Its narrower linear range lets the tap current run ahead of D1O's slow tail, and D1O now
+reaches 97.2% of its final value at the read instant.
+
+The odd decision must still reach D1O within 150 ps at ss (regen bench), and that limits both the tap-1
+pair and any cut in summing-node capacitance. A 16 um tap-1 pair took it to 151.8 ps and a 16 um
+regeneration pair to 170.2 ps. The trials are listed below. Settled shares are from the pair deck at ss
+on the schematic. They were run with ngspice on the deck that ``signoff sim signoff/eqlatch_pair.toml
+pair --corner ss --schematic`` writes, with the sizes changed, except for the first and the adopted rows,
+which are signoff runs. Regen figures are from ``signoff sim signoff/etalon.toml regen --corner ss``.
+
+==================================================================  ===========  ===========
+Change (pair deck, ss)                                              Settled (%)  Regen (ps)
+==================================================================  ===========  ===========
+None                                                                96.65        145.29
+300 ohm and 1:28.5 tail, other cmllatch devices kept                97.56        not run
+250 ohm and 1:34.5 tail, other cmllatch devices kept                97.55        not run
+Cmllatch scaled to 300 ohm (adopted cmllatch)                       97.68        136.78
+Scaled to 300 ohm, 12 um tap-1 pair (adopted)                       98.30        144.50
+Scaled to 300 ohm, 14 um tap-1 pair                                 not run      147.78
+Scaled to 300 ohm, 16 um tap-1 pair                                 98.39        151.80
+Scaled to 300 ohm, 24 um tap-1 pair                                 98.17        not run
+Scaled to 300 ohm, 16 um tap-1 and 16 um regeneration pairs         99.12        170.19
+Scaled to 300 ohm, 16 um regeneration pair                          not run      151.73
+Scaled to 300 ohm with a 6 um track pair, 16 um tap-1 pair          not run      159.81
+Scaled to 300 ohm with a 6 um track pair, 12 um tap-1 pair          not run      152.35
+Scaled to 300 ohm with 6 um track pair, 24 um switches, 16 um tap-1  not run      160.28
+Scaled to 250 ohm and 1:34.5 tail                                   97.97        not run
+Scaled to 250 ohm, 16 um tap-1 pair                                 98.56        not run
+212 ohm, 1:43 tail, 8 um track pair, 16 um tap-1 pair               98.41        159.60
+212 ohm, 1:43 tail, 8 um track pair, 12 um tap-1 pair               98.36        153.59
+212 ohm, 1:43 tail, 12 um track pair, 12 um tap-1 pair              98.49        144.55
+Old cmllatch, 16 um tap-1 pair                                      not run      161.98
+==================================================================  ===========  ===========
+
+Scaled to 300 ohm means 20 um clock switches, an 8 um track pair and a 13 um hold pair, and scaled to 250
+ohm means 24 um switches, a 10 um track pair and a 16 um hold pair. The 212 ohm trials had 32 um switches
+and a 20 um hold pair. The 250 ohm cmllatch without scaled devices let D1O swing only 323 mV at ss, and the
+212 ohm one with a 12 um track pair swings 432 mV at tt, outside the 5% band. Two runs served only to find
+the cause and are not designs. Without the 40 fF wire estimates D1O reached 99.2% and tap 1 98.88%, and with
+a 2 um hold pair 97.33%. A hold switch narrower than the track switch lost the held state in the cmllatch
+bench at ss (hold -62 to -234 mV). In AC at the tracking operating point, the summing-node time constant
+falls from 21.0 to 18.6 ps with a 16 um regeneration pair. Narrower level switches, tap-2, tap-3 and trim
+pairs, data pair or cmllatch track pair each change it by 1.2 ps or less.
+
+With the adopted sizes the pair deck reads 98.30% at ss, so the 99% target on the schematic is not reached.
+The rest of the gap is the summing-node time constant, and cutting it far enough slows regeneration past
+150 ps. The figures of the benches before and after the change are given below (``signoff sim
+signoff/etalon.toml BENCH --corner CORNER``, and the pair deck as above, schematic). Tap 1 gave 32 codes
+with no non-monotonic step at every corner, before and after.
+
+=======================================  =========  ========  =========  ========  =========  ========
+Figure (bench)                           ss before  ss after  tt before  tt after  ff before  ff after
+=======================================  =========  ========  =========  ========  =========  ========
+Tap-1 settled share, pair deck (%)       96.65      98.30     99.69      100.48    100.42     100.53
+Tap-1 settled share, settle (%)          95.65      97.39     99.32      100.24    100.36     100.53
+Odd decision to D1O, regen (ps)          145.29     144.50    105.37     106.53    82.49      83.97
+Tap-1 full code, tap1 (mV)               137.73     144.33    143.52     145.66    145.29     145.28
+Tap-1 code 0, tap1 (mV)                  0.58       0.40      0.42       0.47      0.01       0.00
+Read error, readpoint (%)                3.94       4.70      1.65       2.05      0.18       0.35
+Threshold error, eqlatch (%)             14.89      12.56     22.41      23.33     33.25      35.53
+Late tap-3 flips of 4, eqlatch           2          2         0          0         1          0
+Swing, cmllatch (mV)                     376.2      374.7     399.6      401.6     414.3      422.0
+Hold, cmllatch (mV)                      -312.9     -308.6    -364.7     -364.2    -371.0     -377.1
+D to Q, cmllatch (ps)                    30.4       26.3      25.0       21.9      20.7       18.4
+Clock to Q, cmllatch (ps)                39.0       34.2      33.9       30.2      27.8       25.0
+Supply current, cmllatch (mA)            0.85       1.13      1.05       1.39      1.30       1.73
+=======================================  =========  ========  =========  ========  =========  ========
+
+The read error at ss is left with less margin under its 5% row. The six cmllatches draw about 2.1 mA more
+at tt, near 1.2 pJ/bit, an estimate from the cmllatch bench because the power bench was not rerun. The
+crossed corners and the lane were not run with these sizes.
+
 9 Crossed corners
 =================
 
