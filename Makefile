@@ -154,7 +154,7 @@ model-params: $(VENV)/ready
 
 # ---- Layout ------------------------------------------------------------------
 
-.PHONY: layout layout-draw layout-png
+.PHONY: layout layout-draw layout-extract layout-png
 
 LAYOUT_DIR   := build/layout
 MAGIC_RC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -167,7 +167,12 @@ layout-draw:
 	@test -s $(LAYOUT_DIR)/eqlatch_pair.gds || { tail -n 20 $(LAYOUT_DIR)/magic.log >&2; exit 1; }
 	@grep '^eqlatch_pair:' $(LAYOUT_DIR)/magic.log
 
-layout: layout-draw
+# Magic writes each finger as a device; the merged netlist is the one simulated
+layout-extract: layout-draw
+	signoff extract signoff/eqlatch_pair.toml eqlatch_pair
+	python3 layout/merge_fingers.py build/extracted/eqlatch_pair.spice $(LAYOUT_DIR)/eqlatch_pair.spice
+
+layout: layout-extract
 	signoff run signoff/eqlatch_pair.toml
 
 layout-png: layout-draw
@@ -197,7 +202,7 @@ pending:
 	@cat signoff/pending
 
 # every model and bench binary before the runs, so no corner builds them
-build-all: $(VENV)/ready model logic-build layout-draw
+build-all: $(VENV)/ready model logic-build layout-extract
 	@$(MAKE) --no-print-directory LOGIC_BUILD=build/model-logic build/model-logic/etalon_tb
 
 test: pytest build-all
