@@ -32,8 +32,8 @@ set device_table {
     XSTA0 n   0.42   0.15 1    tap1_dac    tap1_0      tap1_unit0
     XCTAT n   8      0.15 2    tap1_source clkn        tap1_dac
     XCTAD n   3.2    0.15 1    vdd         clkp        tap1_dac
-    XT1P  nl  8      0.15 2    outp        t1p         tap1_source
-    XT1N  nl  8      0.15 2    outn        t1n         tap1_source
+    XT1P  nl  12     0.15 4    outp        t1p         tap1_source
+    XT1N  nl  12     0.15 4    outn        t1n         tap1_source
     XMTB3 n   18.16  1    8    tap2_unit3  ib          vss
     XMTB2 n   9.08   1    4    tap2_unit2  ib          vss
     XMTB1 n   4.54   1    2    tap2_unit1  ib          vss
@@ -132,7 +132,7 @@ set floorplan {
     {{XMB:4 XMR:12} {XMCT:4} {XMCR:6} {XMCU:4} {XMCV:7} {XCTBT:2} {XCTBD:2} {XCTCT:2} {XCTCD:2}
      {XCLVD:2} {XCLVY:2} {XI2N:1} {XI3N:1} {XI5N:1} {XI2P:1} {XG2A:1 XG2D:1 XG2B:1 XG2C:1}
      {XI3P:1} {XG3A:1 XG3D:1 XG3B:1 XG3C:1} {XI5P:1}}
-    {{XCLVX:2} {XCLVT:2} {XT3P:1 XT3N:1} {XT1N:2 XT1P:1 XT2P:1 XT2N:1 XTRP:1 XTRN:1 XT1P:1}
+    {{XCLVX:2} {XCLVT:2} {XT3P:1 XT3N:1} {XT1N:2 XT1P:4 XT1N:2} {XT2P:1 XTRN:1 XTRP:1 XT2N:1}
      {XMRP:2 XMRN:4 XMRP:2} {XMDP:2 XMDN:4 XMDP:2}}
     {XCB XRLP XRLN}
 }
