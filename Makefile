@@ -169,7 +169,7 @@ layout-draw:
 
 # Magic writes each finger as a device; the merged netlist is the one simulated
 layout-extract: layout-draw
-	signoff extract signoff/eqlatch_pair.toml eqlatch_pair
+	signoff extract layout/extract.toml eqlatch_pair
 	python3 layout/merge_fingers.py build/extracted/eqlatch_pair.spice $(LAYOUT_DIR)/eqlatch_pair.spice
 
 layout: layout-extract
