@@ -3,7 +3,8 @@ etalon-slicer design notes
 ==============================
 
 Each note records a design failure met while building the slice, with its cause and the fix taken.
-Figures name the bench and corner that showed them, all on the schematic.
+Figures name the bench and corner that showed them. They are on the schematic, except in section 12,
+where each figure says whether it comes from the extracted pair.
 
 1 Bench environment
 ===================
@@ -644,3 +645,91 @@ instant, and the error-path compare fails on 39 of 119, 29 of 123 and 60 of 123 
 crossing at the trained phase, and the level current is switched off with the tracking tail at the edge.
 The model takes the decision at the read instant, so the same shift is a likely part of the 25.7% model
 eye error at ff. This is open.
+
+12 Drawn EQ_Latch pair
+======================
+
+12.1 Summing nodes loaded by long straps
+----------------------------------------
+The first drawing placed the whole latch in one tall core row with its straps running to routing channels.
+Each summing node carried 53 fF of extracted capacitance, of which about 6 fF went to ground, 12 fF to the
+other summing node and 8 fF each to the track and latch tails, against the 10 fF estimate that the
+schematic had carried. The pair row read 93.76, 86.34 and 98.25% at tt, ss and ff on the extracted pair
+(``signoff run signoff/eqlatch_pair.toml``, with the earlier cmllatch and an 8 um tap-1 pair). The core
+row now holds only the devices with a drain or gate on outp and outn, every diffusion strip ends on one
+line, the loads and the bias capacitor sit in a row above the core, and the summing tracks run as outn, vss
+and outp with an empty track above them. Each summing node then carried 27.9 fF (outp) and 26.3 fF (outn),
+and the row read 96.98, 91.20 and 99.81% (``signoff sim signoff/eqlatch_pair.toml pair``, extracted).
+
+12.2 Capacitance of the device rows
+-----------------------------------
+Most of what remains lies in the core row itself. A trial cell with only the core row and the loads
+extracted to 24 to 28 fF a node, because the metal1 on each strip runs 0.18 um from the next strip and
+beside the gate poly. Leaving the strips on local interconnect saved 6.7 fF, but it was not adopted,
+because the drain current would then flow through local interconnect whose resistance a capacitance-only
+extraction does not show.
+
+12.3 Rule failures while drawing
+--------------------------------
+The 0.26 um metal2 straps were narrower than the via2 landing and gave 9584 via2.4a errors, so every via2
+gets a 0.28 by 0.45 um metal2 pad. Straps of one net landing within 0.6 um of each other broke met2.2 and
+via2.2, so such a group shares one via with a metal2 bridge from landing to landing. Straps rising and
+falling to shared tracks crossed in the channel between the two halves, so those tracks are ordered, and
+where no order exists a net takes a lower and an upper track joined by its metal4 spine. Single-pin metal3
+tracks under 0.24 um2 broke met3.6 and are at least 0.8 um long. The bias capacitor's metal3 plate came
+within 0.13 um of channel tracks (capm.2b_a, capm.11, m3.3cd in the PDK's KLayout deck, met3.2, met3.3d in
+Magic), and it keeps a 1.1 um clearance counted in the row height. LVS matched at the first run.
+
+12.4 Unequal summing nodes
+--------------------------
+The tap-1 diffusion gave outp 10 drain strips and outn 9, and the regeneration pair gave outp twice as
+many gate contacts, so the two sides differed. The tap pairs now share their strips evenly and gate bars
+are split into groups of two fingers. Adjacent outp and outn tracks coupled 1.8 fF, and a vss track
+between them turns that into capacitance to ground. Each load's strap point moves along its head to sit
+over a strip of its own net, so the summing tracks need not split into two.
+
+12.5 Tap-1 pair in a diffusion of its own
+-----------------------------------------
+After the tap-1 pair went to 12 um with four fingers (note 8.7), LVS reported W=12 in the schematic and
+W=8 in the layout. A drawn diffusion has one finger width, so the 3 um fingers could not stay in the 4 um
+chain of the tap-2 and trim pairs, and the pair now has a diffusion of its own. Three 4 um fingers in the
+shared chain saved nothing in extraction, so the schematic keeps four. Each outp node now carries 29.8 fF
+and each outn node 27.4 fF, 8.5% apart against the 5% aimed at, with 2.75 fF between them. This stays
+open.
+
+12.6 Pair row held to the schematic
+-----------------------------------
+The pair's configuration first listed the eqlatch cell, with no layout, so that LVS found the subcircuit
+that the pair's schematic instantiates. Because the pair deck also instantiates the error latch, signoff
+then held the row to the schematic ("eqlatch has no layout yet"). The pair's schematic now includes the
+EQ_Latch file itself, which LVS follows, and the deck includes the error latch's file directly, so the row
+is judged on the extracted pair.
+
+12.7 Extracted fingers slow every deck
+--------------------------------------
+Magic writes each finger as a device of its own, 960 for the pair against about 150 in the schematic, and
+the settle bench took 7 min 41 s at tt against 1 min 7 s on the schematic. ``layout/merge_fingers.py``
+writes the extraction back with each transistor as one device of nf fingers and its total width, as the
+schematic holds it, with every extracted capacitor kept. On the first revised drawing the pair row at ss
+read 91.209% from the merged netlist and 91.20% from Magic's own, and the run took 2 min 8 s. The merged
+netlist is the one both configurations simulate (``extracted``), and ``layout/extract.toml`` makes
+Magic's extraction that it is written from.
+
+12.8 Shared data line in the settle deck of the model
+-----------------------------------------------------
+The model's tap-1 settling deck fed E a 160 mV line and O a 5 mV line, so that D1O came as late as the
+loop allows. In a pair both halves share one input, and E's reset kickback then upset O's 5 mV decision
+(D1O crossed 150 to 230 ps late on several edges, and the late weight went from -0.12% to 4.1%). E is now
+measured in two pairs on E's line, one with every tap-1 code bit set and one with none, and O decides on
+its own line in an EQ_Latch beside them. The late weight read -0.08% at tt (``signoff sim
+signoff/etalon.toml model --corner tt``, schematic pair).
+
+12.9 Estimates beside the instances
+-----------------------------------
+When the wire estimates moved out of the EQ_Latch to the level above, the power bench refused the
+capacitors it found in the slice wiring. Capacitors that do not touch vdd now pass through unprobed. The
+pair shares its codes between E and O, so the regen bench can no longer give E a full tap-1 code with O
+at 0, and E's tap 1 at code 0 loads D1O a little more (odd decision to D1O 112.8 ps against 105.4 ps at
+tt, schematic). The ctle bench keeps three single EQ_Latches, because it holds E and O both in tracking as
+the worst load, which a pair can't do.
+
