@@ -265,17 +265,25 @@ The table lists the cases of the reading of the plan for the logic, model, corne
      - ``make bench BLOCK=tap1`` at ss: 137.7 mV at full code (tap1_max met).
    * - P2
      - serious
-     - The settle bench must hold the pair's earlier decisions equal in both runs, switch tap 1 150 ps
+     - The pair's row must hold the pair's earlier decisions equal in both runs, switch tap 1 150 ps
        after the edge in a half period 20 ps short, and read 99% or more on the schematic before the
        pair is drawn.
-     - ``make bench BLOCK=settle`` (project row tap1_settled): 99.3, 95.7 and 100.4% at tt, ss and ff.
-       Missed at ss (design notes 8.5 and 8.6), so the pair is not drawn yet.
+     - The pair deck (``benches/pair.sp``) feeds D1E and the retimed taps from latches on fixed levels,
+       so both runs see the same history. On the schematic it read 99.69, 96.65 and 100.42% at tt, ss and
+       ff, and 100.48, 98.30 and 100.53% after the cmllatch and tap-1 pair changes of design note 8.7
+       (``signoff sim signoff/eqlatch_pair.toml pair --schematic``). The 99% at ss was not reached, the
+       pair was drawn with the shortfall recorded, and the extracted pair reads 99.19, 93.66 and 100.89%
+       (``signoff run signoff/eqlatch_pair.toml``, row pair_tap1_settled), missed at ss and pending.
    * - P3
      - serious
      - The wire estimates inside eqlatch fail LVS of the pair, and the E and O benches must instantiate
        the drawn pair.
-     - Comes with the drawn pair. The offset, tap1, settle and eqlatch benches already instantiate
-       ``eqlatch_pair`` for E and O.
+     - The estimates stand beside each instance at the level above, and the pair's were removed once it
+       was drawn. LVS of the pair matches (``signoff run signoff/eqlatch_pair.toml``). The tap1,
+       eqlatch, readpoint, regen, clkbuf, offset and settle benches and the model's latch and settling
+       decks instantiate ``eqlatch_pair``, which ``signoff/etalon.toml`` lists with its extracted
+       netlist, so codes are trained on the drawn pair. The ctle bench keeps three single EQ_Latches as
+       its worst-case load (design note 12.9), and X stays a schematic ``eqlatch``.
    * - P4
      - serious
      - A residual bound alone can't tell a dead tap from a healthy one.
