@@ -17,7 +17,7 @@ The two commands below run the transistor lane at the typical corner and the who
     make test
 
 They need `signoff` (the project's sign-off command, on PATH), ngspice 45, the SKY130 PDK at `$PDK_ROOT`,
-Python 3.11, g++, Verilator 5 and Icarus Verilog. `make` builds its own Python environment in `.venv` from
+Python 3.11, g++, Verilator 5, Icarus Verilog, Magic, Netgen and KLayout. `make` builds its own Python environment in `.venv` from
 `requirements.txt`, and `.ci/run` installs the system tools that are missing. Only a run of `signoff run`
 whose last line reads `SIGNOFF PASS` is signed off. At present the run ends `SIGNOFF OPEN`, because the rows
 and parts listed in `signoff/pending` are still open.
@@ -39,7 +39,10 @@ or not, so `make lane` exits 1 today (the pending rows model_eye at ff, lane_err
 | `make budget CORNER=tt`              | link and power budget from the pulse, tap1 and power benches  | 2 min           | every plan target holds (exits 1 today on h1/h0) |
 | `make crossed`                       | every block bench once at the four crossed corners, outside CI, one at a time, into `build/crossed/` | 13 benches at 4 corners | every bench runs |
 | `make sweep-offset-drift`            | offset trims found at one temperature end and read at the other, into `build/sweep/` | 3 min | both runs finish |
-| `make test`                          | unit tests, the builds, `signoff run` on each configuration, the pending list | see section 8 | the verdict is PASS or OPEN |
+| `make layout`                        | draws the pair in Magic, extracts it, merges its fingers and runs `signoff/eqlatch_pair.toml` | 8 min | the verdict is PASS or OPEN (OPEN today, the pair row at ss is pending) |
+| `make layout-extract`                | the drawing and the merged extraction alone, into `build/layout/` | 10 s | the drawing matches its schematic |
+| `make layout-png`                    | the layout picture, `doc/eqlatch_pair_layout.png` (needs `$PYTHON_EXE` with KLayout) | 20 s | the picture is written |
+| `make test`                          | unit tests, the builds, `signoff run` on each configuration, the pending list | see section 9 | the verdict is PASS or OPEN |
 
 ## 2 Block diagram
 
@@ -98,7 +101,49 @@ The port and device conventions below hold for every block.
 | Bus ports      | x[4:0] is written x_4 .. x_0                                                     |
 | Fingers        | a multi-finger transistor is one device with nf fingers and its total width, never a multiplier, so the PDK's mismatch model sees its whole area |
 
-## 4 Logic
+## 4 Drawn latch pair
+
+The even and odd EQ_Latches with their tap inputs form the cell `eqlatch_pair`, the one block that is
+drawn. `layout/eqlatch_pair.tcl` draws it in Magic from the PDK's devices, exactly as
+`slice/eqlatch_pair.spice` and `blocks/eqlatch.spice` hold them. E and O are mirror images about the
+centre line, the data and regeneration pairs are common-centroid, and only the devices with a drain or a
+gate on a summing node sit in the core row next to the loads, so the summing nodes stay short. Magic's
+extraction (capacitance only) writes every finger as a device of its own, and `layout/merge_fingers.py`
+writes it back with each transistor as one device of nf fingers, as the schematic holds it, keeping every
+extracted capacitor. Both `signoff/eqlatch_pair.toml` and `signoff/etalon.toml` simulate that netlist, so
+every bench that instantiates the pair, the lane included, runs on the drawn latch, and the codes are
+trained on it. The error latch X and every other block stay schematic. `make layout` draws, extracts and
+runs the pair's configuration (DRC in the PDK's KLayout deck and in Magic's full rules, LVS in Netgen,
+extraction and the pair row).
+
+The table gives the pair's figures. Area, wiring and summing-node capacitance come from the extracted
+layout (`make layout`). The settled share and the time constant come from the pair deck
+(`benches/pair.sp`, `signoff run signoff/eqlatch_pair.toml` on the extracted pair and `signoff sim
+signoff/eqlatch_pair.toml pair --schematic` on the schematic). The offset is the offset bench's threshold
+distance from the idle value at trim code 0 with nominal devices, which includes the L1 kickback
+hysteresis (`signoff sim signoff/etalon.toml offset --samples 0`, with and without `--schematic`).
+
+| Figure                                               | tt            | ss            | ff            | Limit or target     |
+|------------------------------------------------------|---------------|---------------|---------------|---------------------|
+| Area (um2), width by height 130.14 by 119.25 um      | 15638         |               |               | 10000 (plan)        |
+| Extracted wiring capacitance, whole cell (fF)        | 1776          |               |               |                     |
+| Summing node, outp and outn of each latch (fF)       | 29.8, 27.4    |               |               |                     |
+| Tap 1 settled, pair row, extracted (%)               | 99.19         | 93.66         | 100.89        | 98 or more          |
+| Tap 1 settled, schematic (%)                         | 100.48        | 98.30         | 100.53        | 99 (plan)           |
+| Summing-node time constant, extracted (ps)           | 24.3          | 30.95         | 18.6          | 30 or less (plan)   |
+| Summing-node time constant, schematic (ps)           | 17.2          | 22.2          | 12.8          |                     |
+| Threshold at trim 0, E and O, extracted (mV)         | 3.03, 4.24    | 6.53, 4.38    | 3.04, 4.51    |                     |
+| Threshold at trim 0, E and O, schematic (mV)         | 2.69, 3.57    | 3.44, 4.19    | 3.28, 3.92    |                     |
+
+DRC finds no error in either deck and LVS matches. The extracted pair misses its row at ss, the area
+target and the time-constant target at ss, and all three stand in `signoff/pending`. The outp node of each
+latch carries 8.5% more capacitance than outn. Whether that sets the larger extracted threshold of E at ss
+was not tested. The layout fault `layout_tap_contact` draws the substrate taps without their contact, and LVS
+fails on it. The picture below is drawn from the built GDS by `make layout-png`.
+
+![Drawn EQ_Latch pair](doc/eqlatch_pair_layout.png)
+
+## 5 Logic
 
 The logic in `rtl/` is synthesisable SystemVerilog on wck (187.5 MHz). Reset is asserted asynchronously
 and released through a two-flop synchroniser, and bias_ok has its own synchroniser. The modules are listed
@@ -151,7 +196,7 @@ and counts unknown outputs. The training trace below comes from `make logic-trac
 
 ![Training trace at tt](doc/training_trace.png)
 
-## 5 Model
+## 6 Model
 
 The C++17 model in `model/` holds the slice as its designer draws the link. The transmitter sends PRBS7 or
 PRBS15 through its FIR (0.834, -0.166). The channel is the pulse response at the pads from one transient
@@ -168,7 +213,7 @@ same bench checks each tap in the slice's own wiring against its block weight (r
 tap3_insitu). The lane bench repeats the characterisation and training itself, then runs the transistor
 slice with the trained codes and phase.
 
-## 6 Operating conditions
+## 7 Operating conditions
 
 The supply is 1.8 V +- 5% and the temperature range -40 to 105 C. The corners are tt (1.8 V, 27 C), ss
 (1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low).
@@ -186,7 +231,7 @@ IP, is listed below.
 | Clock       | 1.5 GHz, 600 mVppd into 100 ohm, 50 ohm a side, 80 ps edges, phase trained on the model |
 
 
-## 7 Results
+## 8 Results
 
 Every figure below comes from the schematic (pre-layout, no extraction), simulated in ngspice with the
 PDK's models, or from the C++ model where the table says so. They come from one run of `make test` (the
@@ -256,7 +301,7 @@ corners are kept in `doc/`. The channel's loss is plotted below.
 
 ![Bench channel insertion loss](doc/channel_loss.png)
 
-## 8 Status
+## 9 Status
 
 The slice is a schematic design. Every row and part of the specification that is not met or not built
 stands in `signoff/pending` with its reason, and `make test` prints that list. The rows still missed are
