@@ -39,9 +39,11 @@ XMCR  latch_tail  clkp        tail        vss         sky130_fd_pr__nfet_01v8   
 
 * XMCR still leaks 0.1 to 0.2 mA while tracking at ss. This pull-up supplies
 * it, so the regeneration pair stays nearly off and the summing node keeps
-* no memory of the last decision.
-XMCU  vdd         clkn        latch_tail  vss         sky130_fd_pr__nfet_01v8     w=16    l=0.15  nf=4
-+ ad=2.32    as=3.48    pd=17.16   ps=25.74
+* no memory of the last decision. At 48 um it also holds the latch tail up
+* until late in the clock edge, so the regeneration pair adds no gain before
+* the read instant (4.8% at ss with 16 um, extracted 6.6%).
+XMCU  vdd         clkn        latch_tail  vss         sky130_fd_pr__nfet_01v8     w=48    l=0.15  nf=12
++ ad=6.96    as=8.12    pd=51.48   ps=60.06
 
 * XMCT does not turn fully off while regenerating, and the data input would
 * then keep acting after the edge while the tap currents have stopped. This

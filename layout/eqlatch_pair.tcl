@@ -14,7 +14,7 @@ set device_table {
     XMR   n   288    1    144  tail        ib          vss
     XMCT  n   16     0.15 4    track_tail  clkn        tail
     XMCR  n   18     0.15 6    latch_tail  clkp        tail
-    XMCU  n   16     0.15 4    vdd         clkn        latch_tail
+    XMCU  n   48     0.15 12   vdd         clkn        latch_tail
     XMCV  n   28     0.15 7    vdd         clkp        track_tail
     XMDP  nl  12     0.15 4    outn        inp         track_tail
     XMDN  nl  12     0.15 4    outp        inn         track_tail
@@ -129,7 +129,7 @@ set floorplan {
      {XMTC3:8} {XSTC3:1} {XMTC2:4} {XSTC2:1} {XMTC1:2} {XSTC1:1} {XMTC0:1} {XSTC0:1}}
     {{XMLV4:16} {XMLV4:4 XMLV3:12} {XMLV3:12}}
     {{XMLV3:8} {XMLV2:16} {XMLV1:8 XMLV0:4} {XSLV4:2} {XSLV3:2} {XSLV2:2} {XSLV1:2} {XSLV0:2}}
-    {{XMB:4 XMR:12} {XMCT:4} {XMCR:6} {XMCU:4} {XMCV:7} {XCTBT:2} {XCTBD:2} {XCTCT:2} {XCTCD:2}
+    {{XMB:4 XMR:12} {XMCT:4} {XMCR:6} {XMCU:12} {XMCV:7} {XCTBT:2} {XCTBD:2} {XCTCT:2} {XCTCD:2}
      {XCLVD:2} {XCLVY:2} {XI2N:1} {XI3N:1} {XI5N:1} {XI2P:1} {XG2A:1 XG2D:1 XG2B:1 XG2C:1}
      {XI3P:1} {XG3A:1 XG3D:1 XG3B:1 XG3C:1} {XI5P:1}}
     {{XCLVX:2} {XCLVT:2} {XT3P:1 XT3N:1} {XT1N:2 XT1P:4 XT1N:2} {XT2P:1 XTRN:1 XTRP:1 XT2N:1}
