@@ -733,3 +733,30 @@ at 0, and E's tap 1 at code 0 loads D1O a little more (odd decision to D1O 112.8
 tt, schematic). The ctle bench keeps three single EQ_Latches, because it holds E and O both in tracking as
 the worst load, which a pair can't do.
 
+12.10 Regeneration before the read instant
+------------------------------------------
+With the extracted pair the static input read 6.55% above its tracked value at ss, against 5% (readpoint
+bench in the clean-clone run of ``make test``), and 4.83% on the schematic. The regeneration pair began
+to add gain before the read instant as the clock rose. The pull-up XMCU on the latch tail went from 16 to
+48 um, so it holds the tail up until later in the clock edge. On the schematic at ss a 24 um pull-up read
+4.23%, 32 um 3.73%, 40 um 3.30% and 48 um 2.96%, and a 40 um pull-up with a 15 um latch switch 2.52%, but
+that took the odd decision to 152.5 ps (``signoff sim signoff/etalon.toml readpoint`` and ``regen --corner
+ss --schematic``). With 48 um the extracted pair reads 1.52, 3.68 and 0.43% at tt, ss and ff, and the pair
+row rose from 93.66 to 94.49% at ss.
+
+12.11 Regeneration slowed by the drawn summing nodes (open)
+-----------------------------------------------------------
+The odd decision of a 5 mV input reaches D1O 185.3 ps after the odd edge at ss on the extracted pair with
+the 16 um pull-up, and 196.2 ps with 48 um, against 144.5 and 149.4 ps on the schematic (regen bench,
+``signoff sim signoff/etalon.toml regen --corner ss``). The extracted summing-node capacitance lengthens
+the regeneration time constant in the same ratio as the tracking one. The tap-1 settling rows switch D1O
+at 150 ps, so at ss the drawn loop has less time than those rows assume. This stays open with the pair
+row.
+
+12.12 Model eye after extraction (open)
+---------------------------------------
+With the extracted pair and the faster cmllatch, the lane's eye at tt fell from 291.7 to 286.4 mV while
+the model's stayed at 346.6 mV, so the model eye error rose from 19.1 to 21.0% against 20% (lane bench,
+272 bits compared, in the first clean-clone run with the drawn pair and the 16 um pull-up). The model
+takes each latch figure from the drawn pair, and the cause of the gap, open at ff before, is not found.
+

@@ -270,10 +270,12 @@ The table lists the cases of the reading of the plan for the logic, model, corne
        pair is drawn.
      - The pair deck (``benches/pair.sp``) feeds D1E and the retimed taps from latches on fixed levels,
        so both runs see the same history. On the schematic it read 99.69, 96.65 and 100.42% at tt, ss and
-       ff, and 100.48, 98.30 and 100.53% after the cmllatch and tap-1 pair changes of design note 8.7
-       (``signoff sim signoff/eqlatch_pair.toml pair --schematic``). The 99% at ss was not reached, the
-       pair was drawn with the shortfall recorded, and the extracted pair reads 99.19, 93.66 and 100.89%
-       (``signoff run signoff/eqlatch_pair.toml``, row pair_tap1_settled), missed at ss and pending.
+       ff, and 100.55, 98.63 and 100.53% after the cmllatch, tap-1 pair and latch-tail changes of design
+       notes 8.7 and 12.10 (``signoff sim signoff/eqlatch_pair.toml pair --schematic``). The 99% at ss was
+       not reached, the pair was drawn with the shortfall recorded, and the extracted pair reads 99.46,
+       94.49 and 100.94% (``signoff run signoff/eqlatch_pair.toml``, row pair_tap1_settled), missed at ss
+       and pending. The extracted pair also regenerates more slowly, so at ss D1O comes later than the
+       row's 150 ps (design note 12.11).
    * - P3
      - serious
      - The wire estimates inside eqlatch fail LVS of the pair, and the E and O benches must instantiate

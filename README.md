@@ -121,24 +121,30 @@ layout (`make layout`). The settled share and the time constant come from the pa
 (`benches/pair.sp`, `signoff run signoff/eqlatch_pair.toml` on the extracted pair and `signoff sim
 signoff/eqlatch_pair.toml pair --schematic` on the schematic). The offset is the offset bench's threshold
 distance from the idle value at trim code 0 with nominal devices, which includes the L1 kickback
-hysteresis (`signoff sim signoff/etalon.toml offset --samples 0`, with and without `--schematic`).
+hysteresis (`signoff sim signoff/etalon.toml offset --samples 0`, with and without `--schematic`). The
+decision time is the regen bench's, a 5 mV input to the odd latch (`signoff sim signoff/etalon.toml regen
+--corner ss`, with and without `--schematic`).
 
 | Figure                                               | tt            | ss            | ff            | Limit or target     |
 |------------------------------------------------------|---------------|---------------|---------------|---------------------|
-| Area (um2), width by height 130.14 by 119.25 um      | 15638         |               |               | 10000 (plan)        |
-| Extracted wiring capacitance, whole cell (fF)        | 1776          |               |               |                     |
-| Summing node, outp and outn of each latch (fF)       | 29.8, 27.4    |               |               |                     |
-| Tap 1 settled, pair row, extracted (%)               | 99.19         | 93.66         | 100.89        | 98 or more          |
-| Tap 1 settled, schematic (%)                         | 100.48        | 98.30         | 100.53        | 99 (plan)           |
-| Summing-node time constant, extracted (ps)           | 24.3          | 30.95         | 18.6          | 30 or less (plan)   |
-| Summing-node time constant, schematic (ps)           | 17.2          | 22.2          | 12.8          |                     |
-| Threshold at trim 0, E and O, extracted (mV)         | 3.03, 4.24    | 6.53, 4.38    | 3.04, 4.51    |                     |
-| Threshold at trim 0, E and O, schematic (mV)         | 2.69, 3.57    | 3.44, 4.19    | 3.28, 3.92    |                     |
+| Area (um2), 130.14 by 119.25 um                      | 15638         |               |               | 10000 (plan)        |
+| Extracted wiring capacitance, whole cell (fF)        | 1800          |               |               |                     |
+| Summing node, outp and outn of each latch (fF)       | 29.8, 27.5    |               |               |                     |
+| Tap 1 settled, pair row, extracted (%)               | 99.46         | 94.49         | 100.94        | 98 or more          |
+| Tap 1 settled, schematic (%)                         | 100.55        | 98.63         | 100.53        | 99 (plan)           |
+| Summing-node time constant, extracted (ps)           | 23.8          | 30.2          | 18.4          | 30 or less (plan)   |
+| Summing-node time constant, schematic (ps)           | 16.7          | 21.6          | 12.5          |                     |
+| Odd decision to D1O, regen bench, extracted (ps)     |               | 196.2         |               | 150 (settling rows) |
+| Odd decision to D1O, regen bench, schematic (ps)     |               | 149.4         |               |                     |
+| Threshold at trim 0, E and O, extracted (mV)         | 5.36, 4.29    | 5.33, 2.68    | 3.04, 4.72    |                     |
+| Threshold at trim 0, E and O, schematic (mV)         | 2.68, 3.25    | 3.05, 3.51    | 3.23, 4.83    |                     |
 
 DRC finds no error in either deck and LVS matches. The extracted pair misses its row at ss, the area
-target and the time-constant target at ss, and all three stand in `signoff/pending`. The outp node of each
-latch carries 8.5% more capacitance than outn. Whether that sets the larger extracted threshold of E at ss
-was not tested. The layout fault `layout_tap_contact` draws the substrate taps without their contact, and LVS
+target, the time-constant target at ss and the 150 ps regeneration budget at ss, and each stands in
+`signoff/pending`. Extraction slows both the tracking and the regeneration of the summing nodes, so at ss
+the drawn tap-1 loop has less time than its row assumes. The outp node of each
+latch carries 8.5% more capacitance than outn. Whether that sets the larger extracted thresholds was not
+tested. The layout fault `layout_tap_contact` draws the substrate taps without their contact, and LVS
 fails on it. The picture below is drawn from the built GDS by `make layout-png`.
 
 ![Drawn EQ_Latch pair](doc/eqlatch_pair_layout.png)
