@@ -13,7 +13,6 @@ from lane import rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
 LANE_DIR = ROOT / "lane"
-PAIR_SCHEMATIC = ROOT / "slice" / "eqlatch_pair.spice"
 UI = 1 / 3e9
 
 # the kit's models parse only in HSPICE-compatible mode
@@ -44,13 +43,12 @@ def environment():
     return values
 
 
-def pair_include(netlist):
-    """The pair's schematic include, or none when the cell netlist already holds
-    eqlatch_pair (listed in the bench's cells, schematic or drawn)."""
+def require_pair(netlist):
+    """The cell netlist must hold eqlatch_pair, drawn or schematic, so a deck
+    never falls back to a pair the configuration did not choose."""
     text = Path(netlist).read_text(errors="replace")
-    if re.search(r"^\s*\.subckt\s+eqlatch_pair\s", text, re.IGNORECASE | re.MULTILINE):
-        return []
-    return [f".include {PAIR_SCHEMATIC}"]
+    if not re.search(r"^\s*\.subckt\s+eqlatch_pair\s", text, re.IGNORECASE | re.MULTILINE):
+        raise DeckError(f"{netlist} holds no eqlatch_pair; list it in the bench's cells")
 
 
 def _banner(name, generator):
@@ -66,10 +64,10 @@ def _banner(name, generator):
 
 def write_models(workdir, env, generator):
     vdd = float(env["SIGNOFF_VDD"])
+    require_pair(env["SIGNOFF_NETLIST"])
     lines = _banner("lane_models.spice", generator) + [
         f".include {Path(env['SIGNOFF_HEADER']).resolve()}",
         f".include {Path(env['SIGNOFF_NETLIST']).resolve()}",
-        *pair_include(env["SIGNOFF_NETLIST"]),
         f".param vsupply = {vdd:g}",
         "",
     ]

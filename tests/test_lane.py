@@ -81,23 +81,26 @@ def test_timing_piece(tmp_path):
         deck.write_timing(tmp_path, 700.0, 150e-9, "test")
 
 
-def test_pair_schematic_only_when_the_netlist_lacks_it(tmp_path):
+def test_netlist_without_the_pair_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt eqlatch inp inn\n.ends eqlatch\n")
-    assert deck.pair_include(netlist) == [f".include {deck.PAIR_SCHEMATIC}"]
+    with pytest.raises(deck.DeckError, match="no eqlatch_pair"):
+        deck.require_pair(netlist)
     netlist.write_text(".subckt eqlatch inp inn\n.ends eqlatch\n.SUBCKT eqlatch_pair inp inn\n.ends\n")
-    assert deck.pair_include(netlist) == []
+    deck.require_pair(netlist)
 
 
-def test_models_piece_includes_the_pair_once(tmp_path):
+def test_models_piece_takes_the_pair_from_the_netlist(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* models\n")
     netlist = tmp_path / "cells.spice"
     env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
-    for text, count in (("* leaf cells\n", 1), (".subckt eqlatch_pair a b\n.ends\n", 0)):
-        netlist.write_text(text)
-        lines = deck.write_models(tmp_path, env, "test").read_text().splitlines()
-        assert lines.count(f".include {deck.PAIR_SCHEMATIC}") == count
+    netlist.write_text(".subckt eqlatch_pair a b\n.ends\n")
+    lines = deck.write_models(tmp_path, env, "test").read_text().splitlines()
+    assert not any("slice/eqlatch_pair.spice" in line for line in lines)
+    netlist.write_text("* leaf cells\n")
+    with pytest.raises(deck.DeckError):
+        deck.write_models(tmp_path, env, "test")
 
 
 # ---- Synthetic lane ----------------------------------------------------------
