@@ -760,3 +760,11 @@ the model's stayed at 346.6 mV, so the model eye error rose from 19.1 to 21.0% a
 272 bits compared, in the first clean-clone run with the drawn pair and the 16 um pull-up). The model
 takes each latch figure from the drawn pair, and the cause of the gap, open at ff before, is not found.
 
+12.13 Time step on a code pin
+-----------------------------
+With the 48 um pull-up the ss lane trained to tap-1 code 12, and its transient stopped at 8.4 ns with a
+time step too small at the code pin tap1_4 (``make test`` on a clean clone). The pin is tied to vss
+through 1 kohm and carries the drawn pair's coupling capacitors to ib and to tap1_3. The same deck, cut
+to 10 ns, stopped at the same instant with trapezoidal integration and ran through with gear integration,
+which the lane deck now uses, as the latch deck of the characterisation does (note 10.3).
+

@@ -11,7 +11,10 @@ etalon-slicer lane, PRBS7 through the bench channel into the slice
 
 .include ../slice/rx_slice.spice
 .include environment.spice
-.option reltol=1e-3 klu
+
+* Gear integration, because trapezoidal steps collapsed on a code pin at ss
+* with the drawn pair's coupling capacitors.
+.option reltol=1e-3 klu method=gear
 
 * ---- Clock and aggressor -----------------------------------------------------
 
