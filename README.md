@@ -68,25 +68,27 @@ clock captures all three. Bit d[0] is the earliest bit of the word.
 
 Every leaf block is one hand-written SPICE subcircuit in `blocks/`, built from the PDK's devices alone:
 nfet_01v8_lvt where CML speed needs it, nfet_01v8 and pfet_01v8, res_high_po, cap_mim_m3_1 and the PDK's
-diodes. Each device carries junction areas and each block its estimated wire loads. No behavioural source,
+diodes. Each device carries junction areas, and estimated wire loads stand beside each instance at the
+level above, except on the drawn pair, whose extracted capacitance replaces them. No behavioural source,
 switch, delay or amplifier stands in or between the blocks. `slice/rx_slice.spice` and
 `slice/eqlatch_pair.spice` only wire the leaf blocks together. The table lists the blocks of the lane run
 with their supply currents at tt, measured by the `power` bench (one operating point of the whole slice
-with a probe in each block's supply, codes at 0, schematic), which `make budget` also prints.
+with a probe in each block's supply, codes at 0, extracted pair and schematic blocks, `signoff sim
+signoff/etalon.toml power --corner tt`), which `make budget` also prints.
 
 | Block      | Count | Function                                                                        | mA at tt, all instances |
 |------------|-------|---------------------------------------------------------------------------------|-------------------------|
 | rx_term    | 1     | 2 x 50 ohm to vcm, ESD diodes, 2/3 vdd divider with MIM decoupling              | 0.10                    |
 | ctle       | 1     | one-stage CML CTLE, lvt pair, split tails, R parallel C degeneration            | 1.47                    |
 | eqlatch    | 3     | CML latch with data, three tap pairs, trim and level DACs on the tracking tail  | 5.25                    |
-| cmllatch   | 6     | CML slave and retiming latches L1 and R                                         | 6.26                    |
+| cmllatch   | 6     | CML slave and retiming latches L1 and R                                         | 8.30                    |
 | clkbuf     | 1     | 100 ohm input termination and two CML stages                                    | 6.31                    |
 | cml2cmos   | 4     | CML to CMOS for R_E, D1O, R_X and the clock                                     | 1.73                    |
 | clkdiv     | 1     | TSPC divide by 2, 4 and 8, wck driver                                           | 0.23                    |
-| deser8     | 3     | 1:8 TSPC tree deserialiser with output register on wck                          | 0.86                    |
+| deser8     | 3     | 1:8 TSPC tree deserialiser with output register on wck                          | 0.95                    |
 | bias       | 1     | V_ref/R replica currents, always-on clock-path branch, constant-gm current, bias_ok | 0.86                |
-| decap      | 1     | 56 pF of MOS gate behind 6.25 ohm                                               | 0                       |
-| total      |       |                                                                                 | 23.08                   |
+| decap      | 1     | 56 pF of MOS gate behind 6.25 ohm                                               | 0.02                    |
+| total      |       |                                                                                 | 25.22                   |
 
 The port and device conventions below hold for every block.
 
