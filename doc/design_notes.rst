@@ -763,8 +763,10 @@ takes each latch figure from the drawn pair, and the cause of the gap, open at f
 12.13 Time step on a code pin
 -----------------------------
 With the 48 um pull-up the ss lane trained to tap-1 code 12, and its transient stopped at 8.4 ns with a
-time step too small at the code pin tap1_4 (``make test`` on a clean clone). The pin is tied to vss
-through 1 kohm and carries the drawn pair's coupling capacitors to ib and to tap1_3. The same deck, cut
-to 10 ns, stopped at the same instant with trapezoidal integration and ran through with gear integration,
-which the lane deck now uses, as the latch deck of the characterisation does (note 10.3).
-
+time step too small at the code pin tap1_4 (``make test`` on a clean clone). The pin was tied to vss
+through 1 kohm alone and carries the drawn pair's coupling capacitors to ib and to tap1_3. The same deck,
+cut to 14 ns, stopped at 8.4 ns with trapezoidal integration and at 11.4 ns with gear integration, and
+with a shunt of 1 Gohm on every node it stopped at 4.4 ns on a pad diode. With the wire from the logic
+drawn as 20 fF on each code pin beside its 1 kohm tie, it ran through with either method. The lane deck
+now carries that wire on every code pin and integrates with gear, as the latch deck of the
+characterisation does (note 10.3).

@@ -23,9 +23,12 @@ CODE_PORTS = [("tap1", 5, False), ("tap2", 5, True), ("tap3", 5, True), ("trim_e
               ("trim_o", 6, True), ("trim_x", 6, True), ("lvl", 5, False)]
 
 
-# Code pins are tied to a rail through a register's output resistance. Ties made
-# with 0 V sources left the operating point singular at vss.
-CODE_DRIVER_OHM = 1000
+# Code pins are tied to a rail through a register's output resistance and carry
+# the wire from the logic. Ties made with 0 V sources left the operating point
+# singular at vss, and ties without the wire let the time step collapse on a
+# code pin coupled to the drawn pair.
+CODE_DRIVER_OHM  = 1000
+CODE_WIRE_FARAD  = 20e-15
 
 
 class DeckError(RuntimeError):
@@ -92,6 +95,7 @@ def write_codes(workdir, codes, generator):
     lines = _banner("lane_codes.spice", generator) + [f"* {summary}", ""]
     for port, level in code_levels(codes):
         lines.append(f"R{port:<9}{port:<10}{'vdd' if level else 'vss'}  {CODE_DRIVER_OHM}")
+        lines.append(f"C{port:<9}{port:<10}vss  {CODE_WIRE_FARAD * 1e15:g}f")
     lines.append("")
     path = Path(workdir) / "lane_codes.spice"
     path.write_text("\n".join(lines))
