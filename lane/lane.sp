@@ -12,8 +12,7 @@ etalon-slicer lane, PRBS7 through the bench channel into the slice
 .include ../slice/rx_slice.spice
 .include environment.spice
 
-* Gear integration, because trapezoidal steps collapsed on a code pin at ss
-* with the drawn pair's coupling capacitors.
+* gear integration, as in the latch deck of the characterisation
 .option reltol=1e-3 klu method=gear
 
 * ---- Clock and aggressor -----------------------------------------------------
