@@ -767,6 +767,7 @@ time step too small at the code pin tap1_4 (``make test`` on a clean clone). The
 through 1 kohm alone and carries the drawn pair's coupling capacitors to ib and to tap1_3. The same deck,
 cut to 14 ns, stopped at 8.4 ns with trapezoidal integration and at 11.4 ns with gear integration, and
 with a shunt of 1 Gohm on every node it stopped at 4.4 ns on a pad diode. With the wire from the logic
-drawn as 20 fF on each code pin beside its 1 kohm tie, it ran through with either method. The lane deck
-now carries that wire on every code pin and integrates with gear, as the latch deck of the
-characterisation does (note 10.3).
+drawn as 20 fF on each code pin beside its 1 kohm tie, it ran through with either method. With gear
+integration and the wire, the whole ss lane then stopped at 104.4 ns with a time step too small at the
+channel's output node, which the lossless line of the bench channel drives. The lane deck keeps
+trapezoidal integration and carries the wire on every code pin.

@@ -12,8 +12,7 @@ etalon-slicer lane, PRBS7 through the bench channel into the slice
 .include ../slice/rx_slice.spice
 .include environment.spice
 
-* gear integration, as in the latch deck of the characterisation
-.option reltol=1e-3 klu method=gear
+.option reltol=1e-3 klu
 
 * ---- Clock and aggressor -----------------------------------------------------
 
