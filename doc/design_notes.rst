@@ -769,5 +769,8 @@ cut to 14 ns, stopped at 8.4 ns with trapezoidal integration and at 11.4 ns with
 with a shunt of 1 Gohm on every node it stopped at 4.4 ns on a pad diode. With the wire from the logic
 drawn as 20 fF on each code pin beside its 1 kohm tie, it ran through with either method. With gear
 integration and the wire, the whole ss lane then stopped at 104.4 ns with a time step too small at the
-channel's output node, which the lossless line of the bench channel drives. The lane deck keeps
-trapezoidal integration and carries the wire on every code pin.
+channel's output node, which the lossless line of the bench channel drives, and with trapezoidal
+integration and the wire it stopped at 29.4 ns, again at tap1_4. Each code pin is now driven through
+100 ohm, the output resistance of a code buffer, with the 20 fF wire, and the lane deck keeps trapezoidal
+integration. The first 40 ns of the ss deck were run with these ties before the clean-clone run, and
+with a 1 ms tolerance option (trtol=1) instead the deck stopped at 4.4 ns.

@@ -23,11 +23,11 @@ CODE_PORTS = [("tap1", 5, False), ("tap2", 5, True), ("tap3", 5, True), ("trim_e
               ("trim_o", 6, True), ("trim_x", 6, True), ("lvl", 5, False)]
 
 
-# Code pins are tied to a rail through a register's output resistance and carry
-# the wire from the logic. Ties made with 0 V sources left the operating point
-# singular at vss, and ties without the wire let the time step collapse on a
-# code pin coupled to the drawn pair.
-CODE_DRIVER_OHM  = 1000
+# Code pins are tied to a rail through a code buffer's output resistance and
+# carry the wire from the logic. Ties made with 0 V sources left the operating
+# point singular at vss, and 1 kohm ties let the time step collapse on a code
+# pin coupled to the drawn pair.
+CODE_DRIVER_OHM  = 100
 CODE_WIRE_FARAD  = 20e-15
 
 

@@ -68,8 +68,8 @@ def test_code_levels_follow_port_order_and_sign():
 def test_code_piece_ties_each_pin_and_its_wire(tmp_path):
     codes = {"tap1": 16, "tap2": 0, "tap3": 0, "trim_e": 0, "trim_o": 0, "trim_x": 0, "lvl": 1}
     lines = deck.write_codes(tmp_path, codes, "test").read_text().splitlines()
-    assert lines.count("Rtap1_4   tap1_4    vdd  1000") == 1
-    assert lines.count("Rtap1_3   tap1_3    vss  1000") == 1
+    assert lines.count("Rtap1_4   tap1_4    vdd  100") == 1
+    assert lines.count("Rtap1_3   tap1_3    vss  100") == 1
     assert lines.count("Ctap1_4   tap1_4    vss  20f") == 1
     assert sum(line.startswith("R") for line in lines) == 38
     assert sum(line.startswith("C") for line in lines) == 38
