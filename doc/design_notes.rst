@@ -772,5 +772,6 @@ integration and the wire, the whole ss lane then stopped at 104.4 ns with a time
 channel's output node, which the lossless line of the bench channel drives, and with trapezoidal
 integration and the wire it stopped at 29.4 ns, again at tap1_4. Each code pin is now driven through
 100 ohm, the output resistance of a code buffer, with the 20 fF wire, and the lane deck keeps trapezoidal
-integration. The first 40 ns of the ss deck were run with these ties before the clean-clone run, and
-with a 1 ms tolerance option (trtol=1) instead the deck stopped at 4.4 ns.
+integration. The first 40 ns of the ss deck ran through with these ties, as they did with 1 kohm ties
+and 200 fF wires. With a tighter truncation-error factor (trtol=1) in place of the new ties the deck
+stopped at 4.4 ns.
