@@ -241,9 +241,10 @@ IP, is listed below.
 
 ## 8 Results
 
-Every figure below comes from the schematic (pre-layout, no extraction), simulated in ngspice with the
-PDK's models, or from the C++ model where the table says so. They come from one run of `make test` (the
-CI command, `signoff run signoff/etalon.toml`) in a clean clone. Each lane run characterised its corner,
+Every transistor figure below was simulated in ngspice with the PDK's models, with the extracted
+EQ_Latch pair (its merged netlist) and every other block, the error latch X included, on its schematic.
+Figures from the C++ model say so. They come from one run of `make test` (the CI command, `signoff run` on
+each configuration) in a clean clone. Each lane run characterised its corner,
 trained the RTL on that corner's model in Verilator, and then sent 320 bits of PRBS7 through the
 transistor slice with the trained codes and phase, of which 272 were compared at the 16-bit word after the
 first 15 ns. A run of a few hundred bits shows no low error rate, and ngspice's devices are silent in
@@ -251,24 +252,26 @@ transient, so no noise or jitter is in the transistor runs. The table lists the 
 
 | Figure                                            | tt     | ss     | ff     | Limit                 |
 |---------------------------------------------------|--------|--------|--------|-----------------------|
-| Bits compared at the 16-bit word (320 sent)       | 272    | 272    | 272    | 256 or more           |
+| Bits compared at the 16-bit word (320 sent)       | 272    | 272    | 288    | 256 or more           |
 | Bit errors                                        | 0      | 0      | 0      | 0                     |
-| Summing-node eye at the read instant (mV)         | 291.7  | 330.5  | 232.1  | 35 or more at ss      |
-| Model eye with the same codes and phase (mV)      | 347.4  | 370.2  | 295.0  | 35 or more            |
-| Model eye against the lane's (%)                  | 19.1   | 12.0   | 27.1   | 20 or less            |
-| ISI left after the DFE, taps 1, 2, 3 (mV)         | -1.3, 8.8, 4.9 | -2.7, 5.1, 4.7 | -2.3, 7.4, 3.4 | printed only |
-| Error word against X's tracked sign (mismatches)  | 37 of 117 | 28 of 122 | 60 of 123 | 0 of 64 or more |
-| Error word against X's resolved output            | 0 of 125 | 0 of 125 | 0 of 126 | printed only    |
-| Bounce of the weaker rail (mVpp)                  | 60.0   | 61.3   | 57.7   | 54 or more            |
-| Energy per bit, every block (pJ)                  | 14.8   | 11.7   | 19.0   | 30 or less at tt      |
-| Trained tap1, tap2, tap3, level codes             | 4, -4, -5, 19 | 6, -2, -5, 22 | 5, -4, -4, 15 | |
-| Trained clock phase (ps)                          | 166.7  | 166.7  | 458.3  |                       |
-| CPU seconds per simulated bit (transistor deck)   | 0.90   | 0.90   | 0.90   | benchmark only        |
+| Summing-node eye at the read instant (mV)         | 246.7  | 236.8  | 231.6  | 35 or more at ss      |
+| Model eye with the same codes and phase (mV)      | 336.7  | 347.8  | 293.6  | 35 or more            |
+| Model eye against the lane's (%)                  | 36.5   | 46.9   | 26.8   | 20 or less            |
+| ISI left after the DFE, taps 1, 2, 3 (mV)         | -7.6, 9.4, 7.5 | -15.2, 4.4, 15.9 | -2.6, 8.0, 4.2 | printed only |
+| Error word against X's tracked sign (mismatches)  | 47 of 113 | 21 of 114 | 60 of 125 | 0 of 64 or more |
+| Error word against X's resolved output            | 0 of 126 | 17 of 125 | 0 of 131 | printed only    |
+| Bounce of the weaker rail (mVpp)                  | 59.9   | 199.7  | 59.3   | 54 or more            |
+| Energy per bit, every block (pJ)                  | 16.1   | 12.8   | 20.6   | 30 or less at tt      |
+| Trained tap1, tap2, tap3, level codes             | 8, -4, -6, 18 | 12, -2, -10, 20 | 5, -4, -4, 15 | |
+| Trained clock phase (ps)                          | 458.3  | 125.0  | 458.3  |                       |
+| CPU seconds per simulated bit (transistor deck)   | 1.99   | 2.51   | 2.33   | benchmark only        |
 
 The eye is the lowest 1 less the highest 0 of the even and odd summing nodes at the read instant. The
 error word is compared outside a 10 mV guard band. X resolves to 1 on tracked values down to about -50 mV,
-so the compare against its tracked sign fails while its own output reaches the word intact. The figure
-below shows the even summing node of the tt run of `make lane` with the same codes.
+so the compare against its tracked sign fails while its own output reaches the word intact. At ss the
+resolved compare also missed 17 of 125 bits and the rail bounce reached 199.7 mVpp in this run, which was
+not looked into. The figure below shows the even summing node of an earlier tt run of `make lane`, on the
+schematic pair with the codes of that time.
 
 ![Even summing node at tt](doc/eye_tt.png)
 
@@ -278,48 +281,49 @@ error propagation), floored at 1e-40.
 
 | Figure                                      | tt     | ss     | ff     | Limit                 |
 |---------------------------------------------|--------|--------|--------|-----------------------|
-| Model eye after training (mV)               | 347.4  | 370.2  | 295.0  | 35 or more            |
-| Horizontal eye at 1e-12, estimate (UI)      | 0.657  | 0.593  | 0.704  | 0.30 or more, stretch |
+| Model eye after training (mV)               | 336.7  | 347.8  | 293.6  | 35 or more            |
+| Horizontal eye at 1e-12, estimate (UI)      | 0.660  | 0.597  | 0.704  | 0.30 or more, stretch |
 | log10 BER with the 19 dB channel, estimate  | -40    | -40    | -40    | -12 or less, stretch  |
-| Tap 1, 2, 3 in the slice's wiring against the block weight (%) | 0.23, 0.70, 0.75 | 0.62, 0.82, 3.07 | 0.60, 0.93, 0.97 | 10 or less |
+| Tap 1, 2, 3 in the slice's wiring against the block weight (%) | 0.47, 1.45, 0.42 | 1.65, 0.38, 4.32 | 0.19, 1.94, 0.74 | 10 or less |
 
 The table lists the block rows from the same run.
 
 | Row             | Bench     | Figure                                       | Value                          | Limit          |
 |-----------------|-----------|----------------------------------------------|--------------------------------|----------------|
-| ctle_peaking    | ctle      | peaking at 1.5 GHz over DC (dB)              | 8.27 at ss                     | 7 or more      |
-| tap1_max        | tap1      | tap-1 weight at code 31 (mV)                 | 137.7 at ss                    | 120 or more    |
-| tap1_zero       | tap1      | tap-1 weight at code 0 (mV)                  | 0.58 at ss                     | 1 or less      |
+| ctle_peaking    | ctle      | peaking at 1.5 GHz over DC (dB)              | 8.28 at ss                     | 7 or more      |
+| tap1_max        | tap1      | tap-1 weight at code 31 (mV)                 | 136.1 at ss                    | 120 or more    |
+| tap1_zero       | tap1      | tap-1 weight at code 0 (mV)                  | 0.17 at ss                     | 1 or less      |
 | tap1_codes      | tap1      | codes measured                               | 32 at ss                       | 32             |
 | tap1_monotonic  | tap1      | non-monotonic steps                          | 0 at ss                        | 0              |
-| offset_residual | offset    | worst residual after trim, 30 samples (mV)   | 5.96 at tt (sample 22)         | 12 or less     |
+| offset_residual | offset    | worst residual after trim, 30 samples (mV)   | 7.75 at tt (sample 17)         | 12 or less     |
 | return_loss     | term      | worst RL, 10 MHz to 1.5 GHz (dB)             | 21.9, 18.6, 19.2 at tt, ss, ff | 12 or more     |
 | channel_loss    | channel   | bench channel at 1.5 GHz (dB)                | 16.25                          | 16.0 to 16.5   |
-| read_instant    | readpoint | static input at the read instant (%)         | 1.65, 3.94, 0.18 at tt, ss, ff | 5 or less      |
-| tap1_settled    | settle    | tap 1 settled at the read instant (%)        | 99.32, 95.65, 100.36           | 99 or more     |
+| read_instant    | readpoint | static input at the read instant (%)         | 1.52, 3.68, 0.43 at tt, ss, ff | 5 or less      |
+| tap1_settled    | settle    | tap 1 settled at the read instant (%)        | 99.46, 94.49, 100.94           | 99 or more     |
 | logic_failures  | logic     | failed checks                                | 0                              | 0              |
 | logic_cases     | logic     | cases run                                    | 17                             | 4 or more      |
 | logic_unknowns  | logic     | unknown output bits after reset              | 0                              | 0              |
 
 The rows read_instant, tap1_settled, tap1_insitu to tap3_insitu, lane_error_path and lane_error_compared are
-the project's own, beside the specification's. The three planted faults (tap-1 code bits swapped in the
-EQ_Latch, the CTLE's degeneration capacitor across its outputs, and a sign slip in the tap-2 LMS update)
-each failed their row in the same run. The block bench figures behind the design review and the crossed
+the project's own, beside the specification's. The planted faults are tap-1 code bits swapped in the
+EQ_Latch (schematic and drawing), the CTLE's degeneration capacitor across its outputs, a sign slip in the
+tap-2 LMS update and substrate taps drawn without their contact in the pair. FAULTS_SENTENCE The block bench figures behind the design review and the crossed
 corners are kept in `doc/`. The channel's loss is plotted below.
 
 ![Bench channel insertion loss](doc/channel_loss.png)
 
 ## 9 Status
 
-The slice is a schematic design. Every row and part of the specification that is not met or not built
-stands in `signoff/pending` with its reason, and `make test` prints that list. The rows still missed are
-model_eye at ff (27.1% against 20%), tap1_settled at ss and lane_error_path at every corner. The last
-two, and the EQ_Latch threshold of the plan (R8), come from the data pair and the tap-1 driver, which keep
-acting over the clock edge. The IBIS and IBIS-AMI views, the OpenROAD flow, the drawn latch pair and the
-long sweeps are not built yet. Crossed corners were run once outside CI, and at 105 C with low resistors
-the CML latch loses its held state (tap 1 reads 3.7 mV at ss_rclow), which is listed. No
-compliance with a standard is claimed, and the channel is the project's own model.
+The even and odd EQ_Latches are drawn and extracted, and every bench that measures them, the lane
+included, runs on the extracted pair. The other blocks are schematics. Every row and part of the
+specification that is not met or not built stands in `signoff/pending` with its reason, and `make test`
+prints that list. The rows still missed are the pair's tap-1 settling at ss (94.49% against 98%, and the
+project's 99% row), model_eye and lane_error_path. Extraction added 27.5 to 29.8 fF to each summing node,
+against the 10 fF estimate, which slows both tracking and regeneration at ss, so the pair also misses the
+plan's area, its 30 ps time constant at ss and the 150 ps regeneration budget that the settling rows
+assume. The IBIS and IBIS-AMI views, the OpenROAD flow and the long sweeps are not built yet. Crossed
+corners were run once outside CI, before the pair was drawn and before the cmllatch and latch-tail changes,
+and are not rerun. No compliance with a standard is claimed, and the channel is the project's own model.
 
-That run of `make test` took 14 min 30 s of wall time and 61 CPU minutes on 8 cores, builds and unit tests
-included. The design review table and the design notes, both in `doc/`, hold the review findings with
-their runs and every design failure met so far.
+CI_TIME_SENTENCE The design review table and the design notes, both in `doc/`, hold the review findings
+with their runs and every design failure met so far.
