@@ -307,7 +307,7 @@ The table lists the block rows from the same run.
 The rows read_instant, tap1_settled, tap1_insitu to tap3_insitu, lane_error_path and lane_error_compared are
 the project's own, beside the specification's. The planted faults are tap-1 code bits swapped in the
 EQ_Latch (schematic and drawing), the CTLE's degeneration capacitor across its outputs, a sign slip in the
-tap-2 LMS update and substrate taps drawn without their contact in the pair. FAULTS_SENTENCE The block bench figures behind the design review and the crossed
+tap-2 LMS update and substrate taps drawn without their contact in the pair. Each failed its check in the same run. The block bench figures behind the design review and the crossed
 corners are kept in `doc/`. The channel's loss is plotted below.
 
 ![Bench channel insertion loss](doc/channel_loss.png)
@@ -325,5 +325,7 @@ assume. The IBIS and IBIS-AMI views, the OpenROAD flow and the long sweeps are n
 corners were run once outside CI, before the pair was drawn and before the cmllatch and latch-tail changes,
 and are not rerun. No compliance with a standard is claimed, and the channel is the project's own model.
 
-CI_TIME_SENTENCE The design review table and the design notes, both in `doc/`, hold the review findings
+That run of `make test` (commit 42b7dc8) took 42 min 54 s of wall time and 174 CPU minutes on 8 cores,
+builds and unit tests included, over the 30 minutes aimed at, because the lane on the extracted pair costs
+2 to 2.5 CPU seconds a bit. The design review table and the design notes, both in `doc/`, hold the review findings
 with their runs and every design failure met so far.
