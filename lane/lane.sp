@@ -11,7 +11,6 @@ etalon-slicer lane, PRBS7 through the bench channel into the slice
 
 .include ../slice/rx_slice.spice
 .include environment.spice
-
 .option reltol=1e-3 klu
 
 * ---- Clock and aggressor -----------------------------------------------------

@@ -45,7 +45,6 @@ def merge(text):
         raise MergeError("no .ends in the extracted netlist")
 
     groups = {}
-    order = []
     kept = []
     fingers = 0
     for line in lines:
@@ -63,12 +62,9 @@ def merge(text):
             key = (model, gate, bulk, ends, params["l"], params["w"])
             if key not in groups:
                 groups[key] = []
-                order.append(key)
                 kept.append(key)
             groups[key].append((drain, source, params))
             fingers += 1
-        elif fields and fields[0].lower() == ".ends":
-            kept.append(line)
         elif line.startswith("+"):
             raise MergeError(f"continuation lines are not read: {line}")
         else:
