@@ -13,7 +13,7 @@ CROSSED_CORNERS := ss_cold ff_hot ff_rchigh ss_rclow
 CROSSED_BENCHES := term ctle tap1 eqlatch settle cmllatch clkbuf cml2cmos \
                    clkdiv capture bias startup decap
 
-.PHONY: all lane bench budget crossed build-all test pytest signoff pending clean sweep-offset-drift
+.PHONY: all lane bench budget crossed build-all test pytest signoff pending clean sweep-offset-drift powerup
 
 all: test
 
@@ -122,6 +122,23 @@ sweep-offset-drift:
 	    --at temp=105 --at temp_step=-145 $(DRIFT_RAMP) --out build/sweep/offset-hot \
 	    > build/sweep/offset-hot.log 2>&1 || status=1; \
 	tail -n 3 build/sweep/offset-cold.log build/sweep/offset-hot.log; \
+	exit $$status
+
+# Input common mode from power-up with discharged coupling, to the start of
+# offset calibration, at each corner and on mismatch samples at tt
+POWERUP_SAMPLES ?= 12
+
+powerup:
+	@mkdir -p build/sweep
+	@status=0; \
+	for corner in tt ss ff; do \
+	    signoff sim $(CONFIG) powerup --corner $$corner --out build/sweep/powerup-$$corner \
+	        > build/sweep/powerup-$$corner.log 2>&1 || status=1; \
+	    tail -n 2 build/sweep/powerup-$$corner.log; \
+	done; \
+	signoff sim $(CONFIG) powerup --corner tt --samples $(POWERUP_SAMPLES) -j 2 \
+	    --out build/sweep/powerup-mismatch > build/sweep/powerup-mismatch.log 2>&1 || status=1; \
+	tail -n 2 build/sweep/powerup-mismatch.log; \
 	exit $$status
 
 # ---- Crossed corners ---------------------------------------------------------

@@ -5,7 +5,8 @@ clkbuf bench: swing, duty cycle, delay and rise time into the slice clock load
 
 .include board/clock.spice
 
-.param vcmi = {vdd-0.18}
+.param vcmi    = {vdd-0.18}
+.param in_skew = 0
 
 * ---- Supplies ----------------------------------------------------------------
 
@@ -21,7 +22,7 @@ Bib     vdd   ib    I = 0.02*(v(vdd)/1.8)*i(Vsense)
 
 * ---- Bench clock -------------------------------------------------------------
 
-Xsrc  ckinp ckinn clk_src delay=200p
+Xsrc  ckinp ckinn clk_src delay=200p skew={in_skew}
 
 * ---- Device under test -------------------------------------------------------
 
