@@ -152,6 +152,14 @@ model-params: $(VENV)/ready
 	    cp build/signoff/etalon.sim.model/spec/model/$$corner/model_$$corner.params tests/cases/ || exit 1; \
 	done
 
+# ---- IBIS --------------------------------------------------------------------
+
+.PHONY: ibis
+
+# ibis/etalon_rx.ibs and its stored runs, from rx_term at tt, ss and ff
+ibis: $(VENV)/ready
+	$(PYTHON) -m ibis.generate
+
 # ---- Layout ------------------------------------------------------------------
 
 .PHONY: layout layout-draw layout-extract layout-png
