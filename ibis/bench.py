@@ -63,7 +63,7 @@ def main():
         corner = env["SIGNOFF_CORNER"]
         model = view.load(view.IBS_PATH)
         check_column(model, corner, float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]))
-        rest, rterm, cpad, cpu = pads.measure_ac(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+        rest, rterm, cpad, cpu = pads.measure_ac(env["SIGNOFF_HEADER"], [env["SIGNOFF_NETLIST"]],
                                                  env["SIGNOFF_DIR"])
         values = figures(model, corner, rterm, cpad)
     except (BenchError, pads.PadError, view.ViewError, ValueError) as error:

@@ -14,13 +14,13 @@ from ibis.view import ROOT, CornerRun
 from lane.characterise import CharacteriseError, parse_parameters
 
 LIMITS     = ROOT / "signoff" / "etalon.limits.toml"
-NETLIST    = ROOT / "blocks" / "rx_term.spice"
+NETLISTS   = [ROOT / "blocks" / "rx_term.spice", ROOT / "blocks" / "ctle.spice"]
 WORKDIR    = ROOT / "build" / "ibis"
 PARAMETERS = ROOT / "tests" / "cases"
 
-RUN_NOTE = "make ibis, ngspice on the schematic rx_term at tt, ss and ff"
+RUN_NOTE = "make ibis, ngspice on the schematic rx_term and ctle at tt, ss and ff"
 RUNS_COMMENTS = [
-    "Run: make ibis, ngspice on blocks/rx_term.spice (schematic, estimated wire loads).",
+    "Run: make ibis, ngspice on blocks/rx_term.spice loaded by blocks/ctle.spice (schematic).",
     "Corners from signoff/etalon.limits.toml. vdiff_v uses tests/cases/model_*.params.",
     "volts and amps are the forced padp sweep with vcm held at rest_v, current into the pin.",
 ]
@@ -104,17 +104,18 @@ def corner_header(corner, pdk_root):
 
 # ---- Runs --------------------------------------------------------------------
 
-def run_corner(corner, pdk_root, workdir, netlist=NETLIST):
+def run_corner(corner, pdk_root, workdir, netlists=NETLISTS):
     """One corner's AC and DC runs; returns the CornerRun and ngspice CPU seconds."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     header = workdir / "header.spice"
     header.write_text(corner_header(corner, pdk_root))
-    if not Path(netlist).is_file():
-        raise GenerateError(f"{netlist} is missing")
+    for netlist in netlists:
+        if not Path(netlist).is_file():
+            raise GenerateError(f"{netlist} is missing")
 
-    rest, ohm, farad, ac_cpu = pads.measure_ac(header, netlist, workdir)
-    volts, amps, dc_cpu = pads.measure_dc(header, netlist, workdir, rest, float(corner["vdd"]))
+    rest, ohm, farad, ac_cpu = pads.measure_ac(header, netlists, workdir)
+    volts, amps, dc_cpu = pads.measure_dc(header, netlists, workdir, rest, float(corner["vdd"]))
     run = CornerRun(corner["name"], float(corner["vdd"]), float(corner["temp"]), rest, ohm, farad,
                     volts, amps)
     return run, ac_cpu + dc_cpu

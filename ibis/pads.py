@@ -37,14 +37,29 @@ def _title(name):
     return f"{name}: rx_term pads for the IBIS view"
 
 
-def ac_deck(header, netlist):
+def _includes(header, netlists):
+    return [f".include {Path(path).resolve()}" for path in [header, *netlists]]
+
+
+def _front_end():
+    return [
+        "Xterm padp  padn  vcm   vdd   0     rx_term",
+        "Xctle padp  padn  outp  outn  igm   vdd   0     ctle",
+        "",
+        "* three eqlatch data inputs and their wire",
+        "Cldp  outp  0     90f",
+        "Cldn  outn  0     90f",
+    ]
+
+
+def ac_deck(header, netlists):
     """Rest voltage and differential impedance, driven as the term bench drives the pads."""
     return "\n".join([
         _title("ac"),
-        f".include {Path(header).resolve()}",
-        f".include {Path(netlist).resolve()}",
+        *_includes(header, netlists),
         "",
         "Vdd   vdd   0     {vdd}",
+        "Iigm  vdd   igm   dc 50u",
         "",
         "* 100 ohm differential port, coupled on the board",
         "Vsp   srcp  0     dc 0 ac 0.5",
@@ -54,7 +69,7 @@ def ac_deck(header, netlist):
         "Cacp  brdp  padp  100n",
         "Cacn  brdn  padn  100n",
         "",
-        "Xterm padp  padn  vcm   vdd   0     rx_term",
+        *_front_end(),
         "",
         ".control",
         "set num_threads=1",
@@ -71,24 +86,24 @@ def ac_deck(header, netlist):
     ])
 
 
-def dc_deck(header, netlist, rest, start, stop):
+def dc_deck(header, netlists, rest, start, stop):
     """Pin current of padp against its voltage, with vcm held at its rest voltage."""
     if not start < rest < stop:
         raise PadError(f"rest voltage {rest:g} V lies outside the sweep {start:g} to {stop:g} V")
     count = round((stop - start) / SWEEP_STEP)
     return "\n".join([
         _title("dc"),
-        f".include {Path(header).resolve()}",
-        f".include {Path(netlist).resolve()}",
+        *_includes(header, netlists),
         "",
         "Vdd   vdd   0     {vdd}",
+        "Iigm  vdd   igm   dc 50u",
         "",
         "* The pin is forced as a curve tracer forces it, and vcm is held where the",
         "* other pad's antiphase drive holds it, so padp sees the differential half circuit.",
         f"Vpin  padp  0     dc {rest:.6f}",
         f"Vcm   vcm   0     dc {rest:.6f}",
         "",
-        "Xterm padp  padn  vcm   vdd   0     rx_term",
+        *_front_end(),
         "",
         ".control",
         "set num_threads=1",
@@ -202,9 +217,9 @@ def check_curve(volts, amps, rest, vdd):
 
 # ---- Runs of one corner ------------------------------------------------------
 
-def measure_ac(header, netlist, workdir):
+def measure_ac(header, netlists, workdir):
     """Returns rest voltage, termination ohms, pad farads and CPU seconds."""
-    plots, cpu = run(ac_deck(header, netlist), workdir, "ac")
+    plots, cpu = run(ac_deck(header, netlists), workdir, "ac")
     if len(plots) != 2:
         raise PadError(f"ac.raw holds {len(plots)} plots, not the operating point and the AC run")
     rest = rest_voltage(plots[0])
@@ -212,11 +227,11 @@ def measure_ac(header, netlist, workdir):
     return rest, ohm, farad, cpu
 
 
-def measure_dc(header, netlist, workdir, rest, vdd):
+def measure_dc(header, netlists, workdir, rest, vdd):
     """Returns the checked pin curve (volts, amps) and CPU seconds."""
     start = -OVERDRIVE
     stop = math.ceil((vdd + OVERDRIVE) / SWEEP_STEP - 1e-9) * SWEEP_STEP
-    plots, cpu = run(dc_deck(header, netlist, rest, start, stop), workdir, "dc")
+    plots, cpu = run(dc_deck(header, netlists, rest, start, stop), workdir, "dc")
     volts, amps = pin_curve(plots[0])
     check_curve(volts, amps, rest, vdd)
     return volts, amps, cpu

@@ -314,4 +314,4 @@ def test_generator_refuses_a_failed_run(tmp_path, monkeypatch):
 def test_generator_refuses_a_missing_netlist(tmp_path):
     corner = generate.read_corners()["tt"]
     with pytest.raises(generate.GenerateError, match="missing"):
-        generate.run_corner(corner, "/opt/pdk", tmp_path, netlist=tmp_path / "none.spice")
+        generate.run_corner(corner, "/opt/pdk", tmp_path, netlists=[tmp_path / "none.spice"])

@@ -39,7 +39,7 @@ or not, so `make lane` exits 1 today (the pending rows model_eye at ff, lane_err
 | `make budget CORNER=tt`              | link and power budget from the pulse, tap1 and power benches  | 2 min           | every plan target holds (exits 1 today on h1/h0) |
 | `make crossed`                       | every block bench once at the four crossed corners, outside CI, one at a time, into `build/crossed/` | 13 benches at 4 corners | every bench runs |
 | `make sweep-offset-drift`            | offset trims found at one temperature end and read at the other, into `build/sweep/` | 3 min | both runs finish |
-| `make ibis`                          | ngspice runs of rx_term at tt, ss and ff, writing `ibis/etalon_rx.ibs` and its stored runs in `tests/cases/` | 5 s | every run succeeds and pyibis-ami reads the file |
+| `make ibis`                          | ngspice runs of rx_term with the CTLE input at tt, ss and ff, writing `ibis/etalon_rx.ibs` and its stored runs in `tests/cases/` | 5 s | every run succeeds and pyibis-ami reads the file |
 | `make layout`                        | draws the pair in Magic, extracts it, merges its fingers and runs `signoff/eqlatch_pair.toml` | 8 min | the verdict is PASS or OPEN (OPEN today, the pair row at ss is pending) |
 | `make layout-extract`                | the drawing and the merged extraction alone, into `build/layout/` | 10 s | the drawing matches its schematic |
 | `make layout-png`                    | the layout picture, `doc/eqlatch_pair_layout.png` (needs `$PYTHON_EXE` with KLayout) | 20 s | the picture is written |
@@ -308,17 +308,18 @@ The table lists the block rows from the same run.
 The IBIS file `ibis/etalon_rx.ibs` describes the two pads as a differential pair with one Input model.
 Its GND Clamp and POWER Clamp tables split each 50 ohm termination into 3R to ground and 1.5R to vdd, each
 with the ESD diode of its own rail, so the two tables add up to the transistor I-V of the pad in the
-differential half circuit. C_comp is the pad capacitance at 1.5 GHz. The `ibis` bench reads the file with
-pyibis-ami and compares the corner's column with the schematic rx_term at the same corner. The table lists
+differential half circuit. C_comp is the pad capacitance at 1.5 GHz with the CTLE input attached, which
+adds about 145 fF to the 200 fF of pad and ESD. The `ibis` bench reads the file with pyibis-ami and
+compares the corner's column with the schematic rx_term and ctle at the same corner. The table lists
 its figures from `signoff sim signoff/etalon.toml ibis --corner tt` (and ss, ff), which were run outside the
 `make test` run above.
 
 | Row        | Figure                                                      | tt      | ss      | ff      | Limit      |
 |------------|-------------------------------------------------------------|---------|---------|---------|------------|
-| ibis_rterm | termination of the IBIS tables against the transistors' (%) | 0.0025  | 0.0020  | 0.0007  | 5 or less  |
-| ibis_ccomp | C_comp against the pad capacitance at 1.5 GHz (%)           | 0.0013  | 0.0006  | 0.0019  | 10 or less |
+| ibis_rterm | termination of the IBIS tables against the transistors' (%) | 0.0018  | 0.0031  | 0.0002  | 5 or less  |
+| ibis_ccomp | C_comp against the pad capacitance at 1.5 GHz (%)           | 0.0014  | 0.0007  | 0.0008  | 10 or less |
 |            | transistor termination at 10 MHz (ohm)                      | 49.91   | 58.40   | 42.10   |            |
-|            | transistor pad capacitance at 1.5 GHz (fF)                  | 199.36  | 210.40  | 187.89  |            |
+|            | transistor pad capacitance at 1.5 GHz (fF)                  | 345.74  | 354.55  | 333.46  |            |
 
 The rows read_instant, tap1_settled, tap1_insitu to tap3_insitu, lane_error_path and lane_error_compared are
 the project's own, beside the specification's. The planted faults are tap-1 code bits swapped in the
