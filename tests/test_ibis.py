@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import os
 import shutil
 
 import numpy as np
@@ -290,21 +291,28 @@ def test_committed_file_matches_its_stored_runs(corner):
 
 # ---- Generator ---------------------------------------------------------------
 
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set")
+    return root
+
+
 def test_corners_and_headers_of_the_project():
     corners = generate.read_corners()
     assert [corners[name]["vdd"] for name in view.CORNERS] == [1.8, 1.71, 1.89]
-    header = generate.corner_header(corners["ss"], "/opt/pdk")
+    header = generate.corner_header(corners["ss"], pdk_root())
     assert "parameters_fet_ss.spice" in header and "res_high__cap_high.spice" in header
     assert ".temp 105" in header and ".param vdd=1.71" in header
-    assert "res_typical__cap_typical.spice" in generate.corner_header(corners["tt"], "/opt/pdk")
+    assert "res_typical__cap_typical.spice" in generate.corner_header(corners["tt"], pdk_root())
 
 
 def test_generator_refuses_a_failed_run(tmp_path, monkeypatch):
     def failed(*_):
         raise pads.PadError("ngspice failed on ac.sp (exit 1)")
 
+    pdk_root()
     monkeypatch.setattr(pads, "measure_ac", failed)
-    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
     out, runs = tmp_path / "etalon_rx.ibs", tmp_path / "runs.txt"
     status = generate.main(["--out", str(out), "--runs", str(runs), "--work", str(tmp_path / "work")])
     assert status == 1
@@ -314,4 +322,11 @@ def test_generator_refuses_a_failed_run(tmp_path, monkeypatch):
 def test_generator_refuses_a_missing_netlist(tmp_path):
     corner = generate.read_corners()["tt"]
     with pytest.raises(generate.GenerateError, match="missing"):
-        generate.run_corner(corner, "/opt/pdk", tmp_path, netlists=[tmp_path / "none.spice"])
+        generate.run_corner(corner, pdk_root(), tmp_path, netlists=[tmp_path / "none.spice"])
+
+
+def test_bench_refuses_a_run_outside_signoff(monkeypatch, capsys):
+    for name in bench.ENVIRONMENT:
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main() == 1
+    assert "SIGNOFF_CORNER is not set" in capsys.readouterr().err
