@@ -178,6 +178,23 @@ layout: layout-extract
 layout-png: layout-draw
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT_DIR)/eqlatch_pair.gds doc/eqlatch_pair_layout.png
 
+# ---- Datasheet ---------------------------------------------------------------
+
+.PHONY: datasheet datasheet-power
+
+# RUN names the runs under build/signoff, such as "make test, commit 42b7dc8, 2026-12-20".
+# POWER_RUN adds the power bench's run in build/signoff-power as a run of its own.
+DATASHEET_VALUES := $(wildcard build/signoff/*/spec/values.csv)
+DATASHEET_POWER  := build/signoff-power/spec/values.csv
+
+datasheet: $(VENV)/ready
+	@test -n "$(RUN)" || { echo 'make datasheet needs RUN="command, commit, date"' >&2; exit 1; }
+	$(PYTHON) doc/datasheet.py --run "$(RUN)" --out doc/datasheet_figures.rst \
+	    $(if $(POWER_RUN),--also $(DATASHEET_POWER) "$(POWER_RUN)") $(DATASHEET_VALUES)
+
+datasheet-power: $(VENV)/ready
+	signoff sim $(CONFIG) power --corner tt --out build/signoff-power
+
 # ---- Tests -------------------------------------------------------------------
 
 pytest: $(VENV)/ready
