@@ -575,10 +575,8 @@ def area_section(runs, blocks):
     body.append(["logic", format_value(cells[0], "cells") + " cells" if cells else NOT_RUN, "",
                  format_value(logic[0]) if logic else NOT_RUN, "",
                  f"routed logic, run {logic[1]}" if logic else "routed logic"])
-    lines = [f"The table gives the area of each block of the slice. The device area is summed from "
-             f"the block netlists by doc/area.py, and every block but the drawn pair is given "
-             f"{format_value(area.LAYOUT_FACTOR)} times its device area. The ratio column gives the "
-             f"area over the device area."]
+    lines = ["The table gives the device area and the area of each block of the slice, with the "
+             "source of the area. The ratio column gives the area over the device area."]
     return section("area", lines + [""] + simple_table(
         ["Block", "Instances", "Device um2", "Area um2", "Ratio", "Source"], body))
 

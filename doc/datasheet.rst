@@ -357,9 +357,9 @@ Only eqlatch_pair is drawn, and its area is the cell boundary of the extracted l
 block is estimated from its device area, which doc/area.py sums from the block netlists, times the
 factor of 2.5 that the plan allows for wiring and spacing. The device area of a transistor is its gate
 plus its drain and source diffusion, of a res_high_po resistor or a MIM capacitor its body, and of a
-diode its junction. Note that the drawn pair covers far more than 2.5 times its device area, so the
-estimate of the schematic blocks is likely low. The logic's cell count and area come from the routed
-flow.
+diode its junction. The eqlatch row is the error latch X, the one EQ_Latch that is not drawn. Note
+that the drawn pair covers far more than 2.5 times its device area, so the estimate of the schematic
+blocks is likely low. The logic's cell count and area come from the routed flow.
 
 .. include:: datasheet_figures.rst
    :start-after: .. begin area.
