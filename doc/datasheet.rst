@@ -243,8 +243,8 @@ of the same corner, and the transistor slice then ran with them. The training tr
 --------------------
 
 Every figure in this section is written by doc/datasheet.py from the values that signoff recorded in
-the runs below, and names its run by the label in the Run column. The figures were simulated in
-ngspice with the PDK's models.
+the runs below, and names its run by the label in the Run column. The transistor figures were
+simulated in ngspice with the PDK's models.
 
 .. include:: datasheet_figures.rst
    :start-after: .. begin runs.
