@@ -65,6 +65,43 @@ $(MODEL_DIR)/model_test: model/test_model.cpp $(MODEL_LIBRARY)
 model-test: $(MODEL_DIR)/model_test
 	$(MODEL_DIR)/model_test --params tests/cases/model_unit.params --scratch $(MODEL_DIR)
 
+# ---- IBIS-AMI object ---------------------------------------------------------
+
+.PHONY: ami ami-objects ami-check
+
+AMI_DIR      := build/ami
+AMI_CORNERS  := tests/cases/model_tt.params tests/cases/model_ss.params tests/cases/model_ff.params
+AMI_FLAT     := tests/cases/ami_flat.params
+AMI_SOURCES  := model/ami.cpp model/params.cpp model/channel.cpp model/latch.cpp \
+                model/model.cpp model/statistics.cpp model/transmitter.cpp
+AMI_FLAGS    := $(MODEL_FLAGS) -fPIC -shared -fvisibility=hidden -static-libstdc++ -static-libgcc
+AMI_IBIS     := ibis/etalon_rx.ibs
+
+$(AMI_DIR)/ami_corners.cpp: model/ami_corners.py $(AMI_CORNERS)
+	@mkdir -p $(AMI_DIR)
+	python3 model/ami_corners.py $(AMI_CORNERS) --output $@
+
+$(AMI_DIR)/etalon_rx.so: $(AMI_SOURCES) $(AMI_DIR)/ami_corners.cpp $(MODEL_HEADERS)
+	$(MODEL_CXX) $(AMI_FLAGS) -I$(MODEL_INCLUDE) $(AMI_SOURCES) $(AMI_DIR)/ami_corners.cpp -o $@
+
+# test object on a hand-written flat corner, never shipped
+$(AMI_DIR)/flat/ami_corners.cpp: model/ami_corners.py $(AMI_FLAT)
+	@mkdir -p $(AMI_DIR)/flat
+	python3 model/ami_corners.py $(AMI_FLAT) --output $@
+
+$(AMI_DIR)/flat/etalon_rx.so: $(AMI_SOURCES) $(AMI_DIR)/flat/ami_corners.cpp $(MODEL_HEADERS)
+	$(MODEL_CXX) $(AMI_FLAGS) -I$(MODEL_INCLUDE) $(AMI_SOURCES) $(AMI_DIR)/flat/ami_corners.cpp -o $@
+
+ami-objects: $(AMI_DIR)/etalon_rx.so $(AMI_DIR)/flat/etalon_rx.so
+
+# the shipped view: object, parameter file and the IBIS file that names both
+ami: $(AMI_DIR)/etalon_rx.so ami/etalon_rx.ami
+	@test -f $(AMI_IBIS) || { echo "make ami: $(AMI_IBIS) is missing, so the AMI view can't be shipped" >&2; exit 1; }
+	cp ami/etalon_rx.ami $(AMI_IBIS) $(AMI_DIR)/
+
+ami-check: $(VENV)/ready ami
+	$(PYTHON) -m lane.ami_eye --corner $(CORNER)
+
 # ---- Logic -------------------------------------------------------------------
 
 .PHONY: logic logic-bench logic-build logic-train logic-trace
@@ -202,7 +239,7 @@ pending:
 	@cat signoff/pending
 
 # every model and bench binary before the runs, so no corner builds them
-build-all: $(VENV)/ready model logic-build layout-extract
+build-all: $(VENV)/ready model logic-build layout-extract ami
 	@$(MAKE) --no-print-directory LOGIC_BUILD=build/model-logic build/model-logic/etalon_tb
 
 test: pytest build-all

@@ -10,8 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from lane import characterise, deck, measure, model_bench, rawfile
+from lane import ami_eye, characterise, deck, measure, model_bench, rawfile
 from lane import codes as code_file
+from lane.ami_eye import AmiEyeError
 from lane.characterise import CharacteriseError
 from lane.deck import LANE_DIR, ROOT, UI, DeckError
 from lane.measure import MeasureError
@@ -206,6 +207,18 @@ def measure_lane(plot, vdd, bits, t_read):
     return result
 
 
+def shipped_ami_eye(workdir, corner):
+    """Eye of the shipped AMI object at this corner, on the pulse this run characterised.
+
+    Returns (eye in mV, None), or (None, the reason) when the object can't be run.
+    """
+    params = Path(workdir) / "model" / f"model_{corner}.params"
+    try:
+        return ami_eye.ami_eye(ami_eye.SHIPPED_IBIS, params, corner)["eye_mv"], None
+    except AmiEyeError as error:
+        return None, f"AMI eye: {error}"
+
+
 def eye_error_pct(model_mv, lane_mv):
     if lane_mv <= 0:
         raise LaneError(f"the lane eye is closed ({lane_mv:.1f} mV), so the model can't be held to it")
@@ -242,6 +255,8 @@ def main(argv=None):
         codes, phase_ps = codes_and_phase(training)
         model_mv = model_eye(training)
         progress(f"trained codes {codes}, clock delay {phase_ps:.1f} ps, model eye {model_mv:.1f} mV")
+        ami_mv, ami_failure = shipped_ami_eye(workdir, corner)
+        progress(ami_failure or f"AMI object eye {ami_mv:.1f} mV")
 
         write_pieces(env, workdir, codes, phase_ps, args.bits)
         progress(f"deck pieces written in {workdir}")
@@ -257,6 +272,11 @@ def main(argv=None):
         if "eye_mv" in result:
             result["model_eye_mv"] = model_mv
             result["eye_err_pct"] = eye_error_pct(model_mv, result["eye_mv"])
+            if ami_mv is not None:
+                result["ami_eye_mv"] = ami_mv
+                result["ami_eye_err_pct"] = eye_error_pct(ami_mv, result["eye_mv"])
+        if ami_failure:
+            result["failure"] = "; ".join(filter(None, [result.get("failure"), ami_failure]))
     except (LaneError, DeckError, MeasureError, CharacteriseError, BenchError, code_file.CodeError,
             rawfile.RawError, ValueError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)

@@ -52,29 +52,52 @@ std::vector<PoleSection> partial_fractions(double dc_gain, const std::vector<dou
 
 // ---- Ramp-invariant filtering -----------------------------------------------
 
+SectionFilter::SectionFilter(const std::vector<PoleSection>& sections, double step_s)
+{
+    for (const auto& section : sections) {
+        const double decay = std::exp(-section.omega * step_s);
+        const double ramp = (1.0 - decay) / (section.omega * step_s);
+        stages_.push_back({section.gain, decay, ramp, 0.0});
+    }
+}
+
+double SectionFilter::start(double first)
+{
+    double output = 0.0;
+    for (auto& stage : stages_) {
+        stage.state = stage.gain * first;
+        output += stage.state;
+    }
+    previous_ = first;
+    return output;
+}
+
+// y' = omega (g u - y) stepped exactly for u linear over each step
+double SectionFilter::next(double sample)
+{
+    double output = 0.0;
+    for (auto& stage : stages_) {
+        stage.state = stage.decay * stage.state
+                    + stage.gain * (sample - stage.decay * previous_ - (sample - previous_) * stage.ramp);
+        output += stage.state;
+    }
+    previous_ = sample;
+    return output;
+}
+
 std::vector<double> filter_piecewise_linear(const std::vector<double>& input, double step_s,
                                             const std::vector<PoleSection>& sections,
                                             std::size_t length)
 {
     std::vector<double> output(length, 0.0);
-    if (input.empty())
+    if (input.empty() || length == 0)
         return output;
     auto sample = [&input](std::size_t n) { return n < input.size() ? input[n] : 0.0; };
 
-    // y' = omega (g u - y) stepped exactly for u linear over each step
-    for (const auto& section : sections) {
-        const double decay = std::exp(-section.omega * step_s);
-        const double ramp = (1.0 - decay) / (section.omega * step_s);
-        double state = section.gain * sample(0);
-        output[0] += state;
-        for (std::size_t n = 1; n < length; ++n) {
-            const double previous = sample(n - 1);
-            const double present = sample(n);
-            state = decay * state
-                  + section.gain * (present - decay * previous - (present - previous) * ramp);
-            output[n] += state;
-        }
-    }
+    SectionFilter filter(sections, step_s);
+    output[0] = filter.start(sample(0));
+    for (std::size_t n = 1; n < length; ++n)
+        output[n] = filter.next(sample(n));
     return output;
 }
 

@@ -20,6 +20,26 @@ struct PoleSection {
 std::vector<PoleSection> partial_fractions(double dc_gain, const std::vector<double>& zeros_hz,
                                            const std::vector<double>& poles_hz);
 
+// The sections stepped one sample at a time, for an input that is linear
+// between its samples, exact at every sample
+class SectionFilter {
+public:
+    SectionFilter(const std::vector<PoleSection>& sections, double step_s);
+
+    double start(double first);     // settled at the first sample
+    double next(double sample);
+
+private:
+    struct Stage {
+        double gain;
+        double decay;
+        double ramp;
+        double state;
+    };
+    std::vector<Stage> stages_;
+    double previous_ = 0.0;
+};
+
 // Response of the sections to an input that is linear between its samples,
 // exact at every sample, starting settled at the first input sample.
 std::vector<double> filter_piecewise_linear(const std::vector<double>& input, double step_s,

@@ -115,14 +115,18 @@ Params read_params(const std::string& path)
     std::ifstream file(path);
     if (!file)
         throw ParamError(path + ": cannot open the model parameter file");
+    return parse_params(file, path);
+}
 
+Params parse_params(std::istream& input, const std::string& path)
+{
     const auto& table = key_table();
     std::map<std::string, int> seen;
     Params params;
     std::string line;
     int number = 0;
 
-    while (std::getline(file, line)) {
+    while (std::getline(input, line)) {
         ++number;
         std::istringstream stream(line);
         std::string key;

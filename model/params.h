@@ -4,6 +4,7 @@
 
 #pragma once
 
+#include <istream>
 #include <map>
 #include <stdexcept>
 #include <string>
@@ -51,6 +52,9 @@ struct Params {
 
 // Throws ParamError naming the file, line and key.
 Params read_params(const std::string& path);
+
+// The same reader on text already open, origin standing in for the path
+Params parse_params(std::istream& input, const std::string& origin);
 
 // Range checks shared by the reader and by code that builds Params itself,
 // naming the line of the key when lines are given

@@ -35,6 +35,8 @@ or not, so `make lane` exits 1 today (the pending rows model_eye at ff, lane_err
 | `make logic-train CORNER=tt`         | training on one corner's committed model parameters           | 10 s            | training ends in ready         |
 | `make logic-trace`                   | the training trace plot, `doc/training_trace.png`             | 10 s            | the plot is written            |
 | `make model-test`                    | unit tests of the C++ model                                   | 1 s with the build | every test passes           |
+| `make ami`                           | the IBIS-AMI object with its .ami and IBIS files, into `build/ami/` | 30 s with the build | `ibis/etalon_rx.ibs` is there and the object builds |
+| `make ami-check CORNER=tt`           | the shipped object under pyibis-ami on the corner's pulse, against the newest lane run at that corner under `build/` | 5 s | both eyes are measured |
 | `make model-params`                  | the model bench at tt, ss and ff, copying each parameter file to `tests/cases/` | 12 min | every model row is met |
 | `make budget CORNER=tt`              | link and power budget from the pulse, tap1 and power benches  | 2 min           | every plan target holds (exits 1 today on h1/h0) |
 | `make crossed`                       | every block bench once at the four crossed corners, outside CI, one at a time, into `build/crossed/` | 13 benches at 4 corners | every bench runs |
@@ -221,6 +223,14 @@ same bench checks each tap in the slice's own wiring against its block weight (r
 tap3_insitu). The lane bench repeats the characterisation and training itself, then runs the transistor
 slice with the trained codes and phase.
 
+The same CTLE and latch classes, built with g++ as `etalon_rx.so` behind AMI_Init and AMI_GetWave, are the
+IBIS-AMI receiver. Init applies the CTLE to the impulse response and sets the DFE codes from its cursors,
+and GetWave recovers the clock, runs the three-tap DFE and adapts the codes by the logic's sign-sign LMS.
+The corner's parameter file is compiled in and chosen by the AMI parameter `corner`. The lane bench runs
+the shipped object under pyibis-ami on the pulse that it characterised and prints `ami_eye_mv` and
+`ami_eye_err_pct`. The IBIS-AMI receiver document in `doc/` gives its parameters, its adaptation schedule
+and its input checks.
+
 ## 7 Operating conditions
 
 The supply is 1.8 V +- 5% and the temperature range -40 to 105 C. The corners are tt (1.8 V, 27 C), ss
@@ -321,7 +331,8 @@ prints that list. The rows still missed are the pair's tap-1 settling at ss (94.
 project's 99% row), model_eye and lane_error_path. Extraction added 27.5 to 29.8 fF to each summing node,
 against the 10 fF estimate, which slows both tracking and regeneration at ss, so the pair also misses the
 plan's area, its 30 ps time constant at ss and the 150 ps regeneration budget that the settling rows
-assume. The IBIS and IBIS-AMI views, the OpenROAD flow and the long sweeps are not built yet. Crossed
+assume. The IBIS view, the OpenROAD flow and the long sweeps are not built yet. The IBIS-AMI object is built,
+but `make ami`, and with it `make build-all`, fails until `ibis/etalon_rx.ibs` is in the project. Crossed
 corners were run once outside CI, before the pair was drawn and before the cmllatch and latch-tail changes,
 and are not rerun. No compliance with a standard is claimed, and the channel is the project's own model.
 
