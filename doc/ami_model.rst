@@ -140,4 +140,19 @@ Bit errors (508 bits)      0       0       0
 The lane bench prints ``ami_eye_mv`` and ``ami_eye_err_pct`` at every corner, running the object on the
 pulse that its own characterisation measured and holding it against the lane's eye (specification
 limit 20%). ``make ami-check CORNER=tt`` prints the same comparison against the newest lane run at tt
-under ``build/``.
+under ``build/``. Its comparison at tt, run with the stand-in IBIS file against a lane run at tt on the
+extracted pair (272 bits compared), is listed below.
+
+===================================  ========
+Figure                               tt
+===================================  ========
+Object eye, committed pulse (mV)     346.5
+Object eye, the lane's pulse (mV)    346.4
+Lane eye at the read instant (mV)    246.7
+Model eye after training (mV)        336.7
+Object against the lane (%)          40.5
+===================================  ========
+
+The object's eye follows the model's within 3%, so the gap to the lane is the model's own (model_eye
+row). The object adapts tap 1 to 20.1 mV (code 4) at its own recovered instant, where the logic trained
+39.7 mV (code 8) at the phase that the model bench chose.

@@ -236,14 +236,14 @@ public:
     std::string parameters_out() const;
 
 private:
-    struct Codes5 {
+    struct SignedCodes {
         int tap1 = 0;       // 0..31
         int tap2 = 0;       // -15..15
         int tap3 = 0;       // -15..15
         int level = 0;      // 0..31
     };
 
-    void set_codes(const Codes5& codes);
+    void set_codes(const SignedCodes& codes);
     void data_event(double ctle_mv);
     void edge_event(double ctle_mv);
     void vote(bool error);
@@ -274,7 +274,7 @@ private:
     Gaussian random_ {noise_seed};
     long long bit_ = 0;
     History history_ {-1, -1, -1};
-    Codes5 codes_;
+    SignedCodes codes_;
     Weights weights_;
 
     // Adaptation
@@ -320,7 +320,7 @@ Receiver::Receiver(const Params& params, double sample_interval, double bit_time
                        + std::to_string(fewest_per_ui) + " to " + std::to_string(most_per_ui));
 }
 
-void Receiver::set_codes(const Codes5& codes)
+void Receiver::set_codes(const SignedCodes& codes)
 {
     codes_ = codes;
     Codes words;
@@ -357,15 +357,15 @@ void Receiver::init(double* impulse_matrix, long row_size, long aggressors)
     }
 
     // Symbol response at the summing node in mV
-    std::vector<double> symbol(length, 0.0);
-    double step_v = 0.0;
+    const auto span = static_cast<std::size_t>(per_ui_);
     std::vector<double> steps(length, 0.0);
+    std::vector<double> symbol(length, 0.0);
     for (std::size_t n = 0; n < length; ++n) {
-        step_v += impulse_matrix[n] * step_s_;
-        steps[n] = step_v;
-        const double earlier = n >= static_cast<std::size_t>(per_ui_) ? steps[n - per_ui_] : 0.0;
+        steps[n] = (n > 0 ? steps[n - 1] : 0.0) + impulse_matrix[n] * step_s_;
+        const double earlier = n >= span ? steps[n - span] : 0.0;
         symbol[n] = 1e3 * symbol_scale * (steps[n] - earlier);
     }
+
     // Main cursor in the middle of the peak, which matters for a flat-topped pulse
     const auto first = static_cast<std::size_t>(std::max_element(symbol.begin(), symbol.end()) - symbol.begin());
     if (!(symbol[first] > 0.0))
@@ -374,12 +374,12 @@ void Receiver::init(double* impulse_matrix, long row_size, long aggressors)
     while (last + 1 < length && symbol[last + 1] >= (1.0 - flat_top) * symbol[first])
         ++last;
     const std::size_t main = (first + last) / 2;
-    auto cursor = [&symbol, main, this](int k) {
-        const std::size_t index = main + static_cast<std::size_t>(k * per_ui_);
+    auto cursor = [&symbol, main, span](int k) {
+        const std::size_t index = main + static_cast<std::size_t>(k) * span;
         return index < symbol.size() ? symbol[index] : 0.0;
     };
 
-    Codes5 codes;
+    SignedCodes codes;
     codes.tap1  = nearest_code(params_.tap1_mv, cursor(1));
     codes.tap2  = nearest_signed(params_.tap2_mv, cursor(2));
     codes.tap3  = nearest_signed(params_.tap3_mv, cursor(3));
@@ -502,7 +502,7 @@ void Receiver::finish_block()
         tally_level_ += codes_.level;
     }
 
-    Codes5 codes = codes_;
+    SignedCodes codes = codes_;
     if (averaging && last) {
         codes.tap1  = rounded_mean(tally1_, averaged_updates);
         codes.tap2  = rounded_mean(tally2_, averaged_updates);

@@ -259,3 +259,26 @@ def test_get_wave_returns_the_summing_node(objects):
     assert np.min(np.abs(values)) == pytest.approx(0.2, abs=0.005)
     assert np.max(np.abs(values)) == pytest.approx(0.2, abs=0.005)
     model.close()
+
+
+def test_get_wave_in_pieces_equals_one_call(objects):
+    bits = ami_eye.tx.prbs7(600, 90)
+    pulse, _ = ami_eye.channel_pulse(ROOT / "tests" / "cases" / "model_tt.params", PER_UI)
+    wave = ami_eye.line_wave(pulse, bits, PER_UI)
+    impulse = ami_eye.impulse_response(pulse, PER_UI, SAMPLE)
+
+    whole = Object(SHIPPED)
+    assert whole.init(impulse, TT)[0] == 1
+    _, single, _, single_out = whole.get_wave(wave)
+    whole.close()
+
+    pieces = Object(SHIPPED)
+    assert pieces.init(impulse, TT)[0] == 1
+    parts = []
+    for start, stop in ((0, 1000), (1000, 1001), (1001, 9000), (9000, len(wave))):
+        status, part, _, out = pieces.get_wave(wave[start:stop])
+        assert status == 1, pieces.text()
+        parts.append(part)
+    pieces.close()
+    assert np.array_equal(np.concatenate(parts), single)
+    assert out == single_out
