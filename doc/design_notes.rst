@@ -386,7 +386,7 @@ Scaled to 300 ohm, 16 um tap-1 and 16 um regeneration pairs         99.12       
 Scaled to 300 ohm, 16 um regeneration pair                          not run      151.73
 Scaled to 300 ohm with a 6 um track pair, 16 um tap-1 pair          not run      159.81
 Scaled to 300 ohm with a 6 um track pair, 12 um tap-1 pair          not run      152.35
-Scaled to 300 ohm with 6 um track pair, 24 um switches, 16 um tap-1  not run      160.28
+Scaled to 300 ohm, 6 um track pair, 24 um switches, 16 um tap-1    not run      160.28
 Scaled to 250 ohm and 1:34.5 tail                                   97.97        not run
 Scaled to 250 ohm, 16 um tap-1 pair                                 98.56        not run
 212 ohm, 1:43 tail, 8 um track pair, 16 um tap-1 pair               98.41        159.60
