@@ -13,7 +13,7 @@ CROSSED_CORNERS := ss_cold ff_hot ff_rchigh ss_rclow
 CROSSED_BENCHES := term ctle tap1 eqlatch settle cmllatch clkbuf cml2cmos \
                    clkdiv capture bias startup decap
 
-.PHONY: all lane bench budget crossed build-all test pytest signoff pending clean sweep-offset-drift powerup
+.PHONY: all lane bench budget crossed build-all test pytest signoff pending clean sweep-offset-drift powerup sweep-duty
 
 all: test
 
@@ -176,6 +176,23 @@ powerup:
 	signoff sim $(CONFIG) powerup --corner tt --samples $(POWERUP_SAMPLES) -j 2 \
 	    --out build/sweep/powerup-mismatch > build/sweep/powerup-mismatch.log 2>&1 || status=1; \
 	tail -n 2 build/sweep/powerup-mismatch.log; \
+	exit $$status
+
+# Clock duty-cycle error at the latches, on mismatch samples at tt and with a
+# 10 ps duty error of the source at each corner
+DUTY_SAMPLES ?= 30
+
+sweep-duty:
+	@mkdir -p build/sweep
+	@status=0; \
+	signoff sim $(CONFIG) clkbuf --corner tt --samples $(DUTY_SAMPLES) -j 2 \
+	    --out build/sweep/duty-mismatch > build/sweep/duty-mismatch.log 2>&1 || status=1; \
+	tail -n 2 build/sweep/duty-mismatch.log; \
+	for corner in tt ss ff; do \
+	    signoff sim $(CONFIG) clkbuf --corner $$corner --at in_skew=-10p,0,10p \
+	        --out build/sweep/duty-$$corner > build/sweep/duty-$$corner.log 2>&1 || status=1; \
+	    tail -n 4 build/sweep/duty-$$corner.log; \
+	done; \
 	exit $$status
 
 # ---- Crossed corners ---------------------------------------------------------
