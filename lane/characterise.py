@@ -3,10 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import os
 import re
-import resource
 import subprocess
 import sys
+import tempfile
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -385,26 +388,72 @@ def write_setup(env, workdir):
     (Path(workdir) / "setup.spice").write_text("\n".join(lines))
 
 
+# at most this many ngspice runs of one bench at a time, each on one thread
+DECK_JOBS        = 3
+_SLOTS           = None
+_SLOTS_LOCK      = threading.Lock()
+
+
+def deck_jobs():
+    """Concurrent ngspice runs allowed, from ETALON_DECK_JOBS (1 to DECK_JOBS)."""
+    text = os.environ.get("ETALON_DECK_JOBS", str(DECK_JOBS))
+    try:
+        jobs = int(text)
+    except ValueError:
+        raise CharacteriseError(f"ETALON_DECK_JOBS={text!r} is not a whole number") from None
+    if not 1 <= jobs <= DECK_JOBS:
+        raise CharacteriseError(f"ETALON_DECK_JOBS={jobs} lies outside 1..{DECK_JOBS}")
+    return jobs
+
+
+def _slots():
+    global _SLOTS
+    with _SLOTS_LOCK:
+        if _SLOTS is None:
+            _SLOTS = threading.BoundedSemaphore(deck_jobs())
+        return _SLOTS
+
+
+def write_spiceinit(workdir):
+    # Written to a scratch file and renamed, because a deck starting at the
+    # same time could otherwise read it half written.
+    path = Path(workdir) / ".spiceinit"
+    with _SLOTS_LOCK:
+        if path.is_file() and path.read_text() == SPICEINIT:
+            return
+        scratch = path.with_name(".spiceinit.new")
+        scratch.write_text(SPICEINIT)
+        os.replace(scratch, path)
+
+
 def run_deck(name, workdir):
-    """Run lane/decks/NAME.sp in workdir; return the log text and CPU seconds."""
+    """Run lane/decks/NAME.sp in workdir; return the log text and CPU seconds.
+
+    Safe to call from several threads. The CPU time is that of this deck's own
+    ngspice process, read when it is reaped.
+    """
     workdir = Path(workdir)
     log = workdir / f"{name}.log"
     if log.exists():
         log.unlink()
-    (workdir / ".spiceinit").write_text(SPICEINIT)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    process = subprocess.run(["ngspice", "-b", "-o", str(log), str(DECKS / f"{name}.sp")],
-                             cwd=workdir, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    write_spiceinit(workdir)
+
+    with _slots(), tempfile.TemporaryFile(mode="w+") as errors:
+        process = subprocess.Popen(["ngspice", "-b", "-o", str(log), str(DECKS / f"{name}.sp")],
+                                   cwd=workdir, stdout=subprocess.DEVNULL, stderr=errors, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        errors.seek(0)
+        stderr = errors.read()
+
     text = log.read_text(errors="replace") if log.exists() else ""
     failed = [line for line in text.splitlines()
               if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()]
     if process.returncode != 0 or failed:
         tail = "\n".join(text.splitlines()[-25:])
-        raise CharacteriseError(f"ngspice failed on deck {name} (exit {process.returncode}):\n"
-                                f"{tail}\n{process.stderr}")
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    return text, cpu
+        raise CharacteriseError(f"ngspice failed on deck {name} (exit {process.returncode}), log {log}:\n"
+                                f"{tail}\n{stderr}")
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def read_raw(path):
@@ -771,29 +820,91 @@ def figures(front, latch, settle, clock, t_read, cpu):
     return result
 
 
-def characterise(env, source):
-    """Run every deck of the corner; return the parameter set and figures."""
+def _results(futures):
+    """Results of finished runs by name, or one error naming every run that failed."""
+    results = {}
+    failures = []
+    for name, future in futures.items():
+        try:
+            results[name] = future.result()
+        except (CharacteriseError, rawfile.RawError, code_file.CodeError, ValueError, OSError) as error:
+            failures.append(f"{name}: {error}")
+    if failures:
+        raise CharacteriseError("\n".join(failures))
+    return results
+
+
+def characterise(env, source, follow=None):
+    """Run every deck of the corner; return the parameter set, figures, DAC tables
+    and, with follow, the future of follow(tables).
+
+    Front, latch and clock start together, and settle starts once the latch
+    has given the CTLE output common mode. follow, such as the in-situ tap
+    check, starts beside settle once the DAC tables are known, and its
+    failure is left to the caller. No more than deck_jobs() ngspice runs are
+    live at once.
+    """
     workdir = Path(env["SIGNOFF_DIR"])
     workdir.mkdir(parents=True, exist_ok=True)
     t_read = read_instant()
     write_setup(env, workdir)
-    front = characterise_front(workdir)
-    latch = characterise_latch(workdir)
-    settle = characterise_settle(workdir, latch["ctle_cm"])
-    clock = characterise_clock(workdir)
+    write_spiceinit(workdir)
+
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        # the longest chain first, so it never waits for a slot
+        first = {
+            "latch": pool.submit(characterise_latch, workdir),
+            "front": pool.submit(characterise_front, workdir),
+            "clock": pool.submit(characterise_clock, workdir),
+        }
+        try:
+            latch = first["latch"].result()
+        except (CharacteriseError, rawfile.RawError, code_file.CodeError, ValueError, OSError):
+            latch = None
+        later = {}
+        followed = None
+        if latch is not None:
+            if follow is not None:
+                followed = pool.submit(follow, latch["dac"])
+            later["settle"] = pool.submit(characterise_settle, workdir, latch["ctle_cm"])
+        results = _results({**first, **later})
+
+    front, settle, clock = results["front"], results["settle"], results["clock"]
     cpu = sum(part["cpu"] for part in (front, latch, settle, clock))
     values = parameters(env["SIGNOFF_CORNER"], source, front, latch, settle, clock, t_read)
-    return values, figures(front, latch, settle, clock, t_read, cpu), latch["dac"]
+    return values, figures(front, latch, settle, clock, t_read, cpu), latch["dac"], followed
 
 
-def write_parameters(path, values):
+def netlist_sources(netlist):
+    """Cells of the netlist that signoff hands a bench, as (extracted, schematic).
+
+    signoff writes a line '* NAME' above each cell it copies and
+    '* NAME, extracted by ...' above each extracted one.
+    """
+    text = Path(netlist).read_text(errors="replace")
+    defined = set(re.findall(r"^\s*\.subckt\s+(\w+)", text, re.IGNORECASE | re.MULTILINE))
+    extracted = [cell for cell in re.findall(r"^\*\s+(\w+),\s+extracted\b", text, re.MULTILINE)
+                 if cell in defined]
+    named = re.findall(r"^\*\s+(\w+)\s*$", text, re.MULTILINE)
+    schematic = [cell for cell in dict.fromkeys(named) if cell in defined and cell not in extracted]
+    if not extracted and not schematic:
+        raise CharacteriseError(f"{netlist} names none of its cells")
+    return list(dict.fromkeys(extracted)), schematic
+
+
+def write_parameters(path, values, netlist):
+    extracted, schematic = netlist_sources(netlist)
     comments = [
         "-" * 76,
         f"model_{values['corner']}.params  Generated by lane/characterise.py, do not edit",
         "-" * 76,
-        f"Run: {values['source']}, schematic netlists, no extraction.",
-        "The pulses come from one transient of a single symbol sent from a zero line.",
+        f"Run: {values['source']}.",
     ]
+    if extracted:
+        comments.append(f"Extracted layout: {', '.join(extracted)}.")
+    if schematic:
+        comments.append(f"Schematic: {', '.join(schematic)}.")
+    comments.append("The pulses come from one transient of a single symbol sent from a zero line.")
     text = format_parameters(values, comments)
     parse_parameters(text)
     Path(path).write_text(text)
@@ -808,9 +919,9 @@ def main(argv=None):
         env = environment()
         source = args.source or (f"signoff sim signoff/etalon.toml model --corner {env['SIGNOFF_CORNER']},"
                                  " lane/characterise.py")
-        values, results, _ = characterise(env, source)
+        values, results, _, _ = characterise(env, source)
         output = Path(args.output or Path(env["SIGNOFF_DIR"]) / f"model_{env['SIGNOFF_CORNER']}.params")
-        write_parameters(output, values)
+        write_parameters(output, values, env["SIGNOFF_NETLIST"])
     except (CharacteriseError, rawfile.RawError, code_file.CodeError, ValueError, OSError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

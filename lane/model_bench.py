@@ -91,9 +91,11 @@ def main(argv=None):
         workdir = Path(env["SIGNOFF_DIR"])
         source = (os.environ.get("ETALON_MODEL_RUN")
                   or f"bench model of signoff/etalon.toml through signoff, corner {env['SIGNOFF_CORNER']}")
-        values, results, tables = characterise.characterise(env, source)
+        vdd = float(env["SIGNOFF_VDD"])
+        values, results, _, followed = characterise.characterise(
+            env, source, follow=lambda tables: insitu.check(workdir, vdd, tables))
         params = workdir / f"model_{env['SIGNOFF_CORNER']}.params"
-        characterise.write_parameters(params, values)
+        characterise.write_parameters(params, values, env["SIGNOFF_NETLIST"])
     except (CharacteriseError, rawfile.RawError, code_file.CodeError, ValueError, OSError) as error:
         print(f"model: characterisation failed: {error}", file=sys.stderr)
         return 1
@@ -101,9 +103,9 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
     print(f"sampler_delay_ps = {values['sampler_delay_ps']:.6g}")
 
-    # in-situ taps
+    # in-situ taps, run beside the settle deck
     try:
-        checks, cpu = insitu.check(workdir, float(env["SIGNOFF_VDD"]), tables)
+        checks, cpu = followed.result()
         for tap, (code, weight, moves, error) in checks.items():
             print(f"{tap}_insitu_code = {code}")
             print(f"{tap}_insitu_block_mv = {1e3 * weight:.6g}")

@@ -66,9 +66,9 @@ def train_on_model(env, workdir):
     folder = Path(workdir) / "model"
     folder.mkdir(parents=True, exist_ok=True)
     source = f"bench lane of signoff/etalon.toml through signoff, corner {corner}"
-    values, _, _ = characterise.characterise(dict(env, SIGNOFF_DIR=str(folder)), source)
+    values, _, _, _ = characterise.characterise(dict(env, SIGNOFF_DIR=str(folder)), source)
     params = folder / f"model_{corner}.params"
-    characterise.write_parameters(params, values)
+    characterise.write_parameters(params, values, env["SIGNOFF_NETLIST"])
     progress(f"model parameters written to {params}")
     return model_bench.train(params, folder)
 

@@ -277,6 +277,122 @@ def test_raised_channel_reaches_its_loss():
     assert "channel" not in "\n".join(line for line in text.splitlines() if not line.startswith("*"))
 
 
+# ---- Netlist sources ---------------------------------------------------------
+
+CELLS = """* The cells of bench model
+* eqlatch_pair, extracted by the project
+* eqlatch_pair
+.subckt eqlatch_pair inp inn vdd vss
+Cw0 inp inn 1f
+.ends
+* rx_term
+.subckt rx_term padp padn vdd vss
+.ends
+* bias
+.subckt bias_leg gate vdd
+.ends
+.subckt bias vdd vss
+* Startup
+.ends
+"""
+
+
+def test_netlist_sources_tell_extracted_from_schematic(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CELLS)
+    assert char.netlist_sources(path) == (["eqlatch_pair"], ["rx_term", "bias"])
+    path.write_text(CELLS.replace("* eqlatch_pair, extracted by the project\n", ""))
+    assert char.netlist_sources(path) == ([], ["eqlatch_pair", "rx_term", "bias"])
+
+
+def test_netlist_sources_refuse_unnamed_or_missing_netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt bias vdd vss\n.ends\n")
+    with pytest.raises(CharacteriseError):
+        char.netlist_sources(path)
+    with pytest.raises(OSError):
+        char.netlist_sources(tmp_path / "absent.spice")
+
+
+def test_parameter_file_names_its_netlists(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS)
+    path = tmp_path / "model_tt.params"
+    char.write_parameters(path, _values(), cells)
+    text = path.read_text()
+    assert "# Extracted layout: eqlatch_pair.\n" in text
+    assert "# Schematic: rx_term, bias.\n" in text
+    assert "no extraction" not in text
+    assert char.parse_parameters(text)["corner"] == "tt"
+
+
+# ---- Deck runs ---------------------------------------------------------------
+
+DECK = """{title}
+V1 a 0 1
+R1 a b 1k
+{fault}
+.control
+run
+write {name}.raw v(b)
+.endc
+.tran 1n 10n
+.end
+"""
+
+
+def _decks(tmp_path, monkeypatch, **faults):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    for name in ("front", "latch", "clock"):
+        decks.joinpath(f"{name}.sp").write_text(DECK.format(
+            title=f"{name} test deck", name=name, fault=faults.get(name, "R2 b 0 1k")))
+    monkeypatch.setattr(char, "DECKS", decks)
+    work = tmp_path / "work"
+    work.mkdir()
+    return work
+
+
+def test_run_deck_reads_its_own_cpu_time(tmp_path, monkeypatch):
+    work = _decks(tmp_path, monkeypatch)
+    text, cpu = char.run_deck("front", work)
+    assert "Circuit: front test deck" in text
+    assert 0 <= cpu < 5
+    assert (work / ".spiceinit").read_text() == char.SPICEINIT
+
+
+def test_failed_deck_names_its_log(tmp_path, monkeypatch):
+    work = _decks(tmp_path, monkeypatch, latch="R2 b 0 notanumber")
+    with pytest.raises(CharacteriseError, match=r"deck latch .*latch\.log"):
+        char.run_deck("latch", work)
+
+
+def test_every_failed_run_is_reported(tmp_path, monkeypatch):
+    work = _decks(tmp_path, monkeypatch, latch="R2 b 0 notanumber", clock="R2 b 0 bad")
+    with char.ThreadPoolExecutor(max_workers=3) as pool:
+        futures = {name: pool.submit(char.run_deck, name, work) for name in ("front", "latch", "clock")}
+    with pytest.raises(CharacteriseError) as caught:
+        char._results(futures)
+    message = str(caught.value)
+    assert "latch.log" in message and "clock.log" in message and "front.log" not in message
+
+
+@pytest.mark.parametrize("text, jobs", [(None, 3), ("1", 1), ("2", 2)])
+def test_deck_jobs_read_from_environment(monkeypatch, text, jobs):
+    if text is None:
+        monkeypatch.delenv("ETALON_DECK_JOBS", raising=False)
+    else:
+        monkeypatch.setenv("ETALON_DECK_JOBS", text)
+    assert char.deck_jobs() == jobs
+
+
+@pytest.mark.parametrize("text", ["0", "4", "three", ""])
+def test_deck_jobs_refuse_other_values(monkeypatch, text):
+    monkeypatch.setenv("ETALON_DECK_JOBS", text)
+    with pytest.raises(CharacteriseError):
+        char.deck_jobs()
+
+
 # ---- In-situ comparison ------------------------------------------------------
 
 def test_insitu_right_tap_reads_small_error():
