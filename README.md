@@ -216,12 +216,13 @@ clock phase plus the clock insertion to the read instant less the summing-node l
 and random jitter (0.015 UI rms) are stated settings. The model bench (`model`) measures every figure from
 the corner's own transistor runs (`lane/characterise.py`, 233 CPU seconds at ss with the drawn pair in
 `signoff sim signoff/etalon.toml model --corner ss`), writes the parameter file, trains the RTL on it in
-Verilator and prints the eye, the horizontal eye at 1e-12 and the 19 dB BER, the last two by a statistical method (equiprobable bits, no DFE error propagation). The
-same bench checks each tap in the slice's own wiring against its block weight (rows tap1_insitu to
-tap3_insitu). The front, latch and clock decks run side by side, and the settle and in-situ decks start
-once the latch deck has given the common mode and DAC tables. No more than three ngspice runs of one bench
-are live at once, each on one thread, and `ETALON_DECK_JOBS=1` or `2` allows fewer. The lane bench repeats
-the characterisation and training itself, then runs the transistor slice with the trained codes and phase.
+Verilator and prints the eye, the horizontal eye at 1e-12 and the 19 dB BER, the last two by a
+statistical method (equiprobable bits, no DFE error propagation). The same bench checks each tap in the
+slice's own wiring against its block weight (rows tap1_insitu to tap3_insitu). The front, latch and clock
+decks run side by side, and the settle and in-situ decks start once the latch deck has given the common
+mode and DAC tables. No more than three ngspice runs of one bench are live at once, each on one thread,
+and `ETALON_DECK_JOBS=1` or `2` allows fewer. The lane bench repeats the characterisation and training
+itself, then runs the transistor slice with the trained codes and phase.
 
 ## 7 Operating conditions
 
