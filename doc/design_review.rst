@@ -158,9 +158,13 @@ The table lists the cases of the second reading of the plan, which was done with
    * - S1
      - Offset calibration can start before the AC-coupled input common mode has charged, because
        bias_ok has no vcm input and the vcm divider needs about 200 us.
-     - The sequencer waits a settle count (20480 wck cycles, about ten 10.9 us time constants) before
-       calibration, and logic-bench case settle shows calibration starting only after it. A transistor
-       power-up run with discharged coupling capacitors is not done and stays pending.
+     - The sequencer waits a settle count (20480 wck cycles, 109 us) after bias_ok before calibration,
+       and logic-bench case settle shows calibration starting only after it. The powerup bench
+       (``make powerup``, schematic) starts with discharged coupling capacitors: when calibration starts
+       the pads' common mode is still 205 to 298 mV low and takes 2.3 to 2.7 ms to come within 10 mV,
+       but the CTLE's differential output is within 0.1 mV of its settled value on 12 mismatch samples
+       at tt and its output common mode within 7.3 mV at every corner, so the trims are not disturbed.
+       Recorded in the sweeps document, section on the input common mode after power-up.
    * - S2
      - Trims and frozen taps drift with temperature, because the EQ_Latch data pair runs on V_ref/R
        current and its gm falls about 30% from -40 to 105 C.
