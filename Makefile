@@ -67,7 +67,7 @@ model-test: $(MODEL_DIR)/model_test
 
 # ---- Logic -------------------------------------------------------------------
 
-.PHONY: logic logic-bench logic-build logic-train logic-trace
+.PHONY: logic logic-bench logic-build logic-train logic-trace flow
 
 LOGIC_BUILD := build/logic
 LOGIC_RTL   := rtl/etalon_regs.sv rtl/etalon_seq.sv rtl/etalon_ofscal.sv \
@@ -91,7 +91,12 @@ logic-build: $(LOGIC_BENCH) $(LOGIC_RESET)
 logic-bench: logic-build
 	@bash tb/logic.sh $(LOGIC_BENCH) $(LOGIC_RESET) $(LOGIC_BUILD)
 
+# the flow runs after the bench, never beside it
 logic: logic-bench
+	@$(MAKE) --no-print-directory flow
+
+flow:
+	@bash flow/run.sh
 
 # CORNER's model parameters, trained codes and phase, training trace
 logic-train: $(LOGIC_BENCH)
