@@ -172,9 +172,11 @@ The table lists the cases of the second reading of the plan, which was done with
        time-out. Logic-bench cases data_early, data_late and data_none pass (``make logic``).
    * - S4
      - The word interface has no minimum delay, so the logic can capture the next word.
-     - Not built yet for the logic. The capture bench measures the deser8 output delay after wck: 210 to
-       230 ps at ff and 339 to 391 ps at ss. The flow must constrain d and e with separate minimum and
-       maximum input delays (minimum 0.2 ns at ff). Pending with the flow.
+     - The flow constrains d and e from the wck port with a 0.20 ns minimum and a 0.40 ns maximum input
+       delay. The capture bench measures the deser8 output delay after wck as 209.9 to 230.2 ps at ff and
+       339.4 to 390.6 ps at ss on the schematic, and the limits are rounded outward from these. The routed
+       logic holds with 0.106 ns to spare at the fast corner (``make flow``), and its worst word-input hold
+       slack is 0.329 ns.
 
 5 Review of the first lane
 ==========================

@@ -46,6 +46,7 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(ETALON_ROOT)/flow/post_cts.tcl
 export HOLD_SLACK_MARGIN      = 0.1
 export SETUP_SLACK_MARGIN     = 0.1
+
 # Every stage repairs the worst path, and only the worst 5% of the others, so a
 # run with unmet setup does not bloat the layout with futile repairs.
 export TNS_END_PERCENT        = 5

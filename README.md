@@ -17,7 +17,8 @@ The two commands below run the transistor lane at the typical corner and the who
     make test
 
 They need `signoff` (the project's sign-off command, on PATH), ngspice 45, the SKY130 PDK at `$PDK_ROOT`,
-Python 3.11, g++, Verilator 5, Icarus Verilog, Magic, Netgen and KLayout. `make` builds its own Python environment in `.venv` from
+Python 3.11, g++, Verilator 5, Icarus Verilog, Magic, Netgen, KLayout, and OpenROAD-flow-scripts at
+`$FLOW_HOME` with its openroad and yosys on PATH. `make` builds its own Python environment in `.venv` from
 `requirements.txt`, and `.ci/run` installs the system tools that are missing. Only a run of `signoff run`
 whose last line reads `SIGNOFF PASS` is signed off. At present the run ends `SIGNOFF OPEN`, because the rows
 and parts listed in `signoff/pending` are still open.
@@ -31,7 +32,8 @@ or not, so `make lane` exits 1 today (the pending rows model_eye at ff, lane_err
 |--------------------------------------|---------------------------------------------------------------|-----------------|--------------------------------|
 | `make lane CORNER=ss`                | characterises the corner, trains the logic on the model, runs the transistor lane and compares | 6 to 8 min | every row of the lane is met |
 | `make bench BLOCK=eqlatch CORNER=ff` | one bench (`BLOCK` is the bench's name, such as `term` or `model`) | 10 s to 4 min | every row of the bench is met |
-| `make logic`                         | Verilator bench with the model and the Icarus reset test, into `build/logic/` | 2 min with the build | no failure and no unknown output |
+| `make logic`                         | Verilator bench with the model and the Icarus reset test, into `build/logic/`, then `make flow` | 2 min with the build, then the flow | no failure and no unknown output, and the flow's figures are read |
+| `make flow`                          | the logic through OpenROAD-flow-scripts on sky130hd to routed layout, into `build/flow/` | 54 min on 2 threads (section 5) | the flow finishes and every figure is read |
 | `make logic-train CORNER=tt`         | training on one corner's committed model parameters           | 10 s            | training ends in ready         |
 | `make logic-trace`                   | the training trace plot, `doc/training_trace.png`             | 10 s            | the plot is written            |
 | `make model-test`                    | unit tests of the C++ model                                   | 1 s with the build | every test passes           |
@@ -204,6 +206,57 @@ and counts unknown outputs. The training trace below comes from `make logic-trac
 
 ![Training trace at tt](doc/training_trace.png)
 
+### Place and route
+
+`make flow` takes the RTL through the stock OpenROAD-flow-scripts in `$FLOW_HOME` on sky130hd, from
+synthesis to detailed routing, with every output under `build/flow/`. Each stage times two Liberty corners
+in one session, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), with a 5% early and late derate on
+cell and net delays. The slow library is the hot ss view nearest the slice's ss corner (1.71 V, 105 C)
+from below, and the fast one lies above the slice's ff corner (1.89 V, -40 C). The clock wck has a period
+of 5.333 ns, 0.20 ns setup uncertainty and 0.05 ns hold uncertainty. The port budgets in
+`flow/etalon_ctrl.sdc` are listed below.
+
+| Ports                            | Counted from                     | Minimum (ns) | Maximum (ns) |
+|----------------------------------|----------------------------------|--------------|--------------|
+| d, e                             | wck at the port                  | 0.20         | 0.40         |
+| reg_addr, reg_write, reg_wdata   | mean clock arrival at registers  | 0.10         | 2.00         |
+| every output                     | mean clock arrival at registers  | 0.00         | 2.00         |
+| rst_n, bias_ok                   | the port, without a clock        | no hold check | 2.00        |
+
+The deser8 registers take wck ahead of the logic's clock tree, so d and e count from the port and the flow
+must repair hold across the whole insertion delay at the fast corner. Their limits are the capture bench's
+wck-to-q figures on the schematic (209.9 ps least at ff, 390.6 ps most at ss), rounded outward to 10 ps.
+The host port and the outputs count from the mean clock arrival, because their other ends sit on the same
+tree. rst_n and bias_ok each enter a two-register synchroniser.
+
+The flow's own report stage writes the worst setup and hold path of each corner and the constraints in
+force, and `flow/report.py` reads the figures from them and from the router's DRC report. The derate is
+read back from the constraints that the final timing session held. The table gives the figures of the run
+named below it.
+
+| Figure                                   | Slow     | Fast     | Limit      |
+|------------------------------------------|----------|----------|------------|
+| Worst setup slack (ns)                   | -6.333   | 1.396    | 0 or more  |
+| Worst hold slack (ns)                    | 0.295    | 0.106    | 0 or more  |
+| Early and late derate applied (%)        | 5        |          | 5 or more  |
+| Routing DRC violations                   | 0        |          | 0          |
+| Logic cells, without tap and fill cells  | 6236     |          | printed    |
+| Logic cell area (um^2)                   | 54094    |          | printed    |
+
+The figures come from `signoff sim signoff/etalon.toml flow --corner tt --out build/flow-sim`, on the
+routed layout with the parasitics that OpenRCX extracted in the flow's last stage. The die is 316 um
+square at 40% starting utilisation, and it ends at 57% with the repair buffers. That run took 1844 s of
+wall time and 3231 s of CPU time with two threads on a shared machine. Pin access (about 4 min before
+global and again before detailed routing), the setup repairs and ten detailed-routing passes took most of it.
+
+Setup is not met at the slow corner, where 343 endpoints fail. The worst path runs from d_q through the
+vote sums, the block-end compare and the tap step of etalon_sslms (-6.33 ns). The counts of etalon_ofscal
+(-5.82 ns) and the error counter of etalon_prbs (-5.74 ns) are nearly as deep, and the state timer of
+etalon_seq (-2.55 ns) and etalon_regs (-0.42 ns) fail too. These per-module figures come from the same
+run's final layout and SPEF, timed again at the slow corner alone. The paths must be pipelined, or the
+engines moved to the 93.75 MHz word strobe with two-cycle paths, because sizing and buffering cannot close
+them. The word inputs hold with 0.329 ns to spare at the fast corner.
+
 ## 6 Model
 
 The C++17 model in `model/` holds the slice as its designer draws the link. The transmitter sends PRBS7 or
@@ -321,7 +374,8 @@ prints that list. The rows still missed are the pair's tap-1 settling at ss (94.
 project's 99% row), model_eye and lane_error_path. Extraction added 27.5 to 29.8 fF to each summing node,
 against the 10 fF estimate, which slows both tracking and regeneration at ss, so the pair also misses the
 plan's area, its 30 ps time constant at ss and the 150 ps regeneration budget that the settling rows
-assume. The IBIS and IBIS-AMI views, the OpenROAD flow and the long sweeps are not built yet. Crossed
+assume. The OpenROAD flow routes the logic without a violation and meets hold, but misses setup at the
+slow corner by 6.3 ns (section 5). The IBIS and IBIS-AMI views and the long sweeps are not built yet. Crossed
 corners were run once outside CI, before the pair was drawn and before the cmllatch and latch-tail changes,
 and are not rerun. No compliance with a standard is claimed, and the channel is the project's own model.
 
