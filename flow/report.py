@@ -69,7 +69,7 @@ def derate_pct(sdc_text):
         words = line.split()
         if not words or words[0] != "set_timing_derate":
             continue
-        flags = [word for word in words[1:-1]]
+        flags = words[1:-1]
         if any(not flag.startswith("-") for flag in flags) or "[" in line:
             raise ReportError(f"derate on named objects is not read: {line}")
         try:
