@@ -3,9 +3,9 @@ etalon-slicer IBIS-AMI receiver
 =================================
 
 The IBIS-AMI view of the slice is a Linux shared object, ``etalon_rx.so``, built with g++ from the same
-C++ model that trains the logic. Its CTLE is the model's fitted poles and zeros, and its summing node,
-DAC weights, comparator noise and code ranges are the model's latch. The three parameter files of the
-corners (``tests/cases/model_tt.params``, ``model_ss.params`` and ``model_ff.params``, written by the
+C++ model that trains the logic. Its CTLE is the model's fitted poles and zeros with the CTLE's own
+compression, and its summing node, DAC weights, comparator noise and code ranges are the model's latch.
+The three parameter files of the corners (``tests/cases/model_tt.params``, ``model_ss.params`` and ``model_ff.params``, written by the
 characterisation) are compiled into the object, and the AMI parameter ``corner`` picks one. The object
 follows the AMI function interface of the IBIS specification, version 7.0, section 10, and is held
 against the transistor lane under pyibis-ami.

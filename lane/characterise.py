@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
+from scipy.signal import lsim, lti
 
 from lane import codes as code_file
 from lane import deck, measure, rawfile
@@ -57,12 +58,14 @@ CTLE_ORDER_GAIN  = 0.7
 CTLE_FIT_FLOOR   = 0.02
 CTLE_HIGHEST     = 1e12
 CTLE_POLE_RATIO  = 1.1
+CTLE_VSAT_MAX    = 100.0
+CTLE_EXPANSION   = 1.02
 
 # name: number of values, None for one or more
 PARAMETER_KEYS = {
     "corner": 1, "source": None, "ui_ps": 1, "tx_taps": 2, "pulse_step_ps": 1,
     "pulse_mv": None, "pulse19_mv": None, "ctle_dc_gain": 1, "ctle_zeros_hz": None,
-    "ctle_poles_hz": None, "latch_gain": 1, "latch_vsat_mv": 1, "offset_mv": 3,
+    "ctle_poles_hz": None, "ctle_vsat_mv": 1, "latch_gain": 1, "latch_vsat_mv": 1, "offset_mv": 3,
     "tap1_mv": 32, "tap1_late_mv": 32, "tap2_mv": 16, "tap3_mv": 16, "trim_mv": 32,
     "level_mv": 32, "noise_mv": 1, "jitter_ui": 1, "sampler_delay_ps": 1,
 }
@@ -204,6 +207,57 @@ def fit_compression(v_in, v_out):
     if gain <= 0 or vsat <= 0:
         raise CharacteriseError("compression fit gave a non-positive gain or vsat")
     return gain, vsat, x0, y0
+
+
+def ctle_output(pulse, step, gain, zeros, poles):
+    """The fitted CTLE driven by a pulse table, linear between its samples."""
+    pulse = np.asarray(pulse, dtype=float)
+    if pulse.ndim != 1 or len(pulse) < 2 or not np.all(np.isfinite(pulse)) or step <= 0:
+        raise CharacteriseError("pulse table for the CTLE missing or garbled")
+    numerator = np.poly1d([1.0])
+    denominator = np.poly1d([1.0])
+    for zero in zeros:
+        numerator = numerator * np.poly1d([1 / (2 * np.pi * zero), 1.0])
+    for pole in poles:
+        denominator = denominator * np.poly1d([1 / (2 * np.pi * pole), 1.0])
+    system = lti(gain * numerator.coeffs, denominator.coeffs)
+    _, output, _ = lsim(system, pulse, step * np.arange(len(pulse)), interp=True)
+    return output
+
+
+def fit_ctle_compression(linear, measured):
+    """vsat for which vsat*tanh(linear/vsat) best matches the transistor CTLE output.
+
+    Both are the same symbol's pulse at the CTLE output, one from the pad
+    pulse through the fitted AC response and one from the transient. A CTLE
+    that stays linear returns CTLE_VSAT_MAX. An output well above its linear
+    response means the two were swapped or come from different runs.
+    """
+    linear = np.asarray(linear, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    if linear.shape != measured.shape or linear.ndim != 1 or len(linear) < 10:
+        raise CharacteriseError("CTLE pulses missing or mismatched")
+    if not (np.all(np.isfinite(linear)) and np.all(np.isfinite(measured))):
+        raise CharacteriseError("CTLE pulses hold non-finite points")
+    peak = float(np.max(np.abs(linear)))
+    if peak <= 0 or np.dot(linear, measured) <= 0:
+        raise CharacteriseError("CTLE output is zero or inverted against its linear response")
+    if np.max(np.abs(measured)) > CTLE_EXPANSION * peak:
+        raise CharacteriseError("the transistor CTLE output exceeds its linear response")
+
+    def residual(x):
+        vsat = np.exp(x[0])
+        return vsat * np.tanh(linear / vsat) - measured
+
+    def misfit(x):
+        return float(np.sqrt(np.mean(residual(x) ** 2)))
+
+    start = np.log(min(2 * peak, CTLE_VSAT_MAX))
+    cap = np.log(CTLE_VSAT_MAX)
+    result = least_squares(residual, [start], bounds=([np.log(0.2 * peak)], [cap]))
+    if misfit([cap]) <= misfit(result.x) + 1e-12:
+        return CTLE_VSAT_MAX, misfit([cap])
+    return float(np.exp(result.x[0])), misfit(result.x)
 
 
 def fit_lag(t, x, y, longest=150e-12):
@@ -594,7 +648,15 @@ def characterise_front(workdir):
         "cpu": cpu,
         "pulse": pulse_table(t, plot["v(padp)"] - plot["v(padn)"], PULSE_LAUNCH),
         "pulse19": pulse_table(t, plot["v(padp19)"] - plot["v(padn19)"], PULSE_LAUNCH),
+        "ctle": pulse_table(t, plot["v(cp)"] - plot["v(cn)"], PULSE_LAUNCH),
     }
+
+
+def ctle_compression(front, latch):
+    """vsat and rms misfit of the CTLE's own compression on the bench pulse."""
+    gain, zeros, poles, _, _ = latch["ctle_fit"]
+    linear = ctle_output(front["pulse"], PULSE_STEP, gain, zeros, poles)
+    return fit_ctle_compression(linear, front["ctle"])
 
 
 # ---- Settle deck -------------------------------------------------------------
@@ -702,6 +764,7 @@ def characterise_clock(workdir):
 
 def parameters(corner, source, front, latch, settle, clock, t_read):
     gain, zeros, poles, _, _ = latch["ctle_fit"]
+    ctle_vsat, _ = ctle_compression(front, latch)
     latch_gain, vsat, _, _ = latch["compression"]
     dac = latch["dac"]
     late = settle["w_late"] / (settle["w_now"] + settle["w_late"])
@@ -718,6 +781,7 @@ def parameters(corner, source, front, latch, settle, clock, t_read):
         "ctle_dc_gain": gain,
         "ctle_zeros_hz": zeros,
         "ctle_poles_hz": poles,
+        "ctle_vsat_mv": 1e3 * ctle_vsat,
         "latch_gain": latch_gain,
         "latch_vsat_mv": 1e3 * vsat,
         "offset_mv": [1e3 * value for value in latch["offsets"]],
@@ -738,6 +802,7 @@ def figures(front, latch, settle, clock, t_read, cpu):
     latch_gain, vsat, _, _ = latch["compression"]
     dac = latch["dac"]
     h0 = float(np.max(front["pulse"]))
+    ctle_vsat, ctle_misfit = ctle_compression(front, latch)
     result = {
         "char_cpu_s": cpu,
         "front_cpu_s": front["cpu"],
@@ -750,6 +815,8 @@ def figures(front, latch, settle, clock, t_read, cpu):
         "ctle_fit_err_db": error_db,
         "ctle_fit_err_deg": error_deg,
         "ctle_order": len(poles),
+        "ctle_vsat_mv": 1e3 * ctle_vsat,
+        "ctle_vsat_fit_mv": 1e3 * ctle_misfit,
         "latch_gain": latch_gain,
         "latch_gain_step": latch["lag_gain"],
         "latch_vsat_mv": 1e3 * vsat,
@@ -791,7 +858,7 @@ def write_parameters(path, values):
         "-" * 76,
         f"model_{values['corner']}.params  Generated by lane/characterise.py, do not edit",
         "-" * 76,
-        f"Run: {values['source']}, schematic netlists, no extraction.",
+        f"Run: {values['source']}, with the netlists that configuration supplies.",
         "The pulses come from one transient of a single symbol sent from a zero line.",
     ]
     text = format_parameters(values, comments)

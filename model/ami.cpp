@@ -383,8 +383,7 @@ void Receiver::init(double* impulse_matrix, long row_size, long aggressors)
     codes.tap1  = nearest_code(params_.tap1_mv, cursor(1));
     codes.tap2  = nearest_signed(params_.tap2_mv, cursor(2));
     codes.tap3  = nearest_signed(params_.tap3_mv, cursor(3));
-    codes.level = nearest_code(params_.level_mv,
-                               params_.latch_vsat_mv * std::tanh(cursor(0) / params_.latch_vsat_mv));
+    codes.level = nearest_code(params_.level_mv, tracked_mv(params_, cursor(0) / params_.latch_gain));
     set_codes(codes);
 
     // First data instant on the main cursor

@@ -59,8 +59,10 @@ Weights decode_weights(const Params& params, const Codes& codes,
 
 double tracked_mv(const Params& params, double ctle_mv)
 {
+    const double ctle_vsat = params.ctle_vsat_mv;
+    const double compressed = ctle_vsat * std::tanh(ctle_mv / ctle_vsat);
     const double vsat = params.latch_vsat_mv;
-    return vsat * std::tanh(params.latch_gain * ctle_mv / vsat);
+    return vsat * std::tanh(params.latch_gain * compressed / vsat);
 }
 
 double summing_mv(const Params& params, const Weights& weights, Latch latch, double ctle_mv,

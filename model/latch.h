@@ -47,7 +47,8 @@ Weights decode_weights(const Params& params, const Codes& codes,
 // Previous decisions as symbols: s[n-1], s[n-2], s[n-3]
 using History = std::array<int, 3>;
 
-// Tracked data term vsat * tanh(gain * v / vsat), v at the CTLE output
+// Tracked data term: the CTLE's own compression on v, the linear CTLE output,
+// then the latch's vsat * tanh(gain * v / vsat)
 double tracked_mv(const Params& params, double ctle_mv);
 
 // Summing node less the DFE taps, the level at X, without noise

@@ -37,6 +37,7 @@ const std::map<std::string, KeySpec>& key_table()
         {"ctle_dc_gain",     {1,         false}},
         {"ctle_zeros_hz",    {any_count, false}},
         {"ctle_poles_hz",    {any_count, false}},
+        {"ctle_vsat_mv",     {1,         false}},
         {"latch_gain",       {1,         false}},
         {"latch_vsat_mv",    {1,         false}},
         {"offset_mv",        {3,         false}},
@@ -91,6 +92,7 @@ void assign(Params& params, const std::string& key, const std::vector<double>& n
     else if (key == "ctle_dc_gain")     params.ctle_dc_gain = scalar();
     else if (key == "ctle_zeros_hz")    params.ctle_zeros_hz = numbers;
     else if (key == "ctle_poles_hz")    params.ctle_poles_hz = numbers;
+    else if (key == "ctle_vsat_mv")     params.ctle_vsat_mv = scalar();
     else if (key == "latch_gain")       params.latch_gain = scalar();
     else if (key == "latch_vsat_mv")    params.latch_vsat_mv = scalar();
     else if (key == "offset_mv")        params.offset_mv = numbers;
@@ -206,6 +208,8 @@ void check_params(const Params& params, const std::string& origin,
         fail("pulse_step_ps", "must be positive");
     if (!(params.ctle_dc_gain > 0.0))
         fail("ctle_dc_gain", "must be positive");
+    if (!(params.ctle_vsat_mv > 0.0))
+        fail("ctle_vsat_mv", "must be positive");
     if (!(params.latch_gain > 0.0))
         fail("latch_gain", "must be positive");
     if (!(params.latch_vsat_mv > 0.0))

@@ -32,6 +32,7 @@ struct Params {
     double ctle_dc_gain = 0.0;
     std::vector<double> ctle_zeros_hz;
     std::vector<double> ctle_poles_hz;
+    double ctle_vsat_mv = 0.0;
 
     // Latches
     double latch_gain = 0.0;

@@ -313,6 +313,12 @@ void test_compression()
     near(tracked_mv(params, 100.0), 100.0 * std::tanh(1.5), 1e-9, "tracked 100 mV");
     near(tracked_mv(params, -100.0), -100.0 * std::tanh(1.5), 1e-9, "tracked -100 mV");
     near(tracked_mv(params, 0.1), 0.15, 1e-6, "small-signal gain");
+
+    // CTLE compression acts ahead of the latch: 100 tanh(3 tanh(0.5)), not 200 tanh(tanh(1.5)/2)
+    params.ctle_vsat_mv = 200.0;
+    near(tracked_mv(params, 100.0), 100.0 * std::tanh(3.0 * std::tanh(0.5)), 1e-9, "CTLE then latch");
+    near(tracked_mv(params, -100.0), -100.0 * std::tanh(3.0 * std::tanh(0.5)), 1e-9, "CTLE then latch, 0");
+    near(tracked_mv(params, 0.1), 0.15, 1e-6, "small-signal gain with the CTLE compressing");
 }
 
 // ---- Parameter file ---------------------------------------------------------
@@ -358,6 +364,8 @@ void test_bad_files_fail()
         {"pulse_lengths",     replace_key("pulse19_mv", "pulse19_mv 0 1 2"),             "pulse19_mv"},
         {"too_few_poles",     replace_key("ctle_poles_hz", "ctle_poles_hz 1e9"),         "ctle_poles_hz"},
         {"negative_pole",     replace_key("ctle_poles_hz", "ctle_poles_hz 1e9 -4e9"),    "ctle_poles_hz"},
+        {"no_ctle_vsat",      replace_key("ctle_vsat_mv", ""),                           "ctle_vsat_mv"},
+        {"zero_ctle_vsat",    replace_key("ctle_vsat_mv", "ctle_vsat_mv 0"),             "ctle_vsat_mv"},
         {"two_corner_words",  replace_key("corner", "corner tt ss"),                     "corner"},
         {"swapped_taps",      replace_key("tx_taps", "tx_taps -0.166 0.834"),            "tx_taps"},
         {"empty_file",        {},                                                        "missing key"},

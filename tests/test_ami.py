@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lane import ami_eye  # noqa: E402
+from lane.characterise import parse_parameters  # noqa: E402
 
 SHIPPED = ROOT / "build" / "ami" / "etalon_rx.so"
 FLAT = ROOT / "build" / "ami" / "flat" / "etalon_rx.so"
@@ -26,8 +27,9 @@ SAMPLE = UI / PER_UI
 ROW = 40 * PER_UI
 MAIN = 5 * PER_UI
 
-# tt CTLE DC gain times the latch gain, from tests/cases/model_tt.params
-TT_DC_GAIN = 0.699539 * 1.19432
+# tt CTLE DC gain times the latch gain, read from the file so a new characterisation keeps it
+TT_PARAMS = parse_parameters((ROOT / "tests" / "cases" / "model_tt.params").read_text())
+TT_DC_GAIN = TT_PARAMS["ctle_dc_gain"][0] * TT_PARAMS["latch_gain"][0]
 
 
 @pytest.fixture(scope="module")

@@ -83,6 +83,57 @@ def test_compression_fit_refuses_inverted_or_missing_sweep():
         char.fit_compression(v_in[:4], v_in[:4])
 
 
+# ---- CTLE compression --------------------------------------------------------
+
+def _symbol_pulse():
+    t = np.arange(600) * char.PULSE_STEP
+    return t, 0.22 * np.exp(-((t - 1e-9) / 150e-12) ** 2) - 0.02 * np.exp(-((t - 1.5e-9) / 400e-12) ** 2)
+
+
+def test_ctle_output_of_one_pole_is_its_step_response():
+    t = np.arange(400) * char.PULSE_STEP
+    output = char.ctle_output(np.ones_like(t), char.PULSE_STEP, 0.7, [], [1e9])
+    expected = 0.7 * (1 - np.exp(-2 * np.pi * 1e9 * t))
+    assert output == pytest.approx(expected, abs=1e-4)
+
+
+def test_ctle_output_refuses_garbled_pulse():
+    with pytest.raises(CharacteriseError):
+        char.ctle_output([0.1], char.PULSE_STEP, 0.7, [], [1e9])
+    with pytest.raises(CharacteriseError):
+        char.ctle_output([0.0, np.nan, 0.1], char.PULSE_STEP, 0.7, [], [1e9])
+
+
+def test_ctle_compression_fit_returns_vsat():
+    _, linear = _symbol_pulse()
+    vsat, misfit = char.fit_ctle_compression(linear, 0.3 * np.tanh(linear / 0.3))
+    assert vsat == pytest.approx(0.3, rel=1e-3)
+    assert misfit < 1e-6
+    vsat, _ = char.fit_ctle_compression(linear, 0.15 * np.tanh(linear / 0.15))
+    assert vsat == pytest.approx(0.15, rel=1e-3)
+
+
+def test_ctle_compression_fit_of_a_linear_ctle_is_the_cap():
+    _, linear = _symbol_pulse()
+    vsat, _ = char.fit_ctle_compression(linear, linear)
+    assert vsat == char.CTLE_VSAT_MAX
+
+
+def test_ctle_compression_fit_refuses_swapped_or_garbled_pulses():
+    _, linear = _symbol_pulse()
+    compressed = 0.3 * np.tanh(linear / 0.3)
+    with pytest.raises(CharacteriseError, match="exceeds"):
+        char.fit_ctle_compression(compressed, linear)
+    with pytest.raises(CharacteriseError, match="mismatched"):
+        char.fit_ctle_compression(linear, compressed[:-1])
+    broken = compressed.copy()
+    broken[5] = np.nan
+    with pytest.raises(CharacteriseError, match="non-finite"):
+        char.fit_ctle_compression(linear, broken)
+    with pytest.raises(CharacteriseError, match="inverted"):
+        char.fit_ctle_compression(linear, -compressed)
+
+
 # ---- Lag ---------------------------------------------------------------------
 
 def _edge(t, centre):
@@ -228,7 +279,7 @@ def _values():
     return {
         "corner": "tt", "source": "test run", "ui_ps": 333.333, "tx_taps": [0.834, -0.166],
         "pulse_step_ps": 5, "pulse_mv": [0, 1, 2], "pulse19_mv": [0, 1, 1.5],
-        "ctle_dc_gain": 0.7, "ctle_zeros_hz": [1e8], "ctle_poles_hz": [3e8, 9e9],
+        "ctle_dc_gain": 0.7, "ctle_zeros_hz": [1e8], "ctle_poles_hz": [3e8, 9e9], "ctle_vsat_mv": 310,
         "latch_gain": 1.2, "latch_vsat_mv": 600, "offset_mv": [0.1, -0.2, 0.3],
         "tap1_mv": np.arange(32) * 4.0, "tap1_late_mv": np.arange(32) * 0.1,
         "tap2_mv": np.arange(16) * 3.0, "tap3_mv": np.arange(16) * 2.0,

@@ -212,9 +212,11 @@ and counts unknown outputs. The training trace below comes from `make logic-trac
 The C++17 model in `model/` holds the slice as its designer draws the link. The transmitter sends PRBS7 or
 PRBS15 through its FIR (0.834, -0.166). The channel is the pulse response at the pads from one transient
 of the bench channel with the corner's rx_term, and the CTLE is the rational transfer function fitted to
-its AC response, applied to the pulse exactly for a piecewise-linear input. Each latch is its tracked gain
-with tanh compression, its offset, its DAC weights per code (tap 1 also on bit n-3, the part not settled),
-Gaussian noise and a comparator fed by its own earlier decisions. The sampler reads the CTLE output at the
+its AC response, applied to the pulse exactly for a piecewise-linear input, then compressed by a tanh
+fitted to the transistor CTLE output of the same transient. The slow transfer sweep runs with the
+degeneration in circuit, so it never sees the input pair compress at high frequency. Each latch is its
+tracked gain with tanh compression, its offset, its DAC weights per code (tap 1 also on bit n-3, the part
+not settled), Gaussian noise and a comparator fed by its own earlier decisions. The sampler reads the CTLE output at the
 clock phase plus the clock insertion to the read instant less the summing-node lag. The noise (1.5 mV rms)
 and random jitter (0.015 UI rms) are stated settings. The model bench (`model`) measures every figure from
 the corner's own transistor runs (`lane/characterise.py`, about 100 to 160 CPU seconds a corner), writes
