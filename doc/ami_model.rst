@@ -123,36 +123,35 @@ a null pointer                                  the argument
 The eye is the lowest 1 less the highest 0 of the summing node at the recovered data instants, over four
 PRBS7 periods (508 bits) after the 40,000 bits of Ignore_Bits. The channel is the corner's characterised
 pad pulse (``pulse_mv``) and the transmitter's taps (0.834, -0.166), with PRBS7 from seed 90 and 32
-samples a UI. The figures below come from the model, through the shipped object under pyibis-ami, with
-the committed parameter files and a stand-in IBIS file, before ``ibis/etalon_rx.ibs`` was in the project.
+samples a UI. The figures below come from the model, through the shipped object and ``ibis/etalon_rx.ibs``
+under pyibis-ami (``lane.ami_eye.ami_eye`` at each corner), with the committed parameter files.
 
 =========================  ======  ======  ======
 Figure                     tt      ss      ff
 =========================  ======  ======  ======
-Eye (mV)                   346.5   355.8   285.4
-Tap 1 (mV)                 20.1    26.2    14.6
-Tap 2 (mV)                 -13.4   -7.3    -13.0
-Tap 3 (mV)                 -11.1   -9.8    -6.4
-Level (mV)                 209.6   233.1   172.2
+Eye (mV)                   302.3   314.6   268.2
+Tap 1 (mV)                 19.2    24.2    9.6
+Tap 2 (mV)                 -9.6    -6.5    -9.7
+Tap 3 (mV)                 -6.4    -11.0   -6.4
+Level (mV)                 188.3   199.9   149.7
 Bit errors (508 bits)      0       0       0
 =========================  ======  ======  ======
 
 The lane bench prints ``ami_eye_mv`` and ``ami_eye_err_pct`` at every corner, running the object on the
 pulse that its own characterisation measured and holding it against the lane's eye (specification
 limit 20%). ``make ami-check CORNER=tt`` prints the same comparison against the newest lane run at tt
-under ``build/``. Its comparison at tt, run with the stand-in IBIS file against a lane run at tt on the
-extracted pair (272 bits compared), is listed below.
+under ``build/``. Its comparison at tt, against the lane run ``signoff sim signoff/etalon.toml lane
+--corner tt`` on the extracted pair (272 bits compared), is listed below.
 
 ===================================  ========
 Figure                               tt
 ===================================  ========
-Object eye, committed pulse (mV)     346.5
-Object eye, the lane's pulse (mV)    346.4
-Lane eye at the read instant (mV)    246.7
-Model eye after training (mV)        336.7
-Object against the lane (%)          40.5
+Object eye, committed pulse (mV)     302.3
+Object eye, the lane's pulse (mV)    302.3
+Lane eye at the read instant (mV)    280.3
+Model eye after training (mV)        308.0
+Object against the lane (%)          7.9
 ===================================  ========
 
-The object's eye follows the model's within 3%, so the gap to the lane is the model's own (model_eye
-row). The object adapts tap 1 to 20.1 mV (code 4) at its own recovered instant, where the logic trained
-39.7 mV (code 8) at the phase that the model bench chose.
+The object's eye follows the model's within 2%. The object adapts tap 1 to 19.2 mV (code 4) at its own
+recovered instant, where the logic trained 28.7 mV (code 6) at the phase that the model bench chose.
