@@ -13,7 +13,7 @@ CROSSED_CORNERS := ss_cold ff_hot ff_rchigh ss_rclow
 CROSSED_BENCHES := term ctle tap1 eqlatch settle cmllatch clkbuf cml2cmos \
                    clkdiv capture bias startup decap
 
-.PHONY: all lane bench budget crossed build-all test pytest signoff pending clean sweep-offset-drift
+.PHONY: all lane bench budget crossed build-all test pytest signoff pending clean
 
 all: test
 
@@ -65,6 +65,9 @@ $(MODEL_DIR)/model_test: model/test_model.cpp $(MODEL_LIBRARY)
 model-test: $(MODEL_DIR)/model_test
 	$(MODEL_DIR)/model_test --params tests/cases/model_unit.params --scratch $(MODEL_DIR)
 
+$(MODEL_DIR)/bathtub: model/bathtub.cpp $(MODEL_LIBRARY)
+	$(MODEL_CXX) $(MODEL_FLAGS) -I$(MODEL_INCLUDE) $< $(MODEL_LIBRARY) -o $@
+
 # ---- Logic -------------------------------------------------------------------
 
 .PHONY: logic logic-bench logic-build logic-train logic-trace
@@ -107,21 +110,94 @@ logic-trace: $(VENV)/ready
 
 # ---- Sweeps ------------------------------------------------------------------
 
+SWEEP        := build/sweep
+COLLECT      := $(PYTHON) -m sweep.collect
+LANE_SOURCE  := transistor level, eqlatch_pair extracted (C only), other blocks schematic
+MODEL_SOURCE := C++ model from the corner's characterisation (eqlatch_pair extracted)
+LANE_BITS    := 320
+
+.PHONY: sweep sweep-phase sweep-channel sweep-bathtub
+
+# Every part runs even after another fails, and the status is kept. The
+# channel run's two decks leave a core, so the model benches take it.
+MODEL_JOBS ?= 3
+
+sweep: $(VENV)/ready build-all $(MODEL_DIR)/bathtub
+	@mkdir -p $(SWEEP)
+	@status=0; started=$$(date +%s); \
+	$(MAKE) --no-print-directory sweep-phase || { echo "FAILED sweep-phase"; status=1; }; \
+	$(MAKE) --no-print-directory sweep-channel > $(SWEEP)/sweep-channel.out 2>&1 & channel=$$!; \
+	$(MAKE) --no-print-directory sweep-bathtub MODEL_JOBS=1 || { echo "FAILED sweep-bathtub"; status=1; }; \
+	wait $$channel || { echo "FAILED sweep-channel"; status=1; }; \
+	cat $(SWEEP)/sweep-channel.out; \
+	$(MAKE) --no-print-directory sweep-offset-drift || { echo "FAILED sweep-offset-drift"; status=1; }; \
+	echo "make sweep took $$(( ($$(date +%s) - started) / 60 )) min"; \
+	exit $$status
+
+# R9: one training a corner, the decks at the trained phase and 1/16 UI either side
+sweep-phase: $(VENV)/ready
+	@mkdir -p $(SWEEP)
+	@status=0; \
+	for corner in tt ss ff; do \
+	    command="signoff sim $(CONFIG) lane --corner $$corner --at phase_sixteenths=1"; \
+	    $$command --out $(SWEEP)/phase-$$corner > $(SWEEP)/phase-$$corner.log 2>&1; \
+	    $(COLLECT) --log $(SWEEP)/phase-$$corner.log --runs $(SWEEP)/phase-$$corner/spec/lane \
+	        --bench lane --command "$$command" --corner $$corner --source "$(LANE_SOURCE)" \
+	        --bits $(LANE_BITS) --phase-peak --out $(SWEEP)/phase-$$corner.txt || status=1; \
+	done; \
+	exit $$status
+
+# the 19 dB channel at tt, trained on its own pulse, with the taps as trained and at zero
+sweep-channel: $(VENV)/ready
+	@mkdir -p $(SWEEP)
+	@command="signoff sim $(CONFIG) lane --corner tt --at channel_db=19 --at dfe_off=1"; \
+	$$command --out $(SWEEP)/channel-tt > $(SWEEP)/channel-tt.log 2>&1; \
+	$(COLLECT) --log $(SWEEP)/channel-tt.log --runs $(SWEEP)/channel-tt/spec/lane \
+	    --bench lane --command "$$command" --corner tt --source "$(LANE_SOURCE)" \
+	    --bits $(LANE_BITS) --out $(SWEEP)/channel-tt.txt
+
+# statistical eye at 1e-12 and the bathtub of each corner, from the model bench's training
+sweep-bathtub: $(VENV)/ready $(MODEL_DIR)/bathtub
+	@mkdir -p $(SWEEP)
+	@command="signoff sim $(CONFIG) model --corner tt,ss,ff -j $(MODEL_JOBS)"; \
+	status=0; \
+	$$command --out $(SWEEP)/model > $(SWEEP)/model.log 2>&1; \
+	$(COLLECT) --log $(SWEEP)/model.log --runs $(SWEEP)/model/spec/model --bench model \
+	    --command "$$command" --corner tt,ss,ff --source "$(MODEL_SOURCE)" \
+	    --out $(SWEEP)/model.txt || status=1; \
+	$(PYTHON) -m sweep.bathtub tt=$(SWEEP)/model/spec/model/tt ss=$(SWEEP)/model/spec/model/ss \
+	    ff=$(SWEEP)/model/spec/model/ff --curves $(SWEEP) --out doc/bathtub.png \
+	    --command "make sweep-bathtub: $$command, model" > $(SWEEP)/bathtub.txt || status=1; \
+	cat $(SWEEP)/bathtub.txt; \
+	exit $$status
+
 # Trim found at one end of the temperature range and read at the other, on a
 # few mismatch samples. The wider triangle keeps a drifted threshold in range.
+# It reruns only when a circuit or the bench is newer than its last good run.
 DRIFT_SAMPLES ?= 4
 DRIFT_RAMP    := --at span=0.064 --at steps=40
+DRIFT_INPUTS  := $(wildcard blocks/*.spice slice/*.spice layout/eqlatch_pair.tcl) benches/offset.sp \
+                 signoff/etalon.toml
 
-sweep-offset-drift:
-	@mkdir -p build/sweep
+.PHONY: sweep-offset-drift
+
+sweep-offset-drift: $(SWEEP)/offset-drift.done
+
+$(SWEEP)/offset-drift.done: $(DRIFT_INPUTS)
+	@mkdir -p $(SWEEP)
+	@rm -f $@
 	@status=0; \
-	signoff sim $(CONFIG) offset --corner tt --samples $(DRIFT_SAMPLES) -j 2 \
-	    --at temp=-40 --at temp_step=145 $(DRIFT_RAMP) --out build/sweep/offset-cold \
-	    > build/sweep/offset-cold.log 2>&1 || status=1; \
-	signoff sim $(CONFIG) offset --corner tt --samples $(DRIFT_SAMPLES) -j 2 \
-	    --at temp=105 --at temp_step=-145 $(DRIFT_RAMP) --out build/sweep/offset-hot \
-	    > build/sweep/offset-hot.log 2>&1 || status=1; \
-	tail -n 3 build/sweep/offset-cold.log build/sweep/offset-hot.log; \
+	for side in cold hot; do \
+	    if [ $$side = cold ]; then ends="--at temp=-40 --at temp_step=145"; \
+	    else ends="--at temp=105 --at temp_step=-145"; fi; \
+	    command="signoff sim $(CONFIG) offset --corner tt --samples $(DRIFT_SAMPLES) -j 2 $$ends $(DRIFT_RAMP)"; \
+	    $$command --out $(SWEEP)/offset-$$side > $(SWEEP)/offset-$$side.log 2>&1; \
+	    $(COLLECT) --log $(SWEEP)/offset-$$side.log --runs $(SWEEP)/offset-$$side/spec/offset \
+	        --bench offset --command "$$command" --corner tt --source "$(LANE_SOURCE)" \
+	        --out $(SWEEP)/offset-$$side.txt || status=1; \
+	    tail -n 3 $(SWEEP)/offset-$$side.log; \
+	done; \
+	[ $$status = 0 ] && touch $@; \
 	exit $$status
 
 # ---- Crossed corners ---------------------------------------------------------

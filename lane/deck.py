@@ -4,7 +4,6 @@
 
 import os
 import re
-import resource
 import subprocess
 from pathlib import Path
 
@@ -13,6 +12,7 @@ from lane import rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
 LANE_DIR = ROOT / "lane"
+BOARD_CHANNEL = ROOT / "board" / "channel.spice"
 UI = 1 / 3e9
 
 # the kit's models parse only in HSPICE-compatible mode
@@ -102,6 +102,21 @@ def write_codes(workdir, codes, generator):
     return path
 
 
+def write_channel(workdir, generator, raised_text=None):
+    """Channel of the lane as instance Xch: the bench channel, or a raised one
+    given as the netlist of subckt 'raised'."""
+    lines = _banner("lane_channel.spice", generator)
+    if raised_text is None:
+        lines += [f".include {BOARD_CHANNEL}", "Xch  txp  txn  chp  chn  channel", ""]
+    else:
+        if not re.search(r"^\s*\.subckt\s+raised\s", raised_text, re.IGNORECASE | re.MULTILINE):
+            raise DeckError("the raised channel netlist holds no subckt raised")
+        lines += [raised_text.rstrip("\n"), "", "Xch  txp  txn  chp  chn  raised", ""]
+    path = Path(workdir) / "lane_channel.spice"
+    path.write_text("\n".join(lines))
+    return path
+
+
 def write_timing(workdir, clock_delay_ps, stop, generator):
     if not 0 <= clock_delay_ps < 2e12 * UI:
         raise DeckError(f"clock delay {clock_delay_ps} ps lies outside one clock period")
@@ -119,28 +134,66 @@ def write_timing(workdir, clock_delay_ps, stop, generator):
 
 # ---- ngspice -----------------------------------------------------------------
 
-def run(deck, workdir, name):
-    """Run one deck in workdir, where it writes name.raw; return its plot and the CPU seconds."""
+def _start(deck, workdir, name):
     workdir = Path(workdir)
     deck = Path(deck)
     if not deck.is_file():
         raise DeckError(f"deck {deck} is missing")
-    log = workdir / f"{name}.log"
-    raw = workdir / f"{name}.raw"
-    for stale in (log, raw):
+    for stale in (workdir / f"{name}.log", workdir / f"{name}.raw"):
         if stale.exists():
             stale.unlink()
     (workdir / ".spiceinit").write_text(SPICEINIT)
+    with open(workdir / f"{name}.out", "w") as output:
+        return subprocess.Popen(["ngspice", "-b", "-o", f"{name}.log", str(deck)], cwd=workdir,
+                                stdout=output, stderr=subprocess.STDOUT)
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    process = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)],
-                             cwd=workdir, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+def _finish(process, deck, workdir, name):
+    """Wait for one ngspice, check its log and return its plot and CPU seconds."""
+    # wait4 gives this child's own CPU time, which getrusage over every child
+    # can't while other runs go on beside it
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    workdir = Path(workdir)
+    log = workdir / f"{name}.log"
+    raw = workdir / f"{name}.raw"
     text = log.read_text(errors="replace") if log.exists() else ""
     failed = any(line.lower().startswith(("error", "fatal")) for line in text.splitlines())
     if process.returncode != 0 or failed or not raw.exists():
         tail = "\n".join(text.splitlines()[-25:])
-        raise DeckError(f"ngspice failed on {deck} (exit {process.returncode}):\n"
-                        f"{tail}\n{process.stderr}")
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    return rawfile.read(raw)[0], cpu
+        printed = (workdir / f"{name}.out").read_text(errors="replace")[-2000:]
+        raise DeckError(f"ngspice failed on {deck} in {workdir} (exit {process.returncode}):\n"
+                        f"{tail}\n{printed}")
+    return rawfile.read(raw)[0], usage.ru_utime + usage.ru_stime
+
+
+def run(deck, workdir, name):
+    """Run one deck in workdir, where it writes name.raw; return its plot and the CPU seconds."""
+    result = run_many([(deck, workdir, name)])[0]
+    if isinstance(result, Exception):
+        raise result
+    return result
+
+
+def run_many(jobs):
+    """Run (deck, workdir, name) jobs side by side, one ngspice each.
+
+    Each job gives its plot and CPU seconds, or the DeckError or RawError that
+    stopped it. Every job is waited for, so no ngspice outlives the call.
+    """
+    started = []
+    try:
+        for deck, workdir, name in jobs:
+            started.append((_start(deck, workdir, name), deck, workdir, name))
+    except BaseException:
+        for process, *_ in started:
+            process.kill()
+            process.wait()
+        raise
+    results = []
+    for process, deck, workdir, name in started:
+        try:
+            results.append(_finish(process, deck, workdir, name))
+        except (DeckError, rawfile.RawError) as error:
+            results.append(error)
+    return results

@@ -1,8 +1,7 @@
 * ----------------------------------------------------------------------------
-* environment.spice  Bench channel, package and logic loads
+* environment.spice  Package, board coupling and logic loads
 * ----------------------------------------------------------------------------
 
-.include ../board/channel.spice
 .include ../board/package.spice
 .include ../board/aggressor.spice
 .include ../board/clock.spice
@@ -16,7 +15,10 @@ Vmeas   vdd_chip  vdd  0
 * ---- Transmitter, channel, board coupling -------------------------------------
 
 Xtx     txp  txn  tx_src
-Xch     txp  txn  chp  chn  channel
+
+* channel and its instance Xch, written into the run folder
+.include lane_channel.spice
+
 Ccp     chp  padp  100n
 Ccn     chn  padn  100n
 

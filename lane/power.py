@@ -176,6 +176,7 @@ def main():
         deck.write_models(workdir, env, generator)
         tx.write(workdir / "lane_tx.spice", BITS, SEED, delay=TX_START)
         deck.write_codes(workdir, ZERO_CODES, generator)
+        deck.write_channel(workdir, generator)
         start = AVERAGE_FROM
         stop = start + AVERAGE_WORDS * WORD_PERIOD
         deck.write_timing(workdir, 0.0, stop + UI, generator)

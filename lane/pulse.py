@@ -69,6 +69,7 @@ def run_folder(env, workdir, name, pattern, clock_delay_ps, stop):
     deck.write_models(folder, env, generator)
     tx.write_bits(folder / "lane_tx.spice", pattern, delay=TX_START)
     deck.write_codes(folder, ZERO_CODES, generator)
+    deck.write_channel(folder, generator)
     deck.write_timing(folder, clock_delay_ps, stop, generator)
     return folder
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import os
 import resource
 import sys
 import time
@@ -38,6 +39,15 @@ SAVES = WORD_BITS + ERROR_BITS + [
     "v(xslice.se_p)", "v(xslice.se_n)", "v(xslice.so_p)", "v(xslice.so_n)",
     "v(xslice.sx_p)", "v(xslice.sx_n)"]
 
+# ---- Sweep options -----------------------------------------------------------
+
+# Each option also reads SIGNOFF_<NAME>, set by `signoff sim ... --at name=value`.
+# signoff writes those values into every deck's header as .param lines, so
+# they must be plain numbers. The defaults give the lane's own run.
+PHASE_STEP   = UI / 16          # one step of phase_sixteenths
+DECK_JOBS    = 3                # lane decks side by side at most
+TAP_SETTINGS = ("trained", "zero")
+
 
 class LaneError(RuntimeError):
     pass
@@ -54,23 +64,103 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+class Variant:
+    """One transistor deck of a run: a phase offset and a tap setting."""
+
+    def __init__(self, offset, taps, label):
+        self.offset = offset
+        self.taps = taps
+        self.label = label
+
+    @property
+    def nominal(self):
+        return self.offset == 0 and self.taps == "trained"
+
+    def name(self, figure):
+        return f"{figure}_{self.label}" if self.label else figure
+
+
+def whole_number(text, name, low, high):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise LaneError(f"{name} '{text}' is not a number") from None
+    if value != int(value) or not low <= value <= high:
+        raise LaneError(f"{name} {text} must be a whole number from {low} to {high}")
+    return int(value)
+
+
+def parse_offsets(text):
+    """The trained phase alone for 0, else k sixteenths of a UI either side of it as well."""
+    step = whole_number(text, "phase_sixteenths", 0, 8)
+    return [-step, 0, step] if step else [0]
+
+
+def parse_taps(text):
+    """Trained taps alone for 0, and a run with every tap code at zero beside it for 1."""
+    return list(TAP_SETTINGS) if whole_number(text, "dfe_off", 0, 1) else ["trained"]
+
+
+def parse_channel(text):
+    """The bench channel when unset, or the raised channel at its loss in dB."""
+    if text is None:
+        return "bench"
+    try:
+        loss = float(text)
+    except ValueError:
+        raise LaneError(f"channel_db '{text}' is not a number") from None
+    if abs(loss - characterise.RAISED_DB) > 1e-9:
+        raise LaneError(f"channel_db {text} is not the raised channel's {characterise.RAISED_DB:g} dB")
+    return "raised"
+
+
+def variants(offsets, taps):
+    """Every offset with every tap setting. A single variant keeps the plain
+    figure names, and more get a label for each setting that varies."""
+    chosen = []
+    for offset in offsets:
+        for setting in taps:
+            parts = []
+            if len(offsets) > 1:
+                parts.append("phase_" + ("m" if offset < 0 else "p" if offset > 0 else "") + str(abs(offset)))
+            if len(taps) > 1:
+                parts.append("dfe_on" if setting == "trained" else "dfe_off")
+            chosen.append(Variant(offset, setting, "_".join(parts)))
+    return chosen
+
+
 # ---- Codes, phase and model --------------------------------------------------
 
-def train_on_model(env, workdir):
+def train_on_model(env, workdir, channel="bench"):
     """Characterise this corner's blocks and train the logic on the model built from them.
 
     The characterisation runs in its own folder, because the lane shares no
-    result with the model bench.
+    result with the model bench. On the raised channel the model is trained on
+    that channel's pulse.
     """
     corner = env["SIGNOFF_CORNER"]
     folder = Path(workdir) / "model"
     folder.mkdir(parents=True, exist_ok=True)
     source = f"bench lane of signoff/etalon.toml through signoff, corner {corner}"
     values, _, _ = characterise.characterise(dict(env, SIGNOFF_DIR=str(folder)), source)
+    if channel == "raised":
+        values = dict(values, pulse_mv=values["pulse19_mv"],
+                      source=f"{source}, pulse_mv taken from the raised channel")
     params = folder / f"model_{corner}.params"
     characterise.write_parameters(params, values)
     progress(f"model parameters written to {params}")
     return model_bench.train(params, folder)
+
+
+def variant_codes(codes, taps):
+    """Trained codes, or the same with every tap at zero and trims and level kept."""
+    if taps == "zero":
+        return dict(codes, tap1=0, tap2=0, tap3=0)
+    return dict(codes)
+
+
+def shifted_phase(phase_ps, offset):
+    return (phase_ps + offset * PHASE_STEP * 1e12) % (2e12 * UI)
 
 
 def codes_and_phase(training):
@@ -214,62 +304,119 @@ def eye_error_pct(model_mv, lane_mv):
 
 # ---- Run ---------------------------------------------------------------------
 
-def write_pieces(env, workdir, codes, phase_ps, bits):
+def write_pieces(env, workdir, codes, phase_ps, bits, raised_text=None):
     generator = "lane/run.py"
     deck.write_models(workdir, env, generator)
     tx.write(workdir / "lane_tx.spice", bits, SEED, delay=TX_START)
     deck.write_codes(workdir, codes, generator)
+    deck.write_channel(workdir, generator, raised_text)
     stop = TX_START + (bits + 2) * UI
     deck.write_timing(workdir, phase_ps, stop, generator)
 
 
+def option(value, name, default):
+    """Command-line value, else SIGNOFF_<NAME> from signoff's --at, else the default."""
+    if value is not None:
+        return value
+    return os.environ.get(f"SIGNOFF_{name.upper()}", default)
+
+
+def run_variants(env, workdir, chosen, codes, phase_ps, bits, raised_text, t_read):
+    """Each variant's deck in its own folder, DECK_JOBS at a time; a result or failure text each."""
+    folders = []
+    for variant in chosen:
+        folder = Path(workdir) / variant.label if variant.label else Path(workdir)
+        folder.mkdir(parents=True, exist_ok=True)
+        variant_phase = shifted_phase(phase_ps, variant.offset)
+        write_pieces(env, folder, variant_codes(codes, variant.taps), variant_phase, bits, raised_text)
+        folders.append(folder)
+
+    outcomes = []
+    for first in range(0, len(chosen), DECK_JOBS):
+        group = list(zip(chosen, folders))[first:first + DECK_JOBS]
+        labels = ", ".join(variant.label or "lane" for variant, _ in group)
+        progress(f"ngspice running lane.sp, {bits} bits: {labels}")
+        runs = deck.run_many([(LANE_DIR / "lane.sp", folder, "lane") for _, folder in group])
+        for (variant, _), ran in zip(group, runs):
+            if isinstance(ran, Exception):
+                outcomes.append(str(ran))
+                continue
+            plot, cpu = ran
+            try:
+                result = measure_lane(plot, float(env["SIGNOFF_VDD"]), bits, t_read)
+            except (LaneError, MeasureError, ValueError) as error:
+                outcomes.append(str(error))
+                continue
+            result["cpu_s_per_bit"] = cpu / bits
+            result["phase_ps"] = shifted_phase(phase_ps, variant.offset)
+            result.update({f"code_{name}": value
+                           for name, value in variant_codes(codes, variant.taps).items()})
+            outcomes.append(result)
+    return outcomes
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the transistor lane at one corner.")
-    parser.add_argument("--bits", type=int, default=BITS, help="bits sent by the transmitter")
+    parser.add_argument("--bits", type=int, help="bits sent by the transmitter")
+    parser.add_argument("--phase-sixteenths", help="also run this many sixteenths of a UI either side of the trained phase")
+    parser.add_argument("--dfe-off", help="1 to run beside the trained codes with every tap code at zero")
+    parser.add_argument("--channel-db", help="the raised channel's loss at Nyquist, for the raised channel")
     args = parser.parse_args(argv)
     started = time.monotonic()
     cpu_start = cpu_seconds()
 
     try:
+        bits = int(float(option(args.bits, "bits", BITS)))
+        offsets = parse_offsets(option(args.phase_sixteenths, "phase_sixteenths", "0"))
+        taps = parse_taps(option(args.dfe_off, "dfe_off", "0"))
+        channel = parse_channel(option(args.channel_db, "channel_db", None))
+        chosen = variants(offsets, taps)
         env = deck.environment()
         workdir = Path(env["SIGNOFF_DIR"])
         corner = env["SIGNOFF_CORNER"]
-        progress(f"start at {corner}, {args.bits} bits")
+        progress(f"start at {corner}, {bits} bits, {channel} channel, "
+                 f"phase offsets {offsets} sixteenths, taps {' and '.join(taps)}")
         t_read = measure.read_instant(READ_INSTANT)
+        raised_text = characterise.raised_channel_text() if channel == "raised" else None
         progress("characterising the blocks and training on the model")
-        training = train_on_model(env, workdir)
+        training = train_on_model(env, workdir, channel)
         training_cpu = cpu_seconds() - cpu_start
         codes, phase_ps = codes_and_phase(training)
         model_mv = model_eye(training)
         progress(f"trained codes {codes}, clock delay {phase_ps:.1f} ps, model eye {model_mv:.1f} mV")
-
-        write_pieces(env, workdir, codes, phase_ps, args.bits)
-        progress(f"deck pieces written in {workdir}")
-        progress(f"ngspice running lane.sp, {args.bits} bits")
-        plot, cpu = deck.run(LANE_DIR / "lane.sp", workdir, "lane")
-        progress(f"measuring ({cpu:.0f} CPU s in ngspice)")
-        result = measure_lane(plot, float(env["SIGNOFF_VDD"]), args.bits, t_read)
-        result["cpu_s_per_bit"] = cpu / args.bits
-        result["training_cpu_s"] = training_cpu
-        result["phase_ps"] = phase_ps
-        result.update({f"code_{name}": value for name, value in codes.items()})
-
-        if "eye_mv" in result:
-            result["model_eye_mv"] = model_mv
-            result["eye_err_pct"] = eye_error_pct(model_mv, result["eye_mv"])
+        outcomes = run_variants(env, workdir, chosen, codes, phase_ps, bits, raised_text, t_read)
     except (LaneError, DeckError, MeasureError, CharacteriseError, BenchError, code_file.CodeError,
             rawfile.RawError, ValueError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
 
-    failure = result.pop("failure", None)
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    failures = []
+    for variant, outcome in zip(chosen, outcomes):
+        if isinstance(outcome, str):
+            failures.append((variant, outcome))
+            continue
+        failure = outcome.pop("failure", None)
+        if failure:
+            failures.append((variant, failure))
+        if len(chosen) == 1:
+            outcome["training_cpu_s"] = training_cpu
+        if variant.nominal and "eye_mv" in outcome:
+            if len(chosen) == 1:
+                outcome["model_eye_mv"] = model_mv
+            try:
+                outcome["eye_err_pct"] = eye_error_pct(model_mv, outcome["eye_mv"])
+            except LaneError as error:
+                failures.append((variant, str(error)))
+        for name, value in outcome.items():
+            print(f"{variant.name(name)} = {value:.6g}")
+    if len(chosen) > 1:
+        print(f"training_cpu_s = {training_cpu:.6g}")
+        print(f"model_eye_mv = {model_mv:.6g}")
+
     progress(f"done in {time.monotonic() - started:.0f} s, {cpu_seconds() - cpu_start:.0f} CPU s")
-    if failure:
-        print(f"lane: {failure}", file=sys.stderr)
-        return 1
-    return 0
+    for variant, failure in failures:
+        print(f"lane: {variant.label + ': ' if variant.label else ''}{failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":
