@@ -11,11 +11,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from lane import model_bench  # noqa: E402
+from lane import deck, model_bench  # noqa: E402
+from lane import codes as code_file  # noqa: E402
 from lane.model_bench import BenchError  # noqa: E402
 
 TOOL = ROOT / "build" / "model" / "bathtub"
-CODE_ORDER = ("tap1", "tap2", "tap3", "trim_e", "trim_o", "trim_x", "lvl")
 HEADER_KEYS = ("ui_ps", "noise_mv", "jitter_ui", "target", "heye_ui", "log10_best")
 LOG10_FLOOR = -40.0
 
@@ -65,9 +65,22 @@ def read_curve(path):
 
 # ---- Curve of a model run ---------------------------------------------------
 
+def port_word(value, width, signed):
+    """Code as the slice's port word, which carries a signed code's sign on top."""
+    word = 0
+    for level in code_file.bits(int(value), width, signed):
+        word = (word << 1) | level
+    return word
+
+
 def tool_arguments(training, params, out):
-    """Command line of the curve tool at the trained codes and phase."""
-    codes = ",".join(str(int(training[f"code_{name}"])) for name in CODE_ORDER)
+    """Command line of the curve tool at the trained codes and phase.
+
+    The training prints tap2, tap3 and the trims as signed integers, and the
+    model takes the port words.
+    """
+    codes = ",".join(str(port_word(training[f"code_{name}"], width, signed))
+                     for name, width, signed in deck.CODE_PORTS)
     return [str(TOOL), "--params", str(params), "--codes", codes,
             "--phase-ps", f"{training['phase_ps']:.3f}", "--out", str(out)]
 
@@ -80,7 +93,11 @@ def curve_of_run(folder, corner, out):
     except (OSError, BenchError) as error:
         raise CurveError(f"training of {folder} can't be read: {error}") from None
     params = folder / f"model_{corner}.params"
-    run = subprocess.run(tool_arguments(training, params, out), capture_output=True, text=True)
+    try:
+        arguments = tool_arguments(training, params, out)
+    except code_file.CodeError as error:
+        raise CurveError(f"trained code of {folder} does not fit its port: {error}") from None
+    run = subprocess.run(arguments, capture_output=True, text=True)
     if run.returncode != 0:
         raise CurveError(f"{TOOL.name} stopped on {params} (exit {run.returncode}): {run.stderr.strip()}")
     header, points = read_curve(out)
@@ -133,7 +150,7 @@ def plot(curves, output, command):
     header = next(iter(curves.values()))[0]
     axes.set_title(f"Model bathtub, {header['noise_mv']:g} mV rms noise, "
                    f"{header['jitter_ui']:g} UI rms jitter", fontsize=9)
-    axes.legend(fontsize=8, title=f"eye at {target:g}", title_fontsize=8)
+    axes.legend(loc="lower center", fontsize=8, title=f"eye at {target:g}", title_fontsize=8)
     axes.grid(True, linewidth=0.3)
     figure.text(0.01, 0.01, command, fontsize=6, color="grey")
     figure.tight_layout(rect=(0, 0.03, 1, 1))

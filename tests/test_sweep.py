@@ -272,12 +272,23 @@ def test_curve_without_header_or_file_fails(tmp_path):
         bathtub.read_curve(tmp_path / "none.txt")
 
 
-def test_tool_gets_codes_in_port_order(tmp_path):
+def test_tool_gets_port_words_in_port_order(tmp_path):
     training = {"code_tap1": 12, "code_tap2": -3, "code_tap3": 2, "code_trim_e": -5,
                 "code_trim_o": 7, "code_trim_x": 1, "code_lvl": 20, "phase_ps": 41.25}
     argv = bathtub.tool_arguments(training, tmp_path / "p.params", tmp_path / "c.txt")
-    assert argv[argv.index("--codes") + 1] == "12,-3,2,-5,7,1,20"
+    # sign on top: tap2 -3 is 16 + 3 in 5 bits, trim_e -5 is 32 + 5 in 6 bits
+    assert argv[argv.index("--codes") + 1] == "12,19,2,37,7,1,20"
     assert argv[argv.index("--phase-ps") + 1] == "41.250"
+    swapped = dict(training, code_tap2=2, code_tap3=-3)
+    argv = bathtub.tool_arguments(swapped, tmp_path / "p.params", tmp_path / "c.txt")
+    assert argv[argv.index("--codes") + 1] == "12,2,19,37,7,1,20"
+
+
+def test_code_outside_its_port_fails(tmp_path):
+    training = {"code_tap1": 12, "code_tap2": -16, "code_tap3": 2, "code_trim_e": -5,
+                "code_trim_o": 7, "code_trim_x": 1, "code_lvl": 20, "phase_ps": 41.25}
+    with pytest.raises(Exception, match="16"):
+        bathtub.tool_arguments(training, tmp_path / "p.params", tmp_path / "c.txt")
 
 
 def test_missing_training_fails(tmp_path):
