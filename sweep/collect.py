@@ -12,7 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
-SUMMARY_FIGURES = re.compile(r"\w+=\S+(, \w+=\S+)*( and \d+ more)?")
+# one value, a range, or a range of samples with its sigma
+SUMMARY_VALUE = r"\w+=[^\s,(]+(\(sigma [^)]*\))?"
+SUMMARY_FIGURES = re.compile(rf"{SUMMARY_VALUE}(, {SUMMARY_VALUE})*( and \d+ more)?")
 LOGS = ("command.log", "run.log")
 
 

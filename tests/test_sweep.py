@@ -150,6 +150,14 @@ def test_status_reads_figures_or_failure():
     assert status.startswith("failed: ") and "exited with 1" in status
 
 
+def test_status_reads_sample_ranges():
+    text = ("offset tt temp=-40.0 mismatch: t_rise=1.1784e-10..5.3463e-08(sigma 1.74e-08), "
+            "trim_e=3..35(sigma 15.7), read_temp=105, residual_mv=5.8277..11.362(sigma 2.62)\n")
+    assert collect.run_status(text, "offset") == "ok"
+    broken = "offset tt temp=-40.0 mismatch: 1 of 4 runs failed: ngspice stopped; see x\n"
+    assert collect.run_status(broken, "offset").startswith("failed")
+
+
 def test_status_without_summary_fails():
     with pytest.raises(CollectError):
         collect.run_status("garbled\n", "lane")
