@@ -51,7 +51,8 @@ The table lists the serious findings of the first review.
        ss and ff, and 413.6, 410.6 and 406.7 mV at tt for -40, 27 and 105 C, inside 350 to 450 mV. The
        offset drift run (``make sweep-offset-drift``, 4 mismatch samples, trims of the blocks before the
        finger convention) read 11.82 mV worst at 105 C with trims found at -40 C and 10.05 mV the reverse,
-       recorded in the sweeps document. On the fingered blocks the same run reads 8.31 and 5.64 mV.
+       recorded in the sweeps document. On the fingered blocks the same run reads 8.31 and 5.64 mV, and
+       with the drawn pair extracted (``make sweep``) 11.36 and 8.52 mV.
    * - R4
      - Tap 1 at 3.9 mV a step reached only 120.9 mV.
      - 4.2 mV a step, 130 mV full scale, 126 mV or more at every corner.
@@ -88,8 +89,9 @@ The table lists the serious findings of the first review.
      - The delays are measured per corner and the sampler uses their difference.
      - The model bench measures the clock insertion to the read instant and the summing-node lag at each
        corner (``sampler_delay_ps`` of -4.8, -0.4 and -9.8 ps at tt, ss and ff), and the lane runs at the
-       phase trained on that model. The lane at the model phase and +-1/16 UI (``make sweep``) is
-       pending.
+       phase trained on that model. The lane at the model phase and +-1/16 UI (``make sweep``, extracted
+       pair, sweeps document section 3) puts the eye's peak -1.96, -0.83 and +0.01 sixteenths of a UI from
+       the model phase at tt, ss and ff, so R9 is missed at tt, where the eye still grows 1/16 UI early.
 
 3 Minor findings
 ================

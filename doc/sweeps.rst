@@ -3,7 +3,8 @@ etalon-slicer sweeps
 ==============================
 
 Long runs that CI does not make are recorded here with the command that made them, failures included.
-Every figure is from the schematic (pre-layout).
+Sections 1.1 to 1.3 are from the schematic (pre-layout). Every later run names its netlists, and those
+taken by ``make sweep`` name the commit they ran on.
 
 1 Offset drift over temperature
 ===============================
@@ -136,3 +137,500 @@ sweep-offset-drift`` on the fingered blocks, with the same four samples and sett
 residual of 8.31 mV (sample 2) with trims found at -40 C and read at 105 C, and 5.64 mV (sample 4) the
 reverse, from 5.53 mV and 4.49 mV at best. Both directions meet 12 mV with more margin than before. The
 eye with codes found at the other temperature has still not been run.
+
+1.4 On the drawn pair
+---------------------
+
+``make sweep`` ran the same two commands again after the EQ_Latch and cmllatch changes and with
+eqlatch_pair taken from its extracted layout (capacitance only), the other blocks from their schematics.
+The samples and settings are those of section 1.1. The table below gives the trim words and residuals of
+that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 10 10 10 10 10 10 10
+
+   * - Trim found, read
+     - Sample
+     - trim_e
+     - trim_o
+     - trim_x
+     - E (mV)
+     - O (mV)
+     - X (mV)
+     - Worst (mV)
+   * - -40 C, 105 C
+     - 1
+     - 32
+     - 1
+     - 0
+     - 9.60
+     - 6.09
+     - 6.35
+     - 9.60
+   * - -40 C, 105 C
+     - 2
+     - 3
+     - 1
+     - 42
+     - 5.83
+     - 3.80
+     - 3.63
+     - 5.83
+   * - -40 C, 105 C
+     - 3
+     - 11
+     - 3
+     - 3
+     - 11.36
+     - 8.49
+     - 6.31
+     - 11.36
+   * - -40 C, 105 C
+     - 4
+     - 35
+     - 4
+     - 34
+     - 6.44
+     - 5.88
+     - 4.40
+     - 6.44
+   * - 105 C, -40 C
+     - 1
+     - 35
+     - 33
+     - 32
+     - 6.54
+     - 4.42
+     - 2.97
+     - 6.54
+   * - 105 C, -40 C
+     - 2
+     - 3
+     - 2
+     - 41
+     - 1.52
+     - 5.37
+     - 5.54
+     - 5.54
+   * - 105 C, -40 C
+     - 3
+     - 7
+     - 1
+     - 1
+     - 7.06
+     - 8.52
+     - 7.09
+     - 8.52
+   * - 105 C, -40 C
+     - 4
+     - 37
+     - 2
+     - 33
+     - 2.86
+     - 4.09
+     - 2.97
+     - 4.09
+
+Every sample meets 12 mV in both directions. The worst is 11.36 mV (E of sample 3) with the trim found at
+-40 C and read at 105 C, and 8.52 mV (O of sample 3) the reverse. The margin at 105 C is as thin as in the
+first run, now on E where it was on X.
+
+2 The sweep run
+===============
+
+2.1 Parts
+---------
+
+``make sweep`` runs four parts in turn and carries on after a part fails. Each part leaves its signoff
+log, its run folders and a results file in ``build/sweep/``, and exits non-zero when one of its runs
+failed. A results file holds the command, the commit, the corner, the netlists (model, schematic or
+extracted) and every figure printed by each run, and the records below are taken from these files.
+
+The parts and their results files are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Target
+     - Results file
+     - Runs
+   * - ``sweep-phase``
+     - ``phase-tt.txt``, ``phase-ss.txt``, ``phase-ff.txt``
+     - Lane bench at each corner with ``--at phase_sixteenths=1`` (section 3)
+   * - ``sweep-channel``
+     - ``channel-tt.txt``
+     - Lane bench at tt with ``--at channel_db=19 --at dfe_off=1`` (section 4)
+   * - ``sweep-bathtub``
+     - ``model.txt``, ``bathtub.txt``, ``bathtub-tt.txt``, ``bathtub-ss.txt``, ``bathtub-ff.txt``
+     - Model bench at tt, ss and ff, and the bathtub of each corner (section 5)
+   * - ``sweep-offset-drift``
+     - ``offset-cold.txt``, ``offset-hot.txt``
+     - Offset bench of section 1, rerun only when a block, the slice, the drawn pair, the bench or the
+       configuration is newer than its last good run
+
+The channel run and the model benches share the machine, one core for the model benches and two for the
+channel run's decks, and no part uses more than three cores.
+
+2.2 Lane bench options
+----------------------
+
+The lane bench takes the options below through ``--at name=value``. signoff writes each such value into
+the header of every deck as a parameter, so every option is a number. Left out, each gives the lane's own
+run, which CI makes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Option
+     - Default
+     - Effect
+   * - ``phase_sixteenths``
+     - 0
+     - A value k adds decks at k/16 UI before and after the trained phase, run from the same codes
+   * - ``dfe_off``
+     - 0
+     - 1 adds a deck with the tap 1, 2 and 3 codes at zero, trims and level as trained
+   * - ``channel_db``
+     - unset
+     - 19 replaces the bench channel with the raised channel of the characterisation, and trains the
+       logic on the model fed with that channel's pulse
+   * - ``bits``
+     - 320
+     - Bits sent by the transmitter
+
+One training serves every deck of a run. The decks run side by side, at most three at a time, each in its
+own folder. With more than one deck every figure carries the deck's label (``eye_mv_phase_m1``,
+``errors_dfe_off``), and the model eye is printed once.
+
+2.3 The run
+-----------
+
+``make sweep`` was run once, on commit 31addb2, with at most three decks at a time. It took 79 min of wall
+time. The table below gives each part's time and outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 16 42
+
+   * - Part
+     - Wall (min)
+     - CPU (s)
+     - Outcome
+   * - ``sweep-phase``, tt
+     - 16.6
+     - 2318
+     - Completed (section 3)
+   * - ``sweep-phase``, ss
+     - 19.9
+     - 2517
+     - Completed (section 3)
+   * - ``sweep-phase``, ff
+     - 17.2
+     - 2406
+     - Completed (section 3)
+   * - ``sweep-channel``
+     - 13.7
+     - 1376
+     - Completed (section 4)
+   * - ``sweep-bathtub``
+     - 19.1
+     - not recorded
+     - Model benches completed, bathtub failed (below)
+   * - ``sweep-offset-drift``
+     - 5.9
+     - not recorded
+     - Both runs completed, results file of the first failed (below)
+
+Two parts failed in their own scripts, not in a circuit. The bathtub tool was handed tap2, tap3 and the
+trims as the signed integers that the training prints, while the model takes the port words with the sign
+on top, so the model refused every corner (``tap2 word -4 lies outside 0..31``). The tool is now given
+port words. The results reader took signoff's summary of a run with mismatch samples, whose ranges carry
+``(sigma ...)``, for a failure, so the offset drift run was marked failed although every sample ran. The
+reader now accepts those ranges. After the two fixes (commits 29a259f and 5108ad5, neither of which touches
+a circuit or bench) ``make sweep-bathtub`` and ``make sweep-offset-drift`` were run again on their own, and
+sections 1.4 and 5 are taken from those runs. During the bathtub run the working tree differed from
+5108ad5 only in documents and the pending list. Both reruns gave the same figures as the first run.
+
+3 Lane phase against the model
+===============================
+
+3.1 Run
+-------
+
+The lane trains the logic on the model once a corner and then runs three transistor decks side by side
+from the same codes, with the clock source delay at the trained value and 1/16 UI (20.83 ps) before and
+after it. The transistor eye must peak within 1/16 UI of the model phase (design review table, R9). The
+three eyes are fitted with a parabola, and the requirement is taken as met when its peak lies within one
+step of the trained phase. Each deck sends 320 PRBS7 bits through the bench channel (16.25 dB).
+
+.. code-block:: sh
+
+   signoff sim signoff/etalon.toml lane --corner tt --at phase_sixteenths=1
+   signoff sim signoff/etalon.toml lane --corner ss --at phase_sixteenths=1
+   signoff sim signoff/etalon.toml lane --corner ff --at phase_sixteenths=1
+
+The runs were made by ``make sweep-phase`` on commit 31addb2, with eqlatch_pair extracted (capacitance
+only) and every other block from its schematic. At tt the working tree differed from the commit only in
+this document.
+
+3.2 Results
+-----------
+
+The table below gives the eye at the summing node, the errors and the bits compared in each deck. The
+offset is the clock source delay less the trained one. The eye is the lowest tracked one less the highest
+tracked zero at the read instant, and the residual tap 1 is the least-squares weight of the previous bit in
+the same samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 14 14 12 12 12 12
+
+   * - Corner
+     - Offset (UI)
+     - Clock delay (ps)
+     - Eye (mV)
+     - Errors
+     - Bits compared
+     - Residual tap 1 (mV)
+     - e bits off (of compared)
+   * - tt
+     - -1/16
+     - 437.5
+     - 249.2
+     - 0
+     - 272
+     - 1.1
+     - 58 of 121
+   * - tt
+     - 0
+     - 458.3
+     - 246.7
+     - 0
+     - 272
+     - -7.6
+     - 47 of 113
+   * - tt
+     - +1/16
+     - 479.2
+     - 242.4
+     - 0
+     - 272
+     - -14.9
+     - 34 of 110
+   * - ss
+     - -1/16
+     - 104.2
+     - 237.6
+     - 0
+     - 272
+     - -5.6
+     - 26 of 116
+   * - ss
+     - 0
+     - 125.0
+     - 236.8
+     - 0
+     - 272
+     - -15.2
+     - 21 of 114
+   * - ss
+     - +1/16
+     - 145.8
+     - 233.5
+     - 0
+     - 272
+     - -23.4
+     - 19 of 115
+   * - ff
+     - -1/16
+     - 437.5
+     - 223.0
+     - 0
+     - 288
+     - 4.2
+     - 65 of 130
+   * - ff
+     - 0
+     - 458.3
+     - 231.6
+     - 0
+     - 288
+     - -2.6
+     - 60 of 125
+   * - ff
+     - +1/16
+     - 479.2
+     - 223.2
+     - 0
+     - 288
+     - -8.3
+     - 53 of 118
+
+The last column is the error-path check of the lane bench (e bits that disagree with the sign of X's
+tracked summing node outside the 10 mV guard band), which stays open for the cause recorded in the
+pending list.
+
+The peak of the parabola through the three eyes is given in the next table, in sixteenths of a UI from the
+trained phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 20 20 28
+
+   * - Corner
+     - Trained eye, model (mV)
+     - Peak (1/16 UI)
+     - R9 (within 1/16 UI)
+     - Training CPU (s)
+   * - tt
+     - 336.7
+     - -1.96
+     - missed
+     - 286
+   * - ss
+     - 347.8
+     - -0.83
+     - met
+     - 284
+   * - ff
+     - 293.6
+     - +0.01
+     - met
+     - 339
+
+At tt the eye still grows at -1/16 UI, so its peak lies earlier than the phase allows and R9 is missed
+there. The eye is flat near the trained phase at every corner. It moves by 2.5 mV and 4.2 mV over the
+two steps at tt, which is 1.7% of the eye, and by 8.6 mV at ff. The residual tap 1 falls by 6 to 10 mV
+for every step later at each corner, and at tt it is nearest zero at -1/16 UI, where the eye is largest.
+No deck shows an error in its compared bits.
+
+At ss the trained-phase deck reads 199.7 mVpp of supply bounce against 60.7 mVpp in the other two decks.
+The whole excursion is one time point at 80.42 ns, where vdd falls to 1.538 V and returns. It has not
+been examined further.
+
+4 Decision feedback on the 19 dB channel
+========================================
+
+4.1 Run
+-------
+
+The bench channel is replaced by the raised channel that the characterisation builds, the same ladder
+designed for 19.00 dB of loss at 1.5 GHz. The logic is trained on the model fed with that channel's
+pulse, and two decks then run side by side at the trained phase, one with the trained codes and one with
+the tap 1, 2 and 3 codes at zero and the trims and level as trained. The run was made at tt by ``make
+sweep-channel`` on commit 31addb2, with eqlatch_pair extracted (capacitance only) and the other blocks
+from their schematics.
+
+.. code-block:: sh
+
+   signoff sim signoff/etalon.toml lane --corner tt --at channel_db=19 --at dfe_off=1
+
+4.2 Results
+-----------
+
+The table below compares the two decks, with the eye and residual taps found as in section 3.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Figure
+     - DFE on
+     - DFE off
+   * - Codes tap1, tap2, tap3, lvl
+     - 10, -1, -4, 15
+     - 0, 0, 0, 15
+   * - Errors
+     - 0
+     - 0
+   * - Bits compared
+     - 272
+     - 272
+   * - Eye at the summing node (mV)
+     - 226.4
+     - 156.7
+   * - Residual tap 1, 2, 3 (mV)
+     - -6.6, 2.3, 5.3
+     - 43.5, 0.0, -4.9
+   * - Model eye at the trained codes (mV)
+     - 279.0
+     - not computed
+   * - Energy (pJ/bit)
+     - 16.0
+     - 15.5
+
+The feedback adds 69.8 mV to the eye, which is 31% of the eye with it on, and it takes the residual
+tap 1 from 43.5 mV to -6.6 mV. Without it the lane still makes no error in 272 bits, so at tt this
+channel does not need the DFE for the bits compared here. The model eye is 23.2% above the transistor eye
+with the DFE on.
+
+5 Statistical eye and bathtub
+=============================
+
+5.1 Run
+-------
+
+The model bench characterises the blocks of each corner, trains the logic on the model and prints the
+model's horizontal eye at an error rate of 1e-12 (``model.heye_ui``). The rate is worked out from the
+pulse at the trained codes, with equiprobable bits, decisions taken as correct in the feedback, 1.5 mV
+rms Gaussian noise at the summing node and 0.015 UI rms Gaussian random jitter on the sampling instant.
+The bathtub of each corner is the same rate scanned across the UI. ``build/model/bathtub`` writes it from
+the corner's parameter file, trained codes and phase, and ``sweep/bathtub.py`` draws the figure and checks
+that the opening of every curve at 1e-12 agrees with the trained ``heye_ui`` within 0.01 UI.
+
+.. code-block:: sh
+
+   signoff sim signoff/etalon.toml model --corner tt,ss,ff -j 1
+   python -m sweep.bathtub tt=build/sweep/model/spec/model/tt ss=build/sweep/model/spec/model/ss \
+       ff=build/sweep/model/spec/model/ff --curves build/sweep --out doc/bathtub.png
+
+The figures below are from the model, with parameters from the characterisation of each corner
+(eqlatch_pair extracted, capacitance only, and the other blocks from their schematics).
+
+5.2 Results
+-----------
+
+The specification asks for a horizontal eye of 0.30 UI at 1e-12 and for a rate below 1e-12 on the raised
+19 dB channel. The table below gives both, with the model eye at the trained codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 22 24 24
+
+   * - Corner
+     - Trained phase (ps)
+     - Model eye (mV)
+     - Horizontal eye at 1e-12 (UI)
+     - Lowest log10 rate, 19 dB
+   * - tt
+     - 458.3
+     - 336.7
+     - 0.660
+     - below -40
+   * - ss
+     - 125.0
+     - 347.8
+     - 0.597
+     - below -40
+   * - ff
+     - 458.3
+     - 293.6
+     - 0.704
+     - below -40
+
+Every corner meets both. The rate on the 19 dB channel is found at the codes trained on the bench
+channel, and it is held at the model's floor of 1e-40.
+
+The bathtub curves are drawn below against the sampling instant, with zero at the trained phase.
+
+.. figure:: bathtub.png
+   :width: 70%
+
+   Model bathtub at tt, ss and ff (``make sweep-bathtub``, model).
+
+The opening at 1e-12 is not centred on the trained phase. Its middle lies 0.03 to 0.06 UI later at every
+corner, because the training picks the phase of the largest vertical eye and not the middle of the
+timing margin.

@@ -38,7 +38,8 @@ or not, so `make lane` exits 1 today (the pending rows model_eye at ff, lane_err
 | `make model-params`                  | the model bench at tt, ss and ff, copying each parameter file to `tests/cases/` | 12 min | every model row is met |
 | `make budget CORNER=tt`              | link and power budget from the pulse, tap1 and power benches  | 2 min           | every plan target holds (exits 1 today on h1/h0) |
 | `make crossed`                       | every block bench once at the four crossed corners, outside CI, one at a time, into `build/crossed/` | 13 benches at 4 corners | every bench runs |
-| `make sweep-offset-drift`            | offset trims found at one temperature end and read at the other, into `build/sweep/` | 3 min | both runs finish |
+| `make sweep`                         | the long sweeps outside CI, at most three decks at a time, into `build/sweep/` and `doc/bathtub.png` (sweeps document) | about 3 h (79 min of wall time) | every run finishes and its results file is written |
+| `make sweep-offset-drift`            | offset trims found at one temperature end and read at the other, rerun only when the circuit is newer | 11 min | both runs finish |
 | `make layout`                        | draws the pair in Magic, extracts it, merges its fingers and runs `signoff/eqlatch_pair.toml` | 8 min | the verdict is PASS or OPEN (OPEN today, the pair row at ss is pending) |
 | `make layout-extract`                | the drawing and the merged extraction alone, into `build/layout/` | 10 s | the drawing matches its schematic |
 | `make layout-png`                    | the layout picture, `doc/eqlatch_pair_layout.png` (needs `$PYTHON_EXE` with KLayout) | 20 s | the picture is written |
@@ -321,7 +322,8 @@ prints that list. The rows still missed are the pair's tap-1 settling at ss (94.
 project's 99% row), model_eye and lane_error_path. Extraction added 27.5 to 29.8 fF to each summing node,
 against the 10 fF estimate, which slows both tracking and regeneration at ss, so the pair also misses the
 plan's area, its 30 ps time constant at ss and the 150 ps regeneration budget that the settling rows
-assume. The IBIS and IBIS-AMI views, the OpenROAD flow and the long sweeps are not built yet. Crossed
+assume. The IBIS and IBIS-AMI views and the OpenROAD flow are not built yet. The long sweeps are
+recorded in the sweeps document, and the lane eye there peaks too early at tt for R9. Crossed
 corners were run once outside CI, before the pair was drawn and before the cmllatch and latch-tail changes,
 and are not rerun. No compliance with a standard is claimed, and the channel is the project's own model.
 
