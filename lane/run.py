@@ -178,6 +178,29 @@ def codes_and_phase(training):
     return codes, float(phase) % (2e12 * UI)
 
 
+def given_codes():
+    """Codes and phase from signoff's --at code_<name>=N and given_phase_ps=P, or None.
+
+    The offset drift sweep runs the lane at one temperature with the codes trained
+    at the other, so the training is skipped. Every code and the phase must be given.
+    """
+    names = [f"code_{name}" for name in code_file.RANGES] + ["given_phase_ps"]
+    given = {name: os.environ.get(f"SIGNOFF_{name.upper()}") for name in names}
+    if all(value is None for value in given.values()):
+        return None
+    missing = [name for name, value in given.items() if value is None]
+    if missing:
+        raise LaneError(f"given codes lack {', '.join(missing)}")
+    values = {}
+    for name, text in given.items():
+        try:
+            values[name] = float(text)
+        except ValueError:
+            raise LaneError(f"{name} '{text}' is not a number") from None
+    values["phase_ps"] = values.pop("given_phase_ps")
+    return codes_and_phase(values)
+
+
 def model_eye(training):
     """The model's inner eye in mV at the trained codes and phase."""
     eye = training.get("eye_mv")
@@ -391,14 +414,20 @@ def main(argv=None):
                  f"phase offsets {offsets} sixteenths, taps {' and '.join(taps)}")
         t_read = measure.read_instant(READ_INSTANT)
         raised_text = characterise.raised_channel_text() if channel == "raised" else None
-        progress("characterising the blocks and training on the model")
-        training = train_on_model(env, workdir, channel)
-        training_cpu = cpu_seconds() - cpu_start
-        codes, phase_ps = codes_and_phase(training)
-        model_mv = model_eye(training)
-        progress(f"trained codes {codes}, clock delay {phase_ps:.1f} ps, model eye {model_mv:.1f} mV")
-        ami_mv, ami_failure = shipped_ami_eye(workdir, corner)
-        progress(ami_failure or f"AMI object eye {ami_mv:.1f} mV")
+        given = given_codes()
+        if given is None:
+            progress("characterising the blocks and training on the model")
+            training = train_on_model(env, workdir, channel)
+            training_cpu = cpu_seconds() - cpu_start
+            codes, phase_ps = codes_and_phase(training)
+            model_mv = model_eye(training)
+            progress(f"trained codes {codes}, clock delay {phase_ps:.1f} ps, model eye {model_mv:.1f} mV")
+            ami_mv, ami_failure = shipped_ami_eye(workdir, corner)
+            progress(ami_failure or f"AMI object eye {ami_mv:.1f} mV")
+        else:
+            codes, phase_ps = given
+            training_cpu, model_mv, ami_mv, ami_failure = 0.0, None, None, None
+            progress(f"given codes {codes}, clock delay {phase_ps:.1f} ps, no training")
         outcomes = run_variants(env, workdir, chosen, codes, phase_ps, bits, raised_text, t_read)
     except (LaneError, DeckError, MeasureError, CharacteriseError, BenchError, code_file.CodeError,
             rawfile.RawError, ValueError, OSError) as error:
@@ -415,7 +444,7 @@ def main(argv=None):
             failures.append((variant, failure))
         if len(chosen) == 1:
             outcome["training_cpu_s"] = training_cpu
-        if variant.nominal and "eye_mv" in outcome:
+        if variant.nominal and "eye_mv" in outcome and model_mv is not None:
             if len(chosen) == 1:
                 outcome["model_eye_mv"] = model_mv
             try:
@@ -429,7 +458,7 @@ def main(argv=None):
             failures.append((variant, ami_failure))
         for name, value in outcome.items():
             print(f"{variant.name(name)} = {value:.6g}")
-    if len(chosen) > 1:
+    if len(chosen) > 1 and model_mv is not None:
         print(f"training_cpu_s = {training_cpu:.6g}")
         print(f"model_eye_mv = {model_mv:.6g}")
 

@@ -288,3 +288,47 @@ def test_bad_training_output_fails():
             run.codes_and_phase(_training(**changes))
     with pytest.raises(run.LaneError):
         run.model_eye(_training(eye_mv=None))
+
+
+# ---- Given codes -------------------------------------------------------------
+
+GIVEN = {"CODE_TAP1": "6", "CODE_TAP2": "-3", "CODE_TAP3": "-4", "CODE_TRIM_E": "2",
+         "CODE_TRIM_O": "-1", "CODE_TRIM_X": "0", "CODE_LVL": "17", "GIVEN_PHASE_PS": "458.333"}
+
+
+def set_given(monkeypatch, values):
+    for name in list(GIVEN):
+        monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
+    for name, value in values.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+
+
+def test_given_codes_absent(monkeypatch):
+    set_given(monkeypatch, {})
+    assert run.given_codes() is None
+
+
+def test_given_codes_known_answer(monkeypatch):
+    set_given(monkeypatch, GIVEN)
+    codes, phase = run.given_codes()
+    assert codes == {"tap1": 6, "tap2": -3, "tap3": -4, "trim_e": 2, "trim_o": -1,
+                     "trim_x": 0, "lvl": 17}
+    assert phase == pytest.approx(458.333)
+
+
+def test_given_codes_partial_fails(monkeypatch):
+    set_given(monkeypatch, {name: value for name, value in GIVEN.items() if name != "CODE_TAP3"})
+    with pytest.raises(run.LaneError, match="code_tap3"):
+        run.given_codes()
+
+
+def test_given_codes_garbled_fails(monkeypatch):
+    set_given(monkeypatch, dict(GIVEN, CODE_LVL="seventeen"))
+    with pytest.raises(run.LaneError, match="code_lvl"):
+        run.given_codes()
+
+
+def test_given_codes_out_of_range_fails(monkeypatch):
+    set_given(monkeypatch, dict(GIVEN, CODE_TAP2="16"))
+    with pytest.raises(run.LaneError, match="tap2"):
+        run.given_codes()
