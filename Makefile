@@ -13,7 +13,7 @@ CROSSED_CORNERS := ss_cold ff_hot ff_rchigh ss_rclow
 CROSSED_BENCHES := term ctle tap1 eqlatch settle cmllatch clkbuf cml2cmos \
                    clkdiv capture bias startup decap
 
-.PHONY: all lane bench budget crossed build-all test pytest signoff pending clean powerup sweep-duty sweep-drift-eye
+.PHONY: all lane bench budget crossed build-all test pytest signoff pending clean powerup sweep-duty sweep-drift-eye sweep-drift-train sweep-drift-cross
 
 all: test
 
@@ -173,6 +173,7 @@ sweep: $(VENV)/ready build-all $(MODEL_DIR)/bathtub
 	wait $$channel || { echo "FAILED sweep-channel"; status=1; }; \
 	cat $(SWEEP)/sweep-channel.out; \
 	$(MAKE) --no-print-directory sweep-offset-drift || { echo "FAILED sweep-offset-drift"; status=1; }; \
+	$(MAKE) --no-print-directory sweep-drift-eye || { echo "FAILED sweep-drift-eye"; status=1; }; \
 	$(MAKE) --no-print-directory powerup || { echo "FAILED powerup"; status=1; }; \
 	$(MAKE) --no-print-directory sweep-duty || { echo "FAILED sweep-duty"; status=1; }; \
 	echo "make sweep took $$(( ($$(date +%s) - started) / 60 )) min"; \
@@ -249,27 +250,33 @@ $(SWEEP)/offset-drift.done: $(DRIFT_INPUTS)
 # runs on its own; the cross runs then take the other end's codes.
 drift_codes = $$(sed -n 's/^code_\([a-z0-9_]*\) = \(-\{0,1\}[0-9]*\)$$/--at code_\1=\2/p; s/^phase_ps = \([0-9.]*\)$$/--at given_phase_ps=\1/p' $(1))
 
-sweep-drift-eye: $(VENV)/ready
+sweep-drift-eye: sweep-drift-train
+	@$(MAKE) --no-print-directory sweep-drift-cross
+
+sweep-drift-train: $(VENV)/ready
 	@mkdir -p $(SWEEP)
-	@status=0; \
-	for end in cold hot; do \
+	@for end in cold hot; do \
 	    temp=$$([ $$end = cold ] && echo -40 || echo 105); \
 	    signoff sim $(CONFIG) lane --corner tt --at temp=$$temp --out $(SWEEP)/drift-$$end \
 	        > $(SWEEP)/drift-$$end.log 2>&1 & \
 	done; \
-	wait; \
+	wait
+
+# signoff names each run's folder after its corner and --at values
+sweep-drift-cross: $(VENV)/ready
+	@status=0; \
 	for end in cold hot; do \
 	    other=$$([ $$end = cold ] && echo hot || echo cold); \
 	    temp=$$([ $$end = cold ] && echo -40 || echo 105); \
-	    codes="$(call drift_codes,$(SWEEP)/drift-$$other/spec/lane/tt/command.log)"; \
+	    codes="$(call drift_codes,$(SWEEP)/drift-$$other/spec/lane/tt*/command.log)"; \
 	    [ -n "$$codes" ] || { echo "FAILED drift-$$other gave no codes"; status=1; continue; }; \
 	    signoff sim $(CONFIG) lane --corner tt --at temp=$$temp $$codes --out $(SWEEP)/drift-$$end-with-$$other \
 	        > $(SWEEP)/drift-$$end-with-$$other.log 2>&1 & \
 	done; \
 	wait; \
 	for run in cold hot cold-with-hot hot-with-cold; do \
-	    log=$(SWEEP)/drift-$$run/spec/lane/tt/command.log; \
-	    grep -E '^(errors|bits|eye_mv|phase_ps|code_[a-z0-9_]+) = ' $$log > $(SWEEP)/drift-$$run.txt \
+	    grep -h -E '^(errors|bits|eye_mv|phase_ps|code_[a-z0-9_]+) = ' $(SWEEP)/drift-$$run/spec/lane/tt*/command.log \
+	        > $(SWEEP)/drift-$$run.txt 2>/dev/null && grep -q '^eye_mv = ' $(SWEEP)/drift-$$run.txt \
 	        || { echo "FAILED drift-$$run"; status=1; }; \
 	    echo "drift-$$run: $$(tr '\n' ' ' < $(SWEEP)/drift-$$run.txt)"; \
 	done; \
