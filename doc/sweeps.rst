@@ -634,3 +634,108 @@ The bathtub curves are drawn below against the sampling instant, with zero at th
 The opening at 1e-12 is not centred on the trained phase. Its middle lies 0.03 to 0.06 UI later at every
 corner, because the training picks the phase of the largest vertical eye and not the middle of the
 timing margin.
+
+6 Input common mode after power-up
+===================================
+
+6.1 Run
+-------
+
+The powerup bench (``benches/powerup.sp``) ramps vdd in 1 us with both 100 nF coupling capacitors
+discharged, while the transmitter holds an idle line at its own 0.9 V common mode through 50 ohm a side.
+It holds the bias block, rx_term and the CTLE with its latch load, so the termination's divider must move
+both capacitors to vcm - 0.9 V through its 4 kohm source. Offset calibration starts 20480 wck cycles
+(112 us) after bias_ok, at the sequencer's default settle count. The bench reports the pad and CTLE
+output common mode and the CTLE's differential output at that instant against their values at 4 ms.
+``make powerup`` runs it at tt, ss and ff and on 12 fixed-seed mismatch samples at tt (schematic bias,
+rx_term and CTLE, 3 CPU s a run, commit 07d3aac).
+
+6.2 Results
+-----------
+
+The table gives the errors at the start of calibration and the settling times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Run
+     - Pad common mode (mV)
+     - CTLE output common mode (mV)
+     - CTLE differential output (mV)
+     - Pad within 10 mV (ms)
+     - Pad within 1 mV (ms)
+     - CTLE output within 1 mV (ms)
+   * - tt
+     - -253.6
+     - 5.18
+     - 0
+     - 2.56
+     - 3.61
+     - 1.21
+   * - ss
+     - -205.1
+     - 7.29
+     - 0
+     - 2.69
+     - 3.68
+     - 1.54
+   * - ff
+     - -297.8
+     - 4.20
+     - 0
+     - 2.34
+     - 3.46
+     - 0.98
+   * - tt, 12 samples
+     - -255.7 to -252.1
+     - 4.65 to 5.77
+     - -0.096 to 0.061
+     - 2.56 to 2.57
+     - 3.61 to 3.62
+     - 1.15 to 1.28
+
+The pad common mode is still 205 to 298 mV low when calibration starts, and it takes 2.3 to 2.7 ms to
+come within 10 mV. The CTLE's tail holds its current over that range, so its output common mode is
+within 7.3 mV and its differential output, which carries the CTLE's own mismatch offset (-1.47 to
+2.88 mV on the samples), is within 0.1 mV of its settled value. Offset calibration at the default settle
+count is therefore not disturbed by the slow input common mode, and the 112 us count stands.
+
+7 Clock duty cycle at the latches
+=================================
+
+The settling rows and the pair deck allow the clock's half period at the latches to be 20 ps short. The
+clkbuf bench drives the clock buffer from the bench clock through 50 ohm and loads it with the three
+EQ_Latches, six cmllatches and the clock converter, and its duty_err_ps is the high time of ckp - ckn
+less half the period. ``make sweep-duty`` runs it on 30 fixed-seed mismatch samples at tt and with a
+source whose high half is 10 ps long or short at each corner (schematic clkbuf and loads, commit 07d3aac).
+
+The table gives the duty-cycle error at the buffer's output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - tt (ps)
+     - ss (ps)
+     - ff (ps)
+   * - Source exact, nominal devices
+     - -0.09
+     - not run
+     - not run
+   * - Source 10 ps short
+     - -10.18
+     - -10.15
+     - -10.14
+   * - Source 10 ps long
+     - 10.00
+     - 10.28
+     - 9.93
+   * - Source exact, 30 mismatch samples
+     - -3.38 to 6.24 (sigma 2.53)
+     - not run
+     - not run
+
+The buffer passes a source duty-cycle error through unchanged, and its own mismatch adds 2.5 ps rms, so
+the 20 ps budget holds for a source error of up to about 12 ps with three sigma of mismatch on top.
