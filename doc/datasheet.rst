@@ -85,8 +85,11 @@ Input coupling        AC, off chip (100 nF a side in every run)
 
 Offset calibration must run with the line idle. The link partner must hold electrical idle from
 power-up until the data present bit of the CTRL register is written, because the trim cancels the CTLE
-and latch offset together and a data pattern at the pads would bias the search. The AC-coupled common
-mode must also have settled before calibration starts, which the SETTLE state covers (section 5).
+and latch offset together and a data pattern at the pads would bias the search. After power-up the
+AC-coupled input common mode takes 2.3 to 3.7 ms to settle through the 4 kohm divider. Calibration starts
+after the SETTLE state's 20480 wck cycles (112 us after bias_ok), when the pads are still about 250 mV low,
+but the CTLE holds its output common mode within 7.3 mV and its differential output within 0.1 mV of their
+settled values, so the trims are not disturbed (sweeps document, section 6, schematic).
 
 Every lane figure was simulated in the bench environment below, which is not part of the IP.
 
