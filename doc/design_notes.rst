@@ -753,12 +753,12 @@ the regeneration time constant in the same ratio as the tracking one. The tap-1 
 at 150 ps, so at ss the drawn loop has less time than those rows assume. This stays open with the pair
 row.
 
-12.12 Model eye after extraction (open)
----------------------------------------
+12.12 Model eye after extraction
+--------------------------------
 With the extracted pair and the faster cmllatch, the lane's eye at tt fell from 291.7 to 286.4 mV while
 the model's stayed at 346.6 mV, so the model eye error rose from 19.1 to 21.0% against 20% (lane bench,
 272 bits compared, in the first clean-clone run with the drawn pair and the 16 um pull-up). The model
-takes each latch figure from the drawn pair, and the cause of the gap, open at ff before, is not found.
+takes each latch figure from the drawn pair. The cause was found later in the CTLE (note 14.1).
 
 12.13 Time step on a code pin
 -----------------------------
@@ -775,3 +775,88 @@ integration and the wire it stopped at 29.4 ns, again at tap1_4. Each code pin i
 integration. The first 40 ns of the ss deck ran through with these ties, as they did with 1 kohm ties
 and 200 fF wires. With a tighter truncation-error factor (trtol=1) in place of the new ties the deck
 stopped at 4.4 ns.
+
+12.14 Code pin after the new codes (open)
+-----------------------------------------
+The lane at tt with its temperature at 105 C, on codes trained there (tap-1 code 7), stopped at 35.4 ns with
+a time step too small at tap1_4 again (``make sweep-drift-train``). The same deck with 200 fF on every code
+pin stopped at 2.4 ns, and with the trapezoidal rule damped (``.option xmu=0.45``) it ran through (120 bits). The
+damped rule read the tt lane's eye 1.8% lower (275.2 against 280.3 mV, 0 errors in 272 bits at the same
+codes and phase), so it was not adopted for the lane, whose three corners run through without it. The
+fragility stays open.
+
+14 Views, model and logic flow
+==============================
+
+14.1 CTLE compression missing from the model
+--------------------------------------------
+The model trained at tt put the summing-node eye at 336.7 mV against the lane's 246.7 mV. The CTLE was
+modelled from its small-signal AC response, and the latch deck's slow transfer sweep keeps the
+degeneration working, so neither saw the input pair compress above about 100 MHz, where the 6 pF
+capacitor shorts the degeneration. On the single-symbol pulse the CTLE output peaks at 188.4 mV where the
+linear fit predicts 221.5 mV. A tanh fitted to the front deck's own CTLE output (vsat 309.5, 355.9 and
+263.9 mV at tt, ss and ff, 1 mV rms misfit) now follows the fitted CTLE in the model. The trained codes
+changed, and the lane's eye at tt rose to 280.3 mV against the model's 308.0 mV. The clock-held DAC
+still reads taps 2 and 3 about 13% weaker than the lane, and the settle deck's 5 mV odd input overstates
+the late share of tap 1 for the eye at ss.
+
+14.2 Adder map of the flow
+--------------------------
+The sky130hd platform maps adders onto full- and half-adder cells, whose ripple chains made the sign-sign
+LMS path 22.6 ns at the slow corner on the synthesised netlist. With the map dropped, abc builds the adders
+from gates and the path fell to 11.2 ns.
+
+14.3 Logic too deep for the word clock
+--------------------------------------
+The first routed run missed setup by 6.33 ns at the slow corner (ss_100C_1v60, 5% derate). The vote sums,
+block-end compare and tap step of the LMS, the counts of the offset search, the checker's error counter
+and the sequencer's timer were each one cycle of wck. Futile setup repairs then grew the core from 40% to
+61% utilisation, and detailed routing started with about 3200 violations. A repair limit of 5% of the
+endpoints kept the layout routable while timing was open.
+
+14.4 IBIS platform string
+-------------------------
+pyibis-ami refuses an [Algorithmic Model] whose platform reads linux_gcc_x86_64, with a misleading
+"Missing [Voltage Range]" error. The platform field must end in _32 or _64 (linux_gcc_64).
+
+14.5 IBIS column order
+----------------------
+IBIS requires C_comp's min and max columns to hold the smallest and largest values, and the ss corner has
+the highest pad capacitance. C_comp therefore has ff in min and ss in max, while the I-V tables and ranges
+keep ss in min and ff in max. The ibis bench reads each quantity from its own column.
+
+14.6 IBIS termination read against a moving common mode
+-------------------------------------------------------
+Driving the second pad in antiphase through 1 ohm sources moved vcm by half the source drop, so a pad read
+50.4 ohm instead of 49.9 ohm. The generator now forces the pin as a curve tracer does and holds vcm at its
+measured rest voltage, which is the differential half circuit.
+
+14.7 AMI clock times under pyibis-ami
+-------------------------------------
+pyibis-ami ignores the return values of AMI_Init and AMI_GetWave and glues every call's clock array
+together, spare slots and the -1 end mark included. The object keeps its message in a fixed buffer that
+AMI_Init hands out, and the eye function reads clock times from one call per stretch and stops at the end
+mark. Without noise the sign-sign LMS settled one or two codes off on a flat channel, so the corner's
+1.5 mV comparator noise is added to the decisions from a fixed seed.
+
+14.8 Characterisation decks in sequence
+---------------------------------------
+The model bench ran its front, latch, settle, clock and in-situ decks one after another, about 690 s at ss
+in CI. Only settle needs the latch deck's common mode and only the in-situ check its DAC tables, so the
+decks now run side by side, three at most. With two at a time the model bench at ss went from 7:28 to
+4:57 of wall time.
+
+14.9 Lane options as numbers
+----------------------------
+signoff writes every ``--at`` value into each deck's header as a parameter, so a text value stopped the
+characterisation's front deck ("Undefined parameter"). Every lane option is a number.
+
+14.10 Errors after the summing node at tt and 105 C (open)
+----------------------------------------------------------
+At tt with the temperature at 105 C the lane's summing-node eye stays open (252 to 286 mV), yet the word
+bits disagree with the even summing node's decisions: 11 errors in 272 bits with the codes trained at
+-40 C, and 3 in 112 bits with those trained at 105 C (the latter with the damped rule of note 12.14). The ss
+corner, also at 105 C, makes no error. The fault lies between the EQ_Latch decision and the word, and the
+cmllatch, which lost its held state at 105 C with low resistors among the crossed corners (note 9.6), is
+the first suspect. It is not found yet.
+
