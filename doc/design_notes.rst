@@ -780,7 +780,7 @@ stopped at 4.4 ns.
 -----------------------------------------
 The lane at tt with its temperature at 105 C, on codes trained there (tap-1 code 7), stopped at 35.4 ns with
 a time step too small at tap1_4 again (``make sweep-drift-train``). The same deck with 200 fF on every code
-pin stopped at 2.4 ns, and with the trapezoidal rule damped (``.option xmu=0.45``) it ran through (120 bits). The
+pin stopped at 2.4 ns, and with the trapezoidal rule damped (``.option xmu=0.45``) it ran through (160 bits). The
 damped rule read the tt lane's eye 1.8% lower (275.2 against 280.3 mV, 0 errors in 272 bits at the same
 codes and phase), so it was not adopted for the lane, whose three corners run through without it. The
 fragility stays open.
