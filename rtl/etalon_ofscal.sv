@@ -11,7 +11,7 @@ module etalon_ofscal #(
     input  logic              rst_n,
     input  logic              clear,
     input  logic              start,
-    input  logic [7:0]        sample,
+    input  logic [7:0]        sample,       // next samples, ahead of the input word register
 
     output logic signed [5:0] code,
     output logic              done,
@@ -28,27 +28,40 @@ module etalon_ofscal #(
     logic [7:0]  cycle_count;
     logic [8:0]  ones;
     logic [8:0]  last_ones;
+    logic [9:0]  pair;              // ones plus last_ones
+    logic [3:0]  sample_ones;
     logic        first;
     logic        down;
 
     // ---- Sample count ----------------------------------------------------------
 
-    logic [3:0] sample_ones;
+    // The count is registered beside the input word register, so it belongs to
+    // the word that register now holds.
+    logic [3:0] next_ones;
     always_comb begin
-        sample_ones = '0;
-        for (int i = 0; i < 8; i++) sample_ones = sample_ones + 4'(sample[i]);
+        next_ones = '0;
+        for (int i = 0; i < 8; i++) next_ones = next_ones + 4'(sample[i]);
+    end
+
+    always_ff @(posedge wck or negedge rst_n) begin
+        if (!rst_n) sample_ones <= '0;
+        else        sample_ones <= next_ones;
     end
 
     wire [8:0] total = ones + 9'(sample_ones);
     wire       high  = total > 9'(HALF);
 
-    // distance from an even split
-    function automatic logic [8:0] spread(input logic [8:0] count);
-        return (count > 9'(HALF)) ? count - 9'(HALF) : 9'(HALF) - count;
-    endfunction
+    // Past the crossing, last_ones and total lie on opposite sides of HALF, so
+    // comparing their distances from an even split reduces to their sum
+    // against SAMPLES.
+    wire [9:0] pair_total = pair + 10'(sample_ones);
+    wire       back       = down ? (pair_total < 10'(SAMPLES)) : (pair_total > 10'(SAMPLES));
 
     wire at_end   = down ? (code == -6'sd31) : (code == 6'sd31);
     wire lopsided = down ? (total >= 9'(ONE_SIDED)) : (total <= 9'(SAMPLES - ONE_SIDED));
+
+    wire signed [5:0] code_onward = down ? code - 6'sd1 : code + 6'sd1;
+    wire signed [5:0] code_back   = down ? code + 6'sd1 : code - 6'sd1;
 
     // ---- Search ----------------------------------------------------------------
 
@@ -64,6 +77,7 @@ module etalon_ofscal #(
             cycle_count <= '0;
             ones        <= '0;
             last_ones   <= '0;
+            pair        <= '0;
             first       <= 1'b1;
             down        <= 1'b0;
         end else if (clear) begin
@@ -86,11 +100,13 @@ module etalon_ofscal #(
                         phase       <= COUNT;
                         cycle_count <= '0;
                         ones        <= '0;
+                        pair        <= 10'(last_ones);
                     end
                 end
 
                 COUNT: begin
                     ones        <= total;
+                    pair        <= pair_total;
                     cycle_count <= cycle_count + 8'd1;
                     if (cycle_count == 8'(CYCLES - 1)) begin
                         last_ones  <= total;
@@ -104,8 +120,8 @@ module etalon_ofscal #(
                         end else if (high != down) begin
                             // After the crossing, keep whichever of the last
                             // two codes sat nearer an even split.
-                            if (spread(last_ones) < spread(total))
-                                code <= down ? code + 6'sd1 : code - 6'sd1;
+                            if (back)
+                                code <= code_back;
                             phase <= IDLE;
                             done  <= 1'b1;
                         end else if (at_end) begin
@@ -113,7 +129,7 @@ module etalon_ofscal #(
                             phase <= IDLE;
                             done  <= 1'b1;
                         end else begin
-                            code  <= down ? code - 6'sd1 : code + 6'sd1;
+                            code  <= code_onward;
                             phase <= SETTLE;
                         end
                     end

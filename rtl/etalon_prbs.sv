@@ -19,12 +19,12 @@ module etalon_prbs #(
     typedef enum logic [1:0] {HUNT, VERIFY, LOCKED} phase_t;
 
     phase_t      phase;
-    logic [14:0] history;           // reference bits, [14] the latest
+    logic [15:0] expected7, expected15;     // reference of the word now in d
     logic [2:0]  clean_words;
 
-    // ---- Reference for this word -----------------------------------------------
+    // ---- Reference for the next word -------------------------------------------
 
-    // Bit 0 of the word is the earliest and follows history[14].
+    // Bit 0 of the word is the earliest and follows start[14].
     function automatic logic [15:0] extend(input logic [14:0] start, input logic long);
         logic [30:0] bits;
         bits = {16'b0, start};
@@ -35,30 +35,72 @@ module etalon_prbs #(
         return bits[30:15];
     endfunction
 
-    wire [15:0] expected = extend(history, pattern);
-
-    // ---- Error count -----------------------------------------------------------
-
-    wire [15:0] mismatch = d ^ expected;
-    logic [4:0] word_errors;
-    always_comb begin
-        word_errors = '0;
-        for (int i = 0; i < 16; i++) word_errors = word_errors + 5'(mismatch[i]);
-    end
-
-    wire [16:0] sum = {1'b0, errors} + 17'(word_errors);
+    // Both references are extended a word ahead, so that the pattern bit only
+    // selects between two registers.
+    wire [15:0] expected = pattern ? expected15 : expected7;
 
     // The hunt loads only a state whose bits in use are not all zero, because
     // a zero seed satisfies both polynomials.
     wire [14:0] seed      = d[15:1];
     wire        seed_live = pattern ? (seed != 15'd0) : (seed[14:8] != 7'd0);
 
+    wire load    = enable && (phase == HUNT) && seed_live;
+    wire advance = enable && (phase == VERIFY || phase == LOCKED);
+
+    always_ff @(posedge wck or negedge rst_n) begin
+        if (!rst_n) begin
+            expected7  <= '0;
+            expected15 <= '0;
+        end else if (load) begin
+            expected7  <= extend(seed, 1'b0);
+            expected15 <= extend(seed, 1'b1);
+        end else if (advance) begin
+            expected7  <= extend(expected[15:1], 1'b0);
+            expected15 <= extend(expected[15:1], 1'b1);
+        end
+    end
+
+    // ---- Error count -----------------------------------------------------------
+
+    wire [15:0] mismatch = d ^ expected;
+
+    // Mismatches are counted over three register stages, so a word reaches
+    // errors three cycles after it was checked. A clear or a lost enable
+    // empties the stages.
+    logic [15:0] mismatch_q;
+    logic [3:0]  low_errors, high_errors;
+    logic [4:0]  word_errors;
+    logic [2:0]  counted;           // stage holds a word of the locked phase
+    wire         flush = !enable || clear;
+
+    function automatic logic [3:0] ones8(input logic [7:0] bits);
+        ones8 = '0;
+        for (int i = 0; i < 8; i++) ones8 = ones8 + 4'(bits[i]);
+    endfunction
+
+    always_ff @(posedge wck or negedge rst_n) begin
+        if (!rst_n) begin
+            mismatch_q  <= '0;
+            low_errors  <= '0;
+            high_errors <= '0;
+            word_errors <= '0;
+            counted     <= '0;
+        end else begin
+            mismatch_q  <= mismatch;
+            low_errors  <= ones8(mismatch_q[7:0]);
+            high_errors <= ones8(mismatch_q[15:8]);
+            word_errors <= 5'(low_errors) + 5'(high_errors);
+            counted     <= flush ? 3'b000 : {counted[1:0], phase == LOCKED};
+        end
+    end
+
+    wire [16:0] sum = {1'b0, errors} + 17'(word_errors);
+
     // ---- Lock ------------------------------------------------------------------
 
     always_ff @(posedge wck or negedge rst_n) begin
         if (!rst_n) begin
             phase       <= HUNT;
-            history     <= '0;
             clean_words <= '0;
             errors      <= '0;
         end else if (!enable) begin
@@ -69,15 +111,13 @@ module etalon_prbs #(
             case (phase)
                 HUNT: begin
                     if (seed_live) begin
-                        history     <= seed;
                         phase       <= VERIFY;
                         clean_words <= '0;
                     end
                 end
 
                 VERIFY: begin
-                    history <= expected[15:1];
-                    if (word_errors != 5'd0) begin
+                    if (mismatch != 16'd0) begin
                         phase <= HUNT;
                     end else if (clean_words == 3'(VERIFY_WORDS - 1)) begin
                         phase  <= LOCKED;
@@ -88,10 +128,9 @@ module etalon_prbs #(
                 end
 
                 LOCKED: begin
-                    history <= expected[15:1];
                     if (clear)
                         errors <= '0;
-                    else
+                    else if (counted[2])
                         errors <= sum[16] ? 16'hffff : sum[15:0];
                 end
 

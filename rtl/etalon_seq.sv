@@ -66,21 +66,21 @@ module etalon_seq #(
 
     // ---- Time-out of the present state -----------------------------------------
 
-    logic [20:0] limit;
+    // Each fixed time-out is compared on its own, so that synthesis reduces it
+    // to a test of a few timer bits. Only the settle count is a full compare.
+    logic expired;
     always_comb begin
         case (current)
-            BIAS:    limit = 21'(BIAS_TIMEOUT);
-            SETTLE:  limit = 21'(settle_cycles);
-            CAL:     limit = 21'(CAL_TIMEOUT);
-            HOLD:    limit = 21'(HOLD_TIMEOUT);
-            LEVEL:   limit = 21'(LEVEL_TIMEOUT);
-            ADAPT:   limit = 21'(ADAPT_TIMEOUT);
-            LOCK:    limit = 21'(LOCK_TIMEOUT);
-            default: limit = '0;
+            BIAS:    expired = timer >= 21'(BIAS_TIMEOUT);
+            SETTLE:  expired = timer >= 21'(settle_cycles);
+            CAL:     expired = timer >= 21'(CAL_TIMEOUT);
+            HOLD:    expired = timer >= 21'(HOLD_TIMEOUT);
+            LEVEL:   expired = timer >= 21'(LEVEL_TIMEOUT);
+            ADAPT:   expired = timer >= 21'(ADAPT_TIMEOUT);
+            LOCK:    expired = timer >= 21'(LOCK_TIMEOUT);
+            default: expired = 1'b0;
         endcase
     end
-
-    wire expired = (current != READY) && (current != FAILED) && (timer >= limit);
 
     // ---- State register --------------------------------------------------------
 

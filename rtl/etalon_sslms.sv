@@ -7,14 +7,14 @@ module etalon_sslms #(
     parameter int ADAPT_UPDATES = 1024,
     parameter int AVERAGE       = 256,  // last updates averaged, a power of 2
     parameter int BLOCK         = 128,  // qualifying samples behind one update
-    parameter int WAIT          = 8     // cycles from a code change to its samples
+    parameter int WAIT          = 8     // cycles from a code change to its samples, 1 or more
 ) (
     input  logic              wck,
     input  logic              rst_n,
     input  logic              clear,
     input  logic              level_start,
     input  logic              adapt_start,
-    input  logic [15:0]       d,
+    input  logic [15:0]       d,            // next word, ahead of the input word register
     input  logic [7:0]        e,
 
     output logic [4:0]        tap1,
@@ -31,10 +31,16 @@ module etalon_sslms #(
     logic [7:0]  wait_count;
     logic [2:0]  previous;          // d[15:13] of the last word
 
-    logic [8:0]        qualified;
-    logic signed [9:0] sum1, sum2, sum3, sum_level;
-    logic [15:0]        tally1, tally_lvl;      // codes summed over the last updates
+    // Counts and sums run one word ahead: each holds its block's total with
+    // the word now in the input register already added.
+    logic [8:0]         qualified;
+    logic signed [9:0]  sum1, sum2, sum3, sum_level;
+    logic [15:0]        tally1, tally_lvl;      // HALF plus the codes of the last updates
     logic signed [15:0] tally2, tally3;
+    logic [4:0]         mean1, mean_lvl;
+    logic signed [4:0]  mean2, mean3;
+    logic               averaging;
+    logic               last;
 
     // ---- Per-word votes --------------------------------------------------------
 
@@ -87,34 +93,67 @@ module etalon_sslms #(
 
     // ---- Loop ------------------------------------------------------------------
 
-    wire waiting   = wait_count != 8'd0;
-    wire [8:0] next_qualified = qualified + 9'(word_qualified);
-    wire block_end = running && !waiting && (next_qualified >= 9'(BLOCK));
+    wire waiting     = wait_count != 8'd0;
+    wire accumulate  = running && !waiting;
+    wire block_end   = accumulate && (qualified >= 9'(BLOCK));
+    wire start       = level_start || adapt_start;
+    wire carry_on    = !clear && !start && accumulate && !block_end;
+
+    wire [8:0]        ahead_qualified = (carry_on ? qualified : 9'd0)  + 9'(word_qualified);
+    wire signed [9:0] ahead1          = (carry_on ? sum1 : 10'sd0)      + 10'(vote1);
+    wire signed [9:0] ahead2          = (carry_on ? sum2 : 10'sd0)      + 10'(vote2);
+    wire signed [9:0] ahead3          = (carry_on ? sum3 : 10'sd0)      + 10'(vote3);
+    wire signed [9:0] ahead_level     = (carry_on ? sum_level : 10'sd0) + 10'(vote_level);
 
     // ---- Final mean ------------------------------------------------------------
 
     // Sign-sign LMS dithers a code or more about its optimum, so adaptation
     // ends on the rounded mean of the codes over its last AVERAGE updates.
+    // Tallies start at HALF, so the mean is a plain shift of tally plus code.
     localparam int                 SHIFT = $clog2(AVERAGE);
     localparam logic signed [15:0] HALF  = 16'(AVERAGE / 2);
 
-    wire averaging = taps_on && (updates >= target - 16'(AVERAGE));
-    wire last      = (updates + 16'd1 == target);
+    wire [15:0]        total1    = tally1 + 16'(tap1);
+    wire signed [15:0] total2    = tally2 + 16'(tap2);
+    wire signed [15:0] total3    = tally3 + 16'(tap3);
+    wire [15:0]        total_lvl = tally_lvl + 16'(lvl);
 
-    wire [15:0]        total1     = tally1 + 16'(tap1);
-    wire signed [15:0] total2     = tally2 + 16'(tap2);
-    wire signed [15:0] total3     = tally3 + 16'(tap3);
-    wire [15:0]        total_lvl  = tally_lvl + 16'(lvl);
+    // ---- Look-ahead registers --------------------------------------------------
 
-    wire [4:0] round1     = 5'((total1 + HALF) >> SHIFT);
-    wire [4:0] round2     = 5'((total2 + HALF) >>> SHIFT);
-    wire [4:0] round3     = 5'((total3 + HALF) >>> SHIFT);
-    wire [4:0] round_lvl  = 5'((total_lvl + HALF) >> SHIFT);
+    // The means and the averaging and last flags are taken a cycle before they
+    // are used. No block ends within WAIT cycles of a code or count change, so
+    // their inputs are the same in both cycles.
+    always_ff @(posedge wck or negedge rst_n) begin
+        if (!rst_n) begin
+            previous  <= '0;
+            qualified <= '0;
+            sum1      <= '0;
+            sum2      <= '0;
+            sum3      <= '0;
+            sum_level <= '0;
+            mean1     <= '0;
+            mean2     <= '0;
+            mean3     <= '0;
+            mean_lvl  <= '0;
+            averaging <= 1'b0;
+            last      <= 1'b0;
+        end else begin
+            previous  <= d[15:13];
+            qualified <= ahead_qualified;
+            sum1      <= ahead1;
+            sum2      <= ahead2;
+            sum3      <= ahead3;
+            sum_level <= ahead_level;
+            mean1     <= 5'(total1 >> SHIFT);
+            mean2     <= 5'(total2 >>> SHIFT);
+            mean3     <= 5'(total3 >>> SHIFT);
+            mean_lvl  <= 5'(total_lvl >> SHIFT);
+            averaging <= taps_on && (updates >= target - 16'(AVERAGE));
+            last      <= (updates + 16'd1 == target);
+        end
+    end
 
-    wire signed [9:0] next1      = sum1 + 10'(vote1);
-    wire signed [9:0] next2      = sum2 + 10'(vote2);
-    wire signed [9:0] next3      = sum3 + 10'(vote3);
-    wire signed [9:0] next_level = sum_level + 10'(vote_level);
+    // ---- Update ----------------------------------------------------------------
 
     always_ff @(posedge wck or negedge rst_n) begin
         if (!rst_n) begin
@@ -122,12 +161,6 @@ module etalon_sslms #(
             taps_on    <= 1'b0;
             target     <= '0;
             wait_count <= '0;
-            previous   <= '0;
-            qualified  <= '0;
-            sum1       <= '0;
-            sum2       <= '0;
-            sum3       <= '0;
-            sum_level  <= '0;
             tally1     <= '0;
             tally2     <= '0;
             tally3     <= '0;
@@ -139,8 +172,6 @@ module etalon_sslms #(
             updates    <= '0;
             done       <= 1'b0;
         end else begin
-            previous <= d[15:13];
-
             if (clear) begin
                 running    <= 1'b0;
                 taps_on    <= 1'b0;
@@ -151,22 +182,17 @@ module etalon_sslms #(
                 lvl        <= '0;
                 updates    <= '0;
                 done       <= 1'b0;
-            end else if (level_start || adapt_start) begin
+            end else if (start) begin
                 running    <= 1'b1;
                 taps_on    <= adapt_start;
                 target     <= adapt_start ? 16'(ADAPT_UPDATES) : 16'(LEVEL_UPDATES);
                 wait_count <= 8'(WAIT);
                 updates    <= '0;
                 done       <= 1'b0;
-                qualified  <= '0;
-                sum1       <= '0;
-                sum2       <= '0;
-                sum3       <= '0;
-                sum_level  <= '0;
-                tally1     <= '0;
-                tally2     <= '0;
-                tally3     <= '0;
-                tally_lvl  <= '0;
+                tally1     <= HALF;
+                tally2     <= HALF;
+                tally3     <= HALF;
+                tally_lvl  <= HALF;
             end else if (running) begin
                 if (waiting) begin
                     wait_count <= wait_count - 8'd1;
@@ -179,36 +205,25 @@ module etalon_sslms #(
                     end
 
                     if (averaging && last) begin
-                        tap1 <= round1;
-                        tap2 <= round2;
-                        tap3 <= round3;
-                        lvl  <= round_lvl;
+                        tap1 <= mean1;
+                        tap2 <= mean2;
+                        tap3 <= mean3;
+                        lvl  <= mean_lvl;
                     end else begin
-                        lvl <= step_unsigned(lvl, direction(next_level));
+                        lvl <= step_unsigned(lvl, direction(sum_level));
                         if (taps_on) begin
-                            tap1 <= step_unsigned(tap1, direction(next1));
-                            tap2 <= step_signed(tap2, direction(next2));
-                            tap3 <= step_signed(tap3, direction(next3));
+                            tap1 <= step_unsigned(tap1, direction(sum1));
+                            tap2 <= step_signed(tap2, direction(sum2));
+                            tap3 <= step_signed(tap3, direction(sum3));
                         end
                     end
 
                     updates    <= updates + 16'd1;
-                    qualified  <= '0;
-                    sum1       <= '0;
-                    sum2       <= '0;
-                    sum3       <= '0;
-                    sum_level  <= '0;
                     wait_count <= 8'(WAIT);
                     if (last) begin
                         running <= 1'b0;
                         done    <= 1'b1;
                     end
-                end else begin
-                    qualified <= next_qualified;
-                    sum1      <= next1;
-                    sum2      <= next2;
-                    sum3      <= next3;
-                    sum_level <= next_level;
                 end
             end
         end
