@@ -31,8 +31,9 @@ export FAST_LIB_FILES     = $(HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # ---- Floorplan ---------------------------------------------------------------
 
-export CORE_UTILIZATION   = 40
-export PLACE_DENSITY      = 0.60
+# A looser core leaves the detailed router few violations to clear.
+export CORE_UTILIZATION   = 35
+export PLACE_DENSITY      = 0.50
 
 # ---- Timing repair -----------------------------------------------------------
 

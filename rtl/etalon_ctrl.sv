@@ -162,15 +162,13 @@ module etalon_ctrl (
     logic signed [5:0] trim_code [3];
     logic [7:0]        latch_samples [3];
 
-    // Even bits of d come from E, odd bits from O. The engines take the ports
-    // and register their own counts beside d_q, because a count taken from
-    // d_q does not fit in the cycle at the slow corner.
+    // even bits of d come from E, odd bits from O
     always_comb begin
         for (int k = 0; k < 8; k++) begin
-            latch_samples[0][k] = d[2 * k];
-            latch_samples[1][k] = d[2 * k + 1];
+            latch_samples[0][k] = d_q[2 * k];
+            latch_samples[1][k] = d_q[2 * k + 1];
         end
-        latch_samples[2] = e;
+        latch_samples[2] = e_q;
     end
 
     for (genvar latch = 0; latch < 3; latch++) begin : g_cal
@@ -197,8 +195,8 @@ module etalon_ctrl (
         .clear      (engines_clear),
         .level_start(level_start),
         .adapt_start(adapt_start),
-        .d          (d),
-        .e          (e),
+        .d          (d_q),
+        .e          (e_q),
         .tap1       (tap1_code),
         .tap2       (tap2_code),
         .tap3       (tap3_code),

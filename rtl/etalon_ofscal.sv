@@ -11,7 +11,7 @@ module etalon_ofscal #(
     input  logic              rst_n,
     input  logic              clear,
     input  logic              start,
-    input  logic [7:0]        sample,       // next samples, ahead of the input word register
+    input  logic [7:0]        sample,
 
     output logic signed [5:0] code,
     output logic              done,
@@ -20,48 +20,100 @@ module etalon_ofscal #(
 
     localparam int CYCLES = SAMPLES / 8;
     localparam int HALF   = SAMPLES / 2;
+    localparam int LAG    = 2;          // cycles from sample to the counters
 
-    typedef enum logic [1:0] {IDLE, SETTLE, COUNT} phase_t;
+    typedef enum logic [1:0] {IDLE, SETTLE, COUNT, DECIDE} phase_t;
 
     phase_t      phase;
     logic [7:0]  wait_count;
     logic [7:0]  cycle_count;
-    logic [8:0]  ones;
     logic [8:0]  last_ones;
-    logic [9:0]  pair;              // ones plus last_ones
-    logic [3:0]  sample_ones;
     logic        first;
     logic        down;
 
     // ---- Sample count ----------------------------------------------------------
 
-    // The count is registered beside the input word register, so it belongs to
-    // the word that register now holds.
-    logic [3:0] next_ones;
-    always_comb begin
-        next_ones = '0;
-        for (int i = 0; i < 8; i++) next_ones = next_ones + 4'(sample[i]);
-    end
+    // Half words are counted in one register stage and added in the next.
+    logic [2:0] half_low, half_high;
+    logic [3:0] sample_ones;
 
     always_ff @(posedge wck or negedge rst_n) begin
-        if (!rst_n) sample_ones <= '0;
-        else        sample_ones <= next_ones;
+        if (!rst_n) begin
+            half_low    <= '0;
+            half_high   <= '0;
+            sample_ones <= '0;
+        end else begin
+            half_low    <= 3'(sample[0]) + 3'(sample[1]) + 3'(sample[2]) + 3'(sample[3]);
+            half_high   <= 3'(sample[4]) + 3'(sample[5]) + 3'(sample[6]) + 3'(sample[7]);
+            sample_ones <= 4'(half_low) + 4'(half_high);
+        end
     end
 
-    wire [8:0] total = ones + 9'(sample_ones);
-    wire       high  = total > 9'(HALF);
+    // ---- Window counters -------------------------------------------------------
+
+    // Both counters keep their low three bits apart and pass the carry up a
+    // cycle later. pair starts from last_ones, so it holds the sum of the last
+    // two windows.
+    logic [5:0] ones_high;
+    logic [6:0] pair_high;
+    logic [2:0] ones_low, pair_low;
+    logic       ones_carry, pair_carry;
+
+    wire        counting = (phase == COUNT);
+    wire [3:0]  ones_sum = 4'(ones_low) + sample_ones;
+    wire [3:0]  pair_sum = 4'(pair_low) + sample_ones;
+    wire        begin_count = (phase == SETTLE) && (wait_count == 8'(WAIT + LAG - 1));
+
+    always_ff @(posedge wck or negedge rst_n) begin
+        if (!rst_n) begin
+            ones_high  <= '0;
+            ones_low   <= '0;
+            ones_carry <= 1'b0;
+            pair_high  <= '0;
+            pair_low   <= '0;
+            pair_carry <= 1'b0;
+        end else if (begin_count) begin
+            ones_high  <= '0;
+            ones_low   <= '0;
+            ones_carry <= 1'b0;
+            pair_high  <= 7'(last_ones[8:3]);
+            pair_low   <= last_ones[2:0];
+            pair_carry <= 1'b0;
+        end else begin
+            ones_high  <= ones_high + 6'(ones_carry);
+            ones_low   <= counting ? ones_sum[2:0] : ones_low;
+            ones_carry <= counting && ones_sum[3];
+            pair_high  <= pair_high + 7'(pair_carry);
+            pair_low   <= counting ? pair_sum[2:0] : pair_low;
+            pair_carry <= counting && pair_sum[3];
+        end
+    end
+
+    // ---- Decision --------------------------------------------------------------
+
+    // DECIDE takes three cycles: the last carries settle, the compares are
+    // registered, and the search acts on them.
+    wire [8:0] total = {ones_high[5:0], ones_low};
+    wire [9:0] pair  = {pair_high, pair_low};
 
     // Past the crossing, last_ones and total lie on opposite sides of HALF, so
     // comparing their distances from an even split reduces to their sum
     // against SAMPLES.
-    wire [9:0] pair_total = pair + 10'(sample_ones);
-    wire       back       = down ? (pair_total < 10'(SAMPLES)) : (pair_total > 10'(SAMPLES));
+    logic [1:0] decide_step;
+    logic       high, back, lopsided;
+    wire        at_end = down ? (code == -6'sd31) : (code == 6'sd31);
 
-    wire at_end   = down ? (code == -6'sd31) : (code == 6'sd31);
-    wire lopsided = down ? (total >= 9'(ONE_SIDED)) : (total <= 9'(SAMPLES - ONE_SIDED));
-
-    wire signed [5:0] code_onward = down ? code - 6'sd1 : code + 6'sd1;
-    wire signed [5:0] code_back   = down ? code + 6'sd1 : code - 6'sd1;
+    always_ff @(posedge wck or negedge rst_n) begin
+        if (!rst_n) begin
+            high     <= 1'b0;
+            back     <= 1'b0;
+            lopsided <= 1'b0;
+        end else begin
+            high     <= total > 9'(HALF);
+            back     <= down ? (pair < 10'(SAMPLES)) : (pair > 10'(SAMPLES));
+            lopsided <= down ? (total >= 9'(ONE_SIDED)) : (total <= 9'(SAMPLES - ONE_SIDED));
+        end
+    end
 
     // ---- Search ----------------------------------------------------------------
 
@@ -75,11 +127,10 @@ module etalon_ofscal #(
             fail        <= 1'b0;
             wait_count  <= '0;
             cycle_count <= '0;
-            ones        <= '0;
             last_ones   <= '0;
-            pair        <= '0;
             first       <= 1'b1;
             down        <= 1'b0;
+            decide_step <= '0;
         end else if (clear) begin
             phase <= IDLE;
             code  <= '0;
@@ -94,21 +145,27 @@ module etalon_ofscal #(
             wait_count <= '0;
         end else begin
             case (phase)
+                // The wait runs LAG cycles over WAIT, so the first sample
+                // counted still left the latch WAIT cycles after the change.
                 SETTLE: begin
                     wait_count <= wait_count + 8'd1;
-                    if (wait_count == 8'(WAIT - 1)) begin
+                    if (begin_count) begin
                         phase       <= COUNT;
                         cycle_count <= '0;
-                        ones        <= '0;
-                        pair        <= 10'(last_ones);
                     end
                 end
 
                 COUNT: begin
-                    ones        <= total;
-                    pair        <= pair_total;
                     cycle_count <= cycle_count + 8'd1;
                     if (cycle_count == 8'(CYCLES - 1)) begin
+                        phase       <= DECIDE;
+                        decide_step <= '0;
+                    end
+                end
+
+                DECIDE: begin
+                    decide_step <= decide_step + 2'd1;
+                    if (decide_step == 2'd2) begin
                         last_ones  <= total;
                         wait_count <= '0;
                         first      <= 1'b0;
@@ -121,7 +178,7 @@ module etalon_ofscal #(
                             // After the crossing, keep whichever of the last
                             // two codes sat nearer an even split.
                             if (back)
-                                code <= code_back;
+                                code <= down ? code + 6'sd1 : code - 6'sd1;
                             phase <= IDLE;
                             done  <= 1'b1;
                         end else if (at_end) begin
@@ -129,7 +186,7 @@ module etalon_ofscal #(
                             phase <= IDLE;
                             done  <= 1'b1;
                         end else begin
-                            code  <= code_onward;
+                            code  <= down ? code - 6'sd1 : code + 6'sd1;
                             phase <= SETTLE;
                         end
                     end

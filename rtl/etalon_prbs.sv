@@ -63,10 +63,11 @@ module etalon_prbs #(
     // ---- Error count -----------------------------------------------------------
 
     wire [15:0] mismatch = d ^ expected;
+    wire        lock_now = enable && (phase == VERIFY) && (mismatch == 16'd0)
+                        && (clean_words == 3'(VERIFY_WORDS - 1));
 
-    // Mismatches are counted over three register stages, so a word reaches
-    // errors three cycles after it was checked. A clear or a lost enable
-    // empties the stages.
+    // Mismatches are counted over three register stages. A clear or a lost
+    // enable empties the stages.
     logic [15:0] mismatch_q;
     logic [3:0]  low_errors, high_errors;
     logic [4:0]  word_errors;
@@ -94,7 +95,53 @@ module etalon_prbs #(
         end
     end
 
-    wire [16:0] sum = {1'b0, errors} + 17'(word_errors);
+    // The count keeps its low four bits apart and passes the carry up a cycle
+    // later. errors is copied out only while no carry is pending, so a read
+    // never sees a half-updated count. A clear or a lock restarts the count a
+    // cycle late, still ahead of the first word that the stages pass on.
+
+    logic [11:0] count_high;
+    logic [3:0]  count_low;
+    logic        count_carry;
+    logic        saturated;
+    logic        restart_count;
+
+    wire [4:0] count_sum = 5'(count_low) + 5'(word_errors[3:0]);
+    wire       add       = counted[2];
+
+    always_ff @(posedge wck or negedge rst_n) begin
+        if (!rst_n) restart_count <= 1'b0;
+        else        restart_count <= flush || lock_now;
+    end
+
+    always_ff @(posedge wck or negedge rst_n) begin
+        if (!rst_n) begin
+            count_high  <= '0;
+            count_low   <= '0;
+            count_carry <= 1'b0;
+            saturated   <= 1'b0;
+            errors      <= '0;
+        end else if (restart_count) begin
+            count_high  <= '0;
+            count_low   <= '0;
+            count_carry <= 1'b0;
+            saturated   <= 1'b0;
+            errors      <= '0;
+        end else begin
+            // word_errors[4] is set only for 16 errors, when its low bits are 0
+            count_low   <= add ? count_sum[3:0] : count_low;
+            count_carry <= add && (count_sum[4] || word_errors[4]);
+            if (count_carry && count_high == 12'hfff)
+                saturated <= 1'b1;
+            else
+                count_high <= count_high + 12'(count_carry);
+
+            if (saturated)
+                errors <= 16'hffff;
+            else if (!count_carry)
+                errors <= {count_high, count_low};
+        end
+    end
 
     // ---- Lock ------------------------------------------------------------------
 
@@ -102,11 +149,9 @@ module etalon_prbs #(
         if (!rst_n) begin
             phase       <= HUNT;
             clean_words <= '0;
-            errors      <= '0;
         end else if (!enable) begin
             phase       <= HUNT;
             clean_words <= '0;
-            errors      <= '0;
         end else begin
             case (phase)
                 HUNT: begin
@@ -119,20 +164,14 @@ module etalon_prbs #(
                 VERIFY: begin
                     if (mismatch != 16'd0) begin
                         phase <= HUNT;
-                    end else if (clean_words == 3'(VERIFY_WORDS - 1)) begin
-                        phase  <= LOCKED;
-                        errors <= '0;
+                    end else if (lock_now) begin
+                        phase <= LOCKED;
                     end else begin
                         clean_words <= clean_words + 3'd1;
                     end
                 end
 
-                LOCKED: begin
-                    if (clear)
-                        errors <= '0;
-                    else if (counted[2])
-                        errors <= sum[16] ? 16'hffff : sum[15:0];
-                end
+                LOCKED: ;
 
                 default: phase <= HUNT;
             endcase

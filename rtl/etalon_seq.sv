@@ -67,12 +67,43 @@ module etalon_seq #(
     // ---- Time-out of the present state -----------------------------------------
 
     // Each fixed time-out is compared on its own, so that synthesis reduces it
-    // to a test of a few timer bits. Only the settle count is a full compare.
+    // to a test of a few timer bits. The timer counts up from 0 in SETTLE, so
+    // it meets the settle count first by equality. A count written below the
+    // running timer is caught two cycles later by a pipelined compare.
+    logic [3:0] chunk_above, chunk_equal;
+    logic       timer_over;
+    logic       settle_passed;
+    logic [1:0] settle_history;
+
+    always_ff @(posedge wck or negedge rst_n) begin
+        if (!rst_n) begin
+            chunk_above    <= '0;
+            chunk_equal    <= '0;
+            timer_over     <= 1'b0;
+            settle_passed  <= 1'b0;
+            settle_history <= '0;
+        end else begin
+            for (int c = 0; c < 4; c++) begin
+                chunk_above[c] <= timer[4 * c +: 4] > settle_cycles[4 * c +: 4];
+                chunk_equal[c] <= timer[4 * c +: 4] == settle_cycles[4 * c +: 4];
+            end
+            timer_over     <= timer[20:16] != '0;
+            settle_passed  <= timer_over || chunk_above[3]
+                           || (chunk_equal[3] && (chunk_above[2]
+                           || (chunk_equal[2] && (chunk_above[1]
+                           || (chunk_equal[1] && (chunk_above[0] || chunk_equal[0]))))));
+            settle_history <= {settle_history[0], current == SETTLE};
+        end
+    end
+
+    wire settle_reached = (timer == 21'(settle_cycles))
+                       || (settle_passed && settle_history == 2'b11);
+
     logic expired;
     always_comb begin
         case (current)
             BIAS:    expired = timer >= 21'(BIAS_TIMEOUT);
-            SETTLE:  expired = timer >= 21'(settle_cycles);
+            SETTLE:  expired = settle_reached;
             CAL:     expired = timer >= 21'(CAL_TIMEOUT);
             HOLD:    expired = timer >= 21'(HOLD_TIMEOUT);
             LEVEL:   expired = timer >= 21'(LEVEL_TIMEOUT);
