@@ -63,6 +63,25 @@ module etalon_regs #(
 
     // ---- Writes ----------------------------------------------------------------
 
+    // A write is staged for one cycle before it is decoded, because the host
+    // port leaves too little of the cycle for the decode at the slow corner.
+    // Reads keep their one-cycle latency and take the address from the port.
+    logic        staged_write;
+    logic [3:0]  staged_addr;
+    logic [15:0] staged_data;
+
+    always_ff @(posedge wck or negedge rst_n) begin
+        if (!rst_n) begin
+            staged_write <= 1'b0;
+            staged_addr  <= '0;
+            staged_data  <= '0;
+        end else begin
+            staged_write <= write;
+            staged_addr  <= addr;
+            staged_data  <= wdata;
+        end
+    end
+
     always_ff @(posedge wck or negedge rst_n) begin
         if (!rst_n) begin
             data_ok       <= 1'b0;
@@ -81,23 +100,23 @@ module etalon_regs #(
         end else begin
             restart      <= 1'b0;
             clear_errors <= 1'b0;
-            if (write) begin
-                case (addr)
+            if (staged_write) begin
+                case (staged_addr)
                     A_CTRL: begin
-                        data_ok      <= wdata[0];
-                        pattern      <= wdata[1];
-                        restart      <= wdata[2];
-                        clear_errors <= wdata[3];
+                        data_ok      <= staged_data[0];
+                        pattern      <= staged_data[1];
+                        restart      <= staged_data[2];
+                        clear_errors <= staged_data[3];
                     end
-                    A_OVERRIDE: override      <= wdata[6:0];
-                    A_TAP1:     tap1_set      <= wdata[4:0];
-                    A_TAP2:     tap2_set      <= wdata[4:0];
-                    A_TAP3:     tap3_set      <= wdata[4:0];
-                    A_TRIM_E:   trim_e_set    <= wdata[5:0];
-                    A_TRIM_O:   trim_o_set    <= wdata[5:0];
-                    A_TRIM_X:   trim_x_set    <= wdata[5:0];
-                    A_LVL:      lvl_set       <= wdata[4:0];
-                    A_SETTLE:   settle_cycles <= wdata;
+                    A_OVERRIDE: override      <= staged_data[6:0];
+                    A_TAP1:     tap1_set      <= staged_data[4:0];
+                    A_TAP2:     tap2_set      <= staged_data[4:0];
+                    A_TAP3:     tap3_set      <= staged_data[4:0];
+                    A_TRIM_E:   trim_e_set    <= staged_data[5:0];
+                    A_TRIM_O:   trim_o_set    <= staged_data[5:0];
+                    A_TRIM_X:   trim_x_set    <= staged_data[5:0];
+                    A_LVL:      lvl_set       <= staged_data[4:0];
+                    A_SETTLE:   settle_cycles <= staged_data;
                     default: ;
                 endcase
             end
