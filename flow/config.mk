@@ -34,6 +34,7 @@ export FAST_LIB_FILES     = $(HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # A looser core leaves the detailed router few violations to clear.
 export CORE_UTILIZATION   = 35
 export PLACE_DENSITY      = 0.50
+export FASTROUTE_TCL      = $(ETALON_ROOT)/flow/fastroute.tcl
 
 # ---- Timing repair -----------------------------------------------------------
 
