@@ -96,7 +96,7 @@ module etalon_prbs #(
     end
 
     // The count keeps its low four bits apart and passes the carry up a cycle
-    // later. errors is copied out only while no carry is pending, so a read
+    // later. errors is copied out with any pending carry added, so a read
     // never sees a half-updated count. A clear or a lock restarts the count a
     // cycle late, still ahead of the first word that the stages pass on.
 
@@ -106,7 +106,8 @@ module etalon_prbs #(
     logic        saturated;
     logic        restart_count;
 
-    wire [4:0] count_sum = 5'(count_low) + 5'(word_errors[3:0]);
+    wire [4:0]  count_sum  = 5'(count_low) + 5'(word_errors[3:0]);
+    wire [11:0] high_next  = count_high + 12'(count_carry);
     wire       add       = counted[2];
 
     always_ff @(posedge wck or negedge rst_n) begin
@@ -134,12 +135,12 @@ module etalon_prbs #(
             if (count_carry && count_high == 12'hfff)
                 saturated <= 1'b1;
             else
-                count_high <= count_high + 12'(count_carry);
+                count_high <= high_next;
 
-            if (saturated)
+            if (saturated || (count_carry && count_high == 12'hfff))
                 errors <= 16'hffff;
-            else if (!count_carry)
-                errors <= {count_high, count_low};
+            else
+                errors <= {high_next, count_low};
         end
     end
 

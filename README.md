@@ -185,9 +185,14 @@ in FAILED, which the registers can read. READY has no timer.
 | LOCK   | the checker locks                                                  | 4096                  |
 | READY  | never                                                              | none                  |
 
-Tap 1 is held at 0 without a flag when its update would take it below 0, because tap 1 has no sign. The
-register map is given below. Registers are 16 bits wide, writes are synchronous and reads arrive one cycle
-late.
+Tap 1 is held at 0 without a flag when its update would take it below 0, because tap 1 has no sign.
+The engines are pipelined for the slow corner. A word's samples reach the LMS and calibration counters two
+cycles after d_q, each update or trim step acts three cycles after its window closes, the final LMS mean
+takes 16 more cycles, and the error count trails the checked word by six cycles. A bring-up on the tt
+model reaches ready 69586 cycles after reset.
+
+The register map is given below. Registers are 16 bits wide. A write is staged for one cycle before it
+takes effect, and reads arrive one cycle late.
 
 | Address | Name     | Access | Contents                                                                       |
 |---------|----------|--------|--------------------------------------------------------------------------------|
