@@ -33,7 +33,7 @@ or not, so `make lane` exits 1 today (the pending rows model_eye at ff, lane_err
 | `make lane CORNER=ss`                | characterises the corner, trains the logic on the model, runs the transistor lane and compares | 6 to 8 min | every row of the lane is met |
 | `make bench BLOCK=eqlatch CORNER=ff` | one bench (`BLOCK` is the bench's name, such as `term` or `model`) | 10 s to 4 min | every row of the bench is met |
 | `make logic`                         | Verilator bench with the model and the Icarus reset test, into `build/logic/`, then `make flow` | 2 min with the build, then the flow | no failure and no unknown output, and the flow's figures are read |
-| `make flow`                          | the logic through OpenROAD-flow-scripts on sky130hd to routed layout, into `build/flow/` | 54 min on 2 threads (section 5) | the flow finishes and every figure is read |
+| `make flow`                          | the logic through OpenROAD-flow-scripts on sky130hd to routed layout, into `build/flow/` | 25 min on 2 threads (section 5) | the flow finishes and every figure is read |
 | `make logic-train CORNER=tt`         | training on one corner's committed model parameters           | 10 s            | training ends in ready         |
 | `make logic-trace`                   | the training trace plot, `doc/training_trace.png`             | 10 s            | the plot is written            |
 | `make model-test`                    | unit tests of the C++ model                                   | 1 s with the build | every test passes           |
@@ -188,7 +188,7 @@ in FAILED, which the registers can read. READY has no timer.
 Tap 1 is held at 0 without a flag when its update would take it below 0, because tap 1 has no sign.
 The engines are pipelined for the slow corner. A word's samples reach the LMS and calibration counters two
 cycles after d_q, each update or trim step acts three cycles after its window closes, the final LMS mean
-takes 16 more cycles, and the error count trails the checked word by six cycles. A bring-up on the tt
+takes 16 more cycles, and the error count trails the checked word by four cycles. A bring-up on the tt
 model reaches ready 69586 cycles after reset.
 
 The register map is given below. Registers are 16 bits wide. A write is staged for one cycle before it
@@ -244,26 +244,28 @@ named below it.
 
 | Figure                                   | Slow     | Fast     | Limit      |
 |------------------------------------------|----------|----------|------------|
-| Worst setup slack (ns)                   | -6.333   | 1.396    | 0 or more  |
-| Worst hold slack (ns)                    | 0.295    | 0.106    | 0 or more  |
+| Worst setup slack (ns)                   | 0.153    | 1.801    | 0 or more  |
+| Worst hold slack (ns)                    | 0.261    | 0.084    | 0 or more  |
 | Early and late derate applied (%)        | 5        |          | 5 or more  |
 | Routing DRC violations                   | 0        |          | 0          |
-| Logic cells, without tap and fill cells  | 6236     |          | printed    |
-| Logic cell area (um^2)                   | 54094    |          | printed    |
+| Logic cells, without tap and fill cells  | 4656     |          | printed    |
+| Logic cell area (um^2)                   | 47280    |          | printed    |
 
-The figures come from `signoff sim signoff/etalon.toml flow --corner tt --out build/flow-sim`, on the
-routed layout with the parasitics that OpenRCX extracted in the flow's last stage. The die is 316 um
-square at 40% starting utilisation, and it ends at 57% with the repair buffers. That run took 1844 s of
-wall time and 3231 s of CPU time with two threads on a shared machine. Pin access (about 4 min before
-global and again before detailed routing), the setup repairs and ten detailed-routing passes took most of it.
+The figures come from `signoff sim signoff/etalon.toml flow --corner tt --out build/rtl-flow`, on the
+routed layout with the parasitics that OpenRCX extracted in the flow's last stage. The die is 345 um
+square at 35% starting utilisation and 50% placement density, and it ends at 41% with the repair
+buffers. Global routing cuts the capacity of met1 by half (`flow/fastroute.tcl`), which sends long wires
+to met2 and met3 and leaves the detailed router fewer shorts to clear. That run took 888 s of wall
+time and 1522 s of CPU time with two threads on a shared machine. Pin access (2 min before global
+routing and 2.7 min again before detailed routing) and seven detailed-routing passes took most of it.
 
-Setup is not met at the slow corner, where 343 endpoints fail. The worst path runs from d_q through the
-vote sums, the block-end compare and the tap step of etalon_sslms (-6.33 ns). The counts of etalon_ofscal
-(-5.82 ns) and the error counter of etalon_prbs (-5.74 ns) are nearly as deep, and the state timer of
-etalon_seq (-2.55 ns) and etalon_regs (-0.42 ns) fail too. These per-module figures come from the same
-run's final layout and SPEF, timed again at the slow corner alone. The paths must be pipelined, or the
-engines moved to the 93.75 MHz word strobe with two-cycle paths, because sizing and buffering cannot close
-them. The word inputs hold with 0.329 ns to spare at the fast corner.
+Setup is met at both corners. The slow corner's worst path runs from the PRBS15 bit through the
+reference select, the word compare and the clean-word count of etalon_prbs (0.153 ns). The read
+multiplexer of etalon_regs follows (0.219 ns), because the host port leaves it 2 ns less than a path
+between registers. The engines keep every carry chain to four bits a cycle, and their worst paths are
+0.292 ns in etalon_sslms, 0.293 ns in etalon_ofscal and 0.364 ns in etalon_seq. These per-module figures
+come from the same run's final layout and SPEF, timed again at the slow corner alone. The word inputs
+hold with 0.320 ns to spare at the fast corner.
 
 ## 6 Model
 
@@ -409,8 +411,8 @@ prints that list. The rows still missed are the pair's tap-1 settling at ss (94.
 project's 99% row), model_eye and lane_error_path. Extraction added 27.5 to 29.8 fF to each summing node,
 against the 10 fF estimate, which slows both tracking and regeneration at ss, so the pair also misses the
 plan's area, its 30 ps time constant at ss and the 150 ps regeneration budget that the settling rows
-assume. The OpenROAD flow routes the logic without a violation and meets hold, but misses setup at the
-slow corner by 6.3 ns (section 5). The long sweeps are not built yet. Crossed
+assume. The OpenROAD flow routes the logic without a violation and meets setup and hold at both corners
+(section 5). The long sweeps are not built yet. Crossed
 corners were run once outside CI, before the pair was drawn and before the cmllatch and latch-tail changes,
 and are not rerun. No compliance with a standard is claimed, and the channel is the project's own model.
 
