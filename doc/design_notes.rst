@@ -812,26 +812,40 @@ The first routed run missed setup by 6.33 ns at the slow corner (ss_100C_1v60, 5
 block-end compare and tap step of the LMS, the counts of the offset search, the checker's error counter
 and the sequencer's timer were each one cycle of wck. Futile setup repairs then grew the core from 40% to
 61% utilisation, and detailed routing started with about 3200 violations. A repair limit of 5% of the
-endpoints kept the layout routable while timing was open.
+endpoints kept the layout routable while timing was open. At ss_100C_1v60 a gate costs 0.5 to 0.9 ns and
+abc builds every adder and compare as a chain of maj3 cells, so one cycle holds about five gate levels
+after clock-to-q. The engines now count half words and words over two register stages, keep split
+counters whose carry moves up a cycle later, hold the LMS averages in carry-save form, register every
+decision and compare each fixed time-out on its own. Setup then closed with 0.153 ns to spare at the slow
+corner. A first pass that only moved the counts beside the input register still missed by 3.9 ns, and
+registering the LMS start made the sequencer see the last stage's done and leave ADAPT at once, until done
+was cleared on the start pulse.
 
-14.4 IBIS platform string
+14.4 Detailed routing held up on met1
+-------------------------------------
+1101 of the 2363 violations of the first detailed-routing pass were met1 shorts. Halving met1's capacity
+in global routing brought the first pass to 1781 and shortened the later passes, and the flow now takes
+about 15 minutes of wall time on two threads. Pin access, which runs twice for about 2.5 minutes each,
+is the largest part left.
+
+14.5 IBIS platform string
 -------------------------
 pyibis-ami refuses an [Algorithmic Model] whose platform reads linux_gcc_x86_64, with a misleading
 "Missing [Voltage Range]" error. The platform field must end in _32 or _64 (linux_gcc_64).
 
-14.5 IBIS column order
+14.6 IBIS column order
 ----------------------
 IBIS requires C_comp's min and max columns to hold the smallest and largest values, and the ss corner has
 the highest pad capacitance. C_comp therefore has ff in min and ss in max, while the I-V tables and ranges
 keep ss in min and ff in max. The ibis bench reads each quantity from its own column.
 
-14.6 IBIS termination read against a moving common mode
+14.7 IBIS termination read against a moving common mode
 -------------------------------------------------------
 Driving the second pad in antiphase through 1 ohm sources moved vcm by half the source drop, so a pad read
 50.4 ohm instead of 49.9 ohm. The generator now forces the pin as a curve tracer does and holds vcm at its
 measured rest voltage, which is the differential half circuit.
 
-14.7 AMI clock times under pyibis-ami
+14.8 AMI clock times under pyibis-ami
 -------------------------------------
 pyibis-ami ignores the return values of AMI_Init and AMI_GetWave and glues every call's clock array
 together, spare slots and the -1 end mark included. The object keeps its message in a fixed buffer that
@@ -839,19 +853,19 @@ AMI_Init hands out, and the eye function reads clock times from one call per str
 mark. Without noise the sign-sign LMS settled one or two codes off on a flat channel, so the corner's
 1.5 mV comparator noise is added to the decisions from a fixed seed.
 
-14.8 Characterisation decks in sequence
+14.9 Characterisation decks in sequence
 ---------------------------------------
 The model bench ran its front, latch, settle, clock and in-situ decks one after another, about 690 s at ss
 in CI. Only settle needs the latch deck's common mode and only the in-situ check its DAC tables, so the
 decks now run side by side, three at most. With two at a time the model bench at ss went from 7:28 to
 4:57 of wall time.
 
-14.9 Lane options as numbers
-----------------------------
+14.10 Lane options as numbers
+-----------------------------
 signoff writes every ``--at`` value into each deck's header as a parameter, so a text value stopped the
 characterisation's front deck ("Undefined parameter"). Every lane option is a number.
 
-14.10 Errors after the summing node at tt and 105 C (open)
+14.11 Errors after the summing node at tt and 105 C (open)
 ----------------------------------------------------------
 At tt with the temperature at 105 C the lane's summing-node eye stays open (252 to 286 mV), yet the word
 bits disagree with the even summing node's decisions: 11 errors in 272 bits with the codes trained at

@@ -511,6 +511,136 @@ At ss the trained-phase deck reads 199.7 mVpp of supply bounce against 60.7 mVpp
 The whole excursion is one time point at 80.42 ns, where vdd falls to 1.538 V and returns. It has not
 been examined further.
 
+3.3 Rerun with the compressing CTLE in the model
+-----------------------------------------------
+
+The model gained the CTLE's compression (design notes, note 14.1), which changed the trained codes, so
+``make sweep-phase`` was run again. The runs started on commit 42caa9b, and the results files name
+894d2c1, whose later commits touched only the Makefile, documents and the pending list. The same netlists
+were used (eqlatch_pair extracted, every other block schematic), 320 bits a deck. The table below gives
+each deck as in section 3.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 14 14 12 12 12 12
+
+   * - Corner
+     - Offset (UI)
+     - Clock delay (ps)
+     - Eye (mV)
+     - Errors
+     - Bits compared
+     - Residual tap 1 (mV)
+     - e bits off (of compared)
+   * - tt
+     - -1/16
+     - 437.5
+     - 247.3
+     - 0
+     - 272
+     - 11.1
+     - 34 of 100
+   * - tt
+     - 0
+     - 458.3
+     - 280.3
+     - 0
+     - 272
+     - 2.3
+     - 20 of 89
+   * - tt
+     - +1/16
+     - 479.2
+     - 278.7
+     - 0
+     - 272
+     - -5.0
+     - 17 of 94
+   * - ss
+     - -1/16
+     - 145.8
+     - 298.7
+     - 0
+     - 272
+     - 5.7
+     - 12 of 103
+   * - ss
+     - 0
+     - 166.7
+     - 302.9
+     - 0
+     - 272
+     - -1.3
+     - 9 of 105
+   * - ss
+     - +1/16
+     - 187.5
+     - 284.5
+     - 0
+     - 272
+     - -7.0
+     - 8 of 110
+   * - ff
+     - -1/16
+     - 437.5
+     - 219.1
+     - 0
+     - 272
+     - 9.6
+     - 27 of 94
+   * - ff
+     - 0
+     - 458.3
+     - 242.5
+     - 0
+     - 272
+     - 2.7
+     - 15 of 83
+   * - ff
+     - +1/16
+     - 479.2
+     - 239.8
+     - 0
+     - 272
+     - -3.1
+     - 15 of 89
+
+The trained codes and the peak of the parabola are given in the next table. The codes are tap 1, tap 2,
+tap 3 and the level (every trim trained to 0).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 18 16 16 18
+
+   * - Corner
+     - Codes
+     - Trained eye, model (mV)
+     - Model against lane
+     - Peak (1/16 UI)
+     - R9 (within 1/16 UI)
+   * - tt
+     - 6, -3, -4, 16
+     - 308.0
+     - 9.9%
+     - +0.45
+     - met
+   * - ss
+     - 6, -2, -6, 19
+     - 321.9
+     - 6.3%
+     - -0.32
+     - met
+   * - ff
+     - 4, -3, -3, 13
+     - 268.9
+     - 10.9%
+     - +0.40
+     - met
+
+With the new model the transistor eye peaks within half a step of the trained phase at every corner, so
+R9 is met, and the trained phase gives the largest eye of the three decks at every corner. The eye at
+the trained phase rose by 33.6, 66.1 and 10.9 mV at tt, ss and ff against section 3.2.
+
 4 Decision feedback on the 19 dB channel
 ========================================
 
