@@ -392,10 +392,55 @@ lane's channel and pattern. Each view is held against the transistors by the row
 10 Long sweeps
 ==============
 
-Runs too long for every change are recorded in the sweeps document (etalon-slicer sweeps) with the
-command that made them. Its section 1 holds the offset trims found at one end of the temperature range
-and read at the other. The lane on the 19 dB channel with and without the DFE, the clock phase sweep and
-the statistical bathtub are made by ``make sweep``, which stands in the open items until it is built.
+Runs too long for every change are made by ``make sweep`` and recorded in the sweeps document
+(etalon-slicer sweeps), section by section, with the command, the commit and every figure, failures
+included. The table below gives the result of each sweep and the section that holds it. The lane runs are
+transistor level, with eqlatch_pair extracted (capacitance only) and the other blocks on their schematics,
+and send 320 bits of PRBS7 each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 46 12 12
+
+   * - Sweep
+     - Result
+     - Source
+     - Section
+   * - Offset drift, trim found at one end of -40 to 105 C and read at the other, 4 samples
+     - worst residual 11.36 mV (-40 C to 105 C) and 8.52 mV (105 C to -40 C) against 12 mV
+     - transistor
+     - 1.4
+   * - Lane at the trained phase and 1/16 UI either side (design review R9)
+     - the eye peaks +0.45, -0.32 and +0.40 sixteenths of a UI from the trained phase at tt, ss and ff, 0 errors in 272 bits in each of the nine decks
+     - transistor
+     - 3.3
+   * - 19 dB channel at tt, DFE on and taps at zero
+     - eye 242.4 mV with the DFE and 156.7 mV without it, 0 errors in 272 bits in both
+     - transistor
+     - 4.3
+   * - Horizontal eye at 1e-12 with 1.5 mV rms noise and 0.015 UI rms jitter
+     - 0.644, 0.584 and 0.698 UI at tt, ss and ff, and the 19 dB rate below 1e-40 (estimates)
+     - model
+     - 5.3
+   * - Input common mode after power-up (design review S1)
+     - CTLE differential output within 0.1 mV of its settled value when calibration starts (12 samples)
+     - schematic
+     - 6
+   * - Clock duty cycle at the latches
+     - 2.5 ps rms from mismatch (30 samples), and a source error passes through one to one
+     - schematic
+     - 7
+   * - Eye with the codes found at the other temperature end (design review S2)
+     - with the -40 C codes at 105 C the eye stays at 286.1 mV but 11 of 272 word bits are wrong, which points past the summing node (open); two of the four runs did not finish
+     - transistor
+     - 8
+
+The bathtub of each corner is drawn below (``make sweep-bathtub``, model estimate, 1.5 mV rms noise and
+0.015 UI rms random jitter).
+
+.. figure:: bathtub.png
+   :width: 70%
+   :alt: Model bathtub at tt, ss and ff
 
 11 Open items
 =============

@@ -697,6 +697,42 @@ tap 1 from 43.5 mV to -6.6 mV. Without it the lane still makes no error in 272 b
 channel does not need the DFE for the bits compared here. The model eye is 23.2% above the transistor eye
 with the DFE on.
 
+4.3 Rerun with the compressing CTLE
+-----------------------------------
+
+``make sweep-channel`` was run again with the model's CTLE compression, starting on commit 38895ca (the
+logic before its timing pipeline). The table below compares the two decks of that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Figure
+     - DFE on
+     - DFE off
+   * - Codes tap1, tap2, tap3, lvl
+     - 8, -1, -3, 14
+     - 0, 0, 0, 14
+   * - Errors
+     - 0
+     - 0
+   * - Bits compared
+     - 272
+     - 272
+   * - Eye at the summing node (mV)
+     - 242.4
+     - 156.7
+   * - Residual tap 1, 2, 3 (mV)
+     - 3.1, 2.3, 3.1
+     - 43.5, 0.0, -4.9
+   * - Model eye at the trained codes (mV)
+     - 253.6
+     - not computed
+
+The feedback now adds 85.7 mV to the eye, 35% of the eye with it on, and leaves every residual tap at
+3.1 mV or less. The model eye is 4.6% above the transistor eye with the DFE on, against 23.2% in the first
+run.
+
 5 Statistical eye and bathtub
 =============================
 
@@ -764,6 +800,41 @@ The bathtub curves are drawn below against the sampling instant, with zero at th
 The opening at 1e-12 is not centred on the trained phase. Its middle lies 0.03 to 0.06 UI later at every
 corner, because the training picks the phase of the largest vertical eye and not the middle of the
 timing margin.
+
+5.3 Rerun with the compressing CTLE
+-----------------------------------
+
+``make sweep-bathtub MODEL_JOBS=2`` was run again after the model gained the CTLE's compression, on
+commit 38895ca (the logic before its timing pipeline, which leaves the trained codes unchanged). The
+bathtub figure above comes from this run. The table below gives its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 22 24 24
+
+   * - Corner
+     - Trained phase (ps)
+     - Model eye (mV)
+     - Horizontal eye at 1e-12 (UI)
+     - Lowest log10 rate, 19 dB
+   * - tt
+     - 458.3
+     - 308.0
+     - 0.644
+     - below -40
+   * - ss
+     - 166.7
+     - 321.9
+     - 0.584
+     - below -40
+   * - ff
+     - 458.3
+     - 268.9
+     - 0.698
+     - below -40
+
+Every corner still meets both, and the horizontal eye at 1e-12 is 0.01 to 0.02 UI narrower than in the
+first run.
 
 6 Input common mode after power-up
 ===================================
@@ -869,3 +940,68 @@ The table gives the duty-cycle error at the buffer's output.
 
 The buffer passes a source duty-cycle error through unchanged, and its own mismatch adds 2.5 ps rms, so
 the 20 ps budget holds for a source error of up to about 12 ps with three sigma of mismatch on top.
+
+8 Eye with codes from the other temperature end
+================================================
+
+8.1 Run
+-------
+
+The EQ_Latch data pair runs on a V_ref/R current, so its gain falls with temperature, and trims and taps
+found at one end of the range may not suit the other (design review table, section 4, S2). ``make
+sweep-drift-eye`` first runs the lane at tt with the temperature at -40 C and at 105 C, each training its
+own codes on the model of that temperature. It then runs the transistor deck at each end with the codes
+and clock phase trained at the other end, given through ``--at code_<name>=N --at given_phase_ps=P``,
+which skips the training. Each deck sends 320 bits (eqlatch_pair extracted, the other blocks schematic).
+The runs started on commit 42caa9b, and the cross runs were made by ``make sweep-drift-cross`` after
+commit e00dd28 had fixed the folder names it reads. The cross run at -40 C was started by hand with the
+codes that the 105 C run printed while training, because that run stopped before printing its figures.
+
+8.2 Results
+-----------
+
+The table below gives each run. The codes are tap 1, tap 2, tap 3 and the level, and every trim trained
+to 0 at both ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 14 12 12 26
+
+   * - Deck temperature
+     - Codes and phase from
+     - Codes, phase (ps)
+     - Eye (mV)
+     - Errors
+     - Outcome
+   * - -40 C
+     - -40 C
+     - 3, -2, -3, 16 at 500.0
+     - 270.6
+     - 0 of 283
+     - completed, model eye 294.4 mV (8.8% above)
+   * - 105 C
+     - 105 C
+     - 7, -3, -6, 17 at 125.0
+     - none
+     - none
+     - time step too small at tap1_4 at 35.4 ns (design notes, note 12.14)
+   * - 105 C
+     - -40 C
+     - 3, -2, -3, 16 at 500.0
+     - 286.1
+     - 11 of 272
+     - completed with errors
+   * - -40 C
+     - 105 C
+     - 7, -3, -6, 17 at 125.0
+     - none
+     - none
+     - stopped after 40 CPU minutes without finishing; the operating point failed gmin and source
+       stepping and the transient slowed
+
+With the codes found at -40 C the lane at 105 C keeps a 286.1 mV summing-node eye, yet 11 of its 272
+word bits are wrong, and the same deck with its own 105 C codes stopped on a time step. A shorter deck at
+105 C with its own codes and the damped trapezoidal rule (160 bits, design notes, note 12.14) gave 3 errors
+in 112 bits with a 252.0 mV eye. The errors therefore come from the path between the EQ_Latch decision
+and the word at tt and 105 C, not from the codes (design notes, note 14.11), and S2 stays open until that
+fault is found.
