@@ -91,7 +91,9 @@ The table lists the serious findings of the first review.
        corner (``sampler_delay_ps`` of -4.8, -0.4 and -9.8 ps at tt, ss and ff), and the lane runs at the
        phase trained on that model. The lane at the model phase and +-1/16 UI (``make sweep``, extracted
        pair, sweeps document section 3) puts the eye's peak -1.96, -0.83 and +0.01 sixteenths of a UI from
-       the model phase at tt, ss and ff, so R9 is missed at tt, where the eye still grows 1/16 UI early.
+       the model phase at tt, ss and ff, so R9 was missed at tt, where the eye still grew 1/16 UI early.
+       After the model gained the CTLE's compression the rerun (sweeps document section 3.3) puts the peak
+       +0.45, -0.32 and +0.40 sixteenths from the model phase, and R9 is met at every corner.
 
 3 Minor findings
 ================
@@ -171,7 +173,10 @@ The table lists the cases of the second reading of the plan, which was done with
      - Trims and frozen taps drift with temperature, because the EQ_Latch data pair runs on V_ref/R
        current and its gm falls about 30% from -40 to 105 C.
      - Still open. The data pair's tail is V_ref/R in this cut. The offset drift run of R3 stays inside
-       12 mV on 4 samples. The eye run with codes found at the other end is pending with ``make sweep``.
+       12 mV on 4 samples. In the eye run with codes found at the other end (``make sweep-drift-eye``,
+       sweeps document section 8) the lane at tt and 105 C keeps a 286.1 mV eye with the -40 C codes but
+       gets 11 of 272 word bits wrong, and two of the four runs did not finish. The errors lie after the
+       summing node, so the codes are not their cause, and the fault is not found yet.
    * - S3
      - Nothing coordinates the change from idle line to data between offset calibration and adaptation.
      - The sequencer holds in HOLD after calibration until the data present bit is written, with a
