@@ -400,10 +400,14 @@ datasheet-power: $(VENV)/ready
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-# every configuration side by side, each into its own log
+# Every configuration side by side, each into its own log. signoff starts its
+# benches in the order of their rows, so the flow waits behind the 30 offset
+# samples unless more jobs than cores are allowed.
+SIGNOFF_JOBS ?= 12
+
 signoff: $(VENV)/ready
 	@for config in $(CONFIGS); do \
-	    signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	    signoff run -j $(SIGNOFF_JOBS) $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
 	done; \
 	wait; \
 	status=0; \

@@ -7,7 +7,7 @@ cd "$(dirname "$0")/.."
 
 root=$(pwd)
 work=$root/build/flow
-cores=${FLOW_CORES:-2}
+cores=${FLOW_CORES:-4}
 
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "flow: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2; exit 1; }
 [ -n "${PDK_ROOT:-}" ] || { echo "flow: PDK_ROOT is not set" >&2; exit 1; }

@@ -42,8 +42,12 @@ or not, so `make lane` exits 1 today (the pending rows model_eye at ff, lane_err
 | `make model-params`                  | the model bench at tt, ss and ff, copying each parameter file to `tests/cases/` | 12 min | every model row is met |
 | `make budget CORNER=tt`              | link and power budget from the pulse, tap1 and power benches  | 2 min           | every plan target holds (exits 1 today on h1/h0) |
 | `make crossed`                       | every block bench once at the four crossed corners, outside CI, one at a time, into `build/crossed/` | 13 benches at 4 corners | every bench runs |
-| `make sweep`                         | the long sweeps outside CI, at most three decks at a time, into `build/sweep/` and `doc/bathtub.png` (sweeps document) | about 3 h (79 min of wall time) | every run finishes and its results file is written |
+| `make sweep`                         | every sweep below and the phase, 19 dB channel and bathtub runs, at most three decks at a time, into `build/sweep/` and `doc/bathtub.png` (sweeps document) | about 5 h | every run finishes and its results file is written |
 | `make sweep-offset-drift`            | offset trims found at one temperature end and read at the other, rerun only when the circuit is newer | 11 min | both runs finish |
+| `make sweep-drift-eye`               | the lane at tt at -40 C and 105 C on its own codes, then on the other end's codes (design review S2) | about 50 min | every run finishes with its figures |
+| `make powerup`                       | the input common mode after power-up against the start of calibration, tt, ss, ff and 12 mismatch samples | 1 min | every run finishes |
+| `make sweep-duty`                    | the clock buffer's duty-cycle error on 30 mismatch samples and with a 10 ps source error at each corner | 25 min | every run finishes |
+| `make datasheet RUN="..."`           | the datasheet's figure tables, `doc/datasheet_figures.rst`, from `build/signoff/*/spec/values.csv` of a run | 2 s | every row is read |
 | `make ibis`                          | ngspice runs of rx_term with the CTLE input at tt, ss and ff, writing `ibis/etalon_rx.ibs` and its stored runs in `tests/cases/` | 5 s | every run succeeds and pyibis-ami reads the file |
 | `make layout`                        | draws the pair in Magic, extracts it, merges its fingers and runs `signoff/eqlatch_pair.toml` | 8 min | the verdict is PASS or OPEN (OPEN today, the pair row at ss is pending) |
 | `make layout-extract`                | the drawing and the merged extraction alone, into `build/layout/` | 10 s | the drawing matches its schematic |
