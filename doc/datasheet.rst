@@ -368,6 +368,87 @@ blocks is likely low. The logic's cell count and area come from the routed flow.
    :start-after: .. begin area.
    :end-before: .. end area.
 
+8.1 Drawn latch pair
+--------------------
+
+The table gives the pair's figures. Area, wiring and summing-node capacitance come from the extracted
+layout (``make layout``). The settled share and the time constant come from the pair deck
+(``benches/pair.sp``, ``signoff run signoff/eqlatch_pair.toml`` on the extracted pair and ``signoff sim
+signoff/eqlatch_pair.toml pair --schematic`` on the schematic). The offset is the offset bench's threshold
+distance from the idle value at trim code 0 with nominal devices, which includes the L1 kickback
+hysteresis (``signoff sim signoff/etalon.toml offset --samples 0``, with and without ``--schematic``). The
+decision time is the regen bench's, a 5 mV input to the odd latch (``signoff sim signoff/etalon.toml regen
+--corner ss``, with and without ``--schematic``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 14 18
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit or target
+   * - Area (um2), 130.14 by 119.25 um
+     - 15638
+     - 
+     - 
+     - 10000 (plan)
+   * - Extracted wiring capacitance, whole cell (fF)
+     - 1800
+     - 
+     - 
+     - 
+   * - Summing node, outp and outn of each latch (fF)
+     - 29.8, 27.5
+     - 
+     - 
+     - 
+   * - Tap 1 settled, pair row, extracted (%)
+     - 99.46
+     - 94.49
+     - 100.94
+     - 98 or more
+   * - Tap 1 settled, schematic (%)
+     - 100.55
+     - 98.63
+     - 100.53
+     - 99 (plan)
+   * - Summing-node time constant, extracted (ps)
+     - 23.8
+     - 30.2
+     - 18.4
+     - 30 or less (plan)
+   * - Summing-node time constant, schematic (ps)
+     - 16.7
+     - 21.6
+     - 12.5
+     - 
+   * - Odd decision to D1O, regen bench, extracted (ps)
+     - 
+     - 196.2
+     - 
+     - 150 (settling rows)
+   * - Odd decision to D1O, regen bench, schematic (ps)
+     - 
+     - 149.4
+     - 
+     - 
+   * - Threshold at trim 0, E and O, extracted (mV)
+     - 5.36, 4.29
+     - 5.33, 2.68
+     - 3.04, 4.72
+     - 
+   * - Threshold at trim 0, E and O, schematic (mV)
+     - 2.68, 3.25
+     - 3.05, 3.51
+     - 3.23, 4.83
+     -  
+
+These figures come from the clean-clone runs that preceded the model's CTLE fix (commit 42b7dc8), and
+the pair's circuit and drawing have not changed since. The extracted row of tap 1 settled is
+repeated by every later run (section 6).
+
 The drawn pair is shown below. E and O are mirror images about the centre line, and the data and
 regeneration pairs are common-centroid.
 
@@ -380,7 +461,8 @@ regeneration pairs are common-centroid.
 The slice is delivered with an IBIS file of its receiver pads (ibis/etalon_rx.ibs) and an IBIS-AMI
 model built from the C++ model. The IBIS file holds padp and padn as a differential pair with one input
 model, whose clamp tables carry the termination and the ESD diodes, and whose C_comp is the pad
-capacitance at 1.5 GHz. Its typ, min and max columns are the tt, ss and ff corners. ``make ami`` builds
+capacitance at 1.5 GHz. Its typ, min and max columns are the tt, ss and ff corners, except C_comp,
+whose min column holds ff and max column ss, because IBIS orders that column by value. ``make ami`` builds
 the AMI object with its parameter file (ami/etalon_rx.ami), whose model-specific parameter corner
 selects the latch parameters of tt, ss or ff. ``make ami-check`` runs it under pyibis-ami on the
 lane's channel and pattern. Each view is held against the transistors by the rows below.

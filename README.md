@@ -128,28 +128,8 @@ trained on it. The error latch X and every other block stay schematic. `make lay
 runs the pair's configuration (DRC in the PDK's KLayout deck and in Magic's full rules, LVS in Netgen,
 extraction and the pair row).
 
-The table gives the pair's figures. Area, wiring and summing-node capacitance come from the extracted
-layout (`make layout`). The settled share and the time constant come from the pair deck
-(`benches/pair.sp`, `signoff run signoff/eqlatch_pair.toml` on the extracted pair and `signoff sim
-signoff/eqlatch_pair.toml pair --schematic` on the schematic). The offset is the offset bench's threshold
-distance from the idle value at trim code 0 with nominal devices, which includes the L1 kickback
-hysteresis (`signoff sim signoff/etalon.toml offset --samples 0`, with and without `--schematic`). The
-decision time is the regen bench's, a 5 mV input to the odd latch (`signoff sim signoff/etalon.toml regen
---corner ss`, with and without `--schematic`).
-
-| Figure                                               | tt            | ss            | ff            | Limit or target     |
-|------------------------------------------------------|---------------|---------------|---------------|---------------------|
-| Area (um2), 130.14 by 119.25 um                      | 15638         |               |               | 10000 (plan)        |
-| Extracted wiring capacitance, whole cell (fF)        | 1800          |               |               |                     |
-| Summing node, outp and outn of each latch (fF)       | 29.8, 27.5    |               |               |                     |
-| Tap 1 settled, pair row, extracted (%)               | 99.46         | 94.49         | 100.94        | 98 or more          |
-| Tap 1 settled, schematic (%)                         | 100.55        | 98.63         | 100.53        | 99 (plan)           |
-| Summing-node time constant, extracted (ps)           | 23.8          | 30.2          | 18.4          | 30 or less (plan)   |
-| Summing-node time constant, schematic (ps)           | 16.7          | 21.6          | 12.5          |                     |
-| Odd decision to D1O, regen bench, extracted (ps)     |               | 196.2         |               | 150 (settling rows) |
-| Odd decision to D1O, regen bench, schematic (ps)     |               | 149.4         |               |                     |
-| Threshold at trim 0, E and O, extracted (mV)         | 5.36, 4.29    | 5.33, 2.68    | 3.04, 4.72    |                     |
-| Threshold at trim 0, E and O, schematic (mV)         | 2.68, 3.25    | 3.05, 3.51    | 3.23, 4.83    |                     |
+The pair's figures (area, wiring and summing-node capacitance, settled share, time constant, decision
+time and thresholds, extracted against schematic) are tabled in the datasheet, section 8.1.
 
 DRC finds no error in either deck and LVS matches. The extracted pair misses its row at ss, the area
 target, the time-constant target at ss and the 150 ps regeneration budget at ss, and each stands in
@@ -176,39 +156,9 @@ below.
 | etalon_prbs   | PRBS7 and PRBS15 checker, locks on a non-zero state, counts against a free-running reference |
 | etalon_regs   | register block with readback and override of every code                                     |
 
-The sequence runs from reset through the states below. A state that times out raises its flag and stops
-in FAILED, which the registers can read. READY has no timer.
-
-| State  | Leaves when                                                        | Time-out (wck cycles) |
-|--------|--------------------------------------------------------------------|-----------------------|
-| BIAS   | bias_ok is asserted                                                | 65536                 |
-| SETTLE | the settle count has passed, for the AC-coupled common mode        | the count itself      |
-| CAL    | E, O and X are trimmed (a latch still one-sided at code 31 fails)  | 4096                  |
-| HOLD   | a register write sets data present                                 | 262144                |
-| LEVEL  | 64 updates of the error level                                      | 16384                 |
-| ADAPT  | 1024 updates of every tap and the level, ending on their mean over the last 256 | 131072   |
-| LOCK   | the checker locks                                                  | 4096                  |
-| READY  | never                                                              | none                  |
-
-Tap 1 is held at 0 without a flag when its update would take it below 0, because tap 1 has no sign.
-The engines are pipelined for the slow corner. A word's samples reach the LMS and calibration counters two
-cycles after d_q, each update or trim step acts three cycles after its window closes, the final LMS mean
-takes 16 more cycles, and the error count trails the checked word by four cycles. A bring-up on the tt
-model reaches ready 69586 cycles after reset.
-
-The register map is given below. Registers are 16 bits wide. A write is staged for one cycle before it
-takes effect, and reads arrive one cycle late.
-
-| Address | Name     | Access | Contents                                                                       |
-|---------|----------|--------|--------------------------------------------------------------------------------|
-| 0x0     | CTRL     | rw     | [0] data present, [1] PRBS15, [2] restart, [3] clear errors (2 and 3 clear themselves) |
-| 0x1     | STATUS   | ro     | [3:0] state (0 BIAS to 7 READY, 8 FAILED), [4] ready, [5] failed, [6] locked, [7] bias_ok |
-| 0x2     | FLAGS    | ro     | [0] bias, [1] calibration time-out, [2] E, [3] O, [4] X beyond trim, [5] data, [6] level, [7] adaptation, [8] lock |
-| 0x3     | OVERRIDE | rw     | [6:0] tap1, tap2, tap3, trim_e, trim_o, trim_x, lvl taken from the registers    |
-| 0x4-0xA | TAP1 to LVL | rw  | a write sets the override value, a read gives the code at the port             |
-| 0xB     | ERRORS   | ro     | bit errors since lock or clear, saturating                                     |
-| 0xC     | SETTLE   | rw     | settle count, 20480 at reset (ten time constants of the 100 nF coupling)       |
-| 0xD     | UPDATES  | ro     | LMS updates of the last stage                                                  |
+The sequence states with their time-outs and the register map are given in the datasheet (sections 4
+and 5). Tap 1 is held at 0 without a flag when its update would take it below 0, because tap 1 has no
+sign.
 
 The testbench in `tb/` links the C++ model through DPI into Verilator. It runs 17 self-checking cases:
 bring-up to ready on PRBS7 and PRBS15 with the model of each corner (`tests/cases/model_*.params`, written
@@ -244,32 +194,21 @@ tree. rst_n and bias_ok each enter a two-register synchroniser.
 
 The flow's own report stage writes the worst setup and hold path of each corner and the constraints in
 force, and `flow/report.py` reads the figures from them and from the router's DRC report. The derate is
-read back from the constraints that the final timing session held. The table gives the figures of the run
-named below it.
-
-| Figure                                   | Slow     | Fast     | Limit      |
-|------------------------------------------|----------|----------|------------|
-| Worst setup slack (ns)                   | 0.153    | 1.801    | 0 or more  |
-| Worst hold slack (ns)                    | 0.261    | 0.084    | 0 or more  |
-| Early and late derate applied (%)        | 5        |          | 5 or more  |
-| Routing DRC violations                   | 0        |          | 0          |
-| Logic cells, without tap and fill cells  | 4656     |          | printed    |
-| Logic cell area (um^2)                   | 47280    |          | printed    |
-
-The figures come from `signoff sim signoff/etalon.toml flow --corner tt --out build/rtl-flow`, on the
-routed layout with the parasitics that OpenRCX extracted in the flow's last stage. The die is 345 um
-square at 35% starting utilisation and 50% placement density, and it ends at 41% with the repair
-buffers. Global routing cuts the capacity of met1 by half (`flow/fastroute.tcl`), which sends long wires
-to met2 and met3 and leaves the detailed router fewer shorts to clear. That run took 888 s of wall
-time and 1522 s of CPU time with two threads on a shared machine. Pin access (2 min before global
-routing and 2.7 min again before detailed routing) and seven detailed-routing passes took most of it.
+read back from the constraints that the final timing session held. The flow's rows are tabled in the
+datasheet (section 6.5) and summarised in section 8. The die is 345 um square at 35% starting utilisation
+and 50% placement density, and it ends at 41% with the repair buffers. Global routing cuts the capacity of
+met1 by half (`flow/fastroute.tcl`), which sends long wires to met2 and met3 and leaves the detailed router
+fewer shorts to clear. The flow runs on four threads (`FLOW_CORES`) and took 551 s of wall time and
+1408 s of CPU time on its own (`bash flow/run.sh`, commit 438cbd5). Pin access, which runs twice, and seven
+detailed-routing passes take most of it.
 
 Setup is met at both corners. The slow corner's worst path runs from the PRBS15 bit through the
 reference select, the word compare and the clean-word count of etalon_prbs (0.153 ns). The read
 multiplexer of etalon_regs follows (0.219 ns), because the host port leaves it 2 ns less than a path
 between registers. The engines keep every carry chain to four bits a cycle, and their worst paths are
 0.292 ns in etalon_sslms, 0.293 ns in etalon_ofscal and 0.364 ns in etalon_seq. These per-module figures
-come from the same run's final layout and SPEF, timed again at the slow corner alone. The word inputs
+come from the final layout and SPEF of `signoff sim signoff/etalon.toml flow --corner tt`, timed again at
+the slow corner alone. The word inputs
 hold with 0.320 ns to spare at the fast corner.
 
 ## 6 Model
@@ -304,126 +243,60 @@ and its input checks.
 
 ## 7 Operating conditions
 
-The supply is 1.8 V +- 5% and the temperature range -40 to 105 C. The corners are tt (1.8 V, 27 C), ss
-(1.71 V, 105 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low).
-Offset calibration must run with the line idle, so the far end must hold electrical idle from power-up
-until the data present bit is written. The bench environment of every lane run, which is not part of the
-IP, is listed below.
-
-| Item        | Value                                                                                  |
-|-------------|----------------------------------------------------------------------------------------|
-| Transmitter | PRBS7 (seed 90) as PWL from differential zero, 800 mVppd into 100 ohm, 50 ohm a side, 60 ps edges, taps (0.834, -0.166), 200 fF pad |
-| Channel     | RLGC ladder with skin and dielectric loss and two connectors, 16.25 dB at 1.5 GHz without pads, bulk delay in a lossless line |
-| Coupling    | 100 nF a side on the board                                                             |
-| Package     | 1 nH and 10 mohm in vdd and in vss                                                     |
-| Aggressor   | 15 mA steps between on-chip vdd and vss with 500 ps edges, on wck                      |
-| Clock       | 1.5 GHz, 600 mVppd into 100 ohm, 50 ohm a side, 80 ps edges, phase trained on the model |
-
+The operating conditions, the idle line that calibration needs and the bench environment of every lane
+run are given in the datasheet (section 2).
 
 ## 8 Results
 
-Every transistor figure below was simulated in ngspice with the PDK's models, with the extracted
-EQ_Latch pair (its merged netlist) and every other block, the error latch X included, on its schematic.
-Figures from the C++ model say so. They come from one run of `make test` (the CI command, `signoff run` on
-each configuration) in a clean clone. Each lane run characterised its corner,
-trained the RTL on that corner's model in Verilator, and then sent 320 bits of PRBS7 through the
-transistor slice with the trained codes and phase, of which 272 were compared at the 16-bit word after the
-first 15 ns. A run of a few hundred bits shows no low error rate, and ngspice's devices are silent in
-transient, so no noise or jitter is in the transistor runs. The table lists the lane's figures.
+The table summarises the rows of one run of `make test` (the CI command, `signoff run` on each
+configuration) in a clean clone at commit caff6ea. Every transistor figure was simulated in ngspice with
+the PDK's models, on the extracted EQ_Latch pair (its merged netlist) with every other block, the error
+latch X included, on its schematic. Each lane run characterised its corner, trained the RTL on that
+corner's model in Verilator and sent 320 bits of PRBS7 through the transistor slice with the trained
+codes and phase, of which 272 were compared at the 16-bit word. A few hundred bits show no low error rate,
+and no noise or jitter is in the transistor runs. The model's horizontal eye and 19 dB rate are estimates
+with 1.5 mV rms noise and 0.015 UI rms random jitter. Every row with its limit, source and run is in the
+datasheet (section 6), which is written from the run's `spec/values.csv` by `make datasheet`.
 
-| Figure                                            | tt     | ss     | ff     | Limit                 |
-|---------------------------------------------------|--------|--------|--------|-----------------------|
-| Bits compared at the 16-bit word (320 sent)       | 272    | 272    | 288    | 256 or more           |
-| Bit errors                                        | 0      | 0      | 0      | 0                     |
-| Summing-node eye at the read instant (mV)         | 246.7  | 236.8  | 231.6  | 35 or more at ss      |
-| Model eye with the same codes and phase (mV)      | 336.7  | 347.8  | 293.6  | 35 or more            |
-| Model eye against the lane's (%)                  | 36.5   | 46.9   | 26.8   | 20 or less            |
-| ISI left after the DFE, taps 1, 2, 3 (mV)         | -7.6, 9.4, 7.5 | -15.2, 4.4, 15.9 | -2.6, 8.0, 4.2 | printed only |
-| Error word against X's tracked sign (mismatches)  | 47 of 113 | 21 of 114 | 60 of 125 | 0 of 64 or more |
-| Error word against X's resolved output            | 0 of 126 | 17 of 125 | 0 of 131 | printed only    |
-| Bounce of the weaker rail (mVpp)                  | 59.9   | 199.7  | 59.3   | 54 or more            |
-| Energy per bit, every block (pJ)                  | 16.1   | 12.8   | 20.6   | 30 or less at tt      |
-| Trained tap1, tap2, tap3, level codes             | 8, -4, -6, 18 | 12, -2, -10, 20 | 5, -4, -4, 15 | |
-| Trained clock phase (ps)                          | 458.3  | 125.0  | 458.3  |                       |
-| CPU seconds per simulated bit (transistor deck)   | 1.99   | 2.51   | 2.33   | benchmark only        |
+| Figure                                                  | tt            | ss            | ff            | Limit            | Source          |
+|---------------------------------------------------------|---------------|---------------|---------------|------------------|-----------------|
+| Bit errors at the word, of bits compared                | 0 of 272      | 0 of 272      | 0 of 272      | 0 of 256 or more | transistor lane |
+| Summing-node eye at the read instant (mV)               | 280.3         | 302.9         | 242.5         | 35 or more       | transistor lane |
+| Model eye after training, against the lane (%)          | 9.9           | 6.3           | 10.9          | 20 or less       | model           |
+| Shipped AMI object's eye, against the lane (%)          | 7.9           | 3.9           | 10.6          | 20 or less       | AMI under pyibis-ami |
+| Energy per bit (pJ)                                     | 15.9          | 12.6          | 20.4          | 30 or less at tt | transistor lane |
+| e against the sign of X's tracked value (mismatches)    | 20 of 89      | 9 of 105      | 15 of 83      | 0                | transistor lane, open |
+| Tap 1 settled at the read instant (%)                   | 99.46         | 94.49         | 100.94        | 99 (98 pair row) | extracted pair, open at ss |
+| CTLE peaking at 1.5 GHz (dB)                            |               | 8.28          |               | 7 or more        | schematic       |
+| Tap 1 at full code (mV)                                 |               | 136.1         |               | 120 or more      | extracted pair  |
+| Offset after trim, worst of 30 samples (mV)             | 7.75          |               |               | 12 or less       | extracted pair  |
+| Return loss, 10 MHz to 1.5 GHz (dB)                     | 21.9          | 18.6          | 19.2          | 12 or more       | schematic       |
+| IBIS termination and C_comp against the transistors (%) | 0.002, 0.001  | 0.003, 0.001  | 0.000, 0.001  | 5 and 10 or less | IBIS file       |
+| Horizontal eye at 1e-12 (UI)                            | 0.644         | 0.584         | 0.698         | 0.3 or more      | model estimate  |
+| Routed logic, worst setup and hold slack (ns)           | 0.153, 0.084  |               |               | 0 or more        | OpenROAD, slow and fast |
+| Logic bench and reset test failures                     | 0 of 17 cases |               |               | 0                | Verilator, Icarus |
 
-The eye is the lowest 1 less the highest 0 of the even and odd summing nodes at the read instant. The
-error word is compared outside a 10 mV guard band. X resolves to 1 on tracked values down to about -50 mV,
-so the compare against its tracked sign fails while its own output reaches the word intact. At ss the
-resolved compare also missed 17 of 125 bits and the rail bounce reached 199.7 mVpp in this run, which was
-not looked into. The figure below shows the even summing node of an earlier tt run of `make lane`, on the
-schematic pair with the codes of that time.
-
-![Even summing node at tt](doc/eye_tt.png)
-
-The table lists the model bench's figures from the same run. The horizontal eye and the 19 dB BER are
-estimates from the model with 1.5 mV rms noise and 0.015 UI rms random jitter (equiprobable bits, no DFE
-error propagation), floored at 1e-40.
-
-| Figure                                      | tt     | ss     | ff     | Limit                 |
-|---------------------------------------------|--------|--------|--------|-----------------------|
-| Model eye after training (mV)               | 336.7  | 347.8  | 293.6  | 35 or more            |
-| Horizontal eye at 1e-12, estimate (UI)      | 0.660  | 0.597  | 0.704  | 0.30 or more, stretch |
-| log10 BER with the 19 dB channel, estimate  | -40    | -40    | -40    | -12 or less, stretch  |
-| Tap 1, 2, 3 in the slice's wiring against the block weight (%) | 0.47, 1.45, 0.42 | 1.65, 0.38, 4.32 | 0.19, 1.94, 0.74 | 10 or less |
-
-The table lists the block rows from the same run.
-
-| Row             | Bench     | Figure                                       | Value                          | Limit          |
-|-----------------|-----------|----------------------------------------------|--------------------------------|----------------|
-| ctle_peaking    | ctle      | peaking at 1.5 GHz over DC (dB)              | 8.28 at ss                     | 7 or more      |
-| tap1_max        | tap1      | tap-1 weight at code 31 (mV)                 | 136.1 at ss                    | 120 or more    |
-| tap1_zero       | tap1      | tap-1 weight at code 0 (mV)                  | 0.17 at ss                     | 1 or less      |
-| tap1_codes      | tap1      | codes measured                               | 32 at ss                       | 32             |
-| tap1_monotonic  | tap1      | non-monotonic steps                          | 0 at ss                        | 0              |
-| offset_residual | offset    | worst residual after trim, 30 samples (mV)   | 7.75 at tt (sample 17)         | 12 or less     |
-| return_loss     | term      | worst RL, 10 MHz to 1.5 GHz (dB)             | 21.9, 18.6, 19.2 at tt, ss, ff | 12 or more     |
-| channel_loss    | channel   | bench channel at 1.5 GHz (dB)                | 16.25                          | 16.0 to 16.5   |
-| read_instant    | readpoint | static input at the read instant (%)         | 1.52, 3.68, 0.43 at tt, ss, ff | 5 or less      |
-| tap1_settled    | settle    | tap 1 settled at the read instant (%)        | 99.46, 94.49, 100.94           | 99 or more     |
-| logic_failures  | logic     | failed checks                                | 0                              | 0              |
-| logic_cases     | logic     | cases run                                    | 17                             | 4 or more      |
-| logic_unknowns  | logic     | unknown output bits after reset              | 0                              | 0              |
-
-The IBIS file `ibis/etalon_rx.ibs` describes the two pads as a differential pair with one Input model.
-Its GND Clamp and POWER Clamp tables split each 50 ohm termination into 3R to ground and 1.5R to vdd, each
-with the ESD diode of its own rail, so the two tables add up to the transistor I-V of the pad in the
-differential half circuit. C_comp is the pad capacitance at 1.5 GHz with the CTLE input attached, which
-adds about 145 fF to the 200 fF of pad and ESD. The `ibis` bench reads the file with pyibis-ami and
-compares the corner's column with the schematic rx_term and ctle at the same corner. The table lists
-its figures from `signoff sim signoff/etalon.toml ibis --corner tt` (and ss, ff), which were run outside the
-`make test` run above.
-
-| Row        | Figure                                                      | tt      | ss      | ff      | Limit      |
-|------------|-------------------------------------------------------------|---------|---------|---------|------------|
-| ibis_rterm | termination of the IBIS tables against the transistors' (%) | 0.0018  | 0.0031  | 0.0002  | 5 or less  |
-| ibis_ccomp | C_comp against the pad capacitance at 1.5 GHz (%)           | 0.0014  | 0.0007  | 0.0008  | 10 or less |
-|            | transistor termination at 10 MHz (ohm)                      | 49.91   | 58.40   | 42.10   |            |
-|            | transistor pad capacitance at 1.5 GHz (fF)                  | 345.74  | 354.55  | 333.46  |            |
-
-The rows read_instant, tap1_settled, tap1_insitu to tap3_insitu, lane_error_path and lane_error_compared are
-the project's own, beside the specification's. The planted faults are tap-1 code bits swapped in the
-EQ_Latch (schematic and drawing), the CTLE's degeneration capacitor across its outputs, a sign slip in the
-tap-2 LMS update and substrate taps drawn without their contact in the pair. Each failed its check in the same run. The block bench figures behind the design review and the crossed
-corners are kept in `doc/`. The channel's loss is plotted below.
+The four planted faults (tap-1 code bits swapped in the EQ_Latch schematic and drawing, the CTLE's
+degeneration capacitor across its outputs, a sign slip in the tap-2 LMS update and substrate taps drawn
+without their contact in the pair) each failed their check in the same run. The channel's loss is plotted
+below.
 
 ![Bench channel insertion loss](doc/channel_loss.png)
 
 ## 9 Status
 
-The even and odd EQ_Latches are drawn and extracted, and every bench that measures them, the lane
-included, runs on the extracted pair. The other blocks are schematics. Every row and part of the
-specification that is not met or not built stands in `signoff/pending` with its reason, and `make test`
-prints that list. The rows still missed are the pair's tap-1 settling at ss (94.49% against 98%, and the
-project's 99% row), model_eye and lane_error_path. Extraction added 27.5 to 29.8 fF to each summing node,
-against the 10 fF estimate, which slows both tracking and regeneration at ss, so the pair also misses the
-plan's area, its 30 ps time constant at ss and the 150 ps regeneration budget that the settling rows
-assume. The OpenROAD flow routes the logic without a violation and meets setup and hold at both corners
-(section 5). The long sweeps are recorded in the sweeps document. Crossed
-corners were run once outside CI, before the pair was drawn and before the cmllatch and latch-tail changes,
-and are not rerun. No compliance with a standard is claimed, and the channel is the project's own model.
+The whole specification is built. The even and odd EQ_Latches are drawn and extracted, and every bench
+that measures them, the lane included, runs on the extracted pair. The other blocks are schematics. Every
+row not met stands in `signoff/pending` with its best figure and reason, and `make test` prints that list.
+The rows still missed are the pair's tap-1 settling at ss (94.49% against 98%, and the project's 99% row)
+and the error path's compare against X's tracked value. Plan targets missed on the schematic or the drawn
+pair, design-review cases still open and the crossed corners, which were run once before the pair was
+drawn and are not rerun, stand there too. The sweeps document records every long run. At tt with the
+temperature at 105 C the lane makes word errors with its summing-node eye open (design notes, note 14.11),
+and the lane's transient at that temperature can stop on a time step at a code pin (note 12.14), both
+open. No compliance with a standard is claimed, and the channel is the project's own model.
 
-That run of `make test` (commit 42b7dc8) took 42 min 54 s of wall time and 174 CPU minutes on 8 cores,
-builds and unit tests included, over the 30 minutes aimed at, because the lane on the extracted pair costs
-2 to 2.5 CPU seconds a bit. The design review table and the design notes, both in `doc/`, hold the review findings
-with their runs and every design failure met so far.
+CITIME
+
+The design review table and the design notes, both in `doc/`, hold the review findings with their runs
+and every design failure met so far.
