@@ -26,14 +26,14 @@ and parts listed in `signoff/pending` are still open.
 The table lists every make target with its CPU time on this machine, its exit status and where its results
 land. `signoff sim` writes `spec/table.md` and `spec/values.csv` and keeps each run's decks and logs under
 `build/signoff/`. A `signoff sim` run exits 1 while any row of its bench is missed or unmeasured, pending
-or not, so `make lane` exits 1 today (the pending rows model_eye at ff, lane_error_path and ami_eye).
+or not, so `make lane` exits 1 today (the pending row lane_error_path).
 
 | Command                              | Does                                                          | CPU time        | Exit 0 when                    |
 |--------------------------------------|---------------------------------------------------------------|-----------------|--------------------------------|
 | `make lane CORNER=ss`                | characterises the corner, trains the logic on the model, runs the transistor lane and compares | 6 to 8 min | every row of the lane is met |
 | `make bench BLOCK=eqlatch CORNER=ff` | one bench (`BLOCK` is the bench's name, such as `term` or `model`) | 10 s to 4 min | every row of the bench is met |
 | `make logic`                         | Verilator bench with the model and the Icarus reset test, into `build/logic/`, then `make flow` | 2 min with the build, then the flow | no failure and no unknown output, and the flow's figures are read |
-| `make flow`                          | the logic through OpenROAD-flow-scripts on sky130hd to routed layout, into `build/flow/` | 25 min on 2 threads (section 5) | the flow finishes and every figure is read |
+| `make flow`                          | the logic through OpenROAD-flow-scripts on sky130hd to routed layout, into `build/flow/` | 23 CPU min, 9 min of wall time on 4 threads (section 5) | the flow finishes and every figure is read |
 | `make logic-train CORNER=tt`         | training on one corner's committed model parameters           | 10 s            | training ends in ready         |
 | `make logic-trace`                   | the training trace plot, `doc/training_trace.png`             | 10 s            | the plot is written            |
 | `make model-test`                    | unit tests of the C++ model                                   | 1 s with the build | every test passes           |
