@@ -858,7 +858,10 @@ mark. Without noise the sign-sign LMS settled one or two codes off on a flat cha
 The model bench ran its front, latch, settle, clock and in-situ decks one after another, about 690 s at ss
 in CI. Only settle needs the latch deck's common mode and only the in-situ check its DAC tables, so the
 decks now run side by side, three at most. With two at a time the model bench at ss went from 7:28 to
-4:57 of wall time.
+4:57 of wall time. The extracted pair costs less than feared: with both runs side by side, a 60-bit lane
+deck at tt took 154.4 CPU s on the extracted pair against 139.6 s on the schematic pair, with the same
+number of time points, and the pair deck at ss 126.6 against 109.7 s. The 1527 extracted capacitors add
+18% to the matrix, and no reduction that kept every figure was found.
 
 14.10 Lane options as numbers
 -----------------------------

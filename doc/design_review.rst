@@ -308,7 +308,9 @@ The table lists the cases of the reading of the plan for the logic, model, corne
      - CI would reach 31 to 42 minutes. Characterisation takes 100 to 160 CPU seconds a corner from
        operating points with the clock held in tracking, the lane sends 320 bits for 272 compared, and
        the configurations run side by side.
-     - CI's wall and CPU time are in the README.
+     - CI's wall and CPU time are in the README. The clean-clone run at commit 2b5e426 took 31 min 47 s
+       and 194 CPU minutes on 8 cores, with the characterisation decks side by side, the flow on four
+       threads and signoff on twelve jobs, so the 30 minutes are still missed (pending row ci-time).
    * - P6
      - minor
      - The logic bench has no corners. Its parameter sets are written by the model bench's

@@ -249,7 +249,7 @@ run are given in the datasheet (section 2).
 ## 8 Results
 
 The table summarises the rows of one run of `make test` (the CI command, `signoff run` on each
-configuration) in a clean clone at commit caff6ea. Every transistor figure was simulated in ngspice with
+configuration) in a clean clone at commit 2b5e426. Every transistor figure was simulated in ngspice with
 the PDK's models, on the extracted EQ_Latch pair (its merged netlist) with every other block, the error
 latch X included, on its schematic. Each lane run characterised its corner, trained the RTL on that
 corner's model in Verilator and sent 320 bits of PRBS7 through the transistor slice with the trained
@@ -296,7 +296,14 @@ temperature at 105 C the lane makes word errors with its summing-node eye open (
 and the lane's transient at that temperature can stop on a time step at a code pin (note 12.14), both
 open. No compliance with a standard is claimed, and the channel is the project's own model.
 
-CITIME
+That run of `.ci/run` took 31 min 47 s of wall time and 194 CPU minutes (11526 s user, 138 s system) on
+8 cores, builds and unit tests included, against the 30 minutes and about 180 CPU minutes aimed at, and
+ended SIGNOFF OPEN on both configurations. signoff starts the benches in the order of their rows, so the
+flow (9 min) starts only after the 30 offset samples, 12.5 min into the run; the lane at each corner takes
+18 to 21 min, and the faults add 4.5 min after every row. The transistor deck of the lane costs 1.86 to
+2.14 CPU seconds a simulated bit on the extracted pair. The schematic pair's whole lane was not run for
+this figure. A 60-bit lane deck at tt took 139.6 CPU s on the schematic pair against 154.4 s on the
+extracted pair, the same run side by side (design notes, note 14.9).
 
 The design review table and the design notes, both in `doc/`, hold the review findings with their runs
 and every design failure met so far.
