@@ -27,13 +27,15 @@ $(VENV)/ready: requirements.txt
 
 # ---- Simulation --------------------------------------------------------------
 
-lane: $(VENV)/ready
+# Every bench of the slice may hold the drawn pair, and the command benches
+# train the logic on the model, so each command builds all of it first.
+lane: build-all
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-bench: $(VENV)/ready
+bench: build-all
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
 
-budget: $(VENV)/ready
+budget: build-all
 	$(PYTHON) -m lane.budget --corner $(CORNER)
 
 # ---- C++ model ---------------------------------------------------------------
@@ -99,7 +101,18 @@ ami: $(AMI_DIR)/etalon_rx.so ami/etalon_rx.ami
 	@test -f $(AMI_IBIS) || { echo "make ami: $(AMI_IBIS) is missing, so the AMI view can't be shipped" >&2; exit 1; }
 	cp ami/etalon_rx.ami $(AMI_IBIS) $(AMI_DIR)/
 
-ami-check: $(VENV)/ready ami
+# The lane runs first when no lane run at CORNER under build/ printed an eye.
+# Its exit status is not used, because a pending row of the lane is not the
+# eye's failure, and ami_eye fails by itself when no eye was printed.
+AMI_LANE_OUT := build/signoff/ami-check.$(CORNER)
+
+ami-check: build-all
+	@newest=$$(ls -t build/signoff/*/spec/lane/$(CORNER)/command.log 2>/dev/null | head -n 1); \
+	if [ -z "$$newest" ] || ! grep -q '^eye_mv = ' "$$newest"; then \
+	    echo "ami-check: no lane eye at $(CORNER) under build/, so the lane runs first into $(AMI_LANE_OUT)"; \
+	    signoff sim $(CONFIG) lane --corner $(CORNER) --out $(AMI_LANE_OUT) > $(AMI_LANE_OUT).log 2>&1; \
+	    tail -n 3 $(AMI_LANE_OUT).log; \
+	fi
 	$(PYTHON) -m lane.ami_eye --corner $(CORNER)
 
 $(MODEL_DIR)/bathtub: model/bathtub.cpp $(MODEL_LIBRARY)
@@ -107,7 +120,7 @@ $(MODEL_DIR)/bathtub: model/bathtub.cpp $(MODEL_LIBRARY)
 
 # ---- Logic -------------------------------------------------------------------
 
-.PHONY: logic logic-bench logic-build logic-train logic-trace flow
+.PHONY: logic logic-bench logic-build logic-train logic-trace flow flow-route
 
 LOGIC_BUILD := build/logic
 LOGIC_RTL   := rtl/etalon_regs.sv rtl/etalon_seq.sv rtl/etalon_ofscal.sv \
@@ -135,8 +148,18 @@ logic-bench: logic-build
 logic: logic-bench
 	@$(MAKE) --no-print-directory flow
 
-flow:
-	@bash flow/run.sh
+# The routed logic is rebuilt only when the RTL or a flow setting is newer, so
+# the flow bench reads the figures of the run that make test builds first.
+FLOW_INPUTS := $(LOGIC_RTL) $(wildcard flow/*.mk flow/*.sdc flow/*.tcl) flow/run.sh
+FLOW_DONE   := build/flow/finished
+
+$(FLOW_DONE): $(FLOW_INPUTS)
+	@bash flow/run.sh route
+
+flow-route: $(FLOW_DONE)
+
+flow: $(FLOW_DONE)
+	@bash flow/run.sh report
 
 # CORNER's model parameters, trained codes and phase, training trace
 logic-train: $(LOGIC_BENCH)
@@ -180,7 +203,7 @@ sweep: $(VENV)/ready build-all $(MODEL_DIR)/bathtub
 	exit $$status
 
 # R9: one training a corner, the decks at the trained phase and 1/16 UI either side
-sweep-phase: $(VENV)/ready
+sweep-phase: build-all
 	@mkdir -p $(SWEEP)
 	@status=0; \
 	for corner in tt ss ff; do \
@@ -193,7 +216,7 @@ sweep-phase: $(VENV)/ready
 	exit $$status
 
 # the 19 dB channel at tt, trained on its own pulse, with the taps as trained and at zero
-sweep-channel: $(VENV)/ready
+sweep-channel: build-all
 	@mkdir -p $(SWEEP)
 	@command="signoff sim $(CONFIG) lane --corner tt --at channel_db=19 --at dfe_off=1"; \
 	$$command --out $(SWEEP)/channel-tt > $(SWEEP)/channel-tt.log 2>&1; \
@@ -202,7 +225,7 @@ sweep-channel: $(VENV)/ready
 	    --bits $(LANE_BITS) --out $(SWEEP)/channel-tt.txt
 
 # statistical eye at 1e-12 and the bathtub of each corner, from the model bench's training
-sweep-bathtub: $(VENV)/ready $(MODEL_DIR)/bathtub
+sweep-bathtub: build-all $(MODEL_DIR)/bathtub
 	@mkdir -p $(SWEEP)
 	@command="signoff sim $(CONFIG) model --corner tt,ss,ff -j $(MODEL_JOBS)"; \
 	status=0; \
@@ -229,6 +252,7 @@ DRIFT_INPUTS  := $(wildcard blocks/*.spice slice/*.spice layout/eqlatch_pair.tcl
 sweep-offset-drift: $(SWEEP)/offset-drift.done
 
 $(SWEEP)/offset-drift.done: $(DRIFT_INPUTS)
+	@$(MAKE) --no-print-directory build-all
 	@mkdir -p $(SWEEP)
 	@rm -f $@
 	@status=0; \
@@ -253,7 +277,7 @@ drift_codes = $$(sed -n 's/^code_\([a-z0-9_]*\) = \(-\{0,1\}[0-9]*\)$$/--at code
 sweep-drift-eye: sweep-drift-train
 	@$(MAKE) --no-print-directory sweep-drift-cross
 
-sweep-drift-train: $(VENV)/ready
+sweep-drift-train: build-all
 	@mkdir -p $(SWEEP)
 	@for end in cold hot; do \
 	    temp=$$([ $$end = cold ] && echo -40 || echo 105); \
@@ -263,7 +287,7 @@ sweep-drift-train: $(VENV)/ready
 	wait
 
 # signoff names each run's folder after its corner and --at values
-sweep-drift-cross: $(VENV)/ready
+sweep-drift-cross: build-all
 	@status=0; \
 	for end in cold hot; do \
 	    other=$$([ $$end = cold ] && echo hot || echo cold); \
@@ -286,7 +310,7 @@ sweep-drift-cross: $(VENV)/ready
 # offset calibration, at each corner and on mismatch samples at tt
 POWERUP_SAMPLES ?= 12
 
-powerup:
+powerup: build-all
 	@mkdir -p build/sweep
 	@status=0; \
 	for corner in tt ss ff; do \
@@ -303,7 +327,7 @@ powerup:
 # 10 ps duty error of the source at each corner
 DUTY_SAMPLES ?= 30
 
-sweep-duty:
+sweep-duty: build-all
 	@mkdir -p build/sweep
 	@status=0; \
 	signoff sim $(CONFIG) clkbuf --corner tt --samples $(DUTY_SAMPLES) -j 2 \
@@ -337,7 +361,7 @@ crossed:
 .PHONY: model-params
 
 # the model bench at each corner, keeping its parameter file for the logic bench
-model-params: $(VENV)/ready
+model-params: build-all
 	@for corner in tt ss ff; do \
 	    ETALON_MODEL_RUN="signoff sim $(CONFIG) model --corner $$corner, make model-params" \
 	        signoff sim $(CONFIG) model --corner $$corner || exit 1; \
@@ -400,19 +424,22 @@ datasheet-power: $(VENV)/ready
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration side by side, each into its own log. signoff starts its
-# benches in the order of their rows, so the flow waits behind the 30 offset
-# samples unless more jobs than cores are allowed.
-SIGNOFF_JOBS ?= 12
+# No more runs than cores are live at once. Every bench is one thread at a
+# time (ETALON_DECK_JOBS=1 keeps a command bench's decks in turn), the routed
+# logic is built first on every core, and the configurations run one after
+# the other, each with as many jobs as cores.
+NPROC        := $(shell nproc)
+SIGNOFF_JOBS ?= $(NPROC)
+FLOW_CORES   ?= $(shell n=$$(nproc); echo $$(( n > 8 ? 8 : n )))
 
 signoff: $(VENV)/ready
-	@for config in $(CONFIGS); do \
-	    signoff run -j $(SIGNOFF_JOBS) $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
-	done; \
-	wait; \
-	status=0; \
+	@mkdir -p build
+	@FLOW_CORES=$(FLOW_CORES) $(MAKE) --no-print-directory flow-route \
+	    || echo "make signoff: the routed logic did not build, so the flow bench runs it again"
+	@status=0; \
 	for config in $(CONFIGS); do \
 	    log=build/signoff-$$(basename $$config .toml).log; \
+	    ETALON_DECK_JOBS=1 signoff run -j $(SIGNOFF_JOBS) $$config > $$log 2>&1; \
 	    cat $$log; \
 	    tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; \
@@ -424,7 +451,6 @@ pending:
 
 # every model and bench binary before the runs, so no corner builds them
 build-all: $(VENV)/ready model logic-build layout-extract ami
-	@$(MAKE) --no-print-directory LOGIC_BUILD=build/model-logic build/model-logic/etalon_tb
 
 test: pytest build-all
 	@mkdir -p build

@@ -6,6 +6,10 @@ offset: trim search and residual offset of E, O and X behind the idle front end
 .include benches/read_instant.spice
 .include board/clock.spice
 
+* KLU as in the lane decks, and a 40 ps ceiling on the step between edges: the
+* pair of changes took a sample from 89 to 35 CPU s.
+.option klu
+
 .param per   = 666.67p
 .param steps = 20
 .param span  = 32m
@@ -165,7 +169,7 @@ while step < 6
     alter vtx$&b dc = $&line_x
     let b = b + 1
   end
-  tran 10p 2100p
+  tran 10p 2100p 0 40p
 
   * majority of three decisions, each the L1 output 250 ps after the crossing
   let votes = vector(3)*0
@@ -265,7 +269,7 @@ let held      = idle
 let read_temp = search_temp + read_step
 if read_step ne 0
   option temp = $&read_temp
-  tran 10p 2100p
+  tran 10p 2100p 0 40p
   meas tran t_rise when v(ckd)=0 rise=3
   meas tran t_fall when v(ckd)=0 fall=3
   let t_even = t_rise - read_time
@@ -293,7 +297,7 @@ let level_x = vector(points)*0
 let dec_e   = vector(points)*0
 let dec_o   = vector(points)*0
 let dec_x   = vector(points)*0
-tran 10p $&stop
+tran 10p $&stop 0 40p
 
 let k = 1
 while k <= points

@@ -60,6 +60,10 @@ ROW_SOURCE = {
     "tap1_insitu": PAIR,
     "tap2_insitu": PAIR,
     "tap3_insitu": PAIR,
+    "model_eye_hot":    "model, extracted pair",
+    "tap1_insitu_hot":  PAIR,
+    "tap2_insitu_hot":  PAIR,
+    "tap3_insitu_hot":  PAIR,
 }
 
 # ---- Row groups --------------------------------------------------------------
@@ -69,6 +73,16 @@ LABELS = {
     "lane_bits_tt":        "bits compared, tt row",
     "lane_errors":         "bit errors at the 16-bit word",
     "lane_bits":           "bits compared",
+    "lane_errors_hot":     "bit errors at the 16-bit word, hot corners",
+    "lane_bits_hot":       "bits compared, hot corners",
+    "bounce_hot":          "bounce of the weaker rail, hot corners",
+    "lane_error_compared_hot": "e bits compared, hot corners",
+    "model_eye_hot":       "model eye against the lane's, hot corners",
+    "model_eye_mv_hot":    "model eye after training, hot corners",
+    "tap1_insitu_hot":     "tap 1 in the slice against the block, hot corners",
+    "tap2_insitu_hot":     "tap 2 in the slice against the block, hot corners",
+    "tap3_insitu_hot":     "tap 3 in the slice against the block, hot corners",
+    "read_instant_hot":    "static input lost at the read instant, hot corners",
     "eye_sum":             "summing-node eye at the read instant",
     "bounce":              "bounce of the weaker rail",
     "energy":              "energy per bit, every block",
@@ -106,14 +120,17 @@ LABELS = {
 
 GROUPS = [
     ("lane", "the transistor lane", [
-        "lane_errors_tt", "lane_bits_tt", "lane_errors", "lane_bits", "eye_sum", "bounce",
-        "lane_error_path", "lane_error_compared"]),
+        "lane_errors_tt", "lane_bits_tt", "lane_errors", "lane_bits", "lane_errors_hot",
+        "lane_bits_hot", "eye_sum", "bounce", "bounce_hot", "lane_error_path", "lane_error_compared",
+        "lane_error_compared_hot"]),
     ("model", "the model and its agreement with the transistors", [
-        "model_eye", "model_eye_mv", "heye_1e12", "ber_19db", "tap1_insitu", "tap2_insitu",
-        "tap3_insitu"]),
+        "model_eye", "model_eye_hot", "model_eye_mv", "model_eye_mv_hot", "heye_1e12", "ber_19db",
+        "tap1_insitu", "tap2_insitu", "tap3_insitu", "tap1_insitu_hot", "tap2_insitu_hot",
+        "tap3_insitu_hot"]),
     ("blocks", "the block benches", [
         "ctle_peaking", "tap1_max", "tap1_zero", "tap1_codes", "tap1_monotonic", "offset_residual",
-        "return_loss", "channel_loss", "read_instant", "tap1_settled", "pair_tap1_settled"]),
+        "return_loss", "channel_loss", "read_instant", "read_instant_hot", "tap1_settled",
+        "pair_tap1_settled"]),
     ("views", "the IBIS and IBIS-AMI views", ["ibis_rterm", "ibis_ccomp", "ami_eye"]),
     ("logic", "the logic bench and its flow", [
         "logic_failures", "logic_cases", "logic_unknowns", "flow_setup", "flow_hold",

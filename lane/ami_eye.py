@@ -26,6 +26,7 @@ SEED             = 90           # the lane's PRBS7 seed
 MEASURED_PERIODS = 4            # PRBS7 periods read after adaptation
 PERIOD           = 127
 ERROR_PREFIX     = "etalon_rx: error"
+AMI_FILE         = ROOT / "ami" / "etalon_rx.ami"
 
 
 class AmiEyeError(RuntimeError):
@@ -82,6 +83,18 @@ def line_wave(pulse, bits, samples_per_ui, taps=tx.TAPS):
 
 
 # ---- Object ------------------------------------------------------------------
+
+def carried_corners(ami_path=AMI_FILE):
+    """Corners listed by the corner parameter of the .ami file."""
+    try:
+        text = Path(ami_path).read_text()
+    except OSError as error:
+        raise AmiEyeError(f"AMI parameter file {ami_path}: {error}") from None
+    match = re.search(r"\(corner\s[^\n]*\(List((?:\s+\"[^\"]+\")+)\s*\)", text)
+    if not match:
+        raise AmiEyeError(f"{Path(ami_path).name} lists no corners for its corner parameter")
+    return re.findall(r'"([^"]+)"', match.group(1))
+
 
 def load(ibis_path, corner):
     """The AMI object and parameter configurator that the IBIS file names, set to corner."""

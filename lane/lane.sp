@@ -32,7 +32,10 @@ Xslice  padp  padn  ckinp  ckinn  en  bias_ok
 
 * ---- Transient ---------------------------------------------------------------
 
-.tran 10p {tstop}
+* The 20 ps ceiling leaves the step to the truncation error between edges. It
+* cost 26% less CPU than 10 ps and moved the tt eye by 0.3%; at 80 ps the
+* transient stopped on a time step at a pad diode.
+.tran 10p {tstop} 0 20p
 .save v(d_0) v(d_1) v(d_2) v(d_3) v(d_4) v(d_5) v(d_6) v(d_7)
 + v(d_8) v(d_9) v(d_10) v(d_11) v(d_12) v(d_13) v(d_14) v(d_15)
 + v(e_0) v(e_1) v(e_2) v(e_3) v(e_4) v(e_5) v(e_6) v(e_7)

@@ -15,8 +15,8 @@ from lane import codes as code_file
 from lane import rawfile
 from lane.characterise import ROOT, CharacteriseError
 
-# own build folder, so the logic bench's build never races this one
-LOGIC_BUILD = "build/model-logic"
+# the logic bench's own build, made before the runs by make build-all
+LOGIC_BUILD = "build/logic"
 LOGIC_BENCH = ROOT / LOGIC_BUILD / "etalon_tb"
 
 # name in the training output: figure printed

@@ -324,9 +324,13 @@ def shipped_ami_eye(workdir, corner):
     """Eye of the shipped AMI object at this corner, on the pulse this run characterised.
 
     Returns (eye in mV, None), or (None, the reason) when the object can't be run.
+    At a corner that the view does not carry there is no eye and no failure.
     """
     params = Path(workdir) / "model" / f"model_{corner}.params"
     try:
+        if corner not in ami_eye.carried_corners():
+            progress(f"no AMI eye at {corner}: the AMI view carries {', '.join(ami_eye.carried_corners())}")
+            return None, None
         return ami_eye.ami_eye(ami_eye.SHIPPED_IBIS, params, corner)["eye_mv"], None
     except AmiEyeError as error:
         return None, f"AMI eye: {error}"
@@ -423,7 +427,8 @@ def main(argv=None):
             model_mv = model_eye(training)
             progress(f"trained codes {codes}, clock delay {phase_ps:.1f} ps, model eye {model_mv:.1f} mV")
             ami_mv, ami_failure = shipped_ami_eye(workdir, corner)
-            progress(ami_failure or f"AMI object eye {ami_mv:.1f} mV")
+            if ami_mv is not None or ami_failure:
+                progress(ami_failure or f"AMI object eye {ami_mv:.1f} mV")
         else:
             codes, phase_ps = given
             training_cpu, model_mv, ami_mv, ami_failure = 0.0, None, None, None

@@ -253,3 +253,31 @@ def test_lane_reports_a_missing_channel_as_its_ami_failure(tmp_path):
     assert eye is None
     assert failure.startswith("AMI eye: channel pulse from")
     assert "model_tt.params" in failure
+
+
+def test_lane_takes_no_ami_eye_at_a_corner_the_view_lacks(tmp_path):
+    from lane import run
+
+    assert run.shipped_ami_eye(tmp_path, "ff_hot") == (None, None)
+    assert run.shipped_ami_eye(tmp_path, "ss_rclow") == (None, None)
+
+
+# ---- Corners of the view -----------------------------------------------------
+
+def test_shipped_view_carries_three_corners():
+    assert ami_eye.carried_corners(SHIPPED_AMI) == ["tt", "ss", "ff"]
+
+
+def test_corner_list_is_read_as_written(tmp_path):
+    ami = tmp_path / "other.ami"
+    ami.write_text(SHIPPED_AMI.read_text().replace('(List "tt" "ss" "ff")', '(List "ss" "tt")'))
+    assert ami_eye.carried_corners(ami) == ["ss", "tt"]
+
+
+def test_missing_or_garbled_corner_list_fails(tmp_path):
+    with pytest.raises(AmiEyeError, match="missing.ami"):
+        ami_eye.carried_corners(tmp_path / "missing.ami")
+    ami = tmp_path / "garbled.ami"
+    ami.write_text(SHIPPED_AMI.read_text().replace('(List "tt" "ss" "ff")', '(Value "tt")'))
+    with pytest.raises(AmiEyeError, match="lists no corners"):
+        ami_eye.carried_corners(ami)

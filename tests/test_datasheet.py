@@ -216,7 +216,7 @@ def test_limits_and_values_as_printed():
 def test_project_rows_all_have_a_source():
     configs = [datasheet.load_config(path) for path in datasheet.CONFIGS]
     rows, corners = datasheet.rows_of(configs)
-    assert corners == ["tt", "ss", "ff"]
+    assert corners == ["tt", "ss", "ff", "ff_hot", "ss_rclow"]
     assert rows["offset_residual"]["corners"] == ["tt"]
     for row in rows.values():
         datasheet.source_of(row)

@@ -1,0 +1,99 @@
+# ----------------------------------------------------------------------------
+# cpu_table.py  Core time of each bench from a signoff run's folders
+# ----------------------------------------------------------------------------
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+# run folders are CORNER, CORNER_sample_N or a no_corners bench's own folder
+SAMPLE = re.compile(r"^(?P<corner>.+)_sample_(?P<index>\d+)$")
+
+
+class TableError(RuntimeError):
+    pass
+
+
+def run_seconds(folder):
+    """Time from the first file written in a run folder to the last one changed.
+
+    Each run is one thread at a time (ngspice, the logic bench, the flow on one
+    core), so with no more jobs than cores this is its CPU time.
+    """
+    times = [path.stat().st_mtime for path in Path(folder).rglob("*") if path.is_file()]
+    if len(times) < 2:
+        raise TableError(f"run folder {folder} holds {len(times)} file(s), so its time is unknown")
+    return max(times) - min(times)
+
+
+def bench_runs(spec):
+    """{bench: [(run name, seconds)]} for every bench folder under spec/."""
+    spec = Path(spec)
+    if not spec.is_dir():
+        raise TableError(f"{spec} is not a signoff run's spec folder")
+    benches = {}
+    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        runs = [path for path in sorted(bench.iterdir()) if path.is_dir()]
+        if not runs:
+            raise TableError(f"bench folder {bench} holds no run")
+        benches[bench.name] = [(run.name, run_seconds(run)) for run in runs]
+    if not benches:
+        raise TableError(f"{spec} holds no bench")
+    return benches
+
+
+def summary(benches):
+    """(bench, runs, total seconds, longest run name, its seconds), longest total first."""
+    rows = []
+    for bench, runs in benches.items():
+        longest = max(runs, key=lambda run: run[1])
+        rows.append((bench, len(runs), sum(seconds for _, seconds in runs), longest[0], longest[1]))
+    return sorted(rows, key=lambda row: (-row[2], row[0]))
+
+
+def corners_of(runs):
+    names = []
+    for name, _ in runs:
+        match = SAMPLE.match(name)
+        label = f"{match.group('corner')} samples" if match else name
+        if label not in names:
+            names.append(label)
+    return ", ".join(names)
+
+
+def markdown(sections):
+    """Table of (heading, benches) sections with their total in CPU minutes."""
+    lines = ["| Configuration | Bench | Runs | Corners | CPU min | Longest run (min) |",
+             "|---|---|---|---|---|---|"]
+    total = 0.0
+    for heading, benches in sections:
+        for bench, count, seconds, longest, longest_seconds in summary(benches):
+            total += seconds
+            lines.append(f"| {heading} | {bench} | {count} | {corners_of(benches[bench])} | "
+                         f"{seconds / 60:.1f} | {longest_seconds / 60:.1f} ({longest}) |")
+    lines.append(f"| all | | | | {total / 60:.1f} | |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="CPU minutes by bench from signoff run folders.")
+    parser.add_argument("runs", nargs="+", metavar="LABEL=FOLDER",
+                        help="a label and a signoff out folder, such as etalon=build/signoff/etalon")
+    args = parser.parse_args(argv)
+    sections = []
+    try:
+        for item in args.runs:
+            label, sep, folder = item.partition("=")
+            if not sep or not label or not folder:
+                raise TableError(f"'{item}' is not LABEL=FOLDER")
+            sections.append((label, bench_runs(Path(folder) / "spec")))
+    except (TableError, OSError) as error:
+        print(f"cpu_table: {error}", file=sys.stderr)
+        return 1
+    print(markdown(sections))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
