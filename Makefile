@@ -356,9 +356,15 @@ crossed:
 	done; \
 	exit $$status
 
+# ---- Model check --------------------------------------------------------------
+
+# the model bench at one corner, its exit status that of its rows there
+model-check: build-all
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model-check
+
 # ---- Model parameters --------------------------------------------------------
 
-.PHONY: model-params
+.PHONY: model-params model-check
 
 # the model bench at each corner, keeping its parameter file for the logic bench
 model-params: build-all
@@ -413,6 +419,7 @@ DATASHEET_POWER  := build/signoff-power/spec/values.csv
 
 datasheet: $(VENV)/ready
 	@test -n "$(RUN)" || { echo 'make datasheet needs RUN="command, commit, date"' >&2; exit 1; }
+	@test -n "$(DATASHEET_VALUES)" || { echo "make datasheet: no build/signoff/*/spec/values.csv; make test writes them" >&2; exit 1; }
 	$(PYTHON) doc/datasheet.py --run "$(RUN)" --out doc/datasheet_figures.rst \
 	    $(if $(POWER_RUN),--also $(DATASHEET_POWER) "$(POWER_RUN)") $(DATASHEET_VALUES)
 
