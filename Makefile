@@ -358,9 +358,13 @@ crossed:
 
 # ---- Model check --------------------------------------------------------------
 
-# the model bench at one corner, its exit status that of its rows there
+# The model bench at one corner, its exit status that of its rows there. It
+# runs three decks side by side on six cores or more, because in CI it runs as
+# a fault after every row, beside two one-thread faults.
+MODEL_CHECK_JOBS := $(shell [ $$(nproc) -ge 6 ] && echo 3 || echo 1)
+
 model-check: build-all
-	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model-check
+	ETALON_DECK_JOBS=$(MODEL_CHECK_JOBS) signoff sim $(CONFIG) model --corner $(CORNER) --out build/model-check
 
 # ---- Model parameters --------------------------------------------------------
 

@@ -43,6 +43,21 @@ def bench_runs(spec):
     return benches
 
 
+def fault_runs(faults):
+    """{fault NAME: [(NAME, seconds)]} for every fault folder, from the files
+    signoff writes in the folder itself: its patch log first, its run log last."""
+    faults = Path(faults)
+    if not faults.is_dir():
+        return {}
+    runs = {}
+    for fault in sorted(path for path in faults.iterdir() if path.is_dir()):
+        times = [path.stat().st_mtime for path in fault.iterdir() if path.is_file()]
+        if len(times) < 2:
+            raise TableError(f"fault folder {fault} holds {len(times)} file(s), so its time is unknown")
+        runs[f"fault {fault.name}"] = [(fault.name, max(times) - min(times))]
+    return runs
+
+
 def summary(benches):
     """(bench, runs, total seconds, longest run name, its seconds), longest total first."""
     rows = []
@@ -50,6 +65,24 @@ def summary(benches):
         longest = max(runs, key=lambda run: run[1])
         rows.append((bench, len(runs), sum(seconds for _, seconds in runs), longest[0], longest[1]))
     return sorted(rows, key=lambda row: (-row[2], row[0]))
+
+
+def wall_bound(benches, cores):
+    """Wall seconds within which `cores` jobs finish the runs, at most.
+
+    A scheduler that starts a run whenever a job is free ends within W/m plus
+    (1 - 1/m) of the longest run (Graham's bound). The faults start after every
+    row, so the rows and the faults are bounded one after the other.
+    """
+    if cores < 1:
+        raise TableError(f"{cores} cores")
+    bound = 0.0
+    for is_fault in (False, True):
+        seconds = [time for bench, runs in benches.items() if bench.startswith("fault ") == is_fault
+                   for _, time in runs]
+        if seconds:
+            bound += sum(seconds) / cores + (1 - 1 / cores) * max(seconds)
+    return bound
 
 
 def corners_of(runs):
@@ -80,6 +113,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="CPU minutes by bench from signoff run folders.")
     parser.add_argument("runs", nargs="+", metavar="LABEL=FOLDER",
                         help="a label and a signoff out folder, such as etalon=build/signoff/etalon")
+    parser.add_argument("--cores", type=int, action="append", default=[],
+                        help="also bound each configuration's wall time on this many cores")
     args = parser.parse_args(argv)
     sections = []
     try:
@@ -87,11 +122,21 @@ def main(argv=None):
             label, sep, folder = item.partition("=")
             if not sep or not label or not folder:
                 raise TableError(f"'{item}' is not LABEL=FOLDER")
-            sections.append((label, bench_runs(Path(folder) / "spec")))
+            benches = bench_runs(Path(folder) / "spec")
+            benches.update(fault_runs(Path(folder) / "faults"))
+            sections.append((label, benches))
     except (TableError, OSError) as error:
         print(f"cpu_table: {error}", file=sys.stderr)
         return 1
     print(markdown(sections))
+    for cores in args.cores:
+        try:
+            bounds = [(label, wall_bound(benches, cores)) for label, benches in sections]
+        except TableError as error:
+            print(f"cpu_table: {error}", file=sys.stderr)
+            return 1
+        parts = ", ".join(f"{label} {seconds / 60:.1f}" for label, seconds in bounds)
+        print(f"\nOn {cores} cores at most {sum(seconds for _, seconds in bounds) / 60:.1f} min ({parts})")
     return 0
 
 

@@ -877,3 +877,52 @@ corner, also at 105 C, makes no error. The fault lies between the EQ_Latch decis
 cmllatch, which lost its held state at 105 C with low resistors among the crossed corners (note 9.6), is
 the first suspect. It is not found yet.
 
+
+15 CI on its machine
+====================
+
+15.1 More runs than cores
+-------------------------
+``make signoff`` started both configurations with twelve jobs each, and every lane and model bench ran
+three ngspice decks of its own, so about 30 runs shared 8 cores. signoff's time-outs are wall time, and
+on a loaded machine the model bench at ff ran past its 15 minutes. Every bench now runs one thread at a
+time (``ETALON_DECK_JOBS=1``), the configurations run one after the other with as many jobs as
+``nproc`` gives, and each bench's ``minutes`` is at least three times its own CPU time.
+
+15.2 Flow at the tail of the run
+--------------------------------
+signoff starts benches in the order of their rows, and the flow's rows come after the lane, model and
+offset rows, so on one thread the flow started about 30 minutes into the run and ended it alone. The
+routed logic is a build product, so ``make test`` builds it first on every core (``make flow-route``),
+and the flow bench reads the figures of that run. Make routes again only when the RTL or a flow setting
+is newer than the routed result.
+
+15.3 Offset bench on the dense solver
+-------------------------------------
+The offset bench was the one deck without ``.option klu``, and its transients were held to 10 ps steps by
+``tran 10p``. One mismatch sample took 89 CPU s. KLU took it to 68 s, and a 40 ps ceiling on the step to
+35 s, both on sample 17, the worst of the 30. The two solvers put that sample's odd and error trims one and
+two codes apart (its residual read 7.75 mV before and 5.25 mV after), because the majority decision near
+a threshold follows numerical noise. The lane and characterisation decks already ran on KLU.
+
+15.4 Step ceiling of the lane deck
+----------------------------------
+``.tran 10p`` also held the lane's transient to 10 ps steps, although the truncation error sets the step
+at every edge. On 150 bits at tt a 20 ps ceiling cost 26% less CPU and moved the eye from 281.1 to 280.2
+mV, and 40 ps 33% less and 279.7 mV, with the same errors, ISI and bounce. At 80 ps the transient stopped
+at 29 ns with a time step too small at a pad diode, the failure that the lane meets at ss_rclow with
+10 ps. The deck takes 20 ps.
+
+15.5 CTLE fault on one corner
+-----------------------------
+The CTLE fault reran the model bench at tt, ss and ff, about 22 CPU minutes after every row. It takes the
+CTLE's peaking away at every corner, so the fault is now judged by the model bench at tt alone
+(``make model-check``), where it must miss model_eye_mv.
+
+15.6 Commands from a fresh clone
+--------------------------------
+In a fresh clone ``make lane`` stopped after 70 s because the drawn pair's netlist was not built, and the
+other commands that need the pair, the model or the AMI view failed the same way. Each command now builds
+what it needs first (``make build-all``), and ``make ami-check`` runs the lane at its corner when no lane
+run there has printed an eye. The lane exited 1 at the hot corners for want of an AMI eye, which the view
+does not carry there, and now prints none at a corner outside the view's list.

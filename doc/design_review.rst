@@ -403,3 +403,53 @@ document.
      - ss, ff
      - 94 wck edges in 3.0 to 3.5 us, bias_ok at 2.78 and 2.16 us (3.5 us, 5250 ck cycles). R7 met for
        the circuit.
+
+8 Review of the finished specification
+======================================
+
+The finished specification was read and rerun, the README's commands were tried from a fresh clone and
+CI was run on a clean clone on a loaded machine, where it ended SIGNOFF FAIL on a time-out. The table
+lists the findings taken so far. V1 to V9 and A1 to A3, A5 and A6 are not taken yet, and each stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 40 45
+
+   * - No.
+     - Severity
+     - Case and fix
+     - Test or run, and result
+   * - V10
+     - serious
+     - Both configurations ran with twelve jobs each on 8 cores and the lane and model benches ran three
+       decks each, so time-outs measured in wall time failed on a loaded machine. Every bench now runs
+       one thread at a time, the configurations run one after the other with ``nproc`` jobs, the routed
+       logic is built first on every core, and each bench's time-out is three times its CPU time or more.
+       The offset samples and the lane deck got cheaper and the CTLE fault runs at one corner (design
+       notes, section 15).
+     - CITABLE
+   * - V11
+     - serious
+     - In a fresh clone ``make lane`` stopped after 70 s on the missing pair netlist. Every command now
+       builds what it needs, and ``make ami-check`` runs the lane first when no lane eye is there.
+     - FRESHRUNS
+   * - V12
+     - minor
+     - ``.ci/run`` installed with one apt line that named ``magic``, which Debian 13 does not serve. It
+       now installs each missing tool by its own package, refuses an ngspice older than 45 (Debian serves
+       44), and stops with a message naming the tool for Magic, signoff, OpenROAD-flow-scripts at
+       ``FLOW_HOME`` and the PDK at ``PDK_ROOT``.
+     - ``.ci/run`` was read and run on a clean clone (CIRUN), where every tool was present. The
+       install branch was not run, because no tool was missing on this machine.
+   * - V13
+     - minor
+     - ``tool-netlist-label``, ``review-S4-word-delay`` and ``crossed-word-delay`` stood in the pending
+       list though none was open, and the crossed-corner rows described blocks that have changed since.
+     - The three rows were removed. PENDINGRUN
+   * - A4
+     - serious
+     - Time-outs set at three times the 8-core wall time fail on 2 cores, where the 30 offset samples take
+       15 rounds instead of 4.
+     - Each bench's time-out is three times the CPU time of one of its runs or more, and every run is one
+       thread, so a run takes the same wall time on 2 cores as on 8. TWOCORE

@@ -236,6 +236,104 @@ Every sample meets 12 mV in both directions. The worst is 11.36 mV (E of sample 
 -40 C and read at 105 C, and 8.52 mV (O of sample 3) the reverse. The margin at 105 C is as thin as in the
 first run, now on E where it was on X.
 
+1.5 On the KLU solver
+---------------------
+
+The offset bench now runs on KLU with a 40 ps ceiling on its time step, as the lane decks do (design notes,
+section 15.3). ``make sweep-offset-drift`` was run again in a fresh clone at commit 5285210 with the samples
+and settings of section 1.1, on the extracted pair. Both runs finished in 6.6 min of wall time and 8.4 CPU
+minutes. The table below gives the trim words and residuals of that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 10 10 10 10 10 10 10
+
+   * - Trim found, read
+     - Sample
+     - trim_e
+     - trim_o
+     - trim_x
+     - E (mV)
+     - O (mV)
+     - X (mV)
+     - Worst (mV)
+   * - -40 C, 105 C
+     - 1
+     - 33
+     - 33
+     - 33
+     - 7.07
+     - 3.29
+     - 2.26
+     - 7.07
+   * - -40 C, 105 C
+     - 2
+     - 3
+     - 2
+     - 41
+     - 2.83
+     - 3.65
+     - 3.19
+     - 3.65
+   * - -40 C, 105 C
+     - 3
+     - 11
+     - 3
+     - 7
+     - 10.96
+     - 10.61
+     - 10.48
+     - 10.96
+   * - -40 C, 105 C
+     - 4
+     - 36
+     - 3
+     - 32
+     - 5.40
+     - 4.49
+     - 5.42
+     - 5.42
+   * - 105 C, -40 C
+     - 1
+     - 34
+     - 34
+     - 32
+     - 5.64
+     - 7.09
+     - 2.90
+     - 7.09
+   * - 105 C, -40 C
+     - 2
+     - 3
+     - 2
+     - 41
+     - 1.52
+     - 5.93
+     - 5.69
+     - 5.93
+   * - 105 C, -40 C
+     - 3
+     - 5
+     - 1
+     - 1
+     - 8.96
+     - 7.99
+     - 7.06
+     - 8.96
+   * - 105 C, -40 C
+     - 4
+     - 37
+     - 3
+     - 32
+     - 3.04
+     - 4.23
+     - 4.82
+     - 4.82
+
+Every sample meets 12 mV in both directions. The worst is 10.96 mV (E of sample 3) with the trim found at
+-40 C and read at 105 C, and 8.96 mV (E of sample 3) the reverse. Sample 3 holds the worst residual in both
+runs, as it did on the sparse solver, and its trims moved by up to four codes with the solver.
+
 2 The sweep run
 ===============
 

@@ -95,3 +95,58 @@ def test_garbled_argument_fails(tmp_path, capsys):
     run_folder(tmp_path / "spec", "term", "tt", 2.0)
     assert cpu_table.main([f"etalon={tmp_path}"]) == 0
     assert "| etalon | term | 1 | tt |" in capsys.readouterr().out
+
+
+def fault_folder(root, name, seconds):
+    folder = root / "faults" / name
+    (folder / "run" / "spec").mkdir(parents=True)
+    first = folder / "patch.log.cmd"
+    last = folder / "run.log"
+    first.write_text("patch\n")
+    last.write_text("done\n")
+    os.utime(first, (START, START))
+    os.utime(last, (START + seconds, START + seconds))
+    # files copied into the fault's run keep older times, which must not count
+    copied = folder / "run" / "spec" / "old.log"
+    copied.write_text("old\n")
+    os.utime(copied, (START - 5000, START - 5000))
+
+
+def test_fault_time_is_its_own_logs(tmp_path):
+    fault_folder(tmp_path, "ctle_cap_outputs", 420.0)
+    assert cpu_table.fault_runs(tmp_path / "faults") == {
+        "fault ctle_cap_outputs": [("ctle_cap_outputs", pytest.approx(420.0))]}
+    assert cpu_table.fault_runs(tmp_path / "none") == {}
+
+
+def test_fault_without_its_logs_fails(tmp_path):
+    (tmp_path / "faults" / "lms_tap2_sign").mkdir(parents=True)
+    with pytest.raises(TableError, match="lms_tap2_sign"):
+        cpu_table.fault_runs(tmp_path / "faults")
+
+
+def test_faults_join_their_configuration(tmp_path, capsys):
+    run_folder(tmp_path / "spec", "model", "tt", 300.0)
+    fault_folder(tmp_path, "ctle_cap_outputs", 120.0)
+    assert cpu_table.main([f"etalon={tmp_path}"]) == 0
+    out = capsys.readouterr().out
+    assert "| etalon | fault ctle_cap_outputs | 1 | ctle_cap_outputs | 2.0 |" in out
+    assert out.splitlines()[-1] == "| all | | | | 7.0 | |"
+
+
+def test_wall_bound_known_answer():
+    benches = {"lane": [("tt", 600.0), ("ss", 600.0)], "offset": [("tt_sample_1", 60.0)] * 10,
+               "fault model": [("model", 300.0)], "fault logic": [("logic", 100.0)]}
+    # rows 1800 s on 2 cores plus half the longest row, then faults 400 s plus half of 300 s
+    assert cpu_table.wall_bound(benches, 2) == pytest.approx(900 + 300 + 200 + 150)
+    assert cpu_table.wall_bound(benches, 1) == pytest.approx(1800 + 400)
+    assert cpu_table.wall_bound(benches, 8) < cpu_table.wall_bound(benches, 2)
+    with pytest.raises(TableError):
+        cpu_table.wall_bound(benches, 0)
+
+
+def test_bound_printed_per_core_count(tmp_path, capsys):
+    run_folder(tmp_path / "spec", "lane", "tt", 600.0)
+    run_folder(tmp_path / "spec", "lane", "ss", 600.0)
+    assert cpu_table.main([f"etalon={tmp_path}", "--cores", "2"]) == 0
+    assert "On 2 cores at most 15.0 min (etalon 15.0)" in capsys.readouterr().out

@@ -16,43 +16,64 @@ The two commands below run the transistor lane at the typical corner and the who
     make lane
     make test
 
-They need `signoff` (the project's sign-off command, on PATH), ngspice 45, the SKY130 PDK at `$PDK_ROOT`,
-Python 3.11, g++, Verilator 5, Icarus Verilog, Magic, Netgen, KLayout, and OpenROAD-flow-scripts at
-`$FLOW_HOME` with its openroad and yosys on PATH. `make` builds its own Python environment in `.venv` from
-`requirements.txt`, and `.ci/run` installs the system tools that are missing. Only a run of `signoff run`
-whose last line reads `SIGNOFF PASS` is signed off. At present the run ends `SIGNOFF OPEN`, because the rows
-and parts listed in `signoff/pending` are still open.
+They need the tools below. `make` builds its own Python environment in `.venv` from `requirements.txt`,
+and `.ci/run` installs each missing tool that Debian serves by its own package and stops with a message
+naming any other. Only a run of `signoff run` whose last line reads `SIGNOFF PASS` is signed off. At
+present the run ends `SIGNOFF OPEN`, because the rows and parts listed in `signoff/pending` are still open.
 
-The table lists every make target with its CPU time on this machine, its exit status and where its results
-land. `signoff sim` writes `spec/table.md` and `spec/values.csv` and keeps each run's decks and logs under
-`build/signoff/`. A `signoff sim` run exits 1 while any row of its bench is missed or unmeasured, pending
-or not, so `make lane` exits 1 today (the pending row lane_error_path).
+| Tool                        | Version run here   | Where it comes from                                                   |
+|-----------------------------|--------------------|-----------------------------------------------------------------------|
+| signoff                     | 1.6c               | the sign-off command, on PATH; no registry serves it                  |
+| ngspice                     | 45                 | its own release; Debian 13 serves 44, which `.ci/run` refuses         |
+| Magic                       | 8.3.629            | its own release; Debian 13 does not serve it                          |
+| Netgen                      | 1.5.321            | its own release; `.ci/run` installs Debian's `netgen-lvs` if missing  |
+| KLayout                     | 0.30.8             | Debian's `klayout` if missing                                         |
+| Verilator                   | 5.046              | its own release; `.ci/run` installs Debian's `verilator` if missing   |
+| Icarus Verilog              | 13.0               | its own release; `.ci/run` installs Debian's `iverilog` if missing    |
+| g++, make                   | 12.4, 4.4.1        | Debian                                                                |
+| Python                      | 3.11.7             | `python3` on PATH with its venv module (pyenv on this machine)        |
+| OpenROAD-flow-scripts       | openroad 26Q2, Yosys 0.69 | at `$FLOW_HOME`, with openroad and yosys on PATH; no registry serves it |
+| SKY130 PDK                  | sky130A            | at `$PDK_ROOT`; no registry serves it                                 |
+| Python packages             | `requirements.txt` | PyPI, into `.venv`                                                    |
 
-| Command                              | Does                                                          | CPU time        | Exit 0 when                    |
-|--------------------------------------|---------------------------------------------------------------|-----------------|--------------------------------|
-| `make lane CORNER=ss`                | characterises the corner, trains the logic on the model, runs the transistor lane and compares | 6 to 8 min | every row of the lane is met |
-| `make bench BLOCK=eqlatch CORNER=ff` | one bench (`BLOCK` is the bench's name, such as `term` or `model`) | 10 s to 4 min | every row of the bench is met |
-| `make logic`                         | Verilator bench with the model and the Icarus reset test, into `build/logic/`, then `make flow` | 2 min with the build, then the flow | no failure and no unknown output, and the flow's figures are read |
-| `make flow`                          | the logic through OpenROAD-flow-scripts on sky130hd to routed layout, into `build/flow/` | 23 CPU min, 9 min of wall time on 4 threads (section 5) | the flow finishes and every figure is read |
-| `make logic-train CORNER=tt`         | training on one corner's committed model parameters           | 10 s            | training ends in ready         |
-| `make logic-trace`                   | the training trace plot, `doc/training_trace.png`             | 10 s            | the plot is written            |
-| `make model-test`                    | unit tests of the C++ model                                   | 1 s with the build | every test passes           |
-| `make ami`                           | the IBIS-AMI object with its .ami and IBIS files, into `build/ami/` | 30 s with the build | `ibis/etalon_rx.ibs` is there and the object builds |
-| `make ami-check CORNER=tt`           | the shipped object under pyibis-ami on the corner's pulse, against the newest lane run at that corner under `build/` | 5 s | both eyes are measured |
-| `make model-params`                  | the model bench at tt, ss and ff, copying each parameter file to `tests/cases/` | 12 min | every model row is met |
-| `make budget CORNER=tt`              | link and power budget from the pulse, tap1 and power benches  | 2 min           | every plan target holds (exits 1 today on h1/h0) |
-| `make crossed`                       | every block bench once at the four crossed corners, outside CI, one at a time, into `build/crossed/` | 13 benches at 4 corners | every bench runs |
-| `make sweep`                         | every sweep below and the phase, 19 dB channel and bathtub runs, at most three decks at a time, into `build/sweep/` and `doc/bathtub.png` (sweeps document) | about 5 h | every run finishes and its results file is written |
-| `make sweep-offset-drift`            | offset trims found at one temperature end and read at the other, rerun only when the circuit is newer | 11 min | both runs finish |
-| `make sweep-drift-eye`               | the lane at tt at -40 C and 105 C on its own codes, then on the other end's codes (design review S2) | about 50 min | every run finishes with its figures |
-| `make powerup`                       | the input common mode after power-up against the start of calibration, tt, ss, ff and 12 mismatch samples | 1 min | every run finishes |
-| `make sweep-duty`                    | the clock buffer's duty-cycle error on 30 mismatch samples and with a 10 ps source error at each corner | 25 min | every run finishes |
-| `make datasheet RUN="..."`           | the datasheet's figure tables, `doc/datasheet_figures.rst`, from `build/signoff/*/spec/values.csv` of a run | 2 s | every row is read |
-| `make ibis`                          | ngspice runs of rx_term with the CTLE input at tt, ss and ff, writing `ibis/etalon_rx.ibs` and its stored runs in `tests/cases/` | 5 s | every run succeeds and pyibis-ami reads the file |
-| `make layout`                        | draws the pair in Magic, extracts it, merges its fingers and runs `signoff/eqlatch_pair.toml` | 8 min | the verdict is PASS or OPEN (OPEN today, the pair row at ss is pending) |
-| `make layout-extract`                | the drawing and the merged extraction alone, into `build/layout/` | 10 s | the drawing matches its schematic |
-| `make layout-png`                    | the layout picture, `doc/eqlatch_pair_layout.png` (needs `$PYTHON_EXE` with KLayout) | 20 s | the picture is written |
-| `make test`                          | unit tests, the builds, `signoff run` on each configuration, the pending list | see section 9 | the verdict is PASS or OPEN |
+The older Debian builds of Netgen, Verilator and Icarus Verilog have not been run with the project.
+
+The table lists every make target with where its results land and with the exit status, wall time and
+CPU time (user and system) of one run from a fresh clone with an empty HOME on this 8-core machine, at
+commit 5285210. Each command ran in a clone of its own, except `make model-test`, `ami`, `ibis`,
+`logic-train`, `logic-trace`, `layout-extract`, `layout-png` and `datasheet`, which ran one after another
+in one clone in that order, so each found what the ones before it had built. The first command in a clone
+builds the Python environment, the model, the logic bench, the drawn pair and the AMI view (about 2.5 CPU
+minutes). The runs shared the machine with others, up to about 12 runs on 8 cores, so their CPU times are
+up to about a third high. `signoff sim` writes `spec/table.md` and `spec/values.csv` under its folder and
+exits 1 while any row of its bench is missed or unmeasured, pending or not, and make then exits 2.
+
+| Command | Does | Results land in | Exit status | Wall (min) | CPU (min) |
+|---|---|---|---|---|---|
+| `make lane CORNER=tt` | characterises the corner, trains the logic on the model, runs the transistor lane and compares | `build/signoff/etalon.sim.lane/` | 2 (lane_error_path missed) | 16.3 | 17.6 |
+| `make bench BLOCK=eqlatch CORNER=ff` | one bench (`BLOCK` is the bench's name, such as `term` or `model`) | `build/signoff/etalon.sim.BLOCK/` | 0 | 15.7 | 14.6 |
+| `make logic` | Verilator bench with the model and the Icarus reset test, then `make flow` | `build/logic/`, `build/flow/` | 0 | 16.2 | 34.8 |
+| `make flow` | the logic through OpenROAD-flow-scripts on sky130hd to routed layout (`FLOW_CORES` threads, 4 by default), routed again only when the RTL or a flow setting is newer, then its figures | `build/flow/` | 0, inside `make logic` |  |  |
+| `make logic-train CORNER=tt` | training on one corner's committed model parameters | `build/logic/train_tt.txt` | 0 | 1.6 | 1.6 |
+| `make logic-trace` | the training trace plot | `doc/training_trace.png` | 0 | 0.3 | 0.3 |
+| `make model-test` | unit tests of the C++ model | `build/model/` | 0 | 0.3 | 0.3 |
+| `make ami` | the IBIS-AMI object with its .ami and IBIS files | `build/ami/` | 0 | 0.2 | 0.2 |
+| `make ami-check CORNER=tt` | the shipped object under pyibis-ami on the corner's pulse, against the newest lane run at that corner, which it runs first when there is none | `build/signoff/ami-check.tt/` and the terminal | 0 | 19.2 | 18.6 |
+| `make model-check CORNER=tt` | the model bench at one corner (the CTLE fault's check) | `build/model-check/` | 0 in CI's fault run |  |  |
+| `make model-params` | the model bench at tt, ss and ff, copying each parameter file to `tests/cases/` | `build/signoff/etalon.sim.model/`, `tests/cases/` | 0 | 22.4 | 30.6 |
+| `make budget CORNER=tt` | link and power budget from the pulse, tap1 and power benches | `build/budget/` and the terminal | 2 (h1/h0 0.10, plan-M1-h1-ratio) | 22.4 | 18.9 |
+| `make crossed` | every block bench once at the four crossed corners, outside CI, one at a time | `build/crossed/` | CROSSED_EXIT | CROSSED_WALL | CROSSED_CPU |
+| `make sweep` | every sweep below and the phase, 19 dB channel and bathtub runs, at most three decks at a time (sweeps document) | `build/sweep/`, `doc/bathtub.png` | not run (about 5 h) |  |  |
+| `make sweep-offset-drift` | offset trims found at one temperature end and read at the other, rerun only when the circuit is newer | `build/sweep/offset-*` | 0 | 6.6 | 8.4 |
+| `make sweep-drift-eye` | the lane at tt at -40 C and 105 C on its own codes, then on the other end's codes (design review S2) | `build/sweep/drift-*` | not run (about 50 min) |  |  |
+| `make powerup` | the input common mode after power-up against the start of calibration, tt, ss, ff and 12 mismatch samples | `build/sweep/powerup-*` | 0 | 3.8 | 3.5 |
+| `make sweep-duty` | the clock buffer's duty-cycle error on 30 mismatch samples and with a 10 ps source error at each corner | `build/sweep/duty-*` | DUTY_EXIT | DUTY_WALL | DUTY_CPU |
+| `make datasheet RUN="..."` | the datasheet's figure tables from `build/signoff/*/spec/values.csv` of a run | `doc/datasheet_figures.rst` | 2 before any run (no values); 0 after `make test` | 0.0 | 0.0 |
+| `make ibis` | ngspice runs of rx_term with the CTLE input at tt, ss and ff | `ibis/etalon_rx.ibs`, `tests/cases/` | 0 | 1.2 | 1.1 |
+| `make layout` | draws the pair in Magic, extracts it, merges its fingers and runs `signoff/eqlatch_pair.toml` (OPEN, the pair row at ss is pending) | `build/layout/`, `build/signoff/eqlatch_pair/` | 0 | 4.3 | 14.4 |
+| `make layout-extract` | the drawing and the merged extraction alone | `build/layout/` | 0 | 0.2 | 0.2 |
+| `make layout-png` | the layout picture (needs `$PYTHON_EXE` with KLayout) | `doc/eqlatch_pair_layout.png` | 0 | 0.0 | 0.0 |
+| `make test` | unit tests, the builds, the routed logic, `signoff run` on each configuration in turn, the pending list | `build/signoff/*/`, `build/signoff-*.log` | TEST_EXIT | TEST_WALL | TEST_CPU |
 
 ## 2 Block diagram
 
