@@ -13,7 +13,7 @@ CROSSED_CORNERS := ss_cold ff_hot ff_rchigh ss_rclow
 CROSSED_BENCHES := term ctle tap1 eqlatch settle cmllatch clkbuf cml2cmos \
                    clkdiv capture bias startup decap
 
-.PHONY: all lane bench budget crossed build-all test pytest signoff pending clean powerup sweep-duty sweep-drift-eye sweep-drift-train sweep-drift-cross
+.PHONY: all lane bench budget crossed build-all test pytest signoff pending cpu-table clean powerup sweep-duty sweep-drift-eye sweep-drift-train sweep-drift-cross
 
 all: test
 
@@ -467,7 +467,14 @@ test: pytest build-all
 	@mkdir -p build
 	@$(MAKE) --no-print-directory signoff; status=$$?; \
 	$(MAKE) --no-print-directory pending; \
+	$(MAKE) --no-print-directory cpu-table || status=1; \
 	exit $$status
+
+# CPU minutes by bench of the last signoff run of each configuration
+cpu-table: $(VENV)/ready
+	@echo "---- CPU time by bench ----"
+	@$(PYTHON) doc/cpu_table.py $(foreach config,$(CONFIGS),$(basename $(notdir $(config)))=build/signoff/$(basename $(notdir $(config)))) \
+	    --cores 2 --cores $(NPROC)
 
 clean:
 	rm -rf build spec

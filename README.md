@@ -40,7 +40,9 @@ The older Debian builds of Netgen, Verilator and Icarus Verilog have not been ru
 
 The table lists every make target with where its results land and with the exit status, wall time and
 CPU time (user and system) of one run from a fresh clone with an empty HOME on this 8-core machine, at
-commit 5285210. Each command ran in a clone of its own, except `make model-test`, `ami`, `ibis`,
+commit 56701ef, or 5285210 for `make ami-check`, `model-params`, `budget`, `powerup`,
+`sweep-offset-drift` and `sweep-duty` (the later commit changed only the CTLE fault's check and the
+datasheet target's message). Each command ran in a clone of its own, except `make model-test`, `ami`, `ibis`,
 `logic-train`, `logic-trace`, `layout-extract`, `layout-png` and `datasheet`, which ran one after another
 in one clone in that order, so each found what the ones before it had built. The first command in a clone
 builds the Python environment, the model, the logic bench, the drawn pair and the AMI view (about 2.5 CPU
