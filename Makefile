@@ -9,6 +9,9 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# signoff sets OMP_NUM_THREADS=1 for its jobs, which nproc honours
+NPROC   := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+
 CROSSED_CORNERS := ss_cold ff_hot ff_rchigh ss_rclow
 CROSSED_BENCHES := term ctle tap1 eqlatch settle cmllatch clkbuf cml2cmos \
                    clkdiv capture bias startup decap
@@ -358,10 +361,11 @@ crossed:
 
 # ---- Model check --------------------------------------------------------------
 
-# The model bench at one corner, its exit status that of its rows there. It
-# runs three decks side by side on six cores or more, because in CI it runs as
-# a fault after every row, beside two one-thread faults.
-MODEL_CHECK_JOBS := $(shell [ $$(nproc) -ge 6 ] && echo 3 || echo 1)
+# The model bench at one corner, its exit status that of its rows there. As a
+# fault it runs twice, on a clean copy and on the faulty one, after every row
+# and beside at most two one-thread faults, so it takes three decks side by
+# side where six cores or more are free to it.
+MODEL_CHECK_JOBS := $(shell [ $(NPROC) -ge 6 ] && echo 3 || echo 1)
 
 model-check: build-all
 	ETALON_DECK_JOBS=$(MODEL_CHECK_JOBS) signoff sim $(CONFIG) model --corner $(CORNER) --out build/model-check
@@ -439,9 +443,8 @@ pytest: $(VENV)/ready
 # time (ETALON_DECK_JOBS=1 keeps a command bench's decks in turn), the routed
 # logic is built first on every core, and the configurations run one after
 # the other, each with as many jobs as cores.
-NPROC        := $(shell nproc)
 SIGNOFF_JOBS ?= $(NPROC)
-FLOW_CORES   ?= $(shell n=$$(nproc); echo $$(( n > 8 ? 8 : n )))
+FLOW_CORES   ?= $(shell n=$(NPROC); echo $$(( n > 8 ? 8 : n )))
 
 signoff: $(VENV)/ready
 	@mkdir -p build

@@ -45,11 +45,17 @@ def bench_runs(spec):
 
 def fault_runs(faults):
     """{fault NAME: [(NAME, seconds)]} for every fault folder, from the files
-    signoff writes in the folder itself: its patch log first, its run log last."""
+    signoff writes in the folder itself: its patch log first, its run log last.
+    The clean-copy runs of fault commands come under "fault clean copy"."""
     faults = Path(faults)
     if not faults.is_dir():
         return {}
     runs = {}
+    # a fault with its own command runs it on a clean copy first, logged beside the fault folders
+    clean = [(log.stem, log.stat().st_mtime - Path(f"{log}.cmd").stat().st_mtime)
+             for log in sorted(faults.glob("clean-*.log")) if Path(f"{log}.cmd").is_file()]
+    if clean:
+        runs["fault clean copy"] = clean
     for fault in sorted(path for path in faults.iterdir() if path.is_dir()):
         times = [path.stat().st_mtime for path in fault.iterdir() if path.is_file()]
         if len(times) < 2:
@@ -72,7 +78,8 @@ def wall_bound(benches, cores):
 
     A scheduler that starts a run whenever a job is free ends within W/m plus
     (1 - 1/m) of the longest run (Graham's bound). The faults start after every
-    row, so the rows and the faults are bounded one after the other.
+    row, so the rows and the faults are bounded one after the other, and a
+    fault command's clean-copy run counts as one chain with the longest fault.
     """
     if cores < 1:
         raise TableError(f"{cores} cores")
@@ -80,8 +87,16 @@ def wall_bound(benches, cores):
     for is_fault in (False, True):
         seconds = [time for bench, runs in benches.items() if bench.startswith("fault ") == is_fault
                    for _, time in runs]
-        if seconds:
-            bound += sum(seconds) / cores + (1 - 1 / cores) * max(seconds)
+        if not seconds:
+            continue
+        longest = max(seconds)
+        if is_fault and "fault clean copy" in benches:
+            # a fault command runs on its clean copy first, so the two form a chain
+            clean = sum(time for _, time in benches["fault clean copy"])
+            others = [time for bench, runs in benches.items()
+                      if bench.startswith("fault ") and bench != "fault clean copy" for _, time in runs]
+            longest = max(longest, clean + max(others, default=0.0))
+        bound += sum(seconds) / cores + (1 - 1 / cores) * longest
     return bound
 
 

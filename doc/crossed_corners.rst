@@ -22,9 +22,9 @@ ss_rclow   ss       1.71     105        low
 =========  =======  =======  =========  ===================
 
 Every figure below comes from the schematic (no layout, no extraction), simulated in ngspice with the PDK's
-models through ``signoff sim``. The blocks and benches are those of the first lane, before the EQ_Latch
-revision that moves the read instant ahead of the clock crossing and changes the level DAC. The eqlatch,
-tap1 and settle figures must therefore be taken again once that revision lands.
+models through ``signoff sim``. The blocks and benches of sections 2 to 5 are those of the first lane,
+before the EQ_Latch revision that moves the read instant ahead of the clock crossing and changes the level
+DAC. Section 7 holds the rerun on the blocks of the drawn pair.
 
 2 Runs
 ======
@@ -346,3 +346,50 @@ low resistors (section 4.3), so the tap input barely moves. Both stay listed as 
 wider data pair, hold pair and hold switch held its state at all seven corners and brought tap 1 to
 130.19 mV at ff_hot and 124.17 mV at ss_rclow, but it was not adopted, because the tt lane run with it
 stopped on a simulator time-step failure (design notes 9.6).
+
+7 Rerun on the blocks of the drawn pair
+=======================================
+
+``make crossed`` was repeated on the blocks of commit 56701ef, the cells of the drawn pair with the
+300 ohm cmllatch and the 12 um tap-1 pair, still from the schematic. The same 52 runs of ``signoff sim
+sweep/crossed.toml BENCH --corner CORNER`` were made in a fresh clone, the four corners side by side and
+the benches of each corner in turn, each into its own folder. They took 52 min of wall time and 191 min
+of run time on a machine shared with other runs. ff_hot and ss_rclow are locked corners of the slice's
+configuration now, so its lane, model, readpoint, settle and pair rows are judged there in CI, and this
+run covers the benches that have no row. The table lists the figures.
+
+=====================================  =======  ======  =========  ========  ===========================
+Figure                                 ss_cold  ff_hot  ff_rchigh  ss_rclow  Limit
+=====================================  =======  ======  =========  ========  ===========================
+Worst return loss (dB)                 19.85    20.63   20.03      20.30     12 or more (return_loss)
+CTLE peaking at 1.5 GHz (dB)           9.61     6.95    9.49       6.98      7 or more (ctle_peaking)
+CTLE output common mode (V)            1.578    1.602   1.756      1.603     1.53 to 1.62 at ss (M8)
+Tap-1 weight at code 31 (mV)           142.45   74.55   145.06     -8.75     120 or more (tap1_max)
+Tap-1 weight at code 0 (mV)            0.08     2.05    0.02       3.88      1 or less (tap1_zero)
+Non-monotonic steps                    0        0       0          26        0 (tap1_monotonic)
+Threshold against tap-1 weight (%)     26.7     none    34.1       none      5 or less (R8)
+Decisions moved by a late tap 3        0 of 4   none    0 of 4     none      0 (R8)
+Tap 1 settled at the read instant (%)  101.17   99.60   101.08     98.93     99 or more (plan)
+Summing-node time constant (ps)        18.3     16.0    15.8       18.1      30 or less (R2)
+cmllatch swing (mV)                    401      343     443        none      400 following vdd
+cmllatch hold (mV)                     -364     -181    -387       none      held
+clkbuf swing (mV)                      418.9    312.4   461.5      296.0     400 following vdd
+cml2cmos delay (ps)                    269.2    199.6   180.4      251.5
+cml2cmos duty error (ps)               27.7     -4.0    -7.2       -3.7
+wck duty (%)                           50.7     50.5    50.4       50.9
+Capture word errors of 39 words        0        0       0          0         0 (R1)
+deser8 wck to q (ps)                   351-394  252-282 209-230    339-390   0.20 to 0.40 ns (flow)
+I*R of a 400 mV load (mV)              396.4    382.0   430.2      390.7     350 to 450 (R3)
+wck edges in 3.0 to 3.5 us             91       93      94         94        93 or 94 (R7)
+bias_ok after the ramp (us)            3.17     2.17    2.73       2.28
+Rail bounce, every rail (mVpp)         65.5     59.7    65.5       59.7      54 to 70 (R6)
+=====================================  =======  ======  =========  ========  ===========================
+
+"none" marks a figure that the bench could not measure. At ff_hot and ss_rclow the eqlatch bench's
+decision time was not found, and at ss_rclow the cmllatch no longer holds, so its clock-to-output time was
+not found either (both runs are counted as failures of ``make crossed``). Tap 1 collapses at both hot
+corners for the same reason: the latch clock sits at the data's own level, and the off clock switch
+carries part of the tail at 105 C with low resistors (design review table, section 8, V1). The settle
+figures come from the schematic pair and read higher than the extracted pair's (datasheet, section
+8.1). The startup miss at ss_cold (91 edges) and the clock buffer and cmllatch swings at the
+hot corners stand as before.

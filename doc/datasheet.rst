@@ -67,8 +67,9 @@ decap       1      56 pF of MOS gate behind 6.25 ohm
 2 Operating conditions
 ======================
 
-The slice is specified over the conditions below. The figures of section 6 are given at the three
-corners tt, ss and ff.
+The slice is specified over the conditions below. The figures of section 6 are given at the five
+corners tt, ss, ff, ff_hot and ss_rclow. The two hot corners join the supply's low end and 105 C with low
+resistors and capacitors, and the lane does not yet work there (section 6 and the pending list).
 
 ====================  ==================================================================
 Condition             Value
@@ -78,6 +79,8 @@ Temperature           -40 to 105 C
 Corner tt             1.8 V, 27 C, typical devices
 Corner ss             1.71 V, 105 C, slow devices, resistors and capacitors high
 Corner ff             1.89 V, -40 C, fast devices, resistors and capacitors low
+Corner ff_hot         1.71 V, 105 C, fast devices, resistors and capacitors low
+Corner ss_rclow       1.71 V, 105 C, slow devices, resistors and capacitors low
 Data rate             3 Gb/s NRZ
 Clock at ckinp/ckinn  1.5 GHz differential, into 100 ohm
 Input coupling        AC, off chip (100 nF a side in every run)

@@ -470,7 +470,17 @@ def main(argv=None):
     progress(f"done in {time.monotonic() - started:.0f} s, {cpu_seconds() - cpu_start:.0f} CPU s")
     for variant, failure in failures:
         print(f"lane: {variant.label + ': ' if variant.label else ''}{failure}", file=sys.stderr)
-    return 1 if failures else 0
+    return exit_status(outcomes)
+
+
+def exit_status(outcomes):
+    """1 when a deck gave no result at all, else 0.
+
+    A figure that could not be measured from a finished transient is left out
+    and its failure printed, and signoff then fails its row for want of a
+    value. Exiting 1 would also void the figures that were measured.
+    """
+    return 1 if any(isinstance(outcome, str) for outcome in outcomes) else 0
 
 
 if __name__ == "__main__":

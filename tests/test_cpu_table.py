@@ -150,3 +150,23 @@ def test_bound_printed_per_core_count(tmp_path, capsys):
     run_folder(tmp_path / "spec", "lane", "ss", 600.0)
     assert cpu_table.main([f"etalon={tmp_path}", "--cores", "2"]) == 0
     assert "On 2 cores at most 15.0 min (etalon 15.0)" in capsys.readouterr().out
+
+
+def test_clean_copy_runs_of_fault_commands_count(tmp_path):
+    fault_folder(tmp_path, "ctle_cap_outputs", 360.0)
+    command = tmp_path / "faults" / "clean-3ecab9e8.log.cmd"
+    log = tmp_path / "faults" / "clean-3ecab9e8.log"
+    command.write_text("make model-check\n")
+    log.write_text("row model_eye_mv, met\n")
+    os.utime(command, (START, START))
+    os.utime(log, (START + 390.0, START + 390.0))
+    runs = cpu_table.fault_runs(tmp_path / "faults")
+    assert runs["fault clean copy"] == [("clean-3ecab9e8", pytest.approx(390.0))]
+    assert runs["fault ctle_cap_outputs"] == [("ctle_cap_outputs", pytest.approx(360.0))]
+
+
+def test_clean_copy_and_its_fault_bound_as_a_chain():
+    benches = {"lane": [("tt", 100.0)], "fault clean copy": [("clean-1", 400.0)],
+               "fault model": [("model", 380.0)], "fault logic": [("logic", 60.0)]}
+    # faults: 840 s on 2 cores plus half the 780 s chain
+    assert cpu_table.wall_bound(benches, 2) == pytest.approx(50 + 50 + 420 + 390)

@@ -332,3 +332,11 @@ def test_given_codes_out_of_range_fails(monkeypatch):
     set_given(monkeypatch, dict(GIVEN, CODE_TAP2="16"))
     with pytest.raises(run.LaneError, match="tap2"):
         run.given_codes()
+
+
+def test_exit_status_voids_nothing_that_was_measured():
+    measured = {"errors": 272, "bits": 0, "eye_mv": 219.6}
+    assert run.exit_status([measured]) == 0
+    assert run.exit_status([measured, "transient stopped early at 84.40 ns"]) == 1
+    assert run.exit_status(["ngspice failed", measured]) == 1
+    assert run.exit_status([]) == 0
