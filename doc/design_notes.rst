@@ -917,7 +917,11 @@ at 29 ns with a time step too small at a pad diode, the failure that the lane me
 -----------------------------
 The CTLE fault reran the model bench at tt, ss and ff, about 22 CPU minutes after every row. It takes the
 CTLE's peaking away at every corner, so the fault is now judged by the model bench at tt alone
-(``make model-check``), where it must miss model_eye_mv.
+(``make model-check``), where it must miss model_eye_mv. signoff runs such a fault command twice, on a
+clean copy and then on the faulty one. In the clean-clone run at commit 160c1c2 the two took 6.4 and
+6.1 min one after the other at the end of the run, on one deck at a time. signoff sets ``OMP_NUM_THREADS=1`` for its
+jobs, which ``nproc`` honours, so the check counts the cores without it and runs three decks side by side
+on six cores or more.
 
 15.6 Commands from a fresh clone
 --------------------------------
@@ -926,3 +930,12 @@ other commands that need the pair, the model or the AMI view failed the same way
 what it needs first (``make build-all``), and ``make ami-check`` runs the lane at its corner when no lane
 run there has printed an eye. The lane exited 1 at the hot corners for want of an AMI eye, which the view
 does not carry there, and now prints none at a corner outside the view's list.
+
+15.7 Figures voided by one failure
+----------------------------------
+signoff takes no figure from a command that exits 1. At ff_hot the lane's error-path compare found no
+alignment between the even word bits and the even summing node, and the lane exited 1, so its 272 errors,
+0 bits compared, 219.6 mV eye and bounce were all reported as missing. At ss_rclow the model bench's
+in-situ check found D1E holding no decision and exited 1, which voided a model eye that had been measured
+and trained. Both now leave the failed figure out, print why, and exit 0. The rows of a missing figure
+still fail for want of a value, and a deck that gives no result at all still exits 1.

@@ -186,8 +186,9 @@ The table lists the cases of the second reading of the plan, which was done with
      - The flow constrains d and e from the wck port with a 0.20 ns minimum and a 0.40 ns maximum input
        delay. The capture bench measures the deser8 output delay after wck as 209.9 to 230.2 ps at ff and
        339.4 to 390.6 ps at ss on the schematic, and the limits are rounded outward from these. The routed
-       logic holds with 0.106 ns to spare at the fast corner (``make flow``), and its worst word-input hold
-       slack is 0.329 ns.
+       logic holds with 0.084 ns to spare at the fast corner (flow bench, clean-clone CI runs at commits
+       160c1c2 and 084876e), and its word inputs hold with 0.320 ns (the routed result of commit 438cbd5,
+       which has the same worst slacks, timed again at the fast corner).
 
 5 Review of the first lane
 ==========================

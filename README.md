@@ -221,18 +221,20 @@ read back from the constraints that the final timing session held. The flow's ro
 datasheet (section 6.5) and summarised in section 8. The die is 345 um square at 35% starting utilisation
 and 50% placement density, and it ends at 41% with the repair buffers. Global routing cuts the capacity of
 met1 by half (`flow/fastroute.tcl`), which sends long wires to met2 and met3 and leaves the detailed router
-fewer shorts to clear. The flow runs on four threads (`FLOW_CORES`) and took 551 s of wall time and
-1408 s of CPU time on its own (`bash flow/run.sh`, commit 438cbd5). Pin access, which runs twice, and seven
-detailed-routing passes take most of it.
+fewer shorts to clear. `make test` routes the logic first, on every core up to eight (`FLOW_CORES`), and
+the flow bench then reads the figures of that routed result. In the clean-clone CI run at commit 160c1c2
+the route took 438 s of wall time and 1515 s of CPU time on eight threads, with the same slacks and cell
+count as the earlier run on four threads at commit 438cbd5 (551 s and 1408 s). Pin access, which runs
+twice, and seven detailed-routing passes take most of it.
 
 Setup is met at both corners. The slow corner's worst path runs from the PRBS15 bit through the
 reference select, the word compare and the clean-word count of etalon_prbs (0.153 ns). The read
 multiplexer of etalon_regs follows (0.219 ns), because the host port leaves it 2 ns less than a path
 between registers. The engines keep every carry chain to four bits a cycle, and their worst paths are
 0.292 ns in etalon_sslms, 0.293 ns in etalon_ofscal and 0.364 ns in etalon_seq. These per-module figures
-come from the final layout and SPEF of `signoff sim signoff/etalon.toml flow --corner tt`, timed again at
-the slow corner alone. The word inputs
-hold with 0.320 ns to spare at the fast corner.
+come from the final layout and SPEF of the routed result at commit 438cbd5, timed again at the slow
+corner alone. The word inputs hold with 0.320 ns to spare at the fast corner in that timing, against the
+0.084 ns worst hold slack of the whole logic.
 
 ## 6 Model
 
