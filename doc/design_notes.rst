@@ -939,3 +939,11 @@ alignment between the even word bits and the even summing node, and the lane exi
 in-situ check found D1E holding no decision and exited 1, which voided a model eye that had been measured
 and trained. Both now leave the failed figure out, print why, and exit 0. The rows of a missing figure
 still fail for want of a value, and a deck that gives no result at all still exits 1.
+
+15.8 The settle bench twice
+---------------------------
+The slice's configuration ran the pair deck on the extracted pair as its settle bench, for the project's
+99% row, while the pair's own configuration ran the same deck on the same netlist for the locked 98% row.
+At five corners the copy cost 8 to 18 CPU minutes of a CI run. The settle bench and its row were removed
+from the slice's configuration, and the plan's 99% is read from the pair deck's figures in the pending
+list (plan-settle-99).

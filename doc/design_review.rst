@@ -311,7 +311,8 @@ The table lists the cases of the reading of the plan for the logic, model, corne
        the configurations run side by side.
      - CI's wall and CPU time are in the README. The clean-clone run at commit 2b5e426 took 31 min 47 s
        and 194 CPU minutes on 8 cores, with the characterisation decks side by side, the flow on four
-       threads and signoff on twelve jobs, so the 30 minutes are still missed (pending row ci-time).
+       threads and signoff on twelve jobs, so the 30 minutes are still missed (pending row ci-time). With
+       five corners the run at commit RUNCOMMIT took WALLTIME and CPUMIN CPU minutes (section 8, V10).
    * - P6
      - minor
      - The logic bench has no corners. Its parameter sets are written by the model bench's
@@ -429,28 +430,40 @@ lists the findings taken so far. V1 to V9 and A1 to A3, A5 and A6 are not taken 
        logic is built first on every core, and each bench's time-out is three times its CPU time or more.
        The offset samples and the lane deck got cheaper and the CTLE fault runs at one corner (design
        notes, section 15).
-     - CITABLE
+     - The clean-clone ``.ci/run`` at commit RUNCOMMIT took WALLTIME and CPUMIN CPU minutes on 8 cores and
+       ended SIGNOFF OPEN on both configurations. The README gives its CPU time by bench and bounds a
+       2-core run at about TOTAL2 min. The 30 minutes on 8 cores are still missed (pending row ci-time).
    * - V11
      - serious
      - In a fresh clone ``make lane`` stopped after 70 s on the missing pair netlist. Every command now
        builds what it needs, and ``make ami-check`` runs the lane first when no lane eye is there.
-     - FRESHRUNS
+     - Every command of README section 1 was run from a fresh clone with an empty HOME at commit
+       56701ef or 5285210, and its exit status, wall and CPU time are recorded there. ``make lane``,
+       ``make bench``, ``make ami-check`` (which ran the lane first), ``make model-params`` and
+       ``make layout`` each built what they needed. ``make lane`` and ``make budget`` exit 2 on the pending
+       rows lane_error_path and plan-M1-h1-ratio, and ``make datasheet`` exits 2 before any run with a
+       message. ``make sweep`` (about 5 h) and ``make sweep-drift-eye`` (about 50 min) were not run, and
+       the runs of ``make crossed`` were made four corners side by side instead of one at a time.
    * - V12
      - minor
      - ``.ci/run`` installed with one apt line that named ``magic``, which Debian 13 does not serve. It
        now installs each missing tool by its own package, refuses an ngspice older than 45 (Debian serves
        44), and stops with a message naming the tool for Magic, signoff, OpenROAD-flow-scripts at
        ``FLOW_HOME`` and the PDK at ``PDK_ROOT``.
-     - ``.ci/run`` was read and run on a clean clone (CIRUN), where every tool was present. The
-       install branch was not run, because no tool was missing on this machine.
+     - ``.ci/run`` was read and run on a clean clone at commit RUNCOMMIT, where every tool was present. The
+       install branch was not run, because no tool was missing on this machine, and Debian 13's packages
+       of Netgen, Verilator and Icarus Verilog have not been run with the project.
    * - V13
      - minor
      - ``tool-netlist-label``, ``review-S4-word-delay`` and ``crossed-word-delay`` stood in the pending
        list though none was open, and the crossed-corner rows described blocks that have changed since.
-     - The three rows were removed. PENDINGRUN
+     - The three rows were removed. ``make crossed`` was repeated on the current blocks (crossed corners
+       document, section 7), the crossed rows now give those figures, and every other row of the list was
+       read against the clean-clone run at commit RUNCOMMIT and holds its figures.
    * - A4
      - serious
      - Time-outs set at three times the 8-core wall time fail on 2 cores, where the 30 offset samples take
        15 rounds instead of 4.
      - Each bench's time-out is three times the CPU time of one of its runs or more, and every run is one
-       thread, so a run takes the same wall time on 2 cores as on 8. TWOCORE
+       thread, so a run takes the same wall time on 2 cores as on 8. The longest run of the clean-clone
+       run at commit RUNCOMMIT was a lane at LONGEST min, against the lane's 60-minute time-out.

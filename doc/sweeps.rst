@@ -999,6 +999,8 @@ come within 10 mV. The CTLE's tail holds its current over that range, so its out
 within 7.3 mV and its differential output, which carries the CTLE's own mismatch offset (-1.47 to
 2.88 mV on the samples), is within 0.1 mV of its settled value. Offset calibration at the default settle
 count is therefore not disturbed by the slow input common mode, and the 112 us count stands.
+``make powerup`` was run again from a fresh clone at commit 5285210 and read the same pad errors at the
+start of calibration (-253.6, -205.1 and -297.8 mV at tt, ss and ff) in 3.8 min of wall time.
 
 7 Clock duty cycle at the latches
 =================================
@@ -1038,6 +1040,8 @@ The table gives the duty-cycle error at the buffer's output.
 
 The buffer passes a source duty-cycle error through unchanged, and its own mismatch adds 2.5 ps rms, so
 the 20 ps budget holds for a source error of up to about 12 ps with three sigma of mismatch on top.
+``make sweep-duty`` was run again from a fresh clone at commit 5285210 and gave the same figures to the
+digits above (25.5 min of wall time, 51.4 CPU minutes).
 
 8 Eye with codes from the other temperature end
 ================================================

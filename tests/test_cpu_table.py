@@ -17,21 +17,21 @@ from cpu_table import TableError  # noqa: E402
 START = 1_700_000_000.0
 
 
+def stamped(path, offset):
+    """A small file last changed offset seconds after START."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"{path.name}\n")
+    os.utime(path, (START + offset, START + offset))
+
+
 def run_folder(spec, bench, run, seconds, extra=()):
     """A run folder whose first file is written at START and last changed seconds later."""
     folder = spec / bench / run
     folder.mkdir(parents=True)
-    first = folder / "cells.spice"
-    last = folder / "run.log"
-    first.write_text("* cells\n")
-    last.write_text("done\n")
-    os.utime(first, (START, START))
-    os.utime(last, (START + seconds, START + seconds))
+    stamped(folder / "cells.spice", 0.0)
+    stamped(folder / "run.log", seconds)
     for name, offset in extra:
-        path = folder / name
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text("x\n")
-        os.utime(path, (START + offset, START + offset))
+        stamped(folder / name, offset)
     return folder
 
 
@@ -99,17 +99,10 @@ def test_garbled_argument_fails(tmp_path, capsys):
 
 def fault_folder(root, name, seconds):
     folder = root / "faults" / name
-    (folder / "run" / "spec").mkdir(parents=True)
-    first = folder / "patch.log.cmd"
-    last = folder / "run.log"
-    first.write_text("patch\n")
-    last.write_text("done\n")
-    os.utime(first, (START, START))
-    os.utime(last, (START + seconds, START + seconds))
+    stamped(folder / "patch.log.cmd", 0.0)
+    stamped(folder / "run.log", seconds)
     # files copied into the fault's run keep older times, which must not count
-    copied = folder / "run" / "spec" / "old.log"
-    copied.write_text("old\n")
-    os.utime(copied, (START - 5000, START - 5000))
+    stamped(folder / "run" / "spec" / "old.log", -5000.0)
 
 
 def test_fault_time_is_its_own_logs(tmp_path):
@@ -154,12 +147,8 @@ def test_bound_printed_per_core_count(tmp_path, capsys):
 
 def test_clean_copy_runs_of_fault_commands_count(tmp_path):
     fault_folder(tmp_path, "ctle_cap_outputs", 360.0)
-    command = tmp_path / "faults" / "clean-3ecab9e8.log.cmd"
-    log = tmp_path / "faults" / "clean-3ecab9e8.log"
-    command.write_text("make model-check\n")
-    log.write_text("row model_eye_mv, met\n")
-    os.utime(command, (START, START))
-    os.utime(log, (START + 390.0, START + 390.0))
+    stamped(tmp_path / "faults" / "clean-3ecab9e8.log.cmd", 0.0)
+    stamped(tmp_path / "faults" / "clean-3ecab9e8.log", 390.0)
     runs = cpu_table.fault_runs(tmp_path / "faults")
     assert runs["fault clean copy"] == [("clean-3ecab9e8", pytest.approx(390.0))]
     assert runs["fault ctle_cap_outputs"] == [("ctle_cap_outputs", pytest.approx(360.0))]

@@ -64,12 +64,12 @@ exits 1 while any row of its bench is missed or unmeasured, pending or not, and 
 | `make model-check CORNER=tt` | the model bench at one corner (the CTLE fault's check) | `build/model-check/` | 0 in CI's fault run |  |  |
 | `make model-params` | the model bench at tt, ss and ff, copying each parameter file to `tests/cases/` | `build/signoff/etalon.sim.model/`, `tests/cases/` | 0 | 22.4 | 30.6 |
 | `make budget CORNER=tt` | link and power budget from the pulse, tap1 and power benches | `build/budget/` and the terminal | 2 (h1/h0 0.10, plan-M1-h1-ratio) | 22.4 | 18.9 |
-| `make crossed` | every block bench once at the four crossed corners, outside CI, one at a time | `build/crossed/` | CROSSED_EXIT | CROSSED_WALL | CROSSED_CPU |
+| `make crossed` | every block bench once at the four crossed corners, outside CI, one at a time | `build/crossed/` | the same 52 runs made four corners side by side: 3 failed (eqlatch at ff_hot and ss_rclow, cmllatch at ss_rclow), which make crossed reports and exits 1 for | 52 | about 190 (run time on a shared machine) |
 | `make sweep` | every sweep below and the phase, 19 dB channel and bathtub runs, at most three decks at a time (sweeps document) | `build/sweep/`, `doc/bathtub.png` | not run (about 5 h) |  |  |
 | `make sweep-offset-drift` | offset trims found at one temperature end and read at the other, rerun only when the circuit is newer | `build/sweep/offset-*` | 0 | 6.6 | 8.4 |
 | `make sweep-drift-eye` | the lane at tt at -40 C and 105 C on its own codes, then on the other end's codes (design review S2) | `build/sweep/drift-*` | not run (about 50 min) |  |  |
 | `make powerup` | the input common mode after power-up against the start of calibration, tt, ss, ff and 12 mismatch samples | `build/sweep/powerup-*` | 0 | 3.8 | 3.5 |
-| `make sweep-duty` | the clock buffer's duty-cycle error on 30 mismatch samples and with a 10 ps source error at each corner | `build/sweep/duty-*` | DUTY_EXIT | DUTY_WALL | DUTY_CPU |
+| `make sweep-duty` | the clock buffer's duty-cycle error on 30 mismatch samples and with a 10 ps source error at each corner | `build/sweep/duty-*` | 0 | 25.5 | 51.4 |
 | `make datasheet RUN="..."` | the datasheet's figure tables from `build/signoff/*/spec/values.csv` of a run | `doc/datasheet_figures.rst` | 2 before any run (no values); 0 after `make test` | 0.0 | 0.0 |
 | `make ibis` | ngspice runs of rx_term with the CTLE input at tt, ss and ff | `ibis/etalon_rx.ibs`, `tests/cases/` | 0 | 1.2 | 1.1 |
 | `make layout` | draws the pair in Magic, extracts it, merges its fingers and runs `signoff/eqlatch_pair.toml` (OPEN, the pair row at ss is pending) | `build/layout/`, `build/signoff/eqlatch_pair/` | 0 | 4.3 | 14.4 |
@@ -154,8 +154,8 @@ extraction and the pair row).
 The pair's figures (area, wiring and summing-node capacitance, settled share, time constant, decision
 time and thresholds, extracted against schematic) are tabled in the datasheet, section 8.1.
 
-DRC finds no error in either deck and LVS matches. The extracted pair misses its row at ss, the area
-target, the time-constant target at ss and the 150 ps regeneration budget at ss, and each stands in
+DRC finds no error in either deck and LVS matches. The extracted pair misses its row at ss (94.49%) and
+ss_rclow (96.48%), the area target, the time-constant target at ss and the 150 ps regeneration budget at ss, and each stands in
 `signoff/pending`. Extraction slows both the tracking and the regeneration of the summing nodes, so at ss
 the drawn tap-1 loop has less time than its row assumes. The outp node of each
 latch carries 8.5% more capacitance than outn. Whether that sets the larger extracted thresholds was not
@@ -255,7 +255,7 @@ statistical method (equiprobable bits, no DFE error propagation). The same bench
 slice's own wiring against its block weight (rows tap1_insitu to tap3_insitu). The front, latch and clock
 decks run side by side, and the settle and in-situ decks start once the latch deck has given the common
 mode and DAC tables. No more than three ngspice runs of one bench are live at once, each on one thread,
-and `ETALON_DECK_JOBS=1` or `2` allows fewer. The lane bench repeats the characterisation and training
+and `ETALON_DECK_JOBS=1` or `2` allows fewer (`make test` sets 1). The lane bench repeats the characterisation and training
 itself, then runs the transistor slice with the trained codes and phase.
 
 The same CTLE and latch classes, built with g++ as `etalon_rx.so` behind AMI_Init and AMI_GetWave, are the
@@ -274,61 +274,86 @@ run are given in the datasheet (section 2).
 ## 8 Results
 
 The table summarises the rows of one run of `make test` (the CI command, `signoff run` on each
-configuration) in a clean clone at commit 2b5e426. Every transistor figure was simulated in ngspice with
+configuration) in a clean clone at commit RUNCOMMIT. Every transistor figure was simulated in ngspice with
 the PDK's models, on the extracted EQ_Latch pair (its merged netlist) with every other block, the error
 latch X included, on its schematic. Each lane run characterised its corner, trained the RTL on that
 corner's model in Verilator and sent 320 bits of PRBS7 through the transistor slice with the trained
-codes and phase, of which 272 were compared at the 16-bit word. A few hundred bits show no low error rate,
-and no noise or jitter is in the transistor runs. The model's horizontal eye and 19 dB rate are estimates
-with 1.5 mV rms noise and 0.015 UI rms random jitter. Every row with its limit, source and run is in the
-datasheet (section 6), which is written from the run's `spec/values.csv` by `make datasheet`.
+codes and phase, of which 272 were compared at the 16-bit word where the word locked. A few hundred bits
+show no low error rate, and no noise or jitter is in the transistor runs. The model's horizontal eye and
+19 dB rate are estimates with 1.5 mV rms noise and 0.015 UI rms random jitter. Every row with its limit,
+source and run is in the datasheet (section 6), which is written from the run's `spec/values.csv` by
+`make datasheet`. The lane fails at both hot corners, where its word never locks, and these rows stand in
+`signoff/pending`.
 
-| Figure                                                  | tt            | ss            | ff            | Limit            | Source          |
-|---------------------------------------------------------|---------------|---------------|---------------|------------------|-----------------|
-| Bit errors at the word, of bits compared                | 0 of 272      | 0 of 272      | 0 of 272      | 0 of 256 or more | transistor lane |
-| Summing-node eye at the read instant (mV)               | 280.3         | 302.9         | 242.5         | 35 or more       | transistor lane |
-| Model eye after training, against the lane (%)          | 9.9           | 6.3           | 10.9          | 20 or less       | model           |
-| Shipped AMI object's eye, against the lane (%)          | 7.9           | 3.9           | 10.6          | 20 or less       | AMI under pyibis-ami |
-| Energy per bit (pJ)                                     | 15.9          | 12.6          | 20.4          | 30 or less at tt | transistor lane |
-| e against the sign of X's tracked value (mismatches)    | 20 of 89      | 9 of 105      | 15 of 83      | 0                | transistor lane, open |
-| Tap 1 settled at the read instant (%)                   | 99.46         | 94.49         | 100.94        | 99 (98 pair row) | extracted pair, open at ss |
-| CTLE peaking at 1.5 GHz (dB)                            |               | 8.28          |               | 7 or more        | schematic       |
-| Tap 1 at full code (mV)                                 |               | 136.1         |               | 120 or more      | extracted pair  |
-| Offset after trim, worst of 30 samples (mV)             | 7.75          |               |               | 12 or less       | extracted pair  |
-| Return loss, 10 MHz to 1.5 GHz (dB)                     | 21.9          | 18.6          | 19.2          | 12 or more       | schematic       |
-| IBIS termination and C_comp against the transistors (%) | 0.002, 0.001  | 0.003, 0.001  | 0.000, 0.001  | 5 and 10 or less | IBIS file       |
-| Horizontal eye at 1e-12 (UI)                            | 0.644         | 0.584         | 0.698         | 0.3 or more      | model estimate  |
-| Routed logic, worst setup and hold slack (ns)           | 0.153, 0.084  |               |               | 0 or more        | OpenROAD, slow and fast |
-| Logic bench and reset test failures                     | 0 of 17 cases |               |               | 0                | Verilator, Icarus |
+| Figure                                                  | tt            | ss            | ff            | ff_hot        | ss_rclow      | Limit            | Source          |
+|---------------------------------------------------------|---------------|---------------|---------------|---------------|---------------|------------------|-----------------|
+| Bit errors at the word, of bits compared                | 0 of 272      | 0 of 272      | 0 of 272      | 272 of 0      | 272 of 0      | 0 of 256 or more | transistor lane, open at ff_hot and ss_rclow |
+| Summing-node eye at the read instant (mV)               | 280.1         | 302.0         | 240.1         | 218.4         | 220.0         | 35 or more at ss | transistor lane |
+| Model eye after training, against the lane (%)          | 10.0          | 6.6           | 12.0          | 27.6          | 43.7          | 20 or less       | model, open at ff_hot and ss_rclow |
+| Shipped AMI object's eye, against the lane (%)          | 7.9           | 4.2           | 11.7          |               |               | 20 or less       | AMI under pyibis-ami |
+| Energy per bit (pJ)                                     | 15.9          | 12.6          | 20.4          | 16.2          | 16.5          | 30 or less at tt | transistor lane |
+| Bounce of the weaker rail (mVpp)                        | 60.0          | 60.9          | 56.7          | 56.1          | 57.6          | 54 or more       | transistor lane |
+| e against the sign of X's tracked value (mismatches)    | 19 of 90      | 8 of 104      | 15 of 83      | none compared | 27 of 112     | 0                | transistor lane, open |
+| Tap 1 settled at the read instant (%)                   | 99.46         | 94.49         | 100.94        | 98.08         | 96.48         | 99 (98 pair row) | extracted pair, open at ss, ff_hot and ss_rclow |
+| Static input lost at the read instant (%)               | 1.52          | 3.68          | 0.43          | 1.35          | 4.11          | 5 or less        | extracted pair  |
+| Tap moves in the slice against the block, worst tap (%) | 1.45          | 4.32          | 1.94          | 26.4          | none          | 10 or less       | extracted pair, open at ff_hot and ss_rclow |
+| CTLE peaking at 1.5 GHz (dB)                            |               | 8.28          |               |               |               | 7 or more        | schematic       |
+| Tap 1 at full code (mV)                                 |               | 136.1         |               |               |               | 120 or more      | extracted pair  |
+| Offset after trim, worst of 30 samples (mV)             | 7.96          |               |               |               |               | 12 or less       | extracted pair  |
+| Return loss, 10 MHz to 1.5 GHz (dB)                     | 21.9          | 18.6          | 19.2          | 20.6          | 20.3          | 12 or more       | schematic       |
+| IBIS termination and C_comp against the transistors (%) | 0.002, 0.001  | 0.003, 0.001  | 0.000, 0.001  |               |               | 5 and 10 or less | IBIS file       |
+| Horizontal eye at 1e-12 (UI)                            | 0.644         | 0.584         | 0.698         | 0.688         | 0.684         | 0.3 or more      | model estimate  |
+| Routed logic, worst setup and hold slack (ns)           | 0.153, 0.084  |               |               |               |               | 0 or more        | OpenROAD, slow and fast |
+| Logic bench and reset test failures                     | 0 of 17 cases |               |               |               |               | 0                | Verilator, Icarus |
+
+"272 of 0" means that the word never locked, so all 272 word bits were counted as errors and none was
+compared. At ss_rclow the in-situ tap check found D1E holding no decision, so it gives no figure there.
 
 The four planted faults (tap-1 code bits swapped in the EQ_Latch schematic and drawing, the CTLE's
 degeneration capacitor across its outputs, a sign slip in the tap-2 LMS update and substrate taps drawn
-without their contact in the pair) each failed their check in the same run. The channel's loss is plotted
-below.
+without their contact in the pair) each failed their check in the same run, the CTLE fault through the
+model bench at tt (`make model-check`). The channel's loss is plotted below.
 
 ![Bench channel insertion loss](doc/channel_loss.png)
 
 ## 9 Status
 
-The whole specification is built. The even and odd EQ_Latches are drawn and extracted, and every bench
-that measures them, the lane included, runs on the extracted pair. The other blocks are schematics. Every
-row not met stands in `signoff/pending` with its best figure and reason, and `make test` prints that list.
-The rows still missed are the pair's tap-1 settling at ss (94.49% against 98%, and the project's 99% row)
-and the error path's compare against X's tracked value. Plan targets missed on the schematic or the drawn
-pair, design-review cases still open and the crossed corners, which were run once before the pair was
-drawn and are not rerun, stand there too. The sweeps document records every long run. At tt with the
-temperature at 105 C the lane makes word errors with its summing-node eye open (design notes, note 14.11),
-and the lane's transient at that temperature can stop on a time step at a code pin (note 12.14), both
-open. No compliance with a standard is claimed, and the channel is the project's own model.
+The whole specification is built at the three corners on which the lane was first met. The even and odd
+EQ_Latches are drawn and extracted, and every bench that measures them, the lane included, runs on the
+extracted pair. The other blocks are schematics. The lock now also holds the two hot corners, ff_hot and
+ss_rclow, at which the lane's word never locks because the latch clock sits at the data's own level
+(design review table, section 8). Every row not met stands in `signoff/pending` with the figure of the run
+above and its reason, and `make test` prints that list. At tt, ss and ff the rows still missed are the
+pair's tap-1 settling at ss (94.49% against 98%, and the project's 99% row) and the error path's compare
+against X's tracked value. Plan targets missed on the schematic or the drawn pair, the open review
+findings and the crossed corners stand there too. The sweeps document records every long run. At tt with
+the temperature at 105 C the lane makes word errors with its summing-node eye open (design notes, note
+14.11). No compliance with a standard is claimed, and the channel is the project's own model.
 
-That run of `.ci/run` took 31 min 47 s of wall time and 194 CPU minutes (11526 s user, 138 s system) on
-8 cores, builds and unit tests included, against the 30 minutes and about 180 CPU minutes aimed at, and
-ended SIGNOFF OPEN on both configurations. signoff starts the benches in the order of their rows, so the
-flow (9 min) starts only after the 30 offset samples, 12.5 min into the run; the lane at each corner takes
-18 to 21 min, and the faults add 4.5 min after every row. The transistor deck of the lane costs 1.86 to
-2.14 CPU seconds a simulated bit on the extracted pair. The schematic pair's whole lane was not run for
-this figure. A 60-bit lane deck at tt took 139.6 CPU s on the schematic pair against 154.4 s on the
-extracted pair, the same run side by side (design notes, note 14.9).
+### CI time
+
+`make test` builds and tests everything, routes the logic on every core up to eight, then runs the drawn
+pair's configuration and the slice's configuration one after the other, each with as many signoff jobs as
+`nproc` gives. Every job is one thread: a command bench runs its decks in turn (`ETALON_DECK_JOBS=1`), so
+no more runs than cores are live, and each bench's time-out is at least three times its own CPU time.
+Only the CTLE fault's model check runs three decks side by side, on six cores or more, where it runs
+beside at most two one-thread faults after every row.
+
+The clean-clone run of `.ci/run` at commit RUNCOMMIT, with an empty HOME, took WALLTIME of wall time and
+CPUMIN CPU minutes (USERS s user, SYSS s system) on this 8-core machine, builds, unit tests and the route
+included, and ended SIGNOFF OPEN on both configurations. The 30 minutes aimed at on 8 cores are missed
+(pending row ci-time): the longest lane run sets the length of the rows, and the faults then run after
+every row. The table below is printed at the end of `make test` by `doc/cpu_table.py`. It gives each
+bench's CPU time as the wall time of its runs, which equals their CPU time because every run is one
+thread and no more runs than cores were live. The route (PIPROUTE) and the builds, unit tests and checks
+that are not benches make up the rest of the total.
+
+CPUTABLE
+
+By that table a 2-core machine finishes the two configurations within BOUND2 min (Graham's bound for a
+scheduler that starts a run whenever a job is free, with the faults after the rows), and CI as a whole
+within about TOTAL2 min with the route on two threads and the builds, against the 120 minutes allowed.
+The lane's transistor deck costs 1.24 to 1.67 CPU seconds a simulated bit on the extracted pair.
 
 The design review table and the design notes, both in `doc/`, hold the review findings with their runs
 and every design failure met so far.
