@@ -273,8 +273,8 @@ IBIS file, schematic         the IBIS file against the transistors of rx_term
 AMI model, extracted pair    the IBIS-AMI object against the transistor lane
 ===========================  ===================================================================================
 
-The Limit column holds the specification's limit, or the project's own for read_instant, tap1_settled,
-tap1_insitu to tap3_insitu, lane_error_path and lane_error_compared. A blank cell is a corner at which
+The Limit column holds the specification's limit, or the project's own for read_instant,
+tap1_insitu to tap3_insitu, lane_error_path and lane_error_compared and their hot-corner rows. A blank cell is a corner at which
 the row is not required and was not run. A row marked in the Open column stands in the open items of
 section 11, and a row printed as not yet run has no value in the runs above.
 

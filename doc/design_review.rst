@@ -39,8 +39,8 @@ The table lists the serious findings of the first review.
      - The tap-1 loop settled to 90%, leaving a weight on bit n-3 that the model lacked.
      - Regeneration and L1 within 150 ps from 5 mV, summing-node time constant of 30 ps or less at ss,
        and a second tap-1 weight in the model.
-     - ``make bench BLOCK=regen`` at ss: 145 ps from the odd edge to D1O for about 5 mV. ``make bench
-       BLOCK=settle`` (tap1_settled row, section 6 P2). The model carries the second weight
+     - ``make bench BLOCK=regen`` at ss: 145 ps from the odd edge to D1O for about 5 mV. The pair deck
+       (pair_tap1_settled row, section 6 P2; the slice's own settle bench repeated it and was removed). The model carries the second weight
        (``tap1_late_mv``, 2.7% of tap 1 at ss from the characterisation). Then eye_sum and model_eye, in
        the README's results.
    * - R3
@@ -312,7 +312,7 @@ The table lists the cases of the reading of the plan for the logic, model, corne
      - CI's wall and CPU time are in the README. The clean-clone run at commit 2b5e426 took 31 min 47 s
        and 194 CPU minutes on 8 cores, with the characterisation decks side by side, the flow on four
        threads and signoff on twelve jobs, so the 30 minutes are still missed (pending row ci-time). With
-       five corners the run at commit RUNCOMMIT took WALLTIME and CPUMIN CPU minutes (section 8, V10).
+       five corners the run at commit 3890e82 took 45 min 11 s and 208 CPU minutes (section 8, V10).
    * - P6
      - minor
      - The logic bench has no corners. Its parameter sets are written by the model bench's
@@ -428,11 +428,11 @@ lists the findings taken so far. V1 to V9 and A1 to A3, A5 and A6 are not taken 
        decks each, so time-outs measured in wall time failed on a loaded machine. Every bench now runs
        one thread at a time, the configurations run one after the other with ``nproc`` jobs, the routed
        logic is built first on every core, and each bench's time-out is three times its CPU time or more.
-       The offset samples and the lane deck got cheaper and the CTLE fault runs at one corner (design
-       notes, section 15).
-     - The clean-clone ``.ci/run`` at commit RUNCOMMIT took WALLTIME and CPUMIN CPU minutes on 8 cores and
+       The offset samples and the lane deck got cheaper, the CTLE fault runs at one corner, and the
+       slice's copy of the pair deck was removed (design notes, section 15).
+     - The clean-clone ``.ci/run`` at commit 3890e82 took 45 min 11 s and 208 CPU minutes on 8 cores and
        ended SIGNOFF OPEN on both configurations. The README gives its CPU time by bench and bounds a
-       2-core run at about TOTAL2 min. The 30 minutes on 8 cores are still missed (pending row ci-time).
+       2-core run at 104 to 119 min. The 30 minutes on 8 cores are still missed (pending row ci-time).
    * - V11
      - serious
      - In a fresh clone ``make lane`` stopped after 70 s on the missing pair netlist. Every command now
@@ -450,7 +450,7 @@ lists the findings taken so far. V1 to V9 and A1 to A3, A5 and A6 are not taken 
        now installs each missing tool by its own package, refuses an ngspice older than 45 (Debian serves
        44), and stops with a message naming the tool for Magic, signoff, OpenROAD-flow-scripts at
        ``FLOW_HOME`` and the PDK at ``PDK_ROOT``.
-     - ``.ci/run`` was read and run on a clean clone at commit RUNCOMMIT, where every tool was present. The
+     - ``.ci/run`` was read and run on a clean clone at commit 3890e82, where every tool was present. The
        install branch was not run, because no tool was missing on this machine, and Debian 13's packages
        of Netgen, Verilator and Icarus Verilog have not been run with the project.
    * - V13
@@ -459,11 +459,11 @@ lists the findings taken so far. V1 to V9 and A1 to A3, A5 and A6 are not taken 
        list though none was open, and the crossed-corner rows described blocks that have changed since.
      - The three rows were removed. ``make crossed`` was repeated on the current blocks (crossed corners
        document, section 7), the crossed rows now give those figures, and every other row of the list was
-       read against the clean-clone run at commit RUNCOMMIT and holds its figures.
+       read against the clean-clone run at commit 3890e82 and holds its figures.
    * - A4
      - serious
      - Time-outs set at three times the 8-core wall time fail on 2 cores, where the 30 offset samples take
        15 rounds instead of 4.
      - Each bench's time-out is three times the CPU time of one of its runs or more, and every run is one
        thread, so a run takes the same wall time on 2 cores as on 8. The longest run of the clean-clone
-       run at commit RUNCOMMIT was a lane at LONGEST min, against the lane's 60-minute time-out.
+       run at commit 3890e82 was a lane at 18.0 min, against the lane's 60-minute time-out.

@@ -75,7 +75,7 @@ exits 1 while any row of its bench is missed or unmeasured, pending or not, and 
 | `make layout` | draws the pair in Magic, extracts it, merges its fingers and runs `signoff/eqlatch_pair.toml` (OPEN, the pair row at ss is pending) | `build/layout/`, `build/signoff/eqlatch_pair/` | 0 | 4.3 | 14.4 |
 | `make layout-extract` | the drawing and the merged extraction alone | `build/layout/` | 0 | 0.2 | 0.2 |
 | `make layout-png` | the layout picture (needs `$PYTHON_EXE` with KLayout) | `doc/eqlatch_pair_layout.png` | 0 | 0.0 | 0.0 |
-| `make test` | unit tests, the builds, the routed logic, `signoff run` on each configuration in turn, the pending list | `build/signoff/*/`, `build/signoff-*.log` | TEST_EXIT | TEST_WALL | TEST_CPU |
+| `make test` | unit tests, the builds, the routed logic, `signoff run` on each configuration in turn, the pending list | `build/signoff/*/`, `build/signoff-*.log` | 0 (SIGNOFF OPEN on both), as `.ci/run` at commit 3890e82 | 45.2 | 208.5 |
 
 ## 2 Block diagram
 
@@ -274,7 +274,7 @@ run are given in the datasheet (section 2).
 ## 8 Results
 
 The table summarises the rows of one run of `make test` (the CI command, `signoff run` on each
-configuration) in a clean clone at commit RUNCOMMIT. Every transistor figure was simulated in ngspice with
+configuration) in a clean clone at commit 3890e82. Every transistor figure was simulated in ngspice with
 the PDK's models, on the extracted EQ_Latch pair (its merged netlist) with every other block, the error
 latch X included, on its schematic. Each lane run characterised its corner, trained the RTL on that
 corner's model in Verilator and sent 320 bits of PRBS7 through the transistor slice with the trained
@@ -294,7 +294,7 @@ source and run is in the datasheet (section 6), which is written from the run's 
 | Energy per bit (pJ)                                     | 15.9          | 12.6          | 20.4          | 16.2          | 16.5          | 30 or less at tt | transistor lane |
 | Bounce of the weaker rail (mVpp)                        | 60.0          | 60.9          | 56.7          | 56.1          | 57.6          | 54 or more       | transistor lane |
 | e against the sign of X's tracked value (mismatches)    | 19 of 90      | 8 of 104      | 15 of 83      | none compared | 27 of 112     | 0                | transistor lane, open |
-| Tap 1 settled at the read instant (%)                   | 99.46         | 94.49         | 100.94        | 98.08         | 96.48         | 99 (98 pair row) | extracted pair, open at ss, ff_hot and ss_rclow |
+| Tap 1 settled at the read instant (%)                   | 99.46         | 94.49         | 100.94        | 98.08         | 96.48         | 98 (plan 99)     | extracted pair, open at ss and ss_rclow |
 | Static input lost at the read instant (%)               | 1.52          | 3.68          | 0.43          | 1.35          | 4.11          | 5 or less        | extracted pair  |
 | Tap moves in the slice against the block, worst tap (%) | 1.45          | 4.32          | 1.94          | 26.4          | none          | 10 or less       | extracted pair, open at ff_hot and ss_rclow |
 | CTLE peaking at 1.5 GHz (dB)                            |               | 8.28          |               |               |               | 7 or more        | schematic       |
@@ -324,7 +324,7 @@ extracted pair. The other blocks are schematics. The lock now also holds the two
 ss_rclow, at which the lane's word never locks because the latch clock sits at the data's own level
 (design review table, section 8). Every row not met stands in `signoff/pending` with the figure of the run
 above and its reason, and `make test` prints that list. At tt, ss and ff the rows still missed are the
-pair's tap-1 settling at ss (94.49% against 98%, and the project's 99% row) and the error path's compare
+pair's tap-1 settling at ss (94.49% against 98%, and the plan's 99%) and the error path's compare
 against X's tracked value. Plan targets missed on the schematic or the drawn pair, the open review
 findings and the crossed corners stand there too. The sweeps document records every long run. At tt with
 the temperature at 105 C the lane makes word errors with its summing-node eye open (design notes, note
@@ -339,21 +339,48 @@ no more runs than cores are live, and each bench's time-out is at least three ti
 Only the CTLE fault's model check runs three decks side by side, on six cores or more, where it runs
 beside at most two one-thread faults after every row.
 
-The clean-clone run of `.ci/run` at commit RUNCOMMIT, with an empty HOME, took WALLTIME of wall time and
-CPUMIN CPU minutes (USERS s user, SYSS s system) on this 8-core machine, builds, unit tests and the route
-included, and ended SIGNOFF OPEN on both configurations. The 30 minutes aimed at on 8 cores are missed
-(pending row ci-time): the longest lane run sets the length of the rows, and the faults then run after
-every row. The table below is printed at the end of `make test` by `doc/cpu_table.py`. It gives each
-bench's CPU time as the wall time of its runs, which equals their CPU time because every run is one
-thread and no more runs than cores were live. The route (PIPROUTE) and the builds, unit tests and checks
-that are not benches make up the rest of the total.
+The clean-clone run of `.ci/run` at commit 3890e82, with an empty HOME, took 45 min 11 s of wall time and
+208 CPU minutes (12324 s user, 186 s system) on this 8-core machine, builds, unit tests and the route
+included, and ended SIGNOFF OPEN on both configurations. Two earlier clean-clone runs, which also ran the
+pair deck a second time in the slice's configuration (design notes, note 15.8), took 42 min 32 s and 182
+CPU minutes (commit 160c1c2) and 46 min 42 s and 219 CPU minutes (commit 11bca3f) with the same figures,
+so the speed of this machine varies by about a fifth from run to run. The 30 minutes aimed at on 8 cores
+are missed (pending row ci-time): the longest lane run sets the length of the rows, and the faults then
+run after every row. The table below is printed at the end of `make test` by `doc/cpu_table.py`. It gives
+each bench's CPU time as the wall time of its runs, which equals their CPU time because every run is one
+thread and no more runs than cores were live. The CTLE fault's two model checks are the exception: they
+ran three decks side by side, so their rows are wall time and their CPU time is higher. The route (9.4
+min of wall time and 31.9 CPU minutes on eight threads) and the builds, unit tests and checks that are not
+benches make up the rest of the total.
 
-CPUTABLE
+| Configuration | Bench | Runs | Corners | CPU min | Longest run (min) |
+|---|---|---|---|---|---|
+| eqlatch_pair | pair | 5 | ff, ff_hot, ss, ss_rclow, tt | 10.1 | 2.2 (ff) |
+| eqlatch_pair | fault layout_tap_contact | 1 | layout_tap_contact | 0.2 | 0.2 (layout_tap_contact) |
+| etalon | lane | 5 | ff, ff_hot, ss, ss_rclow, tt | 75.7 | 18.0 (ff) |
+| etalon | model | 5 | ff, ff_hot, ss, ss_rclow, tt | 42.6 | 9.9 (ff) |
+| etalon | offset | 30 | tt samples | 18.5 | 0.7 (tt_sample_11) |
+| etalon | readpoint | 5 | ff, ff_hot, ss, ss_rclow, tt | 5.9 | 1.2 (ff) |
+| etalon | tap1 | 1 | ss | 4.7 | 4.7 (ss) |
+| etalon | fault ctle_cap_outputs | 1 | ctle_cap_outputs | 3.9 | 3.9 (ctle_cap_outputs) |
+| etalon | fault tap1_bits_swapped | 1 | tap1_bits_swapped | 3.6 | 3.6 (tap1_bits_swapped) |
+| etalon | fault clean copy | 1 | clean-3ecab9e8 | 3.2 | 3.2 (clean-3ecab9e8) |
+| etalon | fault lms_tap2_sign | 1 | lms_tap2_sign | 1.3 | 1.3 (lms_tap2_sign) |
+| etalon | logic | 1 | tt | 0.6 | 0.6 (tt) |
+| etalon | ibis | 3 | ff, ss, tt | 0.1 | 0.0 (tt) |
+| etalon | ctle | 1 | ss | 0.0 | 0.0 (ss) |
+| etalon | channel | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.0 | 0.0 (ff_hot) |
+| etalon | term | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.0 | 0.0 (ss_rclow) |
+| etalon | flow | 1 | tt | 0.0 | 0.0 (tt) |
+| all | | | | 170.5 | |
 
-By that table a 2-core machine finishes the two configurations within BOUND2 min (Graham's bound for a
-scheduler that starts a run whenever a job is free, with the faults after the rows), and CI as a whole
-within about TOTAL2 min with the route on two threads and the builds, against the 120 minutes allowed.
-The lane's transistor deck costs 1.24 to 1.67 CPU seconds a simulated bit on the extracted pair.
+By that table a 2-core machine finishes the two configurations within 99 min (Graham's bound for a
+scheduler that starts a run whenever a job is free, with the faults after the rows). With the route on
+two threads and the 4.4 min of installs and builds before it, CI on 2 cores takes between about
+104 min (the CPU time shared by two cores) and 119 min, against the 120 minutes allowed. The upper end
+lies close to the limit, so a 2-core run on a slow day may not finish, and this stays open with ci-time.
+No run was made on 2 cores. The lane's transistor deck costs 1.24 to
+2.01 CPU seconds a simulated bit on the extracted pair over these runs.
 
 The design review table and the design notes, both in `doc/`, hold the review findings with their runs
 and every design failure met so far.
