@@ -328,8 +328,9 @@ def shipped_ami_eye(workdir, corner):
     """
     params = Path(workdir) / "model" / f"model_{corner}.params"
     try:
-        if corner not in ami_eye.carried_corners():
-            progress(f"no AMI eye at {corner}: the AMI view carries {', '.join(ami_eye.carried_corners())}")
+        carried = ami_eye.carried_corners()
+        if corner not in carried:
+            progress(f"no AMI eye at {corner}: the AMI view carries {', '.join(carried)}")
             return None, None
         return ami_eye.ami_eye(ami_eye.SHIPPED_IBIS, params, corner)["eye_mv"], None
     except AmiEyeError as error:
