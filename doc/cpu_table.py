@@ -15,16 +15,21 @@ class TableError(RuntimeError):
     pass
 
 
+def span(files, what):
+    """Seconds from the first of the files written to the last one changed."""
+    times = [path.stat().st_mtime for path in files if path.is_file()]
+    if len(times) < 2:
+        raise TableError(f"{what} holds {len(times)} file(s), so its time is unknown")
+    return max(times) - min(times)
+
+
 def run_seconds(folder):
     """Time from the first file written in a run folder to the last one changed.
 
     Each run is one thread at a time (ngspice, the logic bench, the flow on one
     core), so with no more jobs than cores this is its CPU time.
     """
-    times = [path.stat().st_mtime for path in Path(folder).rglob("*") if path.is_file()]
-    if len(times) < 2:
-        raise TableError(f"run folder {folder} holds {len(times)} file(s), so its time is unknown")
-    return max(times) - min(times)
+    return span(Path(folder).rglob("*"), f"run folder {folder}")
 
 
 def bench_runs(spec):
@@ -57,10 +62,7 @@ def fault_runs(faults):
     if clean:
         runs["fault clean copy"] = clean
     for fault in sorted(path for path in faults.iterdir() if path.is_dir()):
-        times = [path.stat().st_mtime for path in fault.iterdir() if path.is_file()]
-        if len(times) < 2:
-            raise TableError(f"fault folder {fault} holds {len(times)} file(s), so its time is unknown")
-        runs[f"fault {fault.name}"] = [(fault.name, max(times) - min(times))]
+        runs[f"fault {fault.name}"] = [(fault.name, span(fault.iterdir(), f"fault folder {fault}"))]
     return runs
 
 

@@ -42,7 +42,6 @@ BENCH_SOURCE = {
     "power":     PAIR,
     "model":     MODEL,
     "pair":      PAIR,
-    "settle":    PAIR,
     "tap1":      PAIR,
     "offset":    PAIR,
     "readpoint": PAIR,
@@ -104,7 +103,6 @@ LABELS = {
     "return_loss":         "worst return loss to 1.5 GHz",
     "channel_loss":        "bench channel loss at 1.5 GHz",
     "read_instant":        "static input lost at the read instant",
-    "tap1_settled":        "tap 1 settled at the read instant",
     "pair_tap1_settled":   "tap 1 settled, pair row",
     "ibis_rterm":          "IBIS termination against transistors",
     "ibis_ccomp":          "IBIS C_comp against pad capacitance",
@@ -129,7 +127,7 @@ GROUPS = [
         "tap3_insitu_hot"]),
     ("blocks", "the block benches", [
         "ctle_peaking", "tap1_max", "tap1_zero", "tap1_codes", "tap1_monotonic", "offset_residual",
-        "return_loss", "channel_loss", "read_instant", "read_instant_hot", "tap1_settled",
+        "return_loss", "channel_loss", "read_instant", "read_instant_hot",
         "pair_tap1_settled"]),
     ("views", "the IBIS and IBIS-AMI views", ["ibis_rterm", "ibis_ccomp", "ami_eye"]),
     ("logic", "the logic bench and its flow", [
