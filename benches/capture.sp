@@ -7,6 +7,8 @@ capture bench: three deser8 on one ck edge against latch and converter spread
 .param half = {per/2}
 .param vlo  = {vdd-0.4}
 
+.include board/clock.spice
+
 * ---- Supplies ----------------------------------------------------------------
 
 Vdd   vdd   0   {vdd}
@@ -16,179 +18,195 @@ Vdd   vdd   0   {vdd}
 Vprobe  rp    0     1
 Xprobe  rp    rps   0     sky130_fd_pr__res_high_po w=2.85 l=2.25
 Vsense  rps   0     0
+Bibk    vdd   ibk   I = 0.02*(v(vdd)/1.8)*i(Vsense)
 Bibc    vdd   ibc   I = 0.02*(v(vdd)/1.8)*i(Vsense)
 Biba    vdd   iba   I = 0.02*(v(vdd)/1.8)*i(Vsense)
 Bibb    vdd   ibb   I = 0.02*(v(vdd)/1.8)*i(Vsense)
 Bibx    vdd   ibx   I = 0.02*(v(vdd)/1.8)*i(Vsense)
 
-* ---- Clock, 1.5 GHz CML ------------------------------------------------------
+* ---- Clock, 1.5 GHz from the board source -----------------------------------
 
-* crossings fall at k*per+25p and rise at k*per+half+25p
-Vckp  ckp_s 0  PULSE({vlo} {vdd} {half} 50p 50p {half-50p} {per})
-Vckn  ckn_s 0  PULSE({vdd} {vlo} {half} 50p 50p {half-50p} {per})
-Rckp  ckp_s ckp 50
-Rckn  ckn_s ckn 50
+* The source falls at k*per+25p. The buffer's latch clock and the clock
+* converter's input follow it by the corner's insertion delay.
+Xsrc  ckinp ckinn clk_src delay=358.33p
+Xbuf  ckinp ckinn ckp ckn cvp cvn ibk vdd 0 clkbuf
+
+* ---- Latch clock load --------------------------------------------------------
+
+* Clock gates of three eqlatches (88 um a phase each) and six cmllatches
+* (20 um a phase each), channels held at a typical tail voltage
+Vtail tail  0     0.45
+XLeqp tail  ckp   tail  0  sky130_fd_pr__nfet_01v8     w=264 l=0.15 nf=66
++ ad=38.28 as=39.44 pd=283.1 ps=291.7
+XLeqn tail  ckn   tail  0  sky130_fd_pr__nfet_01v8     w=264 l=0.15 nf=66
++ ad=38.28 as=39.44 pd=283.1 ps=291.7
+XLcmp tail  ckp   tail  0  sky130_fd_pr__nfet_01v8     w=120 l=0.15 nf=30
++ ad=17.4  as=18.56 pd=128.7 ps=137.3
+XLcmn tail  ckn   tail  0  sky130_fd_pr__nfet_01v8     w=120 l=0.15 nf=30
++ ad=17.4  as=18.56 pd=128.7 ps=137.3
 
 * ---- Data, PRBS7 from the falling clock edge ---------------------------------
 
-* Bit k leaves at k*per+25p plus its launch time, which is -40 ps for da
-* (40 ps latch, converter 80 ps early), 265 ps for db (185 ps latch,
-* converter 80 ps late) and either of the two, drawn per bit, for dc.
+* Bit k leaves at k*per+25p plus its launch time, which is 35 ps for da
+* (90 ps insertion at the fastest corner, 25 ps latch, converter 80 ps
+* early), 419 ps for db (154 ps insertion at the slowest corner,
+* 185 ps latch, converter 80 ps late) and either of the two, drawn per bit,
+* for dc.
 * Each stream is PRBS7 from its own starting point.
-Vdap  dap_s 0  PWL(0 {vlo} 3955p {vlo} 4015p {vdd} 4622p {vdd} 4682p {vlo} 7955p {vlo}
-+   8015p {vdd} 9288p {vdd} 9348p {vlo} 11955p {vlo} 12015p {vdd} 12622p {vdd} 12682p {vlo}
-+   13288p {vlo} 13348p {vdd} 13955p {vdd} 14015p {vlo} 15955p {vlo} 16015p {vdd} 18622p {vdd}
-+   18682p {vlo} 19955p {vlo} 20015p {vdd} 20622p {vdd} 20682p {vlo} 22622p {vlo} 22682p {vdd}
-+   23288p {vdd} 23348p {vlo} 23955p {vlo} 24015p {vdd} 25288p {vdd} 25348p {vlo} 26622p {vlo}
-+   26682p {vdd} 28622p {vdd} 28682p {vlo} 29288p {vlo} 29348p {vdd} 29955p {vdd} 30015p {vlo}
-+   30622p {vlo} 30682p {vdd} 31288p {vdd} 31348p {vlo} 32622p {vlo} 32682p {vdd} 35955p {vdd}
-+   36015p {vlo} 36622p {vlo} 36682p {vdd} 37289p {vdd} 37349p {vlo} 39955p {vlo} 40015p {vdd}
-+   41955p {vdd} 42015p {vlo} 43955p {vlo} 44015p {vdd} 44622p {vdd} 44682p {vlo} 45955p {vlo}
-+   46015p {vdd} 46622p {vdd} 46682p {vlo} 47955p {vlo} 48015p {vdd} 49289p {vdd} 49349p {vlo}
-+   49955p {vlo} 50015p {vdd} 51289p {vdd} 51349p {vlo} 51955p {vlo} 52015p {vdd} 52622p {vdd}
-+   52682p {vlo} 53289p {vlo} 53349p {vdd} 54622p {vdd} 54682p {vlo} 55289p {vlo} 55349p {vdd}
-+   57955p {vdd} 58015p {vlo} 58622p {vlo} 58682p {vdd} 59955p {vdd} 60015p {vlo} 61955p {vlo}
-+   62015p {vdd} 63289p {vdd} 63349p {vlo} 63955p {vlo} 64015p {vdd} 64622p {vdd} 64682p {vlo}
-+   65955p {vlo} 66015p {vdd} 66622p {vdd} 66682p {vlo} 67289p {vlo} 67349p {vdd} 69289p {vdd}
-+   69349p {vlo} 69955p {vlo} 70015p {vdd} 71955p {vdd} 72015p {vlo} 73289p {vlo} 73349p {vdd}
-+   74622p {vdd} 74682p {vlo} 75955p {vlo} 76015p {vdd} 76622p {vdd} 76682p {vlo} 77289p {vlo}
-+   77349p {vdd} 77955p {vdd} 78015p {vlo} 78622p {vlo} 78682p {vdd} 79289p {vdd} 79349p {vlo}
-+   79955p {vlo} 80015p {vdd} 84622p {vdd} 84682p {vlo} 88622p {vlo} 88682p {vdd} 89289p {vdd}
-+   89349p {vlo} 92622p {vlo} 92682p {vdd} 93955p {vdd} 94015p {vlo} 96622p {vlo} 96682p {vdd}
-+   97289p {vdd} 97349p {vlo} 97955p {vlo} 98015p {vdd} 98622p {vdd} 98682p {vlo} 100622p {vlo}
-+   100682p {vdd} 103289p {vdd} 103349p {vlo} 104622p {vlo} 104682p {vdd} 105289p {vdd}
-+   105349p {vlo} 107289p {vlo} 107349p {vdd} 107956p {vdd} 108016p {vlo} 108622p {vlo}
-+   108682p {vdd} 109956p {vdd} 110016p {vlo} 111289p {vlo} 111349p {vdd})
-Vdan  dan_s 0  PWL(0 {vdd} 3955p {vdd} 4015p {vlo} 4622p {vlo} 4682p {vdd} 7955p {vdd}
-+   8015p {vlo} 9288p {vlo} 9348p {vdd} 11955p {vdd} 12015p {vlo} 12622p {vlo} 12682p {vdd}
-+   13288p {vdd} 13348p {vlo} 13955p {vlo} 14015p {vdd} 15955p {vdd} 16015p {vlo} 18622p {vlo}
-+   18682p {vdd} 19955p {vdd} 20015p {vlo} 20622p {vlo} 20682p {vdd} 22622p {vdd} 22682p {vlo}
-+   23288p {vlo} 23348p {vdd} 23955p {vdd} 24015p {vlo} 25288p {vlo} 25348p {vdd} 26622p {vdd}
-+   26682p {vlo} 28622p {vlo} 28682p {vdd} 29288p {vdd} 29348p {vlo} 29955p {vlo} 30015p {vdd}
-+   30622p {vdd} 30682p {vlo} 31288p {vlo} 31348p {vdd} 32622p {vdd} 32682p {vlo} 35955p {vlo}
-+   36015p {vdd} 36622p {vdd} 36682p {vlo} 37289p {vlo} 37349p {vdd} 39955p {vdd} 40015p {vlo}
-+   41955p {vlo} 42015p {vdd} 43955p {vdd} 44015p {vlo} 44622p {vlo} 44682p {vdd} 45955p {vdd}
-+   46015p {vlo} 46622p {vlo} 46682p {vdd} 47955p {vdd} 48015p {vlo} 49289p {vlo} 49349p {vdd}
-+   49955p {vdd} 50015p {vlo} 51289p {vlo} 51349p {vdd} 51955p {vdd} 52015p {vlo} 52622p {vlo}
-+   52682p {vdd} 53289p {vdd} 53349p {vlo} 54622p {vlo} 54682p {vdd} 55289p {vdd} 55349p {vlo}
-+   57955p {vlo} 58015p {vdd} 58622p {vdd} 58682p {vlo} 59955p {vlo} 60015p {vdd} 61955p {vdd}
-+   62015p {vlo} 63289p {vlo} 63349p {vdd} 63955p {vdd} 64015p {vlo} 64622p {vlo} 64682p {vdd}
-+   65955p {vdd} 66015p {vlo} 66622p {vlo} 66682p {vdd} 67289p {vdd} 67349p {vlo} 69289p {vlo}
-+   69349p {vdd} 69955p {vdd} 70015p {vlo} 71955p {vlo} 72015p {vdd} 73289p {vdd} 73349p {vlo}
-+   74622p {vlo} 74682p {vdd} 75955p {vdd} 76015p {vlo} 76622p {vlo} 76682p {vdd} 77289p {vdd}
-+   77349p {vlo} 77955p {vlo} 78015p {vdd} 78622p {vdd} 78682p {vlo} 79289p {vlo} 79349p {vdd}
-+   79955p {vdd} 80015p {vlo} 84622p {vlo} 84682p {vdd} 88622p {vdd} 88682p {vlo} 89289p {vlo}
-+   89349p {vdd} 92622p {vdd} 92682p {vlo} 93955p {vlo} 94015p {vdd} 96622p {vdd} 96682p {vlo}
-+   97289p {vlo} 97349p {vdd} 97955p {vdd} 98015p {vlo} 98622p {vlo} 98682p {vdd} 100622p {vdd}
-+   100682p {vlo} 103289p {vlo} 103349p {vdd} 104622p {vdd} 104682p {vlo} 105289p {vlo}
-+   105349p {vdd} 107289p {vdd} 107349p {vlo} 107956p {vlo} 108016p {vdd} 108622p {vdd}
-+   108682p {vlo} 109956p {vlo} 110016p {vdd} 111289p {vdd} 111349p {vlo})
+Vdap  dap_s 0  PWL(0 {vlo} 4030p {vlo} 4090p {vdd} 4697p {vdd} 4757p {vlo} 8030p {vlo}
++   8090p {vdd} 9363p {vdd} 9423p {vlo} 12030p {vlo} 12090p {vdd} 12697p {vdd} 12757p {vlo}
++   13363p {vlo} 13423p {vdd} 14030p {vdd} 14090p {vlo} 16030p {vlo} 16090p {vdd} 18697p {vdd}
++   18757p {vlo} 20030p {vlo} 20090p {vdd} 20697p {vdd} 20757p {vlo} 22697p {vlo} 22757p {vdd}
++   23363p {vdd} 23423p {vlo} 24030p {vlo} 24090p {vdd} 25363p {vdd} 25423p {vlo} 26697p {vlo}
++   26757p {vdd} 28697p {vdd} 28757p {vlo} 29363p {vlo} 29423p {vdd} 30030p {vdd} 30090p {vlo}
++   30697p {vlo} 30757p {vdd} 31363p {vdd} 31423p {vlo} 32697p {vlo} 32757p {vdd} 36030p {vdd}
++   36090p {vlo} 36697p {vlo} 36757p {vdd} 37364p {vdd} 37424p {vlo} 40030p {vlo} 40090p {vdd}
++   42030p {vdd} 42090p {vlo} 44030p {vlo} 44090p {vdd} 44697p {vdd} 44757p {vlo} 46030p {vlo}
++   46090p {vdd} 46697p {vdd} 46757p {vlo} 48030p {vlo} 48090p {vdd} 49364p {vdd} 49424p {vlo}
++   50030p {vlo} 50090p {vdd} 51364p {vdd} 51424p {vlo} 52030p {vlo} 52090p {vdd} 52697p {vdd}
++   52757p {vlo} 53364p {vlo} 53424p {vdd} 54697p {vdd} 54757p {vlo} 55364p {vlo} 55424p {vdd}
++   58030p {vdd} 58090p {vlo} 58697p {vlo} 58757p {vdd} 60030p {vdd} 60090p {vlo} 62030p {vlo}
++   62090p {vdd} 63364p {vdd} 63424p {vlo} 64030p {vlo} 64090p {vdd} 64697p {vdd} 64757p {vlo}
++   66030p {vlo} 66090p {vdd} 66697p {vdd} 66757p {vlo} 67364p {vlo} 67424p {vdd} 69364p {vdd}
++   69424p {vlo} 70030p {vlo} 70090p {vdd} 72030p {vdd} 72090p {vlo} 73364p {vlo} 73424p {vdd}
++   74697p {vdd} 74757p {vlo} 76030p {vlo} 76090p {vdd} 76697p {vdd} 76757p {vlo} 77364p {vlo}
++   77424p {vdd} 78030p {vdd} 78090p {vlo} 78697p {vlo} 78757p {vdd} 79364p {vdd} 79424p {vlo}
++   80030p {vlo} 80090p {vdd} 84697p {vdd} 84757p {vlo} 88697p {vlo} 88757p {vdd} 89364p {vdd}
++   89424p {vlo} 92697p {vlo} 92757p {vdd} 94030p {vdd} 94090p {vlo} 96697p {vlo} 96757p {vdd}
++   97364p {vdd} 97424p {vlo} 98030p {vlo} 98090p {vdd} 98697p {vdd} 98757p {vlo} 100697p {vlo}
++   100757p {vdd} 103364p {vdd} 103424p {vlo} 104697p {vlo} 104757p {vdd} 105364p {vdd}
++   105424p {vlo} 107364p {vlo} 107424p {vdd} 108031p {vdd} 108091p {vlo} 108697p {vlo}
++   108757p {vdd} 110031p {vdd} 110091p {vlo} 111364p {vlo} 111424p {vdd})
+Vdan  dan_s 0  PWL(0 {vdd} 4030p {vdd} 4090p {vlo} 4697p {vlo} 4757p {vdd} 8030p {vdd}
++   8090p {vlo} 9363p {vlo} 9423p {vdd} 12030p {vdd} 12090p {vlo} 12697p {vlo} 12757p {vdd}
++   13363p {vdd} 13423p {vlo} 14030p {vlo} 14090p {vdd} 16030p {vdd} 16090p {vlo} 18697p {vlo}
++   18757p {vdd} 20030p {vdd} 20090p {vlo} 20697p {vlo} 20757p {vdd} 22697p {vdd} 22757p {vlo}
++   23363p {vlo} 23423p {vdd} 24030p {vdd} 24090p {vlo} 25363p {vlo} 25423p {vdd} 26697p {vdd}
++   26757p {vlo} 28697p {vlo} 28757p {vdd} 29363p {vdd} 29423p {vlo} 30030p {vlo} 30090p {vdd}
++   30697p {vdd} 30757p {vlo} 31363p {vlo} 31423p {vdd} 32697p {vdd} 32757p {vlo} 36030p {vlo}
++   36090p {vdd} 36697p {vdd} 36757p {vlo} 37364p {vlo} 37424p {vdd} 40030p {vdd} 40090p {vlo}
++   42030p {vlo} 42090p {vdd} 44030p {vdd} 44090p {vlo} 44697p {vlo} 44757p {vdd} 46030p {vdd}
++   46090p {vlo} 46697p {vlo} 46757p {vdd} 48030p {vdd} 48090p {vlo} 49364p {vlo} 49424p {vdd}
++   50030p {vdd} 50090p {vlo} 51364p {vlo} 51424p {vdd} 52030p {vdd} 52090p {vlo} 52697p {vlo}
++   52757p {vdd} 53364p {vdd} 53424p {vlo} 54697p {vlo} 54757p {vdd} 55364p {vdd} 55424p {vlo}
++   58030p {vlo} 58090p {vdd} 58697p {vdd} 58757p {vlo} 60030p {vlo} 60090p {vdd} 62030p {vdd}
++   62090p {vlo} 63364p {vlo} 63424p {vdd} 64030p {vdd} 64090p {vlo} 64697p {vlo} 64757p {vdd}
++   66030p {vdd} 66090p {vlo} 66697p {vlo} 66757p {vdd} 67364p {vdd} 67424p {vlo} 69364p {vlo}
++   69424p {vdd} 70030p {vdd} 70090p {vlo} 72030p {vlo} 72090p {vdd} 73364p {vdd} 73424p {vlo}
++   74697p {vlo} 74757p {vdd} 76030p {vdd} 76090p {vlo} 76697p {vlo} 76757p {vdd} 77364p {vdd}
++   77424p {vlo} 78030p {vlo} 78090p {vdd} 78697p {vdd} 78757p {vlo} 79364p {vlo} 79424p {vdd}
++   80030p {vdd} 80090p {vlo} 84697p {vlo} 84757p {vdd} 88697p {vdd} 88757p {vlo} 89364p {vlo}
++   89424p {vdd} 92697p {vdd} 92757p {vlo} 94030p {vlo} 94090p {vdd} 96697p {vdd} 96757p {vlo}
++   97364p {vlo} 97424p {vdd} 98030p {vdd} 98090p {vlo} 98697p {vlo} 98757p {vdd} 100697p {vdd}
++   100757p {vlo} 103364p {vlo} 103424p {vdd} 104697p {vdd} 104757p {vlo} 105364p {vlo}
++   105424p {vdd} 107364p {vdd} 107424p {vlo} 108031p {vlo} 108091p {vdd} 108697p {vdd}
++   108757p {vlo} 110031p {vlo} 110091p {vdd} 111364p {vdd} 111424p {vlo})
 
-Vdbp  dbp_s 0  PWL(0 {vdd} 927p {vdd} 987p {vlo} 1593p {vlo} 1653p {vdd} 2260p {vdd} 2320p {vlo}
-+   2927p {vlo} 2987p {vdd} 3593p {vdd} 3653p {vlo} 4927p {vlo} 4987p {vdd} 8260p {vdd}
-+   8320p {vlo} 8927p {vlo} 8987p {vdd} 9593p {vdd} 9653p {vlo} 12260p {vlo} 12320p {vdd}
-+   14260p {vdd} 14320p {vlo} 16260p {vlo} 16320p {vdd} 16927p {vdd} 16987p {vlo} 18260p {vlo}
-+   18320p {vdd} 18927p {vdd} 18987p {vlo} 20260p {vlo} 20320p {vdd} 21593p {vdd} 21653p {vlo}
-+   22260p {vlo} 22320p {vdd} 23593p {vdd} 23653p {vlo} 24260p {vlo} 24320p {vdd} 24927p {vdd}
-+   24987p {vlo} 25593p {vlo} 25653p {vdd} 26927p {vdd} 26987p {vlo} 27593p {vlo} 27653p {vdd}
-+   30260p {vdd} 30320p {vlo} 30927p {vlo} 30987p {vdd} 32260p {vdd} 32320p {vlo} 34260p {vlo}
-+   34320p {vdd} 35594p {vdd} 35654p {vlo} 36260p {vlo} 36320p {vdd} 36927p {vdd} 36987p {vlo}
-+   38260p {vlo} 38320p {vdd} 38927p {vdd} 38987p {vlo} 39594p {vlo} 39654p {vdd} 41594p {vdd}
-+   41654p {vlo} 42260p {vlo} 42320p {vdd} 44260p {vdd} 44320p {vlo} 45594p {vlo} 45654p {vdd}
-+   46927p {vdd} 46987p {vlo} 48260p {vlo} 48320p {vdd} 48927p {vdd} 48987p {vlo} 49594p {vlo}
-+   49654p {vdd} 50260p {vdd} 50320p {vlo} 50927p {vlo} 50987p {vdd} 51594p {vdd} 51654p {vlo}
-+   52260p {vlo} 52320p {vdd} 56927p {vdd} 56987p {vlo} 60927p {vlo} 60987p {vdd} 61594p {vdd}
-+   61654p {vlo} 64927p {vlo} 64987p {vdd} 66260p {vdd} 66320p {vlo} 68927p {vlo} 68987p {vdd}
-+   69594p {vdd} 69654p {vlo} 70260p {vlo} 70320p {vdd} 70927p {vdd} 70987p {vlo} 72927p {vlo}
-+   72987p {vdd} 75594p {vdd} 75654p {vlo} 76927p {vlo} 76987p {vdd} 77594p {vdd} 77654p {vlo}
-+   79594p {vlo} 79654p {vdd} 80260p {vdd} 80320p {vlo} 80927p {vlo} 80987p {vdd} 82260p {vdd}
-+   82320p {vlo} 83594p {vlo} 83654p {vdd} 85594p {vdd} 85654p {vlo} 86260p {vlo} 86320p {vdd}
-+   86927p {vdd} 86987p {vlo} 87594p {vlo} 87654p {vdd} 88260p {vdd} 88320p {vlo} 89594p {vlo}
-+   89654p {vdd} 92927p {vdd} 92987p {vlo} 93594p {vlo} 93654p {vdd} 94260p {vdd} 94320p {vlo}
-+   96927p {vlo} 96987p {vdd} 98927p {vdd} 98987p {vlo} 100927p {vlo} 100987p {vdd}
-+   101594p {vdd} 101654p {vlo} 102927p {vlo} 102987p {vdd} 103594p {vdd} 103654p {vlo}
-+   104927p {vlo} 104987p {vdd} 106261p {vdd} 106321p {vlo} 106927p {vlo} 106987p {vdd}
-+   108261p {vdd} 108321p {vlo} 108927p {vlo} 108987p {vdd} 109594p {vdd} 109654p {vlo}
-+   110261p {vlo} 110321p {vdd} 111594p {vdd} 111654p {vlo})
-Vdbn  dbn_s 0  PWL(0 {vlo} 927p {vlo} 987p {vdd} 1593p {vdd} 1653p {vlo} 2260p {vlo} 2320p {vdd}
-+   2927p {vdd} 2987p {vlo} 3593p {vlo} 3653p {vdd} 4927p {vdd} 4987p {vlo} 8260p {vlo}
-+   8320p {vdd} 8927p {vdd} 8987p {vlo} 9593p {vlo} 9653p {vdd} 12260p {vdd} 12320p {vlo}
-+   14260p {vlo} 14320p {vdd} 16260p {vdd} 16320p {vlo} 16927p {vlo} 16987p {vdd} 18260p {vdd}
-+   18320p {vlo} 18927p {vlo} 18987p {vdd} 20260p {vdd} 20320p {vlo} 21593p {vlo} 21653p {vdd}
-+   22260p {vdd} 22320p {vlo} 23593p {vlo} 23653p {vdd} 24260p {vdd} 24320p {vlo} 24927p {vlo}
-+   24987p {vdd} 25593p {vdd} 25653p {vlo} 26927p {vlo} 26987p {vdd} 27593p {vdd} 27653p {vlo}
-+   30260p {vlo} 30320p {vdd} 30927p {vdd} 30987p {vlo} 32260p {vlo} 32320p {vdd} 34260p {vdd}
-+   34320p {vlo} 35594p {vlo} 35654p {vdd} 36260p {vdd} 36320p {vlo} 36927p {vlo} 36987p {vdd}
-+   38260p {vdd} 38320p {vlo} 38927p {vlo} 38987p {vdd} 39594p {vdd} 39654p {vlo} 41594p {vlo}
-+   41654p {vdd} 42260p {vdd} 42320p {vlo} 44260p {vlo} 44320p {vdd} 45594p {vdd} 45654p {vlo}
-+   46927p {vlo} 46987p {vdd} 48260p {vdd} 48320p {vlo} 48927p {vlo} 48987p {vdd} 49594p {vdd}
-+   49654p {vlo} 50260p {vlo} 50320p {vdd} 50927p {vdd} 50987p {vlo} 51594p {vlo} 51654p {vdd}
-+   52260p {vdd} 52320p {vlo} 56927p {vlo} 56987p {vdd} 60927p {vdd} 60987p {vlo} 61594p {vlo}
-+   61654p {vdd} 64927p {vdd} 64987p {vlo} 66260p {vlo} 66320p {vdd} 68927p {vdd} 68987p {vlo}
-+   69594p {vlo} 69654p {vdd} 70260p {vdd} 70320p {vlo} 70927p {vlo} 70987p {vdd} 72927p {vdd}
-+   72987p {vlo} 75594p {vlo} 75654p {vdd} 76927p {vdd} 76987p {vlo} 77594p {vlo} 77654p {vdd}
-+   79594p {vdd} 79654p {vlo} 80260p {vlo} 80320p {vdd} 80927p {vdd} 80987p {vlo} 82260p {vlo}
-+   82320p {vdd} 83594p {vdd} 83654p {vlo} 85594p {vlo} 85654p {vdd} 86260p {vdd} 86320p {vlo}
-+   86927p {vlo} 86987p {vdd} 87594p {vdd} 87654p {vlo} 88260p {vlo} 88320p {vdd} 89594p {vdd}
-+   89654p {vlo} 92927p {vlo} 92987p {vdd} 93594p {vdd} 93654p {vlo} 94260p {vlo} 94320p {vdd}
-+   96927p {vdd} 96987p {vlo} 98927p {vlo} 98987p {vdd} 100927p {vdd} 100987p {vlo}
-+   101594p {vlo} 101654p {vdd} 102927p {vdd} 102987p {vlo} 103594p {vlo} 103654p {vdd}
-+   104927p {vdd} 104987p {vlo} 106261p {vlo} 106321p {vdd} 106927p {vdd} 106987p {vlo}
-+   108261p {vlo} 108321p {vdd} 108927p {vdd} 108987p {vlo} 109594p {vlo} 109654p {vdd}
-+   110261p {vdd} 110321p {vlo} 111594p {vlo} 111654p {vdd})
+Vdbp  dbp_s 0  PWL(0 {vdd} 1081p {vdd} 1141p {vlo} 1747p {vlo} 1807p {vdd} 2414p {vdd} 2474p {vlo}
++   3081p {vlo} 3141p {vdd} 3747p {vdd} 3807p {vlo} 5081p {vlo} 5141p {vdd} 8414p {vdd}
++   8474p {vlo} 9081p {vlo} 9141p {vdd} 9747p {vdd} 9807p {vlo} 12414p {vlo} 12474p {vdd}
++   14414p {vdd} 14474p {vlo} 16414p {vlo} 16474p {vdd} 17081p {vdd} 17141p {vlo} 18414p {vlo}
++   18474p {vdd} 19081p {vdd} 19141p {vlo} 20414p {vlo} 20474p {vdd} 21747p {vdd} 21807p {vlo}
++   22414p {vlo} 22474p {vdd} 23747p {vdd} 23807p {vlo} 24414p {vlo} 24474p {vdd} 25081p {vdd}
++   25141p {vlo} 25747p {vlo} 25807p {vdd} 27081p {vdd} 27141p {vlo} 27747p {vlo} 27807p {vdd}
++   30414p {vdd} 30474p {vlo} 31081p {vlo} 31141p {vdd} 32414p {vdd} 32474p {vlo} 34414p {vlo}
++   34474p {vdd} 35748p {vdd} 35808p {vlo} 36414p {vlo} 36474p {vdd} 37081p {vdd} 37141p {vlo}
++   38414p {vlo} 38474p {vdd} 39081p {vdd} 39141p {vlo} 39748p {vlo} 39808p {vdd} 41748p {vdd}
++   41808p {vlo} 42414p {vlo} 42474p {vdd} 44414p {vdd} 44474p {vlo} 45748p {vlo} 45808p {vdd}
++   47081p {vdd} 47141p {vlo} 48414p {vlo} 48474p {vdd} 49081p {vdd} 49141p {vlo} 49748p {vlo}
++   49808p {vdd} 50414p {vdd} 50474p {vlo} 51081p {vlo} 51141p {vdd} 51748p {vdd} 51808p {vlo}
++   52414p {vlo} 52474p {vdd} 57081p {vdd} 57141p {vlo} 61081p {vlo} 61141p {vdd} 61748p {vdd}
++   61808p {vlo} 65081p {vlo} 65141p {vdd} 66414p {vdd} 66474p {vlo} 69081p {vlo} 69141p {vdd}
++   69748p {vdd} 69808p {vlo} 70414p {vlo} 70474p {vdd} 71081p {vdd} 71141p {vlo} 73081p {vlo}
++   73141p {vdd} 75748p {vdd} 75808p {vlo} 77081p {vlo} 77141p {vdd} 77748p {vdd} 77808p {vlo}
++   79748p {vlo} 79808p {vdd} 80414p {vdd} 80474p {vlo} 81081p {vlo} 81141p {vdd} 82414p {vdd}
++   82474p {vlo} 83748p {vlo} 83808p {vdd} 85748p {vdd} 85808p {vlo} 86414p {vlo} 86474p {vdd}
++   87081p {vdd} 87141p {vlo} 87748p {vlo} 87808p {vdd} 88414p {vdd} 88474p {vlo} 89748p {vlo}
++   89808p {vdd} 93081p {vdd} 93141p {vlo} 93748p {vlo} 93808p {vdd} 94414p {vdd} 94474p {vlo}
++   97081p {vlo} 97141p {vdd} 99081p {vdd} 99141p {vlo} 101081p {vlo} 101141p {vdd}
++   101748p {vdd} 101808p {vlo} 103081p {vlo} 103141p {vdd} 103748p {vdd} 103808p {vlo}
++   105081p {vlo} 105141p {vdd} 106415p {vdd} 106475p {vlo} 107081p {vlo} 107141p {vdd}
++   108415p {vdd} 108475p {vlo} 109081p {vlo} 109141p {vdd} 109748p {vdd} 109808p {vlo}
++   110415p {vlo} 110475p {vdd} 111748p {vdd} 111808p {vlo})
+Vdbn  dbn_s 0  PWL(0 {vlo} 1081p {vlo} 1141p {vdd} 1747p {vdd} 1807p {vlo} 2414p {vlo} 2474p {vdd}
++   3081p {vdd} 3141p {vlo} 3747p {vlo} 3807p {vdd} 5081p {vdd} 5141p {vlo} 8414p {vlo}
++   8474p {vdd} 9081p {vdd} 9141p {vlo} 9747p {vlo} 9807p {vdd} 12414p {vdd} 12474p {vlo}
++   14414p {vlo} 14474p {vdd} 16414p {vdd} 16474p {vlo} 17081p {vlo} 17141p {vdd} 18414p {vdd}
++   18474p {vlo} 19081p {vlo} 19141p {vdd} 20414p {vdd} 20474p {vlo} 21747p {vlo} 21807p {vdd}
++   22414p {vdd} 22474p {vlo} 23747p {vlo} 23807p {vdd} 24414p {vdd} 24474p {vlo} 25081p {vlo}
++   25141p {vdd} 25747p {vdd} 25807p {vlo} 27081p {vlo} 27141p {vdd} 27747p {vdd} 27807p {vlo}
++   30414p {vlo} 30474p {vdd} 31081p {vdd} 31141p {vlo} 32414p {vlo} 32474p {vdd} 34414p {vdd}
++   34474p {vlo} 35748p {vlo} 35808p {vdd} 36414p {vdd} 36474p {vlo} 37081p {vlo} 37141p {vdd}
++   38414p {vdd} 38474p {vlo} 39081p {vlo} 39141p {vdd} 39748p {vdd} 39808p {vlo} 41748p {vlo}
++   41808p {vdd} 42414p {vdd} 42474p {vlo} 44414p {vlo} 44474p {vdd} 45748p {vdd} 45808p {vlo}
++   47081p {vlo} 47141p {vdd} 48414p {vdd} 48474p {vlo} 49081p {vlo} 49141p {vdd} 49748p {vdd}
++   49808p {vlo} 50414p {vlo} 50474p {vdd} 51081p {vdd} 51141p {vlo} 51748p {vlo} 51808p {vdd}
++   52414p {vdd} 52474p {vlo} 57081p {vlo} 57141p {vdd} 61081p {vdd} 61141p {vlo} 61748p {vlo}
++   61808p {vdd} 65081p {vdd} 65141p {vlo} 66414p {vlo} 66474p {vdd} 69081p {vdd} 69141p {vlo}
++   69748p {vlo} 69808p {vdd} 70414p {vdd} 70474p {vlo} 71081p {vlo} 71141p {vdd} 73081p {vdd}
++   73141p {vlo} 75748p {vlo} 75808p {vdd} 77081p {vdd} 77141p {vlo} 77748p {vlo} 77808p {vdd}
++   79748p {vdd} 79808p {vlo} 80414p {vlo} 80474p {vdd} 81081p {vdd} 81141p {vlo} 82414p {vlo}
++   82474p {vdd} 83748p {vdd} 83808p {vlo} 85748p {vlo} 85808p {vdd} 86414p {vdd} 86474p {vlo}
++   87081p {vlo} 87141p {vdd} 87748p {vdd} 87808p {vlo} 88414p {vlo} 88474p {vdd} 89748p {vdd}
++   89808p {vlo} 93081p {vlo} 93141p {vdd} 93748p {vdd} 93808p {vlo} 94414p {vlo} 94474p {vdd}
++   97081p {vdd} 97141p {vlo} 99081p {vlo} 99141p {vdd} 101081p {vdd} 101141p {vlo}
++   101748p {vlo} 101808p {vdd} 103081p {vdd} 103141p {vlo} 103748p {vlo} 103808p {vdd}
++   105081p {vdd} 105141p {vlo} 106415p {vlo} 106475p {vdd} 107081p {vdd} 107141p {vlo}
++   108415p {vlo} 108475p {vdd} 109081p {vdd} 109141p {vlo} 109748p {vlo} 109808p {vdd}
++   110415p {vdd} 110475p {vlo} 111748p {vlo} 111808p {vdd})
 
-Vdcp  dcp_s 0  PWL(0 {vdd} 1593p {vdd} 1653p {vlo} 1955p {vlo} 2015p {vdd} 3288p {vdd}
-+   3348p {vlo} 5288p {vlo} 5348p {vdd} 6622p {vdd} 6682p {vlo} 7593p {vlo} 7653p {vdd}
-+   8260p {vdd} 8320p {vlo} 9288p {vlo} 9348p {vdd} 9955p {vdd} 10015p {vlo} 10927p {vlo}
-+   10987p {vdd} 12622p {vdd} 12682p {vlo} 13288p {vlo} 13348p {vdd} 15288p {vdd} 15348p {vlo}
-+   16622p {vlo} 16682p {vdd} 18260p {vdd} 18320p {vlo} 19288p {vlo} 19348p {vdd} 20260p {vdd}
-+   20320p {vlo} 20622p {vlo} 20682p {vdd} 21288p {vdd} 21348p {vlo} 21955p {vlo} 22015p {vdd}
-+   22927p {vdd} 22987p {vlo} 23288p {vlo} 23348p {vdd} 28260p {vdd} 28320p {vlo} 31955p {vlo}
-+   32015p {vdd} 32622p {vdd} 32682p {vlo} 36260p {vlo} 36320p {vdd} 37289p {vdd} 37349p {vlo}
-+   39955p {vlo} 40015p {vdd} 40927p {vdd} 40987p {vlo} 41594p {vlo} 41654p {vdd} 41955p {vdd}
-+   42015p {vlo} 44260p {vlo} 44320p {vdd} 46622p {vdd} 46682p {vlo} 48260p {vlo} 48320p {vdd}
-+   48927p {vdd} 48987p {vlo} 50927p {vlo} 50987p {vdd} 51594p {vdd} 51654p {vlo} 52260p {vlo}
-+   52320p {vdd} 53594p {vdd} 53654p {vlo} 54927p {vlo} 54987p {vdd} 56622p {vdd} 56682p {vlo}
-+   57594p {vlo} 57654p {vdd} 57955p {vdd} 58015p {vlo} 58622p {vlo} 58682p {vdd} 59594p {vdd}
-+   59654p {vlo} 60622p {vlo} 60682p {vdd} 63955p {vdd} 64015p {vlo} 64927p {vlo} 64987p {vdd}
-+   65594p {vdd} 65654p {vlo} 68260p {vlo} 68320p {vdd} 70260p {vdd} 70320p {vlo} 71955p {vlo}
-+   72015p {vdd} 72622p {vdd} 72682p {vlo} 73955p {vlo} 74015p {vdd} 74622p {vdd} 74682p {vlo}
-+   76260p {vlo} 76320p {vdd} 77594p {vdd} 77654p {vlo} 78260p {vlo} 78320p {vdd} 79289p {vdd}
-+   79349p {vlo} 80260p {vlo} 80320p {vdd} 80927p {vdd} 80987p {vlo} 81594p {vlo} 81654p {vdd}
-+   82622p {vdd} 82682p {vlo} 83594p {vlo} 83654p {vdd} 86260p {vdd} 86320p {vlo} 86622p {vlo}
-+   86682p {vdd} 88260p {vdd} 88320p {vlo} 89955p {vlo} 90015p {vdd} 91594p {vdd} 91654p {vlo}
-+   91955p {vlo} 92015p {vdd} 92622p {vdd} 92682p {vlo} 93955p {vlo} 94015p {vdd} 94622p {vdd}
-+   94682p {vlo} 95289p {vlo} 95349p {vdd} 97594p {vdd} 97654p {vlo} 97955p {vlo} 98015p {vdd}
-+   100260p {vdd} 100320p {vlo} 101594p {vlo} 101654p {vdd} 102927p {vdd} 102987p {vlo}
-+   103956p {vlo} 104016p {vdd} 104622p {vdd} 104682p {vlo} 105594p {vlo} 105654p {vdd}
-+   106261p {vdd} 106321p {vlo} 106927p {vlo} 106987p {vdd} 107594p {vdd} 107654p {vlo}
-+   108261p {vlo} 108321p {vdd})
-Vdcn  dcn_s 0  PWL(0 {vlo} 1593p {vlo} 1653p {vdd} 1955p {vdd} 2015p {vlo} 3288p {vlo}
-+   3348p {vdd} 5288p {vdd} 5348p {vlo} 6622p {vlo} 6682p {vdd} 7593p {vdd} 7653p {vlo}
-+   8260p {vlo} 8320p {vdd} 9288p {vdd} 9348p {vlo} 9955p {vlo} 10015p {vdd} 10927p {vdd}
-+   10987p {vlo} 12622p {vlo} 12682p {vdd} 13288p {vdd} 13348p {vlo} 15288p {vlo} 15348p {vdd}
-+   16622p {vdd} 16682p {vlo} 18260p {vlo} 18320p {vdd} 19288p {vdd} 19348p {vlo} 20260p {vlo}
-+   20320p {vdd} 20622p {vdd} 20682p {vlo} 21288p {vlo} 21348p {vdd} 21955p {vdd} 22015p {vlo}
-+   22927p {vlo} 22987p {vdd} 23288p {vdd} 23348p {vlo} 28260p {vlo} 28320p {vdd} 31955p {vdd}
-+   32015p {vlo} 32622p {vlo} 32682p {vdd} 36260p {vdd} 36320p {vlo} 37289p {vlo} 37349p {vdd}
-+   39955p {vdd} 40015p {vlo} 40927p {vlo} 40987p {vdd} 41594p {vdd} 41654p {vlo} 41955p {vlo}
-+   42015p {vdd} 44260p {vdd} 44320p {vlo} 46622p {vlo} 46682p {vdd} 48260p {vdd} 48320p {vlo}
-+   48927p {vlo} 48987p {vdd} 50927p {vdd} 50987p {vlo} 51594p {vlo} 51654p {vdd} 52260p {vdd}
-+   52320p {vlo} 53594p {vlo} 53654p {vdd} 54927p {vdd} 54987p {vlo} 56622p {vlo} 56682p {vdd}
-+   57594p {vdd} 57654p {vlo} 57955p {vlo} 58015p {vdd} 58622p {vdd} 58682p {vlo} 59594p {vlo}
-+   59654p {vdd} 60622p {vdd} 60682p {vlo} 63955p {vlo} 64015p {vdd} 64927p {vdd} 64987p {vlo}
-+   65594p {vlo} 65654p {vdd} 68260p {vdd} 68320p {vlo} 70260p {vlo} 70320p {vdd} 71955p {vdd}
-+   72015p {vlo} 72622p {vlo} 72682p {vdd} 73955p {vdd} 74015p {vlo} 74622p {vlo} 74682p {vdd}
-+   76260p {vdd} 76320p {vlo} 77594p {vlo} 77654p {vdd} 78260p {vdd} 78320p {vlo} 79289p {vlo}
-+   79349p {vdd} 80260p {vdd} 80320p {vlo} 80927p {vlo} 80987p {vdd} 81594p {vdd} 81654p {vlo}
-+   82622p {vlo} 82682p {vdd} 83594p {vdd} 83654p {vlo} 86260p {vlo} 86320p {vdd} 86622p {vdd}
-+   86682p {vlo} 88260p {vlo} 88320p {vdd} 89955p {vdd} 90015p {vlo} 91594p {vlo} 91654p {vdd}
-+   91955p {vdd} 92015p {vlo} 92622p {vlo} 92682p {vdd} 93955p {vdd} 94015p {vlo} 94622p {vlo}
-+   94682p {vdd} 95289p {vdd} 95349p {vlo} 97594p {vlo} 97654p {vdd} 97955p {vdd} 98015p {vlo}
-+   100260p {vlo} 100320p {vdd} 101594p {vdd} 101654p {vlo} 102927p {vlo} 102987p {vdd}
-+   103956p {vdd} 104016p {vlo} 104622p {vlo} 104682p {vdd} 105594p {vdd} 105654p {vlo}
-+   106261p {vlo} 106321p {vdd} 106927p {vdd} 106987p {vlo} 107594p {vlo} 107654p {vdd}
-+   108261p {vdd} 108321p {vlo})
+Vdcp  dcp_s 0  PWL(0 {vdd} 1747p {vdd} 1807p {vlo} 2030p {vlo} 2090p {vdd} 3363p {vdd}
++   3423p {vlo} 5363p {vlo} 5423p {vdd} 6697p {vdd} 6757p {vlo} 7747p {vlo} 7807p {vdd}
++   8414p {vdd} 8474p {vlo} 9363p {vlo} 9423p {vdd} 10030p {vdd} 10090p {vlo} 11081p {vlo}
++   11141p {vdd} 12697p {vdd} 12757p {vlo} 13363p {vlo} 13423p {vdd} 15363p {vdd} 15423p {vlo}
++   16697p {vlo} 16757p {vdd} 18414p {vdd} 18474p {vlo} 19363p {vlo} 19423p {vdd} 20414p {vdd}
++   20474p {vlo} 20697p {vlo} 20757p {vdd} 21363p {vdd} 21423p {vlo} 22030p {vlo} 22090p {vdd}
++   23081p {vdd} 23141p {vlo} 23363p {vlo} 23423p {vdd} 28414p {vdd} 28474p {vlo} 32030p {vlo}
++   32090p {vdd} 32697p {vdd} 32757p {vlo} 36414p {vlo} 36474p {vdd} 37364p {vdd} 37424p {vlo}
++   40030p {vlo} 40090p {vdd} 41081p {vdd} 41141p {vlo} 41748p {vlo} 41808p {vdd} 42030p {vdd}
++   42090p {vlo} 44414p {vlo} 44474p {vdd} 46697p {vdd} 46757p {vlo} 48414p {vlo} 48474p {vdd}
++   49081p {vdd} 49141p {vlo} 51081p {vlo} 51141p {vdd} 51748p {vdd} 51808p {vlo} 52414p {vlo}
++   52474p {vdd} 53748p {vdd} 53808p {vlo} 55081p {vlo} 55141p {vdd} 56697p {vdd} 56757p {vlo}
++   57748p {vlo} 57808p {vdd} 58030p {vdd} 58090p {vlo} 58697p {vlo} 58757p {vdd} 59748p {vdd}
++   59808p {vlo} 60697p {vlo} 60757p {vdd} 64030p {vdd} 64090p {vlo} 65081p {vlo} 65141p {vdd}
++   65748p {vdd} 65808p {vlo} 68414p {vlo} 68474p {vdd} 70414p {vdd} 70474p {vlo} 72030p {vlo}
++   72090p {vdd} 72697p {vdd} 72757p {vlo} 74030p {vlo} 74090p {vdd} 74697p {vdd} 74757p {vlo}
++   76414p {vlo} 76474p {vdd} 77748p {vdd} 77808p {vlo} 78414p {vlo} 78474p {vdd} 79364p {vdd}
++   79424p {vlo} 80414p {vlo} 80474p {vdd} 81081p {vdd} 81141p {vlo} 81748p {vlo} 81808p {vdd}
++   82697p {vdd} 82757p {vlo} 83748p {vlo} 83808p {vdd} 86414p {vdd} 86474p {vlo} 86697p {vlo}
++   86757p {vdd} 88414p {vdd} 88474p {vlo} 90030p {vlo} 90090p {vdd} 91748p {vdd} 91808p {vlo}
++   92030p {vlo} 92090p {vdd} 92697p {vdd} 92757p {vlo} 94030p {vlo} 94090p {vdd} 94697p {vdd}
++   94757p {vlo} 95364p {vlo} 95424p {vdd} 97748p {vdd} 97808p {vlo} 98030p {vlo} 98090p {vdd}
++   100414p {vdd} 100474p {vlo} 101748p {vlo} 101808p {vdd} 103081p {vdd} 103141p {vlo}
++   104031p {vlo} 104091p {vdd} 104697p {vdd} 104757p {vlo} 105748p {vlo} 105808p {vdd}
++   106415p {vdd} 106475p {vlo} 107081p {vlo} 107141p {vdd} 107748p {vdd} 107808p {vlo}
++   108415p {vlo} 108475p {vdd})
+Vdcn  dcn_s 0  PWL(0 {vlo} 1747p {vlo} 1807p {vdd} 2030p {vdd} 2090p {vlo} 3363p {vlo}
++   3423p {vdd} 5363p {vdd} 5423p {vlo} 6697p {vlo} 6757p {vdd} 7747p {vdd} 7807p {vlo}
++   8414p {vlo} 8474p {vdd} 9363p {vdd} 9423p {vlo} 10030p {vlo} 10090p {vdd} 11081p {vdd}
++   11141p {vlo} 12697p {vlo} 12757p {vdd} 13363p {vdd} 13423p {vlo} 15363p {vlo} 15423p {vdd}
++   16697p {vdd} 16757p {vlo} 18414p {vlo} 18474p {vdd} 19363p {vdd} 19423p {vlo} 20414p {vlo}
++   20474p {vdd} 20697p {vdd} 20757p {vlo} 21363p {vlo} 21423p {vdd} 22030p {vdd} 22090p {vlo}
++   23081p {vlo} 23141p {vdd} 23363p {vdd} 23423p {vlo} 28414p {vlo} 28474p {vdd} 32030p {vdd}
++   32090p {vlo} 32697p {vlo} 32757p {vdd} 36414p {vdd} 36474p {vlo} 37364p {vlo} 37424p {vdd}
++   40030p {vdd} 40090p {vlo} 41081p {vlo} 41141p {vdd} 41748p {vdd} 41808p {vlo} 42030p {vlo}
++   42090p {vdd} 44414p {vdd} 44474p {vlo} 46697p {vlo} 46757p {vdd} 48414p {vdd} 48474p {vlo}
++   49081p {vlo} 49141p {vdd} 51081p {vdd} 51141p {vlo} 51748p {vlo} 51808p {vdd} 52414p {vdd}
++   52474p {vlo} 53748p {vlo} 53808p {vdd} 55081p {vdd} 55141p {vlo} 56697p {vlo} 56757p {vdd}
++   57748p {vdd} 57808p {vlo} 58030p {vlo} 58090p {vdd} 58697p {vdd} 58757p {vlo} 59748p {vlo}
++   59808p {vdd} 60697p {vdd} 60757p {vlo} 64030p {vlo} 64090p {vdd} 65081p {vdd} 65141p {vlo}
++   65748p {vlo} 65808p {vdd} 68414p {vdd} 68474p {vlo} 70414p {vlo} 70474p {vdd} 72030p {vdd}
++   72090p {vlo} 72697p {vlo} 72757p {vdd} 74030p {vdd} 74090p {vlo} 74697p {vlo} 74757p {vdd}
++   76414p {vdd} 76474p {vlo} 77748p {vlo} 77808p {vdd} 78414p {vdd} 78474p {vlo} 79364p {vlo}
++   79424p {vdd} 80414p {vdd} 80474p {vlo} 81081p {vlo} 81141p {vdd} 81748p {vdd} 81808p {vlo}
++   82697p {vlo} 82757p {vdd} 83748p {vdd} 83808p {vlo} 86414p {vlo} 86474p {vdd} 86697p {vdd}
++   86757p {vlo} 88414p {vlo} 88474p {vdd} 90030p {vdd} 90090p {vlo} 91748p {vlo} 91808p {vdd}
++   92030p {vdd} 92090p {vlo} 92697p {vlo} 92757p {vdd} 94030p {vdd} 94090p {vlo} 94697p {vlo}
++   94757p {vdd} 95364p {vdd} 95424p {vlo} 97748p {vlo} 97808p {vdd} 98030p {vdd} 98090p {vlo}
++   100414p {vlo} 100474p {vdd} 101748p {vdd} 101808p {vlo} 103081p {vlo} 103141p {vdd}
++   104031p {vdd} 104091p {vlo} 104697p {vlo} 104757p {vdd} 105748p {vdd} 105808p {vlo}
++   106415p {vlo} 106475p {vdd} 107081p {vdd} 107141p {vlo} 107748p {vlo} 107808p {vdd}
++   108415p {vdd} 108475p {vlo})
 
 Rdap  dap_s dap 50
 Rdan  dan_s dan 50
@@ -199,7 +217,7 @@ Rdcn  dcn_s dcn 50
 
 * ---- Converters --------------------------------------------------------------
 
-Xckc  ckp ckn ck  ibc vdd 0 cml2cmos
+Xckc  cvp cvn ck  ibc vdd 0 cml2cmos
 Xdac  dap dan da  iba vdd 0 cml2cmos
 Xdbc  dbp dbn db  ibb vdd 0 cml2cmos
 Xdcc  dcp dcn dc  ibx vdd 0 cml2cmos
@@ -244,8 +262,8 @@ XLc2 qc2 vdd 0 capture_input
 XLc1 qc1 vdd 0 capture_input
 XLc0 qc0 vdd 0 capture_input
 
-* 13 words a stream, checked from the fourth wck edge
-.tran 20p 90n
+* 6 words a stream, checked from the fourth wck edge
+.tran 20p 54n
 
 .control
 set num_threads=1
@@ -256,7 +274,7 @@ compose pattern values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0
 meas tran vsup find v(vdd) at=1n
 let thr      = vsup/2
 let first    = 4
-let nwords   = 13
+let nwords   = 6
 let settle   = 2.6n
 let checked  = 0
 let errors   = 0

@@ -1,33 +1,74 @@
-cmllatch bench: d-to-q, clock-to-q and swing with D1 loads
+cmllatch bench: d-to-q, clock-to-q and swing of L1O on the buffer clock into D1O loads
 * ----------------------------------------------------------------------------
-* cmllatch.sp  CML latch delay and swing bench
+* cmllatch.sp  L1O delay and swing in the slice clock and loads
 * ----------------------------------------------------------------------------
 
+.include board/clock.spice
+
+.option klu
+
 .param per  = 666.67p
-.param half = {per/2}
+.csparam half = {per/2}
 .param vlo  = {vdd-0.4}
+.param vcm  = {2*vdd/3}
+
+* The source's first crossing is placed so that the buffer's ckp rises through
+* ckn near 358 ps, where the data edges below expect it.
+.param ck_delay = 228p
 
 * ---- Supplies ----------------------------------------------------------------
 
-Vdd   vdd   0   {vdd}
-Vdut  vdut  0   {vdd}
+Vdd   vdd     0     {vdd}
+Vdut  vdut    0     {vdd}
+Ven   en_src  0     {vdd}
+Ren   en_src  en    1k
 
-* ---- Bias as the bias block scales it ----------------------------------------
+* ---- Bias --------------------------------------------------------------------
 
-* ib is 20 mV over one load resistor, so I*R holds over process
-Vprobe  rp    0     1
-Xprobe  rp    rps   0     sky130_fd_pr__res_high_po w=2.85 l=2.25
-Vsense  rps   0     0
-Bib     vdd   ib    I = 0.02*(v(vdd)/1.8)*i(Vsense)
+Xbias en bias_ok ick_1 ick_0 ib_11 ib_10 ib_9 ib_8 ib_7 ib_6 ib_5 ib_4
++     ib_3 ib_2 ib_1 ib_0 igm vdd 0 bias
 
-* ---- Clock, 1.5 GHz CML ------------------------------------------------------
+* ---- Idle line ---------------------------------------------------------------
 
-Vckp  ckp_s 0  PULSE({vlo} {vdd} {half} 50p 50p {half-50p} {per})
-Vckn  ckn_s 0  PULSE({vdd} {vlo} {half} 50p 50p {half-50p} {per})
-Rckp  ckp_s clkp 50
-Rckn  ckn_s clkn 50
+Vsp   srcp  0     {vcm}
+Vsn   srcn  0     {vcm}
+Rsp   srcp  padp  50
+Rsn   srcn  padn  50
 
-* ---- Data --------------------------------------------------------------------
+Xterm padp padn vcmt vdd 0 rx_term
+Xctle padp padn cp cn igm vdd 0 ctle
+
+* ---- Clock -------------------------------------------------------------------
+
+Xck   ckinp ckinn clk_src delay={ck_delay}
+Xbuf  ckinp ckinn ckp ckn cvp cvn ick_0 vdd 0 clkbuf
+Xc2c  cvp cvn ck ick_1 vdd 0 cml2cmos
+
+* ---- Codes -------------------------------------------------------------------
+
+* tap 1 at full code for the heaviest gate load on D1O, the rest at zero
+Vtap  tap   0     {vdd}
+Vhi   hi    0     {vdd}
+Vlo   lo    0     {vlo}
+
+* ---- Even and odd EQ_Latches -------------------------------------------------
+
+* R_E and R_O are parked on the tap-3 inputs, whose code is zero
+Xpair cp cn ckp ckn se_p se_n so_p so_n d1e_p d1e_n d1o_p d1o_n hi lo hi lo
++     tap tap tap tap tap  0 0 0 0 0  0 0 0 0 0
++     0 0 0 0 0 0  0 0 0 0 0 0
++     ib_0 ib_1 vdd 0 eqlatch_pair
+
+* ---- Error latch -------------------------------------------------------------
+
+Xerror cp cn sx_p sx_n ckp ckn d1o_p d1o_n d1e_p d1e_n hi lo
++     tap tap tap tap tap  0 0 0 0 0  0 0 0 0 0
++     0 0 0 0 0 0  0 0 0 0 0  ib_2 vdd 0 eqlatch
+Cwerrorp sx_p 0 10f
+Cwerrorn sx_n 0 10f
+Cwerrorb ib_2 0 5f
+
+* ---- Data into L1O -----------------------------------------------------------
 
 * transparent edges at 2T+120p and 3T+120p, hold-phase edges at 4T+433p and 5T+433p
 Vdp   dp_s  0  PWL(0 {vlo} 1453p {vlo} 1493p {vdd} 2120p {vdd} 2160p {vlo}
@@ -39,59 +80,89 @@ Rdn   dn_s  dn  50
 
 * ---- Device under test -------------------------------------------------------
 
-Xdut  dp dn qp qn clkp clkn ib vdut 0 cmllatch
+XL1O  dp dn d1o_p d1o_n ckp ckn ib_4 vdut 0 cmllatch
 
-* ---- D1 loads ----------------------------------------------------------------
+* ---- Other slave and retiming latches ----------------------------------------
 
-* next latch, a converter and three tap pairs of the eqlatches
-Xnext qp qn nq_p nq_n clkn clkp ibl vdd 0 cmllatch
-Xconv qp qn nq ibc vdd 0 cml2cmos
-Ibl   vdd   ibl   50u
-Ibc   vdd   ibc   50u
-XT1P  vdd   qp    ts1   0  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT1N  vdd   qn    ts1   0  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT2P  vdd   qp    ts2   0  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT2N  vdd   qn    ts2   0  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT3P  vdd   qp    ts3   0  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT3N  vdd   qn    ts3   0  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-It1   ts1   0     200u
-It2   ts2   0     200u
-It3   ts3   0     200u
+XL1E  se_p se_n d1e_p d1e_n ckn ckp ib_3 vdd 0 cmllatch
+XL1X  sx_p sx_n d1x_p d1x_n ckn ckp ib_5 vdd 0 cmllatch
+XRE   d1e_p d1e_n re_p re_n ckp ckn ib_6 vdd 0 cmllatch
+XRO   d1o_p d1o_n ro_p ro_n ckn ckp ib_7 vdd 0 cmllatch
+XRX   d1x_p d1x_n rx_p rx_n ckp ckn ib_8 vdd 0 cmllatch
+
+* ---- Converters --------------------------------------------------------------
+
+Xe2c  re_p re_n de ib_9 vdd 0 cml2cmos
+Xo2c  d1o_p d1o_n do ib_10 vdd 0 cml2cmos
+Xx2c  rx_p rx_n dx ib_11 vdd 0 cml2cmos
 
 * ---- Differential probes -----------------------------------------------------
 
-Bck   ckd   0     V = v(clkp)-v(clkn)
+Bck   ckd   0     V = v(ckp)-v(ckn)
 Bd    dd    0     V = v(dp)-v(dn)
-Bq    qd    0     V = v(qp)-v(qn)
+Bq    qd    0     V = v(d1o_p)-v(d1o_n)
 
-.tran 1p 4667p
+.tran 2p 4200p 0 5p
 
 .control
 set num_threads=1
 run
 
+* ---- Clock crossings ---------------------------------------------------------
+
+meas tran tck_lo  when v(ckd)=0 rise=1 td=2300p
+meas tran tck_hi  when v(ckd)=0 rise=1 td=3600p
+meas tran tck_beg when v(ckd)=0 rise=1 td=2900p
+meas tran tck_end when v(ckd)=0 fall=1 td=3100p
+
+* ---- Delays ------------------------------------------------------------------
+
 meas tran tdq_r  trig v(dd) val=0 rise=1 td=1400p targ v(qd) val=0 rise=1 td=1400p
 meas tran tdq_f  trig v(dd) val=0 fall=1 td=2100p targ v(qd) val=0 fall=1 td=2100p
 meas tran tcq_r  trig v(ckd) val=0 fall=1 td=3300p targ v(qd) val=0 rise=1 td=3300p
 meas tran tcq_f  trig v(ckd) val=0 fall=1 td=3980p targ v(qd) val=0 fall=1 td=3980p
-meas tran qhi    find v(qp) at=3620p
-meas tran qlo    find v(qp) at=2633p
-meas tran hold   max  v(qd) from=2800p to=3333p
-meas tran idut   avg  i(Vdut) from=2000p to=3333p
-meas tran vib    find v(ib) at=3000p
 
-let t_dq_ps   = 1e12*max(tdq_r, tdq_f)
-let t_clkq_ps = 1e12*max(tcq_r, tcq_f)
-let swing_mv  = 1000*(qhi-qlo)
-let hold_mv   = 1000*hold
-let i_ma      = -1000*idut
-let vib_v     = vib
+* ---- End of each window ------------------------------------------------------
+
+* The buffer's edge leaves its plateau about 100 ps ahead of the crossing
+* (tt), so a window is taken to end where the clock differential last stands
+* at 90% of its peak in that phase.
+let t_lo0 = tck_lo-half
+let t_hi0 = tck_hi-half
+meas tran p_lo   min v(ckd) from=$&t_lo0 to=$&tck_lo
+meas tran p_hi   min v(ckd) from=$&t_hi0 to=$&tck_hi
+meas tran p_end  max v(ckd) from=$&tck_beg to=$&tck_end
+let l_lo  = 0.9*p_lo
+let l_hi  = 0.9*p_hi
+let l_end = 0.9*p_end
+meas tran t_lo   when v(ckd)=$&l_lo rise=last from=$&t_lo0 to=$&tck_lo
+meas tran t_hi   when v(ckd)=$&l_hi rise=last from=$&t_hi0 to=$&tck_hi
+meas tran t_open when v(ckd)=$&l_end fall=last from=$&tck_beg to=$&tck_end
+
+* ---- Levels, read while transparent as the tap-1 pairs of E and X see D1O ----
+
+meas tran qlo    find v(d1o_p) at=$&t_lo
+meas tran qhi    find v(d1o_p) at=$&t_hi
+
+* ---- Hold with the input already turned --------------------------------------
+
+meas tran t_turn when v(dd)=0 rise=1 td=3000p
+meas tran hold   max  v(qd) from=$&t_turn to=$&t_open
+
+meas tran idut   avg  i(Vdut) from=2025p to=3358p
+
+let t_dq_ps       = 1e12*max(tdq_r, tdq_f)
+let t_clkq_ps     = 1e12*max(tcq_r, tcq_f)
+let swing_mv      = 1000*(qhi-qlo)
+let hold_mv       = 1000*hold
+let i_ma          = -1000*idut
+let swing_err_pct = 100*(swing_mv/(400*@vdd[dc]/1.8)-1)
 echo "t_dq_ps = $&t_dq_ps"
 echo "t_clkq_ps = $&t_clkq_ps"
 echo "swing_mv = $&swing_mv"
+echo "swing_err_pct = $&swing_err_pct"
 echo "hold_mv = $&hold_mv"
 echo "i_ma = $&i_ma"
-echo "vib_v = $&vib_v"
 .endc
 
 .end

@@ -127,7 +127,7 @@ let t3late = 0
 alterparam code = 0
 alterparam vin = 0
 reset
-tran 1p 1300p
+tran 1p 1400p
 meas tran lead find v(trd) at=0
 meas tran ts when v(ckd)=0 rise=2
 let tr  = ts-lead
@@ -141,7 +141,7 @@ setplot const
 let vs0 = vs
 alterparam vin = 0.05
 reset
-tran 1p 1300p
+tran 1p 1400p
 meas tran lead find v(trd) at=0
 meas tran ts when v(ckd)=0 rise=2
 let tr  = ts-lead
@@ -162,7 +162,7 @@ foreach c 8 16 31
   alterparam vin = 0
   alterparam t1s = 0
   reset
-  tran 1p 1300p
+  tran 1p 1400p
   meas tran lead find v(trd) at=0
   meas tran ts when v(ckd)=0 rise=2
   let tr  = ts-lead
@@ -176,7 +176,7 @@ foreach c 8 16 31
   let vsn = vs
   alterparam t1s = 1
   reset
-  tran 1p 1300p
+  tran 1p 1400p
   meas tran lead find v(trd) at=0
   meas tran ts when v(ckd)=0 rise=2
   let tr  = ts-lead
@@ -196,7 +196,7 @@ foreach c 8 16 31
     let mid = (lo+hi)/2
     alterparam vin = $&mid
     reset
-    tran 1p 1300p
+    tran 1p 1400p
     meas tran lead find v(trd) at=0
     meas tran ts when v(ckd)=0 rise=2
     let tr  = ts-lead
@@ -216,7 +216,7 @@ foreach c 8 16 31
   alterparam code = 0
   alterparam vin = $&vthr
   reset
-  tran 1p 1300p
+  tran 1p 1400p
   meas tran lead find v(trd) at=0
   meas tran ts when v(ckd)=0 rise=2
   let tr  = ts-lead
@@ -247,7 +247,7 @@ foreach d 0 1
   alterparam flip = 0
   alterparam vin = 0
   reset
-  tran 1p 1300p
+  tran 1p 1400p
   meas tran lead find v(trd) at=0
   meas tran ts when v(ckd)=0 rise=2
   let tr  = ts-lead
@@ -264,7 +264,7 @@ foreach d 0 1
     alterparam vin = $&vdrive
     alterparam flip = 0
     reset
-    tran 1p 1300p
+    tran 1p 1400p
     meas tran lead find v(trd) at=0
     meas tran ts when v(ckd)=0 rise=2
     let tr  = ts-lead
@@ -278,7 +278,7 @@ foreach d 0 1
     let held = decision
     alterparam flip = 1
     reset
-    tran 1p 1300p
+    tran 1p 1400p
     meas tran lead find v(trd) at=0
     meas tran ts when v(ckd)=0 rise=2
     meas tran tf when v(t3d)=0 cross=1 td=$&ts

@@ -31,7 +31,7 @@ Xctle padp  padn  dp    dn    igm   vdd   vss   ctle
 
 * ---- Clock buffer ------------------------------------------------------------
 
-Xck   ckinp ckinn ckp ckn ick vdd vss clkbuf
+Xck   ckinp ckinn ckp ckn cvp cvn ick vdd vss clkbuf
 
 * ---- Retiming latches and converters ----------------------------------------
 
@@ -39,6 +39,6 @@ Xre   d1ep d1en rep ren ckp ckn ire vdd vss cmllatch
 Xro   d1op d1on rop ron ckn ckp iro vdd vss cmllatch
 Xrx   d1xp d1xn rxp rxn ckp ckn irx vdd vss cmllatch
 Xdv   d1op d1on d1cmos idv vdd vss cml2cmos
-Xcv   ckp ckn ckcmos icv vdd vss cml2cmos
+Xcv   cvp cvn ckcmos icv vdd vss cml2cmos
 
 .ends front_drive

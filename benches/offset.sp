@@ -71,7 +71,7 @@ Xctle padp padn cp cn igm vdd 0 ctle
 
 * first crossing at the source 50 ps in, so the first decision comes early
 Xck   ckinp ckinn clk_src delay=50p
-Xbuf  ckinp ckinn ckp ckn ick_0 vdd 0 clkbuf
+Xbuf  ckinp ckinn ckp ckn cvp cvn ick_0 vdd 0 clkbuf
 
 * ---- Codes -------------------------------------------------------------------
 
@@ -169,7 +169,7 @@ while step < 6
     alter vtx$&b dc = $&line_x
     let b = b + 1
   end
-  tran 10p 2100p 0 40p
+  tran 10p 2200p 0 40p
 
   * majority of three decisions, each the L1 output 250 ps after the crossing
   let votes = vector(3)*0
@@ -269,7 +269,7 @@ let held      = idle
 let read_temp = search_temp + read_step
 if read_step ne 0
   option temp = $&read_temp
-  tran 10p 2100p 0 40p
+  tran 10p 2200p 0 40p
   meas tran t_rise when v(ckd)=0 rise=3
   meas tran t_fall when v(ckd)=0 fall=3
   let t_even = t_rise - read_time
@@ -289,7 +289,7 @@ end
 alter vspan dc = $&ramp_span
 
 let points  = 2*ramp_steps + 1
-let stop    = 2*ramp_steps*period + 800p
+let stop    = 2*ramp_steps*period + 1000p
 let pads    = vector(points)*0
 let level_e = vector(points)*0
 let level_o = vector(points)*0

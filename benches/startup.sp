@@ -36,23 +36,23 @@ Xrg     igm    0  receiver
 
 * ---- Clock path --------------------------------------------------------------
 Xsrc    ckinp  ckinn  clk_src  delay=200p
-Vick    ick_1  ick_buf  0
-Xbuf    ckinp  ckinn  ckp  ckn  ick_buf  vdd  0  clkbuf
-Xconv   ckp  ckn  ck  ick_0  vdd  0  cml2cmos
+Vick    ick_0  ick_buf  0
+Xbuf    ckinp  ckinn  ckp  ckn  cvp  cvn  ick_buf  vdd  0  clkbuf
+Xconv   cvp  cvn  ck  ick_1  vdd  0  cml2cmos
 Xdiv    ck  ck2  ck4  wck  vdd  0  clkdiv
 
 * ---- Latch clock inputs ------------------------------------------------------
-* Clock gates of three eqlatches (26 um lvt a phase each) and six cmllatches
-* (16 um a phase each), channels held at a typical tail voltage.
-Vtail   tail  0  0.35
-XLeqp   tail  ckp  tail  0  sky130_fd_pr__nfet_01v8_lvt  w=78  l=0.15  nf=24
-+       ad=11.31  as=11.31  pd=90.96  ps=90.96
-XLeqn   tail  ckn  tail  0  sky130_fd_pr__nfet_01v8_lvt  w=78  l=0.15  nf=24
-+       ad=11.31  as=11.31  pd=90.96  ps=90.96
-XLcmp   tail  ckp  tail  0  sky130_fd_pr__nfet_01v8      w=96  l=0.15  nf=24
-+       ad=13.92  as=13.92  pd=110.4  ps=110.4
-XLcmn   tail  ckn  tail  0  sky130_fd_pr__nfet_01v8      w=96  l=0.15  nf=24
-+       ad=13.92  as=13.92  pd=110.4  ps=110.4
+* Clock gates of three eqlatches (88 um a phase each) and six cmllatches
+* (20 um a phase each), channels held at a typical tail voltage.
+Vtail   tail  0  0.45
+XLeqp   tail  ckp  tail  0  sky130_fd_pr__nfet_01v8  w=264  l=0.15  nf=66
++       ad=38.28  as=39.44  pd=283.1  ps=291.7
+XLeqn   tail  ckn  tail  0  sky130_fd_pr__nfet_01v8  w=264  l=0.15  nf=66
++       ad=38.28  as=39.44  pd=283.1  ps=291.7
+XLcmp   tail  ckp  tail  0  sky130_fd_pr__nfet_01v8  w=120  l=0.15  nf=30
++       ad=17.4   as=18.56  pd=128.7  ps=137.3
+XLcmn   tail  ckn  tail  0  sky130_fd_pr__nfet_01v8  w=120  l=0.15  nf=30
++       ad=17.4   as=18.56  pd=128.7  ps=137.3
 
 * ---- Deserialiser clock loads ------------------------------------------------
 * each deser8 takes ck on one minimum inverter

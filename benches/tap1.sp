@@ -138,7 +138,7 @@ let code = 0
 while code < 32
   alterparam code = $&code
   reset
-  tran 5p 2350p
+  tran 5p 2500p
   meas tran lead find v(trd) at=0
   meas tran tx3 when v(ckd)=0 rise=3
   meas tran tx4 when v(ckd)=0 rise=4
@@ -167,7 +167,7 @@ let code = 1
 while code < 32
   alterparam lvl = $&code
   reset
-  tran 5p 2350p
+  tran 5p 2500p
   meas tran lead find v(trd) at=0
   meas tran tx3 when v(ckd)=0 rise=3
   meas tran tx4 when v(ckd)=0 rise=4
@@ -187,7 +187,7 @@ alterparam lvl = 0
 
 alterparam tap2 = 1
 reset
-tran 5p 2350p
+tran 5p 2500p
 meas tran lead find v(trd) at=0
 meas tran tx3 when v(ckd)=0 rise=3
 meas tran tx4 when v(ckd)=0 rise=4
@@ -203,7 +203,7 @@ alterparam tap2 = 0
 
 alterparam tap3 = 1
 reset
-tran 5p 2350p
+tran 5p 2500p
 meas tran lead find v(trd) at=0
 meas tran tx3 when v(ckd)=0 rise=3
 meas tran tx4 when v(ckd)=0 rise=4
@@ -219,7 +219,7 @@ alterparam tap3 = 0
 
 alterparam trim = 1
 reset
-tran 5p 2350p
+tran 5p 2500p
 meas tran lead find v(trd) at=0
 meas tran tx3 when v(ckd)=0 rise=3
 meas tran tx4 when v(ckd)=0 rise=4

@@ -11,18 +11,19 @@
 * the source nf/2+1 (or (nf+1)/2 each for odd nf), each strip 0.29 um by
 * w/nf, and pd and ps are whole strip perimeters.
 
-* 50 uA in, 1:28.5 into the tail for 400 mV on 300 ohm, the extra 7% covers
-* leakage of the off side
-XMB   ib    ib    vss   vss   sky130_fd_pr__nfet_01v8     w=4      l=0.5   nf=2
-+ ad=0.58   as=1.16   pd=4.58   ps=9.16
-XMT   tail  ib    vss   vss   sky130_fd_pr__nfet_01v8     w=114    l=0.5   nf=57
-+ ad=16.82  as=16.82  pd=132.82 ps=132.82
+* 50 uA in, 1:27 into the tail for 405 mV on 300 ohm. Both devices are twice
+* as wide as the ratio needs, so the tail keeps its current with its node near
+* 0.3 V under the switch-level clock.
+XMB   ib    ib    vss   vss   sky130_fd_pr__nfet_01v8     w=8      l=0.5   nf=4
++ ad=1.16   as=1.74   pd=9.16   ps=13.74
+XMT   tail  ib    vss   vss   sky130_fd_pr__nfet_01v8     w=216    l=0.5   nf=108
++ ad=31.32  as=31.9   pd=247.3  ps=251.9
 
 * ---- Clock steering ----------------------------------------------------------
 
-* Standard-Vt switches are used on purpose. With the clock common mode at
-* vdd-0.2 V, lvt switches stay half on in their off phase and the latch leaks.
-* 20 um scales with the tail current, so the on switch keeps its drop.
+* The clock arrives at the switch level (about 1.34 V high and 0.74 V low at
+* 1.8 V), so the off switch sits below its threshold when hot. Standard-Vt,
+* 20 um for the 1.35 mA tail, so the on switch keeps a small drop.
 XMCT  track clkn  tail  vss   sky130_fd_pr__nfet_01v8     w=20     l=0.15  nf=5
 + ad=3.48   as=3.48   pd=25.74  ps=25.74
 XMCH  hold  clkp  tail  vss   sky130_fd_pr__nfet_01v8     w=20     l=0.15  nf=5

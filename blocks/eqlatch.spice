@@ -24,33 +24,33 @@ XRLN  vdd         outn        vss         sky130_fd_pr__res_high_po   w=5.73 l=3
 XMB   ib          ib          vss         vss         sky130_fd_pr__nfet_01v8     w=8     l=1     nf=4
 + ad=1.16    as=1.74    pd=9.16    ps=13.74
 XCB   ib          vss         sky130_fd_pr__cap_mim_m3_1  w=10 l=10
-* 1.8 mA, shared by the data and regeneration pairs
+* 1.8 mA to the data pair while tracking
 XMR   tail        ib          vss         vss         sky130_fd_pr__nfet_01v8     w=288   l=1     nf=144
++ ad=41.76   as=42.34   pd=329.76  ps=334.34
+* 1.8 mA to the regeneration pair while regenerating
+XMRL  rtail       ib          vss         vss         sky130_fd_pr__nfet_01v8     w=288   l=1     nf=144
 + ad=41.76   as=42.34   pd=329.76  ps=334.34
 
 * ---- Clock steering ----------------------------------------------------------
 
-* Standard-Vt switches, because lvt switches stay partly on at the 400 mV
-* clock swing and let the regeneration pair remember the last decision.
-XMCT  track_tail  clkn        tail        vss         sky130_fd_pr__nfet_01v8     w=16    l=0.15  nf=4
-+ ad=2.32    as=3.48    pd=17.16   ps=25.74
-XMCR  latch_tail  clkp        tail        vss         sky130_fd_pr__nfet_01v8     w=18    l=0.15  nf=6
-+ ad=2.61    as=3.48    pd=19.74   ps=26.32
+* The clock arrives at the switch level (about 1.34 V high and 0.74 V low at
+* 1.8 V), so no pull-up is needed on a tail. Every summing current (data,
+* taps, trim, level) is steered by a standard-Vt pair of equal sides at about
+* 13 um a mA of its full current, into the summing node while tracking and to
+* vdd while regenerating, so each hands over at the crossing along the same
+* curve and all are cut by one edge.
+* 24 um for the 1.8 mA tail
+XMCT  track_tail  clkn        tail        vss         sky130_fd_pr__nfet_01v8     w=24    l=0.15  nf=6
++ ad=3.48   as=4.64   pd=25.74  ps=34.32
+XMCD  vdd         clkp        tail        vss         sky130_fd_pr__nfet_01v8     w=24    l=0.15  nf=6
++ ad=3.48   as=4.64   pd=25.74  ps=34.32
 
-* XMCR still leaks 0.1 to 0.2 mA while tracking at ss. This pull-up supplies
-* it, so the regeneration pair stays nearly off and the summing node keeps
-* no memory of the last decision. At 48 um it also holds the latch tail up
-* until late in the clock edge, so the regeneration pair adds no gain before
-* the read instant (4.8% at ss with 16 um, extracted 6.6%).
-XMCU  vdd         clkn        latch_tail  vss         sky130_fd_pr__nfet_01v8     w=48    l=0.15  nf=12
-+ ad=6.96    as=8.12    pd=51.48   ps=60.06
-
-* XMCT does not turn fully off while regenerating, and the data input would
-* then keep acting after the edge while the tap currents have stopped. This
-* pull-up lifts the track tail so the data pair turns off, which keeps the
-* decision threshold equal to the tap weight seen at the summing node.
-XMCV  vdd         clkp        track_tail  vss         sky130_fd_pr__nfet_01v8     w=28    l=0.15  nf=7
-+ ad=4.64    as=4.64    pd=34.32   ps=34.32
+* The regeneration pair has its own tail, dumped to vdd while tracking, so
+* no tracking current turns into regeneration current near the read instant.
+XMCR  latch_tail  clkp        rtail       vss         sky130_fd_pr__nfet_01v8     w=24    l=0.15  nf=6
++ ad=3.48   as=4.64   pd=25.74  ps=34.32
+XMCE  vdd         clkn        rtail       vss         sky130_fd_pr__nfet_01v8     w=24    l=0.15  nf=6
++ ad=3.48   as=4.64   pd=25.74  ps=34.32
 
 * ---- Data pair ---------------------------------------------------------------
 
@@ -70,17 +70,18 @@ XMRN  outp        outn        latch_tail  vss         sky130_fd_pr__nfet_01v8_lv
 
 * ---- Tap 1 -------------------------------------------------------------------
 
-* binary units, 3.35 um fingers for 131 mV at full code (ss)
-XMTA4 tap1_unit4  ib          vss         vss         sky130_fd_pr__nfet_01v8     w=53.6  l=1     nf=16
-+ ad=7.772   as=8.743   pd=58.24   ps=65.52
-XMTA3 tap1_unit3  ib          vss         vss         sky130_fd_pr__nfet_01v8     w=26.8  l=1     nf=8
-+ ad=3.886   as=4.857   pd=29.12   ps=36.4
-XMTA2 tap1_unit2  ib          vss         vss         sky130_fd_pr__nfet_01v8     w=13.4  l=1     nf=4
-+ ad=1.943   as=2.914   pd=14.56   ps=21.84
-XMTA1 tap1_unit1  ib          vss         vss         sky130_fd_pr__nfet_01v8     w=6.7   l=1     nf=2
-+ ad=0.971   as=1.943   pd=7.28    ps=14.56
-XMTA0 tap1_unit0  ib          vss         vss         sky130_fd_pr__nfet_01v8     w=3.35  l=1     nf=1
-+ ad=0.972   as=0.972   pd=7.28    ps=7.28
+* binary units, 3.75 um fingers for about 125 mV at full code at ss, where the
+* tap-1 pair no longer steers the whole current on D1O's swing
+XMTA4 tap1_unit4  ib          vss         vss         sky130_fd_pr__nfet_01v8     w=60    l=1     nf=16
++ ad=8.7    as=9.787  pd=64.64  ps=72.72
+XMTA3 tap1_unit3  ib          vss         vss         sky130_fd_pr__nfet_01v8     w=30    l=1     nf=8
++ ad=4.35   as=5.438  pd=32.32  ps=40.4
+XMTA2 tap1_unit2  ib          vss         vss         sky130_fd_pr__nfet_01v8     w=15    l=1     nf=4
++ ad=2.175  as=3.262  pd=16.16  ps=24.24
+XMTA1 tap1_unit1  ib          vss         vss         sky130_fd_pr__nfet_01v8     w=7.5   l=1     nf=2
++ ad=1.087  as=2.175  pd=8.08   ps=16.16
+XMTA0 tap1_unit0  ib          vss         vss         sky130_fd_pr__nfet_01v8     w=3.75  l=1     nf=1
++ ad=1.087  as=1.087  pd=8.08   ps=8.08
 XSTA4 tap1_dac    tap1_4      tap1_unit4  vss         sky130_fd_pr__nfet_01v8     w=4     l=0.15  nf=1
 + ad=1.16    as=1.16    pd=8.58    ps=8.58
 XSTA3 tap1_dac    tap1_3      tap1_unit3  vss         sky130_fd_pr__nfet_01v8     w=2     l=0.15  nf=1
@@ -93,14 +94,12 @@ XSTA0 tap1_dac    tap1_0      tap1_unit0  vss         sky130_fd_pr__nfet_01v8   
 + ad=0.122   as=0.122   pd=1.42    ps=1.42
 
 * Tap current flows in tracking only and is dumped to vdd while regenerating,
-* so the weight in the decision is the one seen at the summing node. These
-* switches are standard-Vt for the same reason as XMCT and XMCR. The dump is
-* narrower than the steering switch, which delays the hand-over until the data
-* pair current stops under the clock buffer's own edges.
-XCTAT tap1_source clkn        tap1_dac    vss         sky130_fd_pr__nfet_01v8     w=8     l=0.15  nf=2
-+ ad=1.16    as=2.32    pd=8.58    ps=17.16
-XCTAD vdd         clkp        tap1_dac    vss         sky130_fd_pr__nfet_01v8     w=3.2   l=0.15  nf=1
-+ ad=0.464   as=0.696   pd=3.5     ps=5.22
+* so the weight in the decision is the one seen at the summing node. 9 um for
+* the 0.65 mA of full code (see XMCT)
+XCTAT tap1_source clkn        tap1_dac    vss         sky130_fd_pr__nfet_01v8     w=9     l=0.15  nf=2
++ ad=1.305  as=2.61   pd=9.58   ps=19.16
+XCTAD vdd         clkp        tap1_dac    vss         sky130_fd_pr__nfet_01v8     w=9     l=0.15  nf=2
++ ad=1.305  as=2.61   pd=9.58   ps=19.16
 
 * 12 um, so the tap current runs ahead of the slow tail of D1O. Wider pairs
 * load both summing nodes and delay the odd decision past 150 ps at ss.
@@ -129,10 +128,11 @@ XSTB1 tap2_dac    tap2_1      tap2_unit1  vss         sky130_fd_pr__nfet_01v8   
 XSTB0 tap2_dac    tap2_0      tap2_unit0  vss         sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1
 + ad=0.122   as=0.122   pd=1.42    ps=1.42
 
-XCTBT tap2_source clkn        tap2_dac    vss         sky130_fd_pr__nfet_01v8     w=8     l=0.15  nf=2
-+ ad=1.16    as=2.32    pd=8.58    ps=17.16
-XCTBD vdd         clkp        tap2_dac    vss         sky130_fd_pr__nfet_01v8     w=8     l=0.15  nf=2
-+ ad=1.16    as=2.32    pd=8.58    ps=17.16
+* 3 um for the 0.21 mA of full code (see XMCT)
+XCTBT tap2_source clkn        tap2_dac    vss         sky130_fd_pr__nfet_01v8     w=3     l=0.15  nf=1
++ ad=0.87   as=0.87   pd=6.58   ps=6.58
+XCTBD vdd         clkp        tap2_dac    vss         sky130_fd_pr__nfet_01v8     w=3     l=0.15  nf=1
++ ad=0.87   as=0.87   pd=6.58   ps=6.58
 
 * sign swaps the gates so the summing node sees one drain a side
 XI2P  tap2_sign_n tap2_4      vdd         vdd         sky130_fd_pr__pfet_01v8     w=1     l=0.15  nf=1
@@ -172,10 +172,11 @@ XSTC1 tap3_dac    tap3_1      tap3_unit1  vss         sky130_fd_pr__nfet_01v8   
 XSTC0 tap3_dac    tap3_0      tap3_unit0  vss         sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1
 + ad=0.122   as=0.122   pd=1.42    ps=1.42
 
-XCTCT tap3_source clkn        tap3_dac    vss         sky130_fd_pr__nfet_01v8     w=6     l=0.15  nf=2
-+ ad=0.87    as=1.74    pd=6.58    ps=13.16
-XCTCD vdd         clkp        tap3_dac    vss         sky130_fd_pr__nfet_01v8     w=6     l=0.15  nf=2
-+ ad=0.87    as=1.74    pd=6.58    ps=13.16
+* 2 um for the 0.15 mA of full code (see XMCT)
+XCTCT tap3_source clkn        tap3_dac    vss         sky130_fd_pr__nfet_01v8     w=2     l=0.15  nf=1
++ ad=0.58   as=0.58   pd=4.58   ps=4.58
+XCTCD vdd         clkp        tap3_dac    vss         sky130_fd_pr__nfet_01v8     w=2     l=0.15  nf=1
++ ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * sign swaps the gates so the summing node sees one drain a side
 XI3P  tap3_sign_n tap3_4      vdd         vdd         sky130_fd_pr__pfet_01v8     w=1     l=0.15  nf=1
@@ -219,10 +220,11 @@ XSTR1 trim_dac    trim_1      trim_unit1  vss         sky130_fd_pr__nfet_01v8   
 XSTR0 trim_dac    trim_0      trim_unit0  vss         sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1
 + ad=0.122   as=0.122   pd=1.42    ps=1.42
 
-XCTRT trim_source clkn        trim_dac    vss         sky130_fd_pr__nfet_01v8     w=12    l=0.15  nf=4
-+ ad=1.74    as=2.61    pd=13.16   ps=19.74
-XCTRD vdd         clkp        trim_dac    vss         sky130_fd_pr__nfet_01v8     w=12    l=0.15  nf=4
-+ ad=1.74    as=2.61    pd=13.16   ps=19.74
+* 4.5 um for the 0.34 mA of full code (see XMCT)
+XCTRT trim_source clkn        trim_dac    vss         sky130_fd_pr__nfet_01v8     w=4.5   l=0.15  nf=1
++ ad=1.305  as=1.305  pd=9.58   ps=9.58
+XCTRD vdd         clkp        trim_dac    vss         sky130_fd_pr__nfet_01v8     w=4.5   l=0.15  nf=1
++ ad=1.305  as=1.305  pd=9.58   ps=9.58
 
 XI5P  trim_sign_n trim_5      vdd         vdd         sky130_fd_pr__pfet_01v8     w=1     l=0.15  nf=1
 + ad=0.29    as=0.29    pd=2.58    ps=2.58
@@ -260,18 +262,21 @@ XSLV1 level_dac   lvl_1       level_unit1 vss         sky130_fd_pr__nfet_01v8   
 XSLV0 level_dac   lvl_0       level_unit0 vss         sky130_fd_pr__nfet_01v8     w=0.84  l=0.15  nf=2
 + ad=0.122   as=0.244   pd=1.42    ps=2.84
 
-* 8 um carries 0.8 mA at full code and keeps the level units in saturation
-XCLVT outp        clkn        level_dac   vss         sky130_fd_pr__nfet_01v8     w=8     l=0.15  nf=2
-+ ad=1.16    as=2.32    pd=8.58    ps=17.16
-XCLVD vdd         clkp        level_dac   vss         sky130_fd_pr__nfet_01v8     w=8     l=0.15  nf=2
-+ ad=1.16    as=2.32    pd=8.58    ps=17.16
+* The level current is cut like the taps: 21.6 um for the 1.63 mA of full
+* code (see XMCT), into a pair whose drains sit on both summing nodes as the
+* tap pairs' do
+XCLVT level_source clkn       level_dac   vss         sky130_fd_pr__nfet_01v8     w=21.6  l=0.15  nf=6
++ ad=3.132  as=4.176  pd=23.34  ps=31.12
+XCLVD vdd         clkp        level_dac   vss         sky130_fd_pr__nfet_01v8     w=21.6  l=0.15  nf=6
++ ad=3.132  as=4.176  pd=23.34  ps=31.12
 
-* Dummy switch on outn matching XCLVT, so clock feedthrough at the sampling
-* edge lands on both summing nodes. Without it the latch has about -3.5 mV of
-* offset at ss with the level code at 0, enough to hold a 5 mV input.
-XCLVX outn        clkn        level_dummy vss         sky130_fd_pr__nfet_01v8     w=8     l=0.15  nf=2
+* Level pair. Its positive side is held on, so the whole level current pulls
+* outp and the threshold rises by the level; the negative side is held off and
+* gives outn the same drain as outp. 8 um carries the 1.63 mA of full code and
+* adds about as much drain to each summing node as one 8 um switch.
+XLVP  outp        vdd         level_source vss        sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  nf=2
 + ad=1.16    as=2.32    pd=8.58    ps=17.16
-XCLVY vdd         clkp        level_dummy vss         sky130_fd_pr__nfet_01v8     w=8     l=0.15  nf=2
+XLVN  outn        vss         level_source vss        sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  nf=2
 + ad=1.16    as=2.32    pd=8.58    ps=17.16
 
 .ends eqlatch

@@ -32,15 +32,18 @@ The figure shows the data path, the tap wiring, the capture path and the clock p
                                |   taps D1E, D1O, R_E      +- cmllatch R_O
                                +- eqlatch X - cmllatch L1X - cmllatch R_X --------- cml2cmos - deser8 - e[7:0]
                                    taps as E, level DAC on
-   ckinp/ckinn - clkbuf - CML clock to 3 eqlatch, 6 cmllatch - cml2cmos - clkdiv - ck2, ck4, wck
+   ckinp/ckinn - clkbuf -+- switch-level clock to 3 eqlatch, 6 cmllatch
+                         +- data-level clock - cml2cmos - clkdiv - ck2, ck4, wck
    bias - V_ref/R currents, always-on clock-path currents, constant-gm CTLE current, bias_ok
    decap - damped rail capacitance
 
 The even branch decides bit 2k on the rising clock edge and the odd branch bit 2k+1 on the falling edge.
-An EQ_Latch tracks while its clock is low and decides on the rising edge, and every tap, trim and level
-current is switched with the tracking tail. The slave latch L1 holds each decision for 2 UI and drives
-tap 1 of the other branch and tap 2 of its own. The retiming latch R drives tap 3. The error latch X
-samples with the even branch against the level DAC. R_E, D1O and R_X change together after the falling
+An EQ_Latch tracks while its clock is low and decides on the rising edge. The data, tap, trim and level
+currents are cut by that one edge through switch pairs of equal width per mA, and the regeneration pair
+takes its current from a tail of its own. Every latch switch takes its clock at a switch level, 1.34 V high
+and 0.74 V low at 1.8 V, so an off switch sits below its threshold when hot. The slave latch L1 holds
+each decision for 2 UI and drives tap 1 of the other branch and tap 2 of its own. The retiming latch R
+drives tap 3. The error latch X samples with the even branch against the level DAC. R_E, D1O and R_X change together after the falling
 edge, so one rising edge of the CMOS clock captures all three. Bit d[0] is the earliest bit of the word.
 
 1.2 Blocks
@@ -54,9 +57,10 @@ Block       Count  Function
 ==========  =====  =================================================================================
 rx_term     1      2 x 50 ohm res_high_po to vcm, ESD diodes, 2/3 vdd divider with MIM decoupling
 ctle        1      one-stage CML CTLE, lvt pair, split tails, R parallel C source degeneration
-eqlatch     3      CML latch with data pair, three tap pairs, trim and level DACs on the tracking tail
+eqlatch     3      CML latch with data pair, three tap pairs, trim and level DACs, all cut by one edge
 cmllatch    6      slave latches L1 and retiming latches R
-clkbuf      1      100 ohm clock input termination and two CML stages
+clkbuf      1      100 ohm input termination, data-level stage, followers, switch-level latch clock stage,
+                   data-level stage for the clock's cml2cmos
 cml2cmos    4      CML to CMOS for R_E, D1O, R_X and the clock
 clkdiv      1      TSPC divide by 2, 4 and 8, wck driver
 deser8      3      1:8 TSPC deserialiser with output register on wck
@@ -69,7 +73,7 @@ decap       1      56 pF of MOS gate behind 6.25 ohm
 
 The slice is specified over the conditions below. The figures of section 6 are given at the five
 corners tt, ss, ff, ff_hot and ss_rclow. The two hot corners join the supply's low end and 105 C with low
-resistors and capacitors, and the lane does not yet work there (section 6 and the pending list).
+resistors and capacitors.
 
 ====================  ==================================================================
 Condition             Value

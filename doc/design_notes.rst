@@ -163,6 +163,22 @@ previous stage's data window.
 In ngspice control lines, ``let d = v > 0`` is read as output redirection to a file named 0. Benches use
 ``gt`` instead.
 
+3.19 Window ends inside the buffer's edge
+-----------------------------------------
+The cmllatch bench first read its levels and closed its hold window 40 ps before the clock crossing, as it
+had with ideal 50 ps edges. With the clock buffer's own edges the differential clock leaves its plateau
+about 100 ps ahead of the crossing at tt, so at 40 ps L1O was already turning and the hold level read
+-268 mV against -367 mV held. Each window now ends where the clock differential last stands at 90% of its
+peak in that phase, 60 to 95 ps before the crossing over the corners.
+
+3.20 Off-branch reads on the clock edge
+---------------------------------------
+Read 40 ps before each crossing, the offbranch bench gave the even EQ_Latch tail a 12% off share and the
+clock buffer's second pair 28% at tt, because the switches were already handing over. The probe now reads
+every clock switch at the same 90% point as the cmllatch bench, which gives 1.6% and 56 mV of margin for
+that tail, and takes each clock-buffer pair at its best point in the phase, since those pairs lead the
+buffer's output.
+
 4 Lane simulation
 =================
 
@@ -947,3 +963,106 @@ The slice's configuration ran the pair deck on the extracted pair as its settle 
 At five corners the copy cost 8 to 18 CPU minutes of a CI run. The settle bench and its row were removed
 from the slice's configuration, and the plan's 99% is read from the pair deck's figures in the pending
 list (plan-settle-99).
+
+16 Switch-level latch clock
+===========================
+
+The latch switches moved from a clock at the data's own level to a clock below it, the summing currents
+of the EQ_Latch were put on one cut, and the latch benches were moved onto the clock buffer's own clock.
+The figures below come from single-corner ``signoff sim`` runs on the schematic while the change was
+made, unless a note names the drawn pair.
+
+16.1 AC-coupled clock input
+---------------------------
+The first clock buffer coupled the pins to its first pair through 1 pF and biased the gates at 0.64 of vdd
+through 4 kohm. Every bench whose clock starts from rest then began with the coupling capacitors charged
+to one static half of the clock, 0.15 V a side off their running level, so the first pair saw no crossing
+for several nanoseconds (the eqlatch bench found no second clock edge at tt). A deck that holds the clock
+still, as the pulse deck does, can't hold it through capacitors at all. The input is DC coupled, and
+followers shift the level inside the buffer.
+
+16.2 Followers at the pins
+--------------------------
+Followers of 40 um at 0.4 mA straight from the pins dropped 0.73 V with their body effect and left the
+first stage's tail at 0.13 to 0.34 V, where its mirror lost current and the stage's swing fell to 0.34 V at
+tt and 0.22 V at ss_rclow. The first stage now works at the data level from the pins, and the followers
+sit between it and the second stage.
+
+16.3 Second stage short of swing
+--------------------------------
+With a 1 mA first stage of 0.4 V and 0.3 mA followers, the second pair (192 um) got 0.24 V of differential
+drive at ss, steered only 96.5% of its tail and gave 0.38 V of clock. The first stage now runs 1.5 mA for
+0.6 V and the followers 0.6 mA. Its off share is then 0.05% or less at every corner (clock buffer probe).
+
+16.4 Off switch margin is swing less overdrive
+----------------------------------------------
+An off clock switch sits below its threshold by the clock swing less the on switch's overdrive. With
+0.4 to 0.5 V of swing and 16 um switches carrying the 1.8 mA tail (about 0.4 V of overdrive at ss), the off
+tail switch of the EQ_Latch carried 6 to 12% of the tail at ss, ff_hot and ss_rclow, with margins of
+-50 to -117 mV (offbranch bench, first clock). The tail switches went to 24 um and every other summing
+switch to the same width per mA, the swing went to 0.6 V a side (120 ohm loads at 5 mA), and the shares
+fell to 0.5, 2.0, 0.4 and 2.2% at tt, ss, ff and ff_hot and 3.8% at ss_rclow, with margins of 207, 78,
+323, 144 and 23 mV.
+
+16.5 Clock common mode
+----------------------
+The plan puts the clock's common mode near 1.25 V. The data, tap and track pairs run at about 0.9 V of
+Vgs with their body effect, so their sources sit near 0.5 to 0.7 V, not 0.6 V below the data. A switch
+whose gate is 1.5 V is then in triode, its tail follows its drain, and the off switch's gate at 1.0 V is
+near threshold. The clock's high level sits 0.46 V below vdd (1.34 V high and 0.74 V low at 1.8 V, a
+common mode of 1.04 V), which moved the ss_rclow share from 4.4 to 3.8%.
+
+16.6 Regeneration before the read instant
+-----------------------------------------
+The latch-tail pull-up had held the regeneration pair off until late in the clock edge. Without it, on a
+shared tail, the regeneration pair took its share of the current as the tracking current left, and the
+read error grew to 4.66% at tt and 16.98% at ss (readpoint bench, 5% allowed). The regeneration pair now
+has its own 1.8 mA tail, dumped to vdd while tracking. The read error is 1.94% at ss, 1.17% at ss_rclow
+and 0.48% at ff_hot. A faster clock alone (8 mA second stage, 10 um cmllatch switches) made it worse, 34%
+at ss, and was not kept.
+
+16.7 lvt dump on the regeneration tail
+--------------------------------------
+To hand the regeneration current over later than the tracking current, its dump was made lvt. While
+regenerating, that dump then kept 7.5% of the tail at ss, 9.4% at ff_hot and 11.6% at ss_rclow, with
+margins down to -128 mV, and regeneration lost that current. Both sides are standard-Vt and equal.
+
+16.8 Threshold against the tap weight
+-------------------------------------
+On the one cut the EQ_Latch decides as if the data weighed about twice the tap weight that the summing
+node shows at the read instant (threshold 0.040 against a weight of 0.076 V at tt, code 16, eqlatch bench
+on the schematic). A likely cause, not yet shown by a run of its own, is the shape of the hand-over. The
+tap, trim and level pairs are fully steered, so their differential current falls in step with their tail
+while the clock hands over, whereas the data pair works on a small input and its differential current
+falls only with the square root of its tail. The clock's differential takes 120 ps at tt and 178 ps at ss
+to go from -0.3 to +0.3 V, and over that time the summing node keeps moving toward the data. This is open
+(pending rows latch_threshold and lane_error_path).
+
+16.9 Lane stopped at its last step
+----------------------------------
+The first lane on the new latch stopped with a time step too small at the pad diode at exactly its stop
+time, 108.667 ns. The stop time was written to 1 fs and fell a fraction of a femtosecond after a clock
+breakpoint. It is now rounded up to the next whole picosecond and 1 ps more.
+
+16.10 cmllatch swing while transparent
+--------------------------------------
+On the clock buffer's own clock the cmllatch bench reads D1O 15 to 29% below 400 mV following vdd while
+L1O is transparent (338.8 mV at tt, 271.0 mV at ss_rclow). The 8 um track pair carries 1.35 mA and does not
+steer fully on the 0.4 V input, and the tail node sits near 0.25 V at tt. This is open (pending row
+cmllatch_swing).
+
+16.11 The lane on the new latch
+-------------------------------
+On the extracted pair, with its codes trained on the model at each corner, the lane carried 320 bits with
+no word error at all five corners (lane bench, @RUN@). The word now locks at ff_hot and ss_rclow, where
+it never locked with the clock at the data's level. The table gives the figures.
+
+========  ==========  ============  ==============  =========================
+Corner    Eye (mV)    Model eye     Energy (pJ)     X against tracked node
+========  ==========  ============  ==============  =========================
+tt        @E_tt@      @M_tt@        @P_tt@          @X_tt@
+ss        @E_ss@      @M_ss@        @P_ss@          @X_ss@
+ff        @E_ff@      @M_ff@        @P_ff@          @X_ff@
+ff_hot    @E_fh@      @M_fh@        @P_fh@          @X_fh@
+ss_rclow  @E_sr@      @M_sr@        @P_sr@          @X_sr@
+========  ==========  ============  ==============  =========================

@@ -411,7 +411,7 @@ document.
 
 The finished specification was read and rerun, the README's commands were tried from a fresh clone and
 CI was run on a clean clone on a loaded machine, where it ended SIGNOFF FAIL on a time-out. The table
-lists the findings taken so far. V1 to V9 and A1 to A3, A5 and A6 are not taken yet, and each stands in
+lists the findings taken so far. V3, V5 to V9, A1, A3 and A6 are not taken yet, and each stands in
 ``signoff/pending``.
 
 .. list-table::
@@ -460,6 +460,63 @@ lists the findings taken so far. V1 to V9 and A1 to A3, A5 and A6 are not taken 
      - The three rows were removed. ``make crossed`` was repeated on the current blocks (crossed corners
        document, section 7), the crossed rows now give those figures, and every other row of the list was
        read against the clean-clone run at commit 3890e82 and holds its figures.
+   * - V1
+     - serious
+     - The latch clock sat at the data's own level, so the off clock switch kept 86 to 175 mV of
+       overdrive and carried 10 to 28% of the tail when hot. The clock buffer now drives every latch
+       switch at a switch level, 1.34 V high and 0.74 V low at 1.8 V, with 0.6 V a side, and the
+       latch-tail and track-tail pull-ups are gone (design notes, section 16).
+     - The offbranch bench reads the worst off-branch share of every clocked tail as 0.48, 1.97, 0.45,
+       2.24 and 3.80% at tt, ss, ff, ff_hot and ss_rclow, and the smallest off-switch margin as 206.7,
+       77.9, 322.7, 143.5 and 23.4 mV (@RUN@). Rows off_branch_share and off_switch_margin gate the
+       corners where they are met; ss_rclow's share and the margin at ss and ss_rclow stand in the
+       pending list. The cmllatch holds at every corner (hold -335.7, -234.0, -403.0, -239.4 and
+       -209.5 mV, row cmllatch_hold). The lane now locks at ff_hot and ss_rclow and makes no word error
+       in 272 bits there (rows lane_errors_hot and lane_bits_hot).
+   * - V2
+     - serious
+     - Data, tap-1 and level currents left the EQ_Latch at different times, and the level DAC steered
+       into outp alone. Every summing current is now steered by a standard-Vt pair of equal sides at the
+       same width per mA, and the level current goes through a pair with a drain on each summing node,
+       held at its positive sign, as the tap pairs are. A DAC that moves both summing nodes by half the
+       level each was not built, because its standing current of half the full scale on each side would
+       pull the summing nodes' common mode down by about 185 mV. The regeneration pair takes its own
+       tail, so the read instant stays clear of regeneration without the pull-ups.
+     - Read error 1.55, 0.14, 1.23, 2.85 and 0.22% at the five corners (readpoint bench, @RUN@). The
+       threshold against the tap-1 weight is still 37.3% off at ss and 59.0% off at ff (eqlatch bench on
+       the extracted pair), a tap-3 flip 21.9 ps after the edge changes 1 decision at ss, and
+       lane_error_path finds 49, 6 and 61 mismatches at tt, ss and ff. All three stand in the pending
+       list, and the cause is not yet shown (design notes 16.8).
+   * - V4
+     - serious
+     - The cmllatch bench clocked with ideal edges at the data level into light loads, and eleven benches
+       never ran in CI. The cmllatch bench and the new offbranch bench take the clock buffer's clock with
+       its full fan-out and the bias block's currents, and drive D1O into R_O, a converter and the
+       eqlatch pair and X as the slice wires them. The eqlatch, regen, tap1, readpoint, pair and capture
+       benches take the clock buffer's clock.
+     - Rows in CI: off_branch_share, off_switch_margin, latch_threshold, tap3_late, cmllatch_hold,
+       cmllatch_swing, clock_swing, clock_duty, odd_decision, capture_words, capture_checked and
+       startup_edges. The eqlatch rows run at ss and ff and start-up at tt only, because each corner
+       of those benches costs about ten CPU minutes. The other benches still take their bias from
+       sources that scale as the bias block does, so their operating point needs no start-up.
+   * - A2
+     - serious
+     - A clock stage driven at the data level into a switch-level output keeps its own off device
+       conducting. The buffer's first stage works at the data level from the pins, lvt followers shift
+       its output down by about 0.7 V, and the second stage drives the switch level from there.
+     - The clock buffer's own pairs carry at most 2.24% in their off side at every corner (offbranch
+       bench, clkbuf_pct, @RUN@), and its swing is 585.1, 482.4, 650.7 and 541.4 mV at tt, ss, ff and
+       ff_hot, and 483.7 mV at ss_rclow (row clock_swing), with a duty-cycle error under 0.2 ps.
+   * - A5
+     - minor
+     - A clock converter fed at the switch level would add a skew against the data converters. A third
+       buffer stage at the data level feeds the clock's cml2cmos.
+     - The capture bench, on the buffer's own clock and with launch times from the fastest and slowest
+       insertion, latch and converter delays, makes no word error in 18 words at ss (rows capture_words and capture_checked,
+       @RUN@). At ff it gets 10 of 18 words wrong, most likely because its launch times span the
+       insertion delay of ff and ss together, while the lane at ff finds no capture mismatch (pending row
+       capture_words_ff). The centring of the edge in the window was measured
+       only in a slice deck that is not kept (pending row review-A5-capture-centre).
    * - A4
      - serious
      - Time-outs set at three times the 8-core wall time fail on 2 cores, where the 30 offset samples take

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -118,13 +119,16 @@ def write_channel(workdir, generator, raised_text=None):
 
 
 def write_timing(workdir, clock_delay_ps, stop, generator):
+    # The stop time goes 1 to 2 ps past the last edge. Written to 1 fs it fell a
+    # fraction of a femtosecond after a clock breakpoint, and ngspice stopped on
+    # a time step too small in the final step.
     if not 0 <= clock_delay_ps < 2e12 * UI:
         raise DeckError(f"clock delay {clock_delay_ps} ps lies outside one clock period")
     if stop <= 0:
         raise DeckError("transient stop time must be positive")
     lines = _banner("lane_timing.spice", generator) + [
         f".param clock_delay = {clock_delay_ps:.3f}p",
-        f".param tstop       = {stop * 1e9:.6f}n",
+        f".param tstop       = {math.ceil(round(stop * 1e12, 3)) + 1}p",
         "",
     ]
     path = Path(workdir) / "lane_timing.spice"

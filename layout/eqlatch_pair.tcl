@@ -12,26 +12,27 @@ if {[info exists env(LAYOUT_OUT)]} {set out_dir $env(LAYOUT_OUT)}
 set device_table {
     XMB   n   8      1    4    ib          ib          vss
     XMR   n   288    1    144  tail        ib          vss
-    XMCT  n   16     0.15 4    track_tail  clkn        tail
-    XMCR  n   18     0.15 6    latch_tail  clkp        tail
-    XMCU  n   48     0.15 12   vdd         clkn        latch_tail
-    XMCV  n   28     0.15 7    vdd         clkp        track_tail
+    XMRL  n   288    1    144  rtail       ib          vss
+    XMCT  n   24     0.15 6    track_tail  clkn        tail
+    XMCD  n   24     0.15 6    vdd         clkp        tail
+    XMCR  n   24     0.15 6    latch_tail  clkp        rtail
+    XMCE  n   24     0.15 6    vdd         clkn        rtail
     XMDP  nl  12     0.15 4    outn        inp         track_tail
     XMDN  nl  12     0.15 4    outp        inn         track_tail
     XMRP  nl  20     0.15 4    outn        outp        latch_tail
     XMRN  nl  20     0.15 4    outp        outn        latch_tail
-    XMTA4 n   53.6   1    16   tap1_unit4  ib          vss
-    XMTA3 n   26.8   1    8    tap1_unit3  ib          vss
-    XMTA2 n   13.4   1    4    tap1_unit2  ib          vss
-    XMTA1 n   6.7    1    2    tap1_unit1  ib          vss
-    XMTA0 n   3.35   1    1    tap1_unit0  ib          vss
+    XMTA4 n   60     1    16   tap1_unit4  ib          vss
+    XMTA3 n   30     1    8    tap1_unit3  ib          vss
+    XMTA2 n   15     1    4    tap1_unit2  ib          vss
+    XMTA1 n   7.5    1    2    tap1_unit1  ib          vss
+    XMTA0 n   3.75   1    1    tap1_unit0  ib          vss
     XSTA4 n   4      0.15 1    tap1_dac    tap1_4      tap1_unit4
     XSTA3 n   2      0.15 1    tap1_dac    tap1_3      tap1_unit3
     XSTA2 n   1      0.15 1    tap1_dac    tap1_2      tap1_unit2
     XSTA1 n   0.5    0.15 1    tap1_dac    tap1_1      tap1_unit1
     XSTA0 n   0.42   0.15 1    tap1_dac    tap1_0      tap1_unit0
-    XCTAT n   8      0.15 2    tap1_source clkn        tap1_dac
-    XCTAD n   3.2    0.15 1    vdd         clkp        tap1_dac
+    XCTAT n   9      0.15 2    tap1_source clkn        tap1_dac
+    XCTAD n   9      0.15 2    vdd         clkp        tap1_dac
     XT1P  nl  12     0.15 4    outp        t1p         tap1_source
     XT1N  nl  12     0.15 4    outn        t1n         tap1_source
     XMTB3 n   18.16  1    8    tap2_unit3  ib          vss
@@ -42,8 +43,8 @@ set device_table {
     XSTB2 n   1      0.15 1    tap2_dac    tap2_2      tap2_unit2
     XSTB1 n   0.5    0.15 1    tap2_dac    tap2_1      tap2_unit1
     XSTB0 n   0.42   0.15 1    tap2_dac    tap2_0      tap2_unit0
-    XCTBT n   8      0.15 2    tap2_source clkn        tap2_dac
-    XCTBD n   8      0.15 2    vdd         clkp        tap2_dac
+    XCTBT n   3      0.15 1    tap2_source clkn        tap2_dac
+    XCTBD n   3      0.15 1    vdd         clkp        tap2_dac
     XI2P  p   1      0.15 1    tap2_sign_n tap2_4      vdd
     XI2N  n   0.5    0.15 1    tap2_sign_n tap2_4      vss
     XG2A  p   1      0.15 1    t2p         tap2_4      tap2_gate_p
@@ -60,8 +61,8 @@ set device_table {
     XSTC2 n   1      0.15 1    tap3_dac    tap3_2      tap3_unit2
     XSTC1 n   0.5    0.15 1    tap3_dac    tap3_1      tap3_unit1
     XSTC0 n   0.42   0.15 1    tap3_dac    tap3_0      tap3_unit0
-    XCTCT n   6      0.15 2    tap3_source clkn        tap3_dac
-    XCTCD n   6      0.15 2    vdd         clkp        tap3_dac
+    XCTCT n   2      0.15 1    tap3_source clkn        tap3_dac
+    XCTCD n   2      0.15 1    vdd         clkp        tap3_dac
     XI3P  p   1      0.15 1    tap3_sign_n tap3_4      vdd
     XI3N  n   0.5    0.15 1    tap3_sign_n tap3_4      vss
     XG3A  p   1      0.15 1    t3p         tap3_4      tap3_gate_p
@@ -80,8 +81,8 @@ set device_table {
     XSTR2 n   1      0.15 1    trim_dac    trim_2      trim_unit2
     XSTR1 n   0.5    0.15 1    trim_dac    trim_1      trim_unit1
     XSTR0 n   0.42   0.15 1    trim_dac    trim_0      trim_unit0
-    XCTRT n   12     0.15 4    trim_source clkn        trim_dac
-    XCTRD n   12     0.15 4    vdd         clkp        trim_dac
+    XCTRT n   4.5    0.15 1    trim_source clkn        trim_dac
+    XCTRD n   4.5    0.15 1    vdd         clkp        trim_dac
     XI5P  p   1      0.15 1    trim_sign_n trim_5      vdd
     XI5N  n   0.5    0.15 1    trim_sign_n trim_5      vss
     XTRP  nl  4      0.15 1    outn        trim_sign_n trim_source
@@ -96,10 +97,10 @@ set device_table {
     XSLV2 n   2      0.15 2    level_dac   lvl_2       level_unit2
     XSLV1 n   1      0.15 2    level_dac   lvl_1       level_unit1
     XSLV0 n   0.84   0.15 2    level_dac   lvl_0       level_unit0
-    XCLVT n   8      0.15 2    outp        clkn        level_dac
-    XCLVD n   8      0.15 2    vdd         clkp        level_dac
-    XCLVX n   8      0.15 2    outn        clkn        level_dummy
-    XCLVY n   8      0.15 2    vdd         clkp        level_dummy
+    XCLVT n   21.6   0.15 6    level_source clkn       level_dac
+    XCLVD n   21.6   0.15 6    vdd         clkp        level_dac
+    XLVP  nl  8      0.15 2    outp        vdd         level_source
+    XLVN  nl  8      0.15 2    outn        vss         level_source
 }
 
 # loads (res_high_po) and the bias capacitor (cap_mim_m3_1)
@@ -120,19 +121,23 @@ set floorplan {
     {{XMR:16} {XMR:16} {XMR:12}}
     {{XMR:16} {XMR:16} {XMR:12}}
     {{XMTA4:16} {XSTA4:1} {XMTA3:8} {XSTA3:1} {XMTA2:4} {XSTA2:1} {XMTA1:2} {XSTA1:1}
-     {XMTA0:1} {XSTA0:1} {XCTAT:2} {XCTAD:1}}
+     {XMTA0:1} {XSTA0:1} {XCTAT:2} {XCTAD:2}}
     {{XMR:16} {XMR:16} {XMR:12}}
+    {{XMRL:16} {XMRL:16} {XMRL:12}}
+    {{XMRL:16} {XMRL:16} {XMRL:12}}
     {{XMTR4:16} {XSTR4:1} {XMTR3:8} {XSTR3:1} {XMTR2:4} {XSTR2:1} {XMTR1:2} {XSTR1:1}
-     {XMTR0:1} {XSTR0:1} {XCTRT:4} {XCTRD:4}}
+     {XMTR0:1} {XSTR0:1} {XCTRT:1} {XCTRD:1}}
+    {{XMRL:16} {XMRL:16} {XMRL:12}}
+    {{XMRL:12 XMB:4 XMR:12}}
     {{XMLV4:16} {XMLV4:16} {XMLV4:12}}
     {{XMTB3:8} {XSTB3:1} {XMTB2:4} {XSTB2:1} {XMTB1:2} {XSTB1:1} {XMTB0:1} {XSTB0:1}
      {XMTC3:8} {XSTC3:1} {XMTC2:4} {XSTC2:1} {XMTC1:2} {XSTC1:1} {XMTC0:1} {XSTC0:1}}
     {{XMLV4:16} {XMLV4:4 XMLV3:12} {XMLV3:12}}
     {{XMLV3:8} {XMLV2:16} {XMLV1:8 XMLV0:4} {XSLV4:2} {XSLV3:2} {XSLV2:2} {XSLV1:2} {XSLV0:2}}
-    {{XMB:4 XMR:12} {XMCT:4} {XMCR:6} {XMCU:12} {XMCV:7} {XCTBT:2} {XCTBD:2} {XCTCT:2} {XCTCD:2}
-     {XCLVD:2} {XCLVY:2} {XI2N:1} {XI3N:1} {XI5N:1} {XI2P:1} {XG2A:1 XG2D:1 XG2B:1 XG2C:1}
+    {{XMCT:6} {XMCD:6} {XMCR:6} {XMCE:6} {XCTBT:1} {XCTBD:1} {XCTCT:1} {XCTCD:1}
+     {XCLVT:6} {XCLVD:6} {XI2N:1} {XI3N:1} {XI5N:1} {XI2P:1} {XG2A:1 XG2D:1 XG2B:1 XG2C:1}
      {XI3P:1} {XG3A:1 XG3D:1 XG3B:1 XG3C:1} {XI5P:1}}
-    {{XCLVX:2} {XCLVT:2} {XT3P:1 XT3N:1} {XT1N:2 XT1P:4 XT1N:2} {XT2P:1 XTRN:1 XTRP:1 XT2N:1}
+    {{XLVP:2 XLVN:2} {XT3P:1 XT3N:1} {XT1N:2 XT1P:4 XT1N:2} {XT2P:1 XTRN:1 XTRP:1 XT2N:1}
      {XMRP:2 XMRN:4 XMRP:2} {XMDP:2 XMDN:4 XMDP:2}}
     {XCB XRLP XRLN}
 }

@@ -25,8 +25,8 @@ Xctle padp padn cp cn igm vdd vss ctle
 
 * ---- Clock -------------------------------------------------------------------
 
-Xclkbuf ckinp ckinn ckp ckn ick_0 vdd vss clkbuf
-Xck2cmos ckp ckn ck ick_1 vdd vss cml2cmos
+Xclkbuf ckinp ckinn ckp ckn cvp cvn ick_0 vdd vss clkbuf
+Xck2cmos cvp cvn ck ick_1 vdd vss cml2cmos
 Xclkdiv ck ck2 ck4 wck vdd vss clkdiv
 
 * ---- Even and odd EQ_Latches -------------------------------------------------

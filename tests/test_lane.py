@@ -86,7 +86,9 @@ def test_code_pieces_refuse_bad_codes(tmp_path):
 def test_timing_piece(tmp_path):
     text = deck.write_timing(tmp_path, 120.5, 150e-9, "test").read_text()
     assert ".param clock_delay = 120.500p" in text
-    assert ".param tstop       = 150.000000n" in text
+    assert ".param tstop       = 150001p" in text
+    text = deck.write_timing(tmp_path, 120.5, 326 / 3e9, "test").read_text()
+    assert ".param tstop       = 108668p" in text
     with pytest.raises(DeckError):
         deck.write_timing(tmp_path, 700.0, 150e-9, "test")
 

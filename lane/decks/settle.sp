@@ -16,8 +16,8 @@ Xbias vdd bias_ok ick_1 ick_0 ib_11 ib_10 ib_9 ib_8 ib_7 ib_6 ib_5 ib_4 ib_3 ib_
 * ---- Clock -------------------------------------------------------------------
 
 Xck     ckinp ckinn clk_src delay={clock_delay}
-Xclkbuf ckinp ckinn ckp ckn ick_0 vdd 0 clkbuf
-Xck2cmos ckp ckn ck ick_1 vdd 0 cml2cmos
+Xclkbuf ckinp ckinn ckp ckn cvp cvn ick_0 vdd 0 clkbuf
+Xck2cmos cvp cvn ck ick_1 vdd 0 cml2cmos
 
 * ---- Data at the CTLE output common mode -------------------------------------
 

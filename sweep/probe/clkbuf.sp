@@ -25,7 +25,7 @@ Xsrc  ckinp ckinn clk_src delay=200p
 
 * ---- Device under test -------------------------------------------------------
 
-Xdut  ckinp ckinn ckp ckn ib vdut 0 clkbuf
+Xdut  ckinp ckinn ckp ckn cvp cvn ib vdut 0 clkbuf
 
 * ---- EQ_Latch loads ----------------------------------------------------------
 
@@ -67,7 +67,7 @@ XL1X  th tl q3p q3n ckn ckp ibl3 vdd 0 cmllatch
 XRE   th tl q4p q4n ckp ckn ibl4 vdd 0 cmllatch
 XRO   th tl q5p q5n ckn ckp ibl5 vdd 0 cmllatch
 XRX   th tl q6p q6n ckp ckn ibl6 vdd 0 cmllatch
-XC2C  ckp ckn ck ibc1 vdd 0 cml2cmos
+XC2C  cvp cvn ck ibc1 vdd 0 cml2cmos
 
 * ---- Differential probes -----------------------------------------------------
 

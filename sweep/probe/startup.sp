@@ -37,8 +37,8 @@ Xrg     igm    0  receiver
 * ---- Clock path --------------------------------------------------------------
 Xsrc    ckinp  ckinn  clk_src  delay=200p
 Vick    ick_1  ick_buf  0
-Xbuf    ckinp  ckinn  ckp  ckn  ick_buf  vdd  0  clkbuf
-Xconv   ckp  ckn  ck  ick_0  vdd  0  cml2cmos
+Xbuf    ckinp  ckinn  ckp  ckn  cvp  cvn  ick_buf  vdd  0  clkbuf
+Xconv   cvp  cvn  ck  ick_0  vdd  0  cml2cmos
 Xdiv    ck  ck2  ck4  wck  vdd  0  clkdiv
 
 * ---- Latch clock inputs ------------------------------------------------------
