@@ -970,7 +970,8 @@ list (plan-settle-99).
 The latch switches moved from a clock at the data's own level to a clock below it, the summing currents
 of the EQ_Latch were put on one cut, and the latch benches were moved onto the clock buffer's own clock.
 The figures below come from single-corner ``signoff sim`` runs on the schematic while the change was
-made, unless a note names the drawn pair.
+made, unless a note names the drawn pair. The change is kept apart from the main line until the open
+points of 16.8 and 16.13 are closed.
 
 16.1 AC-coupled clock input
 ---------------------------
@@ -1035,8 +1036,11 @@ on the schematic). A likely cause, not yet shown by a run of its own, is the sha
 tap, trim and level pairs are fully steered, so their differential current falls in step with their tail
 while the clock hands over, whereas the data pair works on a small input and its differential current
 falls only with the square root of its tail. The clock's differential takes 120 ps at tt and 178 ps at ss
-to go from -0.3 to +0.3 V, and over that time the summing node keeps moving toward the data. This is open
-(pending rows latch_threshold and lane_error_path).
+to go from -0.3 to +0.3 V, and over that time the summing node keeps moving toward the data. A trial
+with a second clock stage of twice the current and half the load resistance, which shortens that time,
+moved the threshold error at ss only from about 45 to 38% (eqlatch bench on the schematic), so the length
+of the hand-over alone does not explain it. This is open (pending rows latch_threshold and
+lane_error_path).
 
 16.9 Lane stopped at its last step
 ----------------------------------
@@ -1054,15 +1058,39 @@ cmllatch_swing).
 16.11 The lane on the new latch
 -------------------------------
 On the extracted pair, with its codes trained on the model at each corner, the lane carried 320 bits with
-no word error at all five corners (lane bench, @RUN@). The word now locks at ff_hot and ss_rclow, where
-it never locked with the clock at the data's level. The table gives the figures.
+no word error at all five corners (lane bench, single-corner signoff sim runs before the changes of 16.12).
+The word now locks at ff_hot and ss_rclow, where it never locked with the clock at the data's level. The
+table gives the figures.
 
-========  ==========  ============  ==============  =========================
-Corner    Eye (mV)    Model eye     Energy (pJ)     X against tracked node
-========  ==========  ============  ==============  =========================
-tt        @E_tt@      @M_tt@        @P_tt@          @X_tt@
-ss        @E_ss@      @M_ss@        @P_ss@          @X_ss@
-ff        @E_ff@      @M_ff@        @P_ff@          @X_ff@
-ff_hot    @E_fh@      @M_fh@        @P_fh@          @X_fh@
-ss_rclow  @E_sr@      @M_sr@        @P_sr@          @X_sr@
-========  ==========  ============  ==============  =========================
+========  ========  ==================  ===========  ======================
+Corner    Eye (mV)  Model eye error     Energy (pJ)  X against tracked node
+========  ========  ==================  ===========  ======================
+tt        270.5     11.8%               18.9         49 of 114 disagree
+ss        272.5     9.4%                14.5         6 of 106 disagree
+ff        241.6     10.8%               24.9         61 of 125 disagree
+ff_hot    229.5     4.3%                19.0         22 of 102 disagree
+ss_rclow  237.9     2.8%                18.8         6 of 89 disagree
+========  ========  ==================  ===========  ======================
+
+16.12 Tap 1 short of range at ss
+--------------------------------
+On the switch-level clock tap 1 reached 113.2 mV at full code at ss against the 120 mV of its row (tap1
+bench, extracted pair). The cmllatch tail had lost about a fifth of its current at ss, with its node near
+0.3 V, so D1O's swing no longer steered the 12 um tap-1 pair fully. The cmllatch mirror is now twice as
+wide at the same ratio, and the tap-1 unit fingers went from 3.35 to 3.75 um. Tap 1 then reads 122.9 mV
+at ss with 0.72 mV at code 0 (tap1 bench, extracted pair, signoff sim on the working tree of commit
+4931a17 with those two changes).
+
+16.13 Offset residual on the one cut
+------------------------------------
+With the one cut the offset bench leaves 4 of its 30 samples at tt without a residual: in three a latch's
+trim runs out at its last code, and in one the trimmed latch X changes its decision four times on the pad
+triangle (offset bench, extracted pair). The raw offsets referred to the summing node spread much wider
+than before, X from -73.7 to 69.2 mV with a standard deviation of 34.4 mV against 13.4 mV on the clock at
+the data's level, and the 26 samples that were trimmed leave 8.5 mV at worst. The trim current, like the
+taps, may weigh less in the decision than at the read instant (16.8), which would also stretch the raw
+offset referred to the summing node. This is open, and it holds the change back from the main line with
+the threshold error. Two trials on the schematic pair kept the wide spread: both sides of the level pair
+held off (standard deviation 33.1, 33.5 and 33.2 mV for E, O and X) and the regeneration pair back on the
+shared tail (27.9, 30.2 and 28.4 mV), so neither the level pair's one-sided drain nor the split tail
+causes it.

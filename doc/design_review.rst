@@ -468,7 +468,7 @@ lists the findings taken so far. V3, V5 to V9, A1, A3 and A6 are not taken yet, 
        latch-tail and track-tail pull-ups are gone (design notes, section 16).
      - The offbranch bench reads the worst off-branch share of every clocked tail as 0.48, 1.97, 0.45,
        2.24 and 3.80% at tt, ss, ff, ff_hot and ss_rclow, and the smallest off-switch margin as 206.7,
-       77.9, 322.7, 143.5 and 23.4 mV (@RUN@). Rows off_branch_share and off_switch_margin gate the
+       77.9, 322.7, 143.5 and 23.4 mV (signoff sim on the working tree before the tap-1 and cmllatch changes of design notes 16.12). Rows off_branch_share and off_switch_margin gate the
        corners where they are met; ss_rclow's share and the margin at ss and ss_rclow stand in the
        pending list. The cmllatch holds at every corner (hold -335.7, -234.0, -403.0, -239.4 and
        -209.5 mV, row cmllatch_hold). The lane now locks at ff_hot and ss_rclow and makes no word error
@@ -482,7 +482,7 @@ lists the findings taken so far. V3, V5 to V9, A1, A3 and A6 are not taken yet, 
        level each was not built, because its standing current of half the full scale on each side would
        pull the summing nodes' common mode down by about 185 mV. The regeneration pair takes its own
        tail, so the read instant stays clear of regeneration without the pull-ups.
-     - Read error 1.55, 0.14, 1.23, 2.85 and 0.22% at the five corners (readpoint bench, @RUN@). The
+     - Read error 1.55, 0.14, 1.23, 2.85 and 0.22% at the five corners (readpoint bench, signoff sim on the working tree before the tap-1 and cmllatch changes of design notes 16.12). The
        threshold against the tap-1 weight is still 37.3% off at ss and 59.0% off at ff (eqlatch bench on
        the extracted pair), a tap-3 flip 21.9 ps after the edge changes 1 decision at ss, and
        lane_error_path finds 49, 6 and 61 mismatches at tt, ss and ff. All three stand in the pending
@@ -505,7 +505,7 @@ lists the findings taken so far. V3, V5 to V9, A1, A3 and A6 are not taken yet, 
        conducting. The buffer's first stage works at the data level from the pins, lvt followers shift
        its output down by about 0.7 V, and the second stage drives the switch level from there.
      - The clock buffer's own pairs carry at most 2.24% in their off side at every corner (offbranch
-       bench, clkbuf_pct, @RUN@), and its swing is 585.1, 482.4, 650.7 and 541.4 mV at tt, ss, ff and
+       bench, clkbuf_pct, signoff sim on the working tree before the tap-1 and cmllatch changes of design notes 16.12), and its swing is 585.1, 482.4, 650.7 and 541.4 mV at tt, ss, ff and
        ff_hot, and 483.7 mV at ss_rclow (row clock_swing), with a duty-cycle error under 0.2 ps.
    * - A5
      - minor
@@ -513,7 +513,7 @@ lists the findings taken so far. V3, V5 to V9, A1, A3 and A6 are not taken yet, 
        buffer stage at the data level feeds the clock's cml2cmos.
      - The capture bench, on the buffer's own clock and with launch times from the fastest and slowest
        insertion, latch and converter delays, makes no word error in 18 words at ss (rows capture_words and capture_checked,
-       @RUN@). At ff it gets 10 of 18 words wrong, most likely because its launch times span the
+       signoff sim on the working tree before the tap-1 and cmllatch changes of design notes 16.12). At ff it gets 10 of 18 words wrong, most likely because its launch times span the
        insertion delay of ff and ss together, while the lane at ff finds no capture mismatch (pending row
        capture_words_ff). The centring of the edge in the window was measured
        only in a slice deck that is not kept (pending row review-A5-capture-centre).
