@@ -1036,10 +1036,14 @@ on the schematic). A likely cause, not yet shown by a run of its own, is the sha
 tap, trim and level pairs are fully steered, so their differential current falls in step with their tail
 while the clock hands over, whereas the data pair works on a small input and its differential current
 falls only with the square root of its tail. The clock's differential takes 120 ps at tt and 178 ps at ss
-to go from -0.3 to +0.3 V, and over that time the summing node keeps moving toward the data. A trial
-with a second clock stage of twice the current and half the load resistance, which shortens that time,
-moved the threshold error at ss only from about 45 to 38% (eqlatch bench on the schematic), so the length
-of the hand-over alone does not explain it. This is open (pending rows latch_threshold and
+to go from -0.3 to +0.3 V, and over that time the summing node keeps moving toward the data. A trial with
+a second clock stage of twice the current and half the load resistance, which shortens that time, moved
+the threshold error at ss only from about 45 to 38% (eqlatch bench on the schematic), so the length of
+the hand-over alone does not explain it. With the regeneration pair back on the shared tail the error
+stayed at 44.8% at ss, so the split tail does not cause it either. The latch-tail and track-tail pull-ups
+of the first latch cut the data pair off sharply, and it read 15.4% there on the extracted pair. A pull-
+up on the track tail driven from a clock at the data level could do the same, since a switch-level gate
+can't lift the data pair's sources far enough. This is open (pending rows latch_threshold and
 lane_error_path).
 
 16.9 Lane stopped at its last step
