@@ -1098,3 +1098,17 @@ the threshold error. Two trials on the schematic pair kept the wide spread: both
 held off (standard deviation 33.1, 33.5 and 33.2 mV for E, O and X) and the regeneration pair back on the
 shared tail (27.9, 30.2 and 28.4 mV), so neither the level pair's one-sided drain nor the split tail
 causes it.
+
+16.14 Track-tail pull-up on a data-level clock (trial)
+-----------------------------------------------------
+A trial in a scratch copy added a 28 um pull-up from vdd to the track tail of each EQ_Latch, driven from
+the clock buffer's data-level stage, which was raised to 2 mA with 200 ohm loads to carry three latches.
+It cuts the data pair off at the edge, as the first latch's pull-up did. The eqlatch bench on the
+schematic then read the threshold against the tap-1 weight 14.7% off at ss (14.7% at code 8, 0.5% at
+code 16, 1.5% at code 31) against 45% without it, while a tap-3 flip still changed 2 decisions. The
+offset bench on the same copy still found the decision threshold spread wide, with standard deviations of
+31.5, 18.7 and 29.2 mV for E, O and X referred to the summing node, while the tracked offsets at the
+summing node spread by 6 to 7 mV only, and 11 of 30 samples gave no residual. The spread therefore comes
+from the decision itself, after the read instant, and not from the front end. The pull-up is the lead for
+16.8; it needs a data-level clock port on the EQ_Latch and the drawn pair, and its share of the tracking
+current must be held to the off-branch row.
