@@ -1109,11 +1109,11 @@ schematic then read the threshold against the tap-1 weight 14.7% off at ss (14.7
 bench on the same copy still found the decision threshold spread wide, with standard deviations of 31.5,
 18.7 and 29.2 mV for E, O and X referred to the summing node, while the tracked offsets at the summing
 node spread by 6 to 7 mV only, and 11 of 30 samples gave no residual. The spread therefore comes from the
-decision itself, after the read instant, and not from the front end. Read at the EQ_Latch's own summing
-node 300 ps after the edge instead of through L1, the spread stayed (33.5, 32.7 and 34.8 mV), so it is
-the EQ_Latch's decision and not L1's. A likely reading, not yet shown by a run of its own, is that the
-summing-node differential decays with the load's time constant of about 25 ps once the currents are cut,
-and over a hand-over of 120 to 180 ps the regeneration pair starts from a fraction of the tracked value,
-so its own mismatch counts several times over at the read instant. The pull-up is the lead for 16.8; it
-needs a data-level clock port on the EQ_Latch and the drawn pair, and its share of the tracking current
-must be held to the off-branch row.
+decision itself, after the read instant, and not from the front end. On the latch without the pull-up,
+read at the EQ_Latch's own summing node 300 ps after the edge instead of through L1, the spread stayed
+(33.5, 32.7 and 34.8 mV), so it is the EQ_Latch's decision and not L1's. A likely reading, not yet shown
+by a run of its own, is that the summing-node differential decays with the load's time constant of about
+25 ps once the currents are cut, and over a hand-over of 120 to 180 ps the regeneration pair starts from
+a fraction of the tracked value, so its own mismatch counts several times over at the read instant. The
+pull-up is the lead for 16.8; it needs a data-level clock port on the EQ_Latch and the drawn pair, and
+its share of the tracking current must be held to the off-branch row.
