@@ -1114,6 +1114,11 @@ read at the EQ_Latch's own summing node 300 ps after the edge instead of through
 (33.5, 32.7 and 34.8 mV), so it is the EQ_Latch's decision and not L1's. A likely reading, not yet shown
 by a run of its own, is that the summing-node differential decays with the load's time constant of about
 25 ps once the currents are cut, and over a hand-over of 120 to 180 ps the regeneration pair starts from
-a fraction of the tracked value, so its own mismatch counts several times over at the read instant. The
-pull-up is the lead for 16.8; it needs a data-level clock port on the EQ_Latch and the drawn pair, and
-its share of the tracking current must be held to the off-branch row.
+a fraction of the tracked value, so its own mismatch counts several times over at the read instant. A
+diagnostic run supports it: with the latch switches driven from sources with 30 ps edges at the same
+levels in place of the buffer, the spread fell to 12.2, 15.9 and 20.1 mV for E, O and X, near the 13 to
+15 mV of the first latch, and 2 of 30 samples gave no residual. The clock's hand-over must therefore
+become several times shorter at the latches, by less clock load or more drive, or regeneration must take
+over while the tracked differential still stands. The pull-up is the lead for 16.8; it needs a data-level
+clock port on the EQ_Latch and the drawn pair, and its share of the tracking current must be held to the
+off-branch row.
