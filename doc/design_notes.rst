@@ -1117,8 +1117,10 @@ by a run of its own, is that the summing-node differential decays with the load'
 a fraction of the tracked value, so its own mismatch counts several times over at the read instant. A
 diagnostic run supports it: with the latch switches driven from sources with 30 ps edges at the same
 levels in place of the buffer, the spread fell to 12.2, 15.9 and 20.1 mV for E, O and X, near the 13 to
-15 mV of the first latch, and 2 of 30 samples gave no residual. The clock's hand-over must therefore
-become several times shorter at the latches, by less clock load or more drive, or regeneration must take
-over while the tracked differential still stands. The pull-up is the lead for 16.8; it needs a data-level
-clock port on the EQ_Latch and the drawn pair, and its share of the tracking current must be held to the
-off-branch row.
+15 mV of the first latch, and 2 of 30 samples gave no residual. With 80 ps edges from the same sources
+the spread was 24.9, 31.5 and 30.8 mV, so the hand-over must come close to the 30 ps case, about a
+quarter of the buffer's, before the decision stops adding to the offset. The clock's hand-over must
+therefore become several times shorter at the latches, by less clock load or more drive, or regeneration
+must take over while the tracked differential still stands. The pull-up is the lead for 16.8; it needs a
+data-level clock port on the EQ_Latch and the drawn pair, and its share of the tracking current must be
+held to the off-branch row.
