@@ -37,12 +37,15 @@ XMRL  rtail       ib          vss         vss         sky130_fd_pr__nfet_01v8   
 * 1.8 V), so no pull-up is needed on a tail. Every summing current (data,
 * taps, trim, level) is steered by a standard-Vt pair of equal sides at about
 * 13 um a mA of its full current, into the summing node while tracking and to
-* vdd while regenerating, so each hands over at the crossing along the same
-* curve and all are cut by one edge.
+* vdd while regenerating, so each hands over along the same curve and all are
+* cut by one edge. That edge is the clock through XRSP and XRSN below, later
+* than the regeneration pair's own edge, so regeneration has begun while the
+* tracked currents still flow: the regeneration pair's offset then counts
+* about 1.8 times at the summing node instead of 3 (design notes 16.15).
 * 24 um for the 1.8 mA tail
-XMCT  track_tail  clkn        tail        vss         sky130_fd_pr__nfet_01v8     w=24    l=0.15  nf=6
+XMCT  track_tail  clkn_s      tail        vss         sky130_fd_pr__nfet_01v8     w=24    l=0.15  nf=6
 + ad=3.48   as=4.64   pd=25.74  ps=34.32
-XMCD  vdd         clkp        tail        vss         sky130_fd_pr__nfet_01v8     w=24    l=0.15  nf=6
+XMCD  vdd         clkp_s      tail        vss         sky130_fd_pr__nfet_01v8     w=24    l=0.15  nf=6
 + ad=3.48   as=4.64   pd=25.74  ps=34.32
 
 * The regeneration pair has its own tail, dumped to vdd while tracking, so
@@ -51,6 +54,15 @@ XMCR  latch_tail  clkp        rtail       vss         sky130_fd_pr__nfet_01v8   
 + ad=3.48   as=4.64   pd=25.74  ps=34.32
 XMCE  vdd         clkn        rtail       vss         sky130_fd_pr__nfet_01v8     w=24    l=0.15  nf=6
 + ad=3.48   as=4.64   pd=25.74  ps=34.32
+
+* The summing switches take the clock through a kit resistor into their own
+* gates: about 500 ohm into the 65 um of summing-switch gate a phase, drawn
+* 1.41 um wide, since a 0.69 um body 0.5 um long breaks the poly resistor
+* width rule. Twice the resistance (about 57 ps of delay at tt) cut tap 1 at
+* full code to 99 mV at ss and put 4.3% of the data tail in its off branch at
+* the end of the phase at ss, against 2.8% at about this resistance.
+XRSP  clkp        clkp_s      vss         sky130_fd_pr__res_high_po   w=1.41 l=1.0
+XRSN  clkn        clkn_s      vss         sky130_fd_pr__res_high_po   w=1.41 l=1.0
 
 * ---- Data pair ---------------------------------------------------------------
 
@@ -70,18 +82,20 @@ XMRN  outp        outn        latch_tail  vss         sky130_fd_pr__nfet_01v8_lv
 
 * ---- Tap 1 -------------------------------------------------------------------
 
-* binary units, 3.75 um fingers for about 125 mV at full code at ss, where the
-* tap-1 pair no longer steers the whole current on D1O's swing
-XMTA4 tap1_unit4  ib          vss         vss         sky130_fd_pr__nfet_01v8     w=60    l=1     nf=16
-+ ad=8.7    as=9.787  pd=64.64  ps=72.72
-XMTA3 tap1_unit3  ib          vss         vss         sky130_fd_pr__nfet_01v8     w=30    l=1     nf=8
-+ ad=4.35   as=5.438  pd=32.32  ps=40.4
-XMTA2 tap1_unit2  ib          vss         vss         sky130_fd_pr__nfet_01v8     w=15    l=1     nf=4
-+ ad=2.175  as=3.262  pd=16.16  ps=24.24
-XMTA1 tap1_unit1  ib          vss         vss         sky130_fd_pr__nfet_01v8     w=7.5   l=1     nf=2
-+ ad=1.087  as=2.175  pd=8.08   ps=16.16
-XMTA0 tap1_unit0  ib          vss         vss         sky130_fd_pr__nfet_01v8     w=3.75  l=1     nf=1
-+ ad=1.087  as=1.087  pd=8.08   ps=8.08
+* binary units, 4.5 um fingers for about 120 mV at full code at ss, where the
+* tap-1 pair no longer steers the whole current on D1O's swing and the
+* summing switches' delayed clock (XRSP, XRSN) is short of its swing at the
+* read instant; 3.75 and 4.25 um gave 107 and 117 mV there
+XMTA4 tap1_unit4  ib          vss         vss         sky130_fd_pr__nfet_01v8     w=72    l=1     nf=16
++ ad=10.44  as=11.745 pd=76.64  ps=86.22
+XMTA3 tap1_unit3  ib          vss         vss         sky130_fd_pr__nfet_01v8     w=36    l=1     nf=8
++ ad=5.22   as=6.525  pd=38.32  ps=47.9
+XMTA2 tap1_unit2  ib          vss         vss         sky130_fd_pr__nfet_01v8     w=18    l=1     nf=4
++ ad=2.61   as=3.915  pd=19.16  ps=28.74
+XMTA1 tap1_unit1  ib          vss         vss         sky130_fd_pr__nfet_01v8     w=9     l=1     nf=2
++ ad=1.305  as=2.61   pd=9.58   ps=19.16
+XMTA0 tap1_unit0  ib          vss         vss         sky130_fd_pr__nfet_01v8     w=4.5   l=1     nf=1
++ ad=1.305  as=1.305  pd=9.58   ps=9.58
 XSTA4 tap1_dac    tap1_4      tap1_unit4  vss         sky130_fd_pr__nfet_01v8     w=4     l=0.15  nf=1
 + ad=1.16    as=1.16    pd=8.58    ps=8.58
 XSTA3 tap1_dac    tap1_3      tap1_unit3  vss         sky130_fd_pr__nfet_01v8     w=2     l=0.15  nf=1
@@ -94,12 +108,12 @@ XSTA0 tap1_dac    tap1_0      tap1_unit0  vss         sky130_fd_pr__nfet_01v8   
 + ad=0.122   as=0.122   pd=1.42    ps=1.42
 
 * Tap current flows in tracking only and is dumped to vdd while regenerating,
-* so the weight in the decision is the one seen at the summing node. 9 um for
-* the 0.65 mA of full code (see XMCT)
-XCTAT tap1_source clkn        tap1_dac    vss         sky130_fd_pr__nfet_01v8     w=9     l=0.15  nf=2
-+ ad=1.305  as=2.61   pd=9.58   ps=19.16
-XCTAD vdd         clkp        tap1_dac    vss         sky130_fd_pr__nfet_01v8     w=9     l=0.15  nf=2
-+ ad=1.305  as=2.61   pd=9.58   ps=19.16
+* so the weight in the decision is the one seen at the summing node. 10 um for
+* the 0.78 mA of full code (see XMCT)
+XCTAT tap1_source clkn_s      tap1_dac    vss         sky130_fd_pr__nfet_01v8     w=10    l=0.15  nf=2
++ ad=1.45   as=2.9    pd=10.58  ps=21.16
+XCTAD vdd         clkp_s      tap1_dac    vss         sky130_fd_pr__nfet_01v8     w=10    l=0.15  nf=2
++ ad=1.45   as=2.9    pd=10.58  ps=21.16
 
 * 12 um, so the tap current runs ahead of the slow tail of D1O. Wider pairs
 * load both summing nodes and delay the odd decision past 150 ps at ss.
@@ -129,9 +143,9 @@ XSTB0 tap2_dac    tap2_0      tap2_unit0  vss         sky130_fd_pr__nfet_01v8   
 + ad=0.122   as=0.122   pd=1.42    ps=1.42
 
 * 3 um for the 0.21 mA of full code (see XMCT)
-XCTBT tap2_source clkn        tap2_dac    vss         sky130_fd_pr__nfet_01v8     w=3     l=0.15  nf=1
+XCTBT tap2_source clkn_s      tap2_dac    vss         sky130_fd_pr__nfet_01v8     w=3     l=0.15  nf=1
 + ad=0.87   as=0.87   pd=6.58   ps=6.58
-XCTBD vdd         clkp        tap2_dac    vss         sky130_fd_pr__nfet_01v8     w=3     l=0.15  nf=1
+XCTBD vdd         clkp_s      tap2_dac    vss         sky130_fd_pr__nfet_01v8     w=3     l=0.15  nf=1
 + ad=0.87   as=0.87   pd=6.58   ps=6.58
 
 * sign swaps the gates so the summing node sees one drain a side
@@ -173,9 +187,9 @@ XSTC0 tap3_dac    tap3_0      tap3_unit0  vss         sky130_fd_pr__nfet_01v8   
 + ad=0.122   as=0.122   pd=1.42    ps=1.42
 
 * 2 um for the 0.15 mA of full code (see XMCT)
-XCTCT tap3_source clkn        tap3_dac    vss         sky130_fd_pr__nfet_01v8     w=2     l=0.15  nf=1
+XCTCT tap3_source clkn_s      tap3_dac    vss         sky130_fd_pr__nfet_01v8     w=2     l=0.15  nf=1
 + ad=0.58   as=0.58   pd=4.58   ps=4.58
-XCTCD vdd         clkp        tap3_dac    vss         sky130_fd_pr__nfet_01v8     w=2     l=0.15  nf=1
+XCTCD vdd         clkp_s      tap3_dac    vss         sky130_fd_pr__nfet_01v8     w=2     l=0.15  nf=1
 + ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * sign swaps the gates so the summing node sees one drain a side
@@ -221,9 +235,9 @@ XSTR0 trim_dac    trim_0      trim_unit0  vss         sky130_fd_pr__nfet_01v8   
 + ad=0.122   as=0.122   pd=1.42    ps=1.42
 
 * 4.5 um for the 0.34 mA of full code (see XMCT)
-XCTRT trim_source clkn        trim_dac    vss         sky130_fd_pr__nfet_01v8     w=4.5   l=0.15  nf=1
+XCTRT trim_source clkn_s      trim_dac    vss         sky130_fd_pr__nfet_01v8     w=4.5   l=0.15  nf=1
 + ad=1.305  as=1.305  pd=9.58   ps=9.58
-XCTRD vdd         clkp        trim_dac    vss         sky130_fd_pr__nfet_01v8     w=4.5   l=0.15  nf=1
+XCTRD vdd         clkp_s      trim_dac    vss         sky130_fd_pr__nfet_01v8     w=4.5   l=0.15  nf=1
 + ad=1.305  as=1.305  pd=9.58   ps=9.58
 
 XI5P  trim_sign_n trim_5      vdd         vdd         sky130_fd_pr__pfet_01v8     w=1     l=0.15  nf=1
@@ -265,9 +279,9 @@ XSLV0 level_dac   lvl_0       level_unit0 vss         sky130_fd_pr__nfet_01v8   
 * The level current is cut like the taps: 21.6 um for the 1.63 mA of full
 * code (see XMCT), into a pair whose drains sit on both summing nodes as the
 * tap pairs' do
-XCLVT level_source clkn       level_dac   vss         sky130_fd_pr__nfet_01v8     w=21.6  l=0.15  nf=6
+XCLVT level_source clkn_s     level_dac   vss         sky130_fd_pr__nfet_01v8     w=21.6  l=0.15  nf=6
 + ad=3.132  as=4.176  pd=23.34  ps=31.12
-XCLVD vdd         clkp        level_dac   vss         sky130_fd_pr__nfet_01v8     w=21.6  l=0.15  nf=6
+XCLVD vdd         clkp_s      level_dac   vss         sky130_fd_pr__nfet_01v8     w=21.6  l=0.15  nf=6
 + ad=3.132  as=4.176  pd=23.34  ps=31.12
 
 * Level pair. Its positive side is held on, so the whole level current pulls

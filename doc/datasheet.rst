@@ -39,8 +39,9 @@ The figure shows the data path, the tap wiring, the capture path and the clock p
 
 The even branch decides bit 2k on the rising clock edge and the odd branch bit 2k+1 on the falling edge.
 An EQ_Latch tracks while its clock is low and decides on the rising edge. The data, tap, trim and level
-currents are cut by that one edge through switch pairs of equal width per mA, and the regeneration pair
-takes its current from a tail of its own. Every latch switch takes its clock at a switch level, 1.34 V high
+currents are cut by that one edge through switch pairs of equal width per mA, whose gates take the clock
+through a kit resistor, so the cut comes after regeneration has begun; the regeneration pair takes its
+current from a tail of its own. Every latch switch takes its clock at a switch level, 1.34 V high
 and 0.74 V low at 1.8 V, so an off switch sits below its threshold when hot. The slave latch L1 holds
 each decision for 2 UI and drives tap 1 of the other branch and tap 2 of its own. The retiming latch R
 drives tap 3. The error latch X samples with the even branch against the level DAC. R_E, D1O and R_X change together after the falling

@@ -970,8 +970,7 @@ list (plan-settle-99).
 The latch switches moved from a clock at the data's own level to a clock below it, the summing currents
 of the EQ_Latch were put on one cut, and the latch benches were moved onto the clock buffer's own clock.
 The figures below come from single-corner ``signoff sim`` runs on the schematic while the change was
-made, unless a note names the drawn pair. The change is kept apart from the main line until the open
-points of 16.8 and 16.13 are closed.
+made, unless a note names the drawn pair. 16.15 closes 16.13; 16.8 stays open.
 
 16.1 AC-coupled clock input
 ---------------------------
@@ -1111,8 +1110,7 @@ bench on the same copy still found the decision threshold spread wide, with stan
 node spread by 6 to 7 mV only, and 11 of 30 samples gave no residual. The spread therefore comes from the
 decision itself, after the read instant, and not from the front end. On the latch without the pull-up,
 read at the EQ_Latch's own summing node 300 ps after the edge instead of through L1, the spread stayed
-(33.5, 32.7 and 34.8 mV), so it is the EQ_Latch's decision and not L1's. A likely reading, not yet shown
-by a run of its own, is that the summing-node differential decays with the load's time constant of about
+(33.5, 32.7 and 34.8 mV), so it is the EQ_Latch's decision and not L1's. A likely reading at the time, which 16.15 replaces with direct runs, was that the summing-node differential decays with the load's time constant of about
 25 ps once the currents are cut, and over a hand-over of 120 to 180 ps the regeneration pair starts from
 a fraction of the tracked value, so its own mismatch counts several times over at the read instant. A
 diagnostic run supports it: with the latch switches driven from sources with 30 ps edges at the same
@@ -1124,3 +1122,97 @@ therefore become several times shorter at the latches, by less clock load or mor
 must take over while the tracked differential still stands. The pull-up is the lead for 16.8; it needs a
 data-level clock port on the EQ_Latch and the drawn pair, and its share of the tracking current must be
 held to the off-branch row.
+
+16.15 Decision offset: the trim weighs less than it tracks
+-----------------------------------------------------------
+Direct runs replaced the reading of 16.14. They used a scratch deck outside the project, not kept: the three
+schematic EQ_Latches, the six cmllatches, the clock buffer, the bias block and the CTLE. A slow pad ramp
+finds the tracked summing-node value at which E's decision turns (tt, 1.8 V, 27 C).
+
+- A 10 mV source in series with one regeneration gate moved that threshold by 31.3 mV on the buffer's
+  clock. With ideal 30 ps clock edges at the same levels it moved 33.4 mV. The regeneration pair's
+  offset thus counts about three times, and the edge rate does not change that.
+- Twelve fixed-seed mismatch samples of the same deck put the threshold's standard deviation at 10.8 mV
+  on the buffer's clock and 13.6 mV on the ideal edges. The decision itself spreads about as widely as
+  on the first latch.
+- Trim code 16 moved the tracked summing node by 38.5 mV but the decision threshold, read in input terms,
+  by 15.8 mV, so the trim counts 41% of its tracked weight in the decision. With ideal 30 ps and 60 ps
+  edges it counted 83% and 63%.
+- A current into outp that is never cut (an ideal 0.1 mA in the scratch deck only) counted 100%.
+
+This is the mechanism that 16.8 proposed. The data pair's differential current falls about with the square
+root of its tail while the switch hands over, and a fully steered DAC current falls with the current
+itself. Regeneration picks up the sum while both are falling, so a DAC current weighs less than data
+with the same tracked value. The offset bench reads the raw offset through the trim, so it stretched the
+offset by about 1/0.41, to 30 to 35 mV, and the trim ran out (16.13).
+
+The summing switches now take the clock through a kit resistor (XRSP and XRSN), so they cut after the
+regeneration pair's edge. Regeneration has begun while the tracked currents still flow. The table comes
+from the same scratch deck. The resistor was res_high_po w=0.69 there, at the length in the first
+column.
+
+========  ===========  =====================  ==========================
+Length    Cut delay    Regeneration offset    Trim weight in decision
+========  ===========  =====================  ==========================
+none      0            3.04 times             41%
+0.5 um    not read     1.83 times             not read
+1.0 um    57 ps        1.57 times             52%
+2.0 um    78 ps        not read               58%
+4.0 um    106 ps       1.23 times             71%
+========  ===========  =====================  ==========================
+
+**1.0 um.** This was tried first (signoff sim on the working tree, the offset bench at tt, the other rows
+in a signoff run of the slice's configuration).
+
+- The offset bench gave a residual on all 30 samples: 6.96 mV at worst on the schematic pair and 7.26 mV on
+  the extracted pair.
+- Tap 1 in the pair deck was 98.45% settled at ss, and at least 98% at all five corners.
+- The delayed clock at the summing switches is short of its swing at the end of the phase:
+  - tap 1 at full code fell to 99.0 mV at ss, against its row's 120 mV;
+  - the read error at ss rose to 5.36%;
+  - 4.33% of the data tail flowed in its off branch at ss.
+
+**0.5 um.** It gave 8.01 mV in the offset bench on the schematic, with 2.82% off-branch share at ss, 107.0
+mV of tap 1 at ss and 3.05% read error at ss. The pair deck read 97.91% at ss.
+
+**Final choice.** The delay keeps about the 0.5 um length's resistance (0.71 squares against 0.72), drawn
+1.41 um wide and 1.0 um long, because a 0.69 um body 0.5 um long breaks the poly resistor width rule in
+DRC. The tap-1 unit fingers went from 3.75
+to 4.5 um, with a 10 um switch pair for the larger current.
+
+- Tap 1 at full code reads 130.4 mV at ss (tap1 bench, extracted pair). 4.25 um fingers with the 0.69 by
+  0.5 um resistor gave 117.4 mV.
+- The offset bench at tt leaves 6.67 mV at worst on all 30 samples (extracted pair).
+- The pair deck reads 98.77, 96.12, 99.71, 97.74 and 96.91% at tt, ss, ff, ff_hot and ss_rclow. The larger
+  tap-1 current settles more slowly than the 3.75 um units did (97.91% at ss).
+
+The DAC weights stay short of the data's, so latch_threshold and lane_error_path stay open.
+
+16.16 Trim range doubled (trial, dropped)
+-----------------------------------------
+Before 16.15, the trim units, switches and pair were doubled for twice the range (0.68 mA at full code, 8 um
+trim pair). The scratch deck read 76.9 mV of tracked shift at code 16, and the decision weight stayed at
+43%.
+
+- **Offset bench, extracted pair.** 6 of 30 samples gave no residual. E's and X's searches ended at
+  magnitude 0 in 20 and 12 samples.
+- **Pair deck.** Tap 1 at ss fell to 93.83%, with 4 of the 5 corners below 98%, because the wider trim
+  pair loads the summing node.
+
+The change was reverted.
+
+16.17 Cut at the drain (trial, not taken)
+-----------------------------------------
+A scratch variant summed every current onto two internal nodes and cut them at the drain. Each node fed the
+summing node through a cascode, with a dump to vdd beside it. The cascodes ran on a data-level clock from an
+extra buffer stage driven by the switch-level stage. The drain needs a gate near vdd: on the switch-level
+clock the cascode's source sits near 0.75 V, and the data pair's tail sits at 0.70 V.
+
+- **Weights.** All currents then weighed alike: trim code 4 moved the tracked node 19.2 mV and the decision
+  18.7 mV.
+- **Hysteresis.** The threshold moved 14.1 mV up on a rising ramp and 19.4 mV down on a falling one,
+  against about 2.5 mV either way on the tail cut.
+- **Regeneration offset.** It still counted 3.06 times.
+- **Clock port.** The EQ_Latch and the drawn pair would need a data-level clock port.
+
+It was not taken.

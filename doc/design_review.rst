@@ -466,12 +466,12 @@ lists the findings taken so far. V3, V5 to V9, A1, A3 and A6 are not taken yet, 
        overdrive and carried 10 to 28% of the tail when hot. The clock buffer now drives every latch
        switch at a switch level, 1.34 V high and 0.74 V low at 1.8 V, with 0.6 V a side, and the
        latch-tail and track-tail pull-ups are gone (design notes, section 16).
-     - The offbranch bench reads the worst off-branch share of every clocked tail as 0.48, 1.97, 0.45,
-       2.24 and 3.80% at tt, ss, ff, ff_hot and ss_rclow, and the smallest off-switch margin as 206.7,
-       77.9, 322.7, 143.5 and 23.4 mV (signoff sim on the working tree before the tap-1 and cmllatch changes of design notes 16.12). Rows off_branch_share and off_switch_margin gate the
+     - The offbranch bench reads the worst off-branch share of every clocked tail as 0.48, 2.23, 0.45,
+       2.24 and 3.66% at tt, ss, ff, ff_hot and ss_rclow, and the smallest off-switch margin as 195.6,
+       70.0, 314.8, 137.5 and 24.1 mV (signoff run of the slice's configuration on the working tree with the delayed summing cut of design notes 16.15). Rows off_branch_share and off_switch_margin gate the
        corners where they are met; ss_rclow's share and the margin at ss and ss_rclow stand in the
-       pending list. The cmllatch holds at every corner (hold -335.7, -234.0, -403.0, -239.4 and
-       -209.5 mV, row cmllatch_hold). The lane now locks at ff_hot and ss_rclow and makes no word error
+       pending list. The cmllatch holds at every corner (hold -340.4, -245.5, -408.9, -250.5 and
+       -217.7 mV, row cmllatch_hold). The lane now locks at ff_hot and ss_rclow and makes no word error
        in 272 bits there (rows lane_errors_hot and lane_bits_hot).
    * - V2
      - serious
@@ -482,11 +482,17 @@ lists the findings taken so far. V3, V5 to V9, A1, A3 and A6 are not taken yet, 
        level each was not built, because its standing current of half the full scale on each side would
        pull the summing nodes' common mode down by about 185 mV. The regeneration pair takes its own
        tail, so the read instant stays clear of regeneration without the pull-ups.
-     - Read error 1.55, 0.14, 1.23, 2.85 and 0.22% at the five corners (readpoint bench, signoff sim on the working tree before the tap-1 and cmllatch changes of design notes 16.12). The
-       threshold against the tap-1 weight is still 37.3% off at ss and 59.0% off at ff (eqlatch bench on
-       the extracted pair), a tap-3 flip 21.9 ps after the edge changes 1 decision at ss, and
-       lane_error_path finds 49, 6 and 61 mismatches at tt, ss and ff. All three stand in the pending
-       list, and the cause is not yet shown (design notes 16.8).
+     - Read error 0.90, 0.87, 0.37, 2.51 and 0.73% at the five corners (readpoint bench, signoff run of the slice's configuration on the working tree with the delayed summing cut of design notes 16.15).
+       Runs of a scratch deck showed why the DAC currents still weigh less in the decision than at the
+       read instant: a fully steered DAC current falls with its tail while the switch hands over, the data
+       pair's differential current only with the square root of its tail, and regeneration picks up the
+       sum while both fall (design notes 16.15). The summing switches now take the clock through a kit
+       resistor, so regeneration begins before they cut. The regeneration pair's offset then counts about
+       1.8 times at the summing node instead of 3, and the offset bench leaves 6.67 mV at worst on all 30
+       samples (locked row offset_residual). The threshold against the tap-1 weight is still 29.3% off at
+       ss and 51.2% off at ff (eqlatch bench on the extracted pair), a tap-3 flip 27.4 ps after the edge
+       changes 1 decision at ss, and one 24.8 ps after it none at ff, and lane_error_path finds 41, 10 and 46 mismatches at tt,
+       ss and ff. The first and last stand in the pending list with tap3_late_ss.
    * - V4
      - serious
      - The cmllatch bench clocked with ideal edges at the data level into light loads, and eleven benches
@@ -505,15 +511,16 @@ lists the findings taken so far. V3, V5 to V9, A1, A3 and A6 are not taken yet, 
        conducting. The buffer's first stage works at the data level from the pins, lvt followers shift
        its output down by about 0.7 V, and the second stage drives the switch level from there.
      - The clock buffer's own pairs carry at most 2.24% in their off side at every corner (offbranch
-       bench, clkbuf_pct, signoff sim on the working tree before the tap-1 and cmllatch changes of design notes 16.12), and its swing is 585.1, 482.4, 650.7 and 541.4 mV at tt, ss, ff and
-       ff_hot, and 483.7 mV at ss_rclow (row clock_swing), with a duty-cycle error under 0.2 ps.
+       bench, clkbuf_pct, signoff run of the slice's configuration on the working tree with the delayed
+       summing cut of design notes 16.15), and its swing is 557.3, 459.1, 628.1 and 518.0 mV at tt, ss,
+       ff and ff_hot, and 464.4 mV at ss_rclow (row clock_swing), with a duty-cycle error under 0.1 ps.
    * - A5
      - minor
      - A clock converter fed at the switch level would add a skew against the data converters. A third
        buffer stage at the data level feeds the clock's cml2cmos.
      - The capture bench, on the buffer's own clock and with launch times from the fastest and slowest
        insertion, latch and converter delays, makes no word error in 18 words at ss (rows capture_words and capture_checked,
-       signoff sim on the working tree before the tap-1 and cmllatch changes of design notes 16.12). At ff it gets 10 of 18 words wrong, most likely because its launch times span the
+       signoff run of the slice's configuration on the working tree with the delayed summing cut of design notes 16.15). At ff it gets 10 of 18 words wrong, most likely because its launch times span the
        insertion delay of ff and ss together, while the lane at ff finds no capture mismatch (pending row
        capture_words_ff). The centring of the edge in the window was measured
        only in a slice deck that is not kept (pending row review-A5-capture-centre).

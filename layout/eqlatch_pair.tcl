@@ -13,26 +13,26 @@ set device_table {
     XMB   n   8      1    4    ib          ib          vss
     XMR   n   288    1    144  tail        ib          vss
     XMRL  n   288    1    144  rtail       ib          vss
-    XMCT  n   24     0.15 6    track_tail  clkn        tail
-    XMCD  n   24     0.15 6    vdd         clkp        tail
+    XMCT  n   24     0.15 6    track_tail  clkn_s      tail
+    XMCD  n   24     0.15 6    vdd         clkp_s      tail
     XMCR  n   24     0.15 6    latch_tail  clkp        rtail
     XMCE  n   24     0.15 6    vdd         clkn        rtail
     XMDP  nl  12     0.15 4    outn        inp         track_tail
     XMDN  nl  12     0.15 4    outp        inn         track_tail
     XMRP  nl  20     0.15 4    outn        outp        latch_tail
     XMRN  nl  20     0.15 4    outp        outn        latch_tail
-    XMTA4 n   60     1    16   tap1_unit4  ib          vss
-    XMTA3 n   30     1    8    tap1_unit3  ib          vss
-    XMTA2 n   15     1    4    tap1_unit2  ib          vss
-    XMTA1 n   7.5    1    2    tap1_unit1  ib          vss
-    XMTA0 n   3.75   1    1    tap1_unit0  ib          vss
+    XMTA4 n   72     1    16   tap1_unit4  ib          vss
+    XMTA3 n   36     1    8    tap1_unit3  ib          vss
+    XMTA2 n   18     1    4    tap1_unit2  ib          vss
+    XMTA1 n   9      1    2    tap1_unit1  ib          vss
+    XMTA0 n   4.5    1    1    tap1_unit0  ib          vss
     XSTA4 n   4      0.15 1    tap1_dac    tap1_4      tap1_unit4
     XSTA3 n   2      0.15 1    tap1_dac    tap1_3      tap1_unit3
     XSTA2 n   1      0.15 1    tap1_dac    tap1_2      tap1_unit2
     XSTA1 n   0.5    0.15 1    tap1_dac    tap1_1      tap1_unit1
     XSTA0 n   0.42   0.15 1    tap1_dac    tap1_0      tap1_unit0
-    XCTAT n   9      0.15 2    tap1_source clkn        tap1_dac
-    XCTAD n   9      0.15 2    vdd         clkp        tap1_dac
+    XCTAT n   10     0.15 2    tap1_source clkn_s      tap1_dac
+    XCTAD n   10     0.15 2    vdd         clkp_s      tap1_dac
     XT1P  nl  12     0.15 4    outp        t1p         tap1_source
     XT1N  nl  12     0.15 4    outn        t1n         tap1_source
     XMTB3 n   18.16  1    8    tap2_unit3  ib          vss
@@ -43,8 +43,8 @@ set device_table {
     XSTB2 n   1      0.15 1    tap2_dac    tap2_2      tap2_unit2
     XSTB1 n   0.5    0.15 1    tap2_dac    tap2_1      tap2_unit1
     XSTB0 n   0.42   0.15 1    tap2_dac    tap2_0      tap2_unit0
-    XCTBT n   3      0.15 1    tap2_source clkn        tap2_dac
-    XCTBD n   3      0.15 1    vdd         clkp        tap2_dac
+    XCTBT n   3      0.15 1    tap2_source clkn_s      tap2_dac
+    XCTBD n   3      0.15 1    vdd         clkp_s      tap2_dac
     XI2P  p   1      0.15 1    tap2_sign_n tap2_4      vdd
     XI2N  n   0.5    0.15 1    tap2_sign_n tap2_4      vss
     XG2A  p   1      0.15 1    t2p         tap2_4      tap2_gate_p
@@ -61,8 +61,8 @@ set device_table {
     XSTC2 n   1      0.15 1    tap3_dac    tap3_2      tap3_unit2
     XSTC1 n   0.5    0.15 1    tap3_dac    tap3_1      tap3_unit1
     XSTC0 n   0.42   0.15 1    tap3_dac    tap3_0      tap3_unit0
-    XCTCT n   2      0.15 1    tap3_source clkn        tap3_dac
-    XCTCD n   2      0.15 1    vdd         clkp        tap3_dac
+    XCTCT n   2      0.15 1    tap3_source clkn_s      tap3_dac
+    XCTCD n   2      0.15 1    vdd         clkp_s      tap3_dac
     XI3P  p   1      0.15 1    tap3_sign_n tap3_4      vdd
     XI3N  n   0.5    0.15 1    tap3_sign_n tap3_4      vss
     XG3A  p   1      0.15 1    t3p         tap3_4      tap3_gate_p
@@ -81,8 +81,8 @@ set device_table {
     XSTR2 n   1      0.15 1    trim_dac    trim_2      trim_unit2
     XSTR1 n   0.5    0.15 1    trim_dac    trim_1      trim_unit1
     XSTR0 n   0.42   0.15 1    trim_dac    trim_0      trim_unit0
-    XCTRT n   4.5    0.15 1    trim_source clkn        trim_dac
-    XCTRD n   4.5    0.15 1    vdd         clkp        trim_dac
+    XCTRT n   4.5    0.15 1    trim_source clkn_s      trim_dac
+    XCTRD n   4.5    0.15 1    vdd         clkp_s      trim_dac
     XI5P  p   1      0.15 1    trim_sign_n trim_5      vdd
     XI5N  n   0.5    0.15 1    trim_sign_n trim_5      vss
     XTRP  nl  4      0.15 1    outn        trim_sign_n trim_source
@@ -97,16 +97,19 @@ set device_table {
     XSLV2 n   2      0.15 2    level_dac   lvl_2       level_unit2
     XSLV1 n   1      0.15 2    level_dac   lvl_1       level_unit1
     XSLV0 n   0.84   0.15 2    level_dac   lvl_0       level_unit0
-    XCLVT n   21.6   0.15 6    level_source clkn       level_dac
-    XCLVD n   21.6   0.15 6    vdd         clkp        level_dac
+    XCLVT n   21.6   0.15 6    level_source clkn_s     level_dac
+    XCLVD n   21.6   0.15 6    vdd         clkp_s      level_dac
     XLVP  nl  8      0.15 2    outp        vdd         level_source
     XLVN  nl  8      0.15 2    outn        vss         level_source
 }
 
-# loads (res_high_po) and the bias capacitor (cap_mim_m3_1)
+# loads and the summing-switch clock resistors (res_high_po), and the bias
+# capacitor (cap_mim_m3_1)
 set resistor_table {
     XRLP  5.73  3.0  outp  vdd
     XRLN  5.73  3.0  outn  vdd
+    XRSP  1.41  1.0  clkp  clkp_s
+    XRSN  1.41  1.0  clkn  clkn_s
 }
 set capacitor_table {
     XCB   10    10   ib   vss
@@ -139,7 +142,7 @@ set floorplan {
      {XI3P:1} {XG3A:1 XG3D:1 XG3B:1 XG3C:1} {XI5P:1}}
     {{XLVP:2 XLVN:2} {XT3P:1 XT3N:1} {XT1N:2 XT1P:4 XT1N:2} {XT2P:1 XTRN:1 XTRP:1 XT2N:1}
      {XMRP:2 XMRN:4 XMRP:2} {XMDP:2 XMDN:4 XMDP:2}}
-    {XCB XRLP XRLN}
+    {XCB XRLP XRLN XRSP XRSN}
 }
 
 # Pair nets of each latch net. Nets absent here are inner nets of one latch.
