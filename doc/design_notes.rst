@@ -1132,8 +1132,8 @@ finds the tracked summing-node value at which E's decision turns (tt, 1.8 V, 27 
 - A 10 mV source in series with one regeneration gate moved that threshold by 31.3 mV on the buffer's
   clock. With ideal 30 ps clock edges at the same levels it moved 33.4 mV. The regeneration pair's
   offset thus counts about three times, and the edge rate does not change that.
-- Twelve fixed-seed mismatch samples of the same deck put the threshold's standard deviation at 10.8 mV
-  on the buffer's clock and 13.6 mV on the ideal edges. The decision itself spreads about as widely as
+- Twelve fixed-seed mismatch samples of the same deck put the threshold's sample standard deviation at 11.1
+  mV on the buffer's clock and 13.9 mV on the ideal edges. The decision itself spreads about as widely as
   on the first latch.
 - Trim code 16 moved the tracked summing node by 38.5 mV but the decision threshold, read in input terms,
   by 15.8 mV, so the trim counts 41% of its tracked weight in the decision. With ideal 30 ps and 60 ps

@@ -468,7 +468,7 @@ lists the findings taken so far. V3, V5 to V9, A1, A3 and A6 are not taken yet, 
        latch-tail and track-tail pull-ups are gone (design notes, section 16).
      - The offbranch bench reads the worst off-branch share of every clocked tail as 0.48, 2.23, 0.45,
        2.24 and 3.66% at tt, ss, ff, ff_hot and ss_rclow, and the smallest off-switch margin as 195.6,
-       70.0, 314.8, 137.5 and 24.1 mV (signoff run of the slice's configuration on the working tree with the delayed summing cut of design notes 16.15). Rows off_branch_share and off_switch_margin gate the
+       70.0, 314.8, 137.5 and 24.1 mV (clean-clone make test at commit f9482d3, with the delayed summing cut of design notes 16.15). Rows off_branch_share and off_switch_margin gate the
        corners where they are met; ss_rclow's share and the margin at ss and ss_rclow stand in the
        pending list. The cmllatch holds at every corner (hold -340.4, -245.5, -408.9, -250.5 and
        -217.7 mV, row cmllatch_hold). The lane now locks at ff_hot and ss_rclow and makes no word error
@@ -482,7 +482,7 @@ lists the findings taken so far. V3, V5 to V9, A1, A3 and A6 are not taken yet, 
        level each was not built, because its standing current of half the full scale on each side would
        pull the summing nodes' common mode down by about 185 mV. The regeneration pair takes its own
        tail, so the read instant stays clear of regeneration without the pull-ups.
-     - Read error 0.90, 0.87, 0.37, 2.51 and 0.73% at the five corners (readpoint bench, signoff run of the slice's configuration on the working tree with the delayed summing cut of design notes 16.15).
+     - Read error 0.90, 0.87, 0.37, 2.51 and 0.73% at the five corners (readpoint bench, clean-clone make test at commit f9482d3, with the delayed summing cut of design notes 16.15).
        Runs of a scratch deck showed why the DAC currents still weigh less in the decision than at the
        read instant: a fully steered DAC current falls with its tail while the switch hands over, the data
        pair's differential current only with the square root of its tail, and regeneration picks up the
@@ -511,7 +511,7 @@ lists the findings taken so far. V3, V5 to V9, A1, A3 and A6 are not taken yet, 
        conducting. The buffer's first stage works at the data level from the pins, lvt followers shift
        its output down by about 0.7 V, and the second stage drives the switch level from there.
      - The clock buffer's own pairs carry at most 2.24% in their off side at every corner (offbranch
-       bench, clkbuf_pct, signoff run of the slice's configuration on the working tree with the delayed
+       bench, clkbuf_pct, clean-clone make test at commit f9482d3, with the delayed
        summing cut of design notes 16.15), and its swing is 557.3, 459.1, 628.1 and 518.0 mV at tt, ss,
        ff and ff_hot, and 464.4 mV at ss_rclow (row clock_swing), with a duty-cycle error under 0.1 ps.
    * - A5
@@ -520,7 +520,7 @@ lists the findings taken so far. V3, V5 to V9, A1, A3 and A6 are not taken yet, 
        buffer stage at the data level feeds the clock's cml2cmos.
      - The capture bench, on the buffer's own clock and with launch times from the fastest and slowest
        insertion, latch and converter delays, makes no word error in 18 words at ss (rows capture_words and capture_checked,
-       signoff run of the slice's configuration on the working tree with the delayed summing cut of design notes 16.15). At ff it gets 10 of 18 words wrong, most likely because its launch times span the
+       clean-clone make test at commit f9482d3, with the delayed summing cut of design notes 16.15). At ff it gets 10 of 18 words wrong, most likely because its launch times span the
        insertion delay of ff and ss together, while the lane at ff finds no capture mismatch (pending row
        capture_words_ff). The centring of the edge in the window was measured
        only in a slice deck that is not kept (pending row review-A5-capture-centre).

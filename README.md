@@ -274,7 +274,7 @@ run are given in the datasheet (section 2).
 ## 8 Results
 
 The table summarises the rows of one run of `make test` (the CI command, `signoff run` on each
-configuration) in a clean clone at commit 3890e82. Every transistor figure was simulated in ngspice with
+configuration) in a clean clone at commit f9482d3. Every transistor figure was simulated in ngspice with
 the PDK's models, on the extracted EQ_Latch pair (its merged netlist) with every other block, the error
 latch X included, on its schematic. Each lane run characterised its corner, trained the RTL on that
 corner's model in Verilator and sent 320 bits of PRBS7 through the transistor slice with the trained
@@ -282,32 +282,29 @@ codes and phase, of which 272 were compared at the 16-bit word where the word lo
 show no low error rate, and no noise or jitter is in the transistor runs. The model's horizontal eye and
 19 dB rate are estimates with 1.5 mV rms noise and 0.015 UI rms random jitter. Every row with its limit,
 source and run is in the datasheet (section 6), which is written from the run's `spec/values.csv` by
-`make datasheet`. The lane fails at both hot corners, where its word never locks, and these rows stand in
+`make datasheet`. The lane makes no word error at any of the five corners; the rows not met stand in
 `signoff/pending`.
 
 | Figure                                                  | tt            | ss            | ff            | ff_hot        | ss_rclow      | Limit            | Source          |
 |---------------------------------------------------------|---------------|---------------|---------------|---------------|---------------|------------------|-----------------|
-| Bit errors at the word, of bits compared                | 0 of 272      | 0 of 272      | 0 of 272      | 272 of 0      | 272 of 0      | 0 of 256 or more | transistor lane, open at ff_hot and ss_rclow |
-| Summing-node eye at the read instant (mV)               | 280.1         | 302.0         | 240.1         | 218.4         | 220.0         | 35 or more at ss | transistor lane |
-| Model eye after training, against the lane (%)          | 10.0          | 6.6           | 12.0          | 27.6          | 43.7          | 20 or less       | model, open at ff_hot and ss_rclow |
-| Shipped AMI object's eye, against the lane (%)          | 7.9           | 4.2           | 11.7          |               |               | 20 or less       | AMI under pyibis-ami |
-| Energy per bit (pJ)                                     | 15.9          | 12.6          | 20.4          | 16.2          | 16.5          | 30 or less at tt | transistor lane |
-| Bounce of the weaker rail (mVpp)                        | 60.0          | 60.9          | 56.7          | 56.1          | 57.6          | 54 or more       | transistor lane |
-| e against the sign of X's tracked value (mismatches)    | 19 of 90      | 8 of 104      | 15 of 83      | none compared | 27 of 112     | 0                | transistor lane, open |
-| Tap 1 settled at the read instant (%)                   | 99.46         | 94.49         | 100.94        | 98.08         | 96.48         | 98 (plan 99)     | extracted pair, open at ss and ss_rclow |
-| Static input lost at the read instant (%)               | 1.52          | 3.68          | 0.43          | 1.35          | 4.11          | 5 or less        | extracted pair  |
-| Tap moves in the slice against the block, worst tap (%) | 1.45          | 4.32          | 1.94          | 26.4          | none          | 10 or less       | extracted pair, open at ff_hot and ss_rclow |
-| CTLE peaking at 1.5 GHz (dB)                            |               | 8.28          |               |               |               | 7 or more        | schematic       |
-| Tap 1 at full code (mV)                                 |               | 136.1         |               |               |               | 120 or more      | extracted pair  |
-| Offset after trim, worst of 30 samples (mV)             | 7.96          |               |               |               |               | 12 or less       | extracted pair  |
+| Bit errors at the word, of bits compared                | 0 of 272      | 0 of 272      | 0 of 272      | 0 of 272      | 0 of 272      | 0 of 256 or more | transistor lane |
+| Summing-node eye at the read instant (mV)               | 264.2         | 274.5         | 221.9         | 224.3         | 226.5         | 35 or more at ss | transistor lane |
+| Model eye after training, against the lane (%)          | 14.2          | 10.6          | 19.1          | 6.9           | 7.8           | 20 or less       | model           |
+| Shipped AMI object's eye, against the lane (%)          | 10.3          | 7.4           | 15.3          |               |               | 20 or less       | AMI under pyibis-ami |
+| Energy per bit (pJ)                                     | 18.9          | 14.6          | 24.8          | 19.1          | 18.9          | 30 or less at tt | transistor lane |
+| Bounce of the weaker rail (mVpp)                        | 73.6          | 79.0          | 80.0          | 68.0          | 72.0          | 54 or more       | transistor lane |
+| e against the sign of X's tracked value (mismatches)    | 41 of 120     | 10 of 106     | 46 of 108     | 14 of 94      | 3 of 93       | 0                | transistor lane, open |
+| Tap 1 settled at the read instant (%)                   | 98.77         | 96.12         | 99.71         | 97.74         | 96.91         | 98 (plan 99)     | extracted pair, open at ss, ff_hot and ss_rclow |
+| Static input lost at the read instant (%)               | 0.90          | 0.87          | 0.37          | 2.51          | 0.73          | 5 or less        | extracted pair  |
+| Tap moves in the slice against the block, worst tap (%) | 1.34          | 1.98          | 1.73          | 7.08          | 13.96         | 10 or less       | extracted pair, open at ss_rclow |
+| CTLE peaking at 1.5 GHz (dB)                            |               | 8.29          |               |               |               | 7 or more        | schematic       |
+| Tap 1 at full code (mV)                                 |               | 130.4         |               |               |               | 120 or more      | extracted pair  |
+| Offset after trim, worst of 30 samples (mV)             | 6.67          |               |               |               |               | 12 or less       | extracted pair  |
 | Return loss, 10 MHz to 1.5 GHz (dB)                     | 21.9          | 18.6          | 19.2          | 20.6          | 20.3          | 12 or more       | schematic       |
 | IBIS termination and C_comp against the transistors (%) | 0.002, 0.001  | 0.003, 0.001  | 0.000, 0.001  |               |               | 5 and 10 or less | IBIS file       |
-| Horizontal eye at 1e-12 (UI)                            | 0.644         | 0.584         | 0.698         | 0.688         | 0.684         | 0.3 or more      | model estimate  |
+| Horizontal eye at 1e-12 (UI)                            | 0.639         | 0.588         | 0.695         | 0.686         | 0.688         | 0.3 or more      | model estimate  |
 | Routed logic, worst setup and hold slack (ns)           | 0.153, 0.084  |               |               |               |               | 0 or more        | OpenROAD, slow and fast |
 | Logic bench and reset test failures                     | 0 of 17 cases |               |               |               |               | 0                | Verilator, Icarus |
-
-"272 of 0" means that the word never locked, so all 272 word bits were counted as errors and none was
-compared. At ss_rclow the in-situ tap check found D1E holding no decision, so it gives no figure there.
 
 The four planted faults (tap-1 code bits swapped in the EQ_Latch schematic and drawing, the CTLE's
 degeneration capacitor across its outputs, a sign slip in the tap-2 LMS update and substrate taps drawn
@@ -320,15 +317,27 @@ model bench at tt (`make model-check`). The channel's loss is plotted below.
 
 The whole specification is built at the three corners on which the lane was first met. The even and odd
 EQ_Latches are drawn and extracted, and every bench that measures them, the lane included, runs on the
-extracted pair. The other blocks are schematics. The lock now also holds the two hot corners, ff_hot and
-ss_rclow, at which the lane's word never locks because the latch clock sits at the data's own level
-(design review table, section 8). Every row not met stands in `signoff/pending` with the figure of the run
-above and its reason, and `make test` prints that list. At tt, ss and ff the rows still missed are the
-pair's tap-1 settling at ss (94.49% against 98%, and the plan's 99%) and the error path's compare
-against X's tracked value. Plan targets missed on the schematic or the drawn pair, the open review
-findings and the crossed corners stand there too. The sweeps document records every long run. At tt with
-the temperature at 105 C the lane makes word errors with its summing-node eye open (design notes, note
-14.11). No compliance with a standard is claimed, and the channel is the project's own model.
+extracted pair. The other blocks are schematics. The latch family now takes its clock at a switch level
+below the data, and the EQ_Latch cuts its summing currents after regeneration has begun (design notes,
+section 16). The lane makes no word error in 272 bits at all five locked corners, the two hot ones
+included. Every row not met stands in `signoff/pending` with the figure of the run above and its reason,
+and `make test` prints that list. At the five corners the rows still missed are:
+
+- the pair's tap-1 settling at ss, ff_hot and ss_rclow (96.12% at ss against 98%, and the plan's 99%);
+- the error path's compare against X's tracked value;
+- the EQ_Latch threshold against the tap weight;
+- a late tap-3 flip at ss;
+- the odd decision's delay to D1O;
+- the cmllatch's transparent swing;
+- the off-switch margin at ss and ss_rclow, and the off-branch share at ss_rclow;
+- the capture bench at ff;
+- the tap-3 move at ss_rclow.
+
+Plan targets missed on the schematic or the drawn pair, the open review findings and the crossed corners
+stand there too. The sweeps document records every long run. At tt with the temperature at 105 C the lane
+made word errors with its summing-node eye open on the latch clock at the data's level (design notes,
+note 14.11); that sweep has not been repeated on the switch-level clock. No compliance with a standard is
+claimed, and the channel is the project's own model.
 
 ### CI time
 
@@ -339,48 +348,51 @@ no more runs than cores are live, and each bench's time-out is at least three ti
 Only the CTLE fault's model check runs three decks side by side, on six cores or more, where it runs
 beside at most two one-thread faults after every row.
 
-The clean-clone run of `.ci/run` at commit 3890e82, with an empty HOME, took 45 min 11 s of wall time and
-208 CPU minutes (12324 s user, 186 s system) on this 8-core machine, builds, unit tests and the route
-included, and ended SIGNOFF OPEN on both configurations. Two earlier clean-clone runs, which also ran the
-pair deck a second time in the slice's configuration (design notes, note 15.8), took 42 min 32 s and 182
-CPU minutes (commit 160c1c2) and 46 min 42 s and 219 CPU minutes (commit 11bca3f) with the same figures,
-so the speed of this machine varies by about a fifth from run to run. The 30 minutes aimed at on 8 cores
-are missed (pending row ci-time): the longest lane run sets the length of the rows, and the faults then
-run after every row. The table below is printed at the end of `make test` by `doc/cpu_table.py`. It gives
-each bench's CPU time as the wall time of its runs, which equals their CPU time because every run is one
-thread and no more runs than cores were live. The CTLE fault's two model checks are the exception: they
-ran three decks side by side, so their rows are wall time and their CPU time is higher. The route (9.4
-min of wall time and 31.9 CPU minutes on eight threads) and the builds, unit tests and checks that are not
-benches make up the rest of the total.
+The clean-clone run of `.ci/run` at commit f9482d3, with an empty HOME, took 67 min 13 s of wall time and
+330 CPU minutes (19601 s user, 203 s system) on this 8-core machine, builds, unit tests and the route
+included, and ended SIGNOFF OPEN on both configurations. The run at commit 3890e82, before the
+switch-level clock, took 45 min 11 s and 208 CPU minutes. The benches that change put into CI (eqlatch,
+capture, startup, clkbuf, cmllatch, regen and offbranch) and slower decks on the changed latch account for
+the difference. The 30 minutes aimed at on 8 cores are missed, and by the table below a 2-core machine
+would take up to about 162 min, over the 120 allowed (pending row ci-time). The table below is printed at
+the end of `make test` by `doc/cpu_table.py`. It gives each bench's CPU time as the wall time of its runs,
+which equals their CPU time because every run is one thread and no more runs than cores were live. The
+CTLE fault's two model checks are the exception: they ran three decks side by side, so their rows are wall
+time and their CPU time is higher. The route and the builds, unit tests and checks that are not benches
+make up the rest of the total.
 
 | Configuration | Bench | Runs | Corners | CPU min | Longest run (min) |
 |---|---|---|---|---|---|
-| eqlatch_pair | pair | 5 | ff, ff_hot, ss, ss_rclow, tt | 10.1 | 2.2 (ff) |
+| eqlatch_pair | pair | 5 | ff, ff_hot, ss, ss_rclow, tt | 16.5 | 3.3 (ss) |
 | eqlatch_pair | fault layout_tap_contact | 1 | layout_tap_contact | 0.2 | 0.2 (layout_tap_contact) |
-| etalon | lane | 5 | ff, ff_hot, ss, ss_rclow, tt | 75.7 | 18.0 (ff) |
-| etalon | model | 5 | ff, ff_hot, ss, ss_rclow, tt | 42.6 | 9.9 (ff) |
-| etalon | offset | 30 | tt samples | 18.5 | 0.7 (tt_sample_11) |
-| etalon | readpoint | 5 | ff, ff_hot, ss, ss_rclow, tt | 5.9 | 1.2 (ff) |
-| etalon | tap1 | 1 | ss | 4.7 | 4.7 (ss) |
-| etalon | fault ctle_cap_outputs | 1 | ctle_cap_outputs | 3.9 | 3.9 (ctle_cap_outputs) |
-| etalon | fault tap1_bits_swapped | 1 | tap1_bits_swapped | 3.6 | 3.6 (tap1_bits_swapped) |
-| etalon | fault clean copy | 1 | clean-3ecab9e8 | 3.2 | 3.2 (clean-3ecab9e8) |
-| etalon | fault lms_tap2_sign | 1 | lms_tap2_sign | 1.3 | 1.3 (lms_tap2_sign) |
-| etalon | logic | 1 | tt | 0.6 | 0.6 (tt) |
-| etalon | ibis | 3 | ff, ss, tt | 0.1 | 0.0 (tt) |
-| etalon | ctle | 1 | ss | 0.0 | 0.0 (ss) |
+| etalon | lane | 5 | ff, ff_hot, ss, ss_rclow, tt | 84.0 | 20.8 (ff) |
+| etalon | model | 5 | ff, ff_hot, ss, ss_rclow, tt | 47.6 | 12.0 (ff) |
+| etalon | eqlatch | 2 | ff, ss | 30.7 | 15.3 (ss) |
+| etalon | offset | 30 | tt samples | 28.1 | 1.2 (tt_sample_25) |
+| etalon | capture | 2 | ff, ss | 13.6 | 7.0 (ff) |
+| etalon | startup | 1 | tt | 11.8 | 11.8 (tt) |
+| etalon | fault tap1_bits_swapped | 1 | tap1_bits_swapped | 8.9 | 8.9 (tap1_bits_swapped) |
+| etalon | readpoint | 5 | ff, ff_hot, ss, ss_rclow, tt | 8.8 | 1.9 (ss) |
+| etalon | tap1 | 1 | ss | 8.3 | 8.3 (ss) |
+| etalon | clkbuf | 5 | ff, ff_hot, ss, ss_rclow, tt | 7.3 | 1.5 (ss_rclow) |
+| etalon | fault ctle_cap_outputs | 1 | ctle_cap_outputs | 6.3 | 6.3 (ctle_cap_outputs) |
+| etalon | fault clean copy | 1 | clean-3ecab9e8 | 6.0 | 6.0 (clean-3ecab9e8) |
+| etalon | cmllatch | 5 | ff, ff_hot, ss, ss_rclow, tt | 1.8 | 0.4 (ss) |
+| etalon | fault lms_tap2_sign | 1 | lms_tap2_sign | 1.6 | 1.6 (lms_tap2_sign) |
+| etalon | regen | 1 | ss | 1.2 | 1.2 (ss) |
+| etalon | offbranch | 5 | ff, ff_hot, ss, ss_rclow, tt | 1.0 | 0.2 (ff) |
+| etalon | logic | 1 | tt | 0.7 | 0.7 (tt) |
+| etalon | ctle | 1 | ss | 0.1 | 0.1 (ss) |
+| etalon | ibis | 3 | ff, ss, tt | 0.1 | 0.0 (ss) |
+| etalon | term | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.0 | 0.0 (ff_hot) |
 | etalon | channel | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.0 | 0.0 (ff_hot) |
-| etalon | term | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.0 | 0.0 (ss_rclow) |
 | etalon | flow | 1 | tt | 0.0 | 0.0 (tt) |
-| all | | | | 170.5 | |
+| all | | | | 284.5 | |
 
-By that table a 2-core machine finishes the two configurations within 99 min (Graham's bound for a
-scheduler that starts a run whenever a job is free, with the faults after the rows). With the route on
-two threads and the 4.4 min of installs and builds before it, CI on 2 cores takes between about
-104 min (the CPU time shared by two cores) and 119 min, against the 120 minutes allowed. The upper end
-lies close to the limit, so a 2-core run on a slow day may not finish, and this stays open with ci-time.
-No run was made on 2 cores. The lane's transistor deck costs 1.24 to
-2.01 CPU seconds a simulated bit on the extracted pair over these runs.
+By that table a 2-core machine needs up to 161.8 min for the two configurations (the bound that
+`doc/cpu_table.py` prints, for a scheduler that starts a run whenever a job is free, with the faults after
+the rows), and 69.8 min on 8 cores. CI on 2 cores would therefore pass the 120 minutes allowed; this stays
+open with ci-time until benches are cut or shortened. No run was made on 2 cores.
 
 The design review table and the design notes, both in `doc/`, hold the review findings with their runs
 and every design failure met so far.
