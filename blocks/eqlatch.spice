@@ -60,7 +60,7 @@ XMCE  vdd         clkn        rtail       vss         sky130_fd_pr__nfet_01v8   
 * 1.41 um wide, since a 0.69 um body 0.5 um long breaks the poly resistor
 * width rule. Twice the resistance (about 57 ps of delay at tt) cut tap 1 at
 * full code to 99 mV at ss and put 4.3% of the data tail in its off branch at
-* the end of the phase at ss, against 2.8% at about this resistance.
+* the end of the phase at ss, against 2.2% at this resistance.
 XRSP  clkp        clkp_s      vss         sky130_fd_pr__res_high_po   w=1.41 l=1.0
 XRSN  clkn        clkn_s      vss         sky130_fd_pr__res_high_po   w=1.41 l=1.0
 

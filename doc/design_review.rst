@@ -490,9 +490,9 @@ lists the findings taken so far. V3, V5 to V9, A1, A3 and A6 are not taken yet, 
        resistor, so regeneration begins before they cut. The regeneration pair's offset then counts about
        1.8 times at the summing node instead of 3, and the offset bench leaves 6.67 mV at worst on all 30
        samples (locked row offset_residual). The threshold against the tap-1 weight is still 29.3% off at
-       ss and 51.2% off at ff (eqlatch bench on the extracted pair), a tap-3 flip 27.4 ps after the edge
-       changes 1 decision at ss, and one 24.8 ps after it none at ff, and lane_error_path finds 41, 10 and 46 mismatches at tt,
-       ss and ff. The first and last stand in the pending list with tap3_late_ss.
+       ss and 51.2% off at ff (eqlatch bench on the extracted pair), and lane_error_path finds 41, 10 and
+       46 mismatches at tt, ss and ff; both stand in the pending list. A tap-3 flip 27.4 ps after the edge
+       changes 1 decision at ss (pending row tap3_late_ss), and a flip 24.8 ps after it changes none at ff.
    * - V4
      - serious
      - The cmllatch bench clocked with ideal edges at the data level into light loads, and eleven benches
