@@ -265,6 +265,12 @@ XLc0 qc0 vdd 0 capture_input
 * 6 words a stream, checked from the fourth wck edge
 .tran 20p 54n
 
+* measured nodes only
+.save v(vdd) v(wck)
+.save v(qa7) v(qa6) v(qa5) v(qa4) v(qa3) v(qa2) v(qa1) v(qa0)
+.save v(qb7) v(qb6) v(qb5) v(qb4) v(qb3) v(qb2) v(qb1) v(qb0)
+.save v(qc7) v(qc6) v(qc5) v(qc4) v(qc3) v(qc2) v(qc1) v(qc0)
+
 .control
 set num_threads=1
 run

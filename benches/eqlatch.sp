@@ -116,6 +116,9 @@ Vtrd  trd   0     {t_read}
 
 .control
 set num_threads=1
+* Steps are capped at 5 ps rather than 1 ps. Against 1 ps steps that moved
+* every weight and threshold by under 0.1% and the tap-3 flip by under 0.1 ps
+* at ss and ff.
 let vs  = 0
 let decision = 0
 let t3late = 0
@@ -127,7 +130,7 @@ let t3late = 0
 alterparam code = 0
 alterparam vin = 0
 reset
-tran 1p 1400p
+tran 5p 1400p 0 5p
 meas tran lead find v(trd) at=0
 meas tran ts when v(ckd)=0 rise=2
 let tr  = ts-lead
@@ -141,7 +144,7 @@ setplot const
 let vs0 = vs
 alterparam vin = 0.05
 reset
-tran 1p 1400p
+tran 5p 1400p 0 5p
 meas tran lead find v(trd) at=0
 meas tran ts when v(ckd)=0 rise=2
 let tr  = ts-lead
@@ -162,7 +165,7 @@ foreach c 8 16 31
   alterparam vin = 0
   alterparam t1s = 0
   reset
-  tran 1p 1400p
+  tran 5p 1400p 0 5p
   meas tran lead find v(trd) at=0
   meas tran ts when v(ckd)=0 rise=2
   let tr  = ts-lead
@@ -176,7 +179,7 @@ foreach c 8 16 31
   let vsn = vs
   alterparam t1s = 1
   reset
-  tran 1p 1400p
+  tran 5p 1400p 0 5p
   meas tran lead find v(trd) at=0
   meas tran ts when v(ckd)=0 rise=2
   let tr  = ts-lead
@@ -189,14 +192,16 @@ foreach c 8 16 31
   setplot const
   let weight = (vsn-vs)/2
 
+  * The bracket runs from 0 to twice the weight referred to the pad, so a
+  * threshold outside it reads about 100% off and still fails.
   let lo = 0
-  let hi = 0.8
+  let hi = 2*weight/gain
   let k = 0
-  while k < 12
+  while k < 9
     let mid = (lo+hi)/2
     alterparam vin = $&mid
     reset
-    tran 1p 1400p
+    tran 5p 1400p 0 5p
     meas tran lead find v(trd) at=0
     meas tran ts when v(ckd)=0 rise=2
     let tr  = ts-lead
@@ -216,7 +221,7 @@ foreach c 8 16 31
   alterparam code = 0
   alterparam vin = $&vthr
   reset
-  tran 1p 1400p
+  tran 5p 1400p 0 5p
   meas tran lead find v(trd) at=0
   meas tran ts when v(ckd)=0 rise=2
   let tr  = ts-lead
@@ -247,7 +252,7 @@ foreach d 0 1
   alterparam flip = 0
   alterparam vin = 0
   reset
-  tran 1p 1400p
+  tran 5p 1400p 0 5p
   meas tran lead find v(trd) at=0
   meas tran ts when v(ckd)=0 rise=2
   let tr  = ts-lead
@@ -264,7 +269,7 @@ foreach d 0 1
     alterparam vin = $&vdrive
     alterparam flip = 0
     reset
-    tran 1p 1400p
+    tran 5p 1400p 0 5p
     meas tran lead find v(trd) at=0
     meas tran ts when v(ckd)=0 rise=2
     let tr  = ts-lead
@@ -278,7 +283,7 @@ foreach d 0 1
     let held = decision
     alterparam flip = 1
     reset
-    tran 1p 1400p
+    tran 5p 1400p 0 5p
     meas tran lead find v(trd) at=0
     meas tran ts when v(ckd)=0 rise=2
     meas tran tf when v(t3d)=0 cross=1 td=$&ts

@@ -147,7 +147,9 @@ setplot const
 * E reads at its sixth edge, and the odd edge before it is the fifth falling one
 alterparam tsw = 1
 reset
-tran 1p 3900p
+* Each transient steps at most 5 ps, which moves settled_pct by under 0.02 points
+* against 1 ps steps.
+tran 1p 3900p 0 5p
 meas tran lead find v(trd) at=0
 meas tran t5 when v(ckd)=0 fall=5
 meas tran t6 when v(ckd)=0 rise=6
@@ -166,7 +168,7 @@ setplot const
 let tearly = tx+100p
 alterparam tsw = $&tearly
 reset
-tran 1p 3900p
+tran 1p 3900p 0 5p
 meas tran lead find v(trd) at=0
 meas tran t6 when v(ckd)=0 rise=6
 let tr = t6-lead
@@ -183,7 +185,7 @@ let pass = 0
 while pass < 2
   alterparam tsw = $&tlate
   reset
-  tran 1p 3900p
+  tran 1p 3900p 0 5p
   meas tran lead find v(trd) at=0
   meas tran t5 when v(ckd)=0 fall=5
   meas tran t6 when v(ckd)=0 rise=6

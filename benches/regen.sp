@@ -78,7 +78,9 @@ Vtrd  trd   0     {t_read}
 
 .control
 set num_threads=1
-tran 1p 4300p
+* Steps are capped at 5 ps rather than 1 ps. Against 1 ps steps that moved
+* t_d1o_ps by under 0.1 ps at ss.
+tran 5p 4300p 0 5p
 
 * ---- Odd edges where D1O flips -----------------------------------------------
 

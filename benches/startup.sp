@@ -70,7 +70,10 @@ Ctree   wck  0  100f
 .control
 set num_threads=1
 save v(vdd) v(bias_ok) v(wck) i(vick)
-tran 100p 3.5u 0 20p
+
+* The divider has no reset, so the step ceiling can move its phase and the
+* edge count. 50 ps keeps the phase of 20 ps steps at tt, 100 ps does not.
+tran 100p 3.5u 0 50p
 
 * ---- Bias good ---------------------------------------------------------------
 meas tran vfinal find v(vdd) at=3.4u

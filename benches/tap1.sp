@@ -123,6 +123,9 @@ Bsum  sumd  0     V = v(outp)-v(outn)
 Bxsum xsumd 0     V = v(xsp)-v(xsn)
 Vtrd  trd   0     {t_read}
 
+* measured nodes only
+.save v(trd) v(ckd) v(sumd) v(xsumd)
+
 .control
 set num_threads=1
 let weight  = vector(32)
@@ -133,12 +136,15 @@ let high    = 0
 
 * ---- Tap 1, every code -------------------------------------------------------
 
+* A 10 ps step ceiling moves the tap-1 weights by under 0.14 mV and the
+* levels by under 0.4 mV from 5 ps steps at ss. 20 ps moves max_mv by 0.4 mV.
+
 * the tap input is high in the tracking window before the third crossing
 let code = 0
 while code < 32
   alterparam code = $&code
   reset
-  tran 5p 2500p
+  tran 5p 2500p 0 10p
   meas tran lead find v(trd) at=0
   meas tran tx3 when v(ckd)=0 rise=3
   meas tran tx4 when v(ckd)=0 rise=4
@@ -167,7 +173,7 @@ let code = 1
 while code < 32
   alterparam lvl = $&code
   reset
-  tran 5p 2500p
+  tran 5p 2500p 0 10p
   meas tran lead find v(trd) at=0
   meas tran tx3 when v(ckd)=0 rise=3
   meas tran tx4 when v(ckd)=0 rise=4
@@ -187,7 +193,7 @@ alterparam lvl = 0
 
 alterparam tap2 = 1
 reset
-tran 5p 2500p
+tran 5p 2500p 0 10p
 meas tran lead find v(trd) at=0
 meas tran tx3 when v(ckd)=0 rise=3
 meas tran tx4 when v(ckd)=0 rise=4
@@ -203,7 +209,7 @@ alterparam tap2 = 0
 
 alterparam tap3 = 1
 reset
-tran 5p 2500p
+tran 5p 2500p 0 10p
 meas tran lead find v(trd) at=0
 meas tran tx3 when v(ckd)=0 rise=3
 meas tran tx4 when v(ckd)=0 rise=4
@@ -219,7 +225,7 @@ alterparam tap3 = 0
 
 alterparam trim = 1
 reset
-tran 5p 2500p
+tran 5p 2500p 0 10p
 meas tran lead find v(trd) at=0
 meas tran tx3 when v(ckd)=0 rise=3
 meas tran tx4 when v(ckd)=0 rise=4

@@ -513,3 +513,90 @@ def test_training_output_missing_or_garbled_fails():
         model_bench.parse_training(TRAINING.replace("heye_ui = 0.6491", "heye_ui = wide"))
     with pytest.raises(model_bench.BenchError):
         model_bench.parse_training(TRAINING + "garbage\n")
+
+
+# ---- Reuse between benches ---------------------------------------------------
+
+def _corner(tmp_path, bench="lane", body="X1 a b cell\n", corner="tt", folder="run"):
+    root = tmp_path / "root"
+    (root / "lane").mkdir(parents=True, exist_ok=True)
+    (root / "lane" / "deck.sp").write_text("tran 1p 1n\n")
+    run = tmp_path / f"{folder}_{bench}_{corner}"
+    run.mkdir(exist_ok=True)
+    (run / "header.spice").write_text(f"* {corner}\n.temp 27\n")
+    (run / "cells.spice").write_text(f"* The cells of bench {bench}\n{body}")
+    env = {"SIGNOFF_CORNER": corner, "SIGNOFF_VDD": "1.8", "SIGNOFF_DIR": str(run),
+           "SIGNOFF_HEADER": str(run / "header.spice"), "SIGNOFF_NETLIST": str(run / "cells.spice")}
+    return root, env
+
+
+def test_run_key_ignores_only_the_bench_name(tmp_path):
+    root, lane = _corner(tmp_path, "lane")
+    _, model = _corner(tmp_path, "model")
+    _, other = _corner(tmp_path, "model", body="X1 a c cell\n", folder="other")
+    _, slow = _corner(tmp_path, "model", corner="ss")
+    key = char.run_key(lane, root, ("lane",))
+    assert char.run_key(model, root, ("lane",)) == key
+    assert char.run_key(other, root, ("lane",)) != key
+    assert char.run_key(slow, root, ("lane",)) != key
+    (root / "lane" / "deck.sp").write_text("tran 2p 1n\n")
+    assert char.run_key(lane, root, ("lane",)) != key
+
+
+def test_run_key_refuses_missing_input(tmp_path):
+    root, env = _corner(tmp_path)
+    with pytest.raises(CharacteriseError):
+        char.run_key(env, root, ("lane", "board"))
+    env["SIGNOFF_NETLIST"] = str(tmp_path / "absent.spice")
+    with pytest.raises(OSError):
+        char.run_key(env, root, ("lane",))
+
+
+def test_second_bench_reuses_the_first_run(tmp_path, monkeypatch):
+    root, lane = _corner(tmp_path, "lane")
+    _, model = _corner(tmp_path, "model")
+    calls = []
+
+    def corner_run(env, source, follow=None):
+        calls.append(source)
+        return {"source": source, "gain": 2.0}, {"char_cpu_s": 300.0}, {"tap1": [0.0, 1e-3]}, None
+
+    monkeypatch.setattr(char, "characterise_corner", corner_run)
+    monkeypatch.setattr(char, "run_key", lambda env: "fixed")
+    monkeypatch.setattr(char, "write_setup", lambda env, workdir: None)
+    values, results, _, _ = char.characterise(lane, "lane run", store=tmp_path / "store")
+    assert values["source"] == "lane run" and results["char_reused"] == 0
+    values, results, dac, followed = char.characterise(
+        model, "model run", follow=lambda tables: 3 * tables["tap1"][1], store=tmp_path / "store")
+    assert calls == ["lane run"]
+    assert values == {"source": "model run", "gain": 2.0}
+    assert results["char_cpu_s"] == 300.0 and results["char_reused"] == 1
+    assert 0 <= results["char_wait_s"] < 60
+    assert followed.result() == pytest.approx(3e-3)
+
+
+def test_without_a_store_every_bench_runs_its_own(tmp_path, monkeypatch):
+    _, env = _corner(tmp_path)
+    calls = []
+    monkeypatch.setattr(char, "characterise_corner",
+                        lambda env, source, follow=None: calls.append(source) or ({"source": source}, {}, {}, None))
+    for source in ("lane run", "model run"):
+        values, results, _, _ = char.characterise(env, source, store=None)
+        assert values["source"] == source and results["char_reused"] == 0
+    assert calls == ["lane run", "model run"]
+
+
+def test_reused_follow_failure_reaches_the_caller(tmp_path, monkeypatch):
+    _, env = _corner(tmp_path)
+    monkeypatch.setattr(char, "characterise_corner",
+                        lambda env, source, follow=None: ({"source": source}, {}, {}, None))
+    monkeypatch.setattr(char, "run_key", lambda env: "fixed")
+    monkeypatch.setattr(char, "write_setup", lambda env, workdir: None)
+    char.characterise(env, "first", store=tmp_path / "store")
+
+    def broken(tables):
+        raise CharacteriseError("no tap tables")
+
+    _, _, _, followed = char.characterise(env, "second", follow=broken, store=tmp_path / "store")
+    with pytest.raises(CharacteriseError):
+        followed.result()

@@ -255,8 +255,12 @@ statistical method (equiprobable bits, no DFE error propagation). The same bench
 slice's own wiring against its block weight (rows tap1_insitu to tap3_insitu). The front, latch and clock
 decks run side by side, and the settle and in-situ decks start once the latch deck has given the common
 mode and DAC tables. No more than three ngspice runs of one bench are live at once, each on one thread,
-and `ETALON_DECK_JOBS=1` or `2` allows fewer (`make test` sets 1). The lane bench repeats the characterisation and training
-itself, then runs the transistor slice with the trained codes and phase.
+and `ETALON_DECK_JOBS=1` or `2` allows fewer (`make test` sets 1). The lane bench characterises and trains
+in the same way, then runs the transistor slice with the trained codes and phase. In `make test` the lane
+and model benches of a corner share one characterisation. The first to start runs the decks and the other
+waits for its result, which is keyed by the corner's header, the netlist and every characterisation source
+(`ETALON_CHARACTERISATION_STORE`, emptied at the start of each run). Run alone, each bench characterises for
+itself.
 
 The same CTLE and latch classes, built with g++ as `etalon_rx.so` behind AMI_Init and AMI_GetWave, are the
 IBIS-AMI receiver. Init applies the CTLE to the impulse response and sets the DFE codes from its cursors,
