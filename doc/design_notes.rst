@@ -1216,3 +1216,47 @@ clock the cascode's source sits near 0.75 V, and the data pair's tail sits at 0.
 - **Clock port.** The EQ_Latch and the drawn pair would need a data-level clock port.
 
 It was not taken.
+
+16.18 CI over its time budget
+-----------------------------
+The benches that the switch-level clock put into CI took the clean-clone run to 67 min 13 s and 330 CPU
+minutes at commit f9482d3, and by the CPU table a 2-core machine would have needed about 162 min, past
+the 120 at which CI is cut. Most decks wrote ``tran 1p STOP`` with no step ceiling, and ngspice then caps
+the step at 1 ps. The eqlatch bench searched each threshold in twelve steps from a 0 to 0.8 V bracket,
+and the lane and model benches each characterised the same corner.
+
+Each deck now steps up to a ceiling, chosen as the coarsest that kept every printed figure within a small
+tolerance of its earlier value at every corner CI runs it (signoff sim on the working tree of commit
+1df96d2, against the clean-clone run at f9482d3). The table gives each change, the largest move it
+caused there, and the bench's CPU time in the clean-clone run at 90d523f as a share of that at f9482d3
+(for the characterisation decks, of runs on the working tree).
+
+=====================  =====================  =====================================  ============
+Bench                  Change                 Largest move of a gated figure         CPU after
+=====================  =====================  =====================================  ============
+eqlatch                1 to 5 ps, 9 steps     thr_err_pct 0.11 points (ff)           20%
+regen                  1 to 5 ps              t_d1o_ps 0.05 ps                       25%
+readpoint              1 to 5 ps, 3.9 ns      read_err_pct 0.06 points (ff)          19%
+clkbuf                 1 to 10 ps             swing_mv 0.32% (ff)                    11%
+pair                   1 to 5 ps              settled_pct 0.01 points                20%
+tap1                   5 to 10 ps, saves      max_mv 0.14 mV                         51%
+capture                saved vectors only     none                                   55%
+startup                20 to 50 ps            none (wck_edges 93)                    56%
+front, settle, insitu  5 to 7, 10 and 40 ps   model pulse 0.3%                       50 to 70%
+=====================  =====================  =====================================  ============
+
+The eqlatch bracket runs from 0 to twice the code's measured weight referred to the pad, so a threshold
+outside it reads about 100% off and still fails. A 10 ps ceiling moved its thresholds by up to 0.5%, a
+14 ps ceiling moved tap 1's full code by 0.31 mV, and 100 ps moved start-up's edge count from 93 to 94,
+so none of these was taken. The clock divider has no reset, so start-up's count depends on the phase
+that the supply ramp leaves, and 50 ps keeps the phase of 20 ps steps. The offset bench could not be
+made cheaper: a 80 ps ceiling moved a residual by 2 mV, and ``noopiter`` saved about 5%.
+
+In ``make test`` the lane and model benches now share one characterisation a corner through a store in
+``build/characterisation``, keyed by the corner's header, the netlist and every characterisation source.
+The first bench runs the decks and the other waits on a lock and reads its result, and the CPU table
+takes the wait off. The store also serves the CTLE fault's clean copy. The clean-clone run at commit
+90d523f then took 44 min 34 s and 195 CPU minutes, with every row's figure within the tolerances above
+of the earlier run, except the AMI object's eye error at ff. It moved from 15.3 to 17.6%, because the
+AMI eye on the pulse of the coarser front deck rose from 255.8 to 261.0 mV while the lane's stayed at
+221.95 mV. Why 0.3% of the pulse moves the AMI eye by 2% was not looked into. The 30 minutes on 8 cores and the 180 CPU minutes are still missed (pending row ci-time).

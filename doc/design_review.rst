@@ -431,8 +431,12 @@ lists the findings taken so far. V3, V5 to V9, A1, A3 and A6 are not taken yet, 
        The offset samples and the lane deck got cheaper, the CTLE fault runs at one corner, and the
        slice's copy of the pair deck was removed (design notes, section 15).
      - The clean-clone ``.ci/run`` at commit 3890e82 took 45 min 11 s and 208 CPU minutes on 8 cores and
-       ended SIGNOFF OPEN on both configurations. The README gives its CPU time by bench and bounds a
-       2-core run at 104 to 119 min. The 30 minutes on 8 cores are still missed (pending row ci-time).
+       ended SIGNOFF OPEN on both configurations. The switch-level clock's benches took it to 67 min
+       13 s and 330 CPU minutes at commit f9482d3, and step ceilings, a narrower threshold search and
+       one shared characterisation a corner brought it back to 44 min 34 s and 195 CPU minutes at
+       commit 90d523f (design notes 16.18). The README gives its CPU time by bench and bounds the two
+       configurations at 89.3 min on 2 cores. The 30 minutes on 8 cores and the 180 CPU minutes are
+       still missed (pending row ci-time).
    * - V11
      - serious
      - In a fresh clone ``make lane`` stopped after 70 s on the missing pair netlist. Every command now
@@ -468,7 +472,7 @@ lists the findings taken so far. V3, V5 to V9, A1, A3 and A6 are not taken yet, 
        latch-tail and track-tail pull-ups are gone (design notes, section 16).
      - The offbranch bench reads the worst off-branch share of every clocked tail as 0.48, 2.23, 0.45,
        2.24 and 3.66% at tt, ss, ff, ff_hot and ss_rclow, and the smallest off-switch margin as 195.6,
-       70.0, 314.8, 137.5 and 24.1 mV (clean-clone make test at commit f9482d3, with the delayed summing cut of design notes 16.15). Rows off_branch_share and off_switch_margin gate the
+       70.0, 314.8, 137.5 and 24.1 mV (clean-clone make test at commit 90d523f, with the delayed summing cut of design notes 16.15). Rows off_branch_share and off_switch_margin gate the
        corners where they are met; ss_rclow's share and the margin at ss and ss_rclow stand in the
        pending list. The cmllatch holds at every corner (hold -340.4, -245.5, -408.9, -250.5 and
        -217.7 mV, row cmllatch_hold). The lane now locks at ff_hot and ss_rclow and makes no word error
@@ -482,7 +486,7 @@ lists the findings taken so far. V3, V5 to V9, A1, A3 and A6 are not taken yet, 
        level each was not built, because its standing current of half the full scale on each side would
        pull the summing nodes' common mode down by about 185 mV. The regeneration pair takes its own
        tail, so the read instant stays clear of regeneration without the pull-ups.
-     - Read error 0.90, 0.87, 0.37, 2.51 and 0.73% at the five corners (readpoint bench, clean-clone make test at commit f9482d3, with the delayed summing cut of design notes 16.15).
+     - Read error 0.94, 0.85, 0.43, 2.49 and 0.71% at the five corners (readpoint bench, clean-clone make test at commit 90d523f, with the delayed summing cut of design notes 16.15).
        Runs of a scratch deck showed why the DAC currents still weigh less in the decision than at the
        read instant: a fully steered DAC current falls with its tail while the switch hands over, the data
        pair's differential current only with the square root of its tail, and regeneration picks up the
@@ -490,7 +494,7 @@ lists the findings taken so far. V3, V5 to V9, A1, A3 and A6 are not taken yet, 
        resistor, so regeneration begins before they cut. The regeneration pair's offset then counts about
        1.8 times at the summing node instead of 3, and the offset bench leaves 6.67 mV at worst on all 30
        samples (locked row offset_residual). The threshold against the tap-1 weight is still 29.3% off at
-       ss and 51.2% off at ff (eqlatch bench on the extracted pair), and lane_error_path finds 41, 10 and
+       ss and 51.1% off at ff (eqlatch bench on the extracted pair), and lane_error_path finds 41, 10 and
        46 mismatches at tt, ss and ff; both stand in the pending list. A tap-3 flip 27.4 ps after the edge
        changes 1 decision at ss (pending row tap3_late_ss), and a flip 24.8 ps after it changes none at ff.
    * - V4
@@ -503,7 +507,7 @@ lists the findings taken so far. V3, V5 to V9, A1, A3 and A6 are not taken yet, 
      - Rows in CI: off_branch_share, off_switch_margin, latch_threshold, tap3_late, cmllatch_hold,
        cmllatch_swing, clock_swing, clock_duty, odd_decision, capture_words, capture_checked and
        startup_edges. The eqlatch rows run at ss and ff and start-up at tt only, because each corner
-       of those benches costs about ten CPU minutes. The other benches still take their bias from
+       of those benches costs about three and seven CPU minutes. The other benches still take their bias from
        sources that scale as the bias block does, so their operating point needs no start-up.
    * - A2
      - serious
@@ -511,16 +515,16 @@ lists the findings taken so far. V3, V5 to V9, A1, A3 and A6 are not taken yet, 
        conducting. The buffer's first stage works at the data level from the pins, lvt followers shift
        its output down by about 0.7 V, and the second stage drives the switch level from there.
      - The clock buffer's own pairs carry at most 2.24% in their off side at every corner (offbranch
-       bench, clkbuf_pct, clean-clone make test at commit f9482d3, with the delayed
-       summing cut of design notes 16.15), and its swing is 557.3, 459.1, 628.1 and 518.0 mV at tt, ss,
-       ff and ff_hot, and 464.4 mV at ss_rclow (row clock_swing), with a duty-cycle error under 0.1 ps.
+       bench, clkbuf_pct, clean-clone make test at commit 90d523f, with the delayed
+       summing cut of design notes 16.15), and its swing is 555.9, 457.8, 626.1 and 517.2 mV at tt, ss,
+       ff and ff_hot, and 463.3 mV at ss_rclow (row clock_swing), with a duty-cycle error under 0.1 ps.
    * - A5
      - minor
      - A clock converter fed at the switch level would add a skew against the data converters. A third
        buffer stage at the data level feeds the clock's cml2cmos.
      - The capture bench, on the buffer's own clock and with launch times from the fastest and slowest
        insertion, latch and converter delays, makes no word error in 18 words at ss (rows capture_words and capture_checked,
-       clean-clone make test at commit f9482d3, with the delayed summing cut of design notes 16.15). At ff it gets 10 of 18 words wrong, most likely because its launch times span the
+       clean-clone make test at commit 90d523f, with the delayed summing cut of design notes 16.15). At ff it gets 10 of 18 words wrong, most likely because its launch times span the
        insertion delay of ff and ss together, while the lane at ff finds no capture mismatch (pending row
        capture_words_ff). The centring of the edge in the window was measured
        only in a slice deck that is not kept (pending row review-A5-capture-centre).

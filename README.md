@@ -64,7 +64,7 @@ exits 1 while any row of its bench is missed or unmeasured, pending or not, and 
 | `make model-check CORNER=tt` | the model bench at one corner (the CTLE fault's check) | `build/model-check/` | 0 in CI's fault run |  |  |
 | `make model-params` | the model bench at tt, ss and ff, copying each parameter file to `tests/cases/` | `build/signoff/etalon.sim.model/`, `tests/cases/` | 0 | 22.4 | 30.6 |
 | `make budget CORNER=tt` | link and power budget from the pulse, tap1 and power benches | `build/budget/` and the terminal | 2 (h1/h0 0.10, plan-M1-h1-ratio) | 22.4 | 18.9 |
-| `make crossed` | every block bench once at the four crossed corners, outside CI, one at a time | `build/crossed/` | the same 52 runs made four corners side by side: 3 failed (eqlatch at ff_hot and ss_rclow, cmllatch at ss_rclow), which make crossed reports and exits 1 for | 52 | about 190 (run time on a shared machine) |
+| `make crossed` | every block bench once at the four crossed corners, outside CI, one at a time | `build/crossed/` | the same 52 runs made six at a time at commit 90d523f: none failed (crossed corners document, section 8) | about 20 | about 84 |
 | `make sweep` | every sweep below and the phase, 19 dB channel and bathtub runs, at most three decks at a time (sweeps document) | `build/sweep/`, `doc/bathtub.png` | not run (about 5 h) |  |  |
 | `make sweep-offset-drift` | offset trims found at one temperature end and read at the other, rerun only when the circuit is newer | `build/sweep/offset-*` | 0 | 6.6 | 8.4 |
 | `make sweep-drift-eye` | the lane at tt at -40 C and 105 C on its own codes, then on the other end's codes (design review S2) | `build/sweep/drift-*` | not run (about 50 min) |  |  |
@@ -75,7 +75,7 @@ exits 1 while any row of its bench is missed or unmeasured, pending or not, and 
 | `make layout` | draws the pair in Magic, extracts it, merges its fingers and runs `signoff/eqlatch_pair.toml` (OPEN, the pair row at ss is pending) | `build/layout/`, `build/signoff/eqlatch_pair/` | 0 | 4.3 | 14.4 |
 | `make layout-extract` | the drawing and the merged extraction alone | `build/layout/` | 0 | 0.2 | 0.2 |
 | `make layout-png` | the layout picture (needs `$PYTHON_EXE` with KLayout) | `doc/eqlatch_pair_layout.png` | 0 | 0.0 | 0.0 |
-| `make test` | unit tests, the builds, the routed logic, `signoff run` on each configuration in turn, the pending list | `build/signoff/*/`, `build/signoff-*.log` | 0 (SIGNOFF OPEN on both), as `.ci/run` at commit 3890e82 | 45.2 | 208.5 |
+| `make test` | unit tests, the builds, the routed logic, `signoff run` on each configuration in turn, the pending list | `build/signoff/*/`, `build/signoff-*.log` | 0 (SIGNOFF OPEN on both), as `.ci/run` at commit 90d523f | 44.6 | 195.3 |
 
 ## 2 Block diagram
 
@@ -248,8 +248,8 @@ tracked gain with tanh compression, its offset, its DAC weights per code (tap 1 
 not settled), Gaussian noise and a comparator fed by its own earlier decisions. The sampler reads the CTLE output at the
 clock phase plus the clock insertion to the read instant less the summing-node lag. The noise (1.5 mV rms)
 and random jitter (0.015 UI rms) are stated settings. The model bench (`model`) measures every figure from
-the corner's own transistor runs (`lane/characterise.py`, 233 CPU seconds at ss with the drawn pair in
-`signoff sim signoff/etalon.toml model --corner ss`), writes the parameter file, trains the RTL on it in
+the corner's own transistor runs (`lane/characterise.py`, 262 CPU seconds at ss with the drawn pair in the
+clean-clone `make test` at commit 90d523f), writes the parameter file, trains the RTL on it in
 Verilator and prints the eye, the horizontal eye at 1e-12 and the 19 dB BER, the last two by a
 statistical method (equiprobable bits, no DFE error propagation). The same bench checks each tap in the
 slice's own wiring against its block weight (rows tap1_insitu to tap3_insitu). The front, latch and clock
@@ -278,7 +278,7 @@ run are given in the datasheet (section 2).
 ## 8 Results
 
 The table summarises the rows of one run of `make test` (the CI command, `signoff run` on each
-configuration) in a clean clone at commit f9482d3. Every transistor figure was simulated in ngspice with
+configuration) in a clean clone at commit 90d523f. Every transistor figure was simulated in ngspice with
 the PDK's models, on the extracted EQ_Latch pair (its merged netlist) with every other block, the error
 latch X included, on its schematic. Each lane run characterised its corner, trained the RTL on that
 corner's model in Verilator and sent 320 bits of PRBS7 through the transistor slice with the trained
@@ -293,16 +293,16 @@ source and run is in the datasheet (section 6), which is written from the run's 
 |---------------------------------------------------------|---------------|---------------|---------------|---------------|---------------|------------------|-----------------|
 | Bit errors at the word, of bits compared                | 0 of 272      | 0 of 272      | 0 of 272      | 0 of 272      | 0 of 272      | 0 of 256 or more | transistor lane |
 | Summing-node eye at the read instant (mV)               | 264.2         | 274.5         | 221.9         | 224.3         | 226.5         | 35 or more at ss | transistor lane |
-| Model eye after training, against the lane (%)          | 14.2          | 10.6          | 19.1          | 6.9           | 7.8           | 20 or less       | model           |
-| Shipped AMI object's eye, against the lane (%)          | 10.3          | 7.4           | 15.3          |               |               | 20 or less       | AMI under pyibis-ami |
+| Model eye after training, against the lane (%)          | 14.0          | 10.5          | 19.0          | 6.8           | 7.7           | 20 or less       | model           |
+| Shipped AMI object's eye, against the lane (%)          | 10.2          | 7.4           | 17.6          |               |               | 20 or less       | AMI under pyibis-ami |
 | Energy per bit (pJ)                                     | 18.9          | 14.6          | 24.8          | 19.1          | 18.9          | 30 or less at tt | transistor lane |
 | Bounce of the weaker rail (mVpp)                        | 73.6          | 79.0          | 80.0          | 68.0          | 72.0          | 54 or more       | transistor lane |
 | e against the sign of X's tracked value (mismatches)    | 41 of 120     | 10 of 106     | 46 of 108     | 14 of 94      | 3 of 93       | 0                | transistor lane, open |
-| Tap 1 settled at the read instant (%)                   | 98.77         | 96.12         | 99.71         | 97.74         | 96.91         | 98 (plan 99)     | extracted pair, open at ss, ff_hot and ss_rclow |
-| Static input lost at the read instant (%)               | 0.90          | 0.87          | 0.37          | 2.51          | 0.73          | 5 or less        | extracted pair  |
-| Tap moves in the slice against the block, worst tap (%) | 1.34          | 1.98          | 1.73          | 7.08          | 13.96         | 10 or less       | extracted pair, open at ss_rclow |
+| Tap 1 settled at the read instant (%)                   | 98.78         | 96.11         | 99.72         | 97.75         | 96.92         | 98 (plan 99)     | extracted pair, open at ss, ff_hot and ss_rclow |
+| Static input lost at the read instant (%)               | 0.94          | 0.85          | 0.43          | 2.49          | 0.71          | 5 or less        | extracted pair  |
+| Tap moves in the slice against the block, worst tap (%) | 1.32          | 1.99          | 1.72          | 7.07          | 13.95         | 10 or less       | extracted pair, open at ss_rclow |
 | CTLE peaking at 1.5 GHz (dB)                            |               | 8.29          |               |               |               | 7 or more        | schematic       |
-| Tap 1 at full code (mV)                                 |               | 130.4         |               |               |               | 120 or more      | extracted pair  |
+| Tap 1 at full code (mV)                                 |               | 130.3         |               |               |               | 120 or more      | extracted pair  |
 | Offset after trim, worst of 30 samples (mV)             | 6.67          |               |               |               |               | 12 or less       | extracted pair  |
 | Return loss, 10 MHz to 1.5 GHz (dB)                     | 21.9          | 18.6          | 19.2          | 20.6          | 20.3          | 12 or more       | schematic       |
 | IBIS termination and C_comp against the transistors (%) | 0.002, 0.001  | 0.003, 0.001  | 0.000, 0.001  |               |               | 5 and 10 or less | IBIS file       |
@@ -327,7 +327,7 @@ section 16). The lane makes no word error in 272 bits at all five locked corners
 included. Every row not met stands in `signoff/pending` with the figure of the run above and its reason,
 and `make test` prints that list. At the five corners the rows still missed are:
 
-- the pair's tap-1 settling at ss, ff_hot and ss_rclow (96.12% at ss against 98%, and the plan's 99%);
+- the pair's tap-1 settling at ss, ff_hot and ss_rclow (96.11% at ss against 98%, and the plan's 99%);
 - the error path's compare against X's tracked value;
 - the EQ_Latch threshold against the tap weight;
 - a late tap-3 flip at ss;
@@ -352,51 +352,53 @@ no more runs than cores are live, and each bench's time-out is at least three ti
 Only the CTLE fault's model check runs three decks side by side, on six cores or more, where it runs
 beside at most two one-thread faults after every row.
 
-The clean-clone run of `.ci/run` at commit f9482d3, with an empty HOME, took 67 min 13 s of wall time and
-330 CPU minutes (19601 s user, 203 s system) on this 8-core machine, builds, unit tests and the route
-included, and ended SIGNOFF OPEN on both configurations. The run at commit 3890e82, before the
-switch-level clock, took 45 min 11 s and 208 CPU minutes. The benches that change put into CI (eqlatch,
-capture, startup, clkbuf, cmllatch, regen and offbranch) and slower decks on the changed latch account for
-the difference. The 30 minutes aimed at on 8 cores are missed, and by the table below a 2-core machine
-would take up to about 162 min, over the 120 allowed (pending row ci-time). The table below is printed at
-the end of `make test` by `doc/cpu_table.py`. It gives each bench's CPU time as the wall time of its runs,
-which equals their CPU time because every run is one thread and no more runs than cores were live. The
-CTLE fault's two model checks are the exception: they ran three decks side by side, so their rows are wall
-time and their CPU time is higher. The route and the builds, unit tests and checks that are not benches
-make up the rest of the total.
+The clean-clone run of `.ci/run` at commit 90d523f, with an empty HOME, took 44 min 34 s of wall time and
+195 CPU minutes (11543 s user, 175 s system) on this 8-core machine, builds, unit tests and the route
+included, and ended SIGNOFF OPEN on both configurations. The run at commit f9482d3 took 67 min 13 s and
+330 CPU minutes. The difference comes from three changes that keep every figure within a small tolerance
+of its earlier value (design notes 16.18). Nine decks step up to a ceiling checked against their earlier
+steps, the eqlatch bench searches its thresholds in a bracket set by the weight it has just measured, and
+the lane and model benches of a corner share one characterisation. The route took 10 min on eight threads (34 CPU
+minutes) before the rows. The table below is printed at the end of `make test` by `doc/cpu_table.py`.
+It gives each bench's CPU time as the wall time of its runs less any time spent waiting for another
+bench's characterisation, which equals their CPU time because every run is one thread and no more runs
+than cores were live. The CTLE fault's patched model check is the exception: it ran three decks side by
+side, so its row is wall time and its CPU time is higher. The route and the builds, unit tests and
+checks that are not benches make up the rest of the total.
 
 | Configuration | Bench | Runs | Corners | CPU min | Longest run (min) |
 |---|---|---|---|---|---|
-| eqlatch_pair | pair | 5 | ff, ff_hot, ss, ss_rclow, tt | 16.5 | 3.3 (ss) |
+| eqlatch_pair | pair | 5 | ff, ff_hot, ss, ss_rclow, tt | 3.3 | 0.7 (ss) |
 | eqlatch_pair | fault layout_tap_contact | 1 | layout_tap_contact | 0.2 | 0.2 (layout_tap_contact) |
-| etalon | lane | 5 | ff, ff_hot, ss, ss_rclow, tt | 84.0 | 20.8 (ff) |
-| etalon | model | 5 | ff, ff_hot, ss, ss_rclow, tt | 47.6 | 12.0 (ff) |
-| etalon | eqlatch | 2 | ff, ss | 30.7 | 15.3 (ss) |
-| etalon | offset | 30 | tt samples | 28.1 | 1.2 (tt_sample_25) |
-| etalon | capture | 2 | ff, ss | 13.6 | 7.0 (ff) |
-| etalon | startup | 1 | tt | 11.8 | 11.8 (tt) |
-| etalon | fault tap1_bits_swapped | 1 | tap1_bits_swapped | 8.9 | 8.9 (tap1_bits_swapped) |
-| etalon | readpoint | 5 | ff, ff_hot, ss, ss_rclow, tt | 8.8 | 1.9 (ss) |
-| etalon | tap1 | 1 | ss | 8.3 | 8.3 (ss) |
-| etalon | clkbuf | 5 | ff, ff_hot, ss, ss_rclow, tt | 7.3 | 1.5 (ss_rclow) |
-| etalon | fault ctle_cap_outputs | 1 | ctle_cap_outputs | 6.3 | 6.3 (ctle_cap_outputs) |
-| etalon | fault clean copy | 1 | clean-3ecab9e8 | 6.0 | 6.0 (clean-3ecab9e8) |
-| etalon | cmllatch | 5 | ff, ff_hot, ss, ss_rclow, tt | 1.8 | 0.4 (ss) |
-| etalon | fault lms_tap2_sign | 1 | lms_tap2_sign | 1.6 | 1.6 (lms_tap2_sign) |
-| etalon | regen | 1 | ss | 1.2 | 1.2 (ss) |
-| etalon | offbranch | 5 | ff, ff_hot, ss, ss_rclow, tt | 1.0 | 0.2 (ff) |
-| etalon | logic | 1 | tt | 0.7 | 0.7 (tt) |
-| etalon | ctle | 1 | ss | 0.1 | 0.1 (ss) |
-| etalon | ibis | 3 | ff, ss, tt | 0.1 | 0.0 (ss) |
-| etalon | term | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.0 | 0.0 (ff_hot) |
-| etalon | channel | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.0 | 0.0 (ff_hot) |
+| etalon | lane | 5 | ff, ff_hot, ss, ss_rclow, tt | 67.8 | 17.9 (ff) |
+| etalon | offset | 30 | tt samples | 27.8 | 1.2 (tt_sample_13) |
+| etalon | model | 5 | ff, ff_hot, ss, ss_rclow, tt | 13.0 | 6.0 (ss) |
+| etalon | capture | 2 | ff, ss | 7.5 | 4.1 (ff) |
+| etalon | startup | 1 | tt | 6.6 | 6.6 (tt) |
+| etalon | eqlatch | 2 | ff, ss | 6.1 | 3.3 (ff) |
+| etalon | tap1 | 1 | ss | 4.2 | 4.2 (ss) |
+| etalon | fault tap1_bits_swapped | 1 | tap1_bits_swapped | 4.2 | 4.2 (tap1_bits_swapped) |
+| etalon | fault ctle_cap_outputs | 1 | ctle_cap_outputs | 4.1 | 4.1 (ctle_cap_outputs) |
+| etalon | fault clean copy | 1 | clean-3ecab9e8 | 1.8 | 1.8 (clean-3ecab9e8) |
+| etalon | readpoint | 5 | ff, ff_hot, ss, ss_rclow, tt | 1.7 | 0.4 (ff) |
+| etalon | cmllatch | 5 | ff, ff_hot, ss, ss_rclow, tt | 1.4 | 0.3 (tt) |
+| etalon | fault lms_tap2_sign | 1 | lms_tap2_sign | 1.4 | 1.4 (lms_tap2_sign) |
+| etalon | offbranch | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.8 | 0.2 (ff_hot) |
+| etalon | clkbuf | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.8 | 0.2 (ss) |
+| etalon | logic | 1 | tt | 0.6 | 0.6 (tt) |
+| etalon | regen | 1 | ss | 0.3 | 0.3 (ss) |
+| etalon | ibis | 3 | ff, ss, tt | 0.1 | 0.0 (tt) |
+| etalon | ctle | 1 | ss | 0.0 | 0.0 (ss) |
+| etalon | term | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.0 | 0.0 (tt) |
+| etalon | channel | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.0 | 0.0 (tt) |
 | etalon | flow | 1 | tt | 0.0 | 0.0 (tt) |
-| all | | | | 284.5 | |
+| all | | | | 153.8 | |
 
-By that table a 2-core machine needs up to 161.8 min for the two configurations (the bound that
+By that table a 2-core machine needs up to 89.3 min for the two configurations (the bound that
 `doc/cpu_table.py` prints, for a scheduler that starts a run whenever a job is free, with the faults after
-the rows), and 69.8 min on 8 cores. CI on 2 cores would therefore pass the 120 minutes allowed; this stays
-open with ci-time until benches are cut or shortened. No run was made on 2 cores.
+the rows), and 40.9 min on 8 cores. With the route on two threads and the builds, CI on 2 cores should
+take about 110 min, inside the 120 minutes allowed. No run was made on 2 cores. The 30 minutes aimed at
+on 8 cores and the 180 CPU minutes are still missed (pending row ci-time).
 
 The design review table and the design notes, both in `doc/`, hold the review findings with their runs
 and every design failure met so far.
