@@ -6,7 +6,31 @@ ctle bench: CTLE response from the terminated pads into three EQ_Latches
 * ---- Supplies ----------------------------------------------------------------
 
 Vdd   vdd   0     {vdd}
-Iigm  vdd   igm   dc 50u
+Ven   en_src 0    {vdd}
+Ren   en_src en   1k
+
+* ---- Bias -------------------------------------------------------------------
+
+* The CTLE and the EQ_Latches take the bias block's own currents, so the
+* output common mode follows the constant-gm current at each corner.
+Xbias en bias_ok ick_1 ick_0 ib_11 ib_10 ib_9 ib_8 ib_7 ib_6 ib_5 ib_4
++     ib_3 ib_2 ib_1 ib_0 igm vdd 0 bias
+
+* mirror diodes of the blocks this bench leaves out
+.subckt receiver pin vss
+XM1  pin  pin  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.5  nf=2  ad=0.58  as=1.16  pd=4.58  ps=9.16
+.ends receiver
+Xrk1  ick_1 0 receiver
+Xrk0  ick_0 0 receiver
+Xr11  ib_11 0 receiver
+Xr10  ib_10 0 receiver
+Xr9   ib_9  0 receiver
+Xr8   ib_8  0 receiver
+Xr7   ib_7  0 receiver
+Xr6   ib_6  0 receiver
+Xr5   ib_5  0 receiver
+Xr4   ib_4  0 receiver
+Xr3   ib_3  0 receiver
 
 * ---- Source ------------------------------------------------------------------
 
@@ -20,7 +44,8 @@ Cacn  brdn  padn  100n
 * ---- Front end ---------------------------------------------------------------
 
 Xterm padp  padn  vcm   vdd   0     rx_term
-Xctle padp  padn  outp  outn  igm   vdd   0     ctle
+Vigm  igm   igmc  0
+Xctle padp  padn  outp  outn  igmc  vdd   0     ctle
 
 * ---- EQ_Latch loads ---------------------------------------------------------
 
@@ -29,32 +54,31 @@ Vckp  ckp   0     {vdd-0.4}
 Vckn  ckn   0     {vdd}
 Vtp   tp    0     {vdd}
 Vtn   tn    0     {vdd-0.4}
-Iib1  vdd   ib1   dc 50u
-Iib2  vdd   ib2   dc 50u
-Iib3  vdd   ib3   dc 50u
 
 XE    outp  outn  qep   qen   ckp   ckn   tp    tn    tp    tn    tp    tn
-+ 0 0 0 0 0  0 0 0 0 0  0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0  ib1   vdd   0     eqlatch
++ 0 0 0 0 0  0 0 0 0 0  0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0  ib_0  vdd   0     eqlatch
 CwEp qep 0 10f
 CwEn qen 0 10f
-CwEb ib1 0 5f
+CwEb ib_0 0 5f
 XO    outp  outn  qop   qon   ckp   ckn   tp    tn    tp    tn    tp    tn
-+ 0 0 0 0 0  0 0 0 0 0  0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0  ib2   vdd   0     eqlatch
++ 0 0 0 0 0  0 0 0 0 0  0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0  ib_1  vdd   0     eqlatch
 CwOp qop 0 10f
 CwOn qon 0 10f
-CwOb ib2 0 5f
+CwOb ib_1 0 5f
 XX    outp  outn  qxp   qxn   ckp   ckn   tp    tn    tp    tn    tp    tn
-+ 0 0 0 0 0  0 0 0 0 0  0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0  ib3   vdd   0     eqlatch
++ 0 0 0 0 0  0 0 0 0 0  0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0  ib_2  vdd   0     eqlatch
 CwXp qxp 0 10f
 CwXn qxn 0 10f
-CwXb ib3 0 5f
+CwXb ib_2 0 5f
 
 .control
 set num_threads=1
 
 op
 let common = (v(outp) + v(outn)) / 2
+let igm_ua = 1e6*i(Vigm)
 echo "vocm = $&common"
+echo "igm_ua = $&igm_ua"
 
 ac dec 100 1meg 10g
 

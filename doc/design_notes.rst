@@ -478,7 +478,8 @@ For the same reason neither clkbuf stage steers fully at ff_hot and ss_rclow, an
 ---------------------------------
 The ctle bench feeds 50 uA, while the constant-gm current runs from 32 to 85 uA at the crossed corners.
 On 50 uA the peaking reads 6.9 dB at ff_hot and ss_rclow, and on the bias block's own current it reads 8.2
-and 8.5 dB. The bench must take its current from the bias block.
+and 8.5 dB. The bench must take its current from the bias block. It now does, with the EQ_Latches' currents
+too (design notes 16.19).
 
 9.5 Slow clock-path start at ss_cold
 ------------------------------------
@@ -1260,3 +1261,13 @@ takes the wait off. The store also serves the CTLE fault's clean copy. The clean
 of the earlier run, except the AMI object's eye error at ff. It moved from 15.3 to 17.6%, because the
 AMI eye on the pulse of the coarser front deck rose from 255.8 to 261.0 mV while the lane's stayed at
 221.95 mV. Why 0.3% of the pulse moves the AMI eye by 2% was not looked into. The 30 minutes on 8 cores and the 180 CPU minutes are still missed (pending row ci-time).
+
+16.19 CTLE common mode on the bias block's current
+--------------------------------------------------
+The ctle bench now takes the CTLE's constant-gm current and the three EQ_Latches' currents from the bias
+block, with a mirror diode on each output it leaves out. The review feared about 1.38 V at the CTLE output
+at ss_rclow. The bench reads 1.566 V at ss on 50.5 uA and 1.532 V at ss_rclow on 84.6 uA, inside the 1.53
+to 1.62 V that the EQ_Latch stack needs, with 2 mV to spare at ss_rclow (new row ctle_common_mode, signoff
+sim on the working tree). The peaking rose from 8.29 to 8.32 dB at ss and reads at least 7.98 dB at every
+locked and crossed corner. No common-mode loop was added. The margin at ss_rclow is small, so a CTLE load
+or current change must be checked against this row.

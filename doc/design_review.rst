@@ -411,7 +411,7 @@ document.
 
 The finished specification was read and rerun, the README's commands were tried from a fresh clone and
 CI was run on a clean clone on a loaded machine, where it ended SIGNOFF FAIL on a time-out. The table
-lists the findings taken so far. V3, V5 to V9, A1, A3 and A6 are not taken yet, and each stands in
+lists the findings taken so far. V3, V5 to V9, A1 and A3 are not taken yet, and each stands in
 ``signoff/pending``.
 
 .. list-table::
@@ -528,6 +528,16 @@ lists the findings taken so far. V3, V5 to V9, A1, A3 and A6 are not taken yet, 
        insertion delay of ff and ss together, while the lane at ff finds no capture mismatch (pending row
        capture_words_ff). The centring of the edge in the window was measured
        only in a slice deck that is not kept (pending row review-A5-capture-centre).
+   * - A6
+     - minor
+     - A constant-gm CTLE current drops more across the CTLE's loads at ss_rclow, and the EQ_Latch stack
+       needs the CTLE output common mode within 1.53 to 1.62 V at the low supply. The ctle bench fed the
+       CTLE a fixed 50 uA, so it never saw this. It now takes the CTLE's and the EQ_Latches' currents
+       from the bias block.
+     - Row ctle_common_mode at ss and ss_rclow reads 1.566 and 1.532 V on 50.5 and 84.6 uA (ctle bench,
+       signoff sim on the tree of the commit that adds the row). The margin at ss_rclow is 2 mV. The
+       peaking reads 8.32 dB at ss on the same current (locked row ctle_peaking), and 8.0 to 8.6 dB at
+       the crossed corners (crossed corners document, section 8).
    * - A4
      - serious
      - Time-outs set at three times the 8-core wall time fail on 2 cores, where the 30 offset samples take
