@@ -184,7 +184,7 @@ LANE_SOURCE  := transistor level, eqlatch_pair extracted (C only), other blocks 
 MODEL_SOURCE := C++ model from the corner's characterisation (eqlatch_pair extracted)
 LANE_BITS    := 320
 
-.PHONY: sweep sweep-phase sweep-channel sweep-bathtub
+.PHONY: sweep sweep-phase sweep-channel sweep-bathtub sweep-pvt
 
 # Every part runs even after another fails, and the status is kept. The
 # channel run's two decks leave a core, so the model benches take it.
@@ -240,6 +240,22 @@ sweep-bathtub: build-all $(MODEL_DIR)/bathtub
 	    ff=$(SWEEP)/model/spec/model/ff --curves $(SWEEP) --out doc/bathtub.png \
 	    --command "make sweep-bathtub: $$command, model" > $(SWEEP)/bathtub.txt || status=1; \
 	cat $(SWEEP)/bathtub.txt; \
+	exit $$status
+
+# The transistor lane, trained at each point, over process, supply and
+# temperature. ss points keep the corner's high resistors and capacitors and ff
+# points the low ones. 27 runs of about 20 CPU minutes each.
+PVT_JOBS ?= $(NPROC)
+
+sweep-pvt: build-all
+	@mkdir -p $(SWEEP)
+	@command="signoff sim $(CONFIG) lane --corner tt,ss,ff --at vdd=1.71,1.8,1.89 --at temp=-40,27,105 -j $(PVT_JOBS)"; \
+	status=0; \
+	$$command --out $(SWEEP)/pvt > $(SWEEP)/pvt.log 2>&1 || status=1; \
+	$(COLLECT) --log $(SWEEP)/pvt.log --runs $(SWEEP)/pvt/spec/lane --bench lane --command "$$command" \
+	    --corner tt,ss,ff --source "$(LANE_SOURCE)" --bits $(LANE_BITS) --out $(SWEEP)/pvt.txt || status=1; \
+	tail -n 3 $(SWEEP)/pvt.log; \
+	$(PYTHON) -m sweep.pvt $(SWEEP)/pvt.txt --table doc/pvt_table.rst --png doc/pvt_eye.png || status=1; \
 	exit $$status
 
 # Trim found at one end of the temperature range and read at the other, on a

@@ -11,7 +11,7 @@ import pytest
 from lane import deck, run
 from lane.deck import UI, DeckError
 from lane.run import LaneError
-from sweep import bathtub, collect
+from sweep import bathtub, collect, pvt
 from sweep.bathtub import CurveError
 from sweep.collect import CollectError
 
@@ -319,3 +319,83 @@ def test_figure_written(tmp_path):
     bathtub.plot({"tt": (header, points)}, out, "test")
     assert out.stat().st_size > 1000
     assert math.isclose(header["heye_ui"], 0.72)
+
+
+# ---- PVT sweep ---------------------------------------------------------------
+
+PVT_RESULTS = """# Written by sweep/collect.py from the logs of one sweep run
+command = signoff sim signoff/etalon.toml lane --corner tt,ss,ff
+status  = ok
+
+[ss_temp_105.0_vdd_1.71]
+errors = 0
+bits = 272
+eye_mv = 226.5
+pj_per_bit = 18.9
+bounce_mvpp = 72
+
+[tt_temp_-40.0_vdd_1.89]
+errors = 3
+bits = 272
+eye_mv = 301.2
+pj_per_bit = 21.4
+"""
+
+
+def test_pvt_points_are_read_with_their_corner_supply_and_temperature():
+    header, points = pvt.read_results(PVT_RESULTS)
+    assert header["status"] == "ok"
+    assert points[("ss", 1.71, 105.0)]["eye_mv"] == pytest.approx(226.5)
+    assert points[("tt", 1.89, -40.0)]["errors"] == 3
+    assert set(points) == {("ss", 1.71, 105.0), ("tt", 1.89, -40.0)}
+
+
+def test_pvt_worst_eye_in_either_order():
+    header, points = pvt.read_results(PVT_RESULTS)
+    assert pvt.worst_eye(points) == (("ss", 1.71, 105.0), pytest.approx(226.5))
+    swapped = PVT_RESULTS.replace("eye_mv = 226.5", "eye_mv = 999").replace("eye_mv = 301.2", "eye_mv = 12.5")
+    _, points = pvt.read_results(swapped)
+    assert pvt.worst_eye(points) == (("tt", 1.89, -40.0), pytest.approx(12.5))
+
+
+def test_pvt_table_lists_every_grid_point():
+    _, points = pvt.read_results(PVT_RESULTS)
+    text = pvt.table_text(points)
+    rows = [line for line in text.splitlines() if line[:2] in ("tt", "ss", "ff")]
+    assert len(rows) == 27
+    assert "ss       1.71     105       0 of 272     226.5     18.9         72.0" in text
+    assert "tt       1.89     -40       3 of 272     301.2     21.4         none" in text
+    assert sum("not run" in row for row in rows) == 25
+
+
+def test_pvt_garbled_or_missing_input_fails():
+    with pytest.raises(pvt.PvtError):
+        pvt.read_results(PVT_RESULTS.replace("eye_mv = 226.5", "eye_mv = wide"))
+    with pytest.raises(pvt.PvtError):
+        pvt.read_results(PVT_RESULTS.replace("[ss_temp_105.0_vdd_1.71]", "[ss_hot]"))
+    with pytest.raises(pvt.PvtError):
+        pvt.read_results(PVT_RESULTS.replace("status  = ok\n", ""))
+    with pytest.raises(pvt.PvtError):
+        pvt.read_results("status = ok\n")
+    with pytest.raises(pvt.PvtError):
+        pvt.read_results(PVT_RESULTS + "\n[ss_temp_105.0_vdd_1.71]\nerrors = 0\n")
+
+
+def test_pvt_exit_status_fails_on_missing_points_or_errors(tmp_path):
+    results = tmp_path / "pvt.txt"
+    results.write_text(PVT_RESULTS)
+    assert pvt.main([str(results), "--table", str(tmp_path / "pvt.rst")]) == 1
+    assert (tmp_path / "pvt.rst").is_file()
+    assert pvt.main([str(tmp_path / "absent.txt"), "--table", str(tmp_path / "x.rst")]) == 1
+
+
+def test_pvt_full_clean_grid_passes_and_plots(tmp_path):
+    lines = ["status = ok"]
+    for corner, vdd, temp in pvt.grid_points():
+        lines += [f"[{corner}_temp_{temp}_vdd_{vdd}]", "errors = 0", "bits = 272", f"eye_mv = {200 + temp}",
+                  "pj_per_bit = 19"]
+    results = tmp_path / "pvt.txt"
+    results.write_text("\n".join(lines) + "\n")
+    png = tmp_path / "pvt.png"
+    assert pvt.main([str(results), "--table", str(tmp_path / "pvt.rst"), "--png", str(png)]) == 0
+    assert png.stat().st_size > 1000
