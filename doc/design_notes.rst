@@ -1260,7 +1260,9 @@ takes the wait off. The store also serves the CTLE fault's clean copy. The clean
 90d523f then took 44 min 34 s and 195 CPU minutes, with every row's figure within the tolerances above
 of the earlier run, except the AMI object's eye error at ff. It moved from 15.3 to 17.6%, because the
 AMI eye on the pulse of the coarser front deck rose from 255.8 to 261.0 mV while the lane's stayed at
-221.95 mV. Why 0.3% of the pulse moves the AMI eye by 2% was not looked into. The 30 minutes on 8 cores and the 180 CPU minutes are still missed (pending row ci-time).
+221.95 mV. Why 0.3% of the pulse moves the AMI eye by 2% was not looked into. A second clean-clone run at
+commit a2ab4c9, which changed only the ctle bench (16.19), gave the same figures in 53 min 32 s and 227 CPU
+minutes, every bench 10 to 45% slower, so the machine's own speed varies by that much between runs. The 30 minutes on 8 cores and the 180 CPU minutes are still missed (pending row ci-time).
 
 16.19 CTLE common mode on the bias block's current
 --------------------------------------------------
@@ -1268,6 +1270,6 @@ The ctle bench now takes the CTLE's constant-gm current and the three EQ_Latches
 block, with a mirror diode on each output it leaves out. The review feared about 1.38 V at the CTLE output
 at ss_rclow. The bench reads 1.566 V at ss on 50.5 uA and 1.532 V at ss_rclow on 84.6 uA, inside the 1.53
 to 1.62 V that the EQ_Latch stack needs, with 2 mV to spare at ss_rclow (new row ctle_common_mode, signoff
-sim on the working tree). The peaking rose from 8.29 to 8.32 dB at ss and reads at least 7.98 dB at every
+sim on the working tree, and the same in the clean-clone make test at commit a2ab4c9). The peaking rose from 8.29 to 8.32 dB at ss and reads at least 7.98 dB at every
 locked and crossed corner. No common-mode loop was added. The margin at ss_rclow is small, so a CTLE load
 or current change must be checked against this row.

@@ -434,9 +434,10 @@ lists the findings taken so far. V3, V5 to V9, A1 and A3 are not taken yet, and 
        ended SIGNOFF OPEN on both configurations. The switch-level clock's benches took it to 67 min
        13 s and 330 CPU minutes at commit f9482d3, and step ceilings, a narrower threshold search and
        one shared characterisation a corner brought it back to 44 min 34 s and 195 CPU minutes at
-       commit 90d523f (design notes 16.18). The README gives its CPU time by bench and bounds the two
-       configurations at 89.3 min on 2 cores. The 30 minutes on 8 cores and the 180 CPU minutes are
-       still missed (pending row ci-time).
+       commit 90d523f (design notes 16.18), and the same figures took 53 min 32 s and 227 CPU minutes
+       at commit a2ab4c9. The README gives its CPU time by bench and bounds the two configurations at
+       89.3 to 106.4 min on 2 cores, so with the route CI on 2 cores may exceed 120 minutes. The 30
+       minutes on 8 cores and the 180 CPU minutes are still missed (pending row ci-time).
    * - V11
      - serious
      - In a fresh clone ``make lane`` stopped after 70 s on the missing pair netlist. Every command now
@@ -535,7 +536,7 @@ lists the findings taken so far. V3, V5 to V9, A1 and A3 are not taken yet, and 
        CTLE a fixed 50 uA, so it never saw this. It now takes the CTLE's and the EQ_Latches' currents
        from the bias block.
      - Row ctle_common_mode at ss and ss_rclow reads 1.566 and 1.532 V on 50.5 and 84.6 uA (ctle bench,
-       signoff sim on the tree of the commit that adds the row). The margin at ss_rclow is 2 mV. The
+       clean-clone make test at commit a2ab4c9). The margin at ss_rclow is 2 mV. The
        peaking reads 8.32 dB at ss on the same current (locked row ctle_peaking), and 8.0 to 8.6 dB at
        the crossed corners (crossed corners document, section 8).
    * - A4
