@@ -525,6 +525,17 @@ and send 320 bits of PRBS7 each.
      - transistor
      - 8
 
+The lane over a grid of process, supply and temperature (``make sweep-pvt``, sweeps document, section 9,
+transistor level, 320 bits a point) is tabulated below from the 21 of 27 points that had finished when it
+was written. Two points stopped on a time step, at ss, 1.8 V, -40 C and tt, 1.89 V, -40 C, and every other
+finished point made no word error.
+
+.. include:: pvt_table.rst
+
+.. figure:: pvt_eye.png
+   :width: 90%
+   :alt: Lane eye over process, supply and temperature
+
 The bathtub of each corner is drawn below (``make sweep-bathtub``, model estimate, 1.5 mV rms noise and
 0.015 UI rms random jitter).
 

@@ -1107,3 +1107,46 @@ word bits are wrong, and the same deck with its own 105 C codes stopped on a tim
 in 112 bits with a 252.0 mV eye. The errors therefore come from the path between the EQ_Latch decision
 and the word at tt and 105 C, not from the codes (design notes, note 14.11), and S2 stays open until that
 fault is found.
+
+9 Lane over process, supply and temperature
+===========================================
+
+9.1 Run
+-------
+
+The transistor lane runs at every point of a grid of process (tt, ss and ff), supply (1.71, 1.8 and 1.89
+V) and temperature (-40, 27 and 105 C). ss points keep the slow corner's high resistors and capacitors,
+and ff points the fast corner's low ones. Each point characterises its blocks, trains the logic on that
+point's model and sends 320 bits of PRBS7 through the slice with the trained codes and phase, as the lane
+bench does in CI. ``make sweep-pvt`` runs the 27 points eight at a time, one thread each, with the command
+below, and writes ``build/sweep/pvt.txt`` through ``sweep/collect.py``, then the table and the plot
+through ``sweep/pvt.py``.
+
+.. code-block:: sh
+
+   signoff sim signoff/etalon.toml lane --corner tt,ss,ff --at vdd=1.71,1.8,1.89 \
+       --at temp=-40,27,105 -j 8 --out build/sweep/pvt
+
+9.2 Results
+-----------
+
+The table lists every point with its word errors, the summing-node eye, the energy per bit and the
+weaker rail's bounce. "none" marks a figure that the run did not print, because its transient stopped.
+
+.. include:: pvt_table.rst
+
+.. image:: pvt_eye.png
+
+The table was written while the run at commit 5f1877b was still going, from the 21 points that had
+finished, and "not run" marks the six still running. Every finished point that ran through made no word
+error in 272 to 288 compared bits, with eyes from 219.2 mV (ff, 1.71 V, -40 C) to 308.3 mV (ss, 1.89 V,
+27 C). At tt, 1.8 V and 105 C, where the lane on the latch clock at the data's level made word errors
+(section 8), it now makes none in 272 bits with a 260.4 mV eye on its own codes. Two points stopped on a
+time step, the fault that design notes 12.13 and 12.14 describe:
+
+- ss, 1.8 V, -40 C stopped at the initial time point at the code pin tap1_4 (codes 4, -2, -3, level 18);
+- tt, 1.89 V, -40 C stopped at 79.1 ns at the pad diode of rx_term (codes 4, -3, -4, level 16).
+
+The lane must run through at every point and every trained code, so these stay open (pending row
+review-V5-range-grid).
+

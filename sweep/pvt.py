@@ -88,9 +88,11 @@ def table_text(points):
         if figures is None:
             rows.append((corner, f"{vdd:.2f}", f"{temp:.0f}", "not run", "", "", ""))
             continue
-        errors = _cell(figures, "errors", 0)
-        bits = _cell(figures, "bits", 0)
-        rows.append((corner, f"{vdd:.2f}", f"{temp:.0f}", f"{errors} of {bits}",
+        if "errors" in figures and "bits" in figures:
+            count = f"{figures['errors']:.0f} of {figures['bits']:.0f}"
+        else:
+            count = "stopped"
+        rows.append((corner, f"{vdd:.2f}", f"{temp:.0f}", count,
                      _cell(figures, "eye_mv", 1), _cell(figures, "pj_per_bit", 1),
                      _cell(figures, "bounce_mvpp", 1)))
     titles = ("Process", "vdd (V)", "Temp (C)", "Word errors", "Eye (mV)", "Energy (pJ)", "Bounce (mVpp)")

@@ -366,6 +366,8 @@ def test_pvt_table_lists_every_grid_point():
     assert "ss       1.71     105       0 of 272     226.5     18.9         72.0" in text
     assert "tt       1.89     -40       3 of 272     301.2     21.4         none" in text
     assert sum("not run" in row for row in rows) == 25
+    _, points = pvt.read_results(PVT_RESULTS.replace("errors = 3\n", ""))
+    assert "tt       1.89     -40       stopped" in pvt.table_text(points)
 
 
 def test_pvt_garbled_or_missing_input_fails():
