@@ -10,7 +10,6 @@ from pathlib import Path
 PROCESSES = ("tt", "ss", "ff")
 SUPPLIES = (1.71, 1.8, 1.89)
 TEMPERATURES = (-40.0, 27.0, 105.0)
-FIGURES = ("errors", "bits", "eye_mv", "pj_per_bit")
 
 # signoff names a run folder CORNER_temp_T_vdd_V for --at temp and vdd
 POINT = re.compile(r"^(?P<corner>[a-z_]+?)_temp_(?P<temp>-?[\d.]+)_vdd_(?P<vdd>[\d.]+)$")
