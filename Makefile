@@ -458,8 +458,7 @@ pytest: $(VENV)/ready
 # No more runs than cores are live at once. Every bench is one thread at a
 # time (ETALON_DECK_JOBS=1 keeps a command bench's decks in turn), the routed
 # logic is built first on every core, and the configurations run one after
-# the other, each with as many jobs as cores. The lane and model benches share
-# one characterisation a corner, made afresh in every run.
+# the other, each with as many jobs as cores.
 SIGNOFF_JOBS ?= $(NPROC)
 FLOW_CORES   ?= $(shell n=$(NPROC); echo $$(( n > 8 ? 8 : n )))
 
@@ -467,12 +466,10 @@ signoff: $(VENV)/ready
 	@mkdir -p build
 	@FLOW_CORES=$(FLOW_CORES) $(MAKE) --no-print-directory flow-route \
 	    || echo "make signoff: the routed logic did not build, so the flow bench runs it again"
-	@rm -rf build/characterisation
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    log=build/signoff-$$(basename $$config .toml).log; \
-	    ETALON_DECK_JOBS=1 ETALON_CHARACTERISATION_STORE=$(CURDIR)/build/characterisation \
-	        signoff run -j $(SIGNOFF_JOBS) $$config > $$log 2>&1; \
+	    ETALON_DECK_JOBS=1 signoff run -j $(SIGNOFF_JOBS) $$config > $$log 2>&1; \
 	    cat $$log; \
 	    tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; \

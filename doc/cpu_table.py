@@ -23,39 +23,13 @@ def span(files, what):
     return max(times) - min(times)
 
 
-# printed by the lane and model benches while one waits for the other's characterisation
-WAIT = re.compile(r"^char_wait_s = (?P<value>\S+)$", re.MULTILINE)
-
-
-def waited(folder):
-    """Seconds that a run's command log says it spent waiting, 0 without one."""
-    log = Path(folder) / "command.log"
-    if not log.is_file():
-        return 0.0
-    total = 0.0
-    for match in WAIT.finditer(log.read_text(errors="replace")):
-        try:
-            value = float(match.group("value"))
-        except ValueError:
-            raise TableError(f"{log}: char_wait_s {match.group('value')!r} is not a number") from None
-        if not value >= 0:
-            raise TableError(f"{log}: char_wait_s {value} is negative")
-        total += value
-    return total
-
-
 def run_seconds(folder):
-    """Time from the first file written in a run folder to the last one changed,
-    less the time it waited for another bench.
+    """Time from the first file written in a run folder to the last one changed.
 
     Each run is one thread at a time (ngspice, the logic bench, the flow on one
     core), so with no more jobs than cores this is its CPU time.
     """
-    seconds = span(Path(folder).rglob("*"), f"run folder {folder}")
-    wait = waited(folder)
-    if wait > seconds:
-        raise TableError(f"run folder {folder} waited {wait:.0f} s of its {seconds:.0f} s")
-    return seconds - wait
+    return span(Path(folder).rglob("*"), f"run folder {folder}")
 
 
 def bench_runs(spec):

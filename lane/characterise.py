@@ -3,17 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import fcntl
-import hashlib
 import os
-import pickle
 import re
 import subprocess
 import sys
 import tempfile
 import threading
-import time
-from concurrent.futures import Future, ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -910,76 +906,6 @@ def _results(futures):
     return results
 
 
-# ---- Reuse between benches ---------------------------------------------------
-
-# The lane and model benches characterise the same corner from the same
-# netlist. With ETALON_CHARACTERISATION_STORE set (make test sets it to its own
-# build folder, which a fault's clean copy of the project inherits), the first
-# to get there runs the decks and the other waits on the lock and reads its
-# result. The key covers every input the decks read. Without it every bench
-# runs its own.
-STORE            = os.environ.get("ETALON_CHARACTERISATION_STORE") or None
-INPUTS           = ("lane", "board", "slice", "benches/read_instant.spice")
-BENCH_LINE       = re.compile(r"\A\* The cells of bench \S+\n")
-
-
-def run_key(env, root=ROOT, inputs=INPUTS):
-    """Digest of the corner, its header, the netlist and the characterisation sources."""
-    digest = hashlib.sha256()
-    digest.update(f"corner={env['SIGNOFF_CORNER']} vdd={env['SIGNOFF_VDD']}\n".encode())
-    digest.update(Path(env["SIGNOFF_HEADER"]).read_bytes())
-    netlist = Path(env["SIGNOFF_NETLIST"]).read_text(errors="replace")
-    digest.update(BENCH_LINE.sub("", netlist).encode())
-    for entry in inputs:
-        path = Path(root) / entry
-        if not path.exists():
-            raise CharacteriseError(f"characterisation input {entry} is missing")
-        files = sorted(path.rglob("*")) if path.is_dir() else [path]
-        for file in files:
-            if file.is_file() and "__pycache__" not in file.parts:
-                digest.update(f"{file.relative_to(root)}\n".encode())
-                digest.update(file.read_bytes())
-    return digest.hexdigest()[:24]
-
-
-def characterise(env, source, follow=None, store=STORE):
-    """characterise_corner, or the stored result of the same run by another bench.
-
-    A reused result carries this caller's source, and follow runs on its DAC
-    tables. The figure char_reused tells which it was, and char_wait_s the
-    seconds spent waiting for the other bench, which the CPU table takes off.
-    """
-    if store is None:
-        values, results, dac, followed = characterise_corner(env, source, follow)
-        return values, dict(results, char_reused=0, char_wait_s=0.0), dac, followed
-    key = run_key(env)
-    store = Path(store)
-    store.mkdir(parents=True, exist_ok=True)
-    stored = store / f"{key}.pickle"
-    asked = time.monotonic()
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        waited = {"char_wait_s": time.monotonic() - asked}
-        if stored.is_file():
-            values, results, dac = pickle.loads(stored.read_bytes())
-            followed = None
-            if follow is not None:
-                write_setup(env, env["SIGNOFF_DIR"])
-                write_spiceinit(env["SIGNOFF_DIR"])
-                followed = Future()
-                try:
-                    followed.set_result(follow(dac))
-                except Exception as error:  # handed to the caller, as a pool would
-                    followed.set_exception(error)
-            return dict(values, source=source), dict(results, char_reused=1, **waited), dac, followed
-
-        values, results, dac, followed = characterise_corner(env, source, follow)
-        scratch = stored.with_suffix(".new")
-        scratch.write_bytes(pickle.dumps((values, results, dac)))
-        os.replace(scratch, stored)
-        return values, dict(results, char_reused=0, **waited), dac, followed
-
-
 def characterise_corner(env, source, follow=None):
     """Run every deck of the corner; return the parameter set, figures, DAC tables
     and, with follow, the future of follow(tables).
@@ -1065,7 +991,7 @@ def main(argv=None):
         env = environment()
         source = args.source or (f"signoff sim signoff/etalon.toml model --corner {env['SIGNOFF_CORNER']},"
                                  " lane/characterise.py")
-        values, results, _, _ = characterise(env, source)
+        values, results, _, _ = characterise_corner(env, source)
         output = Path(args.output or Path(env["SIGNOFF_DIR"]) / f"model_{env['SIGNOFF_CORNER']}.params")
         write_parameters(output, values, env["SIGNOFF_NETLIST"])
     except (CharacteriseError, rawfile.RawError, code_file.CodeError, ValueError, OSError) as error:

@@ -92,7 +92,7 @@ def main(argv=None):
         source = (os.environ.get("ETALON_MODEL_RUN")
                   or f"bench model of signoff/etalon.toml through signoff, corner {env['SIGNOFF_CORNER']}")
         vdd = float(env["SIGNOFF_VDD"])
-        values, results, _, followed = characterise.characterise(
+        values, results, _, followed = characterise.characterise_corner(
             env, source, follow=lambda tables: insitu.check(workdir, vdd, tables))
         params = workdir / f"model_{env['SIGNOFF_CORNER']}.params"
         characterise.write_parameters(params, values, env["SIGNOFF_NETLIST"])

@@ -135,24 +135,21 @@ def variants(offsets, taps):
 def train_on_model(env, workdir, channel="bench"):
     """Characterise this corner's blocks and train the logic on the model built from them.
 
-    The characterisation runs in its own folder, or is read from the model
-    bench's run of the same corner and netlist when that came first. On the
-    raised channel the model is trained on that channel's pulse.
+    The characterisation runs in its own folder. On the raised channel the
+    model is trained on that channel's pulse.
     """
     corner = env["SIGNOFF_CORNER"]
     folder = Path(workdir) / "model"
     folder.mkdir(parents=True, exist_ok=True)
     source = f"bench lane of signoff/etalon.toml through signoff, corner {corner}"
-    values, results, _, _ = characterise.characterise(dict(env, SIGNOFF_DIR=str(folder)), source)
-    if results["char_reused"]:
-        progress("characterisation read from the model bench's run of this corner and netlist")
+    values, _, _, _ = characterise.characterise_corner(dict(env, SIGNOFF_DIR=str(folder)), source)
     if channel == "raised":
         values = dict(values, pulse_mv=values["pulse19_mv"],
                       source=f"{source}, pulse_mv taken from the raised channel")
     params = folder / f"model_{corner}.params"
     characterise.write_parameters(params, values, env["SIGNOFF_NETLIST"])
     progress(f"model parameters written to {params}")
-    return model_bench.train(params, folder), results["char_wait_s"]
+    return model_bench.train(params, folder)
 
 
 def variant_codes(codes, taps):
@@ -424,7 +421,7 @@ def main(argv=None):
         given = given_codes()
         if given is None:
             progress("characterising the blocks and training on the model")
-            training, char_wait = train_on_model(env, workdir, channel)
+            training = train_on_model(env, workdir, channel)
             training_cpu = cpu_seconds() - cpu_start
             codes, phase_ps = codes_and_phase(training)
             model_mv = model_eye(training)
@@ -435,7 +432,6 @@ def main(argv=None):
         else:
             codes, phase_ps = given
             training_cpu, model_mv, ami_mv, ami_failure = 0.0, None, None, None
-            char_wait = 0.0
             progress(f"given codes {codes}, clock delay {phase_ps:.1f} ps, no training")
         outcomes = run_variants(env, workdir, chosen, codes, phase_ps, bits, raised_text, t_read)
     except (LaneError, DeckError, MeasureError, CharacteriseError, BenchError, code_file.CodeError,
@@ -453,7 +449,6 @@ def main(argv=None):
             failures.append((variant, failure))
         if len(chosen) == 1:
             outcome["training_cpu_s"] = training_cpu
-            outcome["char_wait_s"] = char_wait
         if variant.nominal and "eye_mv" in outcome and model_mv is not None:
             if len(chosen) == 1:
                 outcome["model_eye_mv"] = model_mv
@@ -470,7 +465,6 @@ def main(argv=None):
             print(f"{variant.name(name)} = {value:.6g}")
     if len(chosen) > 1 and model_mv is not None:
         print(f"training_cpu_s = {training_cpu:.6g}")
-        print(f"char_wait_s = {char_wait:.6g}")
         print(f"model_eye_mv = {model_mv:.6g}")
 
     progress(f"done in {time.monotonic() - started:.0f} s, {cpu_seconds() - cpu_start:.0f} CPU s")

@@ -40,22 +40,6 @@ def test_run_time_is_first_to_last_file(tmp_path):
     assert cpu_table.run_seconds(folder) == pytest.approx(600.0)
 
 
-def test_time_spent_waiting_is_taken_off(tmp_path):
-    folder = run_folder(tmp_path, "model", "tt", 600.0)
-    (folder / "command.log").write_text("eye_mv = 250\nchar_wait_s = 240.5\n")
-    os.utime(folder / "command.log", (START + 10.0, START + 10.0))
-    assert cpu_table.run_seconds(folder) == pytest.approx(359.5)
-
-
-def test_garbled_or_impossible_wait_fails(tmp_path):
-    folder = run_folder(tmp_path, "model", "tt", 600.0)
-    for text in ("char_wait_s = soon\n", "char_wait_s = 700\n", "char_wait_s = -5\n"):
-        (folder / "command.log").write_text(text)
-        os.utime(folder / "command.log", (START + 10.0, START + 10.0))
-        with pytest.raises(TableError):
-            cpu_table.run_seconds(folder)
-
-
 def test_a_file_deep_in_the_folder_ends_the_run(tmp_path):
     folder = run_folder(tmp_path, "lane", "tt", 100.0, extra=[("model/train.txt", 900.0)])
     assert cpu_table.run_seconds(folder) == pytest.approx(900.0)
