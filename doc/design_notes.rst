@@ -1253,10 +1253,10 @@ so none of these was taken. The clock divider has no reset, so start-up's count 
 that the supply ramp leaves, and 50 ps keeps the phase of 20 ps steps. The offset bench could not be
 made cheaper: a 80 ps ceiling moved a residual by 2 mV, and ``noopiter`` saved about 5%.
 
-In ``make test`` the lane and model benches now share one characterisation a corner through a store in
-``build/characterisation``, keyed by the corner's header, the netlist and every characterisation source.
-The first bench runs the decks and the other waits on a lock and reads its result, and the CPU table
-takes the wait off. The store also serves the CTLE fault's clean copy. The clean-clone run at commit
+In ``make test`` the lane and model benches then shared one characterisation a corner through a store
+keyed by the corner's header, the netlist and every characterisation source. The first bench ran the
+decks and the other waited on a lock and read its result, and the CPU table took the wait off. The store
+also served the CTLE fault's clean copy. It has since been removed (16.20). The clean-clone run at commit
 90d523f then took 44 min 34 s and 195 CPU minutes, with every row's figure within the tolerances above
 of the earlier run, except the AMI object's eye error at ff. It moved from 15.3 to 17.6%, because the
 AMI eye on the pulse of the coarser front deck rose from 255.8 to 261.0 mV while the lane's stayed at
@@ -1273,3 +1273,12 @@ to 1.62 V that the EQ_Latch stack needs, with 2 mV to spare at ss_rclow (new row
 sim on the working tree, and the same in the clean-clone make test at commit a2ab4c9). The peaking rose from 8.29 to 8.32 dB at ss and reads at least 7.98 dB at every
 locked and crossed corner. No common-mode loop was added. The margin at ss_rclow is small, so a CTLE load
 or current change must be checked against this row.
+
+16.20 Characterisation store removed
+------------------------------------
+The store of 16.18 was removed because benches share no results and nothing writes a cache, so the lane
+and model benches now each characterise their own corner, as does the CTLE fault's clean copy. CI's CPU
+time grows by one characterisation a corner, which at tt took 151.7 CPU seconds of decks (``char_cpu_s``)
+in one run of ``signoff sim signoff/etalon.toml model --corner tt`` with ``ETALON_DECK_JOBS=1`` on the
+tree of commit 2464950, the whole bench taking 225 s user and 6 s system. No clean-clone ``make test``
+has been run since.

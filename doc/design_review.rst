@@ -433,11 +433,13 @@ lists the findings taken so far. V3, V5 to V9, A1 and A3 are not taken yet, and 
      - The clean-clone ``.ci/run`` at commit 3890e82 took 45 min 11 s and 208 CPU minutes on 8 cores and
        ended SIGNOFF OPEN on both configurations. The switch-level clock's benches took it to 67 min
        13 s and 330 CPU minutes at commit f9482d3, and step ceilings, a narrower threshold search and
-       one shared characterisation a corner brought it back to 44 min 34 s and 195 CPU minutes at
-       commit 90d523f (design notes 16.18), and the same figures took 53 min 32 s and 227 CPU minutes
-       at commit a2ab4c9. The README gives its CPU time by bench and bounds the two configurations at
-       89.3 to 106.4 min on 2 cores, so with the route CI on 2 cores may exceed 120 minutes. The 30
-       minutes on 8 cores and the 180 CPU minutes are still missed (pending row ci-time).
+       one characterisation a corner shared by the lane and model benches brought it back to 44 min 34 s
+       and 195 CPU minutes at commit 90d523f (design notes 16.18), and the same figures took 53 min 32 s
+       and 227 CPU minutes at commit a2ab4c9. The shared characterisation has since been removed, so
+       every lane and model run now characterises its own corner (design notes 16.20). The README
+       gives its CPU time by bench and bounds the two configurations at 89.3 to 106.4 min on 2 cores,
+       so with the route CI on 2 cores may exceed 120 minutes. The 30 minutes on 8 cores and the 180
+       CPU minutes are still missed (pending row ci-time).
    * - V11
      - serious
      - In a fresh clone ``make lane`` stopped after 70 s on the missing pair netlist. Every command now

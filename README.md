@@ -257,11 +257,8 @@ slice's own wiring against its block weight (rows tap1_insitu to tap3_insitu). T
 decks run side by side, and the settle and in-situ decks start once the latch deck has given the common
 mode and DAC tables. No more than three ngspice runs of one bench are live at once, each on one thread,
 and `ETALON_DECK_JOBS=1` or `2` allows fewer (`make test` sets 1). The lane bench characterises and trains
-in the same way, then runs the transistor slice with the trained codes and phase. In `make test` the lane
-and model benches of a corner share one characterisation. The first to start runs the decks and the other
-waits for its result, which is keyed by the corner's header, the netlist and every characterisation source
-(`ETALON_CHARACTERISATION_STORE`, emptied at the start of each run). Run alone, each bench characterises for
-itself.
+in the same way, then runs the transistor slice with the trained codes and phase. The lane and model
+benches share no results, so each characterises its corner itself, in `make test` as when run alone.
 
 The same CTLE and latch classes, built with g++ as `etalon_rx.so` behind AMI_Init and AMI_GetWave, are the
 IBIS-AMI receiver. Init applies the CTLE to the impulse response and sets the DFE codes from its cursors,
@@ -364,13 +361,15 @@ speed varies by about that much between runs. The run at commit f9482d3 took 67 
 minutes. The difference comes from three changes that keep every figure within a small tolerance of its
 earlier value (design notes 16.18). Nine decks step up to a ceiling checked against their earlier steps,
 the eqlatch bench searches its thresholds in a bracket set by the weight it has just measured, and the
-lane and model benches of a corner share one characterisation. The route took 10 min on eight threads
-(34 CPU minutes) before the rows. The table below is the one that `make test` printed at the end of the
-run at a2ab4c9 (`doc/cpu_table.py`). It gives each bench's CPU time as the wall time of its runs less any
-time spent waiting for another bench's characterisation, which equals their CPU time because every run is
-one thread and no more runs than cores were live. The CTLE fault's patched model check is the exception:
-it ran three decks side by side, so its row is wall time and its CPU time is higher. The route and the
-builds, unit tests and checks that are not benches make up the rest of the total.
+lane and model benches of a corner then shared one characterisation. That store has since been removed
+(design notes 16.20), so a run of the present tree spends one more characterisation a corner. The route
+took 10 min on eight threads (34 CPU minutes) before the rows. The table below is the one that `make test`
+printed at the end of the run at a2ab4c9 (`doc/cpu_table.py`). It gives each bench's CPU time as the wall
+time of its runs, less the time that one of the lane and model benches then spent waiting for the other's
+characterisation. This equals their CPU time because every run is one thread and no more runs than cores
+were live. The CTLE fault's patched model check is the exception: it ran three decks side by side, so
+its row is wall time and its CPU time is higher. The route and the builds, unit tests and checks that are
+not benches make up the rest of the total.
 
 | Configuration | Bench | Runs | Corners | CPU min | Longest run (min) |
 |---|---|---|---|---|---|
