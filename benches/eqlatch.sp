@@ -130,7 +130,7 @@ let t3late = 0
 alterparam code = 0
 alterparam vin = 0
 reset
-tran 5p 1400p 0 5p
+tran 5p 1700p 0 5p
 meas tran lead find v(trd) at=0
 meas tran ts when v(ckd)=0 rise=2
 let tr  = ts-lead
@@ -144,7 +144,7 @@ setplot const
 let vs0 = vs
 alterparam vin = 0.05
 reset
-tran 5p 1400p 0 5p
+tran 5p 1700p 0 5p
 meas tran lead find v(trd) at=0
 meas tran ts when v(ckd)=0 rise=2
 let tr  = ts-lead
@@ -165,7 +165,7 @@ foreach c 8 16 31
   alterparam vin = 0
   alterparam t1s = 0
   reset
-  tran 5p 1400p 0 5p
+  tran 5p 1700p 0 5p
   meas tran lead find v(trd) at=0
   meas tran ts when v(ckd)=0 rise=2
   let tr  = ts-lead
@@ -179,7 +179,7 @@ foreach c 8 16 31
   let vsn = vs
   alterparam t1s = 1
   reset
-  tran 5p 1400p 0 5p
+  tran 5p 1700p 0 5p
   meas tran lead find v(trd) at=0
   meas tran ts when v(ckd)=0 rise=2
   let tr  = ts-lead
@@ -201,7 +201,7 @@ foreach c 8 16 31
     let mid = (lo+hi)/2
     alterparam vin = $&mid
     reset
-    tran 5p 1400p 0 5p
+    tran 5p 1700p 0 5p
     meas tran lead find v(trd) at=0
     meas tran ts when v(ckd)=0 rise=2
     let tr  = ts-lead
@@ -221,7 +221,7 @@ foreach c 8 16 31
   alterparam code = 0
   alterparam vin = $&vthr
   reset
-  tran 5p 1400p 0 5p
+  tran 5p 1700p 0 5p
   meas tran lead find v(trd) at=0
   meas tran ts when v(ckd)=0 rise=2
   let tr  = ts-lead
@@ -252,7 +252,7 @@ foreach d 0 1
   alterparam flip = 0
   alterparam vin = 0
   reset
-  tran 5p 1400p 0 5p
+  tran 5p 1700p 0 5p
   meas tran lead find v(trd) at=0
   meas tran ts when v(ckd)=0 rise=2
   let tr  = ts-lead
@@ -269,7 +269,7 @@ foreach d 0 1
     alterparam vin = $&vdrive
     alterparam flip = 0
     reset
-    tran 5p 1400p 0 5p
+    tran 5p 1700p 0 5p
     meas tran lead find v(trd) at=0
     meas tran ts when v(ckd)=0 rise=2
     let tr  = ts-lead
@@ -283,7 +283,7 @@ foreach d 0 1
     let held = decision
     alterparam flip = 1
     reset
-    tran 5p 1400p 0 5p
+    tran 5p 1700p 0 5p
     meas tran lead find v(trd) at=0
     meas tran ts when v(ckd)=0 rise=2
     meas tran tf when v(t3d)=0 cross=1 td=$&ts

@@ -21,13 +21,13 @@ XMT   tail  ib    vss   vss   sky130_fd_pr__nfet_01v8     w=216    l=0.5   nf=10
 
 * ---- Clock steering ----------------------------------------------------------
 
-* The clock arrives at the switch level (about 1.34 V high and 0.74 V low at
-* 1.8 V), so the off switch sits below its threshold when hot. Standard-Vt,
-* 20 um for the 1.35 mA tail, so the on switch keeps a small drop.
-XMCT  track clkn  tail  vss   sky130_fd_pr__nfet_01v8     w=20     l=0.15  nf=5
-+ ad=3.48   as=3.48   pd=25.74  ps=25.74
-XMCH  hold  clkp  tail  vss   sky130_fd_pr__nfet_01v8     w=20     l=0.15  nf=5
-+ ad=3.48   as=3.48   pd=25.74  ps=25.74
+* The clock swings rail to rail, so the off switch is far below threshold.
+* lvt, 10 um for the 1.35 mA tail, so a switch conducts as soon as its gate
+* passes about 1 V and the tail keeps a path while the phases change over.
+XMCT  track       clkn        tail        vss         sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.15  nf=5
++ ad=1.74    as=1.74    pd=13.74   ps=13.74
+XMCH  hold        clkp        tail        vss         sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.15  nf=5
++ ad=1.74    as=1.74    pd=13.74   ps=13.74
 
 * ---- Track pair --------------------------------------------------------------
 

@@ -31,38 +31,57 @@ XMR   tail        ib          vss         vss         sky130_fd_pr__nfet_01v8   
 XMRL  rtail       ib          vss         vss         sky130_fd_pr__nfet_01v8     w=288   l=1     nf=144
 + ad=41.76   as=42.34   pd=329.76  ps=334.34
 
+* ---- Clock drivers -----------------------------------------------------------
+
+* clkp and clkn are the clock buffer's rail-to-rail phases, which overlap high
+* while they change over. The regeneration pair takes clkp itself, and its
+* dump the inverse, one gate later, so regeneration starts sharply on the
+* clock's own edge.
+XRDP  clkn_r      clkp        vdd         vdd         sky130_fd_pr__pfet_01v8      w=4     l=0.15  nf=1
++ ad=1.16    as=1.16    pd=8.58    ps=8.58
+XRDN  clkn_r      clkp        vss         vss         sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1
++ ad=0.58    as=0.58    pd=4.58    ps=4.58
+
+* The summing switches take each phase two inverters later, so the summing
+* currents are cut about 70 to 140 ps after regeneration has begun, on a
+* sharp edge, and the decision weighs every current as the summing node
+* holds it. The small first inverter sets the delay.
+XCP1P cut_p       clkp        vdd         vdd         sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1
++ ad=0.58    as=0.58    pd=4.58    ps=4.58
+XCP1N cut_p       clkp        vss         vss         sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1
++ ad=0.29    as=0.29    pd=2.58    ps=2.58
+XCP2P clkp_s      cut_p       vdd         vdd         sky130_fd_pr__pfet_01v8      w=12    l=0.15  nf=2
++ ad=1.74    as=3.48    pd=12.58   ps=25.16
+XCP2N clkp_s      cut_p       vss         vss         sky130_fd_pr__nfet_01v8      w=6     l=0.15  nf=1
++ ad=1.74    as=1.74    pd=12.58   ps=12.58
+XCN1P cut_n       clkn        vdd         vdd         sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1
++ ad=0.58    as=0.58    pd=4.58    ps=4.58
+XCN1N cut_n       clkn        vss         vss         sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1
++ ad=0.29    as=0.29    pd=2.58    ps=2.58
+XCN2P clkn_s      cut_n       vdd         vdd         sky130_fd_pr__pfet_01v8      w=12    l=0.15  nf=2
++ ad=1.74    as=3.48    pd=12.58   ps=25.16
+XCN2N clkn_s      cut_n       vss         vss         sky130_fd_pr__nfet_01v8      w=6     l=0.15  nf=1
++ ad=1.74    as=1.74    pd=12.58   ps=12.58
+
 * ---- Clock steering ----------------------------------------------------------
 
-* The clock arrives at the switch level (about 1.34 V high and 0.74 V low at
-* 1.8 V), so no pull-up is needed on a tail. Every summing current (data,
-* taps, trim, level) is steered by a standard-Vt pair of equal sides at about
-* 13 um a mA of its full current, into the summing node while tracking and to
-* vdd while regenerating, so each hands over along the same curve and all are
-* cut by one edge. That edge is the clock through XRSP and XRSN below, later
-* than the regeneration pair's own edge, so regeneration has begun while the
-* tracked currents still flow: the regeneration pair's offset then counts
-* about 1.8 times at the summing node instead of 3 (design notes 16.15).
-* 24 um for the 1.8 mA tail
-XMCT  track_tail  clkn_s      tail        vss         sky130_fd_pr__nfet_01v8     w=24    l=0.15  nf=6
-+ ad=3.48   as=4.64   pd=25.74  ps=34.32
-XMCD  vdd         clkp_s      tail        vss         sky130_fd_pr__nfet_01v8     w=24    l=0.15  nf=6
-+ ad=3.48   as=4.64   pd=25.74  ps=34.32
+* Every summing current (data, taps, trim, level) is steered by a
+* standard-Vt pair of equal sides at about 6.7 um a mA of its full current,
+* into the summing node while tracking and to vdd while regenerating. The
+* gates swing rail to rail, so the off switch is far below threshold.
+* 12 um for the 1.8 mA tail
+XMCT  track_tail  clkn_s      tail        vss         sky130_fd_pr__nfet_01v8      w=12    l=0.15  nf=3
++ ad=2.32    as=2.32    pd=17.16   ps=17.16
+XMCD  vdd         clkp_s      tail        vss         sky130_fd_pr__nfet_01v8      w=12    l=0.15  nf=3
++ ad=2.32    as=2.32    pd=17.16   ps=17.16
 
 * The regeneration pair has its own tail, dumped to vdd while tracking, so
-* no tracking current turns into regeneration current near the read instant.
-XMCR  latch_tail  clkp        rtail       vss         sky130_fd_pr__nfet_01v8     w=24    l=0.15  nf=6
-+ ad=3.48   as=4.64   pd=25.74  ps=34.32
-XMCE  vdd         clkn        rtail       vss         sky130_fd_pr__nfet_01v8     w=24    l=0.15  nf=6
-+ ad=3.48   as=4.64   pd=25.74  ps=34.32
-
-* The summing switches take the clock through a kit resistor into their own
-* gates: about 500 ohm into the 65 um of summing-switch gate a phase, drawn
-* 1.41 um wide, since a 0.69 um body 0.5 um long breaks the poly resistor
-* width rule. Twice the resistance (about 57 ps of delay at tt) cut tap 1 at
-* full code to 99 mV at ss and put 4.3% of the data tail in its off branch at
-* the end of the phase at ss, against 2.2% at this resistance.
-XRSP  clkp        clkp_s      vss         sky130_fd_pr__res_high_po   w=1.41 l=1.0
-XRSN  clkn        clkn_s      vss         sky130_fd_pr__res_high_po   w=1.41 l=1.0
+* regeneration begins with its whole current while the summing currents still
+* flow.
+XMCR  latch_tail  clkp        rtail       vss         sky130_fd_pr__nfet_01v8      w=12    l=0.15  nf=3
++ ad=2.32    as=2.32    pd=17.16   ps=17.16
+XMCE  vdd         clkn_r      rtail       vss         sky130_fd_pr__nfet_01v8      w=12    l=0.15  nf=3
++ ad=2.32    as=2.32    pd=17.16   ps=17.16
 
 * ---- Data pair ---------------------------------------------------------------
 
@@ -82,10 +101,8 @@ XMRN  outp        outn        latch_tail  vss         sky130_fd_pr__nfet_01v8_lv
 
 * ---- Tap 1 -------------------------------------------------------------------
 
-* binary units, 4.5 um fingers for about 120 mV at full code at ss, where the
-* tap-1 pair no longer steers the whole current on D1O's swing and the
-* summing switches' delayed clock (XRSP, XRSN) is short of its swing at the
-* read instant; 3.75 and 4.25 um gave 107 and 117 mV there
+* binary units, 4.5 um fingers for 120 mV or more at full code at ss, where
+* the tap-1 pair does not steer the whole current on D1O's swing
 XMTA4 tap1_unit4  ib          vss         vss         sky130_fd_pr__nfet_01v8     w=72    l=1     nf=16
 + ad=10.44  as=11.745 pd=76.64  ps=86.22
 XMTA3 tap1_unit3  ib          vss         vss         sky130_fd_pr__nfet_01v8     w=36    l=1     nf=8
@@ -108,19 +125,20 @@ XSTA0 tap1_dac    tap1_0      tap1_unit0  vss         sky130_fd_pr__nfet_01v8   
 + ad=0.122   as=0.122   pd=1.42    ps=1.42
 
 * Tap current flows in tracking only and is dumped to vdd while regenerating,
-* so the weight in the decision is the one seen at the summing node. 10 um for
+* so the weight in the decision is the one seen at the summing node. 5 um for
 * the 0.78 mA of full code (see XMCT)
-XCTAT tap1_source clkn_s      tap1_dac    vss         sky130_fd_pr__nfet_01v8     w=10    l=0.15  nf=2
-+ ad=1.45   as=2.9    pd=10.58  ps=21.16
-XCTAD vdd         clkp_s      tap1_dac    vss         sky130_fd_pr__nfet_01v8     w=10    l=0.15  nf=2
-+ ad=1.45   as=2.9    pd=10.58  ps=21.16
+XCTAT tap1_source clkn_s      tap1_dac    vss         sky130_fd_pr__nfet_01v8      w=5     l=0.15  nf=1
++ ad=1.45    as=1.45    pd=10.58   ps=10.58
+XCTAD vdd         clkp_s      tap1_dac    vss         sky130_fd_pr__nfet_01v8      w=5     l=0.15  nf=1
++ ad=1.45    as=1.45    pd=10.58   ps=10.58
 
-* 12 um, so the tap current runs ahead of the slow tail of D1O. Wider pairs
-* load both summing nodes and delay the odd decision past 150 ps at ss.
-XT1P  outp        t1p         tap1_source vss         sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15  nf=4
-+ ad=1.74    as=2.61    pd=13.16   ps=19.74
-XT1N  outn        t1n         tap1_source vss         sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15  nf=4
-+ ad=1.74    as=2.61    pd=13.16   ps=19.74
+* 16 um, so the pair keeps steering at full code when regeneration pulls the
+* summing nodes down before the cut; at 12 um tap 1 weighed 6% more in the
+* decision than at the read instant at ss
+XT1P  outp        t1p         tap1_source vss         sky130_fd_pr__nfet_01v8_lvt  w=16    l=0.15  nf=4
++ ad=2.32    as=3.48    pd=17.16   ps=25.74
+XT1N  outn        t1n         tap1_source vss         sky130_fd_pr__nfet_01v8_lvt  w=16    l=0.15  nf=4
++ ad=2.32    as=3.48    pd=17.16   ps=25.74
 
 * ---- Tap 2 -------------------------------------------------------------------
 
@@ -142,11 +160,11 @@ XSTB1 tap2_dac    tap2_1      tap2_unit1  vss         sky130_fd_pr__nfet_01v8   
 XSTB0 tap2_dac    tap2_0      tap2_unit0  vss         sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1
 + ad=0.122   as=0.122   pd=1.42    ps=1.42
 
-* 3 um for the 0.21 mA of full code (see XMCT)
-XCTBT tap2_source clkn_s      tap2_dac    vss         sky130_fd_pr__nfet_01v8     w=3     l=0.15  nf=1
-+ ad=0.87   as=0.87   pd=6.58   ps=6.58
-XCTBD vdd         clkp_s      tap2_dac    vss         sky130_fd_pr__nfet_01v8     w=3     l=0.15  nf=1
-+ ad=0.87   as=0.87   pd=6.58   ps=6.58
+* 1.5 um for the 0.21 mA of full code (see XMCT)
+XCTBT tap2_source clkn_s      tap2_dac    vss         sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  nf=1
++ ad=0.435   as=0.435   pd=3.58    ps=3.58
+XCTBD vdd         clkp_s      tap2_dac    vss         sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  nf=1
++ ad=0.435   as=0.435   pd=3.58    ps=3.58
 
 * sign swaps the gates so the summing node sees one drain a side
 XI2P  tap2_sign_n tap2_4      vdd         vdd         sky130_fd_pr__pfet_01v8     w=1     l=0.15  nf=1
@@ -186,11 +204,11 @@ XSTC1 tap3_dac    tap3_1      tap3_unit1  vss         sky130_fd_pr__nfet_01v8   
 XSTC0 tap3_dac    tap3_0      tap3_unit0  vss         sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1
 + ad=0.122   as=0.122   pd=1.42    ps=1.42
 
-* 2 um for the 0.15 mA of full code (see XMCT)
-XCTCT tap3_source clkn_s      tap3_dac    vss         sky130_fd_pr__nfet_01v8     w=2     l=0.15  nf=1
-+ ad=0.58   as=0.58   pd=4.58   ps=4.58
-XCTCD vdd         clkp_s      tap3_dac    vss         sky130_fd_pr__nfet_01v8     w=2     l=0.15  nf=1
-+ ad=0.58   as=0.58   pd=4.58   ps=4.58
+* 1 um for the 0.15 mA of full code (see XMCT)
+XCTCT tap3_source clkn_s      tap3_dac    vss         sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1
++ ad=0.29    as=0.29    pd=2.58    ps=2.58
+XCTCD vdd         clkp_s      tap3_dac    vss         sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1
++ ad=0.29    as=0.29    pd=2.58    ps=2.58
 
 * sign swaps the gates so the summing node sees one drain a side
 XI3P  tap3_sign_n tap3_4      vdd         vdd         sky130_fd_pr__pfet_01v8     w=1     l=0.15  nf=1
@@ -234,11 +252,11 @@ XSTR1 trim_dac    trim_1      trim_unit1  vss         sky130_fd_pr__nfet_01v8   
 XSTR0 trim_dac    trim_0      trim_unit0  vss         sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  nf=1
 + ad=0.122   as=0.122   pd=1.42    ps=1.42
 
-* 4.5 um for the 0.34 mA of full code (see XMCT)
-XCTRT trim_source clkn_s      trim_dac    vss         sky130_fd_pr__nfet_01v8     w=4.5   l=0.15  nf=1
-+ ad=1.305  as=1.305  pd=9.58   ps=9.58
-XCTRD vdd         clkp_s      trim_dac    vss         sky130_fd_pr__nfet_01v8     w=4.5   l=0.15  nf=1
-+ ad=1.305  as=1.305  pd=9.58   ps=9.58
+* 2.25 um for the 0.34 mA of full code (see XMCT)
+XCTRT trim_source clkn_s      trim_dac    vss         sky130_fd_pr__nfet_01v8      w=2.25  l=0.15  nf=1
++ ad=0.6525  as=0.6525  pd=5.08    ps=5.08
+XCTRD vdd         clkp_s      trim_dac    vss         sky130_fd_pr__nfet_01v8      w=2.25  l=0.15  nf=1
++ ad=0.6525  as=0.6525  pd=5.08    ps=5.08
 
 XI5P  trim_sign_n trim_5      vdd         vdd         sky130_fd_pr__pfet_01v8     w=1     l=0.15  nf=1
 + ad=0.29    as=0.29    pd=2.58    ps=2.58
@@ -276,13 +294,13 @@ XSLV1 level_dac   lvl_1       level_unit1 vss         sky130_fd_pr__nfet_01v8   
 XSLV0 level_dac   lvl_0       level_unit0 vss         sky130_fd_pr__nfet_01v8     w=0.84  l=0.15  nf=2
 + ad=0.122   as=0.244   pd=1.42    ps=2.84
 
-* The level current is cut like the taps: 21.6 um for the 1.63 mA of full
+* The level current is cut like the taps: 10.8 um for the 1.63 mA of full
 * code (see XMCT), into a pair whose drains sit on both summing nodes as the
 * tap pairs' do
-XCLVT level_source clkn_s     level_dac   vss         sky130_fd_pr__nfet_01v8     w=21.6  l=0.15  nf=6
-+ ad=3.132  as=4.176  pd=23.34  ps=31.12
-XCLVD vdd         clkp_s      level_dac   vss         sky130_fd_pr__nfet_01v8     w=21.6  l=0.15  nf=6
-+ ad=3.132  as=4.176  pd=23.34  ps=31.12
+XCLVT level_source clkn_s      level_dac   vss         sky130_fd_pr__nfet_01v8      w=10.8  l=0.15  nf=3
++ ad=2.088   as=2.088   pd=15.56   ps=15.56
+XCLVD vdd         clkp_s      level_dac   vss         sky130_fd_pr__nfet_01v8      w=10.8  l=0.15  nf=3
++ ad=2.088   as=2.088   pd=15.56   ps=15.56
 
 * Level pair. Its positive side is held on, so the whole level current pulls
 * outp and the threshold rises by the level; the negative side is held off and
