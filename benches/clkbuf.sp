@@ -57,9 +57,11 @@ Ic1   vdd   ibc1  50u
 XL1E  th tl q1p q1n ckn ckp ibl1 vdd 0 cmllatch
 XL1O  th tl q2p q2n ckp ckn ibl2 vdd 0 cmllatch
 XL1X  th tl q3p q3n ckn ckp ibl3 vdd 0 cmllatch
-XRE   th tl q4p q4n ckp ckn ibl4 vdd 0 cmllatch
-XRO   th tl q5p q5n ckn ckp ibl5 vdd 0 cmllatch
-XRX   th tl q6p q6n ckp ckn ibl6 vdd 0 cmllatch
+Xrke  ckp ckn rke_track vdd 0 rclock
+Xrko  ckn ckp rko_track vdd 0 rclock
+XRE   th tl q4p q4n ckp rke_track ibl4 vdd 0 cmllatch
+XRO   th tl q5p q5n ckn rko_track ibl5 vdd 0 cmllatch
+XRX   th tl q6p q6n ckp rke_track ibl6 vdd 0 cmllatch
 XC2C  cvp cvn ck ibc1 vdd 0 cml2cmos
 
 * ---- Differential probes -----------------------------------------------------

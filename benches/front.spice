@@ -35,9 +35,11 @@ Xck   ckinp ckinn ckp ckn cvp cvn ick vdd vss clkbuf
 
 * ---- Retiming latches and converters ----------------------------------------
 
-Xre   d1ep d1en rep ren ckp ckn ire vdd vss cmllatch
-Xro   d1op d1on rop ron ckn ckp iro vdd vss cmllatch
-Xrx   d1xp d1xn rxp rxn ckp ckn irx vdd vss cmllatch
+Xrke  ckp ckn rke_track vdd vss rclock
+Xrko  ckn ckp rko_track vdd vss rclock
+Xre   d1ep d1en rep ren ckp rke_track ire vdd vss cmllatch
+Xro   d1op d1on rop ron ckn rko_track iro vdd vss cmllatch
+Xrx   d1xp d1xn rxp rxn ckp rke_track irx vdd vss cmllatch
 Xdv   d1op d1on d1cmos idv vdd vss cml2cmos
 Xcv   cvp cvn ckcmos icv vdd vss cml2cmos
 

@@ -54,23 +54,24 @@ XR1N  vdd   an    vss   sky130_fd_pr__res_high_po w=2.85 l=2.25
 
 * Two equal converters with their inputs swapped, one a phase. Each is an lvt
 * pair into a pfet mirror, 0.5 mA, whose output swings most of the way between
-* the rails.
+* the rails. 16 um pfets keep the diode near 1 V, so the pair stays out of
+* triode and steers its whole tail.
 XCP1  cdp         ap          ctp         vss         sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15  nf=2
 + ad=0.58    as=1.16    pd=4.58    ps=9.16
 XCP2  yp          an          ctp         vss         sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15  nf=2
 + ad=0.58    as=1.16    pd=4.58    ps=9.16
-XPP1  cdp         cdp         vdd         vdd         sky130_fd_pr__pfet_01v8      w=4     l=0.15  nf=2
-+ ad=0.58    as=1.16    pd=4.58    ps=9.16
-XPP2  yp          cdp         vdd         vdd         sky130_fd_pr__pfet_01v8      w=4     l=0.15  nf=2
-+ ad=0.58    as=1.16    pd=4.58    ps=9.16
+XPP1  cdp         cdp         vdd         vdd         sky130_fd_pr__pfet_01v8      w=16    l=0.15  nf=4
++ ad=2.32    as=3.48    pd=17.16   ps=25.74
+XPP2  yp          cdp         vdd         vdd         sky130_fd_pr__pfet_01v8      w=16    l=0.15  nf=4
++ ad=2.32    as=3.48    pd=17.16   ps=25.74
 XCN1  cdn         an          ctn         vss         sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15  nf=2
 + ad=0.58    as=1.16    pd=4.58    ps=9.16
 XCN2  yn          ap          ctn         vss         sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15  nf=2
 + ad=0.58    as=1.16    pd=4.58    ps=9.16
-XPN1  cdn         cdn         vdd         vdd         sky130_fd_pr__pfet_01v8      w=4     l=0.15  nf=2
-+ ad=0.58    as=1.16    pd=4.58    ps=9.16
-XPN2  yn          cdn         vdd         vdd         sky130_fd_pr__pfet_01v8      w=4     l=0.15  nf=2
-+ ad=0.58    as=1.16    pd=4.58    ps=9.16
+XPN1  cdn         cdn         vdd         vdd         sky130_fd_pr__pfet_01v8      w=16    l=0.15  nf=4
++ ad=2.32    as=3.48    pd=17.16   ps=25.74
+XPN2  yn          cdn         vdd         vdd         sky130_fd_pr__pfet_01v8      w=16    l=0.15  nf=4
++ ad=2.32    as=3.48    pd=17.16   ps=25.74
 
 * ---- Squaring inverters ------------------------------------------------------
 
@@ -132,10 +133,13 @@ XB4N  outn        an3         vss         vss         sky130_fd_pr__nfet_01v8   
 
 * Fed from the first stage at the data level, so the clock converter sees the
 * levels and edges that the data converters see; 8 um at 0.2 mA a side
-* steers fully
-XM3P  cvn         ap          tail3       vss         sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  nf=2
+* steers fully. cvp follows ckinn, so the capture clock rises half a period
+* after the latch clock's rising edge and stands near the middle of the
+* window in which R_E, D1O and R_X hold, behind the latch phases' longer
+* insertion.
+XM3P  cvp         ap          tail3       vss         sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  nf=2
 + ad=1.16    as=2.32    pd=8.58    ps=17.16
-XM3N  cvp         an          tail3       vss         sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  nf=2
+XM3N  cvn         an          tail3       vss         sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  nf=2
 + ad=1.16    as=2.32    pd=8.58    ps=17.16
 * 1 kohm a side for 0.4 V
 XR3P  vdd   cvp   vss   sky130_fd_pr__res_high_po w=0.69 l=1.0

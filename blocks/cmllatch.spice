@@ -21,12 +21,12 @@ XMT   tail  ib    vss   vss   sky130_fd_pr__nfet_01v8     w=216    l=0.5   nf=10
 
 * ---- Clock steering ----------------------------------------------------------
 
-* The clock swings rail to rail, so the off switch is far below threshold.
-* lvt, 10 um for the 1.35 mA tail, so a switch conducts as soon as its gate
-* passes about 1 V and the tail keeps a path while the phases change over.
-XMCT  track       clkn        tail        vss         sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.15  nf=5
+* The clock swings rail to rail and its phases overlap high while they
+* change over, so the tail always has a path and the off switch is far below
+* threshold. 10 um for the 1.35 mA tail.
+XMCT  track       clkn        tail        vss         sky130_fd_pr__nfet_01v8      w=10    l=0.15  nf=5
 + ad=1.74    as=1.74    pd=13.74   ps=13.74
-XMCH  hold        clkp        tail        vss         sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.15  nf=5
+XMCH  hold        clkp        tail        vss         sky130_fd_pr__nfet_01v8      w=10    l=0.15  nf=5
 + ad=1.74    as=1.74    pd=13.74   ps=13.74
 
 * ---- Track pair --------------------------------------------------------------

@@ -21,7 +21,7 @@ TAP3_STEP_MV = 40.0 / 15
 
 # ---- Power budget -------------------------------------------------------------
 
-BLOCKS = ["rx_term", "ctle", "eqlatch", "cmllatch", "clkbuf", "cml2cmos", "clkdiv", "deser8",
+BLOCKS = ["rx_term", "ctle", "eqlatch", "cmllatch", "rclock", "clkbuf", "cml2cmos", "clkdiv", "deser8",
           "bias", "decap"]
 POWER_FIGURES = [f"i_{block}_ma" for block in BLOCKS] + [f"n_{block}" for block in BLOCKS] \
     + ["i_total_ma"]

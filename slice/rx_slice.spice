@@ -57,10 +57,13 @@ XL1E se_p se_n d1e_p d1e_n ckn ckp ib_3 vdd vss cmllatch
 XL1O so_p so_n d1o_p d1o_n ckp ckn ib_4 vdd vss cmllatch
 XL1X sx_p sx_n d1x_p d1x_n ckn ckp ib_5 vdd vss cmllatch
 
-* R is transparent while its own EQ_Latch tracks
-XRE d1e_p d1e_n re_p re_n ckp ckn ib_6 vdd vss cmllatch
-XRO d1o_p d1o_n ro_p ro_n ckn ckp ib_7 vdd vss cmllatch
-XRX d1x_p d1x_n rx_p rx_n ckp ckn ib_8 vdd vss cmllatch
+* R is transparent while its own EQ_Latch tracks, from the other EQ_Latch's
+* summing cut on
+Xrke ckp ckn rke_track vdd vss rclock
+Xrko ckn ckp rko_track vdd vss rclock
+XRE d1e_p d1e_n re_p re_n ckp rke_track ib_6 vdd vss cmllatch
+XRO d1o_p d1o_n ro_p ro_n ckn rko_track ib_7 vdd vss cmllatch
+XRX d1x_p d1x_n rx_p rx_n ckp rke_track ib_8 vdd vss cmllatch
 
 * ---- Capture -----------------------------------------------------------------
 
