@@ -12,9 +12,10 @@ cmllatch bench: d-to-q, clock-to-q and swing of L1O on the buffer clock into D1O
 .param vlo  = {vdd-0.4}
 .param vcm  = {2*vdd/3}
 
-* The source's first crossing is placed so that the buffer's ckp rises through
-* ckn near 358 ps, where the data edges below expect it.
-.param ck_delay = 228p
+* The buffer's delay moves by about 140 ps over the corners, so the control
+* script finds it first and then places the source so that ckp rises through
+* ckn at 551 ps and every period after, where the data edges below expect it.
+.param ck_delay = 100p
 
 * ---- Supplies ----------------------------------------------------------------
 
@@ -70,11 +71,11 @@ Cwerrorb ib_2 0 5f
 
 * ---- Data into L1O -----------------------------------------------------------
 
-* transparent edges at 2T+120p and 3T+120p, hold-phase edges at 4T+433p and 5T+433p
-Vdp   dp_s  0  PWL(0 {vlo} 1453p {vlo} 1493p {vdd} 2120p {vdd} 2160p {vlo}
-+                  3100p {vlo} 3140p {vdd} 3767p {vdd} 3807p {vlo})
-Vdn   dn_s  0  PWL(0 {vdd} 1453p {vdd} 1493p {vlo} 2120p {vlo} 2160p {vdd}
-+                  3100p {vdd} 3140p {vlo} 3767p {vlo} 3807p {vdd})
+* transparent edges at 2T+320p and 3T+320p, hold-phase edges at 4T+633p and 5T+633p
+Vdp   dp_s  0  PWL(0 {vlo} 1653p {vlo} 1693p {vdd} 2320p {vdd} 2360p {vlo}
++                  3300p {vlo} 3340p {vdd} 3967p {vdd} 4007p {vlo})
+Vdn   dn_s  0  PWL(0 {vdd} 1653p {vdd} 1693p {vlo} 2320p {vlo} 2360p {vdd}
++                  3300p {vdd} 3340p {vlo} 3967p {vlo} 4007p {vdd})
 Rdp   dp_s  dp  50
 Rdn   dn_s  dn  50
 
@@ -102,29 +103,69 @@ Bck   ckd   0     V = v(ckp)-v(ckn)
 Bd    dd    0     V = v(dp)-v(dn)
 Bq    qd    0     V = v(d1o_p)-v(d1o_n)
 
-.tran 2p 4200p 0 5p
-
 .control
 set num_threads=1
-run
+
+* ---- Clock placement ---------------------------------------------------------
+
+* The buffer's first edge is slower than the ones after it, so the source is
+* placed from the second rising crossing, found here with the source at 100 ps.
+tran 2p 1400p 0 5p
+meas tran tcal when v(ckd)=0 rise=2
+let delay = 1217.67p-(tcal-100p)
+alterparam ck_delay = $&delay
+destroy
+reset
+
+* ---- Transient ---------------------------------------------------------------
+
+tran 2p 4400p 0 5p
+meas tran tck2 when v(ckd)=0 rise=2
+if abs(tck2-1217.67p) > 2p
+  echo "cmllatch: second clock crossing at $&tck2 s, not at 1217.67 ps"
+  quit 1
+end
 
 * ---- Clock crossings ---------------------------------------------------------
 
-meas tran tck_lo  when v(ckd)=0 rise=1 td=2300p
-meas tran tck_hi  when v(ckd)=0 rise=1 td=3600p
-meas tran tck_beg when v(ckd)=0 rise=1 td=2900p
-meas tran tck_end when v(ckd)=0 fall=1 td=3100p
+meas tran tck_lo  when v(ckd)=0 rise=1 td=2500p
+meas tran tck_hi  when v(ckd)=0 rise=1 td=3800p
+meas tran tck_beg when v(ckd)=0 rise=1 td=3100p
+meas tran tck_end when v(ckd)=0 fall=1 td=3300p
 
 * ---- Delays ------------------------------------------------------------------
 
-meas tran tdq_r  trig v(dd) val=0 rise=1 td=1400p targ v(qd) val=0 rise=1 td=1400p
-meas tran tdq_f  trig v(dd) val=0 fall=1 td=2100p targ v(qd) val=0 fall=1 td=2100p
-meas tran tcq_r  trig v(ckd) val=0 fall=1 td=3300p targ v(qd) val=0 rise=1 td=3300p
-meas tran tcq_f  trig v(ckd) val=0 fall=1 td=3980p targ v(qd) val=0 fall=1 td=3980p
+meas tran tdq_r  trig v(dd) val=0 rise=1 td=1600p targ v(qd) val=0 rise=1 td=1600p
+meas tran tdq_f  trig v(dd) val=0 fall=1 td=2300p targ v(qd) val=0 fall=1 td=2300p
+meas tran tcq_r  trig v(ckd) val=0 fall=1 td=3500p targ v(qd) val=0 rise=1 td=3500p
+meas tran tcq_f  trig v(ckd) val=0 fall=1 td=4180p targ v(qd) val=0 fall=1 td=4180p
+
+* ---- Data edges against the clock --------------------------------------------
+
+* The two transparent edges and the two hold-phase edges must each sit at
+* least 50 ps inside their phase, or a delay above is clock to q or the hold
+* read starts with the latch still open.
+meas tran tin1 when v(dd)=0 rise=1 td=1600p
+meas tran tin2 when v(dd)=0 fall=1 td=2300p
+meas tran tin3 when v(dd)=0 rise=1 td=3200p
+meas tran tin4 when v(dd)=0 fall=1 td=3900p
+compose phase values (-1) (-1) 1 1
+let k = 0
+foreach edge $&tin1 $&tin2 $&tin3 $&tin4
+  let early = $edge - 50p
+  let late  = $edge + 50p
+  meas tran ck_early find v(ckd) at=$&early
+  meas tran ck_late  find v(ckd) at=$&late
+  if ck_early*phase[k] <= 0 or ck_late*phase[k] <= 0
+    echo "cmllatch: data edge at $edge s is within 50 ps of a clock edge"
+    quit 1
+  end
+  let k = k+1
+end
 
 * ---- End of each window ------------------------------------------------------
 
-* The buffer's edge leaves its plateau about 100 ps ahead of the crossing
+* The buffer's edge leaves its plateau about 65 ps ahead of the crossing
 * (tt), so a window is taken to end where the clock differential last stands
 * at 90% of its peak in that phase.
 let t_lo0 = tck_lo-half
@@ -146,10 +187,10 @@ meas tran qhi    find v(d1o_p) at=$&t_hi
 
 * ---- Hold with the input already turned --------------------------------------
 
-meas tran t_turn when v(dd)=0 rise=1 td=3000p
+meas tran t_turn when v(dd)=0 rise=1 td=3200p
 meas tran hold   max  v(qd) from=$&t_turn to=$&t_open
 
-meas tran idut   avg  i(Vdut) from=2025p to=3358p
+meas tran idut   avg  i(Vdut) from=2225p to=3558p
 
 let t_dq_ps       = 1e12*max(tdq_r, tdq_f)
 let t_clkq_ps     = 1e12*max(tcq_r, tcq_f)

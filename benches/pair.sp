@@ -148,8 +148,9 @@ setplot const
 alterparam tsw = 1
 reset
 * Each transient steps at most 5 ps, which moves settled_pct by under 0.02 points
-* against 1 ps steps.
-tran 1p 3900p 0 5p
+* against 1 ps steps. The runs stop at 4.2 ns because the sixth rising crossing
+* comes by 4.05 ns (ss_rclow).
+tran 1p 4200p 0 5p
 meas tran lead find v(trd) at=0
 meas tran t5 when v(ckd)=0 fall=5
 meas tran t6 when v(ckd)=0 rise=6
@@ -168,12 +169,20 @@ setplot const
 let tearly = tx+100p
 alterparam tsw = $&tearly
 reset
-tran 1p 3900p 0 5p
+tran 1p 4200p 0 5p
 meas tran lead find v(trd) at=0
 meas tran t6 when v(ckd)=0 rise=6
 let tr = t6-lead
 meas tran ve find v(esum) at=$&tr
 let const.vearly = ve
+
+* the step must reach D1O as its latch opens on the odd edge, not before
+meas tran t5 when v(ckd)=0 fall=5
+meas tran tce when v(d1od)=0 cross=1 td=$&tearly
+if tce < t5 or tce > t5+100p
+  echo "pair: D1O crosses at $&tce s, not as its latch opens at $&t5 s"
+  quit 1
+end
 destroy
 setplot const
 
@@ -185,7 +194,7 @@ let pass = 0
 while pass < 2
   alterparam tsw = $&tlate
   reset
-  tran 1p 3900p 0 5p
+  tran 1p 4200p 0 5p
   meas tran lead find v(trd) at=0
   meas tran t5 when v(ckd)=0 fall=5
   meas tran t6 when v(ckd)=0 rise=6
@@ -198,6 +207,10 @@ while pass < 2
   setplot const
   let tlate = tlate+target-tx
   let pass = pass + 1
+end
+if abs(tx-target) > 2p
+  echo "pair: D1O crosses $&tx s after the odd edge, not 150 ps"
+  quit 1
 end
 
 * ---- Figures -----------------------------------------------------------------

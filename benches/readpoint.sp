@@ -96,9 +96,9 @@ foreach s 1 -1
   destroy
 
   * A 5 ps step ceiling holds read_err_pct within 0.06 points of 1 ps steps
-  * at every corner. The run stops at 3.9 ns because the sixth rising crossing
-  * comes by 3.7 ns (ss).
-  tran 1p 3900p 0 5p
+  * at every corner. The run stops at 4.2 ns because the sixth rising crossing
+  * comes by 4.01 ns (ss_rclow).
+  tran 1p 4200p 0 5p
   meas tran tx when v(ckd)=0 rise=6
   meas tran lead find v(trd) at=0
   let tr = tx-lead

@@ -10,6 +10,12 @@ regen bench: odd decision from 5 mV at the summing node to the D1O crossing
 .param vpad = 0.0032
 .param vlo  = {vdd-0.4}
 
+* The buffer's delay moves by about 140 ps over the corners, so the control
+* script finds it first and then places the source so that ckp rises through
+* ckn at 573 ps and every period after. Each input edge then starts 10 ps
+* after an even edge, early in the odd latch's tracking window.
+.param ck_delay = 100p
+
 * ---- Supplies ----------------------------------------------------------------
 
 Vdd   vdd   0   {vdd}
@@ -31,8 +37,8 @@ Bil1x   vdd   il1x  I = 0.0168*(v(vdd)/1.8)*i(Vsense)
 
 * The input holds its sign for two odd samples, so D1O flips after every
 * second odd edge. vpad puts about 5 mV on the odd summing node.
-Xsrc  ckinp ckinn clk_src delay=200p
-Vpat  pat   0  PWL(0 1 1000p 1 1040p -1 2333p -1 2373p 1 3667p 1 3707p -1)
+Xsrc  ckinp ckinn clk_src delay={ck_delay}
+Vpat  pat   0  PWL(0 1 1250p 1 1290p -1 2583p -1 2623p 1 3917p 1 3957p -1)
 Bsp   srcp  0   V = {2*vdd/3}+{vpad/2}*v(pat)
 Bsn   srcn  0   V = {2*vdd/3}-{vpad/2}*v(pat)
 Rsp   srcp  padp  50
@@ -78,9 +84,28 @@ Vtrd  trd   0     {t_read}
 
 .control
 set num_threads=1
-* Steps are capped at 5 ps rather than 1 ps. Against 1 ps steps that moved
-* t_d1o_ps by under 0.1 ps at ss.
-tran 5p 4300p 0 5p
+
+* ---- Clock placement ---------------------------------------------------------
+
+* The buffer's first edge is slower than the ones after it, so the source is
+* placed from the second rising crossing, found here with the source at 100 ps.
+tran 5p 1400p 0 5p
+meas tran tcal when v(ckd)=0 rise=2
+let delay = 1239.67p-(tcal-100p)
+alterparam ck_delay = $&delay
+destroy
+reset
+
+* ---- Transient ---------------------------------------------------------------
+
+* Steps are capped at 5 ps rather than 1 ps. Against 1 ps steps that moves
+* t_d1o_ps by under 0.2 ps at ss.
+tran 5p 4600p 0 5p
+meas tran tck2 when v(ckd)=0 rise=2
+if abs(tck2-1239.67p) > 2p
+  echo "regen: second clock crossing at $&tck2 s, not at 1239.67 ps"
+  quit 1
+end
 
 * ---- Odd edges where D1O flips -----------------------------------------------
 
@@ -94,6 +119,33 @@ let tr4 = to4-lead
 let tr6 = to6-lead
 meas tran vo4 find v(osum) at=$&tr4
 meas tran vo6 find v(osum) at=$&tr6
+
+* ---- Input and decisions against the clock -----------------------------------
+
+* Each input edge must fall in the odd latch's tracking window at least 200 ps
+* before the odd edge, and D1O must change sign within the half period that
+* follows each measured odd edge, or tx4 and tx6 are some other crossing.
+meas tran tin4 when v(pat)=0 rise=1
+meas tran tin6 when v(pat)=0 fall=2
+foreach edge $&tin4 $&tin6
+  let late = $edge + 200p
+  meas tran ck_edge find v(ckd) at=$edge
+  meas tran ck_late find v(ckd) at=$&late
+  if ck_edge <= 0 or ck_late <= 0
+    echo "regen: input edge at $edge s is not early in a tracking window"
+    quit 1
+  end
+end
+foreach pass 4 6
+  let t_odd  = to$pass
+  let t_late = to$pass + 333p
+  meas tran d1o_edge find v(d1od) at=$&t_odd
+  meas tran d1o_late find v(d1od) at=$&t_late
+  if d1o_edge*d1o_late >= 0 or tx$pass > t_late
+    echo "regen: D1O does not flip in the half period after odd edge $pass"
+    quit 1
+  end
+end
 
 let t_d1o_ps = 1e12*(tx4-to4)
 if tx6-to6 gt tx4-to4

@@ -15,6 +15,12 @@ tap1 bench: tap-1 and level weights for every code, and the other DAC steps
 .param per  = 666.67p
 .param vlo  = {vdd-0.4}
 
+* The buffer's delay moves by about 140 ps over the corners, so the control
+* script finds it first and then places the source so that ckp rises through
+* ckn at 575 ps and every period after. The tap driver's input edges then
+* cross about 60 ps into its hold phase.
+.param ck_delay = 100p
+
 .param b4 = {floor(code/16)-2*floor(code/32)}
 .param b3 = {floor(code/8)-2*floor(code/16)}
 .param b2 = {floor(code/4)-2*floor(code/8)}
@@ -52,7 +58,7 @@ Bidrv   vdd   idrv  I = 0.0168*(v(vdd)/1.8)*i(Vsense)
 * ---- Sources -----------------------------------------------------------------
 
 * idle line at the termination's own common mode
-Xsrc  ckinp ckinn clk_src delay=200p
+Xsrc  ckinp ckinn clk_src delay={ck_delay}
 Vsp   srcp  0   {2*vdd/3}
 Vsn   srcn  0   {2*vdd/3}
 Rsp   srcp  padp  50
@@ -67,8 +73,8 @@ Xfront padp padn ckinp ckinn dp dn ckp ckn d1ep d1en d1op d1on d1xp d1xn vdd 0
 
 * A cmllatch open while ckp is high flips the tap inputs just after each
 * sampling edge, so every tracking window sees a settled tap.
-Vtp   tp_s  0  PULSE({vlo} {vdd} 700p 40p 40p {per-40p} {2*per})
-Vtn   tn_s  0  PULSE({vdd} {vlo} 700p 40p 40p {per-40p} {2*per})
+Vtp   tp_s  0  PULSE({vlo} {vdd} 950p 40p 40p {per-40p} {2*per})
+Vtn   tn_s  0  PULSE({vdd} {vlo} 950p 40p 40p {per-40p} {2*per})
 Rtp   tp_s  tdp   400
 Rtn   tn_s  tdn   400
 Xdrv  tdp tdn t1p t1n ckn ckp idrv vdd 0 cmllatch
@@ -121,10 +127,11 @@ Xl1x  xsp xsn d1xp d1xn ckn ckp il1x vdd 0 cmllatch
 Bck   ckd   0     V = v(ckp)-v(ckn)
 Bsum  sumd  0     V = v(outp)-v(outn)
 Bxsum xsumd 0     V = v(xsp)-v(xsn)
+Bt1   t1d   0     V = v(t1p)-v(t1n)
 Vtrd  trd   0     {t_read}
 
 * measured nodes only
-.save v(trd) v(ckd) v(sumd) v(xsumd)
+.save v(trd) v(ckd) v(sumd) v(xsumd) v(t1d)
 
 .control
 set num_threads=1
@@ -134,17 +141,28 @@ let xcommon = vector(32)
 let level   = vector(32)
 let high    = 0
 
+* ---- Clock placement ---------------------------------------------------------
+
+* The buffer's first edge is slower than the ones after it, so the source is
+* placed from the second rising crossing, found here with the source at 100 ps.
+tran 5p 1400p 0 10p
+meas tran tcal when v(ckd)=0 rise=2
+let delay = 1241.67p-(tcal-100p)
+alterparam ck_delay = $&delay
+destroy
+setplot const
+
 * ---- Tap 1, every code -------------------------------------------------------
 
-* A 10 ps step ceiling moves the tap-1 weights by under 0.14 mV and the
-* levels by under 0.4 mV from 5 ps steps at ss. 20 ps moves max_mv by 0.4 mV.
+* A 10 ps step ceiling moves the tap-1 weights by under 0.45 mV and the
+* levels by under 0.4 mV from 5 ps steps at ss. 20 ps moves max_mv by 0.7 mV.
 
 * the tap input is high in the tracking window before the third crossing
 let code = 0
 while code < 32
   alterparam code = $&code
   reset
-  tran 5p 2500p 0 10p
+  tran 5p 2750p 0 10p
   meas tran lead find v(trd) at=0
   meas tran tx3 when v(ckd)=0 rise=3
   meas tran tx4 when v(ckd)=0 rise=4
@@ -157,6 +175,18 @@ while code < 32
   let const.weight[code]  = (vbot-vtop)/2
   let const.common[code]  = (vbot+vtop)/2
   let const.xcommon[code] = (xbot+xtop)/2
+
+  * The clock must sit where the source was placed, and the tap input must be
+  * high through the window before tx3 and low before tx4, turning only after
+  * each sampling edge. The later runs share this clock and driver.
+  meas tran tx2 when v(ckd)=0 rise=2
+  meas tran t1_top find v(t1d) at=$&tr3
+  meas tran t1_bot find v(t1d) at=$&tr4
+  meas tran t1_flip when v(t1d)=0 cross=1 td=$&tr3
+  if abs(tx2-1241.67p) > 2p or t1_top <= 0 or t1_bot >= 0 or t1_flip < tx3
+    echo "tap1: clock or tap input misplaced at code $&code"
+    quit 1
+  end
   destroy
   setplot const
   let code = code + 1
@@ -173,7 +203,7 @@ let code = 1
 while code < 32
   alterparam lvl = $&code
   reset
-  tran 5p 2500p 0 10p
+  tran 5p 2750p 0 10p
   meas tran lead find v(trd) at=0
   meas tran tx3 when v(ckd)=0 rise=3
   meas tran tx4 when v(ckd)=0 rise=4
@@ -193,7 +223,7 @@ alterparam lvl = 0
 
 alterparam tap2 = 1
 reset
-tran 5p 2500p 0 10p
+tran 5p 2750p 0 10p
 meas tran lead find v(trd) at=0
 meas tran tx3 when v(ckd)=0 rise=3
 meas tran tx4 when v(ckd)=0 rise=4
@@ -209,7 +239,7 @@ alterparam tap2 = 0
 
 alterparam tap3 = 1
 reset
-tran 5p 2500p 0 10p
+tran 5p 2750p 0 10p
 meas tran lead find v(trd) at=0
 meas tran tx3 when v(ckd)=0 rise=3
 meas tran tx4 when v(ckd)=0 rise=4
@@ -225,7 +255,7 @@ alterparam tap3 = 0
 
 alterparam trim = 1
 reset
-tran 5p 2500p 0 10p
+tran 5p 2750p 0 10p
 meas tran lead find v(trd) at=0
 meas tran tx3 when v(ckd)=0 rise=3
 meas tran tx4 when v(ckd)=0 rise=4
