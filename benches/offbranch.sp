@@ -3,12 +3,15 @@ offbranch bench: off-branch current share and off-switch margin on the buffer cl
 * offbranch.sp  Off-branch share of every clocked tail
 * ----------------------------------------------------------------------------
 
+.include benches/read_instant.spice
 .include board/clock.spice
 
 .option klu
 
 .param vcm = {2*vdd/3}
 .param tap = {vdd}
+
+.csparam read_time = {t_read}
 
 * ---- Supply and bias ---------------------------------------------------------
 
@@ -21,15 +24,18 @@ Xbias en bias_ok ick_1 ick_0 ib_11 ib_10 ib_9 ib_8 ib_7 ib_6 ib_5 ib_4
 
 * ---- Line --------------------------------------------------------------------
 
-* 0.8 V differential at the source, 60 ps edges, one bit every 333 ps
-Vsp   srcp  0  PWL(0p {vcm+0.2} 787p {vcm+0.2} 847p {vcm-0.2} 1120p {vcm-0.2}
-+                  1180p {vcm+0.2} 1453p {vcm+0.2} 1513p {vcm-0.2} 2120p {vcm-0.2}
-+                  2180p {vcm+0.2} 2453p {vcm+0.2} 2513p {vcm-0.2} 3453p {vcm-0.2}
-+                  3513p {vcm+0.2})
-Vsn   srcn  0  PWL(0p {vcm-0.2} 787p {vcm-0.2} 847p {vcm+0.2} 1120p {vcm+0.2}
-+                  1180p {vcm-0.2} 1453p {vcm-0.2} 1513p {vcm+0.2} 2120p {vcm+0.2}
-+                  2180p {vcm-0.2} 2453p {vcm-0.2} 2513p {vcm+0.2} 3453p {vcm+0.2}
-+                  3513p {vcm-0.2})
+* 0.8 V differential at the source, 60 ps edges, one bit every 333 ps. Each
+* edge sits 250 ps later than under the switch-level clock, which is the
+* growth of the buffer's insertion delay at tt, so every bit keeps its place
+* against the latch clock.
+Vsp   srcp  0  PWL(0p {vcm+0.2} 1037p {vcm+0.2} 1097p {vcm-0.2} 1370p {vcm-0.2}
++                  1430p {vcm+0.2} 1703p {vcm+0.2} 1763p {vcm-0.2} 2370p {vcm-0.2}
++                  2430p {vcm+0.2} 2703p {vcm+0.2} 2763p {vcm-0.2} 3703p {vcm-0.2}
++                  3763p {vcm+0.2})
+Vsn   srcn  0  PWL(0p {vcm-0.2} 1037p {vcm-0.2} 1097p {vcm+0.2} 1370p {vcm+0.2}
++                  1430p {vcm-0.2} 1703p {vcm-0.2} 1763p {vcm+0.2} 2370p {vcm+0.2}
++                  2430p {vcm-0.2} 2703p {vcm-0.2} 2763p {vcm+0.2} 3703p {vcm+0.2}
++                  3763p {vcm-0.2})
 Rsp   srcp  padp  50
 Rsn   srcn  padn  50
 
@@ -46,7 +52,8 @@ Xc2c  cvp cvn ck ick_1 vdd 0 cml2cmos
 
 * ---- Codes -------------------------------------------------------------------
 
-* tap 1 at full code, level 16 on X, taps 2 and 3 and trims at zero
+* Every DAC at full code, so each of its clock pairs carries its largest
+* current. Level 16 on X only.
 Vtap  tap1  0     {tap}
 Vlvl  lvl4  0     {vdd}
 
@@ -55,17 +62,17 @@ Vlvl  lvl4  0     {vdd}
 * The schematic cell, wired as eqlatch_pair wires it. The drawn pair's
 * devices carry extraction names, which the probes below can't address.
 Xeven cp cn se_p se_n ckp ckn d1o_p d1o_n d1e_p d1e_n ro_p ro_n
-+     tap1 tap1 tap1 tap1 tap1  0 0 0 0 0  0 0 0 0 0
-+     0 0 0 0 0 0  0 0 0 0 0  ib_0 vdd 0 eqlatch
++     tap1 tap1 tap1 tap1 tap1  0 tap1 tap1 tap1 tap1  0 tap1 tap1 tap1 tap1
++     0 tap1 tap1 tap1 tap1 tap1  0 0 0 0 0  ib_0 vdd 0 eqlatch
 Xodd  cp cn so_p so_n ckn ckp d1e_p d1e_n d1o_p d1o_n re_p re_n
-+     tap1 tap1 tap1 tap1 tap1  0 0 0 0 0  0 0 0 0 0
-+     0 0 0 0 0 0  0 0 0 0 0  ib_1 vdd 0 eqlatch
++     tap1 tap1 tap1 tap1 tap1  0 tap1 tap1 tap1 tap1  0 tap1 tap1 tap1 tap1
++     0 tap1 tap1 tap1 tap1 tap1  0 0 0 0 0  ib_1 vdd 0 eqlatch
 
 * ---- Error latch -------------------------------------------------------------
 
 Xerror cp cn sx_p sx_n ckp ckn d1o_p d1o_n d1e_p d1e_n ro_p ro_n
-+     tap1 tap1 tap1 tap1 tap1  0 0 0 0 0  0 0 0 0 0
-+     0 0 0 0 0 0  lvl4 0 0 0 0  ib_2 vdd 0 eqlatch
++     tap1 tap1 tap1 tap1 tap1  0 tap1 tap1 tap1 tap1  0 tap1 tap1 tap1 tap1
++     0 tap1 tap1 tap1 tap1 tap1  lvl4 0 0 0 0  ib_2 vdd 0 eqlatch
 Cwerrorp sx_p 0 10f
 Cwerrorn sx_n 0 10f
 Cwerrorb ib_2 0 5f
@@ -88,315 +95,402 @@ Xx2c  rx_p rx_n dx ib_11 vdd 0 cml2cmos
 * ---- Differential probes -----------------------------------------------------
 
 Bck   ckd   0     V = v(ckp)-v(ckn)
+Bin   ckind 0     V = v(ckinp)-v(ckinn)
 
 .control
 set num_threads=1
 define emax(a, b) (a+b+abs(a-b))/2
 define emin(a, b) (a+b-abs(a-b))/2
+
+* ---- Switch pairs ------------------------------------------------------------
+
+* Each latch pair is listed by its device on a clkp-side gate and its device
+* on a clkn-side gate. A latch's clock entry is 0 where its clkp pin takes ckp
+* and 1 where it takes ckn. The EQ_Latch groups are 0 for the data tail, 1 for
+* the regeneration tail and 2 for the DACs, and the level pair is on X only.
+* buf_conv marks the clock buffer's converters.
+set std       = msky130_fd_pr__nfet_01v8
+set lvt       = msky130_fd_pr__nfet_01v8_lvt
+set eq_inst   = ( xeven xerror xodd )
+set eq_clock  = ( 0     0      1    )
+set eq_pairs  = ( 6     7      6    )
+set eq_pos    = ( xmcd  xmcr   xctad  xctbd  xctcd  xctrd  xclvd )
+set eq_neg    = ( xmct  xmce   xctat  xctbt  xctct  xctrt  xclvt )
+set eq_group  = ( 0     1      2      2      2      2      2     )
+set cml_inst  = ( xl1o  xre   xrx   xl1e  xl1x  xro )
+set cml_clock = ( 0     0     0     1     1     1   )
+set buf_a     = ( xm1p  xcp1  xcn1  xm3p )
+set buf_b     = ( xm1n  xcp2  xcn2  xm3n )
+set buf_conv  = ( 0     1     1     0    )
+
 * ---- Probes ------------------------------------------------------------------
 
-save all
-save @m.xeven.xmr.msky130_fd_pr__nfet_01v8[id] @m.xeven.xmrl.msky130_fd_pr__nfet_01v8[id]
-save @m.xeven.xmct.msky130_fd_pr__nfet_01v8[id] @m.xeven.xmcd.msky130_fd_pr__nfet_01v8[id]
-save @m.xeven.xmcr.msky130_fd_pr__nfet_01v8[id] @m.xeven.xmce.msky130_fd_pr__nfet_01v8[id]
-save @m.xeven.xmct.msky130_fd_pr__nfet_01v8[vth] @m.xeven.xmct.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xeven.xmcd.msky130_fd_pr__nfet_01v8[vth] @m.xeven.xmcd.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xeven.xmcr.msky130_fd_pr__nfet_01v8[vth] @m.xeven.xmcr.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xeven.xmce.msky130_fd_pr__nfet_01v8[vth] @m.xeven.xmce.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xodd.xmr.msky130_fd_pr__nfet_01v8[id] @m.xodd.xmrl.msky130_fd_pr__nfet_01v8[id]
-save @m.xodd.xmct.msky130_fd_pr__nfet_01v8[id] @m.xodd.xmcd.msky130_fd_pr__nfet_01v8[id]
-save @m.xodd.xmcr.msky130_fd_pr__nfet_01v8[id] @m.xodd.xmce.msky130_fd_pr__nfet_01v8[id]
-save @m.xodd.xmct.msky130_fd_pr__nfet_01v8[vth] @m.xodd.xmct.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xodd.xmcd.msky130_fd_pr__nfet_01v8[vth] @m.xodd.xmcd.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xodd.xmcr.msky130_fd_pr__nfet_01v8[vth] @m.xodd.xmcr.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xodd.xmce.msky130_fd_pr__nfet_01v8[vth] @m.xodd.xmce.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xerror.xmr.msky130_fd_pr__nfet_01v8[id] @m.xerror.xmrl.msky130_fd_pr__nfet_01v8[id]
-save @m.xerror.xmct.msky130_fd_pr__nfet_01v8[id] @m.xerror.xmcd.msky130_fd_pr__nfet_01v8[id]
-save @m.xerror.xmcr.msky130_fd_pr__nfet_01v8[id] @m.xerror.xmce.msky130_fd_pr__nfet_01v8[id]
-save @m.xerror.xmct.msky130_fd_pr__nfet_01v8[vth] @m.xerror.xmct.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xerror.xmcd.msky130_fd_pr__nfet_01v8[vth] @m.xerror.xmcd.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xerror.xmcr.msky130_fd_pr__nfet_01v8[vth] @m.xerror.xmcr.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xerror.xmce.msky130_fd_pr__nfet_01v8[vth] @m.xerror.xmce.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xl1o.xmt.msky130_fd_pr__nfet_01v8[id]
-save @m.xeven.xctat.msky130_fd_pr__nfet_01v8[id] @m.xeven.xctad.msky130_fd_pr__nfet_01v8[id]
-save @m.xeven.xctat.msky130_fd_pr__nfet_01v8[vth] @m.xeven.xctat.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xeven.xctad.msky130_fd_pr__nfet_01v8[vth] @m.xeven.xctad.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xerror.xctat.msky130_fd_pr__nfet_01v8[id] @m.xerror.xctad.msky130_fd_pr__nfet_01v8[id]
-save @m.xerror.xctat.msky130_fd_pr__nfet_01v8[vth] @m.xerror.xctat.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xerror.xctad.msky130_fd_pr__nfet_01v8[vth] @m.xerror.xctad.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xerror.xclvt.msky130_fd_pr__nfet_01v8[id] @m.xerror.xclvd.msky130_fd_pr__nfet_01v8[id]
-save @m.xerror.xclvt.msky130_fd_pr__nfet_01v8[vth] @m.xerror.xclvt.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xerror.xclvd.msky130_fd_pr__nfet_01v8[vth] @m.xerror.xclvd.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xl1e.xmch.msky130_fd_pr__nfet_01v8[id] @m.xl1e.xmct.msky130_fd_pr__nfet_01v8[id]
-save @m.xl1e.xmch.msky130_fd_pr__nfet_01v8[vth] @m.xl1e.xmch.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xl1e.xmct.msky130_fd_pr__nfet_01v8[vth] @m.xl1e.xmct.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xl1o.xmct.msky130_fd_pr__nfet_01v8[id] @m.xl1o.xmch.msky130_fd_pr__nfet_01v8[id]
-save @m.xl1o.xmct.msky130_fd_pr__nfet_01v8[vth] @m.xl1o.xmct.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xl1o.xmch.msky130_fd_pr__nfet_01v8[vth] @m.xl1o.xmch.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xl1x.xmch.msky130_fd_pr__nfet_01v8[id] @m.xl1x.xmct.msky130_fd_pr__nfet_01v8[id]
-save @m.xl1x.xmch.msky130_fd_pr__nfet_01v8[vth] @m.xl1x.xmch.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xl1x.xmct.msky130_fd_pr__nfet_01v8[vth] @m.xl1x.xmct.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xre.xmct.msky130_fd_pr__nfet_01v8[id] @m.xre.xmch.msky130_fd_pr__nfet_01v8[id]
-save @m.xre.xmct.msky130_fd_pr__nfet_01v8[vth] @m.xre.xmct.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xre.xmch.msky130_fd_pr__nfet_01v8[vth] @m.xre.xmch.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xro.xmch.msky130_fd_pr__nfet_01v8[id] @m.xro.xmct.msky130_fd_pr__nfet_01v8[id]
-save @m.xro.xmch.msky130_fd_pr__nfet_01v8[vth] @m.xro.xmch.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xro.xmct.msky130_fd_pr__nfet_01v8[vth] @m.xro.xmct.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xrx.xmct.msky130_fd_pr__nfet_01v8[id] @m.xrx.xmch.msky130_fd_pr__nfet_01v8[id]
-save @m.xrx.xmct.msky130_fd_pr__nfet_01v8[vth] @m.xrx.xmct.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xrx.xmch.msky130_fd_pr__nfet_01v8[vth] @m.xrx.xmch.msky130_fd_pr__nfet_01v8[vgs]
-save @m.xbuf.xm1p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xbuf.xm1n.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xbuf.xm1p.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xbuf.xm1p.msky130_fd_pr__nfet_01v8_lvt[vgs]
-save @m.xbuf.xm1n.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xbuf.xm1n.msky130_fd_pr__nfet_01v8_lvt[vgs]
-save @m.xbuf.xm2p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xbuf.xm2n.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xbuf.xm2p.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xbuf.xm2p.msky130_fd_pr__nfet_01v8_lvt[vgs]
-save @m.xbuf.xm2n.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xbuf.xm2n.msky130_fd_pr__nfet_01v8_lvt[vgs]
-save @m.xbuf.xm3p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xbuf.xm3n.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xbuf.xm3p.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xbuf.xm3p.msky130_fd_pr__nfet_01v8_lvt[vgs]
-save @m.xbuf.xm3n.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xbuf.xm3n.msky130_fd_pr__nfet_01v8_lvt[vgs]
-
-tran 5p 3300p 0 10p
-
-* ---- Off-branch share and margin of each pair --------------------------------
-
-* _lo while ckp is low, _hi while it is high
-
-* even track tail
-let et_slo = @m.xeven.xmcd.msky130_fd_pr__nfet_01v8[id]/(@m.xeven.xmcd.msky130_fd_pr__nfet_01v8[id]+@m.xeven.xmct.msky130_fd_pr__nfet_01v8[id])
-let et_shi = @m.xeven.xmct.msky130_fd_pr__nfet_01v8[id]/(@m.xeven.xmct.msky130_fd_pr__nfet_01v8[id]+@m.xeven.xmcd.msky130_fd_pr__nfet_01v8[id])
-let et_mlo = @m.xeven.xmcd.msky130_fd_pr__nfet_01v8[vth]-@m.xeven.xmcd.msky130_fd_pr__nfet_01v8[vgs]
-let et_mhi = @m.xeven.xmct.msky130_fd_pr__nfet_01v8[vth]-@m.xeven.xmct.msky130_fd_pr__nfet_01v8[vgs]
-
-* even regeneration tail
-let eg_slo = @m.xeven.xmcr.msky130_fd_pr__nfet_01v8[id]/(@m.xeven.xmcr.msky130_fd_pr__nfet_01v8[id]+@m.xeven.xmce.msky130_fd_pr__nfet_01v8[id])
-let eg_shi = @m.xeven.xmce.msky130_fd_pr__nfet_01v8[id]/(@m.xeven.xmce.msky130_fd_pr__nfet_01v8[id]+@m.xeven.xmcr.msky130_fd_pr__nfet_01v8[id])
-let eg_mlo = @m.xeven.xmcr.msky130_fd_pr__nfet_01v8[vth]-@m.xeven.xmcr.msky130_fd_pr__nfet_01v8[vgs]
-let eg_mhi = @m.xeven.xmce.msky130_fd_pr__nfet_01v8[vth]-@m.xeven.xmce.msky130_fd_pr__nfet_01v8[vgs]
-
-* odd track tail
-let ot_slo = @m.xodd.xmct.msky130_fd_pr__nfet_01v8[id]/(@m.xodd.xmct.msky130_fd_pr__nfet_01v8[id]+@m.xodd.xmcd.msky130_fd_pr__nfet_01v8[id])
-let ot_shi = @m.xodd.xmcd.msky130_fd_pr__nfet_01v8[id]/(@m.xodd.xmcd.msky130_fd_pr__nfet_01v8[id]+@m.xodd.xmct.msky130_fd_pr__nfet_01v8[id])
-let ot_mlo = @m.xodd.xmct.msky130_fd_pr__nfet_01v8[vth]-@m.xodd.xmct.msky130_fd_pr__nfet_01v8[vgs]
-let ot_mhi = @m.xodd.xmcd.msky130_fd_pr__nfet_01v8[vth]-@m.xodd.xmcd.msky130_fd_pr__nfet_01v8[vgs]
-
-* odd regeneration tail
-let og_slo = @m.xodd.xmce.msky130_fd_pr__nfet_01v8[id]/(@m.xodd.xmce.msky130_fd_pr__nfet_01v8[id]+@m.xodd.xmcr.msky130_fd_pr__nfet_01v8[id])
-let og_shi = @m.xodd.xmcr.msky130_fd_pr__nfet_01v8[id]/(@m.xodd.xmcr.msky130_fd_pr__nfet_01v8[id]+@m.xodd.xmce.msky130_fd_pr__nfet_01v8[id])
-let og_mlo = @m.xodd.xmce.msky130_fd_pr__nfet_01v8[vth]-@m.xodd.xmce.msky130_fd_pr__nfet_01v8[vgs]
-let og_mhi = @m.xodd.xmcr.msky130_fd_pr__nfet_01v8[vth]-@m.xodd.xmcr.msky130_fd_pr__nfet_01v8[vgs]
-
-* X track tail
-let xt_slo = @m.xerror.xmcd.msky130_fd_pr__nfet_01v8[id]/(@m.xerror.xmcd.msky130_fd_pr__nfet_01v8[id]+@m.xerror.xmct.msky130_fd_pr__nfet_01v8[id])
-let xt_shi = @m.xerror.xmct.msky130_fd_pr__nfet_01v8[id]/(@m.xerror.xmct.msky130_fd_pr__nfet_01v8[id]+@m.xerror.xmcd.msky130_fd_pr__nfet_01v8[id])
-let xt_mlo = @m.xerror.xmcd.msky130_fd_pr__nfet_01v8[vth]-@m.xerror.xmcd.msky130_fd_pr__nfet_01v8[vgs]
-let xt_mhi = @m.xerror.xmct.msky130_fd_pr__nfet_01v8[vth]-@m.xerror.xmct.msky130_fd_pr__nfet_01v8[vgs]
-
-* X regeneration tail
-let xg_slo = @m.xerror.xmcr.msky130_fd_pr__nfet_01v8[id]/(@m.xerror.xmcr.msky130_fd_pr__nfet_01v8[id]+@m.xerror.xmce.msky130_fd_pr__nfet_01v8[id])
-let xg_shi = @m.xerror.xmce.msky130_fd_pr__nfet_01v8[id]/(@m.xerror.xmce.msky130_fd_pr__nfet_01v8[id]+@m.xerror.xmcr.msky130_fd_pr__nfet_01v8[id])
-let xg_mlo = @m.xerror.xmcr.msky130_fd_pr__nfet_01v8[vth]-@m.xerror.xmcr.msky130_fd_pr__nfet_01v8[vgs]
-let xg_mhi = @m.xerror.xmce.msky130_fd_pr__nfet_01v8[vth]-@m.xerror.xmce.msky130_fd_pr__nfet_01v8[vgs]
-
-* even tap 1
-let ea_slo = @m.xeven.xctad.msky130_fd_pr__nfet_01v8[id]/(@m.xeven.xctat.msky130_fd_pr__nfet_01v8[id]+@m.xeven.xctad.msky130_fd_pr__nfet_01v8[id])
-let ea_shi = @m.xeven.xctat.msky130_fd_pr__nfet_01v8[id]/(@m.xeven.xctat.msky130_fd_pr__nfet_01v8[id]+@m.xeven.xctad.msky130_fd_pr__nfet_01v8[id])
-let ea_mlo = @m.xeven.xctad.msky130_fd_pr__nfet_01v8[vth]-@m.xeven.xctad.msky130_fd_pr__nfet_01v8[vgs]
-let ea_mhi = @m.xeven.xctat.msky130_fd_pr__nfet_01v8[vth]-@m.xeven.xctat.msky130_fd_pr__nfet_01v8[vgs]
-
-* X tap 1
-let xa_slo = @m.xerror.xctad.msky130_fd_pr__nfet_01v8[id]/(@m.xerror.xctat.msky130_fd_pr__nfet_01v8[id]+@m.xerror.xctad.msky130_fd_pr__nfet_01v8[id])
-let xa_shi = @m.xerror.xctat.msky130_fd_pr__nfet_01v8[id]/(@m.xerror.xctat.msky130_fd_pr__nfet_01v8[id]+@m.xerror.xctad.msky130_fd_pr__nfet_01v8[id])
-let xa_mlo = @m.xerror.xctad.msky130_fd_pr__nfet_01v8[vth]-@m.xerror.xctad.msky130_fd_pr__nfet_01v8[vgs]
-let xa_mhi = @m.xerror.xctat.msky130_fd_pr__nfet_01v8[vth]-@m.xerror.xctat.msky130_fd_pr__nfet_01v8[vgs]
-
-* X level
-let xl_slo = @m.xerror.xclvd.msky130_fd_pr__nfet_01v8[id]/(@m.xerror.xclvt.msky130_fd_pr__nfet_01v8[id]+@m.xerror.xclvd.msky130_fd_pr__nfet_01v8[id])
-let xl_shi = @m.xerror.xclvt.msky130_fd_pr__nfet_01v8[id]/(@m.xerror.xclvt.msky130_fd_pr__nfet_01v8[id]+@m.xerror.xclvd.msky130_fd_pr__nfet_01v8[id])
-let xl_mlo = @m.xerror.xclvd.msky130_fd_pr__nfet_01v8[vth]-@m.xerror.xclvd.msky130_fd_pr__nfet_01v8[vgs]
-let xl_mhi = @m.xerror.xclvt.msky130_fd_pr__nfet_01v8[vth]-@m.xerror.xclvt.msky130_fd_pr__nfet_01v8[vgs]
-
-* L1E
-let le_slo = @m.xl1e.xmct.msky130_fd_pr__nfet_01v8[id]/(@m.xl1e.xmch.msky130_fd_pr__nfet_01v8[id]+@m.xl1e.xmct.msky130_fd_pr__nfet_01v8[id])
-let le_shi = @m.xl1e.xmch.msky130_fd_pr__nfet_01v8[id]/(@m.xl1e.xmch.msky130_fd_pr__nfet_01v8[id]+@m.xl1e.xmct.msky130_fd_pr__nfet_01v8[id])
-let le_mlo = @m.xl1e.xmct.msky130_fd_pr__nfet_01v8[vth]-@m.xl1e.xmct.msky130_fd_pr__nfet_01v8[vgs]
-let le_mhi = @m.xl1e.xmch.msky130_fd_pr__nfet_01v8[vth]-@m.xl1e.xmch.msky130_fd_pr__nfet_01v8[vgs]
-
-* L1O
-let lo_slo = @m.xl1o.xmch.msky130_fd_pr__nfet_01v8[id]/(@m.xl1o.xmct.msky130_fd_pr__nfet_01v8[id]+@m.xl1o.xmch.msky130_fd_pr__nfet_01v8[id])
-let lo_shi = @m.xl1o.xmct.msky130_fd_pr__nfet_01v8[id]/(@m.xl1o.xmct.msky130_fd_pr__nfet_01v8[id]+@m.xl1o.xmch.msky130_fd_pr__nfet_01v8[id])
-let lo_mlo = @m.xl1o.xmch.msky130_fd_pr__nfet_01v8[vth]-@m.xl1o.xmch.msky130_fd_pr__nfet_01v8[vgs]
-let lo_mhi = @m.xl1o.xmct.msky130_fd_pr__nfet_01v8[vth]-@m.xl1o.xmct.msky130_fd_pr__nfet_01v8[vgs]
-
-* L1X
-let lx_slo = @m.xl1x.xmct.msky130_fd_pr__nfet_01v8[id]/(@m.xl1x.xmch.msky130_fd_pr__nfet_01v8[id]+@m.xl1x.xmct.msky130_fd_pr__nfet_01v8[id])
-let lx_shi = @m.xl1x.xmch.msky130_fd_pr__nfet_01v8[id]/(@m.xl1x.xmch.msky130_fd_pr__nfet_01v8[id]+@m.xl1x.xmct.msky130_fd_pr__nfet_01v8[id])
-let lx_mlo = @m.xl1x.xmct.msky130_fd_pr__nfet_01v8[vth]-@m.xl1x.xmct.msky130_fd_pr__nfet_01v8[vgs]
-let lx_mhi = @m.xl1x.xmch.msky130_fd_pr__nfet_01v8[vth]-@m.xl1x.xmch.msky130_fd_pr__nfet_01v8[vgs]
-
-* R_E
-let re_slo = @m.xre.xmch.msky130_fd_pr__nfet_01v8[id]/(@m.xre.xmct.msky130_fd_pr__nfet_01v8[id]+@m.xre.xmch.msky130_fd_pr__nfet_01v8[id])
-let re_shi = @m.xre.xmct.msky130_fd_pr__nfet_01v8[id]/(@m.xre.xmct.msky130_fd_pr__nfet_01v8[id]+@m.xre.xmch.msky130_fd_pr__nfet_01v8[id])
-let re_mlo = @m.xre.xmch.msky130_fd_pr__nfet_01v8[vth]-@m.xre.xmch.msky130_fd_pr__nfet_01v8[vgs]
-let re_mhi = @m.xre.xmct.msky130_fd_pr__nfet_01v8[vth]-@m.xre.xmct.msky130_fd_pr__nfet_01v8[vgs]
-
-* R_O
-let ro_slo = @m.xro.xmct.msky130_fd_pr__nfet_01v8[id]/(@m.xro.xmch.msky130_fd_pr__nfet_01v8[id]+@m.xro.xmct.msky130_fd_pr__nfet_01v8[id])
-let ro_shi = @m.xro.xmch.msky130_fd_pr__nfet_01v8[id]/(@m.xro.xmch.msky130_fd_pr__nfet_01v8[id]+@m.xro.xmct.msky130_fd_pr__nfet_01v8[id])
-let ro_mlo = @m.xro.xmct.msky130_fd_pr__nfet_01v8[vth]-@m.xro.xmct.msky130_fd_pr__nfet_01v8[vgs]
-let ro_mhi = @m.xro.xmch.msky130_fd_pr__nfet_01v8[vth]-@m.xro.xmch.msky130_fd_pr__nfet_01v8[vgs]
-
-* R_X
-let rx_slo = @m.xrx.xmch.msky130_fd_pr__nfet_01v8[id]/(@m.xrx.xmct.msky130_fd_pr__nfet_01v8[id]+@m.xrx.xmch.msky130_fd_pr__nfet_01v8[id])
-let rx_shi = @m.xrx.xmct.msky130_fd_pr__nfet_01v8[id]/(@m.xrx.xmct.msky130_fd_pr__nfet_01v8[id]+@m.xrx.xmch.msky130_fd_pr__nfet_01v8[id])
-let rx_mlo = @m.xrx.xmch.msky130_fd_pr__nfet_01v8[vth]-@m.xrx.xmch.msky130_fd_pr__nfet_01v8[vgs]
-let rx_mhi = @m.xrx.xmct.msky130_fd_pr__nfet_01v8[vth]-@m.xrx.xmct.msky130_fd_pr__nfet_01v8[vgs]
-
-* clock buffer s1
-let s1_s = emin(@m.xbuf.xm1p.msky130_fd_pr__nfet_01v8_lvt[id], @m.xbuf.xm1n.msky130_fd_pr__nfet_01v8_lvt[id])/(@m.xbuf.xm1p.msky130_fd_pr__nfet_01v8_lvt[id]+@m.xbuf.xm1n.msky130_fd_pr__nfet_01v8_lvt[id])
-let s1_m = emax(@m.xbuf.xm1p.msky130_fd_pr__nfet_01v8_lvt[vth]-@m.xbuf.xm1p.msky130_fd_pr__nfet_01v8_lvt[vgs], @m.xbuf.xm1n.msky130_fd_pr__nfet_01v8_lvt[vth]-@m.xbuf.xm1n.msky130_fd_pr__nfet_01v8_lvt[vgs])
-
-* clock buffer s2
-let s2_s = emin(@m.xbuf.xm2p.msky130_fd_pr__nfet_01v8_lvt[id], @m.xbuf.xm2n.msky130_fd_pr__nfet_01v8_lvt[id])/(@m.xbuf.xm2p.msky130_fd_pr__nfet_01v8_lvt[id]+@m.xbuf.xm2n.msky130_fd_pr__nfet_01v8_lvt[id])
-let s2_m = emax(@m.xbuf.xm2p.msky130_fd_pr__nfet_01v8_lvt[vth]-@m.xbuf.xm2p.msky130_fd_pr__nfet_01v8_lvt[vgs], @m.xbuf.xm2n.msky130_fd_pr__nfet_01v8_lvt[vth]-@m.xbuf.xm2n.msky130_fd_pr__nfet_01v8_lvt[vgs])
-
-* clock buffer s3
-let s3_s = emin(@m.xbuf.xm3p.msky130_fd_pr__nfet_01v8_lvt[id], @m.xbuf.xm3n.msky130_fd_pr__nfet_01v8_lvt[id])/(@m.xbuf.xm3p.msky130_fd_pr__nfet_01v8_lvt[id]+@m.xbuf.xm3n.msky130_fd_pr__nfet_01v8_lvt[id])
-let s3_m = emax(@m.xbuf.xm3p.msky130_fd_pr__nfet_01v8_lvt[vth]-@m.xbuf.xm3p.msky130_fd_pr__nfet_01v8_lvt[vgs], @m.xbuf.xm3n.msky130_fd_pr__nfet_01v8_lvt[vth]-@m.xbuf.xm3n.msky130_fd_pr__nfet_01v8_lvt[vgs])
-
-* ---- Groups --------------------------------------------------------------------
-
-let eq_track_lo  = emax(emax(et_slo, eg_slo), emax(xt_slo, xg_slo))
-let eq_track_hi  = emax(ot_shi, og_shi)
-let eq_regen_lo  = emax(ot_slo, og_slo)
-let eq_regen_hi  = emax(emax(et_shi, eg_shi), emax(xt_shi, xg_shi))
-let eq_dac_lo    = emax(emax(ea_slo, xa_slo), xl_slo)
-let eq_dac_hi    = emax(emax(ea_shi, xa_shi), xl_shi)
-let cml_track_lo = emax(emax(lo_slo, re_slo), rx_slo)
-let cml_track_hi = emax(emax(le_shi, lx_shi), ro_shi)
-let cml_hold_lo  = emax(emax(le_slo, lx_slo), ro_slo)
-let cml_hold_hi  = emax(emax(lo_shi, re_shi), rx_shi)
-let clkbuf_s     = emax(emax(s1_s, s2_s), s3_s)
-
-let eq_m_lo      = emin(emin(emin(et_mlo, eg_mlo), emin(ot_mlo, og_mlo)), emin(xt_mlo, xg_mlo))
-let eq_m_hi      = emin(emin(emin(et_mhi, eg_mhi), emin(ot_mhi, og_mhi)), emin(xt_mhi, xg_mhi))
-let dac_m_lo     = emin(emin(ea_mlo, xa_mlo), xl_mlo)
-let dac_m_hi     = emin(emin(ea_mhi, xa_mhi), xl_mhi)
-let cml_m_lo     = emin(emin(emin(le_mlo, lo_mlo), emin(lx_mlo, re_mlo)), emin(ro_mlo, rx_mlo))
-let cml_m_hi     = emin(emin(emin(le_mhi, lo_mhi), emin(lx_mhi, re_mhi)), emin(ro_mhi, rx_mhi))
-let clkbuf_m     = emin(emin(s1_m, s2_m), s3_m)
-
-* A group whose probe names no device is never defined, and probes_read
-* then stays 0.
-let probes_read = 0
-let probes_read = 1 + 0*(length(eq_track_lo) + length(eq_track_hi) + length(eq_regen_lo) + length(eq_regen_hi) + length(eq_dac_lo) + length(eq_dac_hi) + length(cml_track_lo) + length(cml_track_hi) + length(cml_hold_lo) + length(cml_hold_hi) + length(clkbuf_s) + length(eq_m_lo) + length(eq_m_hi) + length(dac_m_lo) + length(dac_m_hi) + length(cml_m_lo) + length(cml_m_hi) + length(clkbuf_m))
-
-* EQ_Latch tails and L1O tail against their mirrors
-* A mirror's [id] is its channel current only and leaves out the displacement
-* current of its wide drain, so these ratios read several percent high at the
-* read points even though they are exactly 1 at the operating point.
-let et_sum = (@m.xeven.xmct.msky130_fd_pr__nfet_01v8[id]+@m.xeven.xmcd.msky130_fd_pr__nfet_01v8[id])/@m.xeven.xmr.msky130_fd_pr__nfet_01v8[id]
-let eg_sum = (@m.xeven.xmcr.msky130_fd_pr__nfet_01v8[id]+@m.xeven.xmce.msky130_fd_pr__nfet_01v8[id])/@m.xeven.xmrl.msky130_fd_pr__nfet_01v8[id]
-let ot_sum = (@m.xodd.xmct.msky130_fd_pr__nfet_01v8[id]+@m.xodd.xmcd.msky130_fd_pr__nfet_01v8[id])/@m.xodd.xmr.msky130_fd_pr__nfet_01v8[id]
-let og_sum = (@m.xodd.xmcr.msky130_fd_pr__nfet_01v8[id]+@m.xodd.xmce.msky130_fd_pr__nfet_01v8[id])/@m.xodd.xmrl.msky130_fd_pr__nfet_01v8[id]
-let xt_sum = (@m.xerror.xmct.msky130_fd_pr__nfet_01v8[id]+@m.xerror.xmcd.msky130_fd_pr__nfet_01v8[id])/@m.xerror.xmr.msky130_fd_pr__nfet_01v8[id]
-let xg_sum = (@m.xerror.xmcr.msky130_fd_pr__nfet_01v8[id]+@m.xerror.xmce.msky130_fd_pr__nfet_01v8[id])/@m.xerror.xmrl.msky130_fd_pr__nfet_01v8[id]
-let lo_sum = (@m.xl1o.xmct.msky130_fd_pr__nfet_01v8[id]+@m.xl1o.xmch.msky130_fd_pr__nfet_01v8[id])/@m.xl1o.xmt.msky130_fd_pr__nfet_01v8[id]
-let eq_sum_err = emax(emax(emax(abs(et_sum-1), abs(eg_sum-1)), emax(abs(ot_sum-1), abs(og_sum-1))), emax(abs(xt_sum-1), abs(xg_sum-1)))
-let sum_err = emax(eq_sum_err, abs(lo_sum-1))
-
-* ---- Worst over four cycles ----------------------------------------------------
-
-* The buffer's edge takes about 100 ps from its plateau to the crossing, and
-* 40 ps before the crossing the differential clock is already at half its
-* plateau at tt. Each switch is therefore read where the clock differential
-* last stands at 90% of its peak in the phase, which is the end of the phase
-* before the edge. The clock buffer's own pairs lead its output, so each is
-* taken at its best point in the phase.
-let w_eq_track  = 0
-let w_eq_regen  = 0
-let w_eq_dac    = 0
-let w_cml_track = 0
-let w_cml_hold  = 0
-let w_clkbuf    = 0
-let w_eq_m      = 1
-let w_dac_m     = 1
-let w_cml_m     = 1
-let w_clkbuf_m  = 1
-let w_sum       = 0
-let k = 2
-while k < 6
-  let j = k-1
-  meas tran t_prev when v(ckd)=0 fall=$&j
-  meas tran t_up   when v(ckd)=0 rise=$&k
-  meas tran t_dn   when v(ckd)=0 fall=$&k
-  meas tran p_lo   min v(ckd) from=$&t_prev to=$&t_up
-  meas tran p_hi   max v(ckd) from=$&t_up to=$&t_dn
-  let l_lo = 0.9*p_lo
-  let l_hi = 0.9*p_hi
-  meas tran a_lo   when v(ckd)=$&l_lo rise=last from=$&t_prev to=$&t_up
-  meas tran a_hi   when v(ckd)=$&l_hi fall=last from=$&t_up to=$&t_dn
-
-  meas tran v1  find eq_track_lo  at=$&a_lo
-  meas tran v2  find eq_track_hi  at=$&a_hi
-  meas tran v3  find eq_regen_lo  at=$&a_lo
-  meas tran v4  find eq_regen_hi  at=$&a_hi
-  meas tran v5  find eq_dac_lo    at=$&a_lo
-  meas tran v6  find eq_dac_hi    at=$&a_hi
-  meas tran v7  find cml_track_lo at=$&a_lo
-  meas tran v8  find cml_track_hi at=$&a_hi
-  meas tran v9  find cml_hold_lo  at=$&a_lo
-  meas tran v10 find cml_hold_hi  at=$&a_hi
-  meas tran v11 min  clkbuf_s     from=$&t_prev to=$&t_up
-  meas tran v12 min  clkbuf_s     from=$&t_up to=$&t_dn
-  let w_eq_track  = emax(w_eq_track, emax(v1, v2))
-  let w_eq_regen  = emax(w_eq_regen, emax(v3, v4))
-  let w_eq_dac    = emax(w_eq_dac, emax(v5, v6))
-  let w_cml_track = emax(w_cml_track, emax(v7, v8))
-  let w_cml_hold  = emax(w_cml_hold, emax(v9, v10))
-  let w_clkbuf    = emax(w_clkbuf, emax(v11, v12))
-
-  meas tran m1  find eq_m_lo      at=$&a_lo
-  meas tran m2  find eq_m_hi      at=$&a_hi
-  meas tran m3  find dac_m_lo     at=$&a_lo
-  meas tran m4  find dac_m_hi     at=$&a_hi
-  meas tran m5  find cml_m_lo     at=$&a_lo
-  meas tran m6  find cml_m_hi     at=$&a_hi
-  meas tran m7  max  clkbuf_m     from=$&t_prev to=$&t_up
-  meas tran m8  max  clkbuf_m     from=$&t_up to=$&t_dn
-  let w_eq_m      = emin(w_eq_m, emin(m1, m2))
-  let w_dac_m     = emin(w_dac_m, emin(m3, m4))
-  let w_cml_m     = emin(w_cml_m, emin(m5, m6))
-  let w_clkbuf_m  = emin(w_clkbuf_m, emin(m7, m8))
-
-  meas tran c1  find sum_err at=$&a_lo
-  meas tran c2  find sum_err at=$&a_hi
-  let w_sum = emax(w_sum, emax(c1, c2))
-  let lead_lo = t_up-a_lo
-  let lead_hi = t_dn-a_hi
-  echo "cycle $&k lead $&lead_lo $&lead_hi"
-  let k = k + 1
+save v(ckd) v(ckind) v(ckp) v(ckn)
+let i = 1
+while i <= 3
+  set inst = $eq_inst[$&i]
+  save v({$inst}.clkp_s) v({$inst}.clkn_s)
+  save @m.{$inst}.xmr.{$std}[id] @m.{$inst}.xmrl.{$std}[id]
+  let npairs = $eq_pairs[$&i]
+  let n = 1
+  while n <= npairs
+    foreach dev $eq_pos[$&n] $eq_neg[$&n]
+      save @m.{$inst}.{$dev}.{$std}[id] @m.{$inst}.{$dev}.{$std}[vth] @m.{$inst}.{$dev}.{$std}[vgs]
+    end
+    let n = n + 1
+  end
+  let i = i + 1
+end
+save @m.xl1o.xmt.{$std}[id]
+foreach inst $cml_inst
+  foreach dev xmch xmct
+    save @m.{$inst}.{$dev}.{$lvt}[id] @m.{$inst}.{$dev}.{$lvt}[vth] @m.{$inst}.{$dev}.{$lvt}[vgs]
+  end
+end
+foreach dev $buf_a $buf_b
+  save @m.xbuf.{$dev}.{$lvt}[id] @m.xbuf.{$dev}.{$lvt}[vth] @m.xbuf.{$dev}.{$lvt}[vgs]
 end
 
-* ---- Figures --------------------------------------------------------------------
+* The first clock crossing comes about 0.4 to 0.5 ns in, and the fifth
+* falling one needs 3.5 ns at ss_rclow. The read instants fall on the rising
+* phase's edge, where a 10 ps step ceiling moved the shares at ss_rclow by up
+* to five times; 2 ps agrees with 1 ps within 0.5 mV of margin.
+tran 1p 3900p 0 2p
 
-let eq_track_pct   = 100*w_eq_track
-let eq_regen_pct   = 100*w_eq_regen
-let eq_dac_pct     = 100*w_eq_dac
-let cml_track_pct  = 100*w_cml_track
-let cml_hold_pct   = 100*w_cml_hold
-let clkbuf_pct     = 100*w_clkbuf
-let share_pct      = emax(emax(emax(eq_track_pct, eq_regen_pct), emax(eq_dac_pct, cml_track_pct)), cml_hold_pct)
-let share_pct      = emax(share_pct, clkbuf_pct)
-let eq_margin_mv   = 1000*w_eq_m
-let dac_margin_mv  = 1000*w_dac_m
-let cml_margin_mv  = 1000*w_cml_m
-let margin_mv      = emin(emin(eq_margin_mv, dac_margin_mv), cml_margin_mv)
-let clkbuf_margin_mv = 1000*w_clkbuf_m
-let tail_sum_err_pct = 100*w_sum
-* A probe that names no device reads nothing, so every group must be defined
-* and the tails must add up.
-let probes_ok = probes_read*(w_sum lt 0.2)
-if probes_ok gt 0.5
+* ---- Latch clock crossings ---------------------------------------------------
+
+* Cycles 2 to 5. Each read time is a fresh vector, so a crossing that is not
+* found stops the bench rather than reusing the last cycle's.
+let ncycles = 4
+let t_up    = vector(ncycles)*0
+let t_dn    = vector(ncycles)*0
+let t_inup  = vector(ncycles)*0
+let t_indn  = vector(ncycles)*0
+let t_inend = vector(ncycles)*0
+let c = 0
+while c < ncycles
+  let k = c + 2
+  let j = k + 1
+  let found = 0
+  meas tran found when v(ckd)=0 rise=$&k
+  let t_up[c] = found
+  let found = 0
+  meas tran found when v(ckd)=0 fall=$&k
+  let t_dn[c] = found
+  let found = 0
+  meas tran found when v(ckind)=0 rise=$&k
+  let t_inup[c] = found
+  let found = 0
+  meas tran found when v(ckind)=0 fall=$&k
+  let t_indn[c] = found
+  let found = 0
+  meas tran found when v(ckind)=0 rise=$&j
+  let t_inend[c] = found
+  let c = c + 1
+end
+let crossings_ok = (vecmin(t_up) gt 0) * (vecmin(t_dn) gt 0) * (vecmin(t_inup) gt 0) * (vecmin(t_indn) gt 0) * (vecmin(t_inend) gt 0)
+let crossings_ok = crossings_ok * (vecmin(t_dn - t_up) gt 0)
+
+* ---- Clock at the read instants -----------------------------------------------
+
+* the rising phase's highest and the falling phase's lowest level there
+let rising_v  = 0
+let falling_v = 10
+let c = 0
+while c < ncycles
+  let t_a = t_up[c] - read_time
+  let t_b = t_dn[c] - read_time
+  meas tran p_a find v(ckp) at=$&t_a
+  meas tran n_a find v(ckn) at=$&t_a
+  meas tran p_b find v(ckp) at=$&t_b
+  meas tran n_b find v(ckn) at=$&t_b
+  let rising_v  = emax(rising_v, emax(p_a, n_b))
+  let falling_v = emin(falling_v, emin(n_a, p_b))
+  let c = c + 1
+end
+
+* ---- Off share and margin at the read instants -------------------------------
+
+* At each rising read instant (ckp low) the clkp-side switch of a ckp latch is
+* off, and the clkn-side switch of a ckn latch; at each falling one the other
+* way round. sp and sn are each side's share of its tail, mp and mn its
+* threshold less gate-source voltage.
+let eq_track  = 0
+let eq_regen  = 0
+let eq_dac    = 0
+let cml_track = 0
+let cml_hold  = 0
+let eq_m      = 10
+let dac_m     = 10
+let cml_m     = 10
+
+* EQ_Latch pairs
+let i = 1
+while i <= 3
+  set inst = $eq_inst[$&i]
+  let on_ckn = $eq_clock[$&i]
+  let npairs = $eq_pairs[$&i]
+  let n = 1
+  while n <= npairs
+    set dp = $eq_pos[$&n]
+    set dn = $eq_neg[$&n]
+    let group = $eq_group[$&n]
+    let cur_p = @m.{$inst}.{$dp}.{$std}[id]
+    let cur_n = @m.{$inst}.{$dn}.{$std}[id]
+    let sp = cur_p/(cur_p + cur_n)
+    let sn = cur_n/(cur_p + cur_n)
+    let mp = @m.{$inst}.{$dp}.{$std}[vth] - @m.{$inst}.{$dp}.{$std}[vgs]
+    let mn = @m.{$inst}.{$dn}.{$std}[vth] - @m.{$inst}.{$dn}.{$std}[vgs]
+    let worst_s = 0
+    let worst_m = 10
+    let c = 0
+    while c < ncycles
+      let t_a = t_up[c] - read_time
+      let t_b = t_dn[c] - read_time
+      if on_ckn = 0
+        meas tran s_a find sp at=$&t_a
+        meas tran m_a find mp at=$&t_a
+        meas tran s_b find sn at=$&t_b
+        meas tran m_b find mn at=$&t_b
+      else
+        meas tran s_a find sn at=$&t_a
+        meas tran m_a find mn at=$&t_a
+        meas tran s_b find sp at=$&t_b
+        meas tran m_b find mp at=$&t_b
+      end
+      let worst_s = emax(worst_s, emax(s_a, s_b))
+      let worst_m = emin(worst_m, emin(m_a, m_b))
+      let c = c + 1
+    end
+    if group = 0
+      let eq_track = emax(eq_track, worst_s)
+      let eq_m     = emin(eq_m, worst_m)
+    end
+    if group = 1
+      let eq_regen = emax(eq_regen, worst_s)
+      let eq_m     = emin(eq_m, worst_m)
+    end
+    if group = 2
+      let eq_dac = emax(eq_dac, worst_s)
+      let dac_m  = emin(dac_m, worst_m)
+    end
+    let pct = 100*worst_s
+    let mv  = 1000*worst_m
+    echo "pair $inst $dp/$dn: off share $&pct %, margin $&mv mV"
+    let n = n + 1
+  end
+  let i = i + 1
+end
+
+* cmllatch pairs, hold switch on clkp and track switch on clkn
+let i = 1
+while i <= 6
+  set inst = $cml_inst[$&i]
+  let on_ckn = $cml_clock[$&i]
+  let cur_p = @m.{$inst}.xmch.{$lvt}[id]
+  let cur_n = @m.{$inst}.xmct.{$lvt}[id]
+  let sp = cur_p/(cur_p + cur_n)
+  let sn = cur_n/(cur_p + cur_n)
+  let mp = @m.{$inst}.xmch.{$lvt}[vth] - @m.{$inst}.xmch.{$lvt}[vgs]
+  let mn = @m.{$inst}.xmct.{$lvt}[vth] - @m.{$inst}.xmct.{$lvt}[vgs]
+  let worst_track = 0
+  let worst_hold  = 0
+  let worst_m     = 10
+  let c = 0
+  while c < ncycles
+    let t_a = t_up[c] - read_time
+    let t_b = t_dn[c] - read_time
+    if on_ckn = 0
+      meas tran s_track find sp at=$&t_a
+      meas tran m_track find mp at=$&t_a
+      meas tran s_hold  find sn at=$&t_b
+      meas tran m_hold  find mn at=$&t_b
+    else
+      meas tran s_track find sp at=$&t_b
+      meas tran m_track find mp at=$&t_b
+      meas tran s_hold  find sn at=$&t_a
+      meas tran m_hold  find mn at=$&t_a
+    end
+    let worst_track = emax(worst_track, s_track)
+    let worst_hold  = emax(worst_hold, s_hold)
+    let worst_m     = emin(worst_m, emin(m_track, m_hold))
+    let c = c + 1
+  end
+  let cml_track = emax(cml_track, worst_track)
+  let cml_hold  = emax(cml_hold, worst_hold)
+  let cml_m     = emin(cml_m, worst_m)
+  let pct_track = 100*worst_track
+  let pct_hold  = 100*worst_hold
+  let mv        = 1000*worst_m
+  echo "pair $inst xmch/xmct: off share $&pct_track % tracking, $&pct_hold % holding, margin $&mv mV"
+  let i = i + 1
+end
+
+* ---- Clock buffer pairs ------------------------------------------------------
+
+* These pairs lead the buffer's output by most of its insertion delay, so
+* each is taken at its best point in every half period of its own input.
+* The converters are printed apart from the CML stages. Their pfet diodes sit
+* about 1.2 V below vdd, so both input devices stay on in triode with the
+* tail near 0.3 V, and neither side turns off.
+let clkbuf    = 0
+let clkbuf_m  = 10
+let convert   = 0
+let convert_m = 10
+let i = 1
+while i <= 4
+  set da = $buf_a[$&i]
+  set db = $buf_b[$&i]
+  let cur_a = @m.xbuf.{$da}.{$lvt}[id]
+  let cur_b = @m.xbuf.{$db}.{$lvt}[id]
+  let so = emin(cur_a, cur_b)/(cur_a + cur_b)
+  let mo = emax(@m.xbuf.{$da}.{$lvt}[vth] - @m.xbuf.{$da}.{$lvt}[vgs], @m.xbuf.{$db}.{$lvt}[vth] - @m.xbuf.{$db}.{$lvt}[vgs])
+  let worst_s = 0
+  let worst_m = 10
+  let c = 0
+  while c < ncycles
+    let t_a = t_inup[c]
+    let t_b = t_indn[c]
+    let t_e = t_inend[c]
+    meas tran s_a min so from=$&t_a to=$&t_b
+    meas tran s_b min so from=$&t_b to=$&t_e
+    meas tran m_a max mo from=$&t_a to=$&t_b
+    meas tran m_b max mo from=$&t_b to=$&t_e
+    let worst_s = emax(worst_s, emax(s_a, s_b))
+    let worst_m = emin(worst_m, emin(m_a, m_b))
+    let c = c + 1
+  end
+  if $buf_conv[$&i] = 0
+    let clkbuf   = emax(clkbuf, worst_s)
+    let clkbuf_m = emin(clkbuf_m, worst_m)
+  else
+    let convert   = emax(convert, worst_s)
+    let convert_m = emin(convert_m, worst_m)
+  end
+  let pct = 100*worst_s
+  let mv  = 1000*worst_m
+  echo "pair xbuf $da/$db: off share $&pct %, margin $&mv mV"
+  let i = i + 1
+end
+
+* ---- Tails against their mirrors ---------------------------------------------
+
+* At the operating point every clocked tail equals its mirror's current, so
+* a probe on the wrong device shows here. Near the edges the mirrors' wide
+* drains carry displacement current that [id] leaves out.
+let sum_err = 0
+foreach inst xeven xodd xerror
+  let track_sum = (@m.{$inst}.xmct.{$std}[id] + @m.{$inst}.xmcd.{$std}[id])/@m.{$inst}.xmr.{$std}[id]
+  let regen_sum = (@m.{$inst}.xmcr.{$std}[id] + @m.{$inst}.xmce.{$std}[id])/@m.{$inst}.xmrl.{$std}[id]
+  let sum_err = emax(sum_err, emax(abs(track_sum[0] - 1), abs(regen_sum[0] - 1)))
+end
+let hold_sum = (@m.xl1o.xmct.{$lvt}[id] + @m.xl1o.xmch.{$lvt}[id])/@m.xl1o.xmt.{$std}[id]
+let sum_err = emax(sum_err, abs(hold_sum[0] - 1))
+
+* ---- Summing-switch clocks ---------------------------------------------------
+
+* clkp_s and clkn_s of each EQ_Latch, every edge of cycles 2 to 5. Each
+* edge is searched from the latch clock crossing that starts it.
+let cut_edge  = 0
+let cut_swing = 10
+let cut_delay_e  = 0
+let cut_delay_o  = 0
+let resume_delay_e = 0
+let resume_delay_o = 0
+let per = t_up[1] - t_up[0]
+foreach inst xeven xodd xerror
+  foreach node clkp_s clkn_s
+    let node_rise = 0
+    let node_fall = 0
+    let node_swing = 10
+    let c = 0
+    while c < ncycles
+      let t_a = t_up[c]
+      let t_b = t_dn[c]
+      let t_e = t_up[c] + per
+      meas tran v_hi max v({$inst}.{$node}) from=$&t_a to=$&t_e
+      meas tran v_lo min v({$inst}.{$node}) from=$&t_a to=$&t_e
+      let swing = v_hi - v_lo
+      let l10 = v_lo + 0.1*swing
+      let l90 = v_lo + 0.9*swing
+      let r10 = 0
+      let r90 = 0
+      let f90 = 0
+      let f10 = 0
+      meas tran r10 when v({$inst}.{$node})=$&l10 rise=1 from=$&t_a to=$&t_e
+      meas tran r90 when v({$inst}.{$node})=$&l90 rise=1 from=$&r10 to=$&t_e
+      meas tran f90 when v({$inst}.{$node})=$&l90 fall=1 from=$&t_a to=$&t_e
+      meas tran f10 when v({$inst}.{$node})=$&l10 fall=1 from=$&f90 to=$&t_e
+      let crossings_ok = crossings_ok * (r10 gt 0) * (r90 gt 0) * (f90 gt 0) * (f10 gt 0)
+      let node_rise  = emax(node_rise, r90 - r10)
+      let node_fall  = emax(node_fall, f10 - f90)
+      let node_swing = emin(node_swing, swing)
+      let c = c + 1
+    end
+    let cut_edge  = emax(cut_edge, emax(node_rise, node_fall))
+    let cut_swing = emin(cut_swing, node_swing)
+    let rise_ps  = 1e12*node_rise
+    let fall_ps  = 1e12*node_fall
+    let swing_mv = 1000*node_swing
+    echo "node {$inst}.{$node}: rise $&rise_ps ps, fall $&fall_ps ps, swing $&swing_mv mV"
+  end
+end
+
+* clkp_s against clkn_s, from the crossing that starts regeneration (cut)
+* and the one that starts tracking (resume) of each latch
+let cut_e = v(xeven.clkp_s) - v(xeven.clkn_s)
+let cut_o = v(xodd.clkp_s) - v(xodd.clkn_s)
+let c = 0
+while c < ncycles
+  let t_a = t_up[c]
+  let t_b = t_dn[c]
+  let t_e = t_up[c] + per
+  let x_e = 0
+  let x_o = 0
+  let y_e = 0
+  let y_o = 0
+  meas tran x_e when cut_e=0 rise=1 from=$&t_a to=$&t_e
+  meas tran y_e when cut_e=0 fall=1 from=$&t_b to=$&t_e
+  meas tran x_o when cut_o=0 rise=1 from=$&t_b to=$&t_e
+  meas tran y_o when cut_o=0 fall=1 from=$&t_a to=$&t_e
+  let crossings_ok = crossings_ok * (x_e gt 0) * (x_o gt 0) * (y_e gt 0) * (y_o gt 0)
+  let cut_delay_e    = emax(cut_delay_e, x_e - t_a)
+  let cut_delay_o    = emax(cut_delay_o, x_o - t_b)
+  let resume_delay_e = emax(resume_delay_e, y_e - t_b)
+  let resume_delay_o = emax(resume_delay_o, y_o - t_a)
+  let c = c + 1
+end
+
+* ---- Figures -----------------------------------------------------------------
+
+let eq_track_pct     = 100*eq_track
+let eq_regen_pct     = 100*eq_regen
+let eq_dac_pct       = 100*eq_dac
+let cml_track_pct    = 100*cml_track
+let cml_hold_pct     = 100*cml_hold
+let clkbuf_pct       = 100*clkbuf
+let converter_pct    = 100*convert
+let share_pct        = emax(emax(emax(eq_track_pct, eq_regen_pct), emax(eq_dac_pct, cml_track_pct)), emax(cml_hold_pct, clkbuf_pct))
+let share_pct        = emax(share_pct, converter_pct)
+let eq_margin_mv     = 1000*eq_m
+let dac_margin_mv    = 1000*dac_m
+let cml_margin_mv    = 1000*cml_m
+let margin_mv        = emin(emin(eq_margin_mv, dac_margin_mv), cml_margin_mv)
+let clkbuf_margin_mv = 1000*clkbuf_m
+let tail_sum_err_pct = 100*sum_err
+let converter_margin_mv = 1000*convert_m
+let read_rising_mv   = 1000*rising_v
+let read_falling_mv  = 1000*falling_v
+let cut_edge_ps      = 1e12*cut_edge
+let cut_swing_mv     = 1000*cut_swing
+let cut_delay_e_ps   = 1e12*cut_delay_e
+let cut_delay_o_ps   = 1e12*cut_delay_o
+let resume_delay_e_ps = 1e12*resume_delay_e
+let resume_delay_o_ps = 1e12*resume_delay_o
+
+* A probe that names no device reads nothing, so the tails must add up, and
+* every crossing and edge must have been found.
+if crossings_ok * (sum_err lt 0.01) gt 0.5
   echo "share_pct = $&share_pct"
   echo "margin_mv = $&margin_mv"
   echo "eq_track_pct = $&eq_track_pct"
@@ -409,9 +503,19 @@ if probes_ok gt 0.5
   echo "dac_margin_mv = $&dac_margin_mv"
   echo "cml_margin_mv = $&cml_margin_mv"
   echo "clkbuf_margin_mv = $&clkbuf_margin_mv"
+  echo "converter_pct = $&converter_pct"
+  echo "converter_margin_mv = $&converter_margin_mv"
   echo "tail_sum_err_pct = $&tail_sum_err_pct"
+  echo "read_rising_mv = $&read_rising_mv"
+  echo "read_falling_mv = $&read_falling_mv"
+  echo "cut_edge_ps = $&cut_edge_ps"
+  echo "cut_swing_mv = $&cut_swing_mv"
+  echo "cut_delay_e_ps = $&cut_delay_e_ps"
+  echo "cut_delay_o_ps = $&cut_delay_o_ps"
+  echo "resume_delay_e_ps = $&resume_delay_e_ps"
+  echo "resume_delay_o_ps = $&resume_delay_o_ps"
 else
-  echo "offbranch: a probe named no device or the switch currents miss their tails ($&tail_sum_err_pct %)"
+  echo "offbranch: a crossing or edge was not found, or the switch currents miss their tails ($&tail_sum_err_pct %)"
 end
 .endc
 
