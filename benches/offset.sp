@@ -54,9 +54,11 @@ Xr9   ib_9   0  receiver
 
 * The pad differential is span*shape/2 + line_offset, with span set from the
 * control block and shape a unit triangle from -1 up to 1 and back over
-* 2*steps periods.
+* 2*steps periods. The triangle starts 400 ps in, 250 ps later than with the
+* switch-level clock, because the buffer's insertion delay grew by that much
+* at tt and the read instants must keep their places on the triangle.
 Vspan span  0  0
-Vshp  shape 0  PWL(0 -1 150p -1 {150p+steps*per} 1 {150p+2*steps*per} -1)
+Vshp  shape 0  PWL(0 -1 400p -1 {400p+steps*per} 1 {400p+2*steps*per} -1)
 Bsp   srcp  0  V = {vcm} + 0.5*v(span)*v(shape) + {line_offset}
 Bsn   srcn  0  V = {vcm} - 0.5*v(span)*v(shape) - {line_offset}
 Rsp   srcp  padp  50
@@ -169,7 +171,9 @@ while step < 6
     alter vtx$&b dc = $&line_x
     let b = b + 1
   end
-  tran 10p 2200p 0 40p
+  * 2.5 ns holds the third falling crossing and its decision 250 ps later
+  * at ss_rclow, whose insertion delay is about 470 ps
+  tran 10p 2500p 0 40p
 
   * majority of three decisions, each the L1 output 250 ps after the crossing
   let votes = vector(3)*0
@@ -269,7 +273,7 @@ let held      = idle
 let read_temp = search_temp + read_step
 if read_step ne 0
   option temp = $&read_temp
-  tran 10p 2200p 0 40p
+  tran 10p 2500p 0 40p
   meas tran t_rise when v(ckd)=0 rise=3
   meas tran t_fall when v(ckd)=0 fall=3
   let t_even = t_rise - read_time
@@ -289,7 +293,8 @@ end
 alter vspan dc = $&ramp_span
 
 let points  = 2*ramp_steps + 1
-let stop    = 2*ramp_steps*period + 1000p
+* the last decision comes about 1.1 ns after the triangle at ss_rclow
+let stop    = 2*ramp_steps*period + 1300p
 let pads    = vector(points)*0
 let level_e = vector(points)*0
 let level_o = vector(points)*0
