@@ -47,166 +47,167 @@ XLcmn tail  ckn   tail  0  sky130_fd_pr__nfet_01v8     w=120 l=0.15 nf=30
 
 * ---- Data, PRBS7 from the falling clock edge ---------------------------------
 
-* Bit k leaves at k*per+25p plus its launch time, which is 35 ps for da
-* (90 ps insertion at the fastest corner, 25 ps latch, converter 80 ps
-* early), 419 ps for db (154 ps insertion at the slowest corner,
-* 185 ps latch, converter 80 ps late) and either of the two, drawn per bit,
-* for dc.
+* Bit k leaves at k*per+25p plus its launch time, which is 280 ps for da
+* (335 ps latch clock insertion at ff, the fastest corner, 25 ps latch,
+* converter 80 ps early), 733 ps for db (468 ps insertion at ss_rclow, the
+* slowest corner, 185 ps latch, converter 80 ps late) and either of the two,
+* drawn per bit, for dc. The insertion delays are the clock buffer's from
+* its input crossing to the latch clock's crossing, into the full slice load.
 * Each stream is PRBS7 from its own starting point.
-Vdap  dap_s 0  PWL(0 {vlo} 4030p {vlo} 4090p {vdd} 4697p {vdd} 4757p {vlo} 8030p {vlo}
-+   8090p {vdd} 9363p {vdd} 9423p {vlo} 12030p {vlo} 12090p {vdd} 12697p {vdd} 12757p {vlo}
-+   13363p {vlo} 13423p {vdd} 14030p {vdd} 14090p {vlo} 16030p {vlo} 16090p {vdd} 18697p {vdd}
-+   18757p {vlo} 20030p {vlo} 20090p {vdd} 20697p {vdd} 20757p {vlo} 22697p {vlo} 22757p {vdd}
-+   23363p {vdd} 23423p {vlo} 24030p {vlo} 24090p {vdd} 25363p {vdd} 25423p {vlo} 26697p {vlo}
-+   26757p {vdd} 28697p {vdd} 28757p {vlo} 29363p {vlo} 29423p {vdd} 30030p {vdd} 30090p {vlo}
-+   30697p {vlo} 30757p {vdd} 31363p {vdd} 31423p {vlo} 32697p {vlo} 32757p {vdd} 36030p {vdd}
-+   36090p {vlo} 36697p {vlo} 36757p {vdd} 37364p {vdd} 37424p {vlo} 40030p {vlo} 40090p {vdd}
-+   42030p {vdd} 42090p {vlo} 44030p {vlo} 44090p {vdd} 44697p {vdd} 44757p {vlo} 46030p {vlo}
-+   46090p {vdd} 46697p {vdd} 46757p {vlo} 48030p {vlo} 48090p {vdd} 49364p {vdd} 49424p {vlo}
-+   50030p {vlo} 50090p {vdd} 51364p {vdd} 51424p {vlo} 52030p {vlo} 52090p {vdd} 52697p {vdd}
-+   52757p {vlo} 53364p {vlo} 53424p {vdd} 54697p {vdd} 54757p {vlo} 55364p {vlo} 55424p {vdd}
-+   58030p {vdd} 58090p {vlo} 58697p {vlo} 58757p {vdd} 60030p {vdd} 60090p {vlo} 62030p {vlo}
-+   62090p {vdd} 63364p {vdd} 63424p {vlo} 64030p {vlo} 64090p {vdd} 64697p {vdd} 64757p {vlo}
-+   66030p {vlo} 66090p {vdd} 66697p {vdd} 66757p {vlo} 67364p {vlo} 67424p {vdd} 69364p {vdd}
-+   69424p {vlo} 70030p {vlo} 70090p {vdd} 72030p {vdd} 72090p {vlo} 73364p {vlo} 73424p {vdd}
-+   74697p {vdd} 74757p {vlo} 76030p {vlo} 76090p {vdd} 76697p {vdd} 76757p {vlo} 77364p {vlo}
-+   77424p {vdd} 78030p {vdd} 78090p {vlo} 78697p {vlo} 78757p {vdd} 79364p {vdd} 79424p {vlo}
-+   80030p {vlo} 80090p {vdd} 84697p {vdd} 84757p {vlo} 88697p {vlo} 88757p {vdd} 89364p {vdd}
-+   89424p {vlo} 92697p {vlo} 92757p {vdd} 94030p {vdd} 94090p {vlo} 96697p {vlo} 96757p {vdd}
-+   97364p {vdd} 97424p {vlo} 98030p {vlo} 98090p {vdd} 98697p {vdd} 98757p {vlo} 100697p {vlo}
-+   100757p {vdd} 103364p {vdd} 103424p {vlo} 104697p {vlo} 104757p {vdd} 105364p {vdd}
-+   105424p {vlo} 107364p {vlo} 107424p {vdd} 108031p {vdd} 108091p {vlo} 108697p {vlo}
-+   108757p {vdd} 110031p {vdd} 110091p {vlo} 111364p {vlo} 111424p {vdd})
-Vdan  dan_s 0  PWL(0 {vdd} 4030p {vdd} 4090p {vlo} 4697p {vlo} 4757p {vdd} 8030p {vdd}
-+   8090p {vlo} 9363p {vlo} 9423p {vdd} 12030p {vdd} 12090p {vlo} 12697p {vlo} 12757p {vdd}
-+   13363p {vdd} 13423p {vlo} 14030p {vlo} 14090p {vdd} 16030p {vdd} 16090p {vlo} 18697p {vlo}
-+   18757p {vdd} 20030p {vdd} 20090p {vlo} 20697p {vlo} 20757p {vdd} 22697p {vdd} 22757p {vlo}
-+   23363p {vlo} 23423p {vdd} 24030p {vdd} 24090p {vlo} 25363p {vlo} 25423p {vdd} 26697p {vdd}
-+   26757p {vlo} 28697p {vlo} 28757p {vdd} 29363p {vdd} 29423p {vlo} 30030p {vlo} 30090p {vdd}
-+   30697p {vdd} 30757p {vlo} 31363p {vlo} 31423p {vdd} 32697p {vdd} 32757p {vlo} 36030p {vlo}
-+   36090p {vdd} 36697p {vdd} 36757p {vlo} 37364p {vlo} 37424p {vdd} 40030p {vdd} 40090p {vlo}
-+   42030p {vlo} 42090p {vdd} 44030p {vdd} 44090p {vlo} 44697p {vlo} 44757p {vdd} 46030p {vdd}
-+   46090p {vlo} 46697p {vlo} 46757p {vdd} 48030p {vdd} 48090p {vlo} 49364p {vlo} 49424p {vdd}
-+   50030p {vdd} 50090p {vlo} 51364p {vlo} 51424p {vdd} 52030p {vdd} 52090p {vlo} 52697p {vlo}
-+   52757p {vdd} 53364p {vdd} 53424p {vlo} 54697p {vlo} 54757p {vdd} 55364p {vdd} 55424p {vlo}
-+   58030p {vlo} 58090p {vdd} 58697p {vdd} 58757p {vlo} 60030p {vlo} 60090p {vdd} 62030p {vdd}
-+   62090p {vlo} 63364p {vlo} 63424p {vdd} 64030p {vdd} 64090p {vlo} 64697p {vlo} 64757p {vdd}
-+   66030p {vdd} 66090p {vlo} 66697p {vlo} 66757p {vdd} 67364p {vdd} 67424p {vlo} 69364p {vlo}
-+   69424p {vdd} 70030p {vdd} 70090p {vlo} 72030p {vlo} 72090p {vdd} 73364p {vdd} 73424p {vlo}
-+   74697p {vlo} 74757p {vdd} 76030p {vdd} 76090p {vlo} 76697p {vlo} 76757p {vdd} 77364p {vdd}
-+   77424p {vlo} 78030p {vlo} 78090p {vdd} 78697p {vdd} 78757p {vlo} 79364p {vlo} 79424p {vdd}
-+   80030p {vdd} 80090p {vlo} 84697p {vlo} 84757p {vdd} 88697p {vdd} 88757p {vlo} 89364p {vlo}
-+   89424p {vdd} 92697p {vdd} 92757p {vlo} 94030p {vlo} 94090p {vdd} 96697p {vdd} 96757p {vlo}
-+   97364p {vlo} 97424p {vdd} 98030p {vdd} 98090p {vlo} 98697p {vlo} 98757p {vdd} 100697p {vdd}
-+   100757p {vlo} 103364p {vlo} 103424p {vdd} 104697p {vdd} 104757p {vlo} 105364p {vlo}
-+   105424p {vdd} 107364p {vdd} 107424p {vlo} 108031p {vlo} 108091p {vdd} 108697p {vdd}
-+   108757p {vlo} 110031p {vlo} 110091p {vdd} 111364p {vdd} 111424p {vlo})
+Vdap  dap_s 0  PWL(0 {vlo} 4275p {vlo} 4335p {vdd} 4942p {vdd} 5002p {vlo} 8275p {vlo}
++   8335p {vdd} 9608p {vdd} 9668p {vlo} 12275p {vlo} 12335p {vdd} 12942p {vdd} 13002p {vlo}
++   13608p {vlo} 13668p {vdd} 14275p {vdd} 14335p {vlo} 16275p {vlo} 16335p {vdd} 18942p {vdd}
++   19002p {vlo} 20275p {vlo} 20335p {vdd} 20942p {vdd} 21002p {vlo} 22942p {vlo} 23002p {vdd}
++   23608p {vdd} 23668p {vlo} 24275p {vlo} 24335p {vdd} 25608p {vdd} 25668p {vlo} 26942p {vlo}
++   27002p {vdd} 28942p {vdd} 29002p {vlo} 29608p {vlo} 29668p {vdd} 30275p {vdd} 30335p {vlo}
++   30942p {vlo} 31002p {vdd} 31608p {vdd} 31668p {vlo} 32942p {vlo} 33002p {vdd} 36275p {vdd}
++   36335p {vlo} 36942p {vlo} 37002p {vdd} 37609p {vdd} 37669p {vlo} 40275p {vlo} 40335p {vdd}
++   42275p {vdd} 42335p {vlo} 44275p {vlo} 44335p {vdd} 44942p {vdd} 45002p {vlo} 46275p {vlo}
++   46335p {vdd} 46942p {vdd} 47002p {vlo} 48275p {vlo} 48335p {vdd} 49609p {vdd} 49669p {vlo}
++   50275p {vlo} 50335p {vdd} 51609p {vdd} 51669p {vlo} 52275p {vlo} 52335p {vdd} 52942p {vdd}
++   53002p {vlo} 53609p {vlo} 53669p {vdd} 54942p {vdd} 55002p {vlo} 55609p {vlo} 55669p {vdd}
++   58275p {vdd} 58335p {vlo} 58942p {vlo} 59002p {vdd} 60275p {vdd} 60335p {vlo} 62275p {vlo}
++   62335p {vdd} 63609p {vdd} 63669p {vlo} 64275p {vlo} 64335p {vdd} 64942p {vdd} 65002p {vlo}
++   66275p {vlo} 66335p {vdd} 66942p {vdd} 67002p {vlo} 67609p {vlo} 67669p {vdd} 69609p {vdd}
++   69669p {vlo} 70275p {vlo} 70335p {vdd} 72275p {vdd} 72335p {vlo} 73609p {vlo} 73669p {vdd}
++   74942p {vdd} 75002p {vlo} 76275p {vlo} 76335p {vdd} 76942p {vdd} 77002p {vlo} 77609p {vlo}
++   77669p {vdd} 78275p {vdd} 78335p {vlo} 78942p {vlo} 79002p {vdd} 79609p {vdd} 79669p {vlo}
++   80275p {vlo} 80335p {vdd} 84942p {vdd} 85002p {vlo} 88942p {vlo} 89002p {vdd} 89609p {vdd}
++   89669p {vlo} 92942p {vlo} 93002p {vdd} 94275p {vdd} 94335p {vlo} 96942p {vlo} 97002p {vdd}
++   97609p {vdd} 97669p {vlo} 98275p {vlo} 98335p {vdd} 98942p {vdd} 99002p {vlo} 100942p {vlo}
++   101002p {vdd} 103609p {vdd} 103669p {vlo} 104942p {vlo} 105002p {vdd} 105609p {vdd}
++   105669p {vlo} 107609p {vlo} 107669p {vdd} 108276p {vdd} 108336p {vlo} 108942p {vlo}
++   109002p {vdd} 110276p {vdd} 110336p {vlo} 111609p {vlo} 111669p {vdd})
+Vdan  dan_s 0  PWL(0 {vdd} 4275p {vdd} 4335p {vlo} 4942p {vlo} 5002p {vdd} 8275p {vdd}
++   8335p {vlo} 9608p {vlo} 9668p {vdd} 12275p {vdd} 12335p {vlo} 12942p {vlo} 13002p {vdd}
++   13608p {vdd} 13668p {vlo} 14275p {vlo} 14335p {vdd} 16275p {vdd} 16335p {vlo} 18942p {vlo}
++   19002p {vdd} 20275p {vdd} 20335p {vlo} 20942p {vlo} 21002p {vdd} 22942p {vdd} 23002p {vlo}
++   23608p {vlo} 23668p {vdd} 24275p {vdd} 24335p {vlo} 25608p {vlo} 25668p {vdd} 26942p {vdd}
++   27002p {vlo} 28942p {vlo} 29002p {vdd} 29608p {vdd} 29668p {vlo} 30275p {vlo} 30335p {vdd}
++   30942p {vdd} 31002p {vlo} 31608p {vlo} 31668p {vdd} 32942p {vdd} 33002p {vlo} 36275p {vlo}
++   36335p {vdd} 36942p {vdd} 37002p {vlo} 37609p {vlo} 37669p {vdd} 40275p {vdd} 40335p {vlo}
++   42275p {vlo} 42335p {vdd} 44275p {vdd} 44335p {vlo} 44942p {vlo} 45002p {vdd} 46275p {vdd}
++   46335p {vlo} 46942p {vlo} 47002p {vdd} 48275p {vdd} 48335p {vlo} 49609p {vlo} 49669p {vdd}
++   50275p {vdd} 50335p {vlo} 51609p {vlo} 51669p {vdd} 52275p {vdd} 52335p {vlo} 52942p {vlo}
++   53002p {vdd} 53609p {vdd} 53669p {vlo} 54942p {vlo} 55002p {vdd} 55609p {vdd} 55669p {vlo}
++   58275p {vlo} 58335p {vdd} 58942p {vdd} 59002p {vlo} 60275p {vlo} 60335p {vdd} 62275p {vdd}
++   62335p {vlo} 63609p {vlo} 63669p {vdd} 64275p {vdd} 64335p {vlo} 64942p {vlo} 65002p {vdd}
++   66275p {vdd} 66335p {vlo} 66942p {vlo} 67002p {vdd} 67609p {vdd} 67669p {vlo} 69609p {vlo}
++   69669p {vdd} 70275p {vdd} 70335p {vlo} 72275p {vlo} 72335p {vdd} 73609p {vdd} 73669p {vlo}
++   74942p {vlo} 75002p {vdd} 76275p {vdd} 76335p {vlo} 76942p {vlo} 77002p {vdd} 77609p {vdd}
++   77669p {vlo} 78275p {vlo} 78335p {vdd} 78942p {vdd} 79002p {vlo} 79609p {vlo} 79669p {vdd}
++   80275p {vdd} 80335p {vlo} 84942p {vlo} 85002p {vdd} 88942p {vdd} 89002p {vlo} 89609p {vlo}
++   89669p {vdd} 92942p {vdd} 93002p {vlo} 94275p {vlo} 94335p {vdd} 96942p {vdd} 97002p {vlo}
++   97609p {vlo} 97669p {vdd} 98275p {vdd} 98335p {vlo} 98942p {vlo} 99002p {vdd} 100942p {vdd}
++   101002p {vlo} 103609p {vlo} 103669p {vdd} 104942p {vdd} 105002p {vlo} 105609p {vlo}
++   105669p {vdd} 107609p {vdd} 107669p {vlo} 108276p {vlo} 108336p {vdd} 108942p {vdd}
++   109002p {vlo} 110276p {vlo} 110336p {vdd} 111609p {vdd} 111669p {vlo})
 
-Vdbp  dbp_s 0  PWL(0 {vdd} 1081p {vdd} 1141p {vlo} 1747p {vlo} 1807p {vdd} 2414p {vdd} 2474p {vlo}
-+   3081p {vlo} 3141p {vdd} 3747p {vdd} 3807p {vlo} 5081p {vlo} 5141p {vdd} 8414p {vdd}
-+   8474p {vlo} 9081p {vlo} 9141p {vdd} 9747p {vdd} 9807p {vlo} 12414p {vlo} 12474p {vdd}
-+   14414p {vdd} 14474p {vlo} 16414p {vlo} 16474p {vdd} 17081p {vdd} 17141p {vlo} 18414p {vlo}
-+   18474p {vdd} 19081p {vdd} 19141p {vlo} 20414p {vlo} 20474p {vdd} 21747p {vdd} 21807p {vlo}
-+   22414p {vlo} 22474p {vdd} 23747p {vdd} 23807p {vlo} 24414p {vlo} 24474p {vdd} 25081p {vdd}
-+   25141p {vlo} 25747p {vlo} 25807p {vdd} 27081p {vdd} 27141p {vlo} 27747p {vlo} 27807p {vdd}
-+   30414p {vdd} 30474p {vlo} 31081p {vlo} 31141p {vdd} 32414p {vdd} 32474p {vlo} 34414p {vlo}
-+   34474p {vdd} 35748p {vdd} 35808p {vlo} 36414p {vlo} 36474p {vdd} 37081p {vdd} 37141p {vlo}
-+   38414p {vlo} 38474p {vdd} 39081p {vdd} 39141p {vlo} 39748p {vlo} 39808p {vdd} 41748p {vdd}
-+   41808p {vlo} 42414p {vlo} 42474p {vdd} 44414p {vdd} 44474p {vlo} 45748p {vlo} 45808p {vdd}
-+   47081p {vdd} 47141p {vlo} 48414p {vlo} 48474p {vdd} 49081p {vdd} 49141p {vlo} 49748p {vlo}
-+   49808p {vdd} 50414p {vdd} 50474p {vlo} 51081p {vlo} 51141p {vdd} 51748p {vdd} 51808p {vlo}
-+   52414p {vlo} 52474p {vdd} 57081p {vdd} 57141p {vlo} 61081p {vlo} 61141p {vdd} 61748p {vdd}
-+   61808p {vlo} 65081p {vlo} 65141p {vdd} 66414p {vdd} 66474p {vlo} 69081p {vlo} 69141p {vdd}
-+   69748p {vdd} 69808p {vlo} 70414p {vlo} 70474p {vdd} 71081p {vdd} 71141p {vlo} 73081p {vlo}
-+   73141p {vdd} 75748p {vdd} 75808p {vlo} 77081p {vlo} 77141p {vdd} 77748p {vdd} 77808p {vlo}
-+   79748p {vlo} 79808p {vdd} 80414p {vdd} 80474p {vlo} 81081p {vlo} 81141p {vdd} 82414p {vdd}
-+   82474p {vlo} 83748p {vlo} 83808p {vdd} 85748p {vdd} 85808p {vlo} 86414p {vlo} 86474p {vdd}
-+   87081p {vdd} 87141p {vlo} 87748p {vlo} 87808p {vdd} 88414p {vdd} 88474p {vlo} 89748p {vlo}
-+   89808p {vdd} 93081p {vdd} 93141p {vlo} 93748p {vlo} 93808p {vdd} 94414p {vdd} 94474p {vlo}
-+   97081p {vlo} 97141p {vdd} 99081p {vdd} 99141p {vlo} 101081p {vlo} 101141p {vdd}
-+   101748p {vdd} 101808p {vlo} 103081p {vlo} 103141p {vdd} 103748p {vdd} 103808p {vlo}
-+   105081p {vlo} 105141p {vdd} 106415p {vdd} 106475p {vlo} 107081p {vlo} 107141p {vdd}
-+   108415p {vdd} 108475p {vlo} 109081p {vlo} 109141p {vdd} 109748p {vdd} 109808p {vlo}
-+   110415p {vlo} 110475p {vdd} 111748p {vdd} 111808p {vlo})
-Vdbn  dbn_s 0  PWL(0 {vlo} 1081p {vlo} 1141p {vdd} 1747p {vdd} 1807p {vlo} 2414p {vlo} 2474p {vdd}
-+   3081p {vdd} 3141p {vlo} 3747p {vlo} 3807p {vdd} 5081p {vdd} 5141p {vlo} 8414p {vlo}
-+   8474p {vdd} 9081p {vdd} 9141p {vlo} 9747p {vlo} 9807p {vdd} 12414p {vdd} 12474p {vlo}
-+   14414p {vlo} 14474p {vdd} 16414p {vdd} 16474p {vlo} 17081p {vlo} 17141p {vdd} 18414p {vdd}
-+   18474p {vlo} 19081p {vlo} 19141p {vdd} 20414p {vdd} 20474p {vlo} 21747p {vlo} 21807p {vdd}
-+   22414p {vdd} 22474p {vlo} 23747p {vlo} 23807p {vdd} 24414p {vdd} 24474p {vlo} 25081p {vlo}
-+   25141p {vdd} 25747p {vdd} 25807p {vlo} 27081p {vlo} 27141p {vdd} 27747p {vdd} 27807p {vlo}
-+   30414p {vlo} 30474p {vdd} 31081p {vdd} 31141p {vlo} 32414p {vlo} 32474p {vdd} 34414p {vdd}
-+   34474p {vlo} 35748p {vlo} 35808p {vdd} 36414p {vdd} 36474p {vlo} 37081p {vlo} 37141p {vdd}
-+   38414p {vdd} 38474p {vlo} 39081p {vlo} 39141p {vdd} 39748p {vdd} 39808p {vlo} 41748p {vlo}
-+   41808p {vdd} 42414p {vdd} 42474p {vlo} 44414p {vlo} 44474p {vdd} 45748p {vdd} 45808p {vlo}
-+   47081p {vlo} 47141p {vdd} 48414p {vdd} 48474p {vlo} 49081p {vlo} 49141p {vdd} 49748p {vdd}
-+   49808p {vlo} 50414p {vlo} 50474p {vdd} 51081p {vdd} 51141p {vlo} 51748p {vlo} 51808p {vdd}
-+   52414p {vdd} 52474p {vlo} 57081p {vlo} 57141p {vdd} 61081p {vdd} 61141p {vlo} 61748p {vlo}
-+   61808p {vdd} 65081p {vdd} 65141p {vlo} 66414p {vlo} 66474p {vdd} 69081p {vdd} 69141p {vlo}
-+   69748p {vlo} 69808p {vdd} 70414p {vdd} 70474p {vlo} 71081p {vlo} 71141p {vdd} 73081p {vdd}
-+   73141p {vlo} 75748p {vlo} 75808p {vdd} 77081p {vdd} 77141p {vlo} 77748p {vlo} 77808p {vdd}
-+   79748p {vdd} 79808p {vlo} 80414p {vlo} 80474p {vdd} 81081p {vdd} 81141p {vlo} 82414p {vlo}
-+   82474p {vdd} 83748p {vdd} 83808p {vlo} 85748p {vlo} 85808p {vdd} 86414p {vdd} 86474p {vlo}
-+   87081p {vlo} 87141p {vdd} 87748p {vdd} 87808p {vlo} 88414p {vlo} 88474p {vdd} 89748p {vdd}
-+   89808p {vlo} 93081p {vlo} 93141p {vdd} 93748p {vdd} 93808p {vlo} 94414p {vlo} 94474p {vdd}
-+   97081p {vdd} 97141p {vlo} 99081p {vlo} 99141p {vdd} 101081p {vdd} 101141p {vlo}
-+   101748p {vlo} 101808p {vdd} 103081p {vdd} 103141p {vlo} 103748p {vlo} 103808p {vdd}
-+   105081p {vdd} 105141p {vlo} 106415p {vlo} 106475p {vdd} 107081p {vdd} 107141p {vlo}
-+   108415p {vlo} 108475p {vdd} 109081p {vdd} 109141p {vlo} 109748p {vlo} 109808p {vdd}
-+   110415p {vdd} 110475p {vlo} 111748p {vlo} 111808p {vdd})
+Vdbp  dbp_s 0  PWL(0 {vdd} 1395p {vdd} 1455p {vlo} 2061p {vlo} 2121p {vdd} 2728p {vdd}
++   2788p {vlo} 3395p {vlo} 3455p {vdd} 4061p {vdd} 4121p {vlo} 5395p {vlo} 5455p {vdd}
++   8728p {vdd} 8788p {vlo} 9395p {vlo} 9455p {vdd} 10061p {vdd} 10121p {vlo} 12728p {vlo}
++   12788p {vdd} 14728p {vdd} 14788p {vlo} 16728p {vlo} 16788p {vdd} 17395p {vdd} 17455p {vlo}
++   18728p {vlo} 18788p {vdd} 19395p {vdd} 19455p {vlo} 20728p {vlo} 20788p {vdd} 22061p {vdd}
++   22121p {vlo} 22728p {vlo} 22788p {vdd} 24061p {vdd} 24121p {vlo} 24728p {vlo} 24788p {vdd}
++   25395p {vdd} 25455p {vlo} 26061p {vlo} 26121p {vdd} 27395p {vdd} 27455p {vlo} 28061p {vlo}
++   28121p {vdd} 30728p {vdd} 30788p {vlo} 31395p {vlo} 31455p {vdd} 32728p {vdd} 32788p {vlo}
++   34728p {vlo} 34788p {vdd} 36062p {vdd} 36122p {vlo} 36728p {vlo} 36788p {vdd} 37395p {vdd}
++   37455p {vlo} 38728p {vlo} 38788p {vdd} 39395p {vdd} 39455p {vlo} 40062p {vlo} 40122p {vdd}
++   42062p {vdd} 42122p {vlo} 42728p {vlo} 42788p {vdd} 44728p {vdd} 44788p {vlo} 46062p {vlo}
++   46122p {vdd} 47395p {vdd} 47455p {vlo} 48728p {vlo} 48788p {vdd} 49395p {vdd} 49455p {vlo}
++   50062p {vlo} 50122p {vdd} 50728p {vdd} 50788p {vlo} 51395p {vlo} 51455p {vdd} 52062p {vdd}
++   52122p {vlo} 52728p {vlo} 52788p {vdd} 57395p {vdd} 57455p {vlo} 61395p {vlo} 61455p {vdd}
++   62062p {vdd} 62122p {vlo} 65395p {vlo} 65455p {vdd} 66728p {vdd} 66788p {vlo} 69395p {vlo}
++   69455p {vdd} 70062p {vdd} 70122p {vlo} 70728p {vlo} 70788p {vdd} 71395p {vdd} 71455p {vlo}
++   73395p {vlo} 73455p {vdd} 76062p {vdd} 76122p {vlo} 77395p {vlo} 77455p {vdd} 78062p {vdd}
++   78122p {vlo} 80062p {vlo} 80122p {vdd} 80728p {vdd} 80788p {vlo} 81395p {vlo} 81455p {vdd}
++   82728p {vdd} 82788p {vlo} 84062p {vlo} 84122p {vdd} 86062p {vdd} 86122p {vlo} 86728p {vlo}
++   86788p {vdd} 87395p {vdd} 87455p {vlo} 88062p {vlo} 88122p {vdd} 88728p {vdd} 88788p {vlo}
++   90062p {vlo} 90122p {vdd} 93395p {vdd} 93455p {vlo} 94062p {vlo} 94122p {vdd} 94728p {vdd}
++   94788p {vlo} 97395p {vlo} 97455p {vdd} 99395p {vdd} 99455p {vlo} 101395p {vlo} 101455p {vdd}
++   102062p {vdd} 102122p {vlo} 103395p {vlo} 103455p {vdd} 104062p {vdd} 104122p {vlo}
++   105395p {vlo} 105455p {vdd} 106729p {vdd} 106789p {vlo} 107395p {vlo} 107455p {vdd}
++   108729p {vdd} 108789p {vlo} 109395p {vlo} 109455p {vdd} 110062p {vdd} 110122p {vlo}
++   110729p {vlo} 110789p {vdd} 112062p {vdd} 112122p {vlo})
+Vdbn  dbn_s 0  PWL(0 {vlo} 1395p {vlo} 1455p {vdd} 2061p {vdd} 2121p {vlo} 2728p {vlo}
++   2788p {vdd} 3395p {vdd} 3455p {vlo} 4061p {vlo} 4121p {vdd} 5395p {vdd} 5455p {vlo}
++   8728p {vlo} 8788p {vdd} 9395p {vdd} 9455p {vlo} 10061p {vlo} 10121p {vdd} 12728p {vdd}
++   12788p {vlo} 14728p {vlo} 14788p {vdd} 16728p {vdd} 16788p {vlo} 17395p {vlo} 17455p {vdd}
++   18728p {vdd} 18788p {vlo} 19395p {vlo} 19455p {vdd} 20728p {vdd} 20788p {vlo} 22061p {vlo}
++   22121p {vdd} 22728p {vdd} 22788p {vlo} 24061p {vlo} 24121p {vdd} 24728p {vdd} 24788p {vlo}
++   25395p {vlo} 25455p {vdd} 26061p {vdd} 26121p {vlo} 27395p {vlo} 27455p {vdd} 28061p {vdd}
++   28121p {vlo} 30728p {vlo} 30788p {vdd} 31395p {vdd} 31455p {vlo} 32728p {vlo} 32788p {vdd}
++   34728p {vdd} 34788p {vlo} 36062p {vlo} 36122p {vdd} 36728p {vdd} 36788p {vlo} 37395p {vlo}
++   37455p {vdd} 38728p {vdd} 38788p {vlo} 39395p {vlo} 39455p {vdd} 40062p {vdd} 40122p {vlo}
++   42062p {vlo} 42122p {vdd} 42728p {vdd} 42788p {vlo} 44728p {vlo} 44788p {vdd} 46062p {vdd}
++   46122p {vlo} 47395p {vlo} 47455p {vdd} 48728p {vdd} 48788p {vlo} 49395p {vlo} 49455p {vdd}
++   50062p {vdd} 50122p {vlo} 50728p {vlo} 50788p {vdd} 51395p {vdd} 51455p {vlo} 52062p {vlo}
++   52122p {vdd} 52728p {vdd} 52788p {vlo} 57395p {vlo} 57455p {vdd} 61395p {vdd} 61455p {vlo}
++   62062p {vlo} 62122p {vdd} 65395p {vdd} 65455p {vlo} 66728p {vlo} 66788p {vdd} 69395p {vdd}
++   69455p {vlo} 70062p {vlo} 70122p {vdd} 70728p {vdd} 70788p {vlo} 71395p {vlo} 71455p {vdd}
++   73395p {vdd} 73455p {vlo} 76062p {vlo} 76122p {vdd} 77395p {vdd} 77455p {vlo} 78062p {vlo}
++   78122p {vdd} 80062p {vdd} 80122p {vlo} 80728p {vlo} 80788p {vdd} 81395p {vdd} 81455p {vlo}
++   82728p {vlo} 82788p {vdd} 84062p {vdd} 84122p {vlo} 86062p {vlo} 86122p {vdd} 86728p {vdd}
++   86788p {vlo} 87395p {vlo} 87455p {vdd} 88062p {vdd} 88122p {vlo} 88728p {vlo} 88788p {vdd}
++   90062p {vdd} 90122p {vlo} 93395p {vlo} 93455p {vdd} 94062p {vdd} 94122p {vlo} 94728p {vlo}
++   94788p {vdd} 97395p {vdd} 97455p {vlo} 99395p {vlo} 99455p {vdd} 101395p {vdd} 101455p {vlo}
++   102062p {vlo} 102122p {vdd} 103395p {vdd} 103455p {vlo} 104062p {vlo} 104122p {vdd}
++   105395p {vdd} 105455p {vlo} 106729p {vlo} 106789p {vdd} 107395p {vdd} 107455p {vlo}
++   108729p {vlo} 108789p {vdd} 109395p {vdd} 109455p {vlo} 110062p {vlo} 110122p {vdd}
++   110729p {vdd} 110789p {vlo} 112062p {vlo} 112122p {vdd})
 
-Vdcp  dcp_s 0  PWL(0 {vdd} 1747p {vdd} 1807p {vlo} 2030p {vlo} 2090p {vdd} 3363p {vdd}
-+   3423p {vlo} 5363p {vlo} 5423p {vdd} 6697p {vdd} 6757p {vlo} 7747p {vlo} 7807p {vdd}
-+   8414p {vdd} 8474p {vlo} 9363p {vlo} 9423p {vdd} 10030p {vdd} 10090p {vlo} 11081p {vlo}
-+   11141p {vdd} 12697p {vdd} 12757p {vlo} 13363p {vlo} 13423p {vdd} 15363p {vdd} 15423p {vlo}
-+   16697p {vlo} 16757p {vdd} 18414p {vdd} 18474p {vlo} 19363p {vlo} 19423p {vdd} 20414p {vdd}
-+   20474p {vlo} 20697p {vlo} 20757p {vdd} 21363p {vdd} 21423p {vlo} 22030p {vlo} 22090p {vdd}
-+   23081p {vdd} 23141p {vlo} 23363p {vlo} 23423p {vdd} 28414p {vdd} 28474p {vlo} 32030p {vlo}
-+   32090p {vdd} 32697p {vdd} 32757p {vlo} 36414p {vlo} 36474p {vdd} 37364p {vdd} 37424p {vlo}
-+   40030p {vlo} 40090p {vdd} 41081p {vdd} 41141p {vlo} 41748p {vlo} 41808p {vdd} 42030p {vdd}
-+   42090p {vlo} 44414p {vlo} 44474p {vdd} 46697p {vdd} 46757p {vlo} 48414p {vlo} 48474p {vdd}
-+   49081p {vdd} 49141p {vlo} 51081p {vlo} 51141p {vdd} 51748p {vdd} 51808p {vlo} 52414p {vlo}
-+   52474p {vdd} 53748p {vdd} 53808p {vlo} 55081p {vlo} 55141p {vdd} 56697p {vdd} 56757p {vlo}
-+   57748p {vlo} 57808p {vdd} 58030p {vdd} 58090p {vlo} 58697p {vlo} 58757p {vdd} 59748p {vdd}
-+   59808p {vlo} 60697p {vlo} 60757p {vdd} 64030p {vdd} 64090p {vlo} 65081p {vlo} 65141p {vdd}
-+   65748p {vdd} 65808p {vlo} 68414p {vlo} 68474p {vdd} 70414p {vdd} 70474p {vlo} 72030p {vlo}
-+   72090p {vdd} 72697p {vdd} 72757p {vlo} 74030p {vlo} 74090p {vdd} 74697p {vdd} 74757p {vlo}
-+   76414p {vlo} 76474p {vdd} 77748p {vdd} 77808p {vlo} 78414p {vlo} 78474p {vdd} 79364p {vdd}
-+   79424p {vlo} 80414p {vlo} 80474p {vdd} 81081p {vdd} 81141p {vlo} 81748p {vlo} 81808p {vdd}
-+   82697p {vdd} 82757p {vlo} 83748p {vlo} 83808p {vdd} 86414p {vdd} 86474p {vlo} 86697p {vlo}
-+   86757p {vdd} 88414p {vdd} 88474p {vlo} 90030p {vlo} 90090p {vdd} 91748p {vdd} 91808p {vlo}
-+   92030p {vlo} 92090p {vdd} 92697p {vdd} 92757p {vlo} 94030p {vlo} 94090p {vdd} 94697p {vdd}
-+   94757p {vlo} 95364p {vlo} 95424p {vdd} 97748p {vdd} 97808p {vlo} 98030p {vlo} 98090p {vdd}
-+   100414p {vdd} 100474p {vlo} 101748p {vlo} 101808p {vdd} 103081p {vdd} 103141p {vlo}
-+   104031p {vlo} 104091p {vdd} 104697p {vdd} 104757p {vlo} 105748p {vlo} 105808p {vdd}
-+   106415p {vdd} 106475p {vlo} 107081p {vlo} 107141p {vdd} 107748p {vdd} 107808p {vlo}
-+   108415p {vlo} 108475p {vdd})
-Vdcn  dcn_s 0  PWL(0 {vlo} 1747p {vlo} 1807p {vdd} 2030p {vdd} 2090p {vlo} 3363p {vlo}
-+   3423p {vdd} 5363p {vdd} 5423p {vlo} 6697p {vlo} 6757p {vdd} 7747p {vdd} 7807p {vlo}
-+   8414p {vlo} 8474p {vdd} 9363p {vdd} 9423p {vlo} 10030p {vlo} 10090p {vdd} 11081p {vdd}
-+   11141p {vlo} 12697p {vlo} 12757p {vdd} 13363p {vdd} 13423p {vlo} 15363p {vlo} 15423p {vdd}
-+   16697p {vdd} 16757p {vlo} 18414p {vlo} 18474p {vdd} 19363p {vdd} 19423p {vlo} 20414p {vlo}
-+   20474p {vdd} 20697p {vdd} 20757p {vlo} 21363p {vlo} 21423p {vdd} 22030p {vdd} 22090p {vlo}
-+   23081p {vlo} 23141p {vdd} 23363p {vdd} 23423p {vlo} 28414p {vlo} 28474p {vdd} 32030p {vdd}
-+   32090p {vlo} 32697p {vlo} 32757p {vdd} 36414p {vdd} 36474p {vlo} 37364p {vlo} 37424p {vdd}
-+   40030p {vdd} 40090p {vlo} 41081p {vlo} 41141p {vdd} 41748p {vdd} 41808p {vlo} 42030p {vlo}
-+   42090p {vdd} 44414p {vdd} 44474p {vlo} 46697p {vlo} 46757p {vdd} 48414p {vdd} 48474p {vlo}
-+   49081p {vlo} 49141p {vdd} 51081p {vdd} 51141p {vlo} 51748p {vlo} 51808p {vdd} 52414p {vdd}
-+   52474p {vlo} 53748p {vlo} 53808p {vdd} 55081p {vdd} 55141p {vlo} 56697p {vlo} 56757p {vdd}
-+   57748p {vdd} 57808p {vlo} 58030p {vlo} 58090p {vdd} 58697p {vdd} 58757p {vlo} 59748p {vlo}
-+   59808p {vdd} 60697p {vdd} 60757p {vlo} 64030p {vlo} 64090p {vdd} 65081p {vdd} 65141p {vlo}
-+   65748p {vlo} 65808p {vdd} 68414p {vdd} 68474p {vlo} 70414p {vlo} 70474p {vdd} 72030p {vdd}
-+   72090p {vlo} 72697p {vlo} 72757p {vdd} 74030p {vdd} 74090p {vlo} 74697p {vlo} 74757p {vdd}
-+   76414p {vdd} 76474p {vlo} 77748p {vlo} 77808p {vdd} 78414p {vdd} 78474p {vlo} 79364p {vlo}
-+   79424p {vdd} 80414p {vdd} 80474p {vlo} 81081p {vlo} 81141p {vdd} 81748p {vdd} 81808p {vlo}
-+   82697p {vlo} 82757p {vdd} 83748p {vdd} 83808p {vlo} 86414p {vlo} 86474p {vdd} 86697p {vdd}
-+   86757p {vlo} 88414p {vlo} 88474p {vdd} 90030p {vdd} 90090p {vlo} 91748p {vlo} 91808p {vdd}
-+   92030p {vdd} 92090p {vlo} 92697p {vlo} 92757p {vdd} 94030p {vdd} 94090p {vlo} 94697p {vlo}
-+   94757p {vdd} 95364p {vdd} 95424p {vlo} 97748p {vlo} 97808p {vdd} 98030p {vdd} 98090p {vlo}
-+   100414p {vlo} 100474p {vdd} 101748p {vdd} 101808p {vlo} 103081p {vlo} 103141p {vdd}
-+   104031p {vdd} 104091p {vlo} 104697p {vlo} 104757p {vdd} 105748p {vdd} 105808p {vlo}
-+   106415p {vlo} 106475p {vdd} 107081p {vdd} 107141p {vlo} 107748p {vlo} 107808p {vdd}
-+   108415p {vdd} 108475p {vlo})
+Vdcp  dcp_s 0  PWL(0 {vdd} 2061p {vdd} 2121p {vlo} 2275p {vlo} 2335p {vdd} 3608p {vdd}
++   3668p {vlo} 5608p {vlo} 5668p {vdd} 6942p {vdd} 7002p {vlo} 8061p {vlo} 8121p {vdd}
++   8728p {vdd} 8788p {vlo} 9608p {vlo} 9668p {vdd} 10275p {vdd} 10335p {vlo} 11395p {vlo}
++   11455p {vdd} 12942p {vdd} 13002p {vlo} 13608p {vlo} 13668p {vdd} 15608p {vdd} 15668p {vlo}
++   16942p {vlo} 17002p {vdd} 18728p {vdd} 18788p {vlo} 19608p {vlo} 19668p {vdd} 20728p {vdd}
++   20788p {vlo} 20942p {vlo} 21002p {vdd} 21608p {vdd} 21668p {vlo} 22275p {vlo} 22335p {vdd}
++   23395p {vdd} 23455p {vlo} 23608p {vlo} 23668p {vdd} 28728p {vdd} 28788p {vlo} 32275p {vlo}
++   32335p {vdd} 32942p {vdd} 33002p {vlo} 36728p {vlo} 36788p {vdd} 37609p {vdd} 37669p {vlo}
++   40275p {vlo} 40335p {vdd} 41395p {vdd} 41455p {vlo} 42062p {vlo} 42122p {vdd} 42275p {vdd}
++   42335p {vlo} 44728p {vlo} 44788p {vdd} 46942p {vdd} 47002p {vlo} 48728p {vlo} 48788p {vdd}
++   49395p {vdd} 49455p {vlo} 51395p {vlo} 51455p {vdd} 52062p {vdd} 52122p {vlo} 52728p {vlo}
++   52788p {vdd} 54062p {vdd} 54122p {vlo} 55395p {vlo} 55455p {vdd} 56942p {vdd} 57002p {vlo}
++   58062p {vlo} 58122p {vdd} 58275p {vdd} 58335p {vlo} 58942p {vlo} 59002p {vdd} 60062p {vdd}
++   60122p {vlo} 60942p {vlo} 61002p {vdd} 64275p {vdd} 64335p {vlo} 65395p {vlo} 65455p {vdd}
++   66062p {vdd} 66122p {vlo} 68728p {vlo} 68788p {vdd} 70728p {vdd} 70788p {vlo} 72275p {vlo}
++   72335p {vdd} 72942p {vdd} 73002p {vlo} 74275p {vlo} 74335p {vdd} 74942p {vdd} 75002p {vlo}
++   76728p {vlo} 76788p {vdd} 78062p {vdd} 78122p {vlo} 78728p {vlo} 78788p {vdd} 79609p {vdd}
++   79669p {vlo} 80728p {vlo} 80788p {vdd} 81395p {vdd} 81455p {vlo} 82062p {vlo} 82122p {vdd}
++   82942p {vdd} 83002p {vlo} 84062p {vlo} 84122p {vdd} 86728p {vdd} 86788p {vlo} 86942p {vlo}
++   87002p {vdd} 88728p {vdd} 88788p {vlo} 90275p {vlo} 90335p {vdd} 92062p {vdd} 92122p {vlo}
++   92275p {vlo} 92335p {vdd} 92942p {vdd} 93002p {vlo} 94275p {vlo} 94335p {vdd} 94942p {vdd}
++   95002p {vlo} 95609p {vlo} 95669p {vdd} 98062p {vdd} 98122p {vlo} 98275p {vlo} 98335p {vdd}
++   100728p {vdd} 100788p {vlo} 102062p {vlo} 102122p {vdd} 103395p {vdd} 103455p {vlo}
++   104276p {vlo} 104336p {vdd} 104942p {vdd} 105002p {vlo} 106062p {vlo} 106122p {vdd}
++   106729p {vdd} 106789p {vlo} 107395p {vlo} 107455p {vdd} 108062p {vdd} 108122p {vlo}
++   108729p {vlo} 108789p {vdd})
+Vdcn  dcn_s 0  PWL(0 {vlo} 2061p {vlo} 2121p {vdd} 2275p {vdd} 2335p {vlo} 3608p {vlo}
++   3668p {vdd} 5608p {vdd} 5668p {vlo} 6942p {vlo} 7002p {vdd} 8061p {vdd} 8121p {vlo}
++   8728p {vlo} 8788p {vdd} 9608p {vdd} 9668p {vlo} 10275p {vlo} 10335p {vdd} 11395p {vdd}
++   11455p {vlo} 12942p {vlo} 13002p {vdd} 13608p {vdd} 13668p {vlo} 15608p {vlo} 15668p {vdd}
++   16942p {vdd} 17002p {vlo} 18728p {vlo} 18788p {vdd} 19608p {vdd} 19668p {vlo} 20728p {vlo}
++   20788p {vdd} 20942p {vdd} 21002p {vlo} 21608p {vlo} 21668p {vdd} 22275p {vdd} 22335p {vlo}
++   23395p {vlo} 23455p {vdd} 23608p {vdd} 23668p {vlo} 28728p {vlo} 28788p {vdd} 32275p {vdd}
++   32335p {vlo} 32942p {vlo} 33002p {vdd} 36728p {vdd} 36788p {vlo} 37609p {vlo} 37669p {vdd}
++   40275p {vdd} 40335p {vlo} 41395p {vlo} 41455p {vdd} 42062p {vdd} 42122p {vlo} 42275p {vlo}
++   42335p {vdd} 44728p {vdd} 44788p {vlo} 46942p {vlo} 47002p {vdd} 48728p {vdd} 48788p {vlo}
++   49395p {vlo} 49455p {vdd} 51395p {vdd} 51455p {vlo} 52062p {vlo} 52122p {vdd} 52728p {vdd}
++   52788p {vlo} 54062p {vlo} 54122p {vdd} 55395p {vdd} 55455p {vlo} 56942p {vlo} 57002p {vdd}
++   58062p {vdd} 58122p {vlo} 58275p {vlo} 58335p {vdd} 58942p {vdd} 59002p {vlo} 60062p {vlo}
++   60122p {vdd} 60942p {vdd} 61002p {vlo} 64275p {vlo} 64335p {vdd} 65395p {vdd} 65455p {vlo}
++   66062p {vlo} 66122p {vdd} 68728p {vdd} 68788p {vlo} 70728p {vlo} 70788p {vdd} 72275p {vdd}
++   72335p {vlo} 72942p {vlo} 73002p {vdd} 74275p {vdd} 74335p {vlo} 74942p {vlo} 75002p {vdd}
++   76728p {vdd} 76788p {vlo} 78062p {vlo} 78122p {vdd} 78728p {vdd} 78788p {vlo} 79609p {vlo}
++   79669p {vdd} 80728p {vdd} 80788p {vlo} 81395p {vlo} 81455p {vdd} 82062p {vdd} 82122p {vlo}
++   82942p {vlo} 83002p {vdd} 84062p {vdd} 84122p {vlo} 86728p {vlo} 86788p {vdd} 86942p {vdd}
++   87002p {vlo} 88728p {vlo} 88788p {vdd} 90275p {vdd} 90335p {vlo} 92062p {vlo} 92122p {vdd}
++   92275p {vdd} 92335p {vlo} 92942p {vlo} 93002p {vdd} 94275p {vdd} 94335p {vlo} 94942p {vlo}
++   95002p {vdd} 95609p {vdd} 95669p {vlo} 98062p {vlo} 98122p {vdd} 98275p {vdd} 98335p {vlo}
++   100728p {vlo} 100788p {vdd} 102062p {vdd} 102122p {vlo} 103395p {vlo} 103455p {vdd}
++   104276p {vdd} 104336p {vlo} 104942p {vlo} 105002p {vdd} 106062p {vdd} 106122p {vlo}
++   106729p {vlo} 106789p {vdd} 107395p {vdd} 107455p {vlo} 108062p {vlo} 108122p {vdd}
++   108729p {vdd} 108789p {vlo})
 
 Rdap  dap_s dap 50
 Rdan  dan_s dan 50
