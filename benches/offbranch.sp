@@ -461,6 +461,28 @@ while c < ncycles
   let c = c + 1
 end
 
+* the data tail's handover between XMCT and XMCD, 10 to 90% of the tail
+let changeover = 0
+foreach inst xeven xodd xerror
+  let dump = @m.{$inst}.xmcd.{$std}[id]/(@m.{$inst}.xmcd.{$std}[id] + @m.{$inst}.xmct.{$std}[id])
+  let c = 0
+  while c < ncycles
+    let t_a = t_up[c]
+    let t_e = t_up[c] + per
+    let u10 = 0
+    let u90 = 0
+    let d90 = 0
+    let d10 = 0
+    meas tran u10 when dump=0.1 rise=1 from=$&t_a to=$&t_e
+    meas tran u90 when dump=0.9 rise=1 from=$&u10 to=$&t_e
+    meas tran d90 when dump=0.9 fall=1 from=$&t_a to=$&t_e
+    meas tran d10 when dump=0.1 fall=1 from=$&d90 to=$&t_e
+    let crossings_ok = crossings_ok * (u10 gt 0) * (u90 gt 0) * (d90 gt 0) * (d10 gt 0)
+    let changeover = emax(changeover, emax(u90 - u10, d10 - d90))
+    let c = c + 1
+  end
+end
+
 * ---- Figures -----------------------------------------------------------------
 
 let eq_track_pct     = 100*eq_track
@@ -487,6 +509,7 @@ let cut_delay_e_ps   = 1e12*cut_delay_e
 let cut_delay_o_ps   = 1e12*cut_delay_o
 let resume_delay_e_ps = 1e12*resume_delay_e
 let resume_delay_o_ps = 1e12*resume_delay_o
+let changeover_ps    = 1e12*changeover
 
 * A probe that names no device reads nothing, so the tails must add up, and
 * every crossing and edge must have been found.
@@ -514,6 +537,7 @@ if crossings_ok * (sum_err lt 0.01) gt 0.5
   echo "cut_delay_o_ps = $&cut_delay_o_ps"
   echo "resume_delay_e_ps = $&resume_delay_e_ps"
   echo "resume_delay_o_ps = $&resume_delay_o_ps"
+  echo "changeover_ps = $&changeover_ps"
 else
   echo "offbranch: a crossing or edge was not found, or the switch currents miss their tails ($&tail_sum_err_pct %)"
 end
