@@ -13,10 +13,20 @@ set device_table {
     XMB   n   8      1    4    ib          ib          vss
     XMR   n   288    1    144  tail        ib          vss
     XMRL  n   288    1    144  rtail       ib          vss
-    XMCT  n   24     0.15 6    track_tail  clkn_s      tail
-    XMCD  n   24     0.15 6    vdd         clkp_s      tail
-    XMCR  n   24     0.15 6    latch_tail  clkp        rtail
-    XMCE  n   24     0.15 6    vdd         clkn        rtail
+    XRDP  p   4      0.15 1    clkn_r      clkp        vdd
+    XRDN  n   2      0.15 1    clkn_r      clkp        vss
+    XCP1P p   2      0.15 1    cut_p       clkp        vdd
+    XCP1N n   1      0.15 1    cut_p       clkp        vss
+    XCP2P p   12     0.15 2    clkp_s      cut_p       vdd
+    XCP2N n   6      0.15 1    clkp_s      cut_p       vss
+    XCN1P p   2      0.15 1    cut_n       clkn        vdd
+    XCN1N n   1      0.15 1    cut_n       clkn        vss
+    XCN2P p   12     0.15 2    clkn_s      cut_n       vdd
+    XCN2N n   6      0.15 1    clkn_s      cut_n       vss
+    XMCT  n   12     0.15 3    track_tail  clkn_s      tail
+    XMCD  n   12     0.15 3    vdd         clkp_s      tail
+    XMCR  n   12     0.15 3    latch_tail  clkp        rtail
+    XMCE  n   12     0.15 3    vdd         clkn_r      rtail
     XMDP  nl  12     0.15 4    outn        inp         track_tail
     XMDN  nl  12     0.15 4    outp        inn         track_tail
     XMRP  nl  20     0.15 4    outn        outp        latch_tail
@@ -31,10 +41,10 @@ set device_table {
     XSTA2 n   1      0.15 1    tap1_dac    tap1_2      tap1_unit2
     XSTA1 n   0.5    0.15 1    tap1_dac    tap1_1      tap1_unit1
     XSTA0 n   0.42   0.15 1    tap1_dac    tap1_0      tap1_unit0
-    XCTAT n   10     0.15 2    tap1_source clkn_s      tap1_dac
-    XCTAD n   10     0.15 2    vdd         clkp_s      tap1_dac
-    XT1P  nl  12     0.15 4    outp        t1p         tap1_source
-    XT1N  nl  12     0.15 4    outn        t1n         tap1_source
+    XCTAT n   5      0.15 1    tap1_source clkn_s      tap1_dac
+    XCTAD n   5      0.15 1    vdd         clkp_s      tap1_dac
+    XT1P  nl  16     0.15 4    outp        t1p         tap1_source
+    XT1N  nl  16     0.15 4    outn        t1n         tap1_source
     XMTB3 n   18.16  1    8    tap2_unit3  ib          vss
     XMTB2 n   9.08   1    4    tap2_unit2  ib          vss
     XMTB1 n   4.54   1    2    tap2_unit1  ib          vss
@@ -43,8 +53,8 @@ set device_table {
     XSTB2 n   1      0.15 1    tap2_dac    tap2_2      tap2_unit2
     XSTB1 n   0.5    0.15 1    tap2_dac    tap2_1      tap2_unit1
     XSTB0 n   0.42   0.15 1    tap2_dac    tap2_0      tap2_unit0
-    XCTBT n   3      0.15 1    tap2_source clkn_s      tap2_dac
-    XCTBD n   3      0.15 1    vdd         clkp_s      tap2_dac
+    XCTBT n   1.5    0.15 1    tap2_source clkn_s      tap2_dac
+    XCTBD n   1.5    0.15 1    vdd         clkp_s      tap2_dac
     XI2P  p   1      0.15 1    tap2_sign_n tap2_4      vdd
     XI2N  n   0.5    0.15 1    tap2_sign_n tap2_4      vss
     XG2A  p   1      0.15 1    t2p         tap2_4      tap2_gate_p
@@ -61,8 +71,8 @@ set device_table {
     XSTC2 n   1      0.15 1    tap3_dac    tap3_2      tap3_unit2
     XSTC1 n   0.5    0.15 1    tap3_dac    tap3_1      tap3_unit1
     XSTC0 n   0.42   0.15 1    tap3_dac    tap3_0      tap3_unit0
-    XCTCT n   2      0.15 1    tap3_source clkn_s      tap3_dac
-    XCTCD n   2      0.15 1    vdd         clkp_s      tap3_dac
+    XCTCT n   1      0.15 1    tap3_source clkn_s      tap3_dac
+    XCTCD n   1      0.15 1    vdd         clkp_s      tap3_dac
     XI3P  p   1      0.15 1    tap3_sign_n tap3_4      vdd
     XI3N  n   0.5    0.15 1    tap3_sign_n tap3_4      vss
     XG3A  p   1      0.15 1    t3p         tap3_4      tap3_gate_p
@@ -81,8 +91,8 @@ set device_table {
     XSTR2 n   1      0.15 1    trim_dac    trim_2      trim_unit2
     XSTR1 n   0.5    0.15 1    trim_dac    trim_1      trim_unit1
     XSTR0 n   0.42   0.15 1    trim_dac    trim_0      trim_unit0
-    XCTRT n   4.5    0.15 1    trim_source clkn_s      trim_dac
-    XCTRD n   4.5    0.15 1    vdd         clkp_s      trim_dac
+    XCTRT n   2.25   0.15 1    trim_source clkn_s      trim_dac
+    XCTRD n   2.25   0.15 1    vdd         clkp_s      trim_dac
     XI5P  p   1      0.15 1    trim_sign_n trim_5      vdd
     XI5N  n   0.5    0.15 1    trim_sign_n trim_5      vss
     XTRP  nl  4      0.15 1    outn        trim_sign_n trim_source
@@ -97,19 +107,16 @@ set device_table {
     XSLV2 n   2      0.15 2    level_dac   lvl_2       level_unit2
     XSLV1 n   1      0.15 2    level_dac   lvl_1       level_unit1
     XSLV0 n   0.84   0.15 2    level_dac   lvl_0       level_unit0
-    XCLVT n   21.6   0.15 6    level_source clkn_s     level_dac
-    XCLVD n   21.6   0.15 6    vdd         clkp_s      level_dac
+    XCLVT n   10.8   0.15 3    level_source clkn_s     level_dac
+    XCLVD n   10.8   0.15 3    vdd         clkp_s      level_dac
     XLVP  nl  8      0.15 2    outp        vdd         level_source
     XLVN  nl  8      0.15 2    outn        vss         level_source
 }
 
-# loads and the summing-switch clock resistors (res_high_po), and the bias
-# capacitor (cap_mim_m3_1)
+# loads (res_high_po) and the bias capacitor (cap_mim_m3_1)
 set resistor_table {
     XRLP  5.73  3.0  outp  vdd
     XRLN  5.73  3.0  outn  vdd
-    XRSP  1.41  1.0  clkp  clkp_s
-    XRSN  1.41  1.0  clkn  clkn_s
 }
 set capacitor_table {
     XCB   10    10   ib   vss
@@ -120,16 +127,20 @@ set capacitor_table {
 # Rows from the bottom up, each a list of diffusion segments and loads. A
 # segment lists its fingers from left to right as DEVICE:count. The rows
 # mirror onto the odd latch about the axis on the right.
+#
+# Every summing switch, the tap-1 and trim pairs too, sits in the switch row
+# beside the local clock drivers. clkp_s and clkn_s then stay within the two
+# channels of that row, and the long spines run on the DAC outputs instead.
 set floorplan {
     {{XMR:16} {XMR:16} {XMR:12}}
     {{XMR:16} {XMR:16} {XMR:12}}
     {{XMTA4:16} {XSTA4:1} {XMTA3:8} {XSTA3:1} {XMTA2:4} {XSTA2:1} {XMTA1:2} {XSTA1:1}
-     {XMTA0:1} {XSTA0:1} {XCTAT:2} {XCTAD:2}}
+     {XMTA0:1} {XSTA0:1}}
     {{XMR:16} {XMR:16} {XMR:12}}
     {{XMRL:16} {XMRL:16} {XMRL:12}}
     {{XMRL:16} {XMRL:16} {XMRL:12}}
     {{XMTR4:16} {XSTR4:1} {XMTR3:8} {XSTR3:1} {XMTR2:4} {XSTR2:1} {XMTR1:2} {XSTR1:1}
-     {XMTR0:1} {XSTR0:1} {XCTRT:1} {XCTRD:1}}
+     {XMTR0:1} {XSTR0:1}}
     {{XMRL:16} {XMRL:16} {XMRL:12}}
     {{XMRL:12 XMB:4 XMR:12}}
     {{XMLV4:16} {XMLV4:16} {XMLV4:12}}
@@ -137,12 +148,14 @@ set floorplan {
      {XMTC3:8} {XSTC3:1} {XMTC2:4} {XSTC2:1} {XMTC1:2} {XSTC1:1} {XMTC0:1} {XSTC0:1}}
     {{XMLV4:16} {XMLV4:4 XMLV3:12} {XMLV3:12}}
     {{XMLV3:8} {XMLV2:16} {XMLV1:8 XMLV0:4} {XSLV4:2} {XSLV3:2} {XSLV2:2} {XSLV1:2} {XSLV0:2}}
-    {{XMCT:6} {XMCD:6} {XMCR:6} {XMCE:6} {XCTBT:1} {XCTBD:1} {XCTCT:1} {XCTCD:1}
-     {XCLVT:6} {XCLVD:6} {XI2N:1} {XI3N:1} {XI5N:1} {XI2P:1} {XG2A:1 XG2D:1 XG2B:1 XG2C:1}
-     {XI3P:1} {XG3A:1 XG3D:1 XG3B:1 XG3C:1} {XI5P:1}}
+    {{XMCT:3} {XMCD:3} {XMCR:3} {XMCE:3} {XRDN:1} {XCP1N:1 XCN1N:1} {XCP2N:1 XCN2N:1}
+     {XRDP:1} {XCP1P:1 XCN1P:1} {XCP2P:2 XCN2P:2}
+     {XCTAT:1} {XCTAD:1} {XCTBT:1} {XCTBD:1} {XCTCT:1} {XCTCD:1} {XCTRT:1} {XCTRD:1}
+     {XCLVT:3} {XCLVD:3} {XI2N:1} {XI3N:1} {XI5N:1}
+     {XI2P:1} {XG2A:1 XG2D:1 XG2B:1 XG2C:1} {XI3P:1} {XG3A:1 XG3D:1 XG3B:1 XG3C:1} {XI5P:1}}
     {{XLVP:2 XLVN:2} {XT3P:1 XT3N:1} {XT1N:2 XT1P:4 XT1N:2} {XT2P:1 XTRN:1 XTRP:1 XT2N:1}
      {XMRP:2 XMRN:4 XMRP:2} {XMDP:2 XMDN:4 XMDP:2}}
-    {XCB XRLP XRLN XRSP XRSN}
+    {XCB XRLP XRLN}
 }
 
 # Pair nets of each latch net. Nets absent here are inner nets of one latch.
@@ -167,6 +180,11 @@ set tied_nets {lvl_4 vss  lvl_3 vss  lvl_2 vss  lvl_1 vss  lvl_0 vss}
 # Nets whose two sides must see the same wiring
 set matched_pairs {outp outn inp inn}
 set summing_nets  {outp outn}
+
+# Pairs kept apart by a vss track where both reach a channel from one row,
+# nearest the row first. The two summing-switch clocks swing against each
+# other, which would double their coupling.
+set shielded_pairs {outp outn clkp_s clkn_s}
 
 # Clock and tap-1/2 inputs swap roles between the latches, so each pair net
 # crosses the axis on its own strap.
@@ -713,7 +731,7 @@ set split_nets {}
 for {set c -1} {$c < $row_count} {incr c} {
     set channel_keys($c) {}
     set summing_first($c) 0
-    set shield_group($c) ""
+    set shields($c) {}
     if {![info exists channel_nets($c)]} continue
     set middle {}
     foreach net [lsort -unique $channel_nets($c)] {
@@ -749,13 +767,18 @@ for {set c -1} {$c < $row_count} {incr c} {
         lappend channel_keys($c) vss/middle ~gap/middle
     }
 
-    # Summing tracks reached from one row only (the regeneration gates) sit
-    # next to that row with a vss track between them.
-    foreach half {lower upper} {
-        if {[lsearch -exact $channel_keys($c) outp/$half] >= 0 &&
-            [lsearch -exact $channel_keys($c) outn/$half] >= 0 && !$summing_first($c)} {
-            set shield_group($c) $half
-            lappend channel_keys($c) vss/shield
+    # Shielded pairs reached from one row only (the regeneration gates, the
+    # summing-switch clocks) sit next to that row with a vss track between
+    # them.
+    foreach {first second} $shielded_pairs {
+        if {$first in $summing_nets && $summing_first($c)} continue
+        foreach half {lower upper} {
+            if {[lsearch -exact $channel_keys($c) $first/$half] >= 0 &&
+                [lsearch -exact $channel_keys($c) $second/$half] >= 0} {
+                lappend shields($c) [list $half $first $second]
+                lappend channel_keys($c) vss/shield.$half.$first
+                set shield_pair($c,vss/shield.$half.$first) [list $first $second]
+            }
         }
     }
 }
@@ -889,11 +912,12 @@ for {set c -1} {$c < $row_count} {incr c} {
                 set xs [concat $xs $pins_at($c,$net,$side)]
             }
         }
-        if {($summing_first($c) || $shield_group($c) ne "") && $key in {vss/middle vss/shield ~gap/middle}} {
-            foreach net_here $summing_nets {
-                foreach side {lower upper} {
-                    if {[info exists pins_at($c,$net_here,$side)]} {set xs [concat $xs $pins_at($c,$net_here,$side)]}
-                }
+        set guarded {}
+        if {$summing_first($c) && $key in {vss/middle ~gap/middle}} {set guarded $summing_nets}
+        if {[info exists shield_pair($c,$key)]} {set guarded $shield_pair($c,$key)}
+        foreach net_here $guarded {
+            foreach side {lower upper} {
+                if {[info exists pins_at($c,$net_here,$side)]} {set xs [concat $xs $pins_at($c,$net_here,$side)]}
             }
         }
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - $track_margin}]
@@ -919,7 +943,7 @@ for {set c -1} {$c < $row_count} {incr c} {
     }
     foreach key $channel_keys($c) {
         set group [lindex [split $key /] 1]
-        if {$group eq "shield"} {set group [expr {$summing_first($c) ? "middle" : $shield_group($c)}]}
+        if {[string match shield.* $group]} {set group [lindex [split $group .] 1]}
         lappend groups($group) [list $key {*}$extent($key)]
     }
     array unset extent
@@ -943,22 +967,36 @@ for {set c -1} {$c < $row_count} {incr c} {
                 lappend assignment $key $count
                 incr count
             }
-        } elseif {$group eq $shield_group($c)} {
-            lassign $summing_nets first second
-            set summing_keys [list $second/$group vss/shield $first/$group]
+        } elseif {[lsearch -index 0 $shields($c) $group] >= 0} {
+            set shielded_keys {}
+            foreach shield $shields($c) {
+                lassign $shield half first second
+                if {$half ne $group} continue
+                set keys [list $second/$half vss/shield.$half.$first $first/$half]
+                if {$group eq "upper"} {
+                    set shielded_keys [concat $keys $shielded_keys]
+                } else {
+                    lappend shielded_keys {*}$keys
+                }
+            }
             set others [lmap interval $groups($group) {
-                expr {[lindex $interval 0] in $summing_keys ? [continue] : $interval}
+                expr {[lindex $interval 0] in $shielded_keys ? [continue] : $interval}
             }]
             lassign [left_edge $others] count assignment
             if {$group eq "upper"} {
-                foreach key $summing_keys {
+                foreach key $shielded_keys {
                     lappend assignment $key $count
                     incr count
                 }
             } else {
-                set assignment [concat {*}[lmap {key track} $assignment {list $key [expr {$track + 3}]}]]
-                foreach key $summing_keys track {0 1 2} {lappend assignment $key $track}
-                incr count 3
+                set shift [llength $shielded_keys]
+                set assignment [concat {*}[lmap {key track} $assignment {list $key [expr {$track + $shift}]}]]
+                set track 0
+                foreach key $shielded_keys {
+                    lappend assignment $key $track
+                    incr track
+                }
+                incr count $shift
             }
         } else {
             lassign [left_edge $groups($group)] count assignment
