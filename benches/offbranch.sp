@@ -82,9 +82,11 @@ Cwerrorb ib_2 0 5f
 XL1E  se_p se_n d1e_p d1e_n ckn ckp ib_3 vdd 0 cmllatch
 XL1O  so_p so_n d1o_p d1o_n ckp ckn ib_4 vdd 0 cmllatch
 XL1X  sx_p sx_n d1x_p d1x_n ckn ckp ib_5 vdd 0 cmllatch
-XRE   d1e_p d1e_n re_p re_n ckp ckn ib_6 vdd 0 cmllatch
-XRO   d1o_p d1o_n ro_p ro_n ckn ckp ib_7 vdd 0 cmllatch
-XRX   d1x_p d1x_n rx_p rx_n ckp ckn ib_8 vdd 0 cmllatch
+Xrke  ckp ckn rke_track vdd 0 rclock
+Xrko  ckn ckp rko_track vdd 0 rclock
+XRE   d1e_p d1e_n re_p re_n ckp rke_track ib_6 vdd 0 cmllatch
+XRO   d1o_p d1o_n ro_p ro_n ckn rko_track ib_7 vdd 0 cmllatch
+XRX   d1x_p d1x_n rx_p rx_n ckp rke_track ib_8 vdd 0 cmllatch
 
 * ---- Converters --------------------------------------------------------------
 
@@ -143,8 +145,8 @@ while i <= 3
 end
 save @m.xl1o.xmt.{$std}[id]
 foreach inst $cml_inst
-  foreach dev xmch xmct
-    save @m.{$inst}.{$dev}.{$lvt}[id] @m.{$inst}.{$dev}.{$lvt}[vth] @m.{$inst}.{$dev}.{$lvt}[vgs]
+  foreach dev xmch xmct xmcs
+    save @m.{$inst}.{$dev}.{$std}[id] @m.{$inst}.{$dev}.{$std}[vth] @m.{$inst}.{$dev}.{$std}[vgs]
   end
 end
 foreach dev $buf_a $buf_b
@@ -282,17 +284,18 @@ while i <= 3
   let i = i + 1
 end
 
-* cmllatch pairs, hold switch on clkp and track switch on clkn
+* cmllatch pairs, hold switch on clkp and track switches on clkn and its
+* delayed copy
 let i = 1
 while i <= 6
   set inst = $cml_inst[$&i]
   let on_ckn = $cml_clock[$&i]
-  let cur_p = @m.{$inst}.xmch.{$lvt}[id]
-  let cur_n = @m.{$inst}.xmct.{$lvt}[id]
+  let cur_p = @m.{$inst}.xmch.{$std}[id]
+  let cur_n = @m.{$inst}.xmct.{$std}[id] + @m.{$inst}.xmcs.{$std}[id]
   let sp = cur_p/(cur_p + cur_n)
   let sn = cur_n/(cur_p + cur_n)
-  let mp = @m.{$inst}.xmch.{$lvt}[vth] - @m.{$inst}.xmch.{$lvt}[vgs]
-  let mn = @m.{$inst}.xmct.{$lvt}[vth] - @m.{$inst}.xmct.{$lvt}[vgs]
+  let mp = @m.{$inst}.xmch.{$std}[vth] - @m.{$inst}.xmch.{$std}[vgs]
+  let mn = emin(@m.{$inst}.xmct.{$std}[vth] - @m.{$inst}.xmct.{$std}[vgs], @m.{$inst}.xmcs.{$std}[vth] - @m.{$inst}.xmcs.{$std}[vgs])
   let worst_track = 0
   let worst_hold  = 0
   let worst_m     = 10
@@ -322,7 +325,7 @@ while i <= 6
   let pct_track = 100*worst_track
   let pct_hold  = 100*worst_hold
   let mv        = 1000*worst_m
-  echo "pair $inst xmch/xmct: off share $&pct_track % tracking, $&pct_hold % holding, margin $&mv mV"
+  echo "pair $inst xmch/xmct+xmcs: off share $&pct_track % tracking, $&pct_hold % holding, margin $&mv mV"
   let i = i + 1
 end
 
@@ -384,7 +387,7 @@ foreach inst xeven xodd xerror
   let regen_sum = (@m.{$inst}.xmcr.{$std}[id] + @m.{$inst}.xmce.{$std}[id])/@m.{$inst}.xmrl.{$std}[id]
   let sum_err = emax(sum_err, emax(abs(track_sum[0] - 1), abs(regen_sum[0] - 1)))
 end
-let hold_sum = (@m.xl1o.xmct.{$lvt}[id] + @m.xl1o.xmch.{$lvt}[id])/@m.xl1o.xmt.{$std}[id]
+let hold_sum = (@m.xl1o.xmct.{$std}[id] + @m.xl1o.xmcs.{$std}[id] + @m.xl1o.xmch.{$std}[id])/@m.xl1o.xmt.{$std}[id]
 let sum_err = emax(sum_err, abs(hold_sum[0] - 1))
 
 * ---- Summing-switch clocks ---------------------------------------------------

@@ -118,9 +118,11 @@ Cwerrorb ib_2 0 5f
 XL1E  se_p se_n d1e_p d1e_n ckn ckp ib_3 vdd 0 cmllatch
 XL1O  so_p so_n d1o_p d1o_n ckp ckn ib_4 vdd 0 cmllatch
 XL1X  sx_p sx_n d1x_p d1x_n ckn ckp ib_5 vdd 0 cmllatch
-XRE   d1e_p d1e_n re_p re_n ckp ckn ib_6 vdd 0 cmllatch
-XRO   d1o_p d1o_n ro_p ro_n ckn ckp ib_7 vdd 0 cmllatch
-XRX   d1x_p d1x_n rx_p rx_n ckp ckn ib_8 vdd 0 cmllatch
+Xrke  ckp ckn rke_track vdd 0 rclock
+Xrko  ckn ckp rko_track vdd 0 rclock
+XRE   d1e_p d1e_n re_p re_n ckp rke_track ib_6 vdd 0 cmllatch
+XRO   d1o_p d1o_n ro_p ro_n ckn rko_track ib_7 vdd 0 cmllatch
+XRX   d1x_p d1x_n rx_p rx_n ckp rke_track ib_8 vdd 0 cmllatch
 
 * ---- Differential probes -----------------------------------------------------
 

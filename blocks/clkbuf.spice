@@ -2,11 +2,11 @@
 * clkbuf.spice  Latch clock buffer, CML input, CMOS phases
 * ----------------------------------------------------------------------------
 
-* outp/outn are rail-to-rail phases for every latch switch. The phase that
-* rises always does so before the other falls, so a current switch pair never
-* leaves its tail without a path. cvp/cvn carry the clock at the data level
-* (vdd high, vdd - 0.4 V low) for the clock's cml2cmos, so it sees what the
-* data converters see.
+* outp/outn are complementary rail-to-rail phases for every latch switch,
+* crossing near mid-rail. Where a latch's switch pair must not leave its
+* tail without a path at an edge, the latch makes that overlap itself.
+* cvp/cvn carry the clock at the data level (vdd high, vdd - 0.4 V low) for
+* the clock's cml2cmos, so it sees what the data converters see.
 
 .subckt clkbuf inp inn outp outn cvp cvn ib vdd vss
 
@@ -56,18 +56,18 @@ XR1N  vdd   an    vss   sky130_fd_pr__res_high_po w=2.85 l=2.25
 * pair into a pfet mirror, 0.5 mA, whose output swings most of the way between
 * the rails. 16 um pfets keep the diode near 1 V, so the pair stays out of
 * triode and steers its whole tail.
-XCP1  cdp         ap          ctp         vss         sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15  nf=2
-+ ad=0.58    as=1.16    pd=4.58    ps=9.16
-XCP2  yp          an          ctp         vss         sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15  nf=2
-+ ad=0.58    as=1.16    pd=4.58    ps=9.16
+XCP1  cdp         ap          ctp         vss         sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  nf=2
++ ad=1.16    as=2.32    pd=8.58    ps=17.16
+XCP2  yp          an          ctp         vss         sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  nf=2
++ ad=1.16    as=2.32    pd=8.58    ps=17.16
 XPP1  cdp         cdp         vdd         vdd         sky130_fd_pr__pfet_01v8      w=16    l=0.15  nf=4
 + ad=2.32    as=3.48    pd=17.16   ps=25.74
 XPP2  yp          cdp         vdd         vdd         sky130_fd_pr__pfet_01v8      w=16    l=0.15  nf=4
 + ad=2.32    as=3.48    pd=17.16   ps=25.74
-XCN1  cdn         an          ctn         vss         sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15  nf=2
-+ ad=0.58    as=1.16    pd=4.58    ps=9.16
-XCN2  yn          ap          ctn         vss         sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15  nf=2
-+ ad=0.58    as=1.16    pd=4.58    ps=9.16
+XCN1  cdn         an          ctn         vss         sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  nf=2
++ ad=1.16    as=2.32    pd=8.58    ps=17.16
+XCN2  yn          ap          ctn         vss         sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  nf=2
++ ad=1.16    as=2.32    pd=8.58    ps=17.16
 XPN1  cdn         cdn         vdd         vdd         sky130_fd_pr__pfet_01v8      w=16    l=0.15  nf=4
 + ad=2.32    as=3.48    pd=17.16   ps=25.74
 XPN2  yn          cdn         vdd         vdd         sky130_fd_pr__pfet_01v8      w=16    l=0.15  nf=4
@@ -84,29 +84,27 @@ XB1P  sbn         yn          vdd         vdd         sky130_fd_pr__pfet_01v8   
 XB1N  sbn         yn          vss         vss         sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  nf=1
 + ad=0.435   as=0.435   pd=3.58    ps=3.58
 
-* ---- Overlap latch -----------------------------------------------------------
+* ---- Phase alignment ---------------------------------------------------------
 
-* Cross-coupled NAND gates: a phase rises as soon as its own input calls for
-* it, and the other falls only once it has risen, so the two overlap high by
-* about two gate delays at every corner. Complementary inverters crossing at
-* mid-rail left every cmllatch tail without current for tens of picoseconds,
-* and its output lost most of its swing at each edge.
-XNP1  np          sbp         vdd         vdd         sky130_fd_pr__pfet_01v8      w=8     l=0.15  nf=1
+* Weak cross-coupled inverters hold the two phases complementary. A NAND latch
+* here overlapped them by 60 to 90 ps, so the rising phase already turned the
+* next latch's switch on at the read instant.
+XA2P  np          sbp         vdd         vdd         sky130_fd_pr__pfet_01v8      w=8     l=0.15  nf=1
 + ad=2.32    as=2.32    pd=16.58   ps=16.58
-XNP2  np          nn          vdd         vdd         sky130_fd_pr__pfet_01v8      w=8     l=0.15  nf=1
+XA2N  np          sbp         vss         vss         sky130_fd_pr__nfet_01v8      w=4     l=0.15  nf=1
++ ad=1.16    as=1.16    pd=8.58    ps=8.58
+XB2P  nn          sbn         vdd         vdd         sky130_fd_pr__pfet_01v8      w=8     l=0.15  nf=1
 + ad=2.32    as=2.32    pd=16.58   ps=16.58
-XNP3  np          sbp         nsp         vss         sky130_fd_pr__nfet_01v8      w=8     l=0.15  nf=1
-+ ad=2.32    as=2.32    pd=16.58   ps=16.58
-XNP4  nsp         nn          vss         vss         sky130_fd_pr__nfet_01v8      w=8     l=0.15  nf=1
-+ ad=2.32    as=2.32    pd=16.58   ps=16.58
-XNN1  nn          sbn         vdd         vdd         sky130_fd_pr__pfet_01v8      w=8     l=0.15  nf=1
-+ ad=2.32    as=2.32    pd=16.58   ps=16.58
-XNN2  nn          np          vdd         vdd         sky130_fd_pr__pfet_01v8      w=8     l=0.15  nf=1
-+ ad=2.32    as=2.32    pd=16.58   ps=16.58
-XNN3  nn          sbn         nsn         vss         sky130_fd_pr__nfet_01v8      w=8     l=0.15  nf=1
-+ ad=2.32    as=2.32    pd=16.58   ps=16.58
-XNN4  nsn         np          vss         vss         sky130_fd_pr__nfet_01v8      w=8     l=0.15  nf=1
-+ ad=2.32    as=2.32    pd=16.58   ps=16.58
+XB2N  nn          sbn         vss         vss         sky130_fd_pr__nfet_01v8      w=4     l=0.15  nf=1
++ ad=1.16    as=1.16    pd=8.58    ps=8.58
+XX2P  nn          np          vdd         vdd         sky130_fd_pr__pfet_01v8      w=4     l=0.15  nf=1
++ ad=1.16    as=1.16    pd=8.58    ps=8.58
+XX2N  nn          np          vss         vss         sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1
++ ad=0.58    as=0.58    pd=4.58    ps=4.58
+XY2P  np          nn          vdd         vdd         sky130_fd_pr__pfet_01v8      w=4     l=0.15  nf=1
++ ad=1.16    as=1.16    pd=8.58    ps=8.58
+XY2N  np          nn          vss         vss         sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1
++ ad=0.58    as=0.58    pd=4.58    ps=4.58
 
 * ---- Drivers -----------------------------------------------------------------
 
