@@ -145,7 +145,7 @@ while i <= 3
 end
 save @m.xl1o.xmt.{$std}[id]
 foreach inst $cml_inst
-  foreach dev xmch xmct xmcs
+  foreach dev xmch xmct
     save @m.{$inst}.{$dev}.{$std}[id] @m.{$inst}.{$dev}.{$std}[vth] @m.{$inst}.{$dev}.{$std}[vgs]
   end
 end
@@ -291,11 +291,11 @@ while i <= 6
   set inst = $cml_inst[$&i]
   let on_ckn = $cml_clock[$&i]
   let cur_p = @m.{$inst}.xmch.{$std}[id]
-  let cur_n = @m.{$inst}.xmct.{$std}[id] + @m.{$inst}.xmcs.{$std}[id]
+  let cur_n = @m.{$inst}.xmct.{$std}[id]
   let sp = cur_p/(cur_p + cur_n)
   let sn = cur_n/(cur_p + cur_n)
   let mp = @m.{$inst}.xmch.{$std}[vth] - @m.{$inst}.xmch.{$std}[vgs]
-  let mn = emin(@m.{$inst}.xmct.{$std}[vth] - @m.{$inst}.xmct.{$std}[vgs], @m.{$inst}.xmcs.{$std}[vth] - @m.{$inst}.xmcs.{$std}[vgs])
+  let mn = @m.{$inst}.xmct.{$std}[vth] - @m.{$inst}.xmct.{$std}[vgs]
   let worst_track = 0
   let worst_hold  = 0
   let worst_m     = 10
@@ -387,7 +387,7 @@ foreach inst xeven xodd xerror
   let regen_sum = (@m.{$inst}.xmcr.{$std}[id] + @m.{$inst}.xmce.{$std}[id])/@m.{$inst}.xmrl.{$std}[id]
   let sum_err = emax(sum_err, emax(abs(track_sum[0] - 1), abs(regen_sum[0] - 1)))
 end
-let hold_sum = (@m.xl1o.xmct.{$std}[id] + @m.xl1o.xmcs.{$std}[id] + @m.xl1o.xmch.{$std}[id])/@m.xl1o.xmt.{$std}[id]
+let hold_sum = (@m.xl1o.xmct.{$std}[id] + @m.xl1o.xmch.{$std}[id])/@m.xl1o.xmt.{$std}[id]
 let sum_err = emax(sum_err, abs(hold_sum[0] - 1))
 
 * ---- Summing-switch clocks ---------------------------------------------------

@@ -3,9 +3,7 @@
 * ----------------------------------------------------------------------------
 
 * outp/outn are complementary rail-to-rail phases for every latch switch,
-* crossing near mid-rail. Where a latch's switch pair must not leave its
-* tail without a path at an edge, the latch makes that overlap itself.
-* cvp/cvn carry the clock at the data level (vdd high, vdd - 0.4 V low) for
+* crossing near mid-rail. cvp/cvn carry the clock at the data level (vdd high, vdd - 0.4 V low) for
 * the clock's cml2cmos, so it sees what the data converters see.
 
 .subckt clkbuf inp inn outp outn cvp cvn ib vdd vss

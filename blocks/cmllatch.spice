@@ -29,20 +29,6 @@ XMCT  track       clkn        tail        vss         sky130_fd_pr__nfet_01v8   
 XMCH  hold        clkp        tail        vss         sky130_fd_pr__nfet_01v8      w=10    l=0.15  nf=5
 + ad=1.74    as=1.74    pd=13.74   ps=13.74
 
-* A second track switch, two inverters behind clkn, keeps the track pair's
-* current until the hold switch has taken the tail, because the clock phases
-* cross near mid-rail where neither switch conducts.
-XMCS  track       clkn_d      tail        vss         sky130_fd_pr__nfet_01v8      w=10    l=0.15  nf=5
-+ ad=1.74    as=1.74    pd=13.74   ps=13.74
-XS1P  clkn_i      clkn        vdd         vdd         sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1
-+ ad=0.58    as=0.58    pd=4.58    ps=4.58
-XS1N  clkn_i      clkn        vss         vss         sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1
-+ ad=0.29    as=0.29    pd=2.58    ps=2.58
-XS2P  clkn_d      clkn_i      vdd         vdd         sky130_fd_pr__pfet_01v8      w=4     l=0.15  nf=1
-+ ad=1.16    as=1.16    pd=8.58    ps=8.58
-XS2N  clkn_d      clkn_i      vss         vss         sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1
-+ ad=0.58    as=0.58    pd=4.58    ps=4.58
-
 * ---- Track pair --------------------------------------------------------------
 
 * 16 um, so the 0.4 V input steers the whole tail and the swing holds at ss;
