@@ -360,7 +360,9 @@ foreach combo 0 1 2 3
     destroy
     setplot const
     if $pass gt 1
-      let slope = (vs-nlast)/(vdrive-vlast)
+      if abs(vdrive-vlast) gt 1e-6
+        let slope = (vs-nlast)/(vdrive-vlast)
+      end
     end
     let vlast = vdrive
     let nlast = vs

@@ -11,6 +11,8 @@ pair bench: tap-1 settling of the even latch in the drawn pair, D1O late in a sh
 .include blocks/cmllatch.spice
 .include blocks/cml2cmos.spice
 .include blocks/eqlatch.spice
+.include blocks/rclock.spice
+.include blocks/bias.spice
 
 .param per   = 666.67p
 .param short = 20p

@@ -11,13 +11,14 @@
 * the source nf/2+1 (or (nf+1)/2 each for odd nf), each strip 0.29 um by
 * w/nf, and pd and ps are whole strip perimeters.
 
-* 50 uA in, 1:27 into the tail for 405 mV on 300 ohm. Both devices are twice
+* 50 uA in, 1:27.4 into the tail for 410 mV on 300 ohm, which the pairs
+* steer to 400 mV. Both devices are twice
 * as wide as the ratio needs, so the tail keeps its current with its node near
 * 0.3 V under the switch-level clock.
 XMB   ib    ib    vss   vss   sky130_fd_pr__nfet_01v8     w=8      l=0.5   nf=4
 + ad=1.16   as=1.74   pd=9.16   ps=13.74
-XMT   tail  ib    vss   vss   sky130_fd_pr__nfet_01v8     w=216    l=0.5   nf=108
-+ ad=31.32  as=31.9   pd=247.3  ps=251.9
+XMT   tail        ib          vss         vss         sky130_fd_pr__nfet_01v8      w=219.2 l=0.5   nf=108
++ ad=31.78   as=32.37   pd=250.5   ps=255.2
 
 * ---- Clock steering ----------------------------------------------------------
 
