@@ -29,12 +29,14 @@ XCD2  vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---- ESD ---------------------------------------------------------------------
 
-* 40 um2 stripes, about 65 fF a pad at vcm
-XDNP  vss   padp  sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=44
-XDNN  vss   padn  sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=44
+* 40 um2 stripes, about 65 fF a pad at vcm. rs_int=0 drops the kit's
+* near-zero series resistance on the pad side of every ESD diode. Its huge
+* conductance costs ngspice its precision at the pad: it moved vcm by 120 mV,
+* and the lane stopped on a time step at XDNP once the latch clock switched
+* rail to rail.
+XDNP  vss   padp  sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=44 rs_int=0
+XDNN  vss   padn  sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=44 rs_int=0
 
-* rs_int=0 drops the kit's near-zero series resistance on the pad side.
-* Its huge conductance costs ngspice its precision at the pad and moved vcm by 120 mV.
 XDPP  padp  vdd   sky130_fd_pr__diode_pd2nw_05v5 area=40 perim=44 rs_int=0
 XDPN  padn  vdd   sky130_fd_pr__diode_pd2nw_05v5 area=40 perim=44 rs_int=0
 
