@@ -590,6 +590,33 @@ def write_latch_stimulus(workdir, segments, source):
     (Path(workdir) / "latch_stimulus.spice").write_text("\n".join(lines) + "\n")
 
 
+# every tap driver holds a 1 at no less than this, in volts
+TAP_DRIVERS      = ("d1e", "d1o", "re", "ro")
+TAP_DRIVE_MIN    = 0.2
+
+
+def tap_drives(text):
+    """Differential output of each tap driver at the deck's first operating point.
+
+    Each must hold a clear 1, because a latch that came out turned against its
+    input or stuck between its states would give the tap tables the wrong sign
+    or no weight at all.
+    """
+    drives = {}
+    for name in TAP_DRIVERS:
+        found = re.findall(rf"^drive\s+{name}\s+(\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise CharacteriseError(f"the log states the {name} drive {len(found)} times, not once")
+        try:
+            drives[name] = float(found[0])
+        except ValueError:
+            raise CharacteriseError(f"the {name} drive reads {found[0]!r}") from None
+        if not drives[name] >= TAP_DRIVE_MIN:
+            raise CharacteriseError(f"tap driver {name} holds {1e3 * drives[name]:.1f} mV, not a 1 of at least"
+                                    f" {1e3 * TAP_DRIVE_MIN:.0f} mV")
+    return drives
+
+
 DAC_SIGNS = {"tap1": -1.0, "tap2": -1.0, "tap3": -1.0, "trim_e": 1.0, "lvl": -1.0}
 DAC_SIZES = {"tap1": 32, "tap2": 16, "tap3": 16, "trim_e": 32, "lvl": 32}
 
@@ -626,7 +653,7 @@ def characterise_latch(workdir):
     segments, source, step, sweep = latch_schedule()
     write_latch_stimulus(workdir, segments, source)
     text, cpu = run_deck("latch", workdir)
-    result = {"cpu": cpu, "ctle_cm": echoed(text, "ctle_cm")}
+    result = {"cpu": cpu, "ctle_cm": echoed(text, "ctle_cm"), "drives": tap_drives(text)}
 
     ac = read_raw(Path(workdir) / "latch_ac.raw")
     freq = np.real(ac["frequency"])

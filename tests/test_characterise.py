@@ -2,6 +2,8 @@
 # test_characterise.py  Fits, tables and file of the characterisation
 # ----------------------------------------------------------------------------
 
+import re
+
 import numpy as np
 import pytest
 
@@ -217,6 +219,29 @@ def test_dac_tables_refuse_missing_or_repeated_codes():
         char.dac_tables(_dac_log(skip=("tap3", 7)))
     with pytest.raises(CharacteriseError, match="twice"):
         char.dac_tables(_dac_log() + "\ndac tap1 4 0.5")
+
+
+# ---- Tap drivers -------------------------------------------------------------
+
+DRIVES = "drive d1e 0.39537\ndrive d1o 0.39537\ndrive re 0.394867\ndrive ro 0.394867\n"
+
+
+def test_tap_drives_read_every_driver():
+    drives = char.tap_drives("ctle_cm = 1.68\n" + DRIVES)
+    assert drives == pytest.approx({"d1e": 0.39537, "d1o": 0.39537, "re": 0.394867, "ro": 0.394867})
+
+
+@pytest.mark.parametrize("text, match", [
+    (DRIVES.replace("drive ro 0.394867\n", ""), "ro drive 0 times"),
+    (DRIVES + "drive d1e 0.4\n", "d1e drive 2 times"),
+    (DRIVES.replace("drive ro 0.394867", "drive ro -0.389630"), "ro holds -389.6 mV"),
+    (DRIVES.replace("drive re 0.394867", "drive re 0.0012"), "re holds 1.2 mV"),
+    (DRIVES.replace("drive d1o 0.39537", "drive d1o nan"), "d1o holds nan mV"),
+    (DRIVES.replace("drive d1e 0.39537", "drive d1e $&drive_d1e"), "d1e drive reads"),
+])
+def test_tap_drives_refuse_a_turned_missing_or_unread_driver(text, match):
+    with pytest.raises(CharacteriseError, match=re.escape(match)):
+        char.tap_drives(text)
 
 
 # ---- Pulse and clock ---------------------------------------------------------

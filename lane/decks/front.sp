@@ -34,7 +34,8 @@ Ccp   chp   padp  100n
 Ccn   chn   padn  100n
 Xfront padp padn cp cn se_p se_n so_p so_n sx_p sx_n ckinp ckinn
 + tp tn tp tn tp tn tp tn
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 held_front
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ ckp ckn ib_11 ib_10 ib_9 ib_8 ib_7 ib_6 vdd 0 held_front
 
 * ---- Raised channel ----------------------------------------------------------
 
@@ -44,7 +45,8 @@ Ccp19 chp19 padp19 100n
 Ccn19 chn19 padn19 100n
 Xfront19 padp19 padn19 cp19 cn19 se19_p se19_n so19_p so19_n sx19_p sx19_n ckinp ckinn
 + tp tn tp tn tp tn tp tn
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 held_front
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ ck19_p ck19_n jb_11 jb_10 jb_9 jb_8 jb_7 jb_6 vdd 0 held_front
 
 .tran 1p {stop} 0 {max_step}
 

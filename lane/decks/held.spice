@@ -2,9 +2,10 @@
 * held.spice  Slice front end and latches for characterisation
 * ----------------------------------------------------------------------------
 
-* Wired as in rx_slice from the pads to the slave latches. The tap inputs are
-* ports, so a deck can hold them at known CML levels, and the slave latch
-* outputs stay inside.
+* Wired as in rx_slice from the pads to the slave latches. The tap inputs, the
+* latch phases and the bias legs that rx_slice gives the retiming latches and
+* converters are ports, so a deck can drive the taps from latches of its own.
+* The slave latch outputs stay inside.
 .subckt held_front padp padn cp cn se_p se_n so_p so_n sx_p sx_n ckinp ckinn
 + d1e_p d1e_n d1o_p d1o_n re_p re_n ro_p ro_n
 + tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
@@ -12,7 +13,7 @@
 + trim_e_5 trim_e_4 trim_e_3 trim_e_2 trim_e_1 trim_e_0
 + trim_o_5 trim_o_4 trim_o_3 trim_o_2 trim_o_1 trim_o_0
 + trim_x_5 trim_x_4 trim_x_3 trim_x_2 trim_x_1 trim_x_0
-+ lvl_4 lvl_3 lvl_2 lvl_1 lvl_0 vdd vss
++ lvl_4 lvl_3 lvl_2 lvl_1 lvl_0 ckp ckn ib_11 ib_10 ib_9 ib_8 ib_7 ib_6 vdd vss
 
 * ---- Bias --------------------------------------------------------------------
 

@@ -26,18 +26,32 @@ Rsn   srcn  padn  50
 Rckp  ckp_s ckinp 50
 Rckn  ckn_s ckinn 50
 
-* ---- Tap inputs, every previous bit a 1 --------------------------------------
+* ---- Tap drivers, every previous bit a 1 -------------------------------------
 
+* The taps come from the slice's own latches, loaded as in the slice, so the
+* tables carry the swing that the lane's taps see. In the slice L1E and R_O
+* hold while E tracks, and a holding latch has no defined operating point: an
+* operating point can come out with the latch turned against its input. Here
+* they take the phases that make them track with the others, so every driver
+* tracks while E tracks and holds its settled level while O tracks.
 Vthi  thi   0     {vdd}
 Vtlo  tlo   0     {vdd-0.4}
-Rd1ep thi   d1e_p 400
-Rd1en tlo   d1e_n 400
-Rd1op thi   d1o_p 400
-Rd1on tlo   d1o_n 400
-Rrep  thi   re_p  400
-Rren  tlo   re_n  400
-Rrop  thi   ro_p  400
-Rron  tlo   ro_n  400
+
+* EQ_Latch loads as the slave latches' source
+Rsep  thi   sep   230
+Rsen  tlo   sen   230
+Rsop  thi   sop   230
+Rson  tlo   son   230
+
+* ib_8 and ib_11 feed R_X and its converter in the slice
+XL1E  sep   sen   d1e_p d1e_n ckp ckn ib_8 vdd 0 cmllatch
+XL1O  sop   son   d1o_p d1o_n ckp ckn ib_11 vdd 0 cmllatch
+Xrke  ckp   ckn   rke_track vdd 0 rclock
+Xrko  ckp   ckn   rko_track vdd 0 rclock
+XRE   d1e_p d1e_n re_p re_n ckp rke_track ib_6 vdd 0 cmllatch
+XRO   d1o_p d1o_n ro_p ro_n ckp rko_track ib_7 vdd 0 cmllatch
+Xe2cmos re_p re_n de ib_9 vdd 0 cml2cmos
+Xo2cmos d1o_p d1o_n do ib_10 vdd 0 cml2cmos
 
 * ---- Codes -------------------------------------------------------------------
 
@@ -76,7 +90,7 @@ Xfront padp padn cp cn se_p se_n so_p so_n sx_p sx_n ckinp ckinn
 + tap3_4 tap3_3 tap3_2 tap3_1 tap3_0
 + trim_e_5 trim_e_4 trim_e_3 trim_e_2 trim_e_1 trim_e_0
 + 0 0 0 0 0 0  0 0 0 0 0 0
-+ lvl_4 lvl_3 lvl_2 lvl_1 lvl_0 vdd 0 held_front
++ lvl_4 lvl_3 lvl_2 lvl_1 lvl_0 ckp ckn ib_11 ib_10 ib_9 ib_8 ib_7 ib_6 vdd 0 held_front
 
 .tran 1p {stop} 0 {max_step}
 
@@ -92,6 +106,14 @@ op
 let const.high = v(vdd)
 let ctle_cm = (v(cp) + v(cn))/2
 echo "ctle_cm = $&ctle_cm"
+let drive_d1e = v(d1e_p) - v(d1e_n)
+echo "drive d1e $&drive_d1e"
+let drive_d1o = v(d1o_p) - v(d1o_n)
+echo "drive d1o $&drive_d1o"
+let drive_re = v(re_p) - v(re_n)
+echo "drive re $&drive_re"
+let drive_ro = v(ro_p) - v(ro_n)
+echo "drive ro $&drive_ro"
 
 * ---- CTLE response from the pads ---------------------------------------------
 
