@@ -624,6 +624,43 @@ keeps every corner between 3.3 MHz and 1 THz, also starts with the zeros far abo
 fits with two poles, or a zero and a pole, within 10% of each other. The same response then fits as poles
 at 113 MHz and 46 GHz with the zero at 1 THz, and training ends in 31 s.
 
+10.6 Tap drivers of the latch deck
+----------------------------------
+The latch deck drove the tap inputs from ideal CML levels through 400 ohm, so its tap tables assumed a
+full 400 mV drive. The taps now come from the slice's own cmllatch and retiming latches, each loaded as
+in the slice, with the slave latches' inputs at the same ideal levels behind 230 ohm. With the clock held
+the phases are static, and in the slice L1E and R_O hold while E tracks. A holding latch has no defined
+operating point: in a trial at tt, an R_O clocked as in the slice came out at -390 mV with its input
+at +395 mV. L1E and R_O therefore take the phases that make them track while E tracks, as L1O and R_E
+do, and the characterisation stops when a driver holds less than 200 mV.
+
+The model bench (``ETALON_DECK_JOBS=1 signoff sim signoff/etalon.toml model --schematic``) gave the
+figures below before and after. The drive is the differential output of the tap drivers at the deck's
+operating point (ideal before), and the weights are at full code. At ss and ss_rclow both runs took the
+clock deck one UI longer, because its run ends before the latch clock's last falling crossing there.
+
+==========================  =======  =======  =======  =======  ========  ========
+Figure                      tt       tt       ss       ss       ss_rclow  ss_rclow
+                            before   after    before   after    before    after
+==========================  =======  =======  =======  =======  ========  ========
+D1E and D1O drive (mV)      400.0    395.4    400.0    366.2    400.0     354.8
+R_E and R_O drive (mV)      400.0    394.9    400.0    360.3    400.0     340.2
+Tap 1 weight (mV)           188.53   188.47   179.61   178.55   160.73    158.80
+Tap 2 weight (mV)           45.39    45.38    42.80    42.61    41.14     40.71
+Tap 3 weight (mV)           29.95    29.95    28.69    28.55    27.69     27.32
+Tap-1 in-situ error (%)     0.40     0.40     0.15     0.11     0.27      0.10
+Tap-2 in-situ error (%)     0.59     0.61     0.30     0.29     5.91      5.37
+Tap-3 in-situ error (%)     0.55     0.56     0.38     0.27     7.98      6.76
+Model eye (mV)              305.27   305.19   305.34   305.10   244.54    244.95
+==========================  =======  =======  =======  =======  ========  ========
+
+The tables move little because the tap pairs steer almost fully on the tracked swing. In the lane,
+however, L1E and R_O hold at E's read instant, and their held level lies below the tracked one. In the
+in-situ deck D1E holds 390, 345 and 250 mV at tt, ss and ss_rclow. At ss_rclow that level no longer steers
+the tap pairs fully, so taps 2 and 3 still read 5.4% and 6.8% below their block weights in situ. Tables
+taken with L1E and R_O holding would need each code as a short transient after a capture, which was not
+tried. The latch deck took 38 CPU s at tt against 31 s before.
+
 11 Lane bench
 =============
 
