@@ -393,8 +393,11 @@ let sum_err = emax(sum_err, abs(hold_sum[0] - 1))
 * ---- Summing-switch clocks ---------------------------------------------------
 
 * clkp_s and clkn_s of each EQ_Latch, every edge of cycles 2 to 5. Each
-* edge is searched from the latch clock crossing that starts it.
+* edge is searched from the latch clock crossing that starts it. The cut is
+* clkp_s rising (dump switches on) and clkn_s falling (summing switches off);
+* the other two edges resume tracking and are printed apart.
 let cut_edge  = 0
+let resume_edge = 0
 let cut_swing = 10
 let cut_delay_e  = 0
 let cut_delay_o  = 0
@@ -402,6 +405,7 @@ let resume_delay_e = 0
 let resume_delay_o = 0
 let per = t_up[1] - t_up[0]
 foreach inst xeven xodd xerror
+  let is_p = 1
   foreach node clkp_s clkn_s
     let node_rise = 0
     let node_fall = 0
@@ -430,7 +434,10 @@ foreach inst xeven xodd xerror
       let node_swing = emin(node_swing, swing)
       let c = c + 1
     end
-    let cut_edge  = emax(cut_edge, emax(node_rise, node_fall))
+    * is_p is 1 on clkp_s, the first node of the loop, and 0 on clkn_s
+    let cut_edge    = emax(cut_edge, is_p*node_rise + (1 - is_p)*node_fall)
+    let resume_edge = emax(resume_edge, is_p*node_fall + (1 - is_p)*node_rise)
+    let is_p = 0
     let cut_swing = emin(cut_swing, node_swing)
     let rise_ps  = 1e12*node_rise
     let fall_ps  = 1e12*node_fall
@@ -508,6 +515,7 @@ let read_rising_mv   = 1000*rising_v
 let read_falling_mv  = 1000*falling_v
 let cut_edge_ps      = 1e12*cut_edge
 let cut_swing_mv     = 1000*cut_swing
+let resume_edge_ps   = 1e12*resume_edge
 let cut_delay_e_ps   = 1e12*cut_delay_e
 let cut_delay_o_ps   = 1e12*cut_delay_o
 let resume_delay_e_ps = 1e12*resume_delay_e
@@ -536,6 +544,7 @@ if crossings_ok * (sum_err lt 0.01) gt 0.5
   echo "read_falling_mv = $&read_falling_mv"
   echo "cut_edge_ps = $&cut_edge_ps"
   echo "cut_swing_mv = $&cut_swing_mv"
+  echo "resume_edge_ps = $&resume_edge_ps"
   echo "cut_delay_e_ps = $&cut_delay_e_ps"
   echo "cut_delay_o_ps = $&cut_delay_o_ps"
   echo "resume_delay_e_ps = $&resume_delay_e_ps"

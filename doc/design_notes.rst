@@ -1319,3 +1319,117 @@ time grows by one characterisation a corner, which at tt took 151.7 CPU seconds 
 in one run of ``signoff sim signoff/etalon.toml model --corner tt`` with ``ETALON_DECK_JOBS=1`` on the
 tree of commit 2464950, the whole bench taking 225 s user and 6 s system. No clean-clone ``make test``
 has been run since.
+
+17 Sharp, delayed cut
+=====================
+
+The EQ_Latch summing currents are now cut by a rail-to-rail edge made beside each latch from the clock
+buffer's CMOS phases, after regeneration has started on its own edge and its own tail, and the retiming
+latches open late through a track clock of their own. The trials below ran as single-corner ``signoff
+sim`` runs on the schematic (``--schematic``) on the working tree of the commit named, unless a note says
+that a figure came from a diagnostic deck run outside the project, which is not kept.
+
+17.1 Local CML cut stages (trial, not taken)
+--------------------------------------------
+The plan's first way derives the later edge from the regeneration edge through a local CML stage beside
+each latch. In a diagnostic deck on the EQ_Latch, a local stage of 2 to 3 mA driving the summing switches'
+gates gave edges of 80 to 143 ps: the stage's load resistor, sized for the swing the switches need, and
+the gate load set the edge. In the same deck an ideal cut of 22 to 40 ps, 40 to 90 ps after the regeneration
+edge, put the decision threshold at 82 to 106% of the tap-1 weight, so a sharp cut does close W2 when it is
+sharp. The plan's second way was taken: one rail-to-rail CMOS chain in the clock buffer drives every latch
+edge, the regeneration switch directly and the summing cut through inverters beside each latch.
+
+17.2 Clock phases from an overlap latch (dropped)
+-------------------------------------------------
+The first CMOS clock buffer (commit e35fc62) made its two phases non-overlapping through a NAND latch. Its
+60 to 90 ps of overlap held the rising phase near 1.05 V at the read instant, so the summing switches it
+drives were half on there, and the off-branch share and off-switch margin failed (offbranch bench on
+that clock). The phases now cross near mid-rail through weak cross-coupled inverters
+(commit 7a40bcd), with a duty-cycle error of about 0.5 ps (clkbuf bench at tt).
+
+17.3 Summing cut drivers: edge against delay
+--------------------------------------------
+The cut is made from the main phase by two inverters beside each latch (XCP1/XCP2 for clkp_s and
+XCN1/XCN2 for clkn_s). Their first stage is skewed weak toward the cut, so that the cut comes late and
+tracking resumes early, and that same weak stage slows the cut edge it feeds. Three sizings were run at
+ss (offbranch and eqlatch benches):
+
+=========================================  =============  ====================  ====================
+Drivers                                    Cut edge       Threshold error       Kept
+=========================================  =============  ====================  ====================
+two skewed inverters, 12 um output pfet    99 ps          3.67%                 yes
+four inverters, 16 um output stage         54 ps          5.44%                 no
+four inverters, 24 um output stage         42.6 ps        10 to 17% at code 8   no
+=========================================  =============  ====================  ====================
+
+The four-inverter chains came from a generator in a scratch tree on the working tree of commit 7a40bcd and
+are not kept. Why the threshold moved with the sharper chains was not looked into. The 40 ps the plan sets for the cut edge at ss is not met (row cut_edge, pending with the
+two-inverter figure as its best); the three sizings above are its recorded attempts.
+
+17.4 Delay between the regeneration edge and the cut
+----------------------------------------------------
+The cut follows the main phase through two CMOS inverters on the supply, so its delay scales with the
+inverters' drive: 174, 221, 140, 166 and 222 ps from the clock buffer's phase crossing to the crossing of
+clkp_s and clkn_s at tt, ss, ff, ff_hot and ss_rclow (offbranch bench, cut_delay_e_ps; O within 1 ps of
+E). The plan's "about 10 ps over the corners" (design review C3) is not held: the spread is 82 ps. No
+row reads a spread over corners, so it is listed in the pending list as review-C3-delay. The threshold
+error stays within 5% at ss and ff with this spread (eqlatch bench, 3.67 and 2.23%).
+
+17.5 Retiming latches open late (C1)
+------------------------------------
+A retiming latch clocked from the later edge would also close late. The retiming latches keep closing on
+the main phase and open only on a track clock of their own, rclock: a NOR of the main phase and a delayed
+copy of it (commit a8d6bc6). R_O then changes well after the summing cut, so a full-code tap-3 flip moves
+no decision at ss, ff, tt, ff_hot or ss_rclow (eqlatch bench, tap3_late_flips 0; the flip reaches the
+summing node 100 to 230 ps after the edge). The capture clock moved half a period later with it (the
+clock buffer's capture stage reads the opposite phase), and the capture bench makes no word error at ss.
+
+17.6 cmllatch switches
+----------------------
+With lvt track and hold switches on the CMOS clock, the cmllatch's off switches missed the off-switch
+margin (offbranch bench on the tree of commit e35fc62). The switches are standard-Vt at
+10 um (commit a8d6bc6). A second, delayed track switch tried on the tail (commit 7a40bcd) let a turned
+input pull the held output, and tap 1 at full code fell to 105 mV at ss (tap1 bench); it was removed
+(commit b0c5603). The cmllatch's tail mirror went to 1:27.4 so that its swing centres on 400 mV, and
+cmllatch_swing is met at all five corners (+1.3, -3.8, +3.9, -4.2 and -4.3% at tt, ss, ff, ff_hot and
+ss_rclow, commit 5f7dd7e).
+
+17.7 E's own decision in its tap 2 (W5)
+---------------------------------------
+D1E is O's tap 1 and E's own tap 2, and it can't wait for the cut: E's new decision reaches D1E while E's
+next decision may still be under way. The eqlatch bench sets E's first decision opposite to the judged
+one at full tap-2 code, both signs and both data signs, and counts the decisions that disagree with the
+summing node at the read instant. Two of four cases disagree at ss, ff and tt (tap2_late_flips 2,
+tap2_cases 2), in the cases where the summing node sits near zero. With the overlap-latch phases of 17.2
+it read 0, on a clock that failed the off-branch rows. Three changes were tried on the eqlatch bench,
+and none brought the count to zero; their figures were not kept:
+
+- **R_E as tap 2.** R_E follows D1E a retiming delay later, but on rclock it settles too late for the
+  read instant.
+- **An earlier tap-2 cut.** Tap 2 cut ahead of the other summing currents.
+- **A holding copy of L1E's output** for tap 2, which holds through E's regeneration.
+
+The row tap2_late stays in the pending list.
+
+17.8 Latch benches on the bias block (W4)
+-----------------------------------------
+The front of every latch bench (front.spice) now takes the CTLE's current from the bias block with a
+mirror diode on each output it leaves out, as the ctle bench does, and the pair deck includes the bias
+block too (commit 5f7dd7e). The CTLE output common mode in those benches then follows the lane's.
+
+17.9 Lane stopped a femtosecond short of a corner
+-------------------------------------------------
+On the new clock the lane at tt stopped on a time step too small, blamed on a pad diode, at 71.6967 ns
+(extracted pair) and at 96.3633 ns (schematic pair). Both times the last accepted point lay 3.1 and 1.0 fs
+before a transmitter corner: the step chosen by the truncation error ended just short of the corner, and
+the next step, a few femtoseconds long, did not converge at any cut down to the smallest step. The same
+stop at the pad diode was met in the PVT grid (sweeps document, section 9). The lane deck now merges
+breakpoints closer than 1 ps (``.option minbreak=1p``), so such a corner is passed within the step. The
+series resistance of the pad diodes to vss was set to zero as for those to vdd (commit 3828c02) before the
+cause was found; it did not change the stop.
+
+17.10 Clock deck of the model's characterisation
+------------------------------------------------
+The model's clock deck ended 2.2 ns into its run, and with the CMOS buffer's insertion of about 365 ps at
+ss the latch clock's last falling crossing came after the end, so the characterisation stopped at ss. The
+deck now runs one period longer.

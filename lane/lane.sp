@@ -12,6 +12,12 @@ etalon-slicer lane, PRBS7 through the bench channel into the slice
 .include ../slice/rx_slice.spice
 .include environment.spice
 .option reltol=1e-3 klu
+* A step that ends a few femtoseconds short of a transmitter corner leaves a
+* step of that length to the corner, and Newton fails on it down to the
+* smallest step (the lane at tt stopped so at 71.7 and 96.4 ns, blamed on a
+* pad diode). Breakpoints closer than 1 ps to the time reached, or to one
+* another, are merged; the sources keep their corners.
+.option minbreak=1p
 
 * ---- Clock and aggressor -----------------------------------------------------
 
