@@ -43,23 +43,26 @@ XRDN  clkn_r      clkp        vss         vss         sky130_fd_pr__nfet_01v8   
 + ad=0.58    as=0.58    pd=4.58    ps=4.58
 
 * The summing switches take each phase two inverters later, so the summing
-* currents are cut about 90 to 150 ps after regeneration has begun, on a
-* sharp edge, and the decision weighs every current as the summing node
-* holds it. The inverters are skewed: the cut comes late through the weak
-* first nfet, and tracking resumes early through the strong pull-ups, so
-* small tap currents settle before the read instant.
+* currents are cut about 50 to 85 ps after the phase crossing (ff to ss), on
+* a sharp edge, once regeneration has begun on its own tail. A later cut
+* lets the node follow the next bit while it regenerates: at 220 ps (a first
+* stage of 0.8 um nfet) the lane at ss made 20 word errors, at 110 ps the
+* model's eye missed the lane's by 25%. The first stage drives the second
+* stage's gates (20 um) within about 30 ps.
+* 4 um each way, nfet as strong as the pfet for an early cut
 XCP1P cut_p       clkp        vdd         vdd         sky130_fd_pr__pfet_01v8      w=4     l=0.15  nf=1
 + ad=1.16    as=1.16    pd=8.58    ps=8.58
-XCP1N cut_p       clkp        vss         vss         sky130_fd_pr__nfet_01v8      w=0.8   l=0.15  nf=1
-+ ad=0.232   as=0.232   pd=2.18    ps=2.18
+XCP1N cut_p       clkp        vss         vss         sky130_fd_pr__nfet_01v8      w=4     l=0.15  nf=1
++ ad=1.16    as=1.16    pd=8.58    ps=8.58
 XCP2P clkp_s      cut_p       vdd         vdd         sky130_fd_pr__pfet_01v8      w=12    l=0.15  nf=2
 + ad=1.74    as=3.48    pd=12.58   ps=25.16
 XCP2N clkp_s      cut_p       vss         vss         sky130_fd_pr__nfet_01v8      w=8     l=0.15  nf=1
 + ad=2.32    as=2.32    pd=16.58   ps=16.58
-XCN1P cut_n       clkn        vdd         vdd         sky130_fd_pr__pfet_01v8      w=1     l=0.15  nf=1
-+ ad=0.29    as=0.29    pd=2.58    ps=2.58
-XCN1N cut_n       clkn        vss         vss         sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  nf=1
-+ ad=0.435   as=0.435   pd=3.58    ps=3.58
+* pfet 8 um and nfet 2 um: the cut on clkn falling comes through the pfet
+XCN1P cut_n       clkn        vdd         vdd         sky130_fd_pr__pfet_01v8      w=8     l=0.15  nf=2
++ ad=1.16    as=2.32    pd=8.58    ps=17.16
+XCN1N cut_n       clkn        vss         vss         sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1
++ ad=0.58    as=0.58    pd=4.58    ps=4.58
 XCN2P clkn_s      cut_n       vdd         vdd         sky130_fd_pr__pfet_01v8      w=12    l=0.15  nf=2
 + ad=1.74    as=3.48    pd=12.58   ps=25.16
 XCN2N clkn_s      cut_n       vss         vss         sky130_fd_pr__nfet_01v8      w=4     l=0.15  nf=1
