@@ -16,11 +16,11 @@ set device_table {
     XRDP  p   4      0.15 1    clkn_r      clkp        vdd
     XRDN  n   2      0.15 1    clkn_r      clkp        vss
     XCP1P p   4      0.15 1    cut_p       clkp        vdd
-    XCP1N n   0.8    0.15 1    cut_p       clkp        vss
+    XCP1N n   4      0.15 1    cut_p       clkp        vss
     XCP2P p   12     0.15 2    clkp_s      cut_p       vdd
     XCP2N n   8      0.15 1    clkp_s      cut_p       vss
-    XCN1P p   1      0.15 1    cut_n       clkn        vdd
-    XCN1N n   1.5    0.15 1    cut_n       clkn        vss
+    XCN1P p   8      0.15 2    cut_n       clkn        vdd
+    XCN1N n   2      0.15 1    cut_n       clkn        vss
     XCN2P p   12     0.15 2    clkn_s      cut_n       vdd
     XCN2N n   4      0.15 1    clkn_s      cut_n       vss
     XMCT  n   12     0.15 3    track_tail  clkn_s      tail
@@ -149,7 +149,7 @@ set floorplan {
     {{XMLV4:16} {XMLV4:4 XMLV3:12} {XMLV3:12}}
     {{XMLV3:8} {XMLV2:16} {XMLV1:8 XMLV0:4} {XSLV4:2} {XSLV3:2} {XSLV2:2} {XSLV1:2} {XSLV0:2}}
     {{XMCT:3} {XMCD:3} {XMCR:3} {XMCE:3} {XRDN:1} {XCP1N:1} {XCN1N:1} {XCP2N:1} {XCN2N:1}
-     {XRDP:1} {XCP1P:1} {XCN1P:1} {XCP2P:2 XCN2P:2}
+     {XRDP:1} {XCP1P:1} {XCN1P:2} {XCP2P:2 XCN2P:2}
      {XCTAT:1} {XCTAD:1} {XCTBT:1} {XCTBD:1} {XCTCT:1} {XCTCD:1} {XCTRT:1} {XCTRD:1}
      {XCLVT:3} {XCLVD:3} {XI2N:1} {XI3N:1} {XI5N:1}
      {XI2P:1} {XG2A:1 XG2D:1 XG2B:1 XG2C:1} {XI3P:1} {XG3A:1 XG3D:1 XG3B:1 XG3C:1} {XI5P:1}}
