@@ -1350,30 +1350,45 @@ that clock). The phases now cross near mid-rail through weak cross-coupled inver
 17.3 Summing cut drivers: edge against delay
 --------------------------------------------
 The cut is made from the main phase by two inverters beside each latch (XCP1/XCP2 for clkp_s and
-XCN1/XCN2 for clkn_s). Their first stage is skewed weak toward the cut, so that the cut comes late and
-tracking resumes early, and that same weak stage slows the cut edge it feeds. Three sizings were run at
-ss (offbranch and eqlatch benches):
+XCN1/XCN2 for clkn_s). The first design skewed their first stage weak toward the cut (0.8 um nfet in
+XCP1, 1 um pfet in XCN1), so that the cut came late and tracking resumed early. It met latch_threshold
+at ss and ff (3.67 and 2.23%), but the cut came 221 ps after the phase crossing at ss, and in the lane at
+ss the summing node followed the next bit while it regenerated. E decided against a node of 115 to 196 mV
+at the read instant in 9 of 28 cycles and O in 14 (20 word errors, summing-node eye 187 mV, model eye 63%
+off the lane's). A faster first stage brings the cut forward. Every row below is at ss unless it names
+ff, on the schematic, from ``signoff sim`` on the tree of commit 3a9fcfa with only the first stage
+changed; the kept sizing is commit 886303a.
 
-=========================================  =============  ====================  ====================
-Drivers                                    Cut edge       Threshold error       Kept
-=========================================  =============  ====================  ====================
-two skewed inverters, 12 um output pfet    99 ps          3.67%                 yes
-four inverters, 16 um output stage         54 ps          5.44%                 no
-four inverters, 24 um output stage         42.6 ps        10 to 17% at code 8   no
-=========================================  =============  ====================  ====================
+=======================  ===========  =========  ======================  ==============================
+First stage (n, p)       Cut delay    Cut edge   Threshold, ss and ff    Lane at ss
+=======================  ===========  =========  ======================  ==============================
+0.8 and 1 um             221 ps       102 ps     3.67 and 2.23%          20 errors, eye 187 mV, 63%
+2 and 4 um               110 ps       75 ps      4.13 and 4.08%          0 errors, eye 242 mV, 25.4%
+3 and 6 um               93 ps        70 ps      not run, 6.01%          0 errors, eye 279 mV, 9.7%
+4 and 8 um (kept)        83 ps        67 ps      4.57 and 7.94%          0 errors, eye 278 mV, 9.2%
+=======================  ===========  =========  ======================  ==============================
 
-The four-inverter chains came from a generator in a scratch tree on the working tree of commit 7a40bcd and
-are not kept. Why the threshold moved with the sharper chains was not looked into. The 40 ps the plan sets for the cut edge at ss is not met (row cut_edge, pending with the
-two-inverter figure as its best); the three sizings above are its recorded attempts.
+The percentage in the last column is the model eye's error against the lane's (row model_eye, 20% at
+most). The earlier the cut, the better the lane and the model agree, and the further the threshold at ff
+moves. There the decision threshold sits 3 to 5 mV below the tap-1 weight at every code (46.4 against
+50.4 mV at code 8, 187.3 against 191.4 mV at code 31), which looks like a fixed shift rather than a weight
+ratio. It was not traced further, and latch_threshold at ff stays in the pending list with these three
+sizings as its attempts.
+
+Sharper cut edges were tried with four inverters in place of two, on the skewed first design (scratch
+generator on the tree of commit 7a40bcd, not kept): a 16 um output stage gave a 54 ps edge with the
+threshold 5.44% off at ss, and a 24 um one 42.6 ps with 10 to 17% at code 8. Why the threshold moved
+with them was not looked into. The 40 ps set for the cut edge at ss is not met (row cut_edge, pending
+with 67 ps as its best); these chains and the kept sizing are its recorded attempts. The data tail's own
+hand-over (changeover_ps, 10 to 90% of the tail current) takes 28 ps at ss on the kept sizing.
 
 17.4 Delay between the regeneration edge and the cut
 ----------------------------------------------------
-The cut follows the main phase through two CMOS inverters on the supply, so its delay scales with the
-inverters' drive: 174, 221, 140, 166 and 222 ps from the clock buffer's phase crossing to the crossing of
-clkp_s and clkn_s at tt, ss, ff, ff_hot and ss_rclow (offbranch bench, cut_delay_e_ps; O within 1 ps of
-E). The plan's "about 10 ps over the corners" (design review C3) is not held: the spread is 82 ps. No
-row reads a spread over corners, so it is listed in the pending list as review-C3-delay. The threshold
-error stays within 5% at ss and ff with this spread (eqlatch bench, 3.67 and 2.23%).
+The cut follows the main phase through two CMOS inverters on the supply, so its delay scales with their
+drive. With the kept sizing it is 66, 83, 49, 64 and 83 ps from the clock buffer's phase crossing to the
+crossing of clkp_s and clkn_s at tt, ss, ff, ff_hot and ss_rclow (offbranch bench, cut_delay_e_ps; O
+within 2 ps of E), a spread of 34 ps. The plan's "about 10 ps over the corners" (design review C3) is not
+held. No row reads a spread over corners, so it is listed in the pending list as review-C3-delay.
 
 17.5 Retiming latches open late (C1)
 ------------------------------------
@@ -1396,12 +1411,18 @@ ss_rclow, commit 5f7dd7e).
 
 17.7 E's own decision in its tap 2 (W5)
 ---------------------------------------
-D1E is O's tap 1 and E's own tap 2, and it can't wait for the cut: E's new decision reaches D1E while E's
-next decision may still be under way. The eqlatch bench sets E's first decision opposite to the judged
-one at full tap-2 code, both signs and both data signs, and counts the decisions that disagree with the
-summing node at the read instant. Two of four cases disagree at ss, ff and tt (tap2_late_flips 2,
-tap2_cases 2), in the cases where the summing node sits near zero. With the overlap-latch phases of 17.2
-it read 0, on a clock that failed the off-branch rows. Three changes were tried on the eqlatch bench,
+D1E is O's tap 1 and E's own tap 2, and it can't wait for the cut: L1E turns transparent on the edge
+that starts E's regeneration, so E's new decision can reach its own tap-2 current before the summing
+currents are cut. The eqlatch bench sets E's previous decision opposite to the judged one at full tap-2
+code, both signs and both data signs, sets the summing node 17.5 mV past the threshold at the read
+instant, and counts the decisions that disagree with it (tap2_late_flips). It also prints the cases in
+which D1E turned during the judged decision (tap2_cases). In every run so far the two add up to four:
+each wrong decision repeats E's previous one, so D1E does not turn. On the skewed first cut of 17.3 two
+decisions disagreed at tt, ss and ff; on the kept cut 1 disagrees at ss and 3 at ff. A likely cause,
+not shown by a run of its own, is that the node keeps moving after the read instant until the cut (the
+CTLE's tail from the previous input), and the decision follows the node at the cut, as X's does in the
+lane (17.11). With the overlap-latch phases of 17.2 it read 0, on a
+clock that failed the off-branch rows. Three changes were tried on the eqlatch bench on the skewed cut,
 and none brought the count to zero; their figures were not kept:
 
 - **R_E as tap 2.** R_E follows D1E a retiming delay later, but on rclock it settles too late for the
@@ -1433,3 +1454,18 @@ cause was found; it did not change the stop.
 The model's clock deck ended 2.2 ns into its run, and with the CMOS buffer's insertion of about 365 ps at
 ss the latch clock's last falling crossing came after the end, so the characterisation stopped at ss. The
 deck now runs one period longer.
+
+17.11 Error path in the lane
+----------------------------
+On the kept cut the lane's e bits still disagree with the sign of X's summing node at the read instant,
+outside the 10 mV guard, on 4 of 100 compared bits at tt, 7 of 110 at ss and 1 of 84 at ff (row
+lane_error_path, lane bench on the schematic, on the tree of commit 3a9fcfa with the kept sizing). The
+first cut had 3 of 96 at tt and 2 of 86 at ff, and the clean-clone run at commit 90d523f 41 of 120 and
+46 of 108. In the tt and ss runs E and O regenerated with the sign of their node at every one of 131 read
+instants, while X's decision went against its node at 11 and 14 of 131, where the node read between -25
+and +30 mV. X's node sits near zero, because the level subtracts the data, and it is still moving when
+the summing currents are cut 66 to 83 ps after the phase crossing, that is 116 to 133 ps after the read
+instant. The decision then follows the node at the cut rather than at the read instant. Closing the row
+needs the decision instant measured as the latch sees it (its aperture), and it stays in the pending
+list.
+
