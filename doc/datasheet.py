@@ -42,6 +42,7 @@ BENCH_SOURCE = {
     "power":     PAIR,
     "model":     MODEL,
     "pair":      PAIR,
+    "settle_real": PAIR,
     "tap1":      PAIR,
     "offset":    PAIR,
     "readpoint": PAIR,
@@ -161,7 +162,7 @@ LANE_DETAIL = [
     ("cpu_s_per_bit",  "CPU time a simulated bit",       "s"),
 ]
 
-BLOCK_ORDER = ["rx_term", "ctle", "eqlatch", "cmllatch", "clkbuf", "cml2cmos", "clkdiv",
+BLOCK_ORDER = ["rx_term", "ctle", "eqlatch", "cmllatch", "rclock", "clkbuf", "cml2cmos", "clkdiv",
                "deser8", "bias", "decap"]
 
 # the power bench counts the pair as two EQ_Latches, and the area table keeps it whole
