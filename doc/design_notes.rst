@@ -1469,3 +1469,72 @@ instant. The decision then follows the node at the cut rather than at the read i
 needs the decision instant measured as the latch sees it (its aperture), and it stays in the pending
 list.
 
+
+17.12 Planted fault out of date
+-------------------------------
+The planted fault that swaps two tap-1 code bits in the EQ_Latch netlist and drawing no longer applied
+after the tap-1 switches were halved (commit c9ef623), because its hunks carried the old device line as
+context. Its context and line numbers were moved to the current files, and what it changes is unchanged
+(commit 067e8a4). ``git apply --check`` passes on a copy of that tree.
+
+17.13 The drawn pair on the CMOS-clock latch
+--------------------------------------------
+The clean-clone CI run at commit 977eac4 ran the lane and the latch benches on the extracted pair, which
+was drawn before the latch clock became CMOS and has since only been resized. At ss and ss_rclow it
+missed rows that the same benches meet on the schematic pair: 19 word errors in 226 bits at ss_rclow, the
+model's eye 32.7 and 30.3% off the lane's at ss and ss_rclow, the AMI eye 31.4% off at ss, a static input
+read 8.39% short at ss (read_instant), and D1O 9.69% short of its swing at ss (cmllatch_swing). On the
+schematic pair the lane at ss_rclow made no error in 272 bits with a 231.0 mV eye and the model 5.5% off
+(tree of commit 1ab3247), and readpoint reads 1.11% and cmllatch 3.96% short at ss (tree of commit
+977eac4, ``--schematic``). On the tree of commit 3a9fcfa, the cut before its resizing with its own
+drawing, the lane on the extracted pair made no error at ss and ss_rclow, but its eye was 167.9 and
+135.5 mV and the model missed it by 82.3 and 79.6%. The miss on the drawn pair is older than the resizing,
+and the runs of section 17 were all on the schematic, so it was not seen until CI.
+
+The causes below come from diagnostic decks outside the project: the CI run's own lane and readpoint
+decks with the extracted netlist edited by hand. They are not kept.
+
+- Taking every drawn wire capacitance out of the pair's extracted netlist (1578 capacitors) gives the
+  schematic's lane at ss_rclow with the schematic's codes: 231.3 mV and no error. Taking out only those
+  on the clock, cut and regeneration-driver nets gives 210.5 mV and no error. Taking out only those on the
+  DAC and tail nets gives 200.2 mV and 9 errors.
+- The DAC source nodes carry 10 to 25 fF of wire. While a DAC's current is dumped, its steering pair
+  charges the source node to about 0.2 V above its tracking level. When tracking resumes, the DAC's own
+  small current must pull it back. At code 3 the tap-2 current reaches 1% of its tracked weight by the
+  read instant at ss on the drawn pair, against 95% on the schematic (readpoint deck with tap 2 at code 3
+  and no input).
+- The local drivers are later on the drawn pair. At ss the dump switches' gates rise 85 ps and the track
+  switches' gates fall 143 ps after the phase crossing, against 56 and 100 ps on the schematic, and
+  tracking resumes about 50 ps later. In the lane at ss_rclow O's regeneration dump stays on until 90 to
+  130 ps after the crossing, and its data cut comes about 160 ps after it. The next bit then reaches the
+  node before regeneration has grown, and nine odd decisions followed it from nodes of 110 to 135 mV at
+  the read instant.
+
+The attempts, each on the extracted netlist edited and run by the lane bench with the codes trained on
+its own characterisation. Errors are of the bits compared (no lock: the word found no alignment), and
+the model figure is its eye against the lane's:
+
+============================================================  ======================  ======================
+Change on the drawn pair                                      ss                      ss_rclow
+============================================================  ======================  ======================
+none (CI run)                                                 0 of 272, 224 mV, 33%   19 of 226, 188 mV, 30%
+first cut pfet 8 um (resume)                                  0 of 272, 228 mV, 30%   no lock, 186 mV, 32%
+tap-1, trim and level currents kept on                        10 of 232, 240 mV, 27%  no lock, 204 mV, 21%
+every DAC current kept on                                     9 of 232, 244 mV, 25%   no lock, 205 mV, 19%
+tap-1, trim and level currents on, stronger cut drivers (a)   9 of 270, 256 mV, 17%   4 of 248, 217 mV, 13%
+every DAC current on, stronger cut drivers (b)                9 of 270, 244 mV, 22%   4 of 248, 226 mV, 8%
+data switches from the first inverter, tap 1, trim, level on  6 of 260, 220 mV, 35%   6 of 245, 221 mV, 10%
+data switches from the first inverter, every DAC on           6 of 258, 198 mV, 50%   3 of 245, 233 mV, 5%
+regeneration dump inverter nfet 4 um                          0 of 272, 230 mV, 30%   9 of 247, 194 mV, 26%
+the same, with tap 1, trim and level on and drivers (b)       5 of 270, 258 mV, 13%   5 of 272, 204 mV, 20%
+============================================================  ======================  ======================
+
+(a) is the first cut stage at 6 um nfet and 12 um pfet, the second at 8 um nfet and 16 um pfet, and the
+first cut pfet at 8 um; (b) is the same with the second-stage nfet at 12 um. With the schematic's codes
+the cut drivers alone (nfet 8 to 12 um for the track gate, pfet 16 um for the dump gate, first stage 6
+and 12 um) left 3 to 11 errors at ss_rclow. The first cut pfet at 8, 12 and 16 um read the static input
+4.46, 3.50 and 3.07% short at ss (readpoint). With every DAC kept on, the lane at tt read 292.5 mV with no
+error and the model 3.4% off, against 279.5 mV and 8.2% in the CI run. None cleared ss_rclow, because in each the
+decision still follows a node that moves after the read instant. The netlist was therefore left as it is,
+and the rows stand in ``signoff/pending``. The change left is the pair drawn again on this latch, with
+short DAC source and driver nets, and the decision's aperture in the model (design review W2).

@@ -89,7 +89,8 @@ The figure shows the data path, the tap wiring, the capture path and the clock p
                              |   taps D1E, D1O, R_E      +- cmllatch R_O
                              +- eqlatch X - cmllatch L1X - cmllatch R_X --------- cml2cmos - deser8 - e[7:0]
                                  taps as E, level DAC on
- ckinp/ckinn - clkbuf - CML clock to 3 eqlatch, 6 cmllatch - cml2cmos - clkdiv - ck2, ck4, wck
+ ckinp/ckinn - clkbuf - CMOS phases ckp/ckn to 3 eqlatch, 6 cmllatch, 2 rclock
+                        - clock at the data level - cml2cmos - clkdiv - ck2, ck4, wck
  bias - V_ref/R currents, always-on clock-path currents, constant-gm CTLE current, bias_ok
  decap - damped rail capacitance
 ```
@@ -108,21 +109,22 @@ switch, delay or amplifier stands in or between the blocks. `slice/rx_slice.spic
 `slice/eqlatch_pair.spice` only wire the leaf blocks together. The table lists the blocks of the lane run
 with their supply currents at tt, measured by the `power` bench (one operating point of the whole slice
 with a probe in each block's supply, codes at 0, extracted pair and schematic blocks, `signoff sim
-signoff/etalon.toml power --corner tt`), which `make budget` also prints.
+signoff/etalon.toml power --corner tt` on the tree of commit 977eac4), which `make budget` also prints.
 
 | Block      | Count | Function                                                                        | mA at tt, all instances |
 |------------|-------|---------------------------------------------------------------------------------|-------------------------|
 | rx_term    | 1     | 2 x 50 ohm to vcm, ESD diodes, 2/3 vdd divider with MIM decoupling              | 0.10                    |
 | ctle       | 1     | one-stage CML CTLE, lvt pair, split tails, R parallel C degeneration            | 1.47                    |
-| eqlatch    | 3     | CML latch with data, three tap pairs, trim and level DACs on the tracking tail  | 5.25                    |
-| cmllatch   | 6     | CML slave and retiming latches L1 and R                                         | 8.30                    |
-| clkbuf     | 1     | 100 ohm input termination and two CML stages                                    | 6.31                    |
-| cml2cmos   | 4     | CML to CMOS for R_E, D1O, R_X and the clock                                     | 1.73                    |
+| eqlatch    | 3     | CML latch with data, three tap pairs, trim and level DACs, cut by local drivers | 12.10                   |
+| cmllatch   | 6     | CML slave and retiming latches L1 and R                                         | 7.58                    |
+| rclock     | 2     | late-opening track clock of the retiming latches                                | 0.61                    |
+| clkbuf     | 1     | 100 ohm input, CML stage, converters and inverters to rail-to-rail phases       | 7.04                    |
+| cml2cmos   | 4     | CML to CMOS for R_E, D1O, R_X and the clock                                     | 1.71                    |
 | clkdiv     | 1     | TSPC divide by 2, 4 and 8, wck driver                                           | 0.23                    |
-| deser8     | 3     | 1:8 TSPC tree deserialiser with output register on wck                          | 0.95                    |
+| deser8     | 3     | 1:8 TSPC tree deserialiser with output register on wck                          | 0.83                    |
 | bias       | 1     | V_ref/R replica currents, always-on clock-path branch, constant-gm current, bias_ok | 0.86                |
-| decap      | 1     | 56 pF of MOS gate behind 6.25 ohm                                               | 0.02                    |
-| total      |       |                                                                                 | 25.22                   |
+| decap      | 1     | 56 pF of MOS gate behind 6.25 ohm                                               | 0.00                    |
+| total      |       |                                                                                 | 32.53                   |
 
 The port and device conventions below hold for every block.
 
@@ -155,12 +157,11 @@ extraction and the pair row).
 The pair's figures (area, wiring and summing-node capacitance, settled share, time constant, decision
 time and thresholds, extracted against schematic) are tabled in the datasheet, section 8.1.
 
-DRC finds no error in either deck and LVS matches. The extracted pair misses its row at ss (94.49%) and
-ss_rclow (96.48%), the area target, the time-constant target at ss and the 150 ps regeneration budget at ss, and each stands in
-`signoff/pending`. Extraction slows both the tracking and the regeneration of the summing nodes, so at ss
-the drawn tap-1 loop has less time than its row assumes. The outp node of each
-latch carries 8.5% more capacitance than outn. Whether that sets the larger extracted thresholds was not
-tested. The layout fault `layout_tap_contact` draws the substrate taps without their contact, and LVS
+DRC finds no error in either deck and LVS matches. The extracted pair misses its row at ss (97.64%
+against 98%, `signoff run signoff/eqlatch_pair.toml` on the tree of commit 067e8a4), the area target
+and the 150 ps regeneration budget at ss (174.5 ps), and each stands in `signoff/pending`. Extraction
+slows both the tracking and the regeneration of the summing nodes, so at ss the drawn tap-1 loop has
+less time than its row assumes. The layout fault `layout_tap_contact` draws the substrate taps without their contact, and LVS
 fails on it. The picture below is drawn from the built GDS by `make layout-png`.
 
 ![Drawn EQ_Latch pair](doc/eqlatch_pair_layout.png)
@@ -276,42 +277,49 @@ run are given in the datasheet (section 2).
 ## 8 Results
 
 The table summarises the rows of one run of `make test` (the CI command, `signoff run` on each
-configuration) in a clean clone at commit a2ab4c9. Every transistor figure was simulated in ngspice with
+configuration) in a clean clone at commit 977eac4. Every transistor figure was simulated in ngspice with
 the PDK's models, on the extracted EQ_Latch pair (its merged netlist) with every other block, the error
 latch X included, on its schematic. Each lane run characterised its corner, trained the RTL on that
 corner's model in Verilator and sent 320 bits of PRBS7 through the transistor slice with the trained
-codes and phase, of which 272 were compared at the 16-bit word where the word locked. A few hundred bits
+codes and phase, and the bits after the word locked were compared at the 16-bit word. A few hundred bits
 show no low error rate, and no noise or jitter is in the transistor runs. The model's horizontal eye and
 19 dB rate are estimates with 1.5 mV rms noise and 0.015 UI rms random jitter. Every row with its limit,
 source and run is in the datasheet (section 6), which is written from the run's `spec/values.csv` by
-`make datasheet`. The lane makes no word error at any of the five corners; the rows not met stand in
-`signoff/pending`.
+`make datasheet`. That run ended FAIL: the rows of design notes 17.13 were then missed at ss and ss_rclow
+on the drawn pair and had no entry in `signoff/pending`. They stand there now with that run's figures.
 
 | Figure                                                  | tt            | ss            | ff            | ff_hot        | ss_rclow      | Limit            | Source          |
 |---------------------------------------------------------|---------------|---------------|---------------|---------------|---------------|------------------|-----------------|
-| Bit errors at the word, of bits compared                | 0 of 272      | 0 of 272      | 0 of 272      | 0 of 272      | 0 of 272      | 0 of 256 or more | transistor lane |
-| Summing-node eye at the read instant (mV)               | 264.2         | 274.5         | 221.9         | 224.3         | 226.5         | 35 or more at ss | transistor lane |
-| Model eye after training, against the lane (%)          | 14.0          | 10.5          | 19.0          | 6.8           | 7.7           | 20 or less       | model           |
-| Shipped AMI object's eye, against the lane (%)          | 10.2          | 7.4           | 17.6          |               |               | 20 or less       | AMI under pyibis-ami |
-| Energy per bit (pJ)                                     | 18.9          | 14.6          | 24.8          | 19.1          | 18.9          | 30 or less at tt | transistor lane |
-| Bounce of the weaker rail (mVpp)                        | 73.6          | 79.0          | 80.0          | 68.0          | 72.0          | 54 or more       | transistor lane |
-| e against the sign of X's tracked value (mismatches)    | 41 of 120     | 10 of 106     | 46 of 108     | 14 of 94      | 3 of 93       | 0                | transistor lane, open |
-| Tap 1 settled at the read instant (%)                   | 98.78         | 96.11         | 99.72         | 97.75         | 96.92         | 98 (plan 99)     | extracted pair, open at ss, ff_hot and ss_rclow |
-| Static input lost at the read instant (%)               | 0.94          | 0.85          | 0.43          | 2.49          | 0.71          | 5 or less        | extracted pair  |
-| Tap moves in the slice against the block, worst tap (%) | 1.32          | 1.99          | 1.72          | 7.07          | 13.95         | 10 or less       | extracted pair, open at ss_rclow |
-| CTLE peaking at 1.5 GHz (dB)                            |               | 8.32          |               |               |               | 7 or more        | schematic       |
-| Tap 1 at full code (mV)                                 |               | 130.3         |               |               |               | 120 or more      | extracted pair  |
-| Offset after trim, worst of 30 samples (mV)             | 6.67          |               |               |               |               | 12 or less       | extracted pair  |
+| Bit errors at the word, of bits compared                | 0 of 272      | 0 of 272      | 0 of 272      | 0 of 272      | 19 of 226     | 0 of 256 or more | transistor lane, open at ss_rclow |
+| Summing-node eye at the read instant (mV)               | 279.5         | 224.2         | 246.3         | 223.8         | 188.2         | 35 or more at ss | transistor lane |
+| Model eye after training, against the lane (%)          | 8.2           | 32.7          | 8.6           | 5.5           | 30.3          | 20 or less       | model, open at ss and ss_rclow |
+| Shipped AMI object's eye, against the lane (%)          | 3.7           | 31.4          | 6.0           |               |               | 20 or less       | AMI under pyibis-ami, open at ss |
+| Energy per bit (pJ)                                     | 20.4          | 16.4          | 25.6          | 20.4          | 19.9          | 30 or less at tt | transistor lane |
+| Bounce of the weaker rail (mVpp)                        | 80.2          | 79.9          | 79.5          | 72.8          | 74.9          | 54 or more       | transistor lane |
+| e against the sign of X's tracked value (mismatches)    | 3 of 96       | 11 of 104     | 2 of 86       | 0 of 92       | no compare    | 0                | transistor lane, open |
+| Tap 1 settled at the read instant, pair deck (%)        | 99.80         | 97.64         | 100.72        | 98.80         | 98.97         | 98 (plan 99)     | extracted pair, open at ss |
+| Tap 1 settled, D1O from O's own decision (%)            | 100.42        | 86.86         | 100.82        | no figure     | no figure     | 98               | extracted pair, open |
+| Static input lost at the read instant (%)               | 2.47          | 8.39          | 0.20          | 3.61          | 4.03          | 5 or less        | extracted pair, open at ss |
+| D1O swing while transparent, against 400 mV (%)         | -2.75         | -9.69         | +1.33         | -7.25         | -7.67         | within 5         | extracted pair's load, open |
+| Tap moves in the slice against the block, worst tap (%) | 1.19          | 1.17          | 1.45          | 3.25          | 7.16          | 10 or less       | extracted pair  |
+| CTLE peaking at 1.5 GHz (dB)                            |               | 8.31          |               |               |               | 7 or more        | schematic       |
+| Tap 1 at full code (mV)                                 |               | 164.8         |               |               |               | 120 or more      | extracted pair  |
+| Offset after trim, worst of 30 samples (mV)             | 10.78         |               |               |               |               | 12 or less       | extracted pair  |
 | Return loss, 10 MHz to 1.5 GHz (dB)                     | 21.9          | 18.6          | 19.2          | 20.6          | 20.3          | 12 or more       | schematic       |
 | IBIS termination and C_comp against the transistors (%) | 0.002, 0.001  | 0.003, 0.001  | 0.000, 0.001  |               |               | 5 and 10 or less | IBIS file       |
-| Horizontal eye at 1e-12 (UI)                            | 0.639         | 0.588         | 0.695         | 0.686         | 0.688         | 0.3 or more      | model estimate  |
+| Horizontal eye at 1e-12 (UI)                            | 0.642         | 0.586         | 0.697         | 0.685         | 0.690         | 0.3 or more      | model estimate  |
 | Routed logic, worst setup and hold slack (ns)           | 0.153, 0.084  |               |               |               |               | 0 or more        | OpenROAD, slow and fast |
 | Logic bench and reset test failures                     | 0 of 17 cases |               |               |               |               | 0                | Verilator, Icarus |
 
-The four planted faults (tap-1 code bits swapped in the EQ_Latch schematic and drawing, the CTLE's
-degeneration capacitor across its outputs, a sign slip in the tap-2 LMS update and substrate taps drawn
-without their contact in the pair) each failed their check in the same run, the CTLE fault through the
-model bench at tt (`make model-check`). The channel's loss is plotted below.
+On the schematic pair the same benches meet the lane's rows at every corner: no word error in 272 bits
+and the model within 2.6 to 9.2% of the lane (signoff sim `--schematic` on the trees of commits 3a9fcfa
+with the kept cut and 1ab3247). On the drawn pair the DAC source nodes and the local cut and regeneration
+drivers carry enough wire that, at ss and ss_rclow, the tap currents return late after each regeneration
+and the decision follows a node that moves after the read instant (design notes 17.13). The planted
+faults (tap-1 code bits swapped in the EQ_Latch schematic and drawing, the CTLE's degeneration capacitor
+across its outputs, a sign slip in the tap-2 LMS update and substrate taps drawn without their contact in
+the pair) ran in the same run, the CTLE fault through the model bench at tt (`make model-check`). The
+channel's loss is plotted below.
 
 ![Bench channel insertion loss](doc/channel_loss.png)
 
@@ -319,29 +327,29 @@ model bench at tt (`make model-check`). The channel's loss is plotted below.
 
 The whole specification is built at the three corners on which the lane was first met. The even and odd
 EQ_Latches are drawn and extracted, and every bench that measures them, the lane included, runs on the
-extracted pair. The other blocks are schematics. The latch family now takes its clock at a switch level
-below the data, and the EQ_Latch cuts its summing currents after regeneration has begun (design notes,
-section 16). The lane makes no word error in 272 bits at all five locked corners, the two hot ones
-included. Every row not met stands in `signoff/pending` with the figure of the run above and its reason,
-and `make test` prints that list. At the five corners the rows still missed are:
+extracted pair. The other blocks are schematics. The latch clock is made of rail-to-rail CMOS phases, and
+each EQ_Latch regenerates on the phase's own edge and its own tail and cuts its summing currents through
+two inverters of its own about 50 to 85 ps later on the schematic (design notes, section 17). The drawing
+of the pair predates that clock and has only been resized, and on it the lane makes 19 word errors at
+ss_rclow while it makes none at the other four corners. Every row not met stands in `signoff/pending` with
+the figure of the run above and its reason, and `make test` prints that list. At the five corners the rows
+still missed are:
 
-- the pair's tap-1 settling at ss, ff_hot and ss_rclow (96.11% at ss against 98%, and the plan's 99%);
+- the lane's word errors and bit count at ss_rclow, and the model's and the AMI object's eye against the
+  lane's at ss and ss_rclow, on the drawn pair;
+- the static input read at the read instant at ss, and the cmllatch's transparent swing into the drawn
+  pair;
+- the pair's tap-1 settling at ss (97.64% against 98%, and the plan's 99%), and tap 1 settled with D1O
+  from O's own decision;
 - the error path's compare against X's tracked value;
-- the EQ_Latch threshold against the tap weight;
-- a late tap-3 flip at ss;
+- the EQ_Latch threshold against the tap weight, and E's own decision in its tap 2;
+- the cut's edge at the switch gates, and the off-branch share at ss_rclow;
 - the odd decision's delay to D1O;
-- the cmllatch's transparent swing;
-- the off-switch margin at ss and ss_rclow, and the off-branch share at ss_rclow;
-- the capture bench at ff;
-- the tap-3 move at ss_rclow.
+- the capture bench at ff.
 
 Plan targets missed on the schematic or the drawn pair, the open review findings and the crossed corners
-stand there too. The sweeps document records every long run. At tt with the temperature at 105 C the lane
-made word errors with its summing-node eye open on the latch clock at the data's level (design notes,
-note 14.11). On the switch-level clock it makes none there in 272 bits on its own codes (`make sweep-pvt`,
-sweeps document, section 9), where two other points of the grid stopped on a time step; the run with the
-codes of the other temperature end has not been repeated. No compliance with a standard is
-claimed, and the channel is the project's own model.
+stand there too. The sweeps document records every long run; none was rerun on the CMOS latch clock. No
+compliance with a standard is claimed, and the channel is the project's own model.
 
 ### CI time
 
