@@ -573,25 +573,26 @@ them that is still open stands in ``signoff/pending``.
        currents through two inverters of its own, so the main phase drives only the regeneration
        switch, its dump inverter and the two first cut inverters. E and O keep their level switch pair,
        which loads only the local drivers (design notes 17.1 to 17.3).
-     - Offbranch bench in the clean-clone CI run at commit 977eac4, on the schematic cell, which the bench uses because the drawn
-       devices carry extraction names: the cut swings 1829 to 2032 mV at clkp_s and clkn_s (cut_swing, met)
-       and its edge takes 44.9 to 67.8 ps against 40 ps (cut_edge, open). On the drawn pair the edges come
-       later still (design notes 17.13).
+     - Offbranch bench in the clean-clone CI run at commit 977eac4, on the schematic cell, which the bench
+       uses because the drawn devices carry extraction names: the cut swings 1829 to 2032 mV at clkp_s and
+       clkn_s (cut_swing, met) and its edge takes 44.9 to 67.8 ps against 40 ps (cut_edge, open). On the drawn
+       pair the edges come later still (design notes 17.13).
    * - W4
      - serious
      - The latch benches fed the CTLE an ideal 50 uA. Their front and the pair deck now take the CTLE's
        current from the bias block (design notes 17.8).
-     - Every latch bench takes the CTLE current from the bias block. In the clean-clone CI run at commit 977eac4 the CTLE
-       output sits at 1.566 V at ss and 1.532 V at ss_rclow (ctle_common_mode), and the hot-corner rows ran
-       on it: read_instant_hot 3.61 and 4.03% at ff_hot and ss_rclow, and the tap moves in the slice at most
-       3.25 and 7.16% there (met).
+     - Every latch bench takes the CTLE current from the bias block. In the clean-clone CI run at commit
+       977eac4 the CTLE output sits at 1.566 V at ss and 1.532 V at ss_rclow (ctle_common_mode), and the
+       hot-corner rows ran on it: read_instant_hot 3.61 and 4.03% at ff_hot and ss_rclow, and the tap moves in
+       the slice at most 3.25 and 7.16% there (met).
    * - W5
      - serious
      - Taps 2 and 3 changed while the cut was under way. The retiming latches open late on rclock and
        close on the main phase, so R_O moves after the cut (design notes 17.5). E's own new decision can
        still reach its tap 2 before the cut (17.7).
-     - Eqlatch bench, extracted pair, in the clean-clone CI run at commit 977eac4: tap3_late and tap3_late_ss read no
-       decision at ff and ss (met); tap2_late reads 2 decisions at ss and 2 at ff (open, design notes 17.7).
+     - Eqlatch bench, extracted pair, in the clean-clone CI run at commit 977eac4: tap3_late and tap3_late_ss
+       read no decision at ff and ss (met); tap2_late reads 2 decisions at ss and 2 at ff (open, design notes
+       17.7).
    * - w2
      - minor
      - The tap-1 switches had less width per mA than the other summing switches. Every summing switch
@@ -603,24 +604,26 @@ them that is still open stands in ``signoff/pending``.
      - minor
      - The model's tap tables drove D1O, D1E and R_O from ideal levels. The latch deck now drives them
        from the slice's own cmllatch and retiming latches, loaded as in the slice (design notes 10.6).
-     - In the clean-clone CI run at commit 977eac4 the model's eye is 8.2, 8.6 and 5.5% off the lane's at tt, ff and ff_hot,
-       but 32.7 and 30.3% at ss and ss_rclow on the drawn pair (model_eye, open, design notes 17.13); on the
-       schematic pair 9.2% at ss (tree of commit 3a9fcfa with the kept cut).
+     - In the clean-clone CI run at commit 977eac4 the model's eye is 8.2, 8.6 and 5.5% off the lane's at tt,
+       ff and ff_hot, but 32.7 and 30.3% at ss and ss_rclow on the drawn pair (model_eye, open, design notes
+       17.13); on the schematic pair 9.2% at ss (tree of commit 3a9fcfa with the kept cut).
    * - w5
      - minor
      - The off-branch bench read 20 to 50 ps before the read instant, at the buffer's output. It reads
        every clocked pair at the read instant and at the switch gates, and prints the cut's edge, swing
        and delay at clkp_s and clkn_s of E, O and X.
-     - In the clean-clone CI run at commit 977eac4: off_switch_margin 1235, 1377 and 1039 mV at tt, ff and ff_hot and 786
-       and 779 mV at ss and ss_rclow (met), off_branch_share 1.26 to 2.63% at four corners (met) and 4.11% at
-       ss_rclow in the clock buffer's converter (open), cut_swing and cut_edge as W1.
+     - In the clean-clone CI run at commit 977eac4: off_switch_margin 1235, 1377 and 1039 mV at tt, ff and
+       ff_hot and 786 and 779 mV at ss and ss_rclow (met), off_branch_share 1.26 to 2.63% at four corners
+       (met) and 4.11% at ss_rclow in the clock buffer's converter (open), cut_swing and cut_edge as W1.
    * - w6
      - minor
      - The ci-time row was stale.
      - The clean-clone CI run at commit 977eac4 took 24 min 31 s of wall time and 123 CPU minutes
        (7270 s user and 133 s system) on 8 cores, within 30 minutes and about 180 CPU minutes, and its CPU
        table gives at most 59.9 min on 2 cores. The ci-time row is off the pending list. That run failed on
-       the rows of design notes 17.13, which now stand in the pending list.
+       the rows of design notes 17.13, which now stand in the pending list. The run
+       at commit c2f7dae, with those rows pending, took 22 min 53 s and 114 CPU minutes and ended SIGNOFF OPEN
+       on both configurations.
    * - w7
      - minor
      - The lane and model benches shared a pickled characterisation. The store was removed, and each
@@ -631,17 +634,18 @@ them that is still open stands in ``signoff/pending``.
      - A retiming latch clocked from the later edge would also close late. The retiming latches close on
        the main phase and open on rclock, a late track clock of their own. The capture clock moved half a
        period later.
-     - Capture bench with the earliest clock-to-output in the clean-clone CI run at commit 977eac4: no word of 18 wrong at ss
-       and 9 of 18 at ff (capture_words_ff, open); in the lane the captured e bits agreed with X's resolved
-       decision at tt, ss, ff and ff_hot (error_capture_mismatches, 0 of 126).
+     - Capture bench with the earliest clock-to-output in the clean-clone CI run at commit 977eac4: no word of
+       18 wrong at ss and 9 of 18 at ff (capture_words_ff, open); in the lane the captured e bits agreed with
+       X's resolved decision at tt, ss, ff and ff_hot (error_capture_mismatches, 0 of 126).
    * - C2
      - serious
      - A regeneration pair sharing the tracking tail across two edges splits its current. The
        regeneration pair keeps a tail of its own, dumped to vdd while tracking, so regeneration starts
        with its whole current on the main phase while the summing currents still flow.
      - The odd decision of a 5 mV input reaches D1O 174.5 ps after the odd edge at ss on the drawn pair
-       against 150 ps (regen bench, the clean-clone CI run at commit 977eac4; odd_decision, open), and 147.8 ps on the schematic.
-       On the drawn pair the regeneration tail's dump switch turns off late (design notes 17.13).
+       against 150 ps (regen bench, the clean-clone CI run at commit 977eac4; odd_decision, open), and 147.8
+       ps on the schematic. On the drawn pair the regeneration tail's dump switch turns off late (design notes
+       17.13).
    * - C3
      - serious
      - A later edge made by a converter can't hold its delay over corners. The cut is made by two CMOS

@@ -277,7 +277,7 @@ run are given in the datasheet (section 2).
 ## 8 Results
 
 The table summarises the rows of one run of `make test` (the CI command, `signoff run` on each
-configuration) in a clean clone at commit 977eac4. Every transistor figure was simulated in ngspice with
+configuration) in a clean clone at commit c2f7dae. Every transistor figure was simulated in ngspice with
 the PDK's models, on the extracted EQ_Latch pair (its merged netlist) with every other block, the error
 latch X included, on its schematic. Each lane run characterised its corner, trained the RTL on that
 corner's model in Verilator and sent 320 bits of PRBS7 through the transistor slice with the trained
@@ -285,8 +285,9 @@ codes and phase, and the bits after the word locked were compared at the 16-bit 
 show no low error rate, and no noise or jitter is in the transistor runs. The model's horizontal eye and
 19 dB rate are estimates with 1.5 mV rms noise and 0.015 UI rms random jitter. Every row with its limit,
 source and run is in the datasheet (section 6), which is written from the run's `spec/values.csv` by
-`make datasheet`. That run ended FAIL: the rows of design notes 17.13 were then missed at ss and ss_rclow
-on the drawn pair and had no entry in `signoff/pending`. They stand there now with that run's figures.
+`make datasheet`. That run ended SIGNOFF OPEN on both configurations. The run at commit 977eac4 gave the
+same figures and ended FAIL, because the rows of design notes 17.13, missed at ss and ss_rclow on the
+drawn pair, had no entry in `signoff/pending` then; they stand there now with those figures.
 
 | Figure                                                  | tt            | ss            | ff            | ff_hot        | ss_rclow      | Limit            | Source          |
 |---------------------------------------------------------|---------------|---------------|---------------|---------------|---------------|------------------|-----------------|
@@ -318,7 +319,8 @@ drivers carry enough wire that, at ss and ss_rclow, the tap currents return late
 and the decision follows a node that moves after the read instant (design notes 17.13). The planted
 faults (tap-1 code bits swapped in the EQ_Latch schematic and drawing, the CTLE's degeneration capacitor
 across its outputs, a sign slip in the tap-2 LMS update and substrate taps drawn without their contact in
-the pair) ran in the same run, the CTLE fault through the model bench at tt (`make model-check`). The
+the pair) each failed its check in the same run, the CTLE fault through the model bench at tt (`make
+model-check`). The
 channel's loss is plotted below.
 
 ![Bench channel insertion loss](doc/channel_loss.png)
@@ -360,59 +362,49 @@ no more runs than cores are live, and each bench's time-out is at least three ti
 Only the CTLE fault's model check runs three decks side by side, on six cores or more, where it runs
 beside at most two one-thread faults after every row.
 
-The clean-clone run of `.ci/run` at commit 90d523f, with an empty HOME, took 44 min 34 s of wall time and
-195 CPU minutes (11543 s user, 175 s system) on this 8-core machine, builds, unit tests and the route
-included, and ended SIGNOFF OPEN on both configurations. The run at commit a2ab4c9, which adds only the
-ctle bench's bias block and its row, took 53 min 32 s and 227 CPU minutes (13410 s user, 206 s system)
-with every other figure unchanged. Every bench took 10 to 45% longer in the second run, so the machine's
-speed varies by about that much between runs. The run at commit f9482d3 took 67 min 13 s and 330 CPU
-minutes. The difference comes from three changes that keep every figure within a small tolerance of its
-earlier value (design notes 16.18). Nine decks step up to a ceiling checked against their earlier steps,
-the eqlatch bench searches its thresholds in a bracket set by the weight it has just measured, and the
-lane and model benches of a corner then shared one characterisation. That store has since been removed
-(design notes 16.20), so a run of the present tree spends one more characterisation a corner. The route
-took 10 min on eight threads (34 CPU minutes) before the rows. The table below is the one that `make test`
-printed at the end of the run at a2ab4c9 (`doc/cpu_table.py`). It gives each bench's CPU time as the wall
-time of its runs, less the time that one of the lane and model benches then spent waiting for the other's
-characterisation. This equals their CPU time because every run is one thread and no more runs than cores
-were live. The CTLE fault's patched model check is the exception: it ran three decks side by side, so
-its row is wall time and its CPU time is higher. The route and the builds, unit tests and checks that are
-not benches make up the rest of the total.
+The clean-clone run of `.ci/run` at commit c2f7dae, with an empty HOME, took 22 min 53 s of wall time
+and 114 CPU minutes (6696 s user, 124 s system) on this 8-core machine, builds, unit tests and the route
+included, and ended SIGNOFF OPEN on both configurations. The run at commit 977eac4, with the same
+figures, took 24 min 31 s and 123 CPU minutes and ended FAIL on rows then missing from the pending list.
+Both are within the 30 minutes and the 180 CPU minutes aimed at. The table below is the one that
+`make test` printed at the end of the run at c2f7dae (`doc/cpu_table.py`). It gives each bench's CPU time
+as the wall time of its runs, which equals their CPU time because every run is one thread and no more
+runs than cores were live. The CTLE fault's patched model check is the exception: it runs three decks
+side by side, so its row is wall time and its CPU time is higher. The route and the builds, unit tests
+and checks that are not benches make up the rest of the total.
 
 | Configuration | Bench | Runs | Corners | CPU min | Longest run (min) |
 |---|---|---|---|---|---|
-| eqlatch_pair | pair | 5 | ff, ff_hot, ss, ss_rclow, tt | 3.9 | 0.8 (ff) |
-| eqlatch_pair | fault layout_tap_contact | 1 | layout_tap_contact | 0.2 | 0.2 (layout_tap_contact) |
-| etalon | lane | 5 | ff, ff_hot, ss, ss_rclow, tt | 70.3 | 15.8 (ff_hot) |
-| etalon | offset | 30 | tt samples | 31.9 | 1.2 (tt_sample_25) |
-| etalon | model | 5 | ff, ff_hot, ss, ss_rclow, tt | 23.6 | 10.3 (ff) |
-| etalon | capture | 2 | ff, ss | 10.3 | 5.5 (ff) |
-| etalon | startup | 1 | tt | 9.5 | 9.5 (tt) |
-| etalon | eqlatch | 2 | ff, ss | 8.8 | 4.6 (ff) |
-| etalon | fault tap1_bits_swapped | 1 | tap1_bits_swapped | 6.2 | 6.2 (tap1_bits_swapped) |
-| etalon | tap1 | 1 | ss | 5.9 | 5.9 (ss) |
-| etalon | fault ctle_cap_outputs | 1 | ctle_cap_outputs | 5.2 | 5.2 (ctle_cap_outputs) |
-| etalon | fault clean copy | 1 | clean-3ecab9e8 | 2.4 | 2.4 (clean-3ecab9e8) |
-| etalon | readpoint | 5 | ff, ff_hot, ss, ss_rclow, tt | 1.9 | 0.4 (ss) |
-| etalon | fault lms_tap2_sign | 1 | lms_tap2_sign | 1.9 | 1.9 (lms_tap2_sign) |
-| etalon | cmllatch | 5 | ff, ff_hot, ss, ss_rclow, tt | 1.7 | 0.4 (ff) |
-| etalon | clkbuf | 5 | ff, ff_hot, ss, ss_rclow, tt | 1.1 | 0.2 (tt) |
-| etalon | offbranch | 5 | ff, ff_hot, ss, ss_rclow, tt | 1.0 | 0.2 (ff) |
-| etalon | logic | 1 | tt | 0.6 | 0.6 (tt) |
-| etalon | regen | 1 | ss | 0.3 | 0.3 (ss) |
-| etalon | ctle | 2 | ss, ss_rclow | 0.2 | 0.1 (ss_rclow) |
-| etalon | ibis | 3 | ff, ss, tt | 0.1 | 0.0 (tt) |
-| etalon | term | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.0 | 0.0 (ff_hot) |
-| etalon | channel | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.0 | 0.0 (ff_hot) |
+| eqlatch_pair | pair | 5 | ff, ff_hot, ss, ss_rclow, tt | 2.0 | 0.5 (ff) |
+| eqlatch_pair | fault layout_tap_contact | 1 | layout_tap_contact | 0.1 | 0.1 (layout_tap_contact) |
+| etalon | lane | 5 | ff, ff_hot, ss, ss_rclow, tt | 33.1 | 8.7 (ff) |
+| etalon | model | 5 | ff, ff_hot, ss, ss_rclow, tt | 13.7 | 4.2 (ff) |
+| etalon | offset | 30 | tt samples | 11.0 | 0.4 (tt_sample_5) |
+| etalon | settle_real | 5 | ff, ff_hot, ss, ss_rclow, tt | 10.1 | 2.8 (ff) |
+| etalon | eqlatch | 2 | ff, ss | 6.5 | 3.6 (ff) |
+| etalon | startup | 1 | tt | 4.1 | 4.1 (tt) |
+| etalon | fault tap1_bits_swapped | 1 | tap1_bits_swapped | 3.2 | 3.2 (tap1_bits_swapped) |
+| etalon | tap1 | 1 | ss | 2.8 | 2.8 (ss) |
+| etalon | capture | 2 | ff, ss | 2.7 | 1.5 (ff) |
+| etalon | fault ctle_cap_outputs | 1 | ctle_cap_outputs | 1.7 | 1.7 (ctle_cap_outputs) |
+| etalon | fault clean copy | 1 | clean-3ecab9e8 | 1.6 | 1.6 (clean-3ecab9e8) |
+| etalon | readpoint | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.9 | 0.2 (ff) |
+| etalon | fault lms_tap2_sign | 1 | lms_tap2_sign | 0.8 | 0.8 (lms_tap2_sign) |
+| etalon | offbranch | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.8 | 0.2 (ff) |
+| etalon | cmllatch | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.7 | 0.1 (ff) |
+| etalon | clkbuf | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.4 | 0.1 (ff) |
+| etalon | logic | 1 | tt | 0.2 | 0.2 (tt) |
+| etalon | regen | 1 | ss | 0.2 | 0.2 (ss) |
+| etalon | ctle | 2 | ss, ss_rclow | 0.1 | 0.0 (ss_rclow) |
+| etalon | ibis | 3 | ff, ss, tt | 0.0 | 0.0 (tt) |
+| etalon | channel | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.0 | 0.0 (tt) |
+| etalon | term | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.0 | 0.0 (ff) |
 | etalon | flow | 1 | tt | 0.0 | 0.0 (tt) |
-| all | | | | 187.3 | |
+| all | | | | 96.8 | |
 
-By that table a 2-core machine needs up to 106.4 min for the two configurations (89.3 min by the table of
-the run at 90d523f), the bound that `doc/cpu_table.py` prints for a scheduler that starts a run whenever a
-job is free, with the faults after the rows. With the route on two threads and the builds, CI on 2 cores
-would take about 110 to 126 min, so it may exceed the 120 minutes allowed on a slow day. No run was made on
-2 cores. This, the 30 minutes aimed at on 8 cores and the 180 CPU minutes stay open (pending row
-ci-time).
+By that table a 2-core machine needs up to 55.4 min for the two configurations, the bound that
+`doc/cpu_table.py` prints for a scheduler that starts a run whenever a job is free, with the faults after
+the rows. The route on two threads and the builds come on top of it. No run was made on 2 cores.
 
 The design review table and the design notes, both in `doc/`, hold the review findings with their runs
 and every design failure met so far.
