@@ -1491,7 +1491,9 @@ drawing, the lane on the extracted pair made no error at ss and ss_rclow, but it
 135.5 mV and the model missed it by 82.3 and 79.6%. The miss on the drawn pair is older than the resizing,
 and the runs of section 17 were all on the schematic, so it was not seen until CI.
 
-The causes below come from diagnostic decks outside the project: the CI run's own lane and readpoint
+The model's parameters at ss differ little between the two pairs (latch gain 1.0755 on both, tap-1
+weights within 1.3%, the late tap-1 table 6% larger on the drawn pair), while the lane's eye falls from
+278.3 to 224.2 mV, so the model does not see what the drawing changes. The causes below come from diagnostic decks outside the project: the CI run's own lane and readpoint
 decks with the extracted netlist edited by hand. They are not kept.
 
 - Taking every drawn wire capacitance out of the pair's extracted netlist (1578 capacitors) gives the
