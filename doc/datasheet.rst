@@ -526,9 +526,9 @@ and send 320 bits of PRBS7 each.
      - 8
 
 The lane over a grid of process, supply and temperature (``make sweep-pvt``, sweeps document, section 9,
-transistor level, 320 bits a point) is tabulated below from the 21 of 27 points that had finished when it
-was written. Two points stopped on a time step, at ss, 1.8 V, -40 C and tt, 1.89 V, -40 C, and every other
-finished point made no word error.
+transistor level, 320 bits a point, fresh clone at commit 3df053a) is tabulated below. Every point ran
+through. Three made word errors with the summing-node eye open: tt, 1.8 V, 105 C (1 of 247 bits), ss,
+1.71 V, 27 C (2 of 248) and ss, 1.89 V, 105 C (1 of 248).
 
 .. include:: pvt_table.rst
 

@@ -1137,16 +1137,14 @@ weaker rail's bounce. "none" marks a figure that the run did not print, because 
 
 .. image:: pvt_eye.png
 
-The table was written while the run at commit 5f1877b was still going, from the 21 points that had
-finished, and "not run" marks the six still running. Every finished point that ran through made no word
-error in 272 to 288 compared bits, with eyes from 219.2 mV (ff, 1.71 V, -40 C) to 308.3 mV (ss, 1.89 V,
-27 C). At tt, 1.8 V and 105 C, where the lane on the latch clock at the data's level made word errors
-(section 8), it now makes none in 272 bits with a 260.4 mV eye on its own codes. Two points stopped on a
-time step, the fault that design notes 12.13 and 12.14 describe:
-
-- ss, 1.8 V, -40 C stopped at the initial time point at the code pin tap1_4 (codes 4, -2, -3, level 18);
-- tt, 1.89 V, -40 C stopped at 79.1 ns at the pad diode of rx_term (codes 4, -3, -4, level 16).
-
-The lane must run through at every point and every trained code, so these stay open (pending row
-review-V5-range-grid).
+The table comes from a run in a fresh clone at commit 3df053a, the latch on CMOS clock phases with the
+drawn pair, in which all 27 points ran through; each took 7 to 30 minutes on one thread, eight at a time,
+and the run took about 50 minutes. The two points that had stopped on a time step at commit 5f1877b (ss,
+1.8 V, -40 C and tt, 1.89 V, -40 C) now run through with no word error. Three points made word errors
+with the summing-node eye open: tt, 1.8 V, 105 C (1 of 247 bits), ss, 1.71 V, 27 C (2 of 248) and ss,
+1.89 V, 105 C (1 of 248). Eyes run from 223.8 mV (ff, 1.71 V, 105 C) to 305.6 mV (ss, 1.8 V, -40 C). The
+ss, 1.71 V, 105 C point is the locked ss corner and repeats CI's figures (224.2 mV, no error). The lane
+must make no word error anywhere in the range, so this stays open (pending row review-V5-range-grid);
+design notes 17.13 give the decision on the drawn pair that follows a node moving after the read instant,
+which is the likely cause, though these three points were not probed.
 

@@ -70,7 +70,7 @@ exits 1 while any row of its bench is missed or unmeasured, pending or not, and 
 | `make sweep-drift-eye` | the lane at tt at -40 C and 105 C on its own codes, then on the other end's codes (design review S2) | `build/sweep/drift-*` | not run (about 50 min) |  |  |
 | `make powerup` | the input common mode after power-up against the start of calibration, tt, ss, ff and 12 mismatch samples | `build/sweep/powerup-*` | 0 | 3.8 | 3.5 |
 | `make sweep-duty` | the clock buffer's duty-cycle error on 30 mismatch samples and with a 10 ps source error at each corner | `build/sweep/duty-*` | 0 | 25.5 | 51.4 |
-| `make sweep-pvt` | the transistor lane trained at each of 27 points of process, supply and temperature, eight at a time | `build/sweep/pvt*`, `doc/pvt_table.rst`, `doc/pvt_eye.png` | run at commit 5f1877b; 2 of the first 21 points stopped on a time step (sweeps document, section 9) | over 72, not finished when recorded | not measured |
+| `make sweep-pvt` | the transistor lane trained at each of 27 points of process, supply and temperature, eight at a time | `build/sweep/pvt*`, `doc/pvt_table.rst`, `doc/pvt_eye.png` | 2 in a fresh clone at commit 3df053a: all 27 points ran through, 3 made word errors (sweeps document, section 9) | about 50 | about 310 in the lane runs; the builds not measured |
 | `make datasheet RUN="..."` | the datasheet's figure tables from `build/signoff/*/spec/values.csv` of a run | `doc/datasheet_figures.rst` | 2 before any run (no values); 0 after `make test` | 0.0 | 0.0 |
 | `make ibis` | ngspice runs of rx_term with the CTLE input at tt, ss and ff | `ibis/etalon_rx.ibs`, `tests/cases/` | 0 | 1.2 | 1.1 |
 | `make layout` | draws the pair in Magic, extracts it, merges its fingers and runs `signoff/eqlatch_pair.toml` (OPEN, the pair row at ss is pending) | `build/layout/`, `build/signoff/eqlatch_pair/` | 0 | 4.3 | 14.4 |
@@ -350,7 +350,8 @@ still missed are:
 - the capture bench at ff.
 
 Plan targets missed on the schematic or the drawn pair, the open review findings and the crossed corners
-stand there too. The sweeps document records every long run; none was rerun on the CMOS latch clock. No
+stand there too. The sweeps document records every long run; of them only `make sweep-pvt` was rerun on the CMOS latch
+clock (all 27 points ran through, three made word errors with the eye open). No
 compliance with a standard is claimed, and the channel is the project's own model.
 
 ### CI time
