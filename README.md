@@ -109,7 +109,7 @@ switch, delay or amplifier stands in or between the blocks. `slice/rx_slice.spic
 `slice/eqlatch_pair.spice` only wire the leaf blocks together. The table lists the blocks of the lane run
 with their supply currents at tt, measured by the `power` bench (one operating point of the whole slice
 with a probe in each block's supply, codes at 0, extracted pair and schematic blocks, `signoff sim
-signoff/etalon.toml power --corner tt` on the tree of commit 977eac4), which `make budget` also prints.
+signoff/etalon.toml power --corner tt` in a fresh clone at commit 3df053a), which `make budget` also prints.
 
 | Block      | Count | Function                                                                        | mA at tt, all instances |
 |------------|-------|---------------------------------------------------------------------------------|-------------------------|
