@@ -77,25 +77,62 @@ Xbuf  ckinp ckinn ckp ckn cvp cvn ick_0 vdd 0 clkbuf
 
 * ---- Codes -------------------------------------------------------------------
 
-* set bit by bit from the control block
-Vte5  te5   0  0
-Vte4  te4   0  0
-Vte3  te3   0  0
-Vte2  te2   0  0
-Vte1  te1   0  0
-Vte0  te0   0  0
-Vto5  to5   0  0
-Vto4  to4   0  0
-Vto3  to3   0  0
-Vto2  to2   0  0
-Vto1  to1   0  0
-Vto0  to0   0  0
-Vtx5  tx5   0  0
-Vtx4  tx4   0  0
-Vtx3  tx3   0  0
-Vtx2  tx2   0  0
-Vtx1  tx1   0  0
-Vtx0  tx0   0  0
+* Each pin is driven as the register drives it, through 100 ohm into 20 fF
+* of wire, and is set from the control block at each hold.
+Vte5  te5s  0   0
+Rte5  te5s  te5  100
+Cte5  te5   0   20f
+Vte4  te4s  0   0
+Rte4  te4s  te4  100
+Cte4  te4   0   20f
+Vte3  te3s  0   0
+Rte3  te3s  te3  100
+Cte3  te3   0   20f
+Vte2  te2s  0   0
+Rte2  te2s  te2  100
+Cte2  te2   0   20f
+Vte1  te1s  0   0
+Rte1  te1s  te1  100
+Cte1  te1   0   20f
+Vte0  te0s  0   0
+Rte0  te0s  te0  100
+Cte0  te0   0   20f
+Vto5  to5s  0   0
+Rto5  to5s  to5  100
+Cto5  to5   0   20f
+Vto4  to4s  0   0
+Rto4  to4s  to4  100
+Cto4  to4   0   20f
+Vto3  to3s  0   0
+Rto3  to3s  to3  100
+Cto3  to3   0   20f
+Vto2  to2s  0   0
+Rto2  to2s  to2  100
+Cto2  to2   0   20f
+Vto1  to1s  0   0
+Rto1  to1s  to1  100
+Cto1  to1   0   20f
+Vto0  to0s  0   0
+Rto0  to0s  to0  100
+Cto0  to0   0   20f
+Vtx5  tx5s  0   0
+Rtx5  tx5s  tx5  100
+Ctx5  tx5   0   20f
+Vtx4  tx4s  0   0
+Rtx4  tx4s  tx4  100
+Ctx4  tx4   0   20f
+Vtx3  tx3s  0   0
+Rtx3  tx3s  tx3  100
+Ctx3  tx3   0   20f
+Vtx2  tx2s  0   0
+Rtx2  tx2s  tx2  100
+Ctx2  tx2   0   20f
+Vtx1  tx1s  0   0
+Rtx1  tx1s  tx1  100
+Ctx1  tx1   0   20f
+Vtx0  tx0s  0   0
+Rtx0  tx0s  tx0  100
+Ctx0  tx0   0   20f
 
 * ---- Even and odd EQ_Latches, taps and level at 0 ----------------------------
 
@@ -141,130 +178,180 @@ set num_threads=1
 
 * ---- Search state, index 0 E, 1 O, 2 X ---------------------------------------
 
-let first = vector(3)*0
-let sign  = vector(3)*0
-let mag   = vector(3)*0
-let trial = vector(3)*0
+let side  = vector(3)*0
+let dir   = vector(3)*0
+let code  = vector(3)*0
+let state = vector(3)*0
+let fail  = vector(3)*0
 let dec   = vector(3)*0
-let track = vector(3)*0
 let idle  = vector(3)*0
 let raw   = vector(3)*0
-let bit   = 32
-let step  = 0
+let sgn   = vector(3)*0
+let mag   = vector(3)*0
+let bound = 0
+let holds = 0
+let busy  = 1
 let search_temp = 0
 
-* ---- Trim search -------------------------------------------------------------
+* ---- Code 0 -------------------------------------------------------------------
 
-* Step 0 reads every latch at code 0 and sets the sign bit against its
-* decision. Steps 1 to 5 try each magnitude bit from the MSB down and keep it
-* while the majority decision stays on the side it started on.
-while step < 6
-  if step > 0
-    let bit   = bit/2
-    let trial = mag + bit
+* One transient carries the whole walk, stopped at each hold to read the
+* decisions and set the next codes, so every decision follows the one before
+* it as on the chip. 2.5 ns holds the third falling crossing and its decision
+* 250 ps later at ss_rclow, whose insertion delay is about 470 ps.
+stop when time = 2500p
+tran 10p 100n 0 40p
+set walkplot = $curplot
+
+* majority of three decisions, each the L1 output 250 ps after the crossing
+let votes = vector(3)*0
+let k = 1
+while k < 4
+  meas tran t_rise when v(ckd)=0 rise=$&k
+  meas tran t_fall when v(ckd)=0 fall=$&k
+  let t_even = t_rise + 250p
+  let t_odd  = t_fall + 250p
+  meas tran d_e find v(ded) at=$&t_even
+  meas tran d_o find v(dod) at=$&t_odd
+  meas tran d_x find v(dxd) at=$&t_even
+  let votes[0] = votes[0] + (d_e gt 0)
+  let votes[1] = votes[1] + (d_o gt 0)
+  let votes[2] = votes[2] + (d_x gt 0)
+  let k = k + 1
+end
+
+* tracked summing node at the last read instant
+let t_even = t_rise - read_time
+let t_odd  = t_fall - read_time
+meas tran s_e find v(sed) at=$&t_even
+meas tran s_o find v(sod) at=$&t_odd
+meas tran s_x find v(sxd) at=$&t_even
+let const.search_temp = v(tempc)[0]
+let const.side   = votes gt 1.5
+let const.raw[0] = s_e
+let const.raw[1] = s_o
+let const.raw[2] = s_x
+
+* Holds start 300 ps after a falling crossing, so each holds two rising and
+* two falling crossings whose decisions are read before it ends.
+let const.bound = t_fall + 300p
+setplot const
+while bound < 2501p
+  let bound = bound + period
+end
+let dir = 1 - 2*side
+delete all
+stop when time = $&bound
+resume
+
+* ---- Walk -------------------------------------------------------------------
+
+* etalon_ofscal: a latch reading high walks towards negative codes, one code
+* a hold, and stops on the first code whose decision has crossed. With no
+* noise both codes at the crossing count all of one side, so the compare of
+* the last two codes ties and keeps the later one.
+while busy > 0
+  let i = 0
+  while i < 3
+    if state[i] = 0
+      let code[i] = code[i] + dir[i]
+    end
+    let i = i + 1
   end
+
+  * codes to the pins
+  let sgn = code lt 0
+  let mag = abs(code)
+  let line_e = supply*sgn[0]
+  let line_o = supply*sgn[1]
+  let line_x = supply*sgn[2]
+  alter vte5 dc = $&line_e
+  alter vto5 dc = $&line_o
+  alter vtx5 dc = $&line_x
   let b = 0
   while b < 5
-    let line_e = supply*(floor(trial[0]/2^b) - 2*floor(trial[0]/2^(b+1)))
-    let line_o = supply*(floor(trial[1]/2^b) - 2*floor(trial[1]/2^(b+1)))
-    let line_x = supply*(floor(trial[2]/2^b) - 2*floor(trial[2]/2^(b+1)))
+    let line_e = supply*(floor(mag[0]/2^b) - 2*floor(mag[0]/2^(b+1)))
+    let line_o = supply*(floor(mag[1]/2^b) - 2*floor(mag[1]/2^(b+1)))
+    let line_x = supply*(floor(mag[2]/2^b) - 2*floor(mag[2]/2^(b+1)))
     alter vte$&b dc = $&line_e
     alter vto$&b dc = $&line_o
     alter vtx$&b dc = $&line_x
     let b = b + 1
   end
-  * 2.5 ns holds the third falling crossing and its decision 250 ps later
-  * at ss_rclow, whose insertion delay is about 470 ps
-  tran 10p 2500p 0 40p
 
-  * majority of three decisions, each the L1 output 250 ps after the crossing
-  let votes = vector(3)*0
-  let k = 1
-  while k < 4
-    meas tran t_rise when v(ckd)=0 rise=$&k
-    meas tran t_fall when v(ckd)=0 fall=$&k
-    let t_even = t_rise + 250p
-    let t_odd  = t_fall + 250p
-    meas tran d_e find v(ded) at=$&t_even
-    meas tran d_o find v(dod) at=$&t_odd
-    meas tran d_x find v(dxd) at=$&t_even
-    let votes[0] = votes[0] + (d_e gt 0)
-    let votes[1] = votes[1] + (d_o gt 0)
-    let votes[2] = votes[2] + (d_x gt 0)
-    let k = k + 1
-  end
+  let bound = bound + 2*period
+  let holds = holds + 1
+  delete all
+  stop when time = $&bound
+  resume
 
-  * tracked summing node at the last read instant
+  * decisions of the second period of the hold, and the tracked nodes
+  setplot $walkplot
+  meas tran t_rise when v(ckd)=0 rise=last
+  meas tran t_fall when v(ckd)=0 fall=last
+  let t_even = t_rise + 250p
+  let t_odd  = t_fall + 250p
+  meas tran d_e find v(ded) at=$&t_even
+  meas tran d_o find v(dod) at=$&t_odd
+  meas tran d_x find v(dxd) at=$&t_even
   let t_even = t_rise - read_time
   let t_odd  = t_fall - read_time
   meas tran s_e find v(sed) at=$&t_even
   meas tran s_o find v(sod) at=$&t_odd
   meas tran s_x find v(sxd) at=$&t_even
-  let const.search_temp = v(tempc)[0]
-  let const.dec      = votes gt 1.5
-  let const.track[0] = s_e
-  let const.track[1] = s_o
-  let const.track[2] = s_x
-  destroy
+  let const.dec[0]  = d_e gt 0
+  let const.dec[1]  = d_o gt 0
+  let const.dec[2]  = d_x gt 0
+  let const.idle[0] = s_e
+  let const.idle[1] = s_o
+  let const.idle[2] = s_x
   setplot const
 
-  if step = 0
-    let first  = dec
-    let sign   = dec
-    let idle   = track
-    let raw    = track
-    let line_e = supply*sign[0]
-    let line_o = supply*sign[1]
-    let line_x = supply*sign[2]
-    alter vte5 dc = $&line_e
-    alter vto5 dc = $&line_o
-    alter vtx5 dc = $&line_x
+  * The walk goes on while any latch walks. A latch still on its first side
+  * at the last code is one-sided there, so its calibration has failed. The
+  * hold after the last step reads the tracked nodes at the final codes.
+  if busy = 2
+    let busy = 0
   else
     let i = 0
     while i < 3
-      if dec[i] = first[i]
-        let mag[i]  = trial[i]
-        let idle[i] = track[i]
+      if state[i] = 0
+        if dec[i] ne side[i]
+          let state[i] = 2
+        else
+          if abs(code[i]) = 31
+            let state[i] = 2
+            let fail[i]  = 1
+          end
+        end
       end
       let i = i + 1
     end
+    if (state[0] = 2) & (state[1] = 2) & (state[2] = 2)
+      let busy = 2
+    end
   end
-  let step = step + 1
+  if holds > 70
+    echo "offset: the walk did not end in 70 holds"
+    let busy = 0
+    let fail = vector(3)*0 + 1
+  end
 end
+delete all
+setplot $walkplot
+destroy
+setplot const
 
 * ---- Calibration failure -----------------------------------------------------
 
-* Magnitude 31 is kept only if the decision at 31 still sits on its first
-* side, so the latch is one-sided at the last code and the search has failed.
 let valid = 1
 let i = 0
 while i < 3
-  if mag[i] = 31
+  if fail[i] = 1
     echo "offset: latch $&i (0 E, 1 O, 2 X) is one-sided at the last trim code"
     let valid = 0
   end
   let i = i + 1
-end
-
-* ---- Residual after trim -----------------------------------------------------
-
-* The residual is the tracked summing node at the final codes with the line
-* idle, less the decision threshold at that node, which holds the
-* regeneration pair's own offset. A slow pad triangle finds the threshold on
-* the way up and on the way down, because L1 kickback moves it toward the
-* previous decision. Each crossing is bracketed by the tracked values at the
-* two read instants whose decisions differ, and the farthest of the four from
-* the idle value is taken. The default span reaches about 15 mV either side
-* at the summing node.
-let b = 0
-while b < 5
-  let line_e = supply*(floor(mag[0]/2^b) - 2*floor(mag[0]/2^(b+1)))
-  let line_o = supply*(floor(mag[1]/2^b) - 2*floor(mag[1]/2^(b+1)))
-  let line_x = supply*(floor(mag[2]/2^b) - 2*floor(mag[2]/2^(b+1)))
-  alter vte$&b dc = $&line_e
-  alter vto$&b dc = $&line_o
-  alter vtx$&b dc = $&line_x
-  let b = b + 1
 end
 
 * ---- Drift run ---------------------------------------------------------------
@@ -291,6 +378,15 @@ if read_step ne 0
 end
 
 * ---- Pad triangle ------------------------------------------------------------
+
+* The residual is the tracked summing node at the final codes with the line
+* idle, less the decision threshold at that node, which holds the
+* regeneration pair's own offset. A slow pad triangle finds the threshold on
+* the way up and on the way down, because L1 kickback moves it toward the
+* previous decision. Each crossing is bracketed by the tracked values at the
+* two read instants whose decisions differ, and the farthest of the four from
+* the idle value is taken. The default span reaches about 15 mV either side
+* at the summing node.
 
 alter vspan dc = $&ramp_span
 
@@ -367,7 +463,7 @@ while i < 3
     let k = k + 1
   end
   if (decision[0] = 0) & (changes = 2)
-    let clean[i] = mag[i] lt 31
+    let clean[i] = fail[i] eq 0
   else
     echo "offset: latch $&i changes its decision $&changes times along the pad triangle"
     let valid = 0
@@ -384,14 +480,13 @@ end
 let gain    = (level_e[ramp_steps] - level_e[0])/(pads[ramp_steps] - pads[0])
 let tracked = 1000*raw
 let before  = 1000*(raw - idle)
-let word    = 32*sign + mag
 let i = 0
 foreach latch e o x
   let value = tracked[i]
   echo "tracked_{$latch}_mv = $&value"
   let value = before[i]
   echo "raw_{$latch}_mv = $&value"
-  let value = word[i]
+  let value = code[i]
   echo "trim_{$latch} = $&value"
   if clean[i] = 1
     let value = residual[i]
