@@ -130,6 +130,7 @@ LOGIC_RTL   := rtl/etalon_regs.sv rtl/etalon_seq.sv rtl/etalon_ofscal.sv \
                rtl/etalon_sslms.sv rtl/etalon_prbs.sv rtl/etalon_ctrl.sv
 LOGIC_BENCH := $(LOGIC_BUILD)/etalon_tb
 LOGIC_RESET := $(LOGIC_BUILD)/etalon_reset_tb.vvp
+LOGIC_TRIM  := $(LOGIC_BUILD)/etalon_ofscal_tb.vvp
 
 $(LOGIC_BENCH): $(LOGIC_RTL) tb/etalon_tb.sv $(MODEL_SOURCES) $(MODEL_HEADERS)
 	@mkdir -p $(LOGIC_BUILD)
@@ -142,10 +143,14 @@ $(LOGIC_RESET): $(LOGIC_RTL) tb/etalon_reset_tb.sv
 	@mkdir -p $(LOGIC_BUILD)
 	iverilog -g2012 -o $@ -s etalon_reset_tb tb/etalon_reset_tb.sv $(LOGIC_RTL)
 
-logic-build: $(LOGIC_BENCH) $(LOGIC_RESET)
+$(LOGIC_TRIM): rtl/etalon_ofscal.sv tb/etalon_ofscal_tb.sv
+	@mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -o $@ -s etalon_ofscal_tb tb/etalon_ofscal_tb.sv rtl/etalon_ofscal.sv
+
+logic-build: $(LOGIC_BENCH) $(LOGIC_RESET) $(LOGIC_TRIM)
 
 logic-bench: logic-build
-	@bash tb/logic.sh $(LOGIC_BENCH) $(LOGIC_RESET) $(LOGIC_BUILD)
+	@bash tb/logic.sh $(LOGIC_BENCH) $(LOGIC_RESET) $(LOGIC_TRIM) $(LOGIC_BUILD)
 
 # the flow runs after the bench, never beside it
 logic: logic-bench

@@ -181,6 +181,7 @@ set num_threads=1
 let side  = vector(3)*0
 let dir   = vector(3)*0
 let code  = vector(3)*0
+let turn  = vector(3)*0
 let state = vector(3)*0
 let fail  = vector(3)*0
 let dec   = vector(3)*0
@@ -200,7 +201,7 @@ let search_temp = 0
 * it as on the chip. 2.5 ns holds the third falling crossing and its decision
 * 250 ps later at ss_rclow, whose insertion delay is about 470 ps.
 stop when time = 2500p
-tran 10p 100n 0 40p
+tran 10p 140n 0 40p
 set walkplot = $curplot
 
 * majority of three decisions, each the L1 output 250 ps after the crossing
@@ -247,14 +248,19 @@ resume
 * ---- Walk -------------------------------------------------------------------
 
 * etalon_ofscal: a latch reading high walks towards negative codes, one code
-* a hold, and stops on the first code whose decision has crossed. With no
-* noise both codes at the crossing count all of one side, so the compare of
-* the last two codes ties and keeps the later one.
+* a hold, turns on the first code whose decision has crossed and walks back
+* until the decision returns to its first side. It ends on the middle code of
+* the two, and of two middle codes on the one nearer the return, because with
+* no noise each window counts all of one side and the logic's compare ties.
+* state: 0 out, 1 back, 2 done
 while busy > 0
   let i = 0
   while i < 3
     if state[i] = 0
       let code[i] = code[i] + dir[i]
+    end
+    if state[i] = 1
+      let code[i] = code[i] - dir[i]
     end
     let i = i + 1
   end
@@ -307,17 +313,30 @@ while busy > 0
   let const.idle[2] = s_x
   setplot const
 
-  * The walk goes on while any latch walks. A latch still on its first side
-  * at the last code is one-sided there, so its calibration has failed. The
-  * hold after the last step reads the tracked nodes at the final codes.
+  * The walk goes on while any latch walks, and the hold after the last
+  * step reads the tracked nodes at the final codes. A latch still on its
+  * first side at the last code, or not back on it at the other end, has
+  * failed its calibration.
   if busy = 2
     let busy = 0
   else
     let i = 0
     while i < 3
+      if state[i] = 1
+        if (dec[i] eq side[i]) | (code[i] eq -31*dir[i])
+          let sum     = turn[i] + code[i]
+          let lower   = floor(sum/2)
+          let code[i] = lower + (sum - 2*lower)*side[i]
+          let state[i] = 2
+          if dec[i] ne side[i]
+            let fail[i] = 1
+          end
+        end
+      end
       if state[i] = 0
         if dec[i] ne side[i]
-          let state[i] = 2
+          let turn[i]  = code[i]
+          let state[i] = 1
         else
           if abs(code[i]) = 31
             let state[i] = 2
@@ -331,8 +350,8 @@ while busy > 0
       let busy = 2
     end
   end
-  if holds > 70
-    echo "offset: the walk did not end in 70 holds"
+  if holds > 96
+    echo "offset: the walk did not end in 96 holds"
     let busy = 0
     let fail = vector(3)*0 + 1
   end
@@ -348,7 +367,7 @@ let valid = 1
 let i = 0
 while i < 3
   if fail[i] = 1
-    echo "offset: latch $&i (0 E, 1 O, 2 X) is one-sided at the last trim code"
+    echo "offset: latch $&i (0 E, 1 O, 2 X) ran out of trim codes"
     let valid = 0
   end
   let i = i + 1

@@ -233,8 +233,12 @@ Code   State   Leaves when                                                      
 8      FAILED  restart or reset                                                      none
 =====  ======  ====================================================================  ======================
 
-Offset calibration searches the trim of each latch by a majority of 128 samples with the taps and level
-at 0, and a latch that is still one-sided at full code sets its flag. After data present is written the
+Offset calibration trims each latch with the taps and level at 0, deciding each code by a majority of
+128 samples. The trim walks one code at a time away from the side read at code 0, turns at the first
+code whose decision has crossed and walks back until the decision returns. It ends on the middle code of
+those two, so the idle summing node sits in the middle of the hysteresis that L1 kickback gives the
+latch. A latch that is still one-sided at full code, or does not return before the other end, sets its
+flag. After data present is written the
 error level is started, and then sign-sign LMS adapts taps 1 to 3 and the level from the even samples
 whose decision is 1. Each code ends on the mean of its last 256 updates. Tap 1 has no sign, so it is
 held at 0 without a flag when an update would take it below 0. The checker locks on a non-zero PRBS7 or

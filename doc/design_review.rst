@@ -548,6 +548,11 @@ lists the findings taken so far. V3, V5 to V9, A1 and A3 are not taken yet, and 
      - Each bench's time-out is three times the CPU time of one of its runs or more, and every run is one
        thread, so a run takes the same wall time on 2 cores as on 8. The longest run of the clean-clone
        run at commit 3890e82 was a lane at 18.0 min, against the lane's 60-minute time-out.
+   * - V14
+     - serious
+     - Offset calibration stopped past the near edge of the latch's kickback hysteresis. It now walks
+       back and ends mid-band (design notes 18).
+     - Offset bench on the logic's rule, tt, 30 samples: 12.08 mV before, 10.54 mV after.
 
 9 Review of the switch-level clock
 ==================================

@@ -30,6 +30,8 @@ module etalon_ofscal #(
     logic [8:0]  last_ones;
     logic        first;
     logic        down;
+    logic        returning;
+    logic signed [5:0] turn;
 
     // ---- Sample count ----------------------------------------------------------
 
@@ -52,8 +54,8 @@ module etalon_ofscal #(
     // ---- Window counters -------------------------------------------------------
 
     // Both counters keep their low three bits apart and pass the carry up a
-    // cycle later. pair starts from last_ones, so it holds the sum of the last
-    // two windows.
+    // cycle later. pair starts from last_ones, so on the way back it holds the
+    // sum of the turning window and the current one.
     logic [5:0] ones_high;
     logic [6:0] pair_high;
     logic [2:0] ones_low, pair_low;
@@ -96,29 +98,41 @@ module etalon_ofscal #(
     wire [8:0] total = {ones_high[5:0], ones_low};
     wire [9:0] pair  = {pair_high, pair_low};
 
-    // Past the crossing, last_ones and total lie on opposite sides of HALF, so
-    // comparing their distances from an even split reduces to their sum
-    // against SAMPLES.
+    // The turning window and the one that came back lie on opposite sides of
+    // HALF, so comparing their distances from an even split reduces to their
+    // sum against SAMPLES.
     logic [1:0] decide_step;
-    logic       high, back, lopsided;
-    wire        at_end = down ? (code == -6'sd31) : (code == 6'sd31);
+    logic       high, toward_turn, lopsided;
+    wire        at_end    = down ? (code == -6'sd31) : (code == 6'sd31);
+    wire        back_end  = down ? (code == 6'sd31)  : (code == -6'sd31);
 
     always_ff @(posedge wck or negedge rst_n) begin
         if (!rst_n) begin
-            high     <= 1'b0;
-            back     <= 1'b0;
-            lopsided <= 1'b0;
+            high        <= 1'b0;
+            toward_turn <= 1'b0;
+            lopsided    <= 1'b0;
         end else begin
-            high     <= total > 9'(HALF);
-            back     <= down ? (pair < 10'(SAMPLES)) : (pair > 10'(SAMPLES));
-            lopsided <= down ? (total >= 9'(ONE_SIDED)) : (total <= 9'(SAMPLES - ONE_SIDED));
+            high        <= total > 9'(HALF);
+            toward_turn <= down ? (pair > 10'(SAMPLES)) : (pair < 10'(SAMPLES));
+            lopsided    <= down ? (total >= 9'(ONE_SIDED)) : (total <= 9'(SAMPLES - ONE_SIDED));
         end
     end
+
+    // Midpoint of the turning code and the code that came back. An odd span
+    // leaves two middle codes, and the one on the side of the nearer window
+    // is taken, the later one on a tie.
+    wire signed [6:0] span_sum  = 7'(turn) + 7'(code);
+    wire signed [6:0] lower_mid = span_sum >>> 1;
+    wire              step_up   = span_sum[0] & (toward_turn ^ down);
+    wire signed [5:0] middle    = 6'(lower_mid + 7'(step_up));
 
     // ---- Search ----------------------------------------------------------------
 
     // The trim sign bit at 0 raises the summing node, so a latch reading mostly
-    // ones is walked towards negative codes.
+    // ones is walked towards negative codes. L1 kickback gives each latch a
+    // hysteresis band wider than one code, so the walk turns at the first
+    // crossing and comes back until the decision returns, and the code ends
+    // in the middle of the band.
     always_ff @(posedge wck or negedge rst_n) begin
         if (!rst_n) begin
             phase       <= IDLE;
@@ -130,6 +144,8 @@ module etalon_ofscal #(
             last_ones   <= '0;
             first       <= 1'b1;
             down        <= 1'b0;
+            returning   <= 1'b0;
+            turn        <= '0;
             decide_step <= '0;
         end else if (clear) begin
             phase <= IDLE;
@@ -142,6 +158,7 @@ module etalon_ofscal #(
             done       <= 1'b0;
             fail       <= 1'b0;
             first      <= 1'b1;
+            returning  <= 1'b0;
             wait_count <= '0;
         end else begin
             case (phase)
@@ -166,7 +183,6 @@ module etalon_ofscal #(
                 DECIDE: begin
                     decide_step <= decide_step + 2'd1;
                     if (decide_step == 2'd2) begin
-                        last_ones  <= total;
                         wait_count <= '0;
                         first      <= 1'b0;
 
@@ -174,19 +190,33 @@ module etalon_ofscal #(
                             down  <= high;
                             code  <= high ? -6'sd1 : 6'sd1;
                             phase <= SETTLE;
-                        end else if (high != down) begin
-                            // After the crossing, keep whichever of the last
-                            // two codes sat nearer an even split.
-                            if (back)
-                                code <= down ? code + 6'sd1 : code - 6'sd1;
+                        end else if (!returning) begin
+                            if (high != down) begin
+                                last_ones <= total;
+                                turn      <= code;
+                                returning <= 1'b1;
+                                code      <= down ? code + 6'sd1 : code - 6'sd1;
+                                phase     <= SETTLE;
+                            end else if (at_end) begin
+                                fail  <= lopsided;
+                                phase <= IDLE;
+                                done  <= 1'b1;
+                            end else begin
+                                code  <= down ? code - 6'sd1 : code + 6'sd1;
+                                phase <= SETTLE;
+                            end
+                        end else if (high == down) begin
+                            code  <= middle;
                             phase <= IDLE;
                             done  <= 1'b1;
-                        end else if (at_end) begin
-                            fail  <= lopsided;
+                        end else if (back_end) begin
+                            // the range ran out before the decision came back
+                            code  <= middle;
+                            fail  <= 1'b1;
                             phase <= IDLE;
                             done  <= 1'b1;
                         end else begin
-                            code  <= down ? code - 6'sd1 : code + 6'sd1;
+                            code  <= down ? code + 6'sd1 : code - 6'sd1;
                             phase <= SETTLE;
                         end
                     end

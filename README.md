@@ -176,7 +176,7 @@ below.
 |---------------|--------------------------------------------------------------------------------------------|
 | etalon_ctrl   | top level, code outputs in the slice's encodings, 16-to-32 widening with a 93.75 MHz strobe  |
 | etalon_seq    | bring-up sequence, a time-out and a flag on every state before ready                        |
-| etalon_ofscal | offset search per latch by a majority of 128 samples, with taps and level at 0              |
+| etalon_ofscal | offset trim per latch, walked out to the crossing and back, ending mid-band, taps and level at 0 |
 | etalon_sslms  | sign-sign LMS on taps 1 to 3 and the error level, from even samples whose decision is 1     |
 | etalon_prbs   | PRBS7 and PRBS15 checker, locks on a non-zero state, counts against a free-running reference |
 | etalon_regs   | register block with readback and override of every code                                     |
@@ -189,8 +189,12 @@ The testbench in `tb/` links the C++ model through DPI into Verilator. It runs 1
 bring-up to ready on PRBS7 and PRBS15 with the model of each corner (`tests/cases/model_*.params`, written
 by the model bench), calibration that can't succeed (120 mV on E, -130 mV on X), bias_ok held low, the
 settle count, data early, data late and data absent, an error burst at the checker, a zero line at the
-checker, a dead level and the register override. An Icarus test drives every input unknown through reset
-and counts unknown outputs. The training trace below comes from `make logic-trace` on the tt parameters.
+checker, a dead level and the register override. A second bench, in Icarus, runs etalon_ofscal alone
+around a latch whose threshold moves half a band toward its previous decision. It checks two worked
+cases, sweeps offsets of -140 to 140 mV with bands of 0, 8 and 14 mV and requires the summing node to end
+within one trim step of the middle of the band, and checks the flag for an offset past the range and
+for a band wider than it. An Icarus test drives every input unknown through reset and counts unknown
+outputs. The training trace below comes from `make logic-trace` on the tt parameters.
 
 ![Training trace at tt](doc/training_trace.png)
 
