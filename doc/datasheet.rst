@@ -87,7 +87,9 @@ Corner ff             1.89 V, -40 C, fast devices, resistors and capacitors low
 Corner ff_hot         1.71 V, 105 C, fast devices, resistors and capacitors low
 Corner ss_rclow       1.71 V, 105 C, slow devices, resistors and capacitors low
 Data rate             3 Gb/s NRZ
-Clock at ckinp/ckinn  1.5 GHz differential, into 100 ohm
+Clock at ckinp/ckinn  1.5 GHz differential into 100 ohm, DC-coupled. The input has no
+                      common-mode bias of its own and was driven at a 1.5 V common mode in
+                      every run.
 Input coupling        AC, off chip (100 nF a side in every run)
 ====================  ==================================================================
 
@@ -109,7 +111,8 @@ Channel      RLGC ladder with skin and dielectric loss and two connectors, bulk 
 Pads         200 fF at each pad
 Package      1 nH and 10 mohm in vdd and in vss
 Aggressor    15 mA steps between on-chip vdd and vss with 500 ps edges, on wck
-Clock        1.5 GHz, 600 mVppd into 100 ohm, 50 ohm a side, 80 ps edges, phase trained on the model
+Clock        1.5 GHz, 600 mVppd into 100 ohm at a 1.5 V common mode, DC-coupled, 50 ohm a side,
+             80 ps edges, phase trained on the model
 ===========  ===========================================================================================
 
 The channel is the project's own model, and its loss at 1.5 GHz is the channel_loss row of section 6.
@@ -128,7 +131,8 @@ and a bus x[4:0] is written x_4 to x_0 in the netlists.
 Port            Direction  Function
 ==============  =========  ========================================================================
 padp, padn      in         differential data from the pads, terminated 50 ohm each to vcm
-ckinp, ckinn    in         1.5 GHz clock, terminated 100 ohm differentially
+ckinp, ckinn    in         1.5 GHz clock, DC-coupled at 1.5 V common mode, terminated 100 ohm
+                           differentially
 en              in         bias enable from the chip's power-on, never from the logic
 bias_ok         out        asserted when the bias currents are up
 tap1[4:0]       in         tap-1 weight, unsigned

@@ -553,6 +553,11 @@ lists the findings taken so far. V3, V5 to V9, A1 and A3 are not taken yet, and 
      - Offset calibration stopped past the near edge of the latch's kickback hysteresis. It now walks
        back and ends mid-band (design notes 18).
      - Offset bench on the logic's rule, tt, 30 samples: 12.08 mV before, 10.54 mV after.
+   * - V15
+     - minor
+     - The datasheet did not say how the clock input is biased. It now gives DC coupling at the 1.5 V
+       common mode of every run.
+     - Documents only, no run.
 
 9 Review of the switch-level clock
 ==================================

@@ -118,7 +118,7 @@ signoff/etalon.toml power --corner tt` in a fresh clone at commit 3df053a), whic
 | eqlatch    | 3     | CML latch with data, three tap pairs, trim and level DACs, cut by local drivers | 12.10                   |
 | cmllatch   | 6     | CML slave and retiming latches L1 and R                                         | 7.58                    |
 | rclock     | 2     | late-opening track clock of the retiming latches                                | 0.61                    |
-| clkbuf     | 1     | 100 ohm input, CML stage, converters and inverters to rail-to-rail phases       | 7.04                    |
+| clkbuf     | 1     | 100 ohm input DC-coupled at 1.5 V common mode, CML stage, converters and inverters to rail-to-rail phases | 7.04                    |
 | cml2cmos   | 4     | CML to CMOS for R_E, D1O, R_X and the clock                                     | 1.71                    |
 | clkdiv     | 1     | TSPC divide by 2, 4 and 8, wck driver                                           | 0.23                    |
 | deser8     | 3     | 1:8 TSPC tree deserialiser with output register on wck                          | 0.83                    |
