@@ -10,31 +10,32 @@ trim=$3
 folder=$4
 mkdir -p "$folder"
 
-# ---- Verilator bench ---------------------------------------------------------
+# ---- Self-checking benches ---------------------------------------------------
 
-"$bench" +case=all > "$folder/bench.log" 2>&1
-bench_status=$?
-grep -E '^(case |  )' "$folder/bench.log"
-bench_failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$folder/bench.log" | tail -n 1)
-bench_cases=$(sed -n 's/^cases = \([0-9][0-9]*\)$/\1/p' "$folder/bench.log" | tail -n 1)
-if [ $bench_status -ne 0 ] || [ -z "$bench_failures" ] || [ -z "$bench_cases" ]; then
-    echo "logic: the bench stopped without its summary (exit $bench_status), see $folder/bench.log" >&2
-    tail -n 20 "$folder/bench.log" >&2
-    exit 1
-fi
+# Runs one bench into its log, echoes its cases and sets failures and cases
+# from its summary, which it must print.
+run_bench() {
+    local name=$1 log=$2
+    shift 2
+    "$@" > "$log" 2>&1
+    local status=$?
+    grep -E '^(case |  )' "$log"
+    failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$log" | tail -n 1)
+    cases=$(sed -n 's/^cases = \([0-9][0-9]*\)$/\1/p' "$log" | tail -n 1)
+    if [ $status -ne 0 ] || [ -z "$failures" ] || [ -z "$cases" ]; then
+        echo "logic: the $name stopped without its summary (exit $status), see $log" >&2
+        tail -n 20 "$log" >&2
+        exit 1
+    fi
+}
 
-# ---- Icarus trim search bench -------------------------------------------------
+run_bench bench "$folder/bench.log" "$bench" +case=all
+bench_failures=$failures
+bench_cases=$cases
 
-vvp -n "$trim" > "$folder/trim.log" 2>&1
-trim_status=$?
-grep -E '^(case |  )' "$folder/trim.log"
-trim_failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$folder/trim.log" | tail -n 1)
-trim_cases=$(sed -n 's/^cases = \([0-9][0-9]*\)$/\1/p' "$folder/trim.log" | tail -n 1)
-if [ $trim_status -ne 0 ] || [ -z "$trim_failures" ] || [ -z "$trim_cases" ]; then
-    echo "logic: the trim search bench stopped without its summary (exit $trim_status), see $folder/trim.log" >&2
-    tail -n 20 "$folder/trim.log" >&2
-    exit 1
-fi
+run_bench "trim search bench" "$folder/trim.log" vvp -n "$trim"
+trim_failures=$failures
+trim_cases=$cases
 
 # ---- Icarus reset test -------------------------------------------------------
 
