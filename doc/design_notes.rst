@@ -1521,7 +1521,7 @@ Search                                         Worst residual  Latch and sample
 =============================================  ==============  ================
 bench's own binary search (commit 72855c1)     10.78 mV        sample 22
 walk, stop at the crossing (commit 2cead24)    12.08 mV        E of sample 5
-walk out and back (commit adding this note)    10.54 mV        E of sample 20
+walk out and back (commit 5c35cf0)             10.54 mV        E of sample 20
 =============================================  ==============  ================
 
 The walk and the triangle do not always agree on the band. In sample 20 E turned at code -4 and its
@@ -1531,5 +1531,9 @@ idle node at -3. That is the sample's worst figure, and its cause was not looked
 The Icarus trim search bench (``make logic``) sweeps offsets inside the range around a latch with 0, 8
 and 14 mV of band and ends within one trim step of the middle of the band, at most 5.00, 4.00 and 3.00 mV
 from it. The walk that stopped at the crossing fails it with 9.00 and 12.00 mV at 8 and 14 mV of band.
-The trims trained on the model at tt, ss and ff stay at 0 (``make logic-train``), so the lane's codes do
-not change.
+The trims trained on the model stay at 0 at every corner. The search takes a few more windows, so the
+adaptation that follows it runs on other noise draws of the model. On the committed tt, ss and ff
+parameters the trained codes are unchanged (``make logic-train``), but on the ss_rclow parameters of the
+clean-clone CI run at commit 1050556 tap 2 trains to -3 where the former search gave -4. With it the
+lane's word at ss_rclow never aligns with the PRBS, against 19 of 226 bits wrong before. That row was
+already open on the drawn pair (section 17.13). The same CI run read the offset residual at 10.54 mV.

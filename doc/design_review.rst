@@ -633,7 +633,8 @@ them that is still open stands in ``signoff/pending``.
        table gives at most 59.9 min on 2 cores. The ci-time row is off the pending list. That run failed on
        the rows of design notes 17.13, which now stand in the pending list. The run
        at commit c2f7dae, with those rows pending, took 22 min 53 s and 114 CPU minutes and ended SIGNOFF OPEN
-       on both configurations.
+       on both configurations. The run at commit 1050556, on a machine whose benches run 2 to 3 times
+       longer, took 51 min 18 s and 290 CPU minutes, so ci-time stands in the pending list again.
    * - w7
      - minor
      - The lane and model benches shared a pickled characterisation. The store was removed, and each

@@ -334,6 +334,104 @@ Every sample meets 12 mV in both directions. The worst is 10.96 mV (E of sample 
 -40 C and read at 105 C, and 8.96 mV (E of sample 3) the reverse. Sample 3 holds the worst residual in both
 runs, as it did on the sparse solver, and its trims moved by up to four codes with the solver.
 
+1.6 On the walk out and back
+----------------------------
+
+The offset bench now walks the trim as etalon_ofscal does, out to the first crossed code and back until
+the decision returns, ending on the middle code (design notes, section 18). ``make sweep-offset-drift``
+was run again in a fresh clone at commit 1050556 with the samples and settings of section 1.1, on the
+extracted pair, and took 8.3 min of wall time and 14.4 CPU minutes with the builds. The table below gives
+the signed trim codes and the residuals of that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 10 10 10 10 10 10 10
+
+   * - Trim found, read
+     - Sample
+     - trim_e
+     - trim_o
+     - trim_x
+     - E (mV)
+     - O (mV)
+     - X (mV)
+     - Worst (mV)
+   * - -40 C, 105 C
+     - 1
+     - -2
+     - -2
+     - -2
+     - 3.75
+     - 3.42
+     - 6.08
+     - 6.08
+   * - -40 C, 105 C
+     - 2
+     - -1
+     - 1
+     - 1
+     - 2.97
+     - 5.33
+     - 5.68
+     - 5.68
+   * - -40 C, 105 C
+     - 3
+     - 7
+     - 1
+     - 1
+     - 6.87
+     - 5.59
+     - 9.26
+     - 9.26
+   * - -40 C, 105 C
+     - 4
+     - 1
+     - 0
+     - -1
+     - 5.91
+     - 4.01
+     - 9.39
+     - 9.39
+   * - 105 C, -40 C
+     - 1
+     - -2
+     - -2
+     - -2
+     - 7.69
+     - 5.32
+     - 7.55
+     - 7.69
+   * - 105 C, -40 C
+     - 2
+     - -1
+     - 2
+     - 0
+     - 4.30
+     - 4.43
+     - 7.15
+     - 7.15
+   * - 105 C, -40 C
+     - 3
+     - 9
+     - 1
+     - 1
+     - 5.56
+     - 7.51
+     - 7.87
+     - 7.87
+   * - 105 C, -40 C
+     - 4
+     - 2
+     - -1
+     - -2
+     - 6.67
+     - 6.58
+     - 6.01
+     - 6.67
+
+Every sample meets 12 mV in both directions. The worst is 9.39 mV (X of sample 4) with the trim found at
+-40 C and read at 105 C, and 7.87 mV (X of sample 3) the reverse.
+
 2 The sweep run
 ===============
 

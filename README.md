@@ -233,14 +233,13 @@ the route took 438 s of wall time and 1515 s of CPU time on eight threads, with 
 count as the earlier run on four threads at commit 438cbd5 (551 s and 1408 s). Pin access, which runs
 twice, and seven detailed-routing passes take most of it.
 
-Setup is met at both corners. The slow corner's worst path runs from the PRBS15 bit through the
-reference select, the word compare and the clean-word count of etalon_prbs (0.153 ns). The read
-multiplexer of etalon_regs follows (0.219 ns), because the host port leaves it 2 ns less than a path
-between registers. The engines keep every carry chain to four bits a cycle, and their worst paths are
-0.292 ns in etalon_sslms, 0.293 ns in etalon_ofscal and 0.364 ns in etalon_seq. These per-module figures
-come from the final layout and SPEF of the routed result at commit 438cbd5, timed again at the slow
-corner alone. The word inputs hold with 0.320 ns to spare at the fast corner in that timing, against the
-0.084 ns worst hold slack of the whole logic.
+Setup is met at both corners. In the clean-clone CI run at commit 1050556 the worst setup path is the
+host port's read of etalon_regs at the slow corner (reg_addr to the read data register, 0.099 ns), because
+the host port leaves it 2 ns less than a path between registers, and the worst hold slack is 0.077 ns at
+the fast corner. The engines keep every carry chain to four bits a cycle. Timed again at the slow corner
+alone from the final layout and SPEF of the routed result at commit 438cbd5, before the offset search
+walked back, their worst paths were 0.292 ns in etalon_sslms, 0.293 ns in etalon_ofscal and 0.364 ns in
+etalon_seq, and the word inputs held with 0.320 ns to spare at the fast corner.
 
 ## 6 Model
 
@@ -281,7 +280,7 @@ run are given in the datasheet (section 2).
 ## 8 Results
 
 The table summarises the rows of one run of `make test` (the CI command, `signoff run` on each
-configuration) in a clean clone at commit c2f7dae. Every transistor figure was simulated in ngspice with
+configuration) in a clean clone at commit 1050556. Every transistor figure was simulated in ngspice with
 the PDK's models, on the extracted EQ_Latch pair (its merged netlist) with every other block, the error
 latch X included, on its schematic. Each lane run characterised its corner, trained the RTL on that
 corner's model in Verilator and sent 320 bits of PRBS7 through the transistor slice with the trained
@@ -289,18 +288,20 @@ codes and phase, and the bits after the word locked were compared at the 16-bit 
 show no low error rate, and no noise or jitter is in the transistor runs. The model's horizontal eye and
 19 dB rate are estimates with 1.5 mV rms noise and 0.015 UI rms random jitter. Every row with its limit,
 source and run is in the datasheet (section 6), which is written from the run's `spec/values.csv` by
-`make datasheet`. That run ended SIGNOFF OPEN on both configurations. The run at commit 977eac4 gave the
-same figures and ended FAIL, because the rows of design notes 17.13, missed at ss and ss_rclow on the
-drawn pair, had no entry in `signoff/pending` then; they stand there now with those figures.
+`make datasheet`. That run ended SIGNOFF OPEN on both configurations. Its figures are those of the run
+at commit c2f7dae, except for the offset residual and the logic, which changed with the offset search,
+and the lane at ss_rclow. There the longer search moved the model's training onto other noise draws,
+tap 2 came out at -3 instead of -4, and the word never aligned with the PRBS, where the earlier run
+compared 226 bits with 19 wrong.
 
 | Figure                                                  | tt            | ss            | ff            | ff_hot        | ss_rclow      | Limit            | Source          |
 |---------------------------------------------------------|---------------|---------------|---------------|---------------|---------------|------------------|-----------------|
-| Bit errors at the word, of bits compared                | 0 of 272      | 0 of 272      | 0 of 272      | 0 of 272      | 19 of 226     | 0 of 256 or more | transistor lane, open at ss_rclow |
-| Summing-node eye at the read instant (mV)               | 279.5         | 224.2         | 246.3         | 223.8         | 188.2         | 35 or more at ss | transistor lane |
-| Model eye after training, against the lane (%)          | 8.2           | 32.7          | 8.6           | 5.5           | 30.3          | 20 or less       | model, open at ss and ss_rclow |
+| Bit errors at the word, of bits compared                | 0 of 272      | 0 of 272      | 0 of 272      | 0 of 272      | no alignment  | 0 of 256 or more | transistor lane, open at ss_rclow |
+| Summing-node eye at the read instant (mV)               | 279.5         | 224.2         | 246.3         | 223.8         | 189.0         | 35 or more at ss | transistor lane |
+| Model eye after training, against the lane (%)          | 8.2           | 32.7          | 8.6           | 5.5           | 30.1          | 20 or less       | model, open at ss and ss_rclow |
 | Shipped AMI object's eye, against the lane (%)          | 3.7           | 31.4          | 6.0           |               |               | 20 or less       | AMI under pyibis-ami, open at ss |
-| Energy per bit (pJ)                                     | 20.4          | 16.4          | 25.6          | 20.4          | 19.9          | 30 or less at tt | transistor lane |
-| Bounce of the weaker rail (mVpp)                        | 80.2          | 79.9          | 79.5          | 72.8          | 74.9          | 54 or more       | transistor lane |
+| Energy per bit (pJ)                                     | 20.4          | 16.4          | 25.6          | 20.4          | 19.8          | 30 or less at tt | transistor lane |
+| Bounce of the weaker rail (mVpp)                        | 80.2          | 79.9          | 79.5          | 72.8          | 75.0          | 54 or more       | transistor lane |
 | e against the sign of X's tracked value (mismatches)    | 3 of 96       | 11 of 104     | 2 of 86       | 0 of 92       | no compare    | 0                | transistor lane, open |
 | Tap 1 settled at the read instant, pair deck (%)        | 99.80         | 97.64         | 100.72        | 98.80         | 98.97         | 98 (plan 99)     | extracted pair, open at ss |
 | Tap 1 settled, D1O from O's own decision (%)            | 100.42        | 86.86         | 100.82        | no figure     | no figure     | 98               | extracted pair, open |
@@ -309,12 +310,12 @@ drawn pair, had no entry in `signoff/pending` then; they stand there now with th
 | Tap moves in the slice against the block, worst tap (%) | 1.19          | 1.17          | 1.45          | 3.25          | 7.16          | 10 or less       | extracted pair  |
 | CTLE peaking at 1.5 GHz (dB)                            |               | 8.31          |               |               |               | 7 or more        | schematic       |
 | Tap 1 at full code (mV)                                 |               | 164.8         |               |               |               | 120 or more      | extracted pair  |
-| Offset after trim, worst of 30 samples (mV)             | 10.78         |               |               |               |               | 12 or less       | extracted pair  |
+| Offset after trim, worst of 30 samples (mV)             | 10.54         |               |               |               |               | 12 or less       | extracted pair  |
 | Return loss, 10 MHz to 1.5 GHz (dB)                     | 21.9          | 18.6          | 19.2          | 20.6          | 20.3          | 12 or more       | schematic       |
 | IBIS termination and C_comp against the transistors (%) | 0.002, 0.001  | 0.003, 0.001  | 0.000, 0.001  |               |               | 5 and 10 or less | IBIS file       |
-| Horizontal eye at 1e-12 (UI)                            | 0.642         | 0.586         | 0.697         | 0.685         | 0.690         | 0.3 or more      | model estimate  |
-| Routed logic, worst setup and hold slack (ns)           | 0.153, 0.084  |               |               |               |               | 0 or more        | OpenROAD, slow and fast |
-| Logic bench and reset test failures                     | 0 of 17 cases |               |               |               |               | 0                | Verilator, Icarus |
+| Horizontal eye at 1e-12 (UI)                            | 0.642         | 0.586         | 0.697         | 0.685         | 0.681         | 0.3 or more      | model estimate  |
+| Routed logic, worst setup and hold slack (ns)           | 0.099, 0.077  |               |               |               |               | 0 or more        | OpenROAD, slow and fast |
+| Logic bench and reset test failures                     | 0 of 24 cases |               |               |               |               | 0                | Verilator, Icarus |
 
 On the schematic pair the same benches meet the lane's rows at every corner: no word error in 272 bits
 and the model within 2.6 to 9.2% of the lane (signoff sim `--schematic` on the trees of commits 3a9fcfa
@@ -336,8 +337,8 @@ EQ_Latches are drawn and extracted, and every bench that measures them, the lane
 extracted pair. The other blocks are schematics. The latch clock is made of rail-to-rail CMOS phases, and
 each EQ_Latch regenerates on the phase's own edge and its own tail and cuts its summing currents through
 two inverters of its own about 50 to 85 ps later on the schematic (design notes, section 17). The drawing
-of the pair predates that clock and has only been resized, and on it the lane makes 19 word errors at
-ss_rclow while it makes none at the other four corners. Every row not met stands in `signoff/pending` with
+of the pair predates that clock and has only been resized, and on it the lane's word never aligns with
+the PRBS at ss_rclow while it makes no error at the other four corners. Every row not met stands in `signoff/pending` with
 the figure of the run above and its reason, and `make test` prints that list. At the five corners the rows
 still missed are:
 
@@ -367,47 +368,50 @@ no more runs than cores are live, and each bench's time-out is at least three ti
 Only the CTLE fault's model check runs three decks side by side, on six cores or more, where it runs
 beside at most two one-thread faults after every row.
 
-The clean-clone run of `.ci/run` at commit c2f7dae, with an empty HOME, took 22 min 53 s of wall time
-and 114 CPU minutes (6696 s user, 124 s system) on this 8-core machine, builds, unit tests and the route
-included, and ended SIGNOFF OPEN on both configurations. The run at commit 977eac4, with the same
-figures, took 24 min 31 s and 123 CPU minutes and ended FAIL on rows then missing from the pending list.
-Both are within the 30 minutes and the 180 CPU minutes aimed at. The table below is the one that
-`make test` printed at the end of the run at c2f7dae (`doc/cpu_table.py`). It gives each bench's CPU time
-as the wall time of its runs, which equals their CPU time because every run is one thread and no more
-runs than cores were live. The CTLE fault's patched model check is the exception: it runs three decks
-side by side, so its row is wall time and its CPU time is higher. The route and the builds, unit tests
-and checks that are not benches make up the rest of the total.
+The clean-clone run of `.ci/run` at commit 1050556, with an empty HOME, took 51 min 18 s of wall time
+and 290 CPU minutes (17223 s user, 198 s system in `make test`) on this 8-core machine, builds, unit tests
+and the route included, and ended SIGNOFF OPEN on both configurations. That misses both the 30 minutes
+and the 180 CPU minutes aimed at (pending row ci-time). The machine is slower than the one of the
+earlier record: the run at commit c2f7dae took 22 min 53 s and 114 CPU minutes, and the tap1 bench at ss,
+whose deck has not changed since, took 2.8 min there under full load and 5.5 min here alone (`signoff sim
+signoff/etalon.toml tap1 --corner ss` on the idle machine). The table below is the one that `make test`
+printed at the end of the run at commit 1050556 (`doc/cpu_table.py`). It gives each bench's CPU time as
+the wall time of its runs, which equals their CPU time because every run is one thread and no more runs
+than cores were live. The CTLE fault's patched model check is the exception: it runs three decks side by
+side, so its row is wall time and its CPU time is higher. The route and the builds, unit tests and checks
+that are not benches make up the rest of the total.
 
 | Configuration | Bench | Runs | Corners | CPU min | Longest run (min) |
 |---|---|---|---|---|---|
-| eqlatch_pair | pair | 5 | ff, ff_hot, ss, ss_rclow, tt | 2.0 | 0.5 (ff) |
+| eqlatch_pair | pair | 5 | ff, ff_hot, ss, ss_rclow, tt | 4.2 | 0.9 (ff) |
 | eqlatch_pair | fault layout_tap_contact | 1 | layout_tap_contact | 0.1 | 0.1 (layout_tap_contact) |
-| etalon | lane | 5 | ff, ff_hot, ss, ss_rclow, tt | 33.1 | 8.7 (ff) |
-| etalon | model | 5 | ff, ff_hot, ss, ss_rclow, tt | 13.7 | 4.2 (ff) |
-| etalon | offset | 30 | tt samples | 11.0 | 0.4 (tt_sample_5) |
-| etalon | settle_real | 5 | ff, ff_hot, ss, ss_rclow, tt | 10.1 | 2.8 (ff) |
-| etalon | eqlatch | 2 | ff, ss | 6.5 | 3.6 (ff) |
-| etalon | startup | 1 | tt | 4.1 | 4.1 (tt) |
-| etalon | fault tap1_bits_swapped | 1 | tap1_bits_swapped | 3.2 | 3.2 (tap1_bits_swapped) |
-| etalon | tap1 | 1 | ss | 2.8 | 2.8 (ss) |
-| etalon | capture | 2 | ff, ss | 2.7 | 1.5 (ff) |
-| etalon | fault ctle_cap_outputs | 1 | ctle_cap_outputs | 1.7 | 1.7 (ctle_cap_outputs) |
-| etalon | fault clean copy | 1 | clean-3ecab9e8 | 1.6 | 1.6 (clean-3ecab9e8) |
-| etalon | readpoint | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.9 | 0.2 (ff) |
-| etalon | fault lms_tap2_sign | 1 | lms_tap2_sign | 0.8 | 0.8 (lms_tap2_sign) |
-| etalon | offbranch | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.8 | 0.2 (ff) |
-| etalon | cmllatch | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.7 | 0.1 (ff) |
-| etalon | clkbuf | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.4 | 0.1 (ff) |
-| etalon | logic | 1 | tt | 0.2 | 0.2 (tt) |
-| etalon | regen | 1 | ss | 0.2 | 0.2 (ss) |
-| etalon | ctle | 2 | ss, ss_rclow | 0.1 | 0.0 (ss_rclow) |
+| etalon | lane | 5 | ff, ff_hot, ss, ss_rclow, tt | 81.7 | 21.8 (ff) |
+| etalon | model | 5 | ff, ff_hot, ss, ss_rclow, tt | 38.5 | 11.7 (ff) |
+| etalon | offset | 30 | tt samples | 36.3 | 1.6 (tt_sample_10) |
+| etalon | settle_real | 5 | ff, ff_hot, ss, ss_rclow, tt | 28.7 | 7.8 (ff) |
+| etalon | eqlatch | 2 | ff, ss | 16.1 | 8.5 (ff) |
+| etalon | tap1 | 1 | ss | 8.6 | 8.6 (ss) |
+| etalon | startup | 1 | tt | 7.4 | 7.4 (tt) |
+| etalon | capture | 2 | ff, ss | 6.8 | 4.1 (ff) |
+| etalon | fault tap1_bits_swapped | 1 | tap1_bits_swapped | 6.6 | 6.6 (tap1_bits_swapped) |
+| etalon | readpoint | 5 | ff, ff_hot, ss, ss_rclow, tt | 3.5 | 0.8 (ff) |
+| etalon | fault ctle_cap_outputs | 1 | ctle_cap_outputs | 3.4 | 3.4 (ctle_cap_outputs) |
+| etalon | fault clean copy | 1 | clean-3ecab9e8 | 3.3 | 3.3 (clean-3ecab9e8) |
+| etalon | offbranch | 5 | ff, ff_hot, ss, ss_rclow, tt | 2.3 | 0.5 (ff) |
+| etalon | cmllatch | 5 | ff, ff_hot, ss, ss_rclow, tt | 1.9 | 0.5 (ff) |
+| etalon | fault lms_tap2_sign | 1 | lms_tap2_sign | 1.4 | 1.4 (lms_tap2_sign) |
+| etalon | clkbuf | 5 | ff, ff_hot, ss, ss_rclow, tt | 1.0 | 0.2 (ff) |
+| etalon | logic | 1 | tt | 0.8 | 0.8 (tt) |
+| etalon | regen | 1 | ss | 0.4 | 0.4 (ss) |
+| etalon | ctle | 2 | ss, ss_rclow | 0.2 | 0.1 (ss) |
 | etalon | ibis | 3 | ff, ss, tt | 0.0 | 0.0 (tt) |
-| etalon | channel | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.0 | 0.0 (tt) |
-| etalon | term | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.0 | 0.0 (ff) |
+| etalon | term | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.0 | 0.0 (tt) |
+| etalon | channel | 5 | ff, ff_hot, ss, ss_rclow, tt | 0.0 | 0.0 (ss_rclow) |
 | etalon | flow | 1 | tt | 0.0 | 0.0 (tt) |
-| all | | | | 96.8 | |
+| all | | | | 253.4 | |
 
-By that table a 2-core machine needs up to 55.4 min for the two configurations, the bound that
+By that table a 2-core machine of this speed needs up to 143.0 min for the two configurations, beyond the
+120 minutes at which CI is cut, and the run at commit c2f7dae gave 55.4 min. This is the bound that
 `doc/cpu_table.py` prints for a scheduler that starts a run whenever a job is free, with the faults after
 the rows. The route on two threads and the builds come on top of it. No run was made on 2 cores.
 
