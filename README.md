@@ -374,7 +374,10 @@ and the route included, and ended SIGNOFF OPEN on both configurations. That miss
 and the 180 CPU minutes aimed at (pending row ci-time). The machine is slower than the one of the
 earlier record: the run at commit c2f7dae took 22 min 53 s and 114 CPU minutes, and the tap1 bench at ss,
 whose deck has not changed since, took 2.8 min there under full load and 5.5 min here alone (`signoff sim
-signoff/etalon.toml tap1 --corner ss` on the idle machine). The table below is the one that `make test`
+signoff/etalon.toml tap1 --corner ss` on the idle machine). Most benches took 2 to 3 times their earlier
+CPU time, and the offset bench, whose search now walks, 3.3 times. The clean-clone run at commit a36600a,
+which changed only time-outs and documents, gave the same figures in 47 min 19 s and 270 CPU minutes. The
+table below is the one that `make test`
 printed at the end of the run at commit 1050556 (`doc/cpu_table.py`). It gives each bench's CPU time as
 the wall time of its runs, which equals their CPU time because every run is one thread and no more runs
 than cores were live. The CTLE fault's patched model check is the exception: it runs three decks side by
