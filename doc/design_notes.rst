@@ -1516,7 +1516,43 @@ The attempts, each on the extracted netlist edited and run by the lane bench wit
 its own characterisation. Errors are of the bits compared (no lock: the word found no alignment), and
 the model figure is its eye against the lane's:
 
-===============================================================  ==============  ================
+============================================================  ======================  ======================
+Change on the drawn pair                                      ss                      ss_rclow
+============================================================  ======================  ======================
+none (CI run)                                                 0 of 272, 224 mV, 33%   19 of 226, 188 mV, 30%
+first cut pfet 8 um (resume)                                  0 of 272, 228 mV, 30%   no lock, 186 mV, 32%
+tap-1, trim and level currents kept on                        10 of 232, 240 mV, 27%  no lock, 204 mV, 21%
+every DAC current kept on                                     9 of 232, 244 mV, 25%   no lock, 205 mV, 19%
+tap-1, trim and level currents on, stronger cut drivers (a)   9 of 270, 256 mV, 17%   4 of 248, 217 mV, 13%
+every DAC current on, stronger cut drivers (b)                9 of 270, 244 mV, 22%   4 of 248, 226 mV, 8%
+data switches from the first inverter, tap 1, trim, level on  6 of 260, 220 mV, 35%   6 of 245, 221 mV, 10%
+data switches from the first inverter, every DAC on           6 of 258, 198 mV, 50%   3 of 245, 233 mV, 5%
+regeneration dump inverter nfet 4 um                          0 of 272, 230 mV, 30%   9 of 247, 194 mV, 26%
+the same, with tap 1, trim and level on and drivers (b)       5 of 270, 258 mV, 13%   5 of 272, 204 mV, 20%
+============================================================  ======================  ======================
+
+(a) is the first cut stage at 6 um nfet and 12 um pfet, the second at 8 um nfet and 16 um pfet, and the
+first cut pfet at 8 um; (b) is the same with the second-stage nfet at 12 um. With the schematic's codes
+the cut drivers alone (nfet 8 to 12 um for the track gate, pfet 16 um for the dump gate, first stage 6
+and 12 um) left 3 to 11 errors at ss_rclow. The first cut pfet at 8, 12 and 16 um read the static input
+4.46, 3.50 and 3.07% short at ss (readpoint). With every DAC kept on, the lane at tt read 292.5 mV with no
+error and the model 3.4% off, against 279.5 mV and 8.2% in the CI run. None cleared ss_rclow, because in each the
+decision still follows a node that moves after the read instant. The netlist was therefore left as it is,
+and the rows stand in ``signoff/pending``. The change left is the pair drawn again on this latch, with
+short DAC source and driver nets, and the decision's aperture in the model (design review W2).
+
+18 Offset trim search
+=====================
+
+Kickback from L1 gives each EQ_Latch a band of a few millivolts between the threshold seen after a 1 and
+the one seen after a 0, one to three trim codes wide. etalon_ofscal walks the trim out from 0 to the
+first code whose decision crosses, walks back until the decision returns, and ends on the middle code of
+that span (when the span is odd, the one on the side of the window nearer an even split, the later one on
+a tie), so the idle summing node sits in the middle of the band. The offset bench follows the same rule.
+The worst offset residual of the 30 mismatch samples at tt on the extracted pair (``signoff sim
+signoff/etalon.toml offset --corner tt --samples 30``) under each search:
+
+=============================================  ==============  ================
 Search                                         Worst residual  Latch and sample
 =============================================  ==============  ================
 bench's own binary search (commit 72855c1)     10.78 mV        sample 22
