@@ -1299,7 +1299,8 @@ of the earlier run, except the AMI object's eye error at ff. It moved from 15.3 
 AMI eye on the pulse of the coarser front deck rose from 255.8 to 261.0 mV while the lane's stayed at
 221.95 mV. Why 0.3% of the pulse moves the AMI eye by 2% was not looked into. A second clean-clone run at
 commit a2ab4c9, which changed only the ctle bench (16.19), gave the same figures in 53 min 32 s and 227 CPU
-minutes, every bench 10 to 45% slower, so the machine's own speed varies by that much between runs. The 30 minutes on 8 cores and the 180 CPU minutes are still missed (pending row ci-time).
+minutes, every bench 10 to 45% slower, so the machine's own speed varies by that much between runs. Both
+runs missed the 30 minutes on 8 cores and the 180 CPU minutes.
 
 16.19 CTLE common mode on the bias block's current
 --------------------------------------------------

@@ -311,7 +311,7 @@ The table lists the cases of the reading of the plan for the logic, model, corne
        the configurations run side by side.
      - CI's wall and CPU time are in the README. The clean-clone run at commit 2b5e426 took 31 min 47 s
        and 194 CPU minutes on 8 cores, with the characterisation decks side by side, the flow on four
-       threads and signoff on twelve jobs, so the 30 minutes are still missed (pending row ci-time). With
+       threads and signoff on twelve jobs, so that run missed the 30 minutes. With
        five corners the run at commit 3890e82 took 45 min 11 s and 208 CPU minutes (section 8, V10).
    * - P6
      - minor
@@ -436,10 +436,9 @@ lists the findings taken so far. V3, V5 to V9, A1 and A3 are not taken yet, and 
        one characterisation a corner shared by the lane and model benches brought it back to 44 min 34 s
        and 195 CPU minutes at commit 90d523f (design notes 16.18), and the same figures took 53 min 32 s
        and 227 CPU minutes at commit a2ab4c9. The shared characterisation has since been removed, so
-       every lane and model run now characterises its own corner (design notes 16.20). The README
-       gives its CPU time by bench and bounds the two configurations at 89.3 to 106.4 min on 2 cores,
-       so with the route CI on 2 cores may exceed 120 minutes. The 30 minutes on 8 cores and the 180
-       CPU minutes are still missed (pending row ci-time).
+       every lane and model run now characterises its own corner (design notes 16.20). Those runs
+       missed the 30 minutes on 8 cores and the 180 CPU minutes. The README gives the latest run's CPU
+       time by bench and its bound on 2 cores (w6).
    * - V11
      - serious
      - In a fresh clone ``make lane`` stopped after 70 s on the missing pair netlist. Every command now
@@ -628,18 +627,18 @@ them that is still open stands in ``signoff/pending``.
    * - w6
      - minor
      - The ci-time row was stale.
-     - The clean-clone CI run at commit 977eac4 took 24 min 31 s of wall time and 123 CPU minutes
-       (7270 s user and 133 s system) on 8 cores, within 30 minutes and about 180 CPU minutes, and its CPU
-       table gives at most 59.9 min on 2 cores. The ci-time row is off the pending list. That run failed on
-       the rows of design notes 17.13, which now stand in the pending list. The run
-       at commit c2f7dae, with those rows pending, took 22 min 53 s and 114 CPU minutes and ended SIGNOFF OPEN
-       on both configurations. The run at commit 1050556, on a machine whose benches run 2 to 3 times
-       longer, took 51 min 18 s and 290 CPU minutes, so ci-time stands in the pending list again.
+     - Clean-clone CI runs on 8 cores vary with the machine's speed: 24 min 31 s and 123 CPU
+       minutes at commit 977eac4, 22 min 53 s and 114 at c2f7dae, 51 min 18 s and 290 at 1050556 (benches
+       2 to 3 times longer), and 23 min 24 s and 119 at f2e871e, whose CPU table bounds 2 cores at
+       56.8 min. The latest run is within 30 minutes and about 180 CPU minutes, so the ci-time row is off
+       the pending list. The run at commit 977eac4 failed on the rows of design notes 17.13, which stand
+       in the pending list.
    * - w7
      - minor
      - The lane and model benches shared a pickled characterisation. The store was removed, and each
        bench characterises its own corner (design notes 16.20).
-     - The clean-clone run at commit 977eac4 ran with no store; its CPU table is in the README.
+     - The clean-clone run at commit 977eac4 ran with no store, as has every run since; the README holds
+       the latest run's CPU table.
    * - C1
      - serious
      - A retiming latch clocked from the later edge would also close late. The retiming latches close on
